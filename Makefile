@@ -1,0 +1,38 @@
+# Esparl: set-up, tests, benches and plots
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: setup test loop loop-full tables plots signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# main job: the loop at one corner through signoff, then its lock transient plot
+loop: setup
+	signoff sim signoff/esparl.toml loop --corner $(CORNER)
+	$(PYTHON) scripts/plot_lock.py build/signoff/esparl.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+# whole transistor loop at one corner (long; results go to doc/loop-cpu.md by hand of the run log)
+loop-full: setup
+	mkdir -p build/full/$(CORNER)
+	eval "$$($(PYTHON) -m esparl.dev $(CORNER) --dir build/full/$(CORNER))" && \
+	  $(PYTHON) -m esparl.bench loop --mode full | tee build/full/$(CORNER)/figures.txt
+
+tables: setup
+	$(PYTHON) scripts/sizing_tables.py
+
+plots: setup
+	$(PYTHON) scripts/plot_tuning.py build/signoff/esparl.sim.blocks/spec/blocks/$(CORNER) doc/plots/tuning_$(CORNER).png
+
+signoff:
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

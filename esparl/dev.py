@@ -1,0 +1,100 @@
+"""Set-up for running one bench outside signoff while designing.
+
+    eval "$(python3 -m esparl.dev tt --dir build/dev/vco)"
+    python3 -m esparl.blocks.vco
+
+writes a header like the one signoff gives for that corner and a netlist of every
+leaf block in analog/ plus the kit's standard cells, then prints the SIGNOFF_*
+variables. Figures made this way are for design work only; signoff runs are the record.
+"""
+
+import argparse
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+LIMITS = ROOT / "signoff" / "esparl.limits.toml"
+TOP_FILES = {"esparl_pll.spice"}
+
+
+def corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def header_text(corner):
+    combined = KIT / "libs.tech" / "combined"
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = f"res_{res}__cap_{cap}" if res != "nom" else "res_typical__cap_typical"
+    lines = [
+        f"* {corner['name']} (dev copy)",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {combined}/continuous/parameters_fet_{process}.spice",
+        f".include {combined}/continuous/parameters_res_{res}.spice",
+        f".include {combined}/continuous/parameters_cap_{cap}.spice",
+    ]
+    lines += [f".include {combined}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [
+        f".include {combined}/corners/{process}.spice",
+        f".include {combined}/corners/{process}/specialized_cells.spice",
+        f".include {combined}/rescap/{rescap}.spice",
+        f".include {combined}/rescap/{rescap}__lin.spice",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text():
+    lines = ["* leaf blocks (dev copy)"]
+    for path in sorted((ROOT / "analog").glob("*.spice")):
+        if path.name not in TOP_FILES:
+            lines.append(f".include {path}")
+    lines.append(f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("corner")
+    parser.add_argument("--dir", default=None, help="run folder (default build/dev/CORNER)")
+    parser.add_argument("--temp", type=float, help="move the temperature, for the crossings")
+    parser.add_argument("--vdd", type=float, help="move the supply, for the crossings")
+    args = parser.parse_args()
+    table = corners()
+    if args.corner not in table:
+        parser.error(f"corner {args.corner} is not one of {', '.join(table)}")
+    corner = dict(table[args.corner])
+    if args.temp is not None:
+        corner["temp"] = args.temp
+    if args.vdd is not None:
+        corner["vdd"] = args.vdd
+    rundir = Path(args.dir or ROOT / "build" / "dev" / args.corner).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
+    header = rundir / "header.spice"
+    netlist = rundir / "cells.spice"
+    header.write_text(header_text(corner))
+    netlist.write_text(netlist_text())
+    exports = {
+        "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": rundir,
+        "SIGNOFF_CORNER": corner["name"], "SIGNOFF_PROCESS": corner["process"],
+        "SIGNOFF_VDD": corner["vdd"], "SIGNOFF_TEMP": corner["temp"],
+        "SIGNOFF_RES": corner.get("res", "nom"), "SIGNOFF_CAP": corner.get("cap", "nom"),
+    }
+    exports.update({f"SIGNOFF_{key.upper()}": value for key, value in corner.get("params", {}).items()})
+    for key, value in exports.items():
+        print(f"export {key}={value}")
+
+
+if __name__ == "__main__":
+    main()

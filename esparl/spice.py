@@ -1,0 +1,193 @@
+"""ngspice runs for the Esparl benches: one run folder a deck, one thread a run."""
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+NGSPICE = os.environ.get("ESPARL_NGSPICE", "ngspice")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    iref_ua: float
+
+    @classmethod
+    def from_env(cls, env=None):
+        env = os.environ if env is None else env
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD",
+                                   "SIGNOFF_TEMP", "SIGNOFF_IREF_UA") if not env.get(key)]
+        if missing:
+            raise SimulationError(f"corner not set: {', '.join(missing)} missing from the environment")
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], float(env["SIGNOFF_VDD"]),
+                   float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_IREF_UA"]))
+
+
+class Waves(dict):
+    """Vectors of one analysis by lower-case name; 'time' or 'frequency' is the scale."""
+
+    def __getitem__(self, name):
+        try:
+            return super().__getitem__(vector_name(name) if name.lower() not in self else name.lower())
+        except KeyError:
+            raise SimulationError(f"vector {name} is not in the run's output "
+                                  f"(have: {', '.join(sorted(self))})") from None
+
+
+def read_raw(path):
+    """Binary or ASCII ngspice rawfile, real vectors only, first plot only."""
+    data = Path(path).read_bytes()
+    header_end = data.find(b"Binary:\n")
+    binary = header_end >= 0
+    if not binary:
+        header_end = data.find(b"Values:\n")
+    if header_end < 0:
+        raise SimulationError(f"{path}: no Binary: or Values: section")
+    header = data[:header_end].decode("latin-1")
+    fields = {}
+    lines = header.splitlines()
+    names = []
+    for index, line in enumerate(lines):
+        if ":" in line and not line.startswith("\t"):
+            key, _, value = line.partition(":")
+            fields[key.strip().lower()] = value.strip()
+        if line.strip().lower() == "variables:":
+            for entry in lines[index + 1:]:
+                parts = entry.split()
+                if len(parts) >= 3:
+                    names.append(parts[1].lower())
+            break
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: rawfile header lacks variable or point counts") from None
+    if "complex" in fields.get("flags", ""):
+        raise SimulationError(f"{path}: complex rawfiles are not read")
+    if len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} variable names for {count} variables")
+    body = data[header_end + len(b"Binary:\n"):]
+    if binary:
+        values = np.frombuffer(body, dtype="<f8")
+        if values.size < count * points:
+            raise SimulationError(f"{path}: rawfile cut short ({values.size} of {count * points} values)")
+        table = values[:count * points].reshape(points, count)
+    else:
+        numbers = [float(x) for x in re.findall(r"[-+0-9.eE]+", body.decode("latin-1").replace("\t", " "))]
+        table = np.array(numbers).reshape(points, count + 1)[:, 1:]
+    return Waves({name: table[:, column].copy() for column, name in enumerate(names)})
+
+
+def vector_name(expr):
+    """The rawfile's name for a saved expression such as v(x1.out) or i(vdd)."""
+    expr = expr.strip().lower()
+    if re.fullmatch(r"[vi]\(.+\)", expr):
+        return expr
+    return f"v({expr})"
+
+
+class Bench:
+    """The header, netlist and run folder of one corner, with a deck runner."""
+
+    def __init__(self, header, netlist, rundir, corner, seed=None):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.rundir = Path(rundir)
+        self.corner = corner
+        self.seed = seed
+        for path, what in ((self.header, "header"), (self.netlist, "netlist")):
+            if not path.is_file():
+                raise SimulationError(f"the {what} {path} does not exist")
+        self.rundir.mkdir(parents=True, exist_ok=True)
+        self.cpu_seconds = {}
+
+    @classmethod
+    def from_env(cls, env=None):
+        env = os.environ if env is None else env
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not env.get(key):
+                raise SimulationError(f"{key} is not set; the benches run under signoff "
+                                      "or with the dev set-up of esparl.dev")
+        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                   Corner.from_env(env), env.get("SIGNOFF_SEED") or None)
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def deck(self, name, circuit, analysis, save, options=""):
+        raw = self.rundir / f"{name}.raw"
+        saves = " ".join(save)
+        lines = [
+            f"* esparl {name} at {self.corner.name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            circuit.strip(),
+            f".options {options}" if options else "",
+            ".control",
+            "set num_threads=1",
+            "set filetype=binary",
+            f"{analysis}",
+            f"write {raw} {saves}",
+            "quit",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(line for line in lines if line != ""), raw
+
+    def run(self, name, circuit, analysis, save, options="", timeout=3600):
+        """Run one deck in its own folder; return its vectors or raise SimulationError."""
+        if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
+            raise SimulationError(f"bad run name {name!r}")
+        text, raw = self.deck(name, circuit, analysis, save, options)
+        deck = self.rundir / f"{name}.sp"
+        log = self.rundir / f"{name}.log"
+        deck.write_text(text)
+        if raw.exists():
+            raw.unlink()
+        start = time.process_time()
+        started = time.time()
+        try:
+            result = subprocess.run([NGSPICE, "-b", str(deck)], cwd=self.rundir,
+                                    capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice passed its {timeout} s limit") from None
+        except FileNotFoundError:
+            raise SimulationError(f"{NGSPICE} is not installed") from None
+        log.write_text(result.stdout + result.stderr)
+        self.cpu_seconds[name] = time.time() - started + (time.process_time() - start)
+        problems = [line for line in (result.stdout + result.stderr).splitlines()
+                    if re.search(r"(^|\s)(error|fatal)\b|could not find|singular matrix|"
+                                 r"timestep too small|simulation interrupted", line, re.I)
+                    and "warning" not in line.lower()]
+        if result.returncode != 0 or problems or not raw.exists():
+            detail = "; ".join(problems[:3]) or f"exit {result.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
+        waves = read_raw(raw)
+        wanted = [vector_name(expr) for expr in save]
+        absent = [expr for expr, vec in zip(save, wanted) if vec not in waves]
+        if absent:
+            raise SimulationError(f"{name}: vectors {', '.join(absent)} missing from {raw}")
+        return waves
+
+
+def junction(width, fingers=1):
+    """ad, as, pd, ps for a straight device of total width W (um), 0.29 um diffusions."""
+    finger = width / fingers
+    area = round(0.29 * width, 4)
+    perimeter = round(2 * (finger + 0.29) * fingers, 4)
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"

@@ -1,0 +1,77 @@
+import math
+
+import numpy as np
+import pytest
+
+from esparl.bench import band_for, spur_dbc
+from esparl.model import Filter, Loop, expm, settling_cycles
+from esparl.spice import SimulationError
+
+VOLTS = np.linspace(0.5, 1.3, 9)
+
+
+def curve(kvco=300e6, centre=1e9):
+    return VOLTS, centre + kvco * (VOLTS - 0.9)
+
+
+def test_expm_of_a_known_matrix():
+    matrix = np.array([[0.0, 1.0], [-1.0, 0.0]])
+    rotation = expm(matrix * math.pi / 2)
+    assert rotation == pytest.approx(np.array([[0.0, 1.0], [-1.0, 0.0]]), abs=1e-9)
+    assert expm(np.diag([-3.0, 2.0])) == pytest.approx(np.diag([math.exp(-3), math.exp(2)]))
+
+
+def test_filter_impedance_limits():
+    filt = Filter()
+    # well above the zero and below the poles the network looks like R1 in parallel
+    # with nothing else, so |Z| is near R1
+    assert abs(filt.impedance(2e6)[0]) == pytest.approx(20e3, rel=0.1)
+    # at low frequency all capacitors add: 1 / (2 pi f C)
+    low = abs(filt.impedance(1e3)[0])
+    assert low == pytest.approx(1 / (2 * math.pi * 1e3 * 33.1e-12), rel=0.02)
+
+
+def test_margins_scale_with_gain():
+    volts, freqs = curve()
+    slow = Loop(volts, freqs, 20, 16e-6, 16e-6).margins(0.9)
+    fast = Loop(volts, freqs, 20, 32e-6, 32e-6).margins(0.9)
+    assert fast[0] == pytest.approx(2 * slow[0], rel=0.25)
+    assert fast[2] > fast[0]
+    assert 40 < slow[1] < 80 and 40 < fast[1] < 80
+
+
+def test_phase_step_settles_and_fd_sign():
+    volts, freqs = curve()
+    loop = Loop(volts, freqs, 20, 22e-6, 22e-6)
+    result = loop.simulate(0.9, 2e-9, 200)
+    assert result["phase_error"][0] == pytest.approx(2e-9, abs=20e-12)
+    assert abs(result["phase_error"][-1]) < 2e-12
+    late = loop.simulate(0.9, 8e-9, 20)
+    early = loop.simulate(0.9, -8e-9, 20)
+    assert late["fd_charge"][1] < 0 < early["fd_charge"][1]
+
+
+def test_settling_cycles_known_sequence():
+    errors = np.concatenate([np.linspace(100e-12, 10e-12, 10), np.full(15, 10e-12)])
+    assert settling_cycles(errors) == 9
+    with pytest.raises(ValueError):
+        settling_cycles(errors[:5])
+    assert settling_cycles(np.arange(30) * 5e-12) is None
+
+
+def test_spur_known_answer():
+    # 1 mV at 50 MHz with 300 MHz/V: beta = 6e-3, sideband 3e-3, -50.46 dBc
+    assert spur_dbc(1e-3, 300e6) == pytest.approx(20 * math.log10(3e-3), abs=1e-6)
+    with pytest.raises(SimulationError):
+        spur_dbc(0.0, 300e6)
+
+
+def test_band_choice_prefers_window_middle_in_both_orders():
+    table_a = {0: curve(centre=1.1e9), 1: curve(centre=1.0e9)}
+    table_b = {1: curve(centre=1.0e9), 0: curve(centre=1.1e9)}
+    for table in (table_a, table_b):
+        band, vctrl = band_for(table, 1.0e9, (0.6, 1.2))
+        assert band == 1
+        assert vctrl == pytest.approx(0.9, abs=1e-6)
+    with pytest.raises(SimulationError):
+        band_for(table_a, 2.0e9, (0.6, 1.2))
