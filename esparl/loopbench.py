@@ -92,6 +92,8 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
         "rl_clkout CLKOUT 0 100meg",
         f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f}",
     ]
+    if behavioural is not None:
+        lines.append(".ic v(xpll.xbeh.ph)=0")
     return "\n".join(lines) + "\n"
 
 
