@@ -26,7 +26,7 @@ tables: setup
 	$(PYTHON) scripts/sizing_tables.py
 
 plots: setup
-	$(PYTHON) scripts/plot_tuning.py build/signoff/esparl.sim.blocks/spec/blocks/$(CORNER) doc/plots/tuning_$(CORNER).png
+	$(PYTHON) scripts/plot_tuning.py $(wildcard build/signoff/esparl*/spec/blocks/*) doc/plots/tuning.png
 
 signoff:
 	for config in signoff/*.toml; do \

@@ -8,6 +8,7 @@ Both read the corner from signoff's SIGNOFF_* variables and print 'name = value'
 
 import argparse
 import importlib
+import json
 import math
 import sys
 import time
@@ -103,6 +104,9 @@ def blocks(bench):
     for block in BLOCKS:
         figures.update(results[block])
     table = results["vco"]["_table"]
+    record = {"corner": bench.corner.name, "window": list(window_of(results["pd"])),
+              "table": {str(band): [list(map(float, v)), list(map(float, f))] for band, (v, f) in table.items()}}
+    (Path(bench.rundir) / "tuning.json").write_text(json.dumps(record))
     window = window_of(results["pd"])
     spurs = []
     for ratio in sorted(RATIOS):

@@ -11,6 +11,7 @@ esparl.model, fitted to this corner's oscillator bench, and ten reference cycles
 transistors alone, started in lock, show the count and the sign of the correction.
 """
 
+import json
 import re
 import time
 from pathlib import Path
@@ -29,6 +30,7 @@ NSEL = {12: 0, 16: 1, 20: 2}[RATIO]
 T_REF = 1 / F_REF
 REF_LATE = 2e-9
 LOCK_TEST_LATE = 1e-9
+HANDOVER_STARTS = (-8e-9, 8e-9)
 PRERUN = 150e-9
 TAIL_CYCLES = 10
 DRIFT = 2e-12
@@ -244,11 +246,35 @@ def loop(bench, mode=None):
     figures["fd_charge_fc"] = abs(run.charge(start, stop)) * 1e15
     figures["loop_drift_ps"] = drift * 1e12
     figures["model_error_pct"] = model_error(predicted["phase_error"], run.errors)
+    pick = np.linspace(0, run.time.size - 1, min(run.time.size, 4000)).astype(int)
+    record = {"corner": bench.corner.name, "mode": mode, "run": what, "band": band, "icp_code": code,
+              "ref_edges": (run.ref_edges - enable).tolist(), "errors": run.errors.tolist(),
+              "model_errors": predicted["phase_error"].tolist(),
+              "time": (run.time[pick] - enable).tolist(), "vctrl": run.waves["v(xpll.vctrl)"][pick].tolist()}
+    (Path(bench.rundir) / "lock.json").write_text(json.dumps(record))
 
     if behavioural is None:
         figures["locked"] = locked
         figures["power_mw"] = run.power(start, stop) * 1e3
         return figures
+
+    # FD handover: starts outside the phase detector's range, either side
+    handover, charges = [], [figures["fd_charge_fc"]]
+    for late in HANDOVER_STARTS:
+        predicted = model.simulate(vctrl, late, MAX_CYCLES)
+        settle = settling_cycles(predicted["phase_error"], DRIFT, TAIL_CYCLES)
+        if settle is None:
+            raise SimulationError(f"the model does not settle from REF {late * 1e9:+.0f} ns")
+        tag = f"loop_handover_{'late' if late > 0 else 'early'}"
+        case, _, _, _ = transient(bench, tag, band, code, vctrl, behavioural, late,
+                                  min(MAX_CYCLES, settle + TAIL_CYCLES + 20) * T_REF)
+        case_locked, _ = case.locked()
+        handover.append(case_locked)
+        first, last = case.tail()
+        charges.append(abs(case.charge(first, last)) * 1e15)
+        print(f"note: {tag}: locked {case_locked}, error {np.mean(case.errors[-TAIL_CYCLES:]) * 1e12:.1f} ps")
+    figures["handover_locked"] = handover
+    figures["fd_charge_fc"] = charges
 
     # ten cycles on transistors, started in lock with REF 1 ns late
     lock_v = float(np.mean(run.waves["v(xpll.vctrl)"][run.time >= start]))
