@@ -10,4 +10,4 @@ The SKY130 models are not width-scalable at this accuracy. Narrow-width terms an
 
 ## Fix
 
-Every mirror device in the reference and in both DACs is a separate W = 1.5 um, L = 2 um instance (10 for the reference, 32 for IPD and 64 for IFD), so every ratio is a count of identical devices. The cascodes are single scaled devices, because they only set the mirror drain voltage. The bench then gives a worst code error of -0.25% at tt and -0.37% at ss, -40 C.
+Every mirror device in the reference and in both DACs is made of identical W = 1.5 um, L = 2 um units (10 for the reference, 32 for IPD and 64 for IFD), so every ratio is a count of identical devices. The units of one branch are written as one kit device with m equal to their count. The first version wrote each unit as its own instance; both versions give the same bench figures at tt to the last digit printed, and the m form takes 84 fewer devices into every loop transient. The cascodes are single scaled devices, because they only set the mirror drain voltage. The bench then gives a worst code error of -0.25% at tt and -0.37% at ss, -40 C.
