@@ -1,0 +1,129 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from esparl.blocks import loop_filter
+from esparl.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 50e-9
+
+
+def load_step():
+    table = np.loadtxt(CASES / "loop_filter_settle.csv", delimiter=",", skiprows=2)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def settle(time, traces, start=STEP):
+    return loop_filter.settling_time(time, traces, start, 1e-3, 40e-9)
+
+
+# settling
+
+def test_settling_of_a_known_exponential():
+    time, vc1, vctrl = load_step()
+    assert settle(time, [vc1]) == pytest.approx(16e-9 * np.log(450), abs=0.1e-9)
+    assert settle(time, [vctrl]) == pytest.approx(12e-9 * np.log(450), abs=0.1e-9)
+
+
+def test_settling_takes_the_slower_trace_in_either_order():
+    time, vc1, vctrl = load_step()
+    expected = 16e-9 * np.log(450)
+    assert settle(time, [vc1, vctrl]) == pytest.approx(expected, abs=0.1e-9)
+    assert settle(time, [vctrl, vc1]) == pytest.approx(expected, abs=0.1e-9)
+
+
+def test_settling_of_a_falling_step():
+    time, vc1, _ = load_step()
+    assert settle(time, [1.8 - vc1]) == pytest.approx(16e-9 * np.log(450), abs=0.1e-9)
+
+
+def test_settling_counts_from_the_step():
+    time, vc1, _ = load_step()
+    assert settle(time, [vc1], start=60e-9) == pytest.approx(16e-9 * np.log(450) - 10e-9, abs=0.1e-9)
+
+
+def test_settling_refuses_a_run_cut_short():
+    time, vc1, _ = load_step()
+    keep = time <= 120e-9
+    with pytest.raises(MeasureError):
+        settle(time[keep], [vc1[keep]])
+
+
+def test_settling_refuses_a_trace_that_never_steps():
+    time, _, _ = load_step()
+    with pytest.raises(MeasureError):
+        settle(time, [np.full_like(time, 0.9)])
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "empty", "late_step"])
+def test_settling_refuses_garbled_input(damage):
+    time, vc1, vctrl = load_step()
+    traces, start = [vc1, vctrl], STEP
+    if damage == "nan":
+        vc1 = vc1.copy()
+        vc1[300] = np.nan
+        traces = [vc1, vctrl]
+    elif damage == "short":
+        traces = [vc1[:-5], vctrl]
+    elif damage == "empty":
+        traces = []
+    else:
+        start = time[-1]
+    with pytest.raises(MeasureError):
+        loop_filter.settling_time(time, traces, start, 1e-3, 40e-9)
+
+
+# capacitance from a ramp
+
+def ramp_current(capacitance, slope, ripple=0.0):
+    time = np.linspace(0, 200e-9, 2001)
+    current = -capacitance * slope + ripple * np.sin(2 * np.pi * time / 1e-9)
+    return time, current
+
+
+def test_ramp_capacitance_of_a_known_capacitor():
+    time, current = ramp_current(32e-12, 3e6, ripple=5e-6)
+    assert loop_filter.ramp_capacitance(time, current, (50e-9, 150e-9), 3e6) == pytest.approx(32e-12, rel=1e-3)
+
+
+def test_ramp_capacitance_refuses_a_source_that_delivers_no_charge():
+    time, current = ramp_current(32e-12, 3e6)
+    with pytest.raises(MeasureError):
+        loop_filter.ramp_capacitance(time, -current, (50e-9, 150e-9), 3e6)
+    with pytest.raises(MeasureError):
+        loop_filter.ramp_capacitance(time, current, (50e-9, 150e-9), 0.0)
+    with pytest.raises(MeasureError):
+        loop_filter.ramp_capacitance(time, current, (50e-9, 250e-9), 3e6)
+
+
+# worst of several cases
+
+def test_worst_magnitude_keeps_the_sign_in_either_order():
+    assert loop_filter.worst_magnitude([1.5e-12, -4e-12, 3e-12]) == -4e-12
+    assert loop_filter.worst_magnitude([3e-12, -4e-12, 1.5e-12]) == -4e-12
+    assert loop_filter.worst_magnitude([2e-12, -1e-12]) == 2e-12
+    assert loop_filter.worst_magnitude([-1e-12, 2e-12]) == 2e-12
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, np.nan]])
+def test_worst_magnitude_refuses_empty_or_broken_input(values):
+    with pytest.raises(MeasureError):
+        loop_filter.worst_magnitude(values)
+
+
+# bench text
+
+def test_vset_drive_steps_only_the_changing_bit():
+    rising = "\n".join(loop_filter.vset_drive("st", 1, step_to=3))
+    assert "vset0_st st_src0 0 dc {1*vdd}" in rising
+    assert "vset1_st st_src1 0 pulse(0 {vdd}" in rising
+    falling = "\n".join(loop_filter.vset_drive("st", 3, step_to=1))
+    assert "vset1_st st_src1 0 pulse({vdd} 0" in falling
+
+
+def test_ramp_window_lies_on_the_ramp():
+    start, low, stop, high = loop_filter.RAMP
+    assert start < loop_filter.RAMP_WINDOW[0] < loop_filter.RAMP_WINDOW[1] < stop
+    assert low < high
