@@ -1,0 +1,152 @@
+* vco: current-starved three-stage ring with a 4-bit MIM band bank
+
+.subckt vco VCTRL EN BAND0 BAND1 BAND2 BAND3 OUT VDDA VSS
+
+* enable inverter
+xen_p ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* control voltage to current
+* lvt at W/L = 80 runs in weak inversion, so Vgs stays near 0.5 V and 1/gm is under a third of Rd
+* even at Vctrl = 0.6 V
+xvi PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+* Rd = 11.9 kOhm sets Kvco
+xrd SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
+* enable switch, Ron under 1% of the resistors
+xsw_d RD EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gain compensation
+* Two stacked lvt devices conduct from about Vctrl = 1 V (0.6 uA at tt, 3 uA at 1.2 V), which
+* offsets the ring's own compression at the top of the window (without them Kvco falls by 20%
+* there at ss). They turn on earlier when hot, where the compression is worst, and 14.7 kOhm
+* limits them above the window.
+xvs1 PB VCTRL SS1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvs2 SS1 SS1 SS2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs SS2 RD VSS sky130_fd_pr__res_high_po w=0.69 l=30
+
+* offset current
+* About 25 uA through 43 kOhm holds each band's tuning ratio to 1.3 to 1.55, so Kvco stays in the range
+* the converter trim can follow. Without it one band would span about four to one over the window.
+xro PB RO VSS sky130_fd_pr__res_high_po w=0.69 l=90
+* enable switch
+xsw_o RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bias mirrors
+* Every PMOS here and in the ring is lvt at its minimum L of 0.35 um. The standard pfet at 0.3 um
+* has |Vth| = 0.94 V (pfet gm/ID table, tt, L = 0.3) and would leave the control NMOS no drain
+* headroom at Vctrl = 1.2 V.
+* 1:6 to the starving devices
+xpb PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* off pulls wide enough to stop the ring within about 2 ns of EN falling
+xpb_off PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:6 to the starving devices
+xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* stage 1
+* Wide starving devices keep Vdsat low, so they stay saturated over more of the swing and their
+* drain charge speeds the first part of each edge (band 0 at ss gains about 15%).
+xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* inverters 4 and 8 um wide so the ring stays starved up to band 0; L = 0.3 um against flicker
+xni1 R1 R3 VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns1 VN1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+
+* stage 2
+xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xpi2 R2 R1 VP2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xni2 R2 R1 VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns2 VN2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+
+* stage 3
+xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xpi3 R3 R2 VP3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xni3 R3 R2 VN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns3 VN3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+
+* hold R1 high and R2 low while disabled
+* EN rising then starts the ring from a fixed state. Holding R1 high puts the one conflicting stage's
+* leakage through the narrower starving NMOS.
+xhold_p R1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_n R2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* band bank on R1
+* Unit 1.6 x 1.6 um (5 fF) is about 0.1 of the node's own capacitance, so bands 0 and 1 still overlap
+* by 40% at ss. The switches are small to keep their junctions off the node while open, and Ron x C
+* stays under 15 ps. Bit 3 keeps to W = 1.68 because the 3 to 5 um bin of nfet_01v8 at L = 0.15
+* fails its parameter check at ss.
+xc1_0_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1_1_0 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1_2_0 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_2_1 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_2_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_2_3 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs1_2 B1_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc1_3_0 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_1 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_2 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_4 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_5 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_6 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc1_3_7 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs1_3 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* band bank on R2
+xc2_0_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs2_0 B2_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2_1_0 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_1_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs2_1 B2_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2_2_0 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_2_1 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_2_3 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs2_2 B2_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc2_3_0 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_1 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_2 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_4 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_5 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_6 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc2_3_7 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs2_3 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* band bank on R3
+xc3_0_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs3_0 B3_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3_1_0 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_1_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs3_1 B3_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3_2_0 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_2_1 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_2_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_2_3 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs3_2 B3_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xc3_3_0 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_1 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_2 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_4 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_5 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_6 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xc3_3_7 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+xs3_3 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* output squaring
+* small, to keep the tap light; about fan-out 2 of the inverter table's 1 um size (80 ps at tt)
+xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire loads
+* ring nodes about 20 um each with the bank, bias rails about 25 um
+cw_r1 R1 VSS 2.5f
+cw_r2 R2 VSS 2.5f
+cw_r3 R3 VSS 2.5f
+cw_pb PB VSS 3f
+cw_nb NB VSS 3f
+.ends vco

@@ -1,0 +1,264 @@
+"""Bench of the vco: band table, range, overlap, gain and power."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from esparl import measure
+from esparl.spice import Bench, junction
+
+BANDS = 16
+LEVELS = 5
+DEFAULT_WINDOW = (0.6, 1.2)
+START_TIME = 14e-9
+SETTLE = 4e-9
+PERIODS = 3
+OFF_TIME = 5e-9
+OFF_CHECK = 2.5e-9
+STEPS_PER_CYCLE = 50
+FIRST_PERIOD = 0.75e-9
+PERIOD_MARGIN = 1.2
+SOURCE_EDGE = 80e-12
+VCTRL_EDGE = 100e-12
+NOMINAL_HZ = 1.0e9
+
+
+def inverter(name, output, input_, supply, wn, wp):
+    return "\n".join([
+        f"x{name}p {output} {input_} {supply} {supply} sky130_fd_pr__pfet_01v8 "
+        f"w={wp} l=0.15 {junction(wp)}",
+        f"x{name}n {output} {input_} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junction(wn)}",
+    ])
+
+
+def defines(netlist, subcircuit, depth=3):
+    """Whether the netlist, or a file it includes, defines the subcircuit."""
+    path = Path(netlist)
+    text = path.read_text(errors="replace")
+    if re.search(rf"^\s*\.subckt\s+{subcircuit}\s", text, re.I | re.M):
+        return True
+    if depth == 0:
+        return False
+    for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
+        child = path.parent / include
+        if child.suffix != ".spice" or "sky130_fd_sc" in child.name or not child.is_file():
+            continue
+        if defines(child, subcircuit, depth - 1):
+            return True
+    return False
+
+
+def level_times(period, count=LEVELS):
+    """Start and stop of each control level; the first one also holds the start-up."""
+    level = SETTLE + PERIODS * period
+    first = START_TIME + level
+    starts = [0.0] + [first + level * index for index in range(count - 1)]
+    stops = starts[1:] + [first + level * (count - 1)]
+    return list(zip(starts, stops))
+
+
+def staircase(volts, times, edge=VCTRL_EDGE):
+    points = [(0.0, volts[0])]
+    for value, (start, _) in zip(volts[1:], times[1:]):
+        points += [(start, points[-1][1]), (start + edge, value)]
+    return " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+
+
+def next_stage(netlist):
+    """div2 and out_buffer once the netlist holds them, else an inverter of about their
+    input load."""
+    lines = []
+    if defines(netlist, "div2"):
+        lines += ["xdiv2 out ck2 ck2b vddd 0 div2", "cw_ck2 ck2 0 3f", "cw_ck2b ck2b 0 3f",
+                  inverter("load_ck2", "ck2_load", "ck2", "vddd", 1.0, 2.0),
+                  inverter("load_ck2b", "ck2b_load", "ck2b", "vddd", 1.0, 2.0)]
+    else:
+        lines.append(inverter("load_div2", "div2_load", "out", "vddd", 1.0, 2.0))
+    if defines(netlist, "out_buffer"):
+        lines += ["xout out clkout vddd 0 out_buffer", "cload clkout 0 100f"]
+    else:
+        lines.append(inverter("load_buffer", "buffer_load", "out", "vddd", 0.42, 0.84))
+    return "\n".join(lines)
+
+
+def circuit(band, volts, netlist, enable=True, period=FIRST_PERIOD):
+    times = level_times(period, len(volts))
+    stop = times[-1][1]
+    if enable:
+        en_source = (f"ven en_source 0 pulse(0 {{vdd}} 0.5n {SOURCE_EDGE:.4g} {SOURCE_EDGE:.4g} "
+                     f"{stop - 0.5e-9:.6g} 1)")
+    else:
+        en_source = "ven en_source 0 0"
+    bits = "\n".join(f"rband{bit} band{bit} {'vddd' if band >> bit & 1 else '0'} 1k"
+                     for bit in range(4))
+    return "\n".join([
+        "* supplies",
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        "",
+        "* enable through a driver, low again at the end",
+        en_source,
+        "ren en_source en_in 100",
+        inverter("en1", "en_mid", "en_in", "vddd", 0.42, 0.84),
+        inverter("en2", "en", "en_mid", "vddd", 0.42, 0.84),
+        "",
+        "* control voltage through a filter-like source",
+        f"vctrl_source ctrl_source 0 pwl({staircase(volts, times)})",
+        "rctrl ctrl_source vctrl 1k",
+        "cctrl vctrl 0 150f",
+        "",
+        "* band code",
+        bits,
+        "",
+        "xdut vctrl en band0 band1 band2 band3 out vdda 0 vco",
+        "cw_out out 0 4f",
+        "",
+        "* next stage",
+        next_stage(netlist),
+    ])
+
+
+def window_frequency(time, value, level, start, stop, minimum_periods=2):
+    """Mean frequency over whole pairs of cycles between two times."""
+    edges = measure.crossings(time, value, level, "rise", after=start)
+    edges = edges[edges <= stop]
+    if edges.size < minimum_periods + 1:
+        raise measure.MeasureError(f"only {max(edges.size - 1, 0)} whole periods between "
+                                   f"{start:.3g} s and {stop:.3g} s: the oscillator is not running")
+    # div2 loads OUT differently on alternate cycles, so an odd count of periods
+    # would bias the mean by up to half a percent
+    if (edges.size - 1) % 2:
+        edges = edges[:-1]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def overlaps(ranges):
+    """Overlap of each adjacent pair of (low, high) ranges, in percent of the narrower one."""
+    ranges = [tuple(map(float, pair)) for pair in ranges]
+    if len(ranges) < 2:
+        raise measure.MeasureError("overlap needs at least two bands")
+    result = []
+    for (low_a, high_a), (low_b, high_b) in zip(ranges[:-1], ranges[1:]):
+        if not (high_a > low_a and high_b > low_b):
+            raise measure.MeasureError("a band's range is empty or reversed")
+        shared = min(high_a, high_b) - max(low_a, low_b)
+        result.append(100.0 * shared / min(high_a - low_a, high_b - low_b))
+    return result
+
+
+def gain_profile(volts, freqs):
+    """Segment slopes (Hz/V) and the slope at mid window, read between the segment centres."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 3 or volts.shape != freqs.shape:
+        raise measure.MeasureError("a gain profile needs three or more matching points")
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("control voltages must rise")
+    slopes = np.diff(freqs) / np.diff(volts)
+    centres = 0.5 * (volts[1:] + volts[:-1])
+    mid = float(np.interp(0.5 * (volts[0] + volts[-1]), centres, slopes))
+    if mid <= 0:
+        raise measure.MeasureError("the gain at mid window is not positive")
+    return slopes, mid
+
+
+def gain_spread_pct(volts, freqs):
+    """Largest departure of a segment's gain from the mid-window gain, in percent."""
+    slopes, mid = gain_profile(volts, freqs)
+    return float(np.max(np.abs(slopes / mid - 1.0)) * 100.0)
+
+
+def nearest_point(table, target):
+    """(band, index) of the table point closest to a target frequency."""
+    best = None
+    for band, (_, freqs) in table.items():
+        for index, freq in enumerate(freqs):
+            distance = abs(freq - target)
+            if best is None or distance < best[0]:
+                best = (distance, band, index)
+    if best is None:
+        raise measure.MeasureError("the band table is empty")
+    return best[1], best[2]
+
+
+def simulate_band(bench, band, volts, period=FIRST_PERIOD):
+    """Frequency and VDDA power at each control level; period is a guess of the longest
+    period, used only to size the run."""
+    times = level_times(period, len(volts))
+    stop = times[-1][1] + OFF_TIME
+    step = period / STEPS_PER_CYCLE
+    waves = bench.run(f"vco_band{band:02d}", circuit(band, volts, bench.netlist, period=period),
+                      f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+                      ["v(out)", "v(en)", "i(vdda)"])
+    time = waves["time"]
+    out = waves["v(out)"]
+    level = bench.vdd / 2
+    freqs, powers = [], []
+    for index, (start, end) in enumerate(times):
+        begin = start + (START_TIME if index == 0 else SETTLE)
+        freq = window_frequency(time, out, level, begin, end)
+        edges = measure.crossings(time, out, level, "rise", after=begin)
+        edges = edges[edges <= end]
+        freqs.append(freq)
+        powers.append(measure.supply_power(time, bench.vdd, [waves["i(vdda)"]],
+                                           edges[0], edges[-1]))
+    # one late edge is the hold devices settling the ring; two or more means it still runs
+    late = measure.crossings(time, out, level, "both", after=time[-1] - OFF_CHECK)
+    if late.size > 1:
+        raise measure.MeasureError(f"band {band}: the output still toggles with EN low")
+    return freqs, powers
+
+
+def disabled_current(bench, band, volts):
+    """Supply current with EN held low, from an operating point."""
+    waves = bench.run(f"vco_off{band:02d}", circuit(band, volts, bench.netlist, enable=False),
+                      "op", ["v(out)", "i(vdda)"])
+    out = float(waves["v(out)"][0])
+    if min(out, bench.vdd - out) > 0.1 * bench.vdd:
+        raise measure.MeasureError(f"OUT sits at {out:.3g} V with EN low, not at a rail")
+    return -float(waves["i(vdda)"][0])
+
+
+def run(bench, **given):
+    low, high = given.get("window", DEFAULT_WINDOW)
+    if not low < high:
+        raise measure.MeasureError(f"control window {low}..{high} is empty")
+    volts = list(np.linspace(low, high, LEVELS))
+    table, powers = {}, {}
+    period = FIRST_PERIOD
+    for band in range(BANDS):
+        freqs, power = simulate_band(bench, band, volts, period)
+        table[band] = (volts, freqs)
+        powers[band] = power
+        period = PERIOD_MARGIN / min(freqs)
+    off = [disabled_current(bench, band, [high]) for band in (0, BANDS - 1)]
+
+    ranges = [(min(freqs), max(freqs)) for _, freqs in table.values()]
+    spreads = [gain_spread_pct(volts, freqs) for volts, freqs in table.values()]
+    band, index = nearest_point(table, NOMINAL_HZ)
+    return {
+        "range_low_ghz": min(freqs[0] for _, freqs in table.values()) / 1e9,
+        "range_high_ghz": max(freqs[-1] for _, freqs in table.values()) / 1e9,
+        "overlap_pct": overlaps(ranges),
+        "vco_kvco_spread_pct": max(spreads),
+        "vco_kvco_mid_mhz_per_v": [gain_profile(v, f)[1] / 1e6 for v, f in table.values()],
+        "vco_power_mw": powers[band][index] * 1e3,
+        "vco_power_ghz": table[band][1][index] / 1e9,
+        "vco_off_ua": max(off) * 1e6,
+        "_table": table,
+        "_kvco_hz_per_v": {band: gain_profile(v, f)[1] for band, (v, f) in table.items()},
+    }
+
+
+def main():
+    bench = Bench.from_env()
+    for name, value in run(bench).items():
+        if name.startswith("_"):
+            continue
+        for item in (value if isinstance(value, list) else [value]):
+            print(f"{name} = {item:.6g}")
+
+
+if __name__ == "__main__":
+    main()
