@@ -20,7 +20,7 @@ import numpy as np
 
 from esparl import measure
 from esparl.bench import F_REF, band_for, block_bench, kvco_at, run_block, window_of
-from esparl.model import Filter, Loop, behavioural_vcodiv, settling_cycles
+from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, settling_cycles
 from esparl.spice import ROOT, SimulationError
 
 # Full transistor loop at tt took over 30 minutes of CPU; see doc/loop-cpu.md.
@@ -35,6 +35,7 @@ PRERUN = 150e-9
 TAIL_CYCLES = 10
 DRIFT = 2e-12
 MAX_CYCLES = 400
+MODEL_CYCLES = 1500
 TOP = ROOT / "analog" / "esparl_pll.spice"
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
 
@@ -76,7 +77,9 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
         "iiref vdd_bench IREF dc {iref_ua*1e-6}",
         f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 9.9n 20n)",
         "rref ref_src REF 50",
-        f"ven EN 0 pwl(0 0 1n 0 1.1n {vdd})",
+        # EN is high from the start, so the bias and converter mirrors begin at their operating
+        # point; their gate nodes carry several pF and would otherwise take some 300 ns to settle.
+        f"ven EN 0 {vdd}",
         f"vloop LOOP_EN 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 100e-12:.6g} {vdd})",
     ]
     codes = {"BAND": bits(band, 4), "ICP": bits(icp_code, 5), "NSEL": bits(NSEL, 2), "VSET": [0, 0]}
@@ -96,6 +99,9 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
     ]
     if behavioural is not None:
         lines.append(".ic v(xpll.xbeh.ph)=0")
+    else:
+        # one ring node held low in the operating point starts the ring at once
+        lines.append(".ic v(xpll.xvco.r1)=0")
     return "\n".join(lines) + "\n"
 
 
@@ -138,7 +144,7 @@ class Run:
     def locked(self, cycles=TAIL_CYCLES):
         errors = self.errors[-(cycles + 1):]
         counts = self.counts[-cycles:]
-        drift = np.max(np.abs(np.diff(errors)))
+        drift = abs(drift_rate(errors))
         return int(np.all(counts == RATIO) and drift < DRIFT and abs(np.mean(errors)) < 1e-9), drift
 
     def charge(self, start, stop):
@@ -223,7 +229,7 @@ def loop(bench, mode=None):
     mode = mode or DEFAULT_MODE
     setup = prepare(bench)
     band, vctrl, code, model = setup["band"], setup["vctrl"], setup["code"], setup["model"]
-    predicted = model.simulate(vctrl, REF_LATE, MAX_CYCLES)
+    predicted = model.simulate(vctrl, REF_LATE, MODEL_CYCLES)
     settle = settling_cycles(predicted["phase_error"], DRIFT, TAIL_CYCLES)
     if settle is None:
         raise SimulationError("the model does not settle within "
@@ -261,7 +267,7 @@ def loop(bench, mode=None):
     # FD handover: starts outside the phase detector's range, either side
     handover, charges = [], [figures["fd_charge_fc"]]
     for late in HANDOVER_STARTS:
-        predicted = model.simulate(vctrl, late, MAX_CYCLES)
+        predicted = model.simulate(vctrl, late, MODEL_CYCLES)
         settle = settling_cycles(predicted["phase_error"], DRIFT, TAIL_CYCLES)
         if settle is None:
             raise SimulationError(f"the model does not settle from REF {late * 1e9:+.0f} ns")

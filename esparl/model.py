@@ -204,10 +204,10 @@ class Loop:
         for index, t_ref in enumerate(ref_times[:len(vctrls)]):
             if i_falls.size == 0:
                 break
-            nearest = i_falls[np.argmin(np.abs(i_falls - t_ref))]
             # the run ends on a REF edge, whose I fall may lie past the end
-            if abs(t_ref - nearest) > T_REF / 2:
+            if t_ref > i_falls[-1] + T_REF / 2:
                 break
+            nearest = i_falls[np.argmin(np.abs(i_falls - t_ref))]
             errors.append(t_ref - nearest)
             kept.append(index)
         count = len(kept)
@@ -219,14 +219,25 @@ class Loop:
         }
 
 
+def drift_rate(errors):
+    """Least-squares slope of a run of per-cycle phase errors, in seconds a cycle; a straight
+    fit keeps a picosecond of edge-time noise from reading as drift."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 3:
+        raise ValueError("a drift needs at least three cycles")
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
+
+
 def settling_cycles(errors, drift=2e-12, window=10):
-    """First cycle after which the error drifts by less than drift a cycle for window cycles."""
+    """First cycle from which every window of `window` cycles drifts by less than `drift` a
+    cycle, or None if the run never gets there."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < window + 1:
         raise ValueError(f"{errors.size} cycles are too few for a {window}-cycle drift window")
-    steps = np.abs(np.diff(errors))
-    for start in range(steps.size - window + 1):
-        if np.all(steps[start:] < drift):
+    rates = np.array([abs(drift_rate(errors[start:start + window + 1]))
+                      for start in range(errors.size - window)])
+    for start in range(rates.size):
+        if np.all(rates[start:] < drift):
             return start
     return None
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from esparl.bench import band_for, spur_dbc
-from esparl.model import Filter, Loop, expm, settling_cycles
+from esparl.model import Filter, Loop, drift_rate, expm, settling_cycles
 from esparl.spice import SimulationError
 
 VOLTS = np.linspace(0.5, 1.3, 9)
@@ -52,11 +52,21 @@ def test_phase_step_settles_and_fd_sign():
 
 
 def test_settling_cycles_known_sequence():
-    errors = np.concatenate([np.linspace(100e-12, 10e-12, 10), np.full(15, 10e-12)])
-    assert settling_cycles(errors) == 9
+    # 10 ps a cycle down to cycle 9, flat after: the first all-flat window starts at 9,
+    # and windows reaching back into the ramp drift by 2 ps a cycle or more until 6
+    errors = np.concatenate([np.linspace(100e-12, 10e-12, 10), np.full(25, 10e-12)])
+    settled = settling_cycles(errors)
+    assert 5 <= settled <= 9
+    assert settling_cycles(-errors) == settled
     with pytest.raises(ValueError):
         settling_cycles(errors[:5])
     assert settling_cycles(np.arange(30) * 5e-12) is None
+
+
+def test_drift_rate_reads_slope_through_noise():
+    noise = np.array([1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1]) * 1.5e-12
+    assert drift_rate(noise + np.arange(11) * 1e-12) == pytest.approx(1e-12, abs=0.3e-12)
+    assert drift_rate(noise - np.arange(11) * 3e-12) == pytest.approx(-3e-12, abs=0.3e-12)
 
 
 def test_spur_known_answer():
