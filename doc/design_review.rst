@@ -102,7 +102,7 @@ run yet and stand in ``signoff/pending``.
        ``handover_locked`` and ``fd_charge_fc`` for each start.
    * - C2
      - The plan's 1.1 to 2.3 MHz are open-loop crossover figures; the closed-loop -3 dB
-       bandwidth is about 1.7 times the crossover, so a 2.3 MHz crossover misses the
+       bandwidth is 1.5 to 1.7 times the crossover, so a 2.3 MHz crossover misses the
        3 MHz limit.
      - serious
      - ``bw_mhz`` is the closed-loop -3 dB frequency (``esparl.model.Loop.margins``);

@@ -129,7 +129,7 @@ class Run:
         self.ref_edges = self.refi[keep]
         self.errors = -offsets[keep]
         if behavioural:
-            cycles = waves["v(xpll.xbeh.ph)"] * RATIO
+            cycles = (self.time / T_REF + waves["v(xpll.xbeh.ph)"]) * RATIO
             self.counts = np.diff(np.floor(np.interp(self.ref_edges, self.time, cycles)))
         else:
             vco = measure.crossings(self.time, waves["v(xpll.vco)"], level, "rise")
@@ -178,7 +178,7 @@ def align(bench, name, band, icp_code, vctrl, behavioural, late):
 def transient(bench, name, band, icp_code, vctrl, behavioural, late, stop):
     delay, enable, target = align(bench, name, band, icp_code, vctrl, behavioural, late)
     started = time.process_time()
-    step = "100p" if behavioural else "20p"
+    step = "50p" if behavioural else "20p"
     waves = bench.run(name, deck(band, icp_code, vctrl, delay, enable, behavioural),
                       f"tran {step} {enable + stop:.6g}", saves(behavioural), timeout=4 * 3600)
     return Run(waves, bench.vdd, enable, behavioural is not None), enable, target, \
@@ -215,14 +215,16 @@ def prepare(bench):
             "bandwidth": bandwidth}
 
 
-def model_error(model_errors, run_errors):
-    """RMS difference of the phase-error responses over the settling, as a share of the
-    transistor response's RMS."""
+def model_error(model_errors, run_errors, cycles=TAIL_CYCLES):
+    """RMS difference of the phase-error responses about their final values, as a share of
+    the transistor response's RMS. The model has no static offset, so the transistor run's
+    final error (its mean over the last cycles) is taken off first."""
     count = min(model_errors.size, run_errors.size)
-    if count < 20:
+    if count < 2 * cycles:
         raise SimulationError(f"only {count} cycles to compare the model with the loop")
-    difference = model_errors[:count] - run_errors[:count]
-    return 100 * float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(run_errors[:count] ** 2)))
+    response = run_errors[:count] - np.mean(run_errors[count - cycles:count])
+    difference = model_errors[:count] - response
+    return 100 * float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(response ** 2)))
 
 
 def loop(bench, mode=None):
@@ -251,11 +253,14 @@ def loop(bench, mode=None):
     figures["phase_error_ps"] = abs(float(np.mean(run.errors[-(TAIL_CYCLES + 1):]))) * 1e12
     figures["fd_charge_fc"] = abs(run.charge(start, stop)) * 1e15
     figures["loop_drift_ps"] = drift * 1e12
-    figures["model_error_pct"] = model_error(predicted["phase_error"], run.errors)
+    # the model restarts from the error that the run really began with
+    static = float(np.mean(run.errors[-(TAIL_CYCLES + 1):]))
+    compared = model.simulate(vctrl, float(run.errors[0]) - static, run.errors.size + 2)
+    figures["model_error_pct"] = model_error(compared["phase_error"], run.errors)
     pick = np.linspace(0, run.time.size - 1, min(run.time.size, 4000)).astype(int)
     record = {"corner": bench.corner.name, "mode": mode, "run": what, "band": band, "icp_code": code,
               "ref_edges": (run.ref_edges - enable).tolist(), "errors": run.errors.tolist(),
-              "model_errors": predicted["phase_error"].tolist(),
+              "model_errors": (compared["phase_error"] + static).tolist(),
               "time": (run.time[pick] - enable).tolist(), "vctrl": run.waves["v(xpll.vctrl)"][pick].tolist()}
     (Path(bench.rundir) / "lock.json").write_text(json.dumps(record))
 

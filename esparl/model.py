@@ -242,15 +242,21 @@ def settling_cycles(errors, drift=2e-12, window=10):
     return None
 
 
-def behavioural_vcodiv(name, vctrl, frequency, ratio, sharpness=150, resistance=300):
-    """Phase-domain oscillator and divider chain as an ngspice subcircuit, for the
-    settling run: the phase node counts feedback cycles, and the outputs are smooth
-    square waves of it with the edge order of qdiv2 (DIVCLK rises as I toggles)."""
-    points = ", ".join(f"{v:.5g}, {f / ratio * 1e-9:.8g}" for v, f in zip(vctrl, frequency))
+def behavioural_vcodiv(name, vctrl, frequency, ratio, sharpness=60, resistance=300):
+    """Phase-domain oscillator and divider chain as an ngspice subcircuit, for the settling
+    run. The node ph integrates only the deviation from N times the reference, in feedback
+    cycles, so it stays within a few units: a node that counted whole cycles would reach
+    hundreds, and the solver's relative tolerance would then let its phase slip by tens of
+    picoseconds. The outputs are smooth square waves with the edge order of qdiv2 (DIVCLK
+    rises as I toggles). Their edges take about 120 ps, so that a 50 ps step limit resolves
+    them; sharper edges were stepped over and the detector's charge came in 100 ps steps."""
+    rate = 1 / T_REF
+    points = ", ".join(f"{v:.5g}, {(f / ratio - rate) * 1e-9:.8g}" for v, f in zip(vctrl, frequency))
+    phase = f"({rate:.8g}*time+v(ph))"
     waves = {
-        "i_o": "sin(2*pi*v(ph))",
-        "q_o": "sin(2*pi*(v(ph)-0.25))",
-        "div_o": "sin(4*pi*v(ph))",
+        "i_o": f"sin(2*pi*{phase})",
+        "q_o": f"sin(2*pi*({phase}-0.25))",
+        "div_o": f"sin(4*pi*{phase})",
     }
     lines = [f".subckt {name} VCTRL I IB Q QB DIVCLK VDDD VSS",
              f"bph VSS ph i=pwl(v(VCTRL,VSS), {points})",
