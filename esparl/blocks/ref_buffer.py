@@ -17,8 +17,9 @@ def circuit(duty):
             + clock("ref", "ref", PERIOD, REF_DELAY, high=duty * PERIOD)
             + clock("q", "q", PERIOD, REF_DELAY - 5e-9)
             + "xdut ref q refi refl refclk VDDD 0 ref_buffer\n"
-            "* next stages: fd clocks, pd gate, logic clock tree\n"
-            "cl_refi refi 0 8f\ncl_refl refl 0 5f\ncl_refclk refclk 0 50f\n")
+            "* next stages with the top's wires: two fd clock pins and 4 fF, the pd's DN stop\n"
+            "* gates (2.84 um) and 3 fF, the logic's clock tree\n"
+            "cl_refi refi 0 8f\ncl_refl refl 0 7f\ncl_refclk refclk 0 50f\n")
 
 
 def run(bench, **given):
