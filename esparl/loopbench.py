@@ -36,6 +36,8 @@ TAIL_CYCLES = 10
 DRIFT = 2e-12
 MAX_CYCLES = 400
 MODEL_CYCLES = 1500
+TUNE_ATTEMPTS = 2
+TUNE_TOLERANCE = 1e-4
 TOP = ROOT / "analog" / "esparl_pll.spice"
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
 
@@ -155,13 +157,27 @@ class Run:
                                     start, stop)
 
 
-def align(bench, name, band, icp_code, vctrl, behavioural, late):
+def align(bench, name, band, icp_code, vctrl, behavioural, late, kvco=None):
     """Free-running prerun: returns the REF pin delay that puts REFI `late` after an I fall
-    near the end of the prerun, and the time to raise LOOP_EN."""
-    waves = bench.run(f"{name}_align", deck(band, icp_code, vctrl, 10e-9, 1.0, behavioural),
-                      f"tran 20p {PRERUN:.6g}", saves(behavioural))
-    time_axis = waves["time"]
-    level = bench.vdd / 2
+    near the end of the prerun, the time to raise LOOP_EN, and the control voltage. On the
+    transistor oscillator the prerun also measures the frequency and moves VCTRL by the
+    error over Kvco (up to two more preruns), because the tuning table is interpolated
+    between points 0.3 V apart and can be 0.5% off."""
+    for attempt in range(TUNE_ATTEMPTS + 1):
+        waves = bench.run(f"{name}_align{attempt}", deck(band, icp_code, vctrl, 10e-9, 1.0, behavioural),
+                          f"tran 20p {PRERUN:.6g}", saves(behavioural))
+        time_axis = waves["time"]
+        level = bench.vdd / 2
+        if behavioural is not None or kvco is None:
+            break
+        frequency = measure.frequency(time_axis, waves["v(xpll.vco)"], level, after=60e-9)
+        error = frequency - RATIO * F_REF
+        if abs(error) < TUNE_TOLERANCE * RATIO * F_REF:
+            break
+        if attempt == TUNE_ATTEMPTS:
+            raise SimulationError(f"{name}: the oscillator stays {error / 1e6:+.2f} MHz off 1 GHz "
+                                  f"after {TUNE_ATTEMPTS} corrections of VCTRL")
+        vctrl -= error / kvco
     ref_pin = measure.crossings(time_axis, waves["v(ref)"], level, "rise")
     refi = measure.crossings(time_axis, waves["v(xpll.refi)"], level, "rise")
     i_fall = measure.crossings(time_axis, waves["v(xpll.i)"], level, "fall", 60e-9)
@@ -172,17 +188,18 @@ def align(bench, name, band, icp_code, vctrl, behavioural, late):
     # LOOP_EN rises in Q's low phase, 10 ns ahead of I's fall
     enable = target - 10e-9
     delay = (target + late - ref_to_refi) % T_REF
-    return delay, enable, target
+    return delay, enable, target, vctrl
 
 
-def transient(bench, name, band, icp_code, vctrl, behavioural, late, stop):
-    delay, enable, target = align(bench, name, band, icp_code, vctrl, behavioural, late)
+def transient(bench, name, band, icp_code, vctrl, behavioural, late, stop, kvco=None):
+    delay, enable, target, vctrl = align(bench, name, band, icp_code, vctrl, behavioural, late, kvco)
     started = time.process_time()
     step = "50p" if behavioural else "20p"
     waves = bench.run(name, deck(band, icp_code, vctrl, delay, enable, behavioural),
                       f"tran {step} {enable + stop:.6g}", saves(behavioural), timeout=4 * 3600)
-    return Run(waves, bench.vdd, enable, behavioural is not None), enable, target, \
-        bench.cpu_seconds.get(name, time.process_time() - started)
+    run = Run(waves, bench.vdd, enable, behavioural is not None)
+    run.vctrl = vctrl
+    return run, enable, target, bench.cpu_seconds.get(name, time.process_time() - started)
 
 
 def prepare(bench):
@@ -244,7 +261,7 @@ def loop(bench, mode=None):
     volts, freqs = setup["table"]
     behavioural = behavioural_vcodiv("vcodiv_fit", volts, freqs, RATIO) if mode == "split" else None
     run, enable, target, cpu = transient(bench, f"loop_{mode}", band, code, vctrl, behavioural,
-                                         REF_LATE, cycles * T_REF)
+                                         REF_LATE, cycles * T_REF, setup["kvco"])
     locked, drift = run.locked()
     start, stop = run.tail()
     figures["loop_cpu_s"] = cpu
@@ -290,7 +307,7 @@ def loop(bench, mode=None):
     # ten cycles on transistors, started in lock with REF 1 ns late
     lock_v = float(np.mean(run.waves["v(xpll.vctrl)"][run.time >= start]))
     check, enable, target, cpu_check = transient(bench, "loop_check", band, code, lock_v, None,
-                                                 LOCK_TEST_LATE, (TAIL_CYCLES + 0.5) * T_REF)
+                                                 LOCK_TEST_LATE, (TAIL_CYCLES + 0.5) * T_REF, setup["kvco"])
     counts = check.counts[-TAIL_CYCLES:]
     vc1 = check.waves["v(xpll.vc1)"]
     begin = np.interp(enable, check.time, vc1)

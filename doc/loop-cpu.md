@@ -1,0 +1,32 @@
+# CPU time of the transistor loop
+
+The whole loop on transistors was run once at tt, on the schematic with wire loads, by
+`make loop-full CORNER=tt` (`python3 -m esparl.bench loop --mode full` under `esparl.dev`),
+one ngspice thread, on this project's 8-core build machine while other jobs shared it.
+
+| Run | Simulated | Time points | ngspice CPU |
+|---|---|---|---|
+| free-running prerun (LOOP_EN low), finds I's edges | 150 ns | 7,614 | 130 s |
+| loop from REF 2 ns late, 110 reference cycles | 2.33 us | 118,053 | 1,461 s |
+| whole bench, block runs included | | | 29 min 21 s wall |
+
+The run locked: every one of the last ten cycles held 20 oscillator cycles, the phase
+error drifted by 0.10 ps a cycle, and it settled at 88 ps with REF early; power was
+1.82 mW. The figures come from the schematic, run of 2026-12-20 at tt.
+
+## What CI runs
+
+One settling run on transistors takes 24 minutes of CPU at tt, and the loop bench needs
+three of them at each corner: from REF 2 ns late, 8 ns early and 8 ns late, the last two so
+that the frequency detector acts and hands over. That is over 70 minutes a corner, well past
+30, so CI uses the split run at every corner, as the specification allows: the three
+settling runs with the oscillator and dividers replaced by the phase-domain model fitted to
+the corner's oscillator bench, and ten reference cycles on transistors alone, started in
+lock with REF 1 ns late, which must show 20 oscillator cycles in each reference cycle and a
+falling VC1. The whole transistor loop stays a make target, `make loop-full`, whose results
+are recorded here.
+
+In that first run the preset VCTRL, read from the oscillator bench's five-point table, gave
+1.0054 GHz instead of 1.0 GHz, so the run began with a 5 MHz frequency error as well as the
+phase step. The loop bench now measures the frequency in the prerun and corrects VCTRL
+before the loop is released.
