@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and
-the plan, and who worked concrete cases through it. A second reading of the plan and the
-specification added cases C1 to C3. Each row gives the failing case, how bad it is, what
-was changed, and the run or test that now covers it. Rows marked *open* have no covering
+The plan was reviewed before design work against the specification alone, by working
+concrete cases through it (R1 to R10). A second reading of the plan and the specification
+added cases C1 to C3. Each row gives the failing case, how bad it is, what was changed,
+and the run or test that now covers it. Rows marked *open* have no covering
 run yet and stand in ``signoff/pending``.
 
 .. list-table::

@@ -18,13 +18,11 @@ PHASES_NS = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
 LOCK_PHASES_NS = (-1.0, 1.0)
 VCP_HOLD = 0.9
 
-# loop filter when analog/ has none: kit resistors at w=0.35 and MIM squares
+# the loop filter as next stage, VSET off; 55 fF on VCTRL stands for the oscillator's input
+# and the top-level wire
 FILTER = """
-xr1 {vcp} {n}_r1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.3
-xc1 {n}_r1 VSS sky130_fd_pr__cap_mim_m3_1 w=126 l=126
-xc2 {vcp} VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-xr3 {vcp} {n}_out VSS sky130_fd_pr__res_high_po w=0.35 l=17.3
-xc3 {n}_out VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xlf {vcp} {n}_r1 {n}_out VSS VSS VDDA VSS loop_filter
+cl_{n}_vco {n}_out VSS 55f
 """
 
 
