@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from esparl import measure
-from esparl.bench import F_REF, band_for, block_bench, kvco_at, run_block, window_of
+from esparl.bench import F_REF, band_for, kvco_at, run_block, window_of
 from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, settling_cycles
 from esparl.spice import ROOT, SimulationError
 

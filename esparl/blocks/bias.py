@@ -3,7 +3,8 @@
 import numpy as np
 
 from esparl import measure
-from esparl.spice import Bench, junction
+from esparl.blocks import standalone
+from esparl.spice import junction
 
 CODES = 32
 MID_CODE = 16
@@ -194,12 +195,5 @@ def run(bench, **given):
     return figures
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from esparl import measure
-from esparl.spice import Bench, junction
+from esparl.blocks import standalone
+from esparl.spice import junction
 
 FMAX_LIST_GHZ = (1.0, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 FMIN_LIST_GHZ = (1.0, 0.8, 0.6, 0.5, 0.4, 0.3, 0.2)
@@ -174,12 +175,5 @@ def run(bench, **given):
     }
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)

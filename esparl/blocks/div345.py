@@ -3,7 +3,8 @@
 import numpy as np
 
 from esparl import measure
-from esparl.spice import ROOT, Bench, junction
+from esparl.blocks import standalone
+from esparl.spice import ROOT, junction
 from esparl.stimulus import DRIVER, clock
 
 RATIOS = {0: 3, 1: 4, 2: 5, 3: 5}
@@ -252,12 +253,5 @@ def run(bench, **given):
     }
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)

@@ -3,7 +3,8 @@
 import numpy as np
 
 from esparl import measure
-from esparl.spice import Bench, junction
+from esparl.blocks import standalone
+from esparl.spice import junction
 
 SETTLE_TOLERANCE = 1e-3
 STEP_AT = 50e-9
@@ -229,14 +230,5 @@ def run(bench, **given):
     }
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        if name.startswith("_"):
-            continue
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)

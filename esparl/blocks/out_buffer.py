@@ -3,7 +3,7 @@
 import numpy as np
 
 from esparl import measure
-from esparl.spice import Bench
+from esparl.blocks import standalone
 from esparl.stimulus import DRIVER, clock, supplies
 
 PERIOD = 1e-9
@@ -31,12 +31,5 @@ def run(bench, **given):
     }
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)

@@ -3,7 +3,8 @@
 import numpy as np
 
 from esparl import measure
-from esparl.spice import Bench, junction
+from esparl.blocks import standalone
+from esparl.spice import junction
 
 NOMINAL_MHZ = 100.0
 FREQUENCIES_MHZ = (10, 80, 100, 130, 400, 800)
@@ -213,12 +214,5 @@ def run(bench, **given):
     }
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)

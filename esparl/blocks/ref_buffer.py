@@ -3,7 +3,8 @@
 import numpy as np
 
 from esparl import measure
-from esparl.spice import Bench, SimulationError
+from esparl.blocks import standalone
+from esparl.spice import SimulationError
 from esparl.stimulus import DRIVER, clock, supplies
 
 PERIOD = 20e-9
@@ -55,12 +56,5 @@ def run(bench, **given):
     }
 
 
-def main():
-    bench = Bench.from_env()
-    for name, value in run(bench).items():
-        for item in (value if isinstance(value, list) else [value]):
-            print(f"{name} = {item:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    standalone(run)
