@@ -307,7 +307,10 @@ def loop(bench, mode=None):
     # ten cycles on transistors, started in lock with REF 1 ns late
     lock_v = float(np.mean(run.waves["v(xpll.vctrl)"][run.time >= start]))
     check, enable, target, cpu_check = transient(bench, "loop_check", band, code, lock_v, None,
-                                                 LOCK_TEST_LATE, (TAIL_CYCLES + 0.5) * T_REF, setup["kvco"])
+                                                 LOCK_TEST_LATE, (TAIL_CYCLES + 1.5) * T_REF, setup["kvco"])
+    if check.ref_edges.size < TAIL_CYCLES + 1:
+        raise SimulationError(f"the transistor check holds {check.ref_edges.size} REF edges, "
+                              f"fewer than {TAIL_CYCLES + 1}")
     counts = check.counts[-TAIL_CYCLES:]
     vc1 = check.waves["v(xpll.vc1)"]
     begin = np.interp(enable, check.time, vc1)
