@@ -274,11 +274,12 @@ def loop(bench, mode=None):
     static = float(np.mean(run.errors[-(TAIL_CYCLES + 1):]))
     compared = model.simulate(vctrl, float(run.errors[0]) - static, run.errors.size + 2)
     figures["model_error_pct"] = model_error(compared["phase_error"], run.errors)
-    pick = np.linspace(0, run.time.size - 1, min(run.time.size, 4000)).astype(int)
+    vctrl_cycle = [measure.mean(run.time, run.waves["v(xpll.vctrl)"], first, last)
+                   for first, last in zip(run.ref_edges[:-1], run.ref_edges[1:])]
     record = {"corner": bench.corner.name, "mode": mode, "run": what, "band": band, "icp_code": code,
               "ref_edges": (run.ref_edges - enable).tolist(), "errors": run.errors.tolist(),
               "model_errors": (compared["phase_error"] + static).tolist(),
-              "time": (run.time[pick] - enable).tolist(), "vctrl": run.waves["v(xpll.vctrl)"][pick].tolist()}
+              "time": (run.ref_edges[1:] - enable).tolist(), "vctrl": vctrl_cycle}
     (Path(bench.rundir) / "lock.json").write_text(json.dumps(record))
 
     if behavioural is None:

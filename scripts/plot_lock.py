@@ -23,9 +23,9 @@ def main(folder, out):
     top.set_ylabel("REF minus I fall (ps)")
     top.legend(fontsize=7)
     top.grid(True, alpha=0.3)
-    bottom.plot(np.array(record["time"]) * 1e6, record["vctrl"], linewidth=0.8)
+    bottom.plot(np.array(record["time"]) * 1e6, record["vctrl"], ".-", markersize=2, linewidth=0.8)
     bottom.set_xlabel("time from LOOP_EN (us)")
-    bottom.set_ylabel("VCTRL (V)")
+    bottom.set_ylabel("VCTRL, cycle mean (V)")
     bottom.grid(True, alpha=0.3)
     figure.suptitle(f"Esparl lock from REF 2 ns late, 1.0 GHz, {record['corner']} "
                     f"(band {record['band']}, ICP {record['icp_code']}), schematic", fontsize=9)

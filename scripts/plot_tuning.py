@@ -15,8 +15,11 @@ def main(folders, out):
                                 squeeze=False)
     for axis, folder in zip(axes[0], folders):
         record = json.loads((Path(folder) / "tuning.json").read_text())
-        for band, (volts, freqs) in sorted(record["table"].items(), key=lambda item: int(item[0])):
-            axis.plot(volts, [f / 1e9 for f in freqs], linewidth=0.9, label=band if int(band) % 5 == 0 else None)
+        bands = sorted(record["table"].items(), key=lambda item: int(item[0]))
+        for band, (volts, freqs) in bands:
+            axis.plot(volts, [f / 1e9 for f in freqs], linewidth=0.9,
+                      color=plt.cm.viridis(int(band) / max(1, len(bands) - 1)),
+                      label=band if int(band) % 5 == 0 else None)
         for volts in record["window"]:
             axis.axvline(volts, color="grey", linestyle=":", linewidth=0.8)
         for target in (0.6, 1.0):
