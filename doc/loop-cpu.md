@@ -6,17 +6,21 @@ one ngspice thread, on this project's 8-core build machine while other jobs shar
 
 | Run | Simulated | Time points | ngspice CPU |
 |---|---|---|---|
-| free-running prerun (LOOP_EN low), finds I's edges | 150 ns | 7,614 | 130 s |
-| loop from REF 2 ns late, 110 reference cycles | 2.33 us | 118,053 | 1,461 s |
-| whole bench, block runs included | | | 29 min 21 s wall |
+| first run: free-running prerun (LOOP_EN low), finds I's edges | 150 ns | 7,614 | 130 s |
+| first run: loop from REF 2 ns late, 110 reference cycles | 2.33 us | 118,053 | 1,461 s |
+| first run: whole bench, block runs included | | | 29 min 21 s wall |
+| second run: two preruns, the second after the VCTRL correction | 2 x 150 ns | 7,614 and 7,604 | about 260 s |
+| second run: loop from REF 2 ns late, 110 reference cycles | 2.33 us | 118,088 | 1,598 s |
+| second run: whole bench, block runs included | | | 32 min 51 s wall |
 
-The run locked: every one of the last ten cycles held 20 oscillator cycles, the phase
-error drifted by 0.10 ps a cycle, and it settled at 88 ps with REF early; power was
-1.82 mW. The figures come from the schematic, run of 2026-12-20 at tt.
+Both runs locked: every one of the last ten cycles held 20 oscillator cycles and the phase
+error drifted by under 0.5 ps a cycle. The second run, which started on 1.0 GHz, settled at
+105 ps with REF early, drew 1.82 mW, and differed from the sampled model by 9.3% RMS on the
+phase-step response (`doc/plots/lock_tt_full.png`). The figures come from the schematic, at tt.
 
 ## What CI runs
 
-One settling run on transistors takes 24 minutes of CPU at tt, and the loop bench needs
+One settling run on transistors takes 24 to 27 minutes of CPU at tt, and the loop bench needs
 three of them at each corner: from REF 2 ns late, 8 ns early and 8 ns late, the last two so
 that the frequency detector acts and hands over. That is over 70 minutes a corner, well past
 30, so CI uses the split run at every corner, as the specification allows: the three
@@ -26,7 +30,7 @@ lock with REF 1 ns late, which must show 20 oscillator cycles in each reference 
 falling VC1. The whole transistor loop stays a make target, `make loop-full`, whose results
 are recorded here.
 
-In that first run the preset VCTRL, read from the oscillator bench's five-point table, gave
+In the first run the preset VCTRL, read from the oscillator bench's five-point table, gave
 1.0054 GHz instead of 1.0 GHz, so the run began with a 5 MHz frequency error as well as the
 phase step. The loop bench now measures the frequency in the prerun and corrects VCTRL
-before the loop is released.
+before the loop is released, as the second run did.
