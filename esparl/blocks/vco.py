@@ -23,6 +23,7 @@ PERIOD_MARGIN = 1.2
 SOURCE_EDGE = 80e-12
 VCTRL_EDGE = 100e-12
 NOMINAL_HZ = 1.0e9
+RETRIES = 3
 
 
 def inverter(name, output, input_, supply, wn, wp):
@@ -229,7 +230,16 @@ def run(bench, **given):
     table, powers = {}, {}
     period = FIRST_PERIOD
     for band in range(BANDS):
-        freqs, power = simulate_band(bench, band, volts, period)
+        # Near the bottom of a wide window a slow band can run under the guessed rate, so
+        # too few periods fit its levels: run it again with each level twice as long.
+        for attempt in range(RETRIES + 1):
+            try:
+                freqs, power = simulate_band(bench, band, volts, period)
+                break
+            except measure.MeasureError as error:
+                if "not running" not in str(error) or attempt == RETRIES:
+                    raise
+                period *= 2
         table[band] = (volts, freqs)
         powers[band] = power
         period = PERIOD_MARGIN / min(freqs)
