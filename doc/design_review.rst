@@ -52,8 +52,9 @@ run yet and stand in ``signoff/pending``.
      - serious
      - Degenerated control device (Kvco within +/-15% over the window), bracketing band
        and a chord on the target's side.
-     - ``blocks``: ``vco_kvco_spread_pct``. The trim itself comes with the logic and is
-       *open*.
+     - ``blocks``: ``vco_kvco_spread_pct``, which holds 15% only between 0.6 and 1.2 V and
+       reaches 46% over the whole 1% window at tt (*open*). The trim itself comes with the
+       logic and is *open*.
    * - R6
      - VSET forced Vctrl through R1 and R3, a 1.2 us time constant against 8 settling
        cycles, so the trim saw 0.61 of the step and set Icp 1.64 times high.
