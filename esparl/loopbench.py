@@ -37,7 +37,7 @@ DRIFT = 2e-12
 MAX_CYCLES = 400
 MODEL_CYCLES = 1500
 TUNE_ATTEMPTS = 2
-TUNE_TOLERANCE = 1e-4
+TUNE_TOLERANCE = 3e-4
 TOP = ROOT / "analog" / "esparl_pll.spice"
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
 
@@ -130,12 +130,16 @@ class Run:
         keep = np.abs(offsets) < T_REF / 2
         self.ref_edges = self.refi[keep]
         self.errors = -offsets[keep]
+        # oscillator cycles in each feedback cycle, between the I falls that meet the REF
+        # edges; counting between REF edges instead would read 19 or 21 whenever the loop's
+        # correction slides an oscillator edge across a REF edge
+        feedback = self.ref_edges - self.errors
         if behavioural:
             cycles = (self.time / T_REF + waves["v(xpll.xbeh.ph)"]) * RATIO
-            self.counts = np.diff(np.floor(np.interp(self.ref_edges, self.time, cycles)))
+            self.counts = np.round(np.diff(np.interp(feedback, self.time, cycles)))
         else:
             vco = measure.crossings(self.time, waves["v(xpll.vco)"], level, "rise")
-            self.counts = np.diff(np.searchsorted(vco, self.ref_edges))
+            self.counts = np.diff(np.searchsorted(vco, feedback))
 
     def tail(self, cycles=TAIL_CYCLES):
         if self.errors.size < cycles + 1:
