@@ -28,6 +28,7 @@ def main(folders, out):
         axis.set_xlabel("VCTRL (V)")
         axis.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz)")
+    figure.suptitle("Oscillator bands over the converter's 1% window (dotted), blocks bench", fontsize=9)
     axes[0][0].legend(title="band", fontsize=7)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
