@@ -136,6 +136,9 @@ class Bench:
             f".include {self.header}",
             f".include {self.netlist}",
             circuit.strip(),
+            # keep only the vectors that the bench reads: a long loop run that keeps every
+            # node grows to a gigabyte and runs two to three times slower
+            f".save {saves}",
             f".options {options}" if options else "",
             ".control",
             "set num_threads=1",

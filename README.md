@@ -22,13 +22,24 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with wire loads and junction areas; no block is
+drawn yet. The blocks and loop figures come from the CI run of `signoff run
+signoff/esparl.toml` (`.ci/run`) on this revision; the whole transistor loop at tt comes from
+`make loop-full` (`doc/loop-cpu.md`). The model rows, jitter, the logic and the layout are not
+built yet and stand in `signoff/pending`, so the run ends SIGNOFF OPEN, not signed off.
+`doc/datasheet.md` gives every row at every corner.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+RESULT_ROWS
+
+![Lock of the whole transistor loop at tt](doc/plots/lock_tt_full.png)
 
 ## Running it
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
-    make loop     # main job: the loop bench at tt through signoff, and doc/plots/lock_tt.png
+    make loop     # main job: the loop bench at tt through signoff (about 40 minutes), and doc/plots/lock_tt.png
     make test     # installs the Python packages and passes the tests
 
 `.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`, and
@@ -38,7 +49,7 @@ the specification on the project's own benches. Its last line is the verdict, an
 `SIGNOFF OPEN`, which is not a sign-off.
 
 Other targets: `make tables` rebuilds the gm/ID and inverter-delay tables in `doc/sizing`,
-`make loop-full` runs the whole transistor loop at one corner (about an hour, see
+`make loop-full` runs the whole transistor loop at one corner (about 33 minutes at tt, see
 `doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last blocks run.
 `python3 scripts/swap.py` closes the loop on behavioural blocks and swaps in one transistor
 block at a time.
