@@ -23,15 +23,28 @@ hand-written SPICE subcircuit of kit devices.
 ## Results
 
 Every figure below is from the schematic with wire loads and junction areas; no block is
-drawn yet. The blocks and loop figures come from the CI run of `signoff run
-signoff/esparl.toml` (`.ci/run`) on this revision; the whole transistor loop at tt comes from
+drawn yet. The blocks and loop figures come from a clean-clone run of `.ci/run`
+(`signoff run signoff/esparl.toml`) before the last change, on a machine that ran about 2.5
+times slower than earlier in the day: there the ss loop bench passed its 90-minute limit in
+its last transistor check and gave no figures, so the limit is now 110 minutes; the whole transistor loop at tt comes from
 `make loop-full` (`doc/loop-cpu.md`). The model rows, jitter, the logic and the layout are not
 built yet and stand in `signoff/pending`, so the run ends SIGNOFF OPEN, not signed off.
-`doc/datasheet.md` gives every row at every corner.
+`python3 scripts/datasheet.py build/signoff/esparl/spec/values.csv doc/datasheet.md` writes the
+datasheet of every row at every corner from a whole run; it is not committed yet, because
+the last whole run timed out at ss.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-RESULT_ROWS
+| Lowest band at the window's low end (GHz) | <= 0.6 | 0.305 | 0.232 | 0.434 | blocks |
+| Highest band at the window's high end (GHz) | >= 1.0 | 2.10 | 1.53 | 2.81 | blocks |
+| Smallest adjacent-band overlap (%) | >= 15 | 71.7 | 64.6 | 80.2 | blocks |
+| Reference spur, worst N (dBc) | <= -32 | -43.2 | -42.9 | -39.9 | blocks |
+| Loop locks from REF 2 ns late, with the transistor check | 1 | 1 | timed out | 1 | loop, split run |
+| Handover from REF 8 ns early and 8 ns late | 1 | 1, 1 | timed out | 1, 1 | loop, settling runs |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0004 | timed out | 0.016 | loop, settling runs |
+| Static phase error, magnitude (ps) | <= 300 at ss | 76 | timed out | 57 | loop, settling run |
+| Model against the loop on the phase step (%) | <= 20 | 12.5 | timed out | 11.4 | loop, settling run |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.74 | - | 2.16 | loop, transistor check |
 
 ![Lock of the whole transistor loop at tt](doc/plots/lock_tt_full.png)
 

@@ -34,3 +34,12 @@ In the first run the preset VCTRL, read from the oscillator bench's five-point t
 1.0054 GHz instead of 1.0 GHz, so the run began with a 5 MHz frequency error as well as the
 phase step. The loop bench now measures the frequency in the prerun and corrects VCTRL
 before the loop is released, as the second run did.
+
+## CI time
+
+A clean-clone run of `.ci/run` took about 96 minutes on this machine while it ran about 2.5
+times slower than earlier in the day (a 23 s bench took 45 s). The blocks bench took about
+15 minutes a corner and the loop bench 70 to 96 minutes; at ss the loop bench passed its
+90-minute limit during its last transistor check. Two changes followed without a further
+whole run: the runner now saves only the vectors a bench reads (the long loop runs had
+grown to about 1 GB each), and the loop bench's limit is 110 minutes.
