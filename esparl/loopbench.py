@@ -248,16 +248,22 @@ def model_error(model_errors, run_errors, cycles=TAIL_CYCLES):
     return 100 * float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(response ** 2)))
 
 
+def planned_cycles(model, vctrl, late):
+    """The model's settling cycle from a start with REF `late`, and the transistor run's
+    length: settling, the ten judged cycles and 20 more, at most MAX_CYCLES."""
+    predicted = model.simulate(vctrl, late, MODEL_CYCLES)
+    settle = settling_cycles(predicted["phase_error"], DRIFT, TAIL_CYCLES)
+    if settle is None:
+        raise SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles from REF "
+                              f"{late * 1e9:+.0f} ns; the transistor run would not either")
+    return settle, min(MAX_CYCLES, settle + TAIL_CYCLES + 20)
+
+
 def loop(bench, mode=None):
     mode = mode or DEFAULT_MODE
     setup = prepare(bench)
     band, vctrl, code, model = setup["band"], setup["vctrl"], setup["code"], setup["model"]
-    predicted = model.simulate(vctrl, REF_LATE, MODEL_CYCLES)
-    settle = settling_cycles(predicted["phase_error"], DRIFT, TAIL_CYCLES)
-    if settle is None:
-        raise SimulationError("the model does not settle within "
-                              f"{MAX_CYCLES} cycles; the transistor run would not either")
-    cycles = min(MAX_CYCLES, settle + TAIL_CYCLES + 20)
+    settle, cycles = planned_cycles(model, vctrl, REF_LATE)
     print(f"note: band {band}, VCTRL {vctrl:.4f} V, ICP code {code}, Kvco {setup['kvco'] / 1e6:.1f} MHz/V, "
           f"model crossover {setup['crossover'] / 1e6:.2f} MHz, margin {setup['margin']:.1f} deg, "
           f"-3 dB {setup['bandwidth'] / 1e6:.2f} MHz, settles in {settle} cycles")
@@ -271,11 +277,11 @@ def loop(bench, mode=None):
     figures["loop_cpu_s"] = cpu
     what = "settling run, behavioural oscillator and dividers" if behavioural else "transistor loop"
     print(f"note: locked, phase_error_ps, fd_charge_fc and model_error_pct come from the {what}")
-    figures["phase_error_ps"] = abs(float(np.mean(run.errors[-(TAIL_CYCLES + 1):]))) * 1e12
+    static = float(np.mean(run.errors[-(TAIL_CYCLES + 1):]))
+    figures["phase_error_ps"] = abs(static) * 1e12
     figures["fd_charge_fc"] = abs(run.charge(start, stop)) * 1e15
     figures["loop_drift_ps"] = drift * 1e12
     # the model restarts from the error that the run really began with
-    static = float(np.mean(run.errors[-(TAIL_CYCLES + 1):]))
     compared = model.simulate(vctrl, float(run.errors[0]) - static, run.errors.size + 2)
     figures["model_error_pct"] = model_error(compared["phase_error"], run.errors)
     vctrl_cycle = [measure.mean(run.time, run.waves["v(xpll.vctrl)"], first, last)
@@ -294,13 +300,9 @@ def loop(bench, mode=None):
     # FD handover: starts outside the phase detector's range, either side
     handover, charges = [], [figures["fd_charge_fc"]]
     for late in HANDOVER_STARTS:
-        predicted = model.simulate(vctrl, late, MODEL_CYCLES)
-        settle = settling_cycles(predicted["phase_error"], DRIFT, TAIL_CYCLES)
-        if settle is None:
-            raise SimulationError(f"the model does not settle from REF {late * 1e9:+.0f} ns")
+        _, case_cycles = planned_cycles(model, vctrl, late)
         tag = f"loop_handover_{'late' if late > 0 else 'early'}"
-        case, _, _, _ = transient(bench, tag, band, code, vctrl, behavioural, late,
-                                  min(MAX_CYCLES, settle + TAIL_CYCLES + 20) * T_REF)
+        case, _, _, _ = transient(bench, tag, band, code, vctrl, behavioural, late, case_cycles * T_REF)
         case_locked, _ = case.locked()
         handover.append(case_locked)
         first, last = case.tail()

@@ -1,5 +1,10 @@
 """Bench stimulus: clocks through a kit-transistor driver, so every edge has a real source."""
 
+import re
+from pathlib import Path
+
+from esparl.spice import junction
+
 DRIVER = """
 .subckt bench_driver IN OUT VDD VSS
 xm1 mid IN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,3 +31,28 @@ def supplies(*names):
     lines = ["vvdd_bench vdd_bench 0 {vdd}"]
     lines += [f"v{name.lower()} {name} 0 {{vdd}}" for name in names]
     return "\n".join(lines) + "\n"
+
+
+def inverter(name, output, input_, supply, wn, wp):
+    return "\n".join([
+        f"x{name}p {output} {input_} {supply} {supply} sky130_fd_pr__pfet_01v8 "
+        f"w={wp} l=0.15 {junction(wp)}",
+        f"x{name}n {output} {input_} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junction(wn)}",
+    ])
+
+
+def defines(netlist, subcircuit, depth=3):
+    """Whether the netlist, or a file it includes, defines the subcircuit."""
+    path = Path(netlist)
+    text = path.read_text(errors="replace")
+    if re.search(rf"^\s*\.subckt\s+{subcircuit}\s", text, re.I | re.M):
+        return True
+    if depth == 0:
+        return False
+    for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
+        child = path.parent / include
+        if child.suffix != ".spice" or "sky130_fd_sc" in child.name or not child.is_file():
+            continue
+        if defines(child, subcircuit, depth - 1):
+            return True
+    return False

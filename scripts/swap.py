@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from esparl import dev, loopbench  # noqa: E402
-from esparl.model import behavioural_vcodiv, settling_cycles  # noqa: E402
+from esparl.model import behavioural_vcodiv  # noqa: E402
 from esparl.spice import Bench, Corner, SimulationError  # noqa: E402
 
 ORDER = ["bias", "loop_filter", "ref_buffer", "pd", "fd"]
@@ -51,9 +51,7 @@ def main():
 
     setup = loopbench.prepare(Bench(header, full, base / "blocks", corner))
     band, vctrl, code, model = setup["band"], setup["vctrl"], setup["code"], setup["model"]
-    predicted = model.simulate(vctrl, loopbench.REF_LATE, loopbench.MAX_CYCLES)
-    settle = settling_cycles(predicted["phase_error"], loopbench.DRIFT, loopbench.TAIL_CYCLES)
-    cycles = min(loopbench.MAX_CYCLES, settle + loopbench.TAIL_CYCLES + 20)
+    _, cycles = loopbench.planned_cycles(model, vctrl, loopbench.REF_LATE)
     volts, freqs = setup["table"]
     behavioural = behavioural_vcodiv("vcodiv_fit", volts, freqs, loopbench.RATIO)
 

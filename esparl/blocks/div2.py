@@ -1,13 +1,10 @@
 """Bench of div2, the TSPC divide-by-2 behind the oscillator."""
 
-import re
-from pathlib import Path
-
 import numpy as np
 
 from esparl import measure
 from esparl.blocks import standalone
-from esparl.spice import junction
+from esparl.stimulus import defines, inverter
 
 FMAX_LIST_GHZ = (1.0, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 FMIN_LIST_GHZ = (1.0, 0.8, 0.6, 0.5, 0.4, 0.3, 0.2)
@@ -16,30 +13,6 @@ OUTPUT_CYCLES = 20
 SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 50
 SOURCE_EDGE = 50e-12
-
-
-def inverter(name, output, input_, supply, wn, wp):
-    return "\n".join([
-        f"x{name}p {output} {input_} {supply} {supply} sky130_fd_pr__pfet_01v8 "
-        f"w={wp} l=0.15 {junction(wp)}",
-        f"x{name}n {output} {input_} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junction(wn)}",
-    ])
-
-
-def defines(netlist, subcircuit, depth=3):
-    """Whether the netlist, or a file it includes, defines the subcircuit."""
-    text = Path(netlist).read_text(errors="replace")
-    if re.search(rf"^\s*\.subckt\s+{subcircuit}\s", text, re.I | re.M):
-        return True
-    if depth == 0:
-        return False
-    for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
-        path = Path(netlist).parent / include
-        if path.suffix != ".spice" or "sky130_fd_sc" in path.name or not path.is_file():
-            continue
-        if defines(path, subcircuit, depth - 1):
-            return True
-    return False
 
 
 def next_stage(netlist):

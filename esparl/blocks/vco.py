@@ -1,13 +1,10 @@
 """Bench of the vco: band table, range, overlap, gain and power."""
 
-import re
-from pathlib import Path
-
 import numpy as np
 
 from esparl import measure
 from esparl.blocks import standalone
-from esparl.spice import junction
+from esparl.stimulus import defines, inverter
 
 BANDS = 16
 LEVELS = 5
@@ -24,31 +21,6 @@ SOURCE_EDGE = 80e-12
 VCTRL_EDGE = 100e-12
 NOMINAL_HZ = 1.0e9
 RETRIES = 3
-
-
-def inverter(name, output, input_, supply, wn, wp):
-    return "\n".join([
-        f"x{name}p {output} {input_} {supply} {supply} sky130_fd_pr__pfet_01v8 "
-        f"w={wp} l=0.15 {junction(wp)}",
-        f"x{name}n {output} {input_} 0 0 sky130_fd_pr__nfet_01v8 w={wn} l=0.15 {junction(wn)}",
-    ])
-
-
-def defines(netlist, subcircuit, depth=3):
-    """Whether the netlist, or a file it includes, defines the subcircuit."""
-    path = Path(netlist)
-    text = path.read_text(errors="replace")
-    if re.search(rf"^\s*\.subckt\s+{subcircuit}\s", text, re.I | re.M):
-        return True
-    if depth == 0:
-        return False
-    for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
-        child = path.parent / include
-        if child.suffix != ".spice" or "sky130_fd_sc" in child.name or not child.is_file():
-            continue
-        if defines(child, subcircuit, depth - 1):
-            return True
-    return False
 
 
 def level_times(period, count=LEVELS):
