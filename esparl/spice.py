@@ -128,11 +128,13 @@ class Bench:
     def vdd(self):
         return self.corner.vdd
 
-    def deck(self, name, circuit, analysis, save, options=""):
+    def deck(self, name, circuit, analysis, save, options="", preamble=""):
         raw = self.rundir / f"{name}.raw"
         saves = " ".join(save)
         lines = [
             f"* esparl {name} at {self.corner.name}",
+            # ahead of the header: ngspice keeps the first .option seed of a deck
+            preamble.strip(),
             f".include {self.header}",
             f".include {self.netlist}",
             circuit.strip(),
@@ -144,6 +146,7 @@ class Bench:
             "set num_threads=1",
             "set filetype=binary",
             f"{analysis}",
+            "rusage all",
             f"write {raw} {saves}",
             "quit",
             ".endc",
@@ -152,11 +155,11 @@ class Bench:
         ]
         return "\n".join(line for line in lines if line != ""), raw
 
-    def run(self, name, circuit, analysis, save, options="", timeout=3600):
+    def run(self, name, circuit, analysis, save, options="", timeout=3600, preamble=""):
         """Run one deck in its own folder; return its vectors or raise SimulationError."""
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
             raise SimulationError(f"bad run name {name!r}")
-        text, raw = self.deck(name, circuit, analysis, save, options)
+        text, raw = self.deck(name, circuit, analysis, save, options, preamble)
         deck = self.rundir / f"{name}.sp"
         log = self.rundir / f"{name}.log"
         deck.write_text(text)
