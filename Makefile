@@ -3,13 +3,25 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup test loop loop-full tables plots signoff clean
+.PHONY: setup test rtl logic loop loop-full tables plots signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# esparl_ctrl: lint, synthesis without latches, and an Icarus build
+RTL := $(sort $(wildcard rtl/*.sv))
+rtl:
+	mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module esparl_ctrl $(RTL)
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL); synth -top esparl_ctrl; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
+	iverilog -g2012 -s esparl_ctrl -o build/rtl/esparl_ctrl.vvp $(RTL)
+
+logic: setup rtl
+	signoff sim signoff/esparl.toml logic
 
 # main job: the loop at one corner through signoff, then its lock transient plot
 loop: setup

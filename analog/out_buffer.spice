@@ -6,8 +6,11 @@
 .subckt out_buffer IN CLKOUT VDDD VSS
 
 * first stage
-* minimum size keeps the load on the ring node low
-xm1 s1 IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* small to keep the load on the ring node low
+* The PMOS of stages 1 and 3 carry every rising edge of CLKOUT. At 2:1 to their NMOS the duty fell
+* to 46% at ss and -40 C, so they are about 2.2 times the NMOS, which centres the duty between ss
+* cold (48%) and ss hot (52.5%).
+xm1 s1 IN VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
 xm2 s1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
@@ -15,8 +18,8 @@ xm3 s2 s1 VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58
 xm4 s2 s1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output stage
-* two fingers each; drives 100 fF with about 40 ps edges at tt
-xm5 CLKOUT s2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* two fingers each; drives 100 fF with a 20 to 80% rise of about 80 ps at tt
+xm5 CLKOUT s2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=2 ad=3.132 as=3.132 pd=22.76 ps=22.76
 xm6 CLKOUT s2 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 
 * wire loads

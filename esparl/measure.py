@@ -144,3 +144,42 @@ def worst(values, key=max):
     if not values:
         raise MeasureError("no cases to choose from")
     return key(values)
+
+
+def exponential_tail(values, time_constants):
+    """Least-squares fit of values[k] = final + amplitude * exp(-k / tau), tau searched over
+    the given candidates (in samples) and refined between the best one's neighbours.
+    Returns final, amplitude, tau, the fit's RMS residual and the part of the exponential
+    left at the last sample."""
+    values = np.asarray(values, dtype=float)
+    taus = np.sort(np.asarray(time_constants, dtype=float))
+    if values.ndim != 1 or values.size < 5:
+        raise MeasureError("an exponential fit needs at least five samples")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the samples hold a NaN or an infinity")
+    if taus.size == 0 or not np.all(np.isfinite(taus)) or np.any(taus <= 0):
+        raise MeasureError("the time constants must be positive")
+    index = np.arange(values.size)
+
+    def fit(tau):
+        basis = np.column_stack([np.ones(values.size), np.exp(-index / tau)])
+        (final, amplitude), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        rms = float(np.sqrt(np.mean((basis @ (final, amplitude) - values) ** 2)))
+        return {"final": float(final), "amplitude": float(amplitude), "tau": float(tau), "rms": rms,
+                "remaining": float(amplitude * np.exp(-(values.size - 1) / tau))}
+
+    results = [fit(tau) for tau in taus]
+    best = int(np.argmin([result["rms"] for result in results]))
+    low, high = np.log(taus[max(best - 1, 0)]), np.log(taus[min(best + 1, taus.size - 1)])
+    # golden-section search on log tau inside the bracket
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        if high - low < 1e-6:
+            break
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(np.exp(left))["rms"] < fit(np.exp(right))["rms"]:
+            high = right
+        else:
+            low = left
+    refined = fit(np.exp(0.5 * (low + high)))
+    return refined if refined["rms"] <= results[best]["rms"] else results[best]

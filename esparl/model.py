@@ -8,6 +8,7 @@ Edges use the same conventions as the circuit: I rises at whole feedback cycles,
 quarter later, I falls at the half; REF is late when it rises after I falls.
 """
 
+import bisect
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -49,14 +50,14 @@ class Filter:
         b = np.array([[1 / self.c2, 0.0], [0.0, 1 / self.c1], [0.0, 0.0]])
         return a, b
 
-    def impedance(self, frequency):
-        """Transimpedance from the phase converter's current to VCTRL."""
+    def impedance(self, frequency, node=0):
+        """Transimpedance to VCTRL from the phase converter's current (node 0, into VCP) or
+        from the FD converter's (node 1, into C1)."""
         a, b = self.matrices()
-        out = []
-        for f in np.atleast_1d(frequency):
-            s = 2j * np.pi * f
-            out.append(np.linalg.solve(s * np.eye(3) - a, b[:, 0])[2])
-        return np.array(out)
+        s = 2j * np.pi * np.atleast_1d(frequency).astype(float)
+        system = s[:, None, None] * np.eye(3) - a
+        drive = np.broadcast_to(b[:, node], (s.size, 3))[..., None]
+        return np.linalg.solve(system, drive)[:, 2, 0]
 
 
 class Step:
@@ -95,25 +96,36 @@ class Loop:
     def kvco(self, volts, span=0.02):
         return (self.f(volts + span) - self.f(volts - span)) / (2 * span)
 
-    def open_loop(self, frequency, volts):
-        """Continuous-time open-loop gain with half a reference period of sampling delay."""
+    def open_loop(self, frequency, volts, frequency_detector=False):
+        """Continuous-time open-loop gain with half a reference period of sampling delay.
+        With the frequency detector on, its converter adds fd_ratio times Icp into C1."""
         frequency = np.atleast_1d(frequency).astype(float)
         s = 2j * np.pi * frequency
-        gain = self.icp_up / (2 * np.pi) * self.filt.impedance(frequency) * \
-            2 * np.pi * self.kvco(volts) / (s * self.ratio)
+        impedance = self.filt.impedance(frequency)
+        if frequency_detector:
+            impedance = impedance + self.fd_ratio * self.filt.impedance(frequency, node=1)
+        gain = self.icp_up / (2 * np.pi) * impedance * 2 * np.pi * self.kvco(volts) / (s * self.ratio)
         return gain * np.exp(-s * T_REF / 2)
 
-    def margins(self, volts):
+    def margins(self, volts, frequency_detector=False):
         """Crossover (Hz), phase margin (degrees) and closed-loop -3 dB bandwidth (Hz)."""
         grid = np.logspace(4, 8, 4000)
-        gain = self.open_loop(grid, volts)
+        gain = self.open_loop(grid, volts, frequency_detector)
         magnitude = np.abs(gain)
         below = np.nonzero(magnitude < 1)[0]
         if below.size == 0 or below[0] == 0:
             raise ValueError("the open-loop gain has no unity crossing between 10 kHz and 100 MHz")
         index = below[0]
         crossover = np.interp(1, magnitude[[index, index - 1]], grid[[index, index - 1]])
-        margin = 180 + np.degrees(np.angle(self.open_loop(crossover, volts)[0]))
+
+        # The phase is unwrapped from 10 kHz, where a type-II loop sits near -180 degrees;
+        # a wrapped angle would read a phase just past -180 as a margin near 360.
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        phase -= 360 * np.round((phase[0] + 180) / 360)
+        near = np.interp(np.log(crossover), np.log(grid[[index - 1, index]]), phase[[index - 1, index]])
+        exact = np.degrees(np.angle(self.open_loop(crossover, volts, frequency_detector)[0]))
+        margin = 180 + exact + 360 * np.round((near - exact) / 360)
+
         closed = np.abs(gain / (1 + gain))
         low = np.nonzero(closed < 1 / np.sqrt(2))[0]
         low = low[grid[low] > crossover / 10]
@@ -270,3 +282,205 @@ def behavioural_vcodiv(name, vctrl, frequency, ratio, sharpness=60, resistance=3
               f"rdiv div_o DIVCLK {resistance}", "rdivb div_ob VSS 1meg",
               f".ends {name}"]
     return "\n".join(lines) + "\n"
+
+
+RATIOS = {0: 12, 1: 16, 2: 20}
+CASE_KEYS = ("f_ref", "bands", "filter", "vset_levels", "vset_ohms", "icp_up_a", "icp_dn_a",
+             "fd_a", "mirror_tau_s")
+MAX_INTERVAL = 2.5e-9
+
+
+class Network:
+    """The filter with or without the VSET source, stepped exactly through its eigenmodes.
+    Inputs are (phase current into VCP, FD current into C1, VSET level)."""
+
+    def __init__(self, filt, source_ohms=None):
+        a, b = filt.matrices()
+        b = np.hstack([b, np.zeros((3, 1))])
+        if source_ohms is not None:
+            g = 1 / source_ohms
+            a = a - np.diag([0.0, g / filt.c1, g / filt.c3])
+            b[:, 2] = [0.0, g / filt.c1, g / filt.c3]
+        rates, vectors = np.linalg.eig(a)
+        if np.max(np.abs(rates.imag)) > 1e-6 * np.max(np.abs(rates.real)):
+            raise ValueError("the filter network has complex modes")
+        self.rates = rates.real
+        # the floating network keeps its charge, so one mode is a pure integrator
+        self.integrator = np.abs(self.rates) < 1e-6 * np.max(np.abs(self.rates))
+        self.divisor = np.where(self.integrator, 1.0, self.rates)
+        self.vectors = vectors.real
+        self.inverse = np.linalg.inv(self.vectors)
+        self.drive = self.inverse @ b
+
+    def __call__(self, state, inputs, length):
+        x = self.rates * length
+        held = np.expm1(x) / self.divisor
+        held[self.integrator] = length
+        modes = (held * self.rates + 1) * (self.inverse @ state) + held * (self.drive @ inputs)
+        return self.vectors @ modes
+
+
+class Plant:
+    """The analog half of Esparl as the logic sees it, one reference period a call.
+    The divider phase u counts feedback cycles: I rises at whole u, Q a quarter later,
+    and DIVCLK rises at every half."""
+
+    def __init__(self, case, start_phase=0.0, vctrl=None):
+        missing = [key for key in CASE_KEYS if key not in case]
+        if missing:
+            raise ValueError(f"the model case lacks {', '.join(missing)}")
+        self.period = 1 / float(case["f_ref"])
+        self.tables = {}
+        for band, (volts, freqs) in case["bands"].items():
+            volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+            if volts.size < 2 or volts.size != freqs.size or np.any(np.diff(volts) <= 0):
+                raise ValueError(f"band {band}: the tuning table needs rising volts, one Hz each")
+            if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+                raise ValueError(f"band {band}: the tuning table holds a non-positive frequency")
+            self.tables[int(band)] = (volts, freqs)
+        if sorted(self.tables) != list(range(16)):
+            raise ValueError("the model case needs bands 0 to 15")
+        self.curves = {band: (volts.tolist(), freqs.tolist(), (np.diff(freqs) / np.diff(volts)).tolist(),
+                              0.05 * float(freqs.min()))
+                       for band, (volts, freqs) in self.tables.items()}
+        self.levels = [float(v) for v in case["vset_levels"]]
+        if len(self.levels) != 3:
+            raise ValueError("vset_levels needs the low, mid and high levels")
+        self.pumps = {}
+        for key in ("icp_up_a", "icp_dn_a", "fd_a"):
+            values = np.asarray(case[key], dtype=float)
+            if values.shape != (32,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"{key} needs 32 finite currents")
+            self.pumps[key] = values
+        self.tau = float(case["mirror_tau_s"])
+        if not self.tau > 0:
+            raise ValueError("mirror_tau_s must be positive")
+        filt = Filter(**{key: float(case["filter"][key]) for key in ("r1", "c1", "c2", "r3", "c3")})
+        self.loop = Network(filt)
+        self.forced = Network(filt, float(case["vset_ohms"]))
+
+        self.frequency_scale = 1.0
+        self.phase = float(start_phase) % 1.0
+        start = self.levels[1] if vctrl is None else float(vctrl)
+        self.state = np.array([start, start, start])
+        self.currents = np.zeros(3)
+        self.refl = False
+        self.pfd_up = self.pfd_dn = False
+        self.phok = self.q_level(self.phase)
+        self.ratio = RATIOS[2]
+        self.band = 0
+        self.enabled = False
+        self.carried = []
+
+    @property
+    def vctrl(self):
+        return float(self.state[2])
+
+    @property
+    def frequency(self):
+        return self.oscillator(self.band, self.vctrl) if self.enabled else 0.0
+
+    def oscillator(self, band, volts):
+        """Tuning curve of the band, carried on linearly past its ends."""
+        table, freqs, slopes, floor = self.curves[band]
+        index = min(max(bisect.bisect_right(table, volts) - 1, 0), len(slopes) - 1)
+        value = freqs[index] + (volts - table[index]) * slopes[index]
+        return self.frequency_scale * max(value, floor)
+
+    @staticmethod
+    def q_level(phase):
+        return int((phase - 0.25) % 1.0 < 0.5)
+
+    def step(self, en, band, icp, nsel, vset, loop_en):
+        if nsel not in RATIOS:
+            raise ValueError(f"NSEL {nsel} selects no ratio")
+        if not (0 <= band < 16 and 0 <= icp < 32 and 0 <= vset < 4):
+            raise ValueError(f"code out of range: band {band}, icp {icp}, vset {vset}")
+        self.ratio = RATIOS[nsel]
+        self.band = int(band)
+        self.enabled = bool(en)
+        network = self.forced if vset else self.loop
+        level = self.levels[vset - 1] if vset else 0.0
+
+        # mirror targets, reached with the mirror's time constant
+        if en:
+            target = np.array([self.pumps["icp_up_a"][icp], self.pumps["icp_dn_a"][icp],
+                               self.pumps["fd_a"][icp]])
+        else:
+            target = np.zeros(3)
+        start_currents = self.currents.copy()
+
+        # REF edge
+        self.refl = True
+        self.pfd_up = True
+        if self.pfd_dn:
+            self.pfd_up = self.pfd_dn = False
+        self.phok = self.q_level(self.phase)
+        gate_fd = not self.phok
+
+        rises, self.carried = self.carried, []
+        t = 0.0
+        while t < self.period:
+            f_start = self.oscillator(self.band, self.state[2]) if en else 0.0
+            rate = f_start / self.ratio
+            boundary = (np.floor(self.phase * 4 + 1e-9) + 1) / 4
+            t_edge = t + (boundary - self.phase) / rate if rate > 0 else np.inf
+            t_next = min(t + MAX_INTERVAL, t_edge, self.period)
+            length = t_next - t
+
+            # detector outputs held over the interval
+            inside = self.phase + 1e-9
+            i_level = inside % 1.0 < 0.5
+            q_level = (inside - 0.25) % 1.0 < 0.5
+            up = i_level and q_level
+            down = q_level and not self.refl
+            if en and loop_en:
+                decay = np.exp(-t / self.tau) - np.exp(-t_next / self.tau)
+                mean = target + (start_currents - target) * self.tau * decay / length
+                i_pd = mean[0] * up - mean[1] * down
+                i_fd = mean[2] * (self.pfd_up - self.pfd_dn) if gate_fd else 0.0
+            else:
+                i_pd = i_fd = 0.0
+            inputs = np.array([i_pd, i_fd, level])
+
+            new_state = network(self.state, inputs, length)
+            if en:
+                f_end = self.oscillator(self.band, new_state[2])
+                if t_next == t_edge:
+                    # land the edge where the mean frequency puts it
+                    mean_rate = 0.5 * (f_start + f_end) / self.ratio
+                    t_edge = t + (boundary - self.phase) / mean_rate
+                    if t_edge <= self.period:
+                        t_next = t_edge
+                        new_state = network(self.state, inputs, t_next - t)
+                        self.phase = boundary
+                    else:
+                        t_next = self.period
+                        new_state = network(self.state, inputs, t_next - t)
+                        self.phase += (t_next - t) * mean_rate
+                else:
+                    self.phase += length * 0.5 * (f_start + f_end) / self.ratio
+                # an edge within a few femtoseconds of the boundary is on it
+                if boundary - self.phase < 1e-9:
+                    self.phase = boundary
+            self.state = new_state
+            t = t_next
+
+            # edges at t
+            if en and self.phase == boundary:
+                quarter = int(round(boundary * 4)) % 4
+                if quarter in (0, 2):
+                    rises.append(t)
+                if quarter == 2:
+                    self.pfd_dn = True
+                    if self.pfd_up:
+                        self.pfd_up = self.pfd_dn = False
+                elif quarter == 3:
+                    self.refl = False
+
+        # an edge that lands on the next REF edge belongs to the next period
+        self.carried = [0.0 for r in rises if r >= self.period]
+        rises = [r for r in rises if r < self.period]
+        self.phase -= np.floor(self.phase)
+        self.currents = target + (start_currents - target) * np.exp(-self.period / self.tau)
+        return rises, self.q_level(self.phase)

@@ -3,7 +3,7 @@
 import os
 import re
 import subprocess
-import time
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -113,6 +113,7 @@ class Bench:
                 raise SimulationError(f"the {what} {path} does not exist")
         self.rundir.mkdir(parents=True, exist_ok=True)
         self.cpu_seconds = {}
+        self.log_times = {}
 
     @classmethod
     def from_env(cls, env=None):
@@ -159,29 +160,49 @@ class Bench:
         """Run one deck in its own folder; return its vectors or raise SimulationError."""
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
             raise SimulationError(f"bad run name {name!r}")
+        words = analysis.split()
+        if words and words[0].lower() == "tran" and len([w for w in words[1:] if w.lower() != "uic"]) < 4:
+            # ngspice's default maximum step is the print step itself, which silently sets
+            # the run's length in CPU
+            raise SimulationError(f"{name}: the transient '{analysis}' gives no maximum step")
         text, raw = self.deck(name, circuit, analysis, save, options, preamble)
         deck = self.rundir / f"{name}.sp"
         log = self.rundir / f"{name}.log"
         deck.write_text(text)
         if raw.exists():
             raw.unlink()
-        start = time.process_time()
-        started = time.time()
-        try:
-            result = subprocess.run([NGSPICE, "-b", str(deck)], cwd=self.rundir,
-                                    capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"{name}: ngspice passed its {timeout} s limit") from None
-        except FileNotFoundError:
-            raise SimulationError(f"{NGSPICE} is not installed") from None
-        log.write_text(result.stdout + result.stderr)
-        self.cpu_seconds[name] = time.time() - started + (time.process_time() - start)
-        problems = [line for line in (result.stdout + result.stderr).splitlines()
+        with open(log, "w") as output:
+            try:
+                process = subprocess.Popen([NGSPICE, "-b", str(deck)], cwd=self.rundir,
+                                           stdout=output, stderr=subprocess.STDOUT, text=True)
+            except FileNotFoundError:
+                raise SimulationError(f"{NGSPICE} is not installed") from None
+            # wait4 gives this child's own CPU time, which RUSAGE_CHILDREN cannot when
+            # several runs go at once from threads of one bench
+            expired = threading.Event()
+
+            def expire():
+                expired.set()
+                process.kill()
+
+            timer = threading.Timer(timeout, expire)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
+        output_text = log.read_text(errors="replace")
+        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+        self.log_times[name] = log_times(output_text)
+        if expired.is_set():
+            raise SimulationError(f"{name}: ngspice passed its {timeout} s limit; see {log}")
+        problems = [line for line in output_text.splitlines()
                     if re.search(r"(^|\s)(error|fatal)\b|could not find|singular matrix|"
                                  r"timestep too small|simulation interrupted", line, re.I)
                     and "warning" not in line.lower()]
-        if result.returncode != 0 or problems or not raw.exists():
-            detail = "; ".join(problems[:3]) or f"exit {result.returncode}"
+        if process.returncode != 0 or problems or not raw.exists():
+            detail = "; ".join(problems[:3]) or f"exit {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
         waves = read_raw(raw)
         wanted = [vector_name(expr) for expr in save]
@@ -189,6 +210,29 @@ class Bench:
         if absent:
             raise SimulationError(f"{name}: vectors {', '.join(absent)} missing from {raw}")
         return waves
+
+
+def log_times(text):
+    """ngspice's own timing lines from a run log: total elapsed and analysis seconds."""
+    times = {}
+    for key, pattern in (("elapsed", r"Total elapsed time \(seconds\) = *([0-9.eE+-]+)"),
+                         ("analysis", r"Total analysis time \(seconds\) = *([0-9.eE+-]+)")):
+        found = re.findall(pattern, text)
+        if found:
+            times[key] = float(found[-1])
+    return times
+
+
+def cpu_note(bench, names=None):
+    """One line of per-run CPU figures: the child's CPU and ngspice's own analysis time."""
+    names = sorted(bench.cpu_seconds) if names is None else names
+    parts = []
+    for name in names:
+        logged = bench.log_times.get(name, {})
+        analysis = logged.get("analysis")
+        parts.append(f"{name} {bench.cpu_seconds[name]:.1f} s"
+                     + (f" (analysis {analysis:.1f} s)" if analysis is not None else ""))
+    return "CPU " + ", ".join(parts)
 
 
 def junction(width, fingers=1):

@@ -14,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from esparl import dev, loopbench  # noqa: E402
+from esparl import dev  # noqa: E402
+from esparl.benches import loop  # noqa: E402
 from esparl.model import behavioural_vcodiv  # noqa: E402
 from esparl.spice import Bench, Corner, SimulationError  # noqa: E402
 
@@ -49,11 +50,13 @@ def main():
     corner = Corner(corner_row["name"], corner_row["process"], corner_row["vdd"], corner_row["temp"],
                     corner_row["params"]["iref_ua"])
 
-    setup = loopbench.prepare(Bench(header, full, base / "blocks", corner))
+    setup = loop.prepare(Bench(header, full, base / "blocks", corner))
     band, vctrl, code, model = setup["band"], setup["vctrl"], setup["code"], setup["model"]
-    _, cycles = loopbench.planned_cycles(model, vctrl, loopbench.REF_LATE)
+    late = loop.STARTS[loop.MODEL_START]
+    plan = loop.plan(model, vctrl, late)
+    cycles = plan["cycles"]
     volts, freqs = setup["table"]
-    behavioural = behavioural_vcodiv("vcodiv_fit", volts, freqs, loopbench.RATIO)
+    behavioural = behavioural_vcodiv("vcodiv_fit", volts, freqs, loop.RATIO)
 
     rows = []
     for stage in range(len(ORDER) + 1):
@@ -63,10 +66,10 @@ def main():
         bench = Bench(header, netlist(folder, transistor), folder, corner)
         label = ", ".join(transistor) if transistor else "none"
         try:
-            run, _, _, cpu = loopbench.transient(bench, "swap", band, code, vctrl, behavioural,
-                                                 loopbench.REF_LATE, cycles * loopbench.T_REF)
+            run = loop.settle(bench, "swap", setup, behavioural, late, cycles)
+            cpu = bench.cpu_seconds["swap"]
             locked, drift = run.locked()
-            error = run.errors[-(loopbench.TAIL_CYCLES + 1):].mean() * 1e12
+            error = loop.settled_error(run.errors, plan["first"], plan["tau"])["final"] * 1e12
             rows.append((label, str(locked), f"{error:.1f}", f"{drift * 1e12:.2f}", f"{cpu:.0f}"))
         except SimulationError as failure:
             rows.append((label, "0", "-", "-", f"failed: {failure}"))

@@ -169,3 +169,14 @@ def test_icp_scales_with_code_and_iref():
     assert fd.icp_amps(0, 20) == pytest.approx(2e-6)
     assert fd.icp_amps(7, 20) == pytest.approx(16e-6)
     assert fd.icp_amps(7, 18) == pytest.approx(14.4e-6)
+
+
+def test_charge_ratio_sign_and_size():
+    assert fd.charge_ratio(250.0, -230.0, 256.0) == pytest.approx(240 / 256)
+    assert fd.charge_ratio(125.0, -115.0, 256.0) == pytest.approx(120 / 256)
+    # swapped pump direction gives a negative ratio
+    assert fd.charge_ratio(-250.0, 230.0, 256.0) == pytest.approx(-240 / 256)
+    with pytest.raises(MeasureError):
+        fd.charge_ratio(250.0, -230.0, 0.0)
+    with pytest.raises(MeasureError):
+        fd.charge_ratio(float("nan"), -230.0, 256.0)

@@ -127,3 +127,64 @@ def test_ramp_window_lies_on_the_ramp():
     start, low, stop, high = loop_filter.RAMP
     assert start < loop_filter.RAMP_WINDOW[0] < loop_filter.RAMP_WINDOW[1] < stop
     assert low < high
+
+
+# forced levels
+
+def level_values(low=0.675, mid=0.9, high=1.125, rise=(2e-3, 1.5e-3, 1e-3)):
+    values = {}
+    for code, level, up in zip((1, 2, 3), (low, mid, high), rise):
+        values[f"v(l{code}_ct)"] = level
+        values[f"v(l{code}_c1)"] = level
+        values[f"v(i{code}_c1)"] = level + up
+    return values
+
+
+def test_levels_and_source_resistance_of_known_values():
+    levels, sources = loop_filter.read_levels(level_values())
+    assert levels == pytest.approx({"low": 0.675, "mid": 0.9, "high": 1.125})
+    assert sources == pytest.approx({"low": 200.0, "mid": 150.0, "high": 100.0})
+
+
+def test_levels_refuse_codes_out_of_order():
+    with pytest.raises(MeasureError):
+        loop_filter.read_levels(level_values(low=1.125, high=0.675))
+
+
+def test_levels_refuse_a_node_that_does_not_move():
+    with pytest.raises(MeasureError):
+        loop_filter.read_levels(level_values(rise=(2e-3, 0.0, 1e-3)))
+
+
+def test_levels_refuse_a_missing_vector():
+    values = level_values()
+    del values["v(i3_c1)"]
+    with pytest.raises(KeyError):
+        loop_filter.read_levels(values)
+
+
+# leakage over the forced span
+
+SWEEP = np.arange(0.6, 1.2001, 0.05)
+
+
+def test_worst_between_reads_only_the_span():
+    # 238 pA at 1.2 V stays outside a span that ends at 1.07 V
+    leak = np.where(SWEEP > 1.15, 238e-12, 2e-12)
+    assert loop_filter.worst_between(SWEEP, leak, 0.64, 1.07) == pytest.approx(2e-12)
+
+
+def test_worst_between_interpolates_the_ends_and_keeps_the_sign():
+    leak = -10e-12 * (SWEEP - 0.6) / 0.6
+    assert loop_filter.worst_between(SWEEP, leak, 0.64, 1.07) == pytest.approx(-10e-12 * 0.47 / 0.6)
+    assert loop_filter.worst_between(SWEEP, -leak, 0.64, 1.07) == pytest.approx(10e-12 * 0.47 / 0.6)
+
+
+def test_worst_between_refuses_a_span_outside_the_sweep_or_reversed():
+    leak = np.zeros_like(SWEEP)
+    with pytest.raises(MeasureError):
+        loop_filter.worst_between(SWEEP, leak, 0.5, 1.0)
+    with pytest.raises(MeasureError):
+        loop_filter.worst_between(SWEEP, leak, 1.0, 0.7)
+    with pytest.raises(MeasureError):
+        loop_filter.worst_between(SWEEP[::-1], leak, 0.7, 1.0)

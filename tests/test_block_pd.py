@@ -97,38 +97,50 @@ def test_tone_amplitude_refuses_short_run():
         pd.tone_amplitude(time, np.zeros_like(time), 50e6, 20e-9, 4)
 
 
-# stop delays
-
-def square(time, edges_and_levels):
-    value = np.zeros_like(time)
-    for start, level in edges_and_levels:
-        value[time >= start] = level
-    return value
-
-
-def test_stop_delays_known_late_and_early():
-    icp = 20e-6
-    time = np.linspace(0, 20e-9, 20001)
-    # REFL late: UP stops 150 ps after I falls at 10 ns, DN 100 ps after REFL at 12 ns
-    late = square(time, [(5e-9, 0.0), (10.15e-9, -icp), (12.1e-9, 0.0)])
-    up, down = pd.stop_delays(time, late, icp, [10e-9], [12e-9], 1e-9, refl_late=True)
-    assert up == pytest.approx(150e-12, abs=2e-12)
-    assert down == pytest.approx(100e-12, abs=2e-12)
-    # REFL early: DN stops first and the net current goes through +Icp
-    early = square(time, [(8.1e-9, icp), (10.15e-9, 0.0)])
-    up, down = pd.stop_delays(time, early, icp, [10e-9], [8e-9], 1e-9, refl_late=False)
-    assert up == pytest.approx(150e-12, abs=2e-12)
-    assert down == pytest.approx(100e-12, abs=2e-12)
-
-
-def test_stop_delays_refuse_wrong_sign():
-    icp = 20e-6
-    time = np.linspace(0, 20e-9, 20001)
-    late = square(time, [(10.15e-9, -icp), (12.1e-9, 0.0)])
-    with pytest.raises(MeasureError):
-        pd.stop_delays(time, -late, icp, [10e-9], [12e-9], 1e-9, refl_late=True)
-
-
 def test_ref_wave_refuses_overlap():
     with pytest.raises(ValueError):
         pd.ref_wave([(4e-9, 0.7), (-4e-9, 0.5)])
+
+
+# mirror settling
+
+def settle_case(tau, start=100e-9, stop=4e-6, before=34e-6, after=2e-6):
+    time = np.linspace(0, stop, 40001)
+    current = np.where(time < start, before, after + (before - after) * np.exp(-(time - start) / tau))
+    return time, current
+
+
+def test_settle_time_known_exponential():
+    # 1% of the final value from a step of 16 times it: tau * ln(1600)
+    time, current = settle_case(100e-9)
+    assert pd.settle_time(time, current, 100e-9) == pytest.approx(100e-9 * np.log(1600), rel=0.01)
+    time, current = settle_case(50e-9)
+    assert pd.settle_time(time, current, 100e-9) == pytest.approx(50e-9 * np.log(1600), rel=0.01)
+
+
+def test_settle_time_rising_and_negative():
+    time, current = settle_case(100e-9, before=2e-6, after=34e-6)
+    # from 1/17 of the final value: tau * ln(0.94 / 0.01)
+    expected = 100e-9 * np.log((1 - 2 / 34) / 0.01)
+    assert pd.settle_time(time, current, 100e-9) == pytest.approx(expected, rel=0.01)
+    assert pd.settle_time(time, -current, 100e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_settle_time_refuses_unsettled_or_flat():
+    time, current = settle_case(1.5e-6)
+    with pytest.raises(MeasureError):
+        pd.settle_time(time, current, 100e-9)
+    with pytest.raises(MeasureError):
+        pd.settle_time(time, np.full_like(time, 2e-6), 100e-9)
+    time, current = settle_case(100e-9)
+    with pytest.raises(MeasureError):
+        pd.settle_time(time[:-1], current, 100e-9)
+
+
+def test_held_nodeset_follows_state_and_supply():
+    up = pd.held_nodeset("xpd_a", "up", 1.8)
+    down = pd.held_nodeset("xpd_a", "dn", 1.71)
+    assert "v(xpd_a.up_b)=0 " in up and "v(xpd_a.up_b)=1.71 " in down
+    assert "v(xpd_a.pr_s)=1.51" in up and "v(xpd_a.pr_s)=1.42" in down
+    with pytest.raises(KeyError):
+        pd.held_nodeset("xpd_a", "both", 1.8)

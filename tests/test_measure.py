@@ -95,3 +95,44 @@ def test_empty_edge_lists_fail():
         measure.edge_delays([], [1.0])
     with pytest.raises(measure.MeasureError):
         measure.worst([])
+
+
+def tail(final, amplitude, tau, count=120, seed=3, noise=0.3e-12):
+    cycles = np.arange(count)
+    jitter = np.random.default_rng(seed).normal(0.0, noise, count)
+    return final + amplitude * np.exp(-cycles / tau) + jitter
+
+
+def test_exponential_tail_finds_the_asymptote_ahead_of_the_mean():
+    values = tail(-5e-12, -80e-12, 32.0)
+    fit = measure.exponential_tail(values, np.geomspace(16, 64, 49))
+    assert fit["final"] == pytest.approx(-5e-12, abs=0.5e-12)
+    assert fit["tau"] == pytest.approx(32.0, rel=0.05)
+    # the plain mean of the last ten cycles is still about 2 ps off
+    assert abs(np.mean(values[-10:]) - -5e-12) > 1.5e-12
+    assert fit["remaining"] == pytest.approx(-80e-12 * np.exp(-119 / 32.0), abs=0.5e-12)
+
+
+def test_exponential_tail_keeps_the_sign_of_each_part():
+    rising = measure.exponential_tail(tail(10e-12, -40e-12, 20.0), np.geomspace(10, 40, 31))
+    falling = measure.exponential_tail(tail(-10e-12, 40e-12, 20.0), np.geomspace(10, 40, 31))
+    assert rising["final"] == pytest.approx(10e-12, abs=0.5e-12) and rising["amplitude"] < 0
+    assert falling["final"] == pytest.approx(-10e-12, abs=0.5e-12) and falling["amplitude"] > 0
+
+
+def test_exponential_tail_of_a_settled_run_is_its_mean():
+    values = tail(3e-12, 0.0, 30.0, noise=0.5e-12)
+    fit = measure.exponential_tail(values, np.geomspace(15, 60, 31))
+    assert fit["final"] == pytest.approx(np.mean(values), abs=0.5e-12)
+    assert abs(fit["remaining"]) < 0.5e-12
+
+
+@pytest.mark.parametrize("values, taus", [
+    ([1.0, 2.0, 3.0], [10.0]),
+    ([1.0, 2.0, np.nan, 4.0, 5.0, 6.0], [10.0]),
+    ([1.0, 2.0, 3.0, 4.0, 5.0, 6.0], []),
+    ([1.0, 2.0, 3.0, 4.0, 5.0, 6.0], [0.0, 10.0]),
+])
+def test_exponential_tail_refuses_bad_input(values, taus):
+    with pytest.raises(measure.MeasureError):
+        measure.exponential_tail(values, taus)

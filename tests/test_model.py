@@ -85,3 +85,29 @@ def test_band_choice_prefers_window_middle_in_both_orders():
         assert vctrl == pytest.approx(0.9, abs=1e-6)
     with pytest.raises(SimulationError):
         band_for(table_a, 2.0e9, (0.6, 1.2))
+
+
+def test_margin_unwraps_past_minus_180():
+    # Tiny C2 and C3 leave Z = R1 + 1/(s C1), so the open-loop phase is -90 - atan(1/(w R1 C1))
+    # less the half-period delay; at 40 MHz that is past -180 and a wrapped angle reads ~300.
+    filt = Filter(r1=20e3, c1=32e-12, c2=1e-18, r3=18e3, c3=1e-18)
+    volts, freqs = curve()
+    loop = Loop(volts, freqs, 20, 840e-6, 840e-6, filt=filt)
+    crossover, margin, _ = loop.margins(0.9)
+    assert 30e6 < crossover < 50e6
+    omega = 2 * math.pi * crossover
+    expected = 90 - math.degrees(math.atan(1 / (omega * 20e3 * 32e-12))) - 180 * crossover * 20e-9
+    assert margin < -30
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_frequency_loop_margin_falls_with_fd_current():
+    volts, freqs = curve()
+    plain = Loop(volts, freqs, 20, 16e-6, 16e-6, fd_ratio=0.0).margins(0.9)
+    off = Loop(volts, freqs, 20, 16e-6, 16e-6, fd_ratio=0.0).margins(0.9, frequency_detector=True)
+    double = Loop(volts, freqs, 20, 16e-6, 16e-6, fd_ratio=2.0).margins(0.9, frequency_detector=True)
+    triple = Loop(volts, freqs, 20, 16e-6, 16e-6, fd_ratio=3.0).margins(0.9, frequency_detector=True)
+    assert off == pytest.approx(plain)
+    # the FD adds integral gain alone, so the crossover rises and the margin falls
+    assert double[0] > plain[0]
+    assert triple[1] < double[1] < plain[1] - 15

@@ -82,6 +82,27 @@ def swing_change_pct(voltage, sunk, low, high, nominal):
 
 # benches
 
+def instance(name, code, ipd, ifd, supply="VDDA", ground="VSS", enable=None, pins=None,
+             iref_ua=None):
+    """One bias block fed from the IREF pin current, for the next stages' benches. The code
+    pins are tied to the rails for a fixed code, or given as five nodes in pins. IREF is the
+    corner's unless iref_ua is given."""
+    if pins is not None:
+        if len(pins) != 5:
+            raise ValueError("pins must name ICP0 to ICP4")
+        bits = " ".join(pins)
+    elif 0 <= code < CODES:
+        bits = " ".join(supply if code >> bit & 1 else ground for bit in range(5))
+    else:
+        raise ValueError(f"ICP code {code} is outside 0..{CODES - 1}")
+    enable = enable or supply
+    amps = "{iref_ua*1u}" if iref_ua is None else f"{iref_ua * 1e-6:.6g}"
+    return (f"* bench source: IREF into the pin\n"
+            f"i{name}_iref {supply} {name}_iref {amps}\n"
+            f"x{name} {name}_iref {enable} {bits} {ipd} {ifd} {supply} {ground} bias\n"
+            f"cw_{name}_ipd {ipd} {ground} 5f\ncw_{name}_ifd {ifd} {ground} 5f\n")
+
+
 def bits_from_code(node="code"):
     """ICP pins driven by kit inverter pairs from bits decoded out of a swept code voltage."""
     lines = []
@@ -157,6 +178,8 @@ def run(bench, **given):
     figures["bias_icp_error_pct"] = worst_magnitude(code_errors_pct(ipd, unit))
     figures["bias_fd_ratio"] = float(ifd[MID_CODE] / ipd[MID_CODE])
     figures["bias_fd_ratio_error_pct"] = worst_magnitude(ratio_errors_pct(ifd, ipd, 2.0))
+    figures["_ipd_a"] = [float(x) for x in ipd]
+    figures["_ifd_a"] = [float(x) for x in ifd]
 
     # output swing at mid code
     top = vdd - SWING_HEADROOM
@@ -181,9 +204,11 @@ def run(bench, **given):
     # The IREF source is outside the block, and with EN low the pin pull-down sinks it.
     off = [sum(abs(waves[probe][point]) for probe in ("i(vpin)", "i(vlpd)", "i(vlfd)")) for point in (0, 2)]
     figures["bias_off_na"] = float(max(off) * 1e9)
-    # pd and fd draw their own supply, so only the currents through the bias's pins count
-    drawn = sum(abs(waves[probe][1]) for probe in ("i(vref)", "i(vpin)", "i(vlpd)", "i(vlfd)"))
+    # The DAC currents come from VDDA through the pd's and fd's own mirrors, and those blocks'
+    # benches count them, so the bias is charged with IREF and its own supply pin only.
+    drawn = sum(abs(waves[probe][1]) for probe in ("i(vref)", "i(vpin)"))
     figures["bias_power_mw"] = float(vdd * drawn * 1e3)
+    figures["bias_sunk_ua"] = float(sum(abs(waves[probe][1]) for probe in ("i(vlpd)", "i(vlfd)")) * 1e6)
     loaded = []
     for point in (1, 3):
         ideal = unit * (round(code[point]) + 1)

@@ -158,7 +158,8 @@ def simulate(bench, name, nsel, frequency, periods, driver="pair", state=None, r
         text += initial_state("d", state, vdd)
     cycles = RATIOS[nsel] * (periods + 1) + 1 + (RAMP * frequency if ramp else 0)
     period = 1 / frequency
-    return bench.run(name, text, f"tran {period / steps:.4g} {cycles * period:.4g}",
+    step = period / steps
+    return bench.run(name, text, f"tran {step:.4g} {cycles * period:.4g} 0 {step:.4g}",
                      ["v(clk_d)", "v(div_d)", "i(vdd_dut)"])
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from esparl import measure
-from esparl.blocks import standalone
+from esparl.blocks import bias, standalone
 from esparl.spice import junction
 
 PERIOD = 20e-9
@@ -87,10 +87,9 @@ def circuit(vdd, vc1_source, cycles, ref_rises, loop_en, icp_code=ICP_CODE):
         pwl("q", "q", q, vdd),
         pwl("loop_en", "loop_en", steps(loop_en), vdd),
         "",
-        "* bias block output sinking 2 Icp",
-        f"ibias vdda bias_n dc {{{2 * icp_amps(icp_code, 1):.6g}*iref_ua}}",
-        f"xbias_d bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 {junction(8)}",
-        f"xbias_o ifd bias_n 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 {junction(8)}",
+        "* bias block sinking 2 Icp, IPD returned to VDDA",
+        bias.instance("bias", icp_code, "vdda", "ifd_bias", supply="vdda", ground="0").strip(),
+        "vprobe_ifd ifd ifd_bias dc 0",
         "",
         "* block with its top-level wires",
         "xdut refi ib q loop_en ifd phok vc1_fd vdda vddd 0 fd",
@@ -152,6 +151,15 @@ def charge_checks(lead_fc, lag_fc, expected_fc, tolerance=CHARGE_TOLERANCE):
     worst = float(measure.worst(errors))
     good = lead_fc > 0 and lag_fc < 0 and worst <= tolerance
     return int(good), worst * 100
+
+
+def charge_ratio(lead_fc, lag_fc, full_fc):
+    """Mean of the lead charge and the negated lag charge over the charge of the whole IFD
+    current for the lead time. Positive when an early REF pumps VC1 up."""
+    values = np.array([lead_fc, lag_fc, full_fc], dtype=float)
+    if not np.all(np.isfinite(values)) or not full_fc > 0:
+        raise measure.MeasureError("the charges must be finite and the full charge positive")
+    return float(0.5 * (lead_fc - lag_fc) / full_fc)
 
 
 def logic_level(value, vdd):
@@ -217,13 +225,15 @@ def run_charge(bench, icp_code):
     waves = bench.run("fd_charge",
                       circuit(bench.vdd, loop_filter(VC1_MID), cycles, ref_rises,
                               [(0.0, 0), (LOOP_EN_RISE, 1)], icp_code),
-                      f"tran 20p {stop:.6g} 0 100p", ["v(phok)", "v(vc1)", "i(vprobe_fd)"])
+                      f"tran 20p {stop:.6g} 0 100p",
+                      ["v(phok)", "v(vc1)", "i(vprobe_fd)", "i(vprobe_ifd)"])
     time, current = waves["time"], waves["i(vprobe_fd)"]
     counts = (1, 1, LOCKED_CYCLES)
     charges = [measure.charge(time, current, end - count * PERIOD, end) * 1e15
                for end, count in zip(ends, counts)]
     phok = [logic_level(np.interp(end, time, waves["v(phok)"]), bench.vdd) for end in ends]
-    return charges, phok
+    ifd = measure.mean(time, waves["i(vprobe_ifd)"], START, ends[-1])
+    return charges, phok, ifd
 
 
 def run_sweep(bench, icp_code):
@@ -277,8 +287,10 @@ def run(bench, **given):
     expected_fc = 2 * icp_amps(icp_code, bench.corner.iref_ua) * LEAD * 1e15
 
     # sign, size and hand-over
-    (lead_fc, lag_fc, locked_fc), (lead_phok, lag_phok, locked_phok) = run_charge(bench, icp_code)
+    (lead_fc, lag_fc, locked_fc), (lead_phok, lag_phok, locked_phok), ifd = \
+        run_charge(bench, icp_code)
     sign, error_pct = charge_checks(lead_fc, lag_fc, expected_fc)
+    ratio = charge_ratio(lead_fc, lag_fc, ifd * LEAD * 1e15)
     if lead_phok or lag_phok:
         sign = 0
 
@@ -298,6 +310,8 @@ def run(bench, **given):
         "fd_locked_charge_fc": locked_fc,
         "fd_phok_ok": int(phok_ok),
         "fd_leak_pa": leaks,
+        "fd_ifd_ua": ifd * 1e6,
+        "_fd_ratio": ratio,
     }
 
 

@@ -16,12 +16,14 @@ INJECTED = 10e-6
 R_STEP = 0.05
 LEVELS = {1: "low", 2: "mid", 3: "high"}
 
+# NMOS at L 0.18: when cold, an on nfet_01v8 of the 0.15 bin that carries no current stalls
+# Newton, and every point of the DC sweep fell back to gmin stepping
 DRIVER = f"""
 .subckt lf_driver in out vdd vss
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 {junction(2)}
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 {junction(1)}
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 {junction(1)}
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 {junction(4)}
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 {junction(2)}
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 {junction(2)}
 cw_mid mid vss 1f
 .ends lf_driver
 """
@@ -99,7 +101,14 @@ def dc_circuit():
     lines += [f"vcp_rs rs_cp 0 {0.9 + R_STEP}", "vc1_rs rs_c1 0 0.9", "vct_rs rs_ct 0 0.9",
               "xlf_rs rs_cp rs_c1 rs_ct rs_s0 rs_s1 vdd_rs 0 loop_filter"]
 
-    # forced levels, and their source resistance from a current pushed into VC1
+    lines += level_copies()
+    return "\n".join(lines)
+
+
+def level_copies():
+    """One copy a VSET code, and a second one with a current pushed into VC1 for the
+    source resistance."""
+    lines = []
     for code in LEVELS:
         for tag, current in ((f"l{code}", 0), (f"i{code}", INJECTED)):
             lines += [f"vdd_{tag} vdd_{tag} 0 {{vdd}}"]
@@ -107,7 +116,34 @@ def dc_circuit():
             lines += [f"xlf_{tag} {tag}_cp {tag}_c1 {tag}_ct {tag}_s0 {tag}_s1 vdd_{tag} 0 loop_filter"]
             if current:
                 lines.append(f"iinj_{tag} 0 {tag}_c1 dc {current}")
-    return "\n".join(lines)
+    return lines
+
+
+def level_saves():
+    return [f"v({kind}{code}_{port})" for code in LEVELS for kind in "li" for port in ("c1", "ct")]
+
+
+def read_levels(values):
+    """Forced levels on VCTRL by name, and the source resistance at VC1 for each code, from
+    a mapping of saved vector to value."""
+    levels, sources = {}, {}
+    for code, name in LEVELS.items():
+        levels[name] = float(values[f"v(l{code}_ct)"])
+        rise = float(values[f"v(i{code}_c1)"]) - float(values[f"v(l{code}_c1)"])
+        if not (np.isfinite(rise) and rise > 0):
+            raise measure.MeasureError(f"VC1 did not move with current pushed in at VSET = {code}")
+        sources[name] = rise / INJECTED
+    if not levels["low"] < levels["mid"] < levels["high"]:
+        raise measure.MeasureError(f"the forced levels do not rise with the code: {levels}")
+    return levels, sources
+
+
+def forced_levels(bench):
+    """The three forced levels and the largest source resistance, from one operating point."""
+    lines = [DRIVER, "vdrive vdd_drive 0 {vdd}"] + level_copies()
+    op = bench.run("loop_filter_levels", "\n".join(lines), "op", level_saves())
+    levels, sources = read_levels({name: op[name][0] for name in level_saves()})
+    return levels, max(sources.values())
 
 
 def settling_time(time, traces, start, tolerance, final_window):
@@ -162,9 +198,26 @@ def worst_magnitude(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def worst_between(volts, values, low, high):
+    """Entry of largest magnitude, sign kept, of a swept quantity between two voltages, with
+    both ends interpolated."""
+    volts = np.asarray(volts, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if volts.ndim != 1 or values.shape != volts.shape or volts.size < 2:
+        raise measure.MeasureError("a sweep needs two or more matching points")
+    if np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the swept voltage must rise")
+    if not (volts[0] <= low < high <= volts[-1]):
+        raise measure.MeasureError(f"{low:.3g} to {high:.3g} V is not inside the sweep")
+    inside = (volts > low) & (volts < high)
+    ends = np.interp([low, high], volts, values)
+    return worst_magnitude(np.concatenate([ends, values[inside]]))
+
+
 def run(bench, **given):
+    # 20 ps gives about 50 points a cycle of the loading oscillator
     tran = bench.run(
-        "loop_filter_tran", tran_circuit(), f"tran 20p {STOP * 1e9:g}n",
+        "loop_filter_tran", tran_circuit(), f"tran 20p {STOP * 1e9:g}n 0 20p",
         ["v(st_c1)", "v(st_ct)", "v(st_s1)", "i(vc1_cb)", "i(vcp_cb)", "i(vct_cb)"])
     time = tran["time"]
 
@@ -183,14 +236,14 @@ def run(bench, **given):
     c3_bare = ramp_capacitance(time, tran["i(vct_cb)"], RAMP_WINDOW, slope)
 
     # the oscillator's input in a run of its own, so its edges set the time step only here
-    ramp = bench.run("loop_filter_vco_ramp", vco_ramp_circuit(), f"tran 20p {RAMP_WINDOW[1] * 1e9:g}n",
+    ramp = bench.run("loop_filter_vco_ramp", vco_ramp_circuit(), f"tran 20p {RAMP_WINDOW[1] * 1e9:g}n 0 20p",
                      ["i(vct_cv)"])
     c3 = ramp_capacitance(ramp["time"], ramp["i(vct_cv)"], RAMP_WINDOW, slope)
 
     dc = bench.run(
         "loop_filter_dc", dc_circuit(), "dc vsweep 0.6 1.2 0.05",
         ["v(sweep)", "i(vam_c1)", "i(vam_ct)", "i(vdd_lk)", "i(vc1_rs)", "i(vct_rs)", "i(vdd_l2)"]
-        + [f"v({kind}{code}_{port})" for code in LEVELS for kind in "li" for port in ("c1", "ct")],
+        + level_saves(),
         options="gmin=1e-15")
     middle = int(np.argmin(np.abs(dc["v(sweep)"] - 0.9)))
 
@@ -200,15 +253,8 @@ def run(bench, **given):
     if not (r1 > 0 and r3 > 0):
         raise measure.MeasureError("no current from VCP into VC1 or VCTRL")
 
-    # forced levels and source resistance
-    levels = {}
-    sources = []
-    for code, name in LEVELS.items():
-        levels[name] = float(dc[f"v(l{code}_ct)"][middle])
-        rise = dc[f"v(i{code}_c1)"][middle] - dc[f"v(l{code}_c1)"][middle]
-        if rise <= 0:
-            raise measure.MeasureError(f"VC1 did not move with current pushed in at VSET = {code}")
-        sources.append(rise / INJECTED)
+    levels, sources = read_levels({name: dc[name][middle] for name in level_saves()})
+    source = max(sources.values())
 
     # leakage: the ammeters carry current from the sweep into the block
     leak = -(dc["i(vam_c1)"] + dc["i(vam_ct)"])
@@ -223,10 +269,13 @@ def run(bench, **given):
         "lf_ladder_off_na": float(np.max(ladder_off)) * 1e9,
         "lf_ladder_on_ua": ladder_on * 1e6,
         "lf_leak_pa": abs(worst_magnitude(leak)) * 1e12,
+        "lf_leak_span_pa": abs(worst_between(dc["v(sweep)"], leak, levels["low"], levels["high"])) * 1e12,
         "lf_c1_pf": c1 * 1e12,
         "lf_r1_kohm": r1 * 1e-3,
         "_filter": {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "c3_bare": c3_bare,
-                    "r_source": max(sources)},
+                    "r_source": source},
+        "_levels": levels,
+        "_vset_ohms": source,
     }
 
 

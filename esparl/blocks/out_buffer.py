@@ -16,7 +16,8 @@ def run(bench, **given):
                + clock("in", "in", PERIOD, 1e-9, edge=60e-12)
                + "xdut in clkout VDDD 0 out_buffer\n"
                "cl_out clkout 0 100f\n")
-    waves = bench.run("out_buffer", circuit, "tran 2p 20n", ["v(in)", "v(clkout)", "i(vvddd)"])
+    # 2 ps resolves the 20 to 80% rise of CLKOUT
+    waves = bench.run("out_buffer", circuit, "tran 2p 20n 0 2p", ["v(in)", "v(clkout)", "i(vvddd)"])
     time = waves["time"]
     clkout = waves["v(clkout)"]
     rises = measure.crossings(time, clkout, 0.2 * vdd, "rise", SETTLE)

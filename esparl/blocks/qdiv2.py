@@ -3,7 +3,7 @@
 import numpy as np
 
 from esparl import measure
-from esparl.blocks import standalone
+from esparl.blocks import bias, standalone
 from esparl.spice import junction
 
 NOMINAL_MHZ = 100.0
@@ -58,8 +58,7 @@ def circuit(frequency, ramp=False):
         "xpd i q refl 0 ipd filter vnext vnext 0 pd",
         "xfd refi ib q 0 ifd phok filter vnext vnext 0 fd",
         "xref ref q refi refl refclk vnext 0 ref_buffer",
-        "ipd ipd 0 dc 4u",
-        "ifd ifd 0 dc 8u",
+        bias.instance("bias", 1, "ipd", "ifd", supply="vnext", ground="0").strip(),
         "vfilter filter 0 dc {vdd/2}",
     ]
     lines += [f"cw_{name} {name} 0 {value}f" for name, value in WIRE_LOADS_FF.items()]

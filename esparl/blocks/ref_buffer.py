@@ -3,7 +3,7 @@
 import numpy as np
 
 from esparl import measure
-from esparl.blocks import standalone
+from esparl.blocks import bias, standalone
 from esparl.spice import SimulationError
 from esparl.stimulus import DRIVER, clock, supplies
 
@@ -18,9 +18,13 @@ def circuit(duty):
             + clock("ref", "ref", PERIOD, REF_DELAY, high=duty * PERIOD)
             + clock("q", "q", PERIOD, REF_DELAY - 5e-9)
             + "xdut ref q refi refl refclk VDDD 0 ref_buffer\n"
-            "* next stages with the top's wires: two fd clock pins and 4 fF, the pd's DN stop\n"
-            "* gates (2.84 um) and 3 fF, the logic's clock tree\n"
-            "cl_refi refi 0 8f\ncl_refl refl 0 7f\ncl_refclk refclk 0 50f\n")
+            "* next stages: the fd on REFI and the pd on REFL, converters off, with the top's\n"
+            "* wires, and the logic's clock tree on REFCLK\n"
+            "vnext vnext 0 {vdd}\nvfilter filter 0 {vdd/2}\n"
+            "xfd refi q q 0 ifd phok filter vnext vnext 0 fd\n"
+            "xpd q q refl 0 ipd filter vnext vnext 0 pd\n"
+            + bias.instance("bias", 1, "ipd", "ifd", supply="vnext", ground="0")
+            + "cw_refi refi 0 4f\ncw_refl refl 0 3f\ncl_refclk refclk 0 50f\n")
 
 
 def run(bench, **given):
@@ -29,7 +33,8 @@ def run(bench, **given):
     power = None
     for duty in (0.3, 0.5, 0.7):
         tag = f"ref_buffer_duty{int(duty * 100)}"
-        waves = bench.run(tag, circuit(duty), "tran 20p 140n",
+        # 20 ps steps at most, for skews of a few picoseconds
+        waves = bench.run(tag, circuit(duty), "tran 20p 140n 0 20p",
                           ["v(ref)", "v(q)", "v(refi)", "v(refl)", "v(refclk)", "i(vvddd)"])
         time = waves["time"]
         ref = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise", SETTLE)

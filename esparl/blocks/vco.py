@@ -184,6 +184,26 @@ def simulate_band(bench, band, volts, period=FIRST_PERIOD):
     return freqs, powers
 
 
+def sweep_bands(bench, bands, volts, period=FIRST_PERIOD):
+    """Frequencies and powers of several bands, in order, each run sized from the one before."""
+    table, powers = {}, {}
+    for band in bands:
+        # Near the bottom of a wide window a slow band can run under the guessed rate, so
+        # too few periods fit its levels: run it again with each level twice as long.
+        for attempt in range(RETRIES + 1):
+            try:
+                freqs, power = simulate_band(bench, band, volts, period)
+                break
+            except measure.MeasureError as error:
+                if "not running" not in str(error) or attempt == RETRIES:
+                    raise
+                period *= 2
+        table[band] = (list(volts), freqs)
+        powers[band] = power
+        period = PERIOD_MARGIN / min(freqs)
+    return table, powers
+
+
 def disabled_current(bench, band, volts):
     """Supply current with EN held low, from an operating point."""
     waves = bench.run(f"vco_off{band:02d}", circuit(band, volts, bench.netlist, enable=False),
@@ -199,22 +219,7 @@ def run(bench, **given):
     if not low < high:
         raise measure.MeasureError(f"control window {low}..{high} is empty")
     volts = list(np.linspace(low, high, LEVELS))
-    table, powers = {}, {}
-    period = FIRST_PERIOD
-    for band in range(BANDS):
-        # Near the bottom of a wide window a slow band can run under the guessed rate, so
-        # too few periods fit its levels: run it again with each level twice as long.
-        for attempt in range(RETRIES + 1):
-            try:
-                freqs, power = simulate_band(bench, band, volts, period)
-                break
-            except measure.MeasureError as error:
-                if "not running" not in str(error) or attempt == RETRIES:
-                    raise
-                period *= 2
-        table[band] = (volts, freqs)
-        powers[band] = power
-        period = PERIOD_MARGIN / min(freqs)
+    table, powers = sweep_bands(bench, range(BANDS), volts)
     off = [disabled_current(bench, band, [high]) for band in (0, BANDS - 1)]
 
     ranges = [(min(freqs), max(freqs)) for _, freqs in table.values()]

@@ -1,0 +1,469 @@
+"""The loop bench: Esparl closed around its transistor blocks at 1.0 GHz (N = 20).
+
+Three settling runs, with the oscillator and dividers behavioural and fitted to this corner's
+oscillator bench, start from a preset band and VCTRL with REF 2 ns late, 8 ns early and 8 ns
+late. Beside them a short run on transistors alone, started in lock, checks the count and the
+sign of the correction. We read the static error as the asymptote of an exponential fitted to
+each run's settled tail, because the slowest closed-loop pole sits near the filter zero and
+leaves tens of picoseconds in place long after the drift has fallen under 2 ps a cycle.
+"""
+
+import json
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from esparl import measure
+from esparl.benches import F_REF, band_for, kvco_at, run_block
+from esparl.blocks import pd
+from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, settling_cycles
+from esparl.spice import ROOT, SimulationError, cpu_note, log_times
+
+RATIO = 20
+NSEL = {12: 0, 16: 1, 20: 2}[RATIO]
+T_REF = 1 / F_REF
+STARTS = {"late2": 2e-9, "early8": -8e-9, "late8": 8e-9}
+MODEL_START = "late2"
+CHECK_LATE = 1e-9
+PRERUN = 100e-9
+FREE_RUNNING = 50e-9
+TAIL_CYCLES = 10
+DRIFT = 2e-12
+MODEL_CYCLES = 1500
+MAX_CYCLES = 600
+TUNE_TOLERANCE = 3e-4
+CHECK_TOLERANCE = 1e-3
+TARGET_BANDWIDTH = 1.6e6
+
+# settled reading
+FIT_WINDOW = 40
+ONSET_STEP = 5
+ONSET_RMS = 0.1e-12
+ONSET_ERROR = 1e-12
+TIME_CONSTANTS = np.geomspace(2, 200, 120)
+FIT_RMS = 1.5e-12
+SPREAD_LIMIT = 10e-12
+
+# maximum steps
+SETTLE_STEP = "50p"
+TRANSISTOR_STEP = "20p"
+
+TOP = ROOT / "analog" / "esparl_pll.spice"
+BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
+WORKERS = 4
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def settle_top():
+    """The top netlist with the oscillator and dividers replaced by the fitted model."""
+    lines = []
+    for line in TOP.read_text().splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word in BEHAVIOURAL:
+            continue
+        line = re.sub(r"\.subckt esparl_pll\b", ".subckt esparl_pll_settle", line)
+        line = re.sub(r"\.ends esparl_pll\b", ".ends esparl_pll_settle", line)
+        lines.append(line)
+        if word == "xlf":
+            lines.append("xbeh VCTRL I IB Q QB DIVCLK VDDD VSS vcodiv_fit")
+    return "\n".join(lines) + "\n"
+
+
+def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
+    """Bench around the top: supplies, IREF, REF through 50 ohm, static codes."""
+    vdd = "{vdd}"
+    lines = []
+    if behavioural is None:
+        lines.append(f".include {TOP}")
+        top = "esparl_pll"
+    else:
+        lines.append(behavioural)
+        lines.append(settle_top())
+        top = "esparl_pll_settle"
+    lines += [
+        f"vvdda VDDA 0 {vdd}",
+        f"vvddd VDDD 0 {vdd}",
+        f"vvdd_bench vdd_bench 0 {vdd}",
+        "iiref vdd_bench IREF dc {iref_ua*1e-6}",
+        f"vref ref_src 0 pulse(0 {vdd} {ref_delay:.6g} 100p 100p 9.9n 20n)",
+        "rref ref_src REF 50",
+        # EN is high from the start, so the bias and converter mirrors begin at their operating
+        # point; their gate nodes carry several pF and would otherwise take some 300 ns to settle.
+        f"ven EN 0 {vdd}",
+        f"vloop LOOP_EN 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 100e-12:.6g} {vdd})",
+    ]
+    codes = {"BAND": bits(band, 4), "ICP": bits(icp_code, 5), "NSEL": bits(NSEL, 2), "VSET": [0, 0]}
+    pins = []
+    for name, values in codes.items():
+        for index, value in enumerate(values):
+            lines.append(f"v{name.lower()}{index} {name}{index} 0 {vdd if value else 0}")
+            pins.append(f"{name}{index}")
+    lines += [
+        f"xpll VDDA VDDD 0 REF IREF EN {' '.join(pins)} LOOP_EN CLKOUT REFCLK DIVCLK PHOK {top}",
+        "cl_clkout CLKOUT 0 100f",
+        "cl_refclk REFCLK 0 50f",
+        "cl_divclk DIVCLK 0 10f",
+        "cl_phok PHOK 0 5f",
+        "rl_clkout CLKOUT 0 100meg",
+        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f}",
+    ]
+    if behavioural is not None:
+        lines.append(".ic v(xpll.xbeh.ph)=0")
+    else:
+        # one ring node held low in the operating point starts the ring at once
+        lines.append(".ic v(xpll.xvco.r1)=0")
+    return "\n".join(lines) + "\n"
+
+
+def saves(behavioural):
+    names = ["v(xpll.refi)", "v(xpll.i)", "v(xpll.q)", "v(xpll.vctrl)", "v(xpll.vc1)",
+             "i(vvdda)", "i(vvddd)", "i(v.xpll.vprobe_fd)", "v(ref)"]
+    names.append("v(xpll.xbeh.ph)" if behavioural else "v(xpll.vco)")
+    return names
+
+
+def tran(stop, step):
+    return f"tran {step} {stop:.6g} 0 {step}"
+
+
+class Run:
+    """Edges and per-cycle figures of one loop transient."""
+
+    def __init__(self, waves, vdd, start, behavioural):
+        self.waves = waves
+        self.time = waves["time"]
+        self.vdd = vdd
+        level = vdd / 2
+        self.refi = measure.crossings(self.time, waves["v(xpll.refi)"], level, "rise", start)
+        self.i_fall = measure.crossings(self.time, waves["v(xpll.i)"], level, "fall")
+        if self.refi.size < 2 or self.i_fall.size < 2:
+            raise SimulationError("the loop run has too few REFI or I edges")
+        offsets = measure.nearest_offsets(self.refi, self.i_fall)
+        keep = np.abs(offsets) < T_REF / 2
+        self.ref_edges = self.refi[keep]
+        self.errors = -offsets[keep]
+        # oscillator cycles in each feedback cycle, between the I falls that meet the REF
+        # edges; counting between REF edges instead would read 19 or 21 whenever the loop's
+        # correction slides an oscillator edge across a REF edge
+        feedback = self.ref_edges - self.errors
+        if behavioural:
+            cycles = (self.time / T_REF + waves["v(xpll.xbeh.ph)"]) * RATIO
+            self.counts = np.round(np.diff(np.interp(feedback, self.time, cycles)))
+        else:
+            vco = measure.crossings(self.time, waves["v(xpll.vco)"], level, "rise")
+            self.counts = np.diff(np.searchsorted(vco, feedback))
+
+    def tail(self, cycles=TAIL_CYCLES):
+        if self.errors.size < cycles + 1:
+            raise SimulationError(f"the run holds {self.errors.size} reference cycles, "
+                                  f"fewer than {cycles + 1}")
+        return self.ref_edges[-(cycles + 1)], self.ref_edges[-1]
+
+    def locked(self, cycles=TAIL_CYCLES):
+        errors = self.errors[-(cycles + 1):]
+        counts = self.counts[-cycles:]
+        drift = abs(drift_rate(errors))
+        return int(np.all(counts == RATIO) and drift < DRIFT and abs(np.mean(errors)) < 1e-9), drift
+
+    def charge(self, start, stop):
+        return measure.charge(self.time, self.waves["i(v.xpll.vprobe_fd)"], start, stop)
+
+    def power(self, start, stop):
+        return measure.supply_power(self.time, self.vdd, [self.waves["i(vvdda)"], self.waves["i(vvddd)"]],
+                                    start, stop)
+
+
+def alignment(bench, waves, late):
+    """REF pin delay that puts REFI `late` after the last I fall of a free-running run, the
+    time to raise LOOP_EN, and that I fall."""
+    time_axis = waves["time"]
+    level = bench.vdd / 2
+    ref_pin = measure.crossings(time_axis, waves["v(ref)"], level, "rise")
+    refi = measure.crossings(time_axis, waves["v(xpll.refi)"], level, "rise")
+    i_fall = measure.crossings(time_axis, waves["v(xpll.i)"], level, "fall", FREE_RUNNING)
+    if ref_pin.size < 2 or refi.size < 2 or i_fall.size < 2:
+        raise SimulationError("the free-running prerun shows no divider or REF activity")
+    ref_to_refi = float(np.median(measure.edge_delays(ref_pin, refi)))
+    target = float(i_fall[-1])
+    return ref_to_refi, target
+
+
+def schedule(ref_to_refi, target, late):
+    # LOOP_EN rises in Q's low phase, 10 ns ahead of I's fall
+    enable = target - 10e-9
+    delay = (target + late - ref_to_refi) % T_REF
+    return delay, enable
+
+
+def prepare(bench):
+    """Block runs whose figures the loop reads: the pd window, the tuning curves, the filter."""
+    def oscillator():
+        window = pd.dc_window(bench, bench.corner.iref_ua)["mid"][0]
+        return window, run_block(bench, "vco", window=window)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tuning = pool.submit(oscillator)
+        lf = pool.submit(run_block, bench, "loop_filter")
+        (window, vco), lf = tuning.result(), lf.result()
+
+    table = vco["_table"]
+    band, vctrl = band_for(table, RATIO * F_REF, window)
+    volts, freqs = (np.asarray(x, dtype=float) for x in table[band])
+    filt = Filter(**{key: lf["_filter"][key] for key in ("r1", "c1", "c2", "r3", "c3")})
+    unit = bench.corner.iref_ua * 1e-6 / 10
+    # the ICP code whose model bandwidth is nearest the trim's aim
+    best = None
+    for code in range(32):
+        icp = unit * (code + 1)
+        model = Loop(volts, freqs, RATIO, icp, icp, filt=filt)
+        try:
+            crossover, margin, bandwidth = model.margins(vctrl)
+        except ValueError:
+            continue
+        if best is None or abs(bandwidth - TARGET_BANDWIDTH) < abs(best[1][2] - TARGET_BANDWIDTH):
+            best = (code, (crossover, margin, bandwidth), model)
+    if best is None:
+        raise SimulationError("no ICP code gives the model a unity-gain crossing")
+    code, (crossover, margin, bandwidth), model = best
+    cpu = sum(vco["_cpu_seconds"].values()) + sum(lf["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"]
+    return {"band": band, "vctrl": vctrl, "code": code, "model": model, "table": (volts, freqs),
+            "kvco": kvco_at(table, band, vctrl), "crossover": crossover, "margin": margin,
+            "bandwidth": bandwidth, "cpu": cpu}
+
+
+def plan(model, vctrl, late):
+    """From the model's response to a start with REF `late`: the cycle where its drift stays
+    under 2 ps a cycle, the first cycle from which a single exponential describes it (the
+    slow mode alone is left), that mode's time constant, and the run's length. The run
+    covers the fit window after the single-mode onset and never ends before the model's
+    settling plus the ten judged cycles."""
+    predicted = model.simulate(vctrl, late, MODEL_CYCLES)["phase_error"]
+    settle = settling_cycles(predicted, DRIFT, TAIL_CYCLES)
+    if settle is None:
+        raise SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles from REF "
+                              f"{late * 1e9:+.0f} ns; the transistor run would not either")
+    final = float(np.mean(predicted[-TAIL_CYCLES:]))
+    for first in range(0, predicted.size - FIT_WINDOW, ONSET_STEP):
+        fit = measure.exponential_tail(predicted[first:first + FIT_WINDOW], TIME_CONSTANTS)
+        if fit["rms"] < ONSET_RMS and abs(fit["final"] - final) < ONSET_ERROR:
+            break
+    else:
+        raise SimulationError(f"the model's response from REF {late * 1e9:+.0f} ns never narrows "
+                              "to one slow mode")
+    cycles = max(first + FIT_WINDOW, settle + TAIL_CYCLES)
+    if cycles > MAX_CYCLES:
+        raise SimulationError(f"the model needs {cycles} cycles from REF {late * 1e9:+.0f} ns, "
+                              f"over the bench's {MAX_CYCLES}")
+    return {"settle": settle, "first": first, "tau": fit["tau"], "cycles": cycles}
+
+
+def settled_error(errors, first, tau):
+    """Static error as the asymptote of an exponential fitted from cycle `first` to the end,
+    its time constant searched between half and twice the model's. The reading counts as
+    settled when the fit follows the run within 1.5 ps RMS, that is when the slow mode is
+    all that is left."""
+    if errors.size < first + FIT_WINDOW // 2:
+        raise SimulationError(f"the run holds {errors.size} cycles, too few to fit from cycle {first}")
+    fit = measure.exponential_tail(errors[first:], tau * np.geomspace(0.5, 2.0, 49))
+    fit["settled"] = int(fit["rms"] < FIT_RMS)
+    return fit
+
+
+def model_error(model_errors, run_errors, static):
+    """RMS difference of the phase-error responses about their final values, as a share of
+    the transistor response's RMS. The model has no static offset, so the run's settled
+    static error is taken off first."""
+    count = min(model_errors.size, run_errors.size)
+    if count < 2 * TAIL_CYCLES:
+        raise SimulationError(f"only {count} cycles to compare the model with the loop")
+    response = run_errors[:count] - static
+    difference = model_errors[:count] - response
+    return 100 * float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(response ** 2)))
+
+
+def settling_run(bench, name, setup, behavioural, timing, late, cycles):
+    ref_to_refi, target = timing
+    delay, enable = schedule(ref_to_refi, target, late)
+    stop = enable + cycles * T_REF
+    waves = bench.run(name, deck(setup["band"], setup["code"], setup["vctrl"], delay, enable, behavioural),
+                      tran(stop, SETTLE_STEP), saves(True), timeout=3 * 3600)
+    run = Run(waves, bench.vdd, enable, True)
+    run.enable = enable
+    return run
+
+
+def settle(bench, name, setup, behavioural, late, cycles):
+    """Prerun and settling run of one start, for a script that closes the loop once."""
+    prerun = bench.run(f"{name}_prerun", deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0,
+                                              behavioural), tran(PRERUN, SETTLE_STEP), saves(True))
+    return settling_run(bench, name, setup, behavioural, alignment(bench, prerun, 0.0), late, cycles)
+
+
+def transistor_run(bench, name, setup, late, cycles):
+    """The loop on transistors alone from REF `late`, after a free-running prerun that tunes
+    VCTRL to 1.0 GHz."""
+    band, code, vctrl, kvco = setup["band"], setup["code"], setup["vctrl"], setup["kvco"]
+    waves = bench.run(f"{name}_prerun", deck(band, code, vctrl, 10e-9, 1.0), tran(PRERUN, TRANSISTOR_STEP),
+                      saves(False))
+    level = bench.vdd / 2
+    frequency = measure.frequency(waves["time"], waves["v(xpll.vco)"], level, after=FREE_RUNNING)
+    error = frequency - RATIO * F_REF
+    ref_to_refi, target = alignment(bench, waves, late)
+    if abs(error) > TUNE_TOLERANCE * RATIO * F_REF:
+        # The tuning table is interpolated between points 0.3 V apart and can be 0.5% off,
+        # so VCTRL moves by the error over Kvco. The ring starts at time zero, so its edges
+        # scale with the period, and the REF timing follows them without a second prerun.
+        vctrl -= error / kvco
+        target *= frequency / (RATIO * F_REF)
+    delay, enable = schedule(ref_to_refi, target, late)
+    stop = enable + cycles * T_REF
+    waves = bench.run(name, deck(band, code, vctrl, delay, enable), tran(stop, TRANSISTOR_STEP), saves(False),
+                      timeout=4 * 3600)
+    run = Run(waves, bench.vdd, enable, False)
+    edges = measure.crossings(run.time, waves["v(xpll.vco)"], level, "rise", FREE_RUNNING)
+    edges = edges[edges <= enable]
+    if edges.size < 10:
+        raise SimulationError(f"{name}: too few oscillator edges before LOOP_EN")
+    tuned = (edges.size - 1) / (edges[-1] - edges[0])
+    if abs(tuned / (RATIO * F_REF) - 1) > CHECK_TOLERANCE:
+        raise SimulationError(f"{name}: the oscillator runs free at {tuned / 1e9:.5f} GHz before LOOP_EN, "
+                              f"over {CHECK_TOLERANCE:.1%} off 1 GHz")
+    run.enable = enable
+    run.vctrl = vctrl
+    run.tuning = (frequency, tuned)
+    return run
+
+
+def check_chain(bench, setup):
+    """Ten reference cycles on transistors alone, started in lock with REF 1 ns late, from
+    the VCTRL that its own prerun tunes to 1.0 GHz; then the detector's mismatch seeds, one
+    at a time, so the bench keeps to four ngspice runs at once."""
+    check = transistor_run(bench, "check", setup, CHECK_LATE, TAIL_CYCLES + 1.5)
+    mismatch = run_block(bench, "pd_mismatch", workers=1)
+    return check, mismatch
+
+
+def read_start(name, item, plan_item):
+    """Lock, settled static error and FD charge of one settling run."""
+    locked, drift = item.locked()
+    fit = settled_error(item.errors, plan_item["first"], plan_item["tau"])
+    first, last = item.tail()
+    item.fit = fit
+    item.start_locked = int(locked and fit["settled"])
+    item.fd_charge = abs(item.charge(first, last))
+    print(f"note: {name}: locked {locked}, drift {drift * 1e12:.2f} ps a cycle, static "
+          f"{fit['final'] * 1e12:+.1f} ps (last ten cycles {np.mean(item.errors[-TAIL_CYCLES:]) * 1e12:+.1f} ps), "
+          f"fitted mode {fit['tau']:.0f} cycles, {fit['remaining'] * 1e12:+.2f} ps left at the end, "
+          f"fit RMS {fit['rms'] * 1e12:.2f} ps")
+
+
+def check_figures(check):
+    counts = check.counts[-TAIL_CYCLES:]
+    vc1 = check.waves["v(xpll.vc1)"]
+    begin = np.interp(check.enable, check.time, vc1)
+    end = vc1[-1]
+    right_sign = bool(end < begin and np.all(check.errors[-TAIL_CYCLES:] > 0))
+    count_ok = bool(counts.size == TAIL_CYCLES and np.all(counts == RATIO))
+    print(f"note: transistor check: prerun {check.tuning[0] / 1e9:.5f} GHz, tuned {check.tuning[1] / 1e9:.5f} GHz "
+          f"at VCTRL {check.vctrl:.4f} V, REF {check.errors[0] * 1e9:+.2f} ns late at the first edge, "
+          f"counts {counts.astype(int).tolist()}, VC1 moved {1e3 * (end - begin):.3f} mV")
+    first, last = check.ref_edges[-(TAIL_CYCLES + 1)], check.ref_edges[-1]
+    return {"check_count_ok": int(count_ok), "check_sign_ok": int(right_sign),
+            "power_mw": check.power(first, last) * 1e3}
+
+
+def write_record(bench, main, what, setup, compared, runs):
+    static = main.fit["final"]
+    vctrl_cycle = [measure.mean(main.time, main.waves["v(xpll.vctrl)"], first, last)
+                   for first, last in zip(main.ref_edges[:-1], main.ref_edges[1:])]
+    record = {"corner": bench.corner.name, "run": what, "band": setup["band"], "icp_code": setup["code"],
+              "static": static, "ref_edges": (main.ref_edges - main.enable).tolist(),
+              "errors": main.errors.tolist(), "model_errors": (compared["phase_error"] + static).tolist(),
+              "time": (main.ref_edges[1:] - main.enable).tolist(), "vctrl": vctrl_cycle,
+              "starts": {name: {"ref_edges": (item.ref_edges - item.enable).tolist(),
+                                "errors": item.errors.tolist(), "static": item.fit["final"]}
+                         for name, item in runs.items()}}
+    (Path(bench.rundir) / "lock.json").write_text(json.dumps(record))
+
+
+def run(bench, mode=None):
+    mode = mode or "split"
+    setup = prepare(bench)
+    model = setup["model"]
+    print(f"note: band {setup['band']}, VCTRL {setup['vctrl']:.4f} V, ICP code {setup['code']}, "
+          f"Kvco {setup['kvco'] / 1e6:.1f} MHz/V, model crossover {setup['crossover'] / 1e6:.2f} MHz, "
+          f"margin {setup['margin']:.1f} deg, -3 dB {setup['bandwidth'] / 1e6:.2f} MHz, "
+          f"preparation CPU {setup['cpu']:.0f} s")
+    starts = STARTS if mode == "split" else {MODEL_START: STARTS[MODEL_START]}
+    plans = {name: plan(model, setup["vctrl"], late) for name, late in starts.items()}
+    for name, item in plans.items():
+        print(f"note: {name}: in the model the drift settles at cycle {item['settle']} and one slow mode "
+              f"of {item['tau']:.1f} cycles is left from cycle {item['first']}; run of {item['cycles']} cycles")
+
+    if mode == "full":
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            mismatch = pool.submit(run_block, bench, "pd_mismatch", workers=1)
+            item = transistor_run(bench, f"full_{MODEL_START}", setup, STARTS[MODEL_START],
+                                  plans[MODEL_START]["cycles"])
+            mismatch = mismatch.result()
+        runs = {MODEL_START: item}
+        check = item
+        what = "whole transistor loop from REF 2 ns late"
+    else:
+        volts, freqs = setup["table"]
+        behavioural = behavioural_vcodiv("vcodiv_fit", volts, freqs, RATIO)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            check = pool.submit(check_chain, bench, setup)
+            # One free-running prerun serves every start: the oscillator runs alone until
+            # LOOP_EN, so each settling run repeats it exactly up to there.
+            prerun = bench.run("settle_prerun", deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0,
+                                                     behavioural), tran(PRERUN, SETTLE_STEP), saves(True))
+            timing = alignment(bench, prerun, 0.0)
+            jobs = {name: pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
+                                      STARTS[name], plans[name]["cycles"]) for name in STARTS}
+            runs = {name: job.result() for name, job in jobs.items()}
+            check, mismatch = check.result()
+        what = "settling run from REF 2 ns late, behavioural oscillator and dividers"
+
+    for name, item in runs.items():
+        read_start(name, item, plans[name])
+    statics = [item.fit["final"] for item in runs.values()]
+    spread = max(statics) - min(statics)
+    figures = {
+        "static_error_ps": [value * 1e12 for value in statics],
+        "static_spread_ps": spread * 1e12,
+        "static_residue_ps": [item.fit["remaining"] * 1e12 for item in runs.values()],
+        "start_locked": [item.start_locked for item in runs.values()],
+        "fd_charge_fc": [item.fd_charge * 1e15 for item in runs.values()],
+    }
+    # the row adds 3 sigma of the detector's mismatch offset to the magnitude, never a signed sum
+    sigma = mismatch["pd_offset_sigma_ps"]
+    figures["pd_offset_sigma_ps"] = sigma
+    figures["pd_mismatch_count"] = mismatch["pd_mismatch_count"]
+    figures["phase_error_ps"] = max(abs(value) for value in statics) * 1e12 + 3 * sigma
+
+    main = runs[MODEL_START]
+    compared = model.simulate(setup["vctrl"], float(main.errors[0]) - main.fit["final"], main.errors.size + 2)
+    figures["model_error_pct"] = model_error(compared["phase_error"], main.errors, main.fit["final"])
+    if mode == "full":
+        first, last = main.tail()
+        figures["power_mw"] = main.power(first, last) * 1e3
+        figures["locked"] = main.start_locked
+    else:
+        figures.update(check_figures(check))
+        figures["locked"] = int(all(item.start_locked for item in runs.values()) and spread < SPREAD_LIMIT
+                                and figures["check_count_ok"] and figures["check_sign_ok"])
+        print("note: static errors, fd_charge_fc and model_error_pct come from the settling runs with the "
+              "oscillator and dividers behavioural; counts, sign and power_mw from the transistor check")
+    print(f"note: {cpu_note(bench)}")
+    mismatch_cpu = [log_times(path.read_text(errors="replace")).get("analysis", 0.0)
+                    for path in sorted((Path(bench.rundir) / "pd_mismatch").rglob("*.log"))]
+    print(f"note: pd mismatch seeds: {len(mismatch_cpu)} runs, ngspice analysis {sum(mismatch_cpu):.0f} s, "
+          f"mean offset {np.mean(mismatch['_offsets_s']) * 1e12:+.1f} ps")
+    write_record(bench, main, what, setup, compared, runs)
+    return figures

@@ -1,0 +1,75 @@
+"""Loop dynamics and lock time after trim: the model fitted at this corner, closed around
+esparl_ctrl for each N and DIVCLK start phase."""
+
+import json
+import math
+import resource
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from esparl import fit
+from esparl.model import RATIOS, T_REF
+from esparl.spice import SimulationError
+
+PHASES = 8
+WORKERS = 4
+CYCLES = 1500
+
+
+def lock_case(case, nsel, phase, rundir):
+    from esparl.cosim import run_lock
+
+    Path(rundir).mkdir(parents=True, exist_ok=True)
+    return run_lock(case, nsel, phase, rundir, cycles=CYCLES)
+
+
+def loop_figures(case, nsel, band, icp):
+    """Bandwidth, margin and frequency-loop margin of the model at the lock point."""
+    ratio = RATIOS[nsel]
+    volts = fit.lock_point(case, band, ratio)
+    loop = fit.loop_for(case, band, icp, ratio)
+    _, margin, bandwidth = loop.margins(volts)
+    _, fll_margin, _ = loop.margins(volts, frequency_detector=True)
+    return {"bw_mhz": bandwidth / 1e6, "pm_deg": margin, "fll_pm_deg": fll_margin}
+
+
+def run(bench):
+    case, stand_ins, _ = fit.fit(bench, workers=1)
+    (Path(bench.rundir) / "model_case.json").write_text(json.dumps(case, indent=1) + "\n")
+    for item in stand_ins:
+        print(f"note: model fit stand-in: {item}")
+
+    # every N and start phase at once, one folder each
+    jobs = [(nsel, index / PHASES) for nsel in sorted(RATIOS) for index in range(PHASES)]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(lock_case, case, nsel, phase,
+                               str(Path(bench.rundir) / "cosim" / f"n{RATIOS[nsel]}_p{index}"))
+                   for index, (nsel, phase) in enumerate(jobs)]
+        results = [future.result() for future in futures]
+
+    print("note: bw_mhz, pm_deg, fll_pm_deg and lock_us come from the fitted model, "
+          "closed around esparl_ctrl for lock_us; pm_deg includes half a reference period of delay")
+    figures = {"bw_mhz": [], "pm_deg": [], "fll_pm_deg": [], "lock_us": []}
+    failed = []
+    for (nsel, phase), result in zip(jobs, results):
+        tag = f"N = {RATIOS[nsel]}, start phase {phase:.3f}"
+        if not result.get("locked") or result.get("lock_us") is None:
+            failed.append(f"{tag}: no lock in {CYCLES} cycles ({CYCLES * T_REF * 1e6:.0f} us), "
+                          f"cal_fail {result.get('cal_fail')}, search_fail {result.get('search_fail')}")
+            continue
+        loop = loop_figures(case, nsel, result["band"], result["icp"])
+        print(f"note: {tag}: band {result['band']}, ICP {result['icp']}, lock {result['lock_us']:.2f} us, "
+              f"-3 dB {loop['bw_mhz']:.2f} MHz, margin {loop['pm_deg']:.1f} deg, "
+              f"FD on {loop['fll_pm_deg']:.1f} deg, cal_fail {result['cal_fail']}")
+        for name, value in loop.items():
+            figures[name].append(value)
+        figures["lock_us"].append(float(result["lock_us"]))
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"note: model bench CPU {used:.0f} s, block runs and cocotb cases included")
+    if failed:
+        raise SimulationError("the model did not lock: " + "; ".join(failed))
+    for name, values in figures.items():
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"{name} has a value that is not finite")
+    return figures

@@ -1,0 +1,92 @@
+"""Range and band overlap over the span of the forced VSET levels, inside the converter's window."""
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from esparl import measure
+from esparl.benches import block_bench
+from esparl.blocks import loop_filter, pd, vco
+
+LEVELS = 5
+WORKERS = 2
+
+
+def band_ranges(table):
+    """Each band's (lowest, highest) frequency, read at the ends of the span."""
+    ranges = []
+    for band in sorted(table):
+        volts, freqs = table[band]
+        if len(freqs) < 2 or len(freqs) != len(volts):
+            raise measure.MeasureError(f"band {band} has no frequency at both ends of the span")
+        ranges.append((float(freqs[0]), float(freqs[-1])))
+    if len(ranges) < 2:
+        raise measure.MeasureError("the table needs two or more bands")
+    return ranges
+
+
+def span_margins(span, window):
+    """Room between the forced levels and the converter's window at each end, in volts."""
+    (low, high), (window_low, window_high) = span, window
+    if not (low < high and window_low < window_high):
+        raise measure.MeasureError(f"span {span} or window {window} is empty or reversed")
+    return low - window_low, window_high - high
+
+
+def figures_of(table, levels, window):
+    ranges = band_ranges(table)
+    for (low, high), band in zip(ranges, sorted(table)):
+        if not high > low:
+            raise measure.MeasureError(f"band {band} does not rise over the span")
+    margin_low, margin_high = span_margins((levels["low"], levels["high"]), window)
+    return {
+        "range_low_ghz": min(low for low, _ in ranges) / 1e9,
+        "range_high_ghz": max(high for _, high in ranges) / 1e9,
+        "overlap_pct": vco.overlaps(ranges),
+        "vco_kvco_spread_pct": max(vco.gain_spread_pct(*table[band]) for band in table),
+        "lf_level_low_v": levels["low"],
+        "lf_level_high_v": levels["high"],
+        "vctrl_low_v": window[0],
+        "vctrl_high_v": window[1],
+        "span_margin_low_v": margin_low,
+        "span_margin_high_v": margin_high,
+    }
+
+
+def run(bench):
+    results = {}
+
+    def levels():
+        results["levels"] = loop_filter.forced_levels(block_bench(bench, "loop_filter"))
+
+    def converter():
+        dc = pd.dc_window(block_bench(bench, "pd"), bench.corner.iref_ua)
+        results["window"] = dc["mid"][0]
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for job in [pool.submit(levels), pool.submit(converter)]:
+            job.result()
+    forced, _ = results["levels"]
+    volts = list(np.linspace(forced["low"], forced["high"], LEVELS))
+
+    # two chains of bands, the fast half and the slow half, each sized from its last band
+    oscillator = block_bench(bench, "vco")
+    halves = [range(0, vco.BANDS // 2), range(vco.BANDS // 2, vco.BANDS)]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(vco.sweep_bands, oscillator, half, volts, period)
+                for half, period in zip(halves, (vco.FIRST_PERIOD, 2 * vco.FIRST_PERIOD))]
+        table = {}
+        for job in jobs:
+            table.update(job.result()[0])
+
+    figures = figures_of(table, forced, results["window"])
+    record = {"corner": bench.corner.name, "window": list(results["window"]),
+              "span": [forced["low"], forced["high"]],
+              "table": {str(band): [list(map(float, v)), list(map(float, f))]
+                        for band, (v, f) in sorted(table.items())}}
+    (Path(bench.rundir) / "tuning.json").write_text(json.dumps(record))
+    figures["_table"] = table
+    figures["_levels"] = forced
+    return figures

@@ -1,0 +1,249 @@
+"""The loop model's case, fitted to this corner's block benches."""
+
+import importlib
+import math
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from esparl.model import RATIOS, Filter, Loop
+from esparl.spice import Bench, SimulationError
+
+F_REF = 50e6
+CODES = 32
+WINDOW_MARGIN = 0.05
+TRIM_CYCLES = 128
+BANDWIDTH_TARGET = 1.6e6
+MIRROR_SETTLE_STAND_IN = 420e-9
+
+
+def block_run(bench, block, **given):
+    module = importlib.import_module(f"esparl.blocks.{block}")
+    own = own_bench(bench, block)
+    started = time.time()
+    figures = module.run(own, **given)
+    if not isinstance(figures, dict) or not figures:
+        raise SimulationError(f"the {block} bench returned no figures")
+    figures["_seconds"] = time.time() - started
+    return figures
+
+
+def tuning_window(pd, lf):
+    """The pd window widened to hold every VSET level, so the trim's counts are read off
+    measured points rather than a carried-on curve."""
+    low, high = pd["vctrl_low_v"], pd["vctrl_high_v"]
+    levels = levels_of(lf)
+    return (min(low, levels[0] - WINDOW_MARGIN), max(high, levels[2] + WINDOW_MARGIN))
+
+
+def own_bench(bench, block):
+    return Bench(bench.header, bench.netlist, Path(bench.rundir) / block, bench.corner, bench.seed)
+
+
+def pd_runs(bench):
+    """The pd bench's window and mirror runs alone. Its charge sweep and ripple run take
+    more CPU than the model's whole budget leaves, and the model reads neither."""
+    from esparl.blocks import pd
+
+    own = own_bench(bench, "pd")
+    dc = pd.dc_window(own, bench.corner.iref_ua)
+    return {"vctrl_low_v": dc["mid"][0][0], "vctrl_high_v": dc["mid"][0][1],
+            "_up_dn_ratio": dc["mid"][3], "_mirror_settle_s": pd.mirror_settling(own)}
+
+
+def fd_runs(bench):
+    """The fd bench's charge run alone, for the same reason; PHOK and leakage are left out."""
+    from esparl.blocks import fd
+
+    own = own_bench(bench, "fd")
+    code = fd.ICP_CODE
+    (lead_fc, lag_fc, _), _, ifd = fd.run_charge(own, code)
+    return {"fd_lead_charge_fc": lead_fc,
+            "fd_expected_charge_fc": 2 * fd.icp_amps(code, bench.corner.iref_ua) * fd.LEAD * 1e15,
+            "_fd_ratio": fd.charge_ratio(lead_fc, lag_fc, ifd * fd.LEAD * 1e15)}
+
+
+def run_blocks(bench, workers=2):
+    """pd, loop_filter, bias and fd, then the vco over their window; two chains at once
+    unless workers is 1."""
+    results = {}
+
+    def analog_chain():
+        results["pd"] = pd_runs(bench)
+        results["loop_filter"] = block_run(bench, "loop_filter")
+        window = tuning_window(results["pd"], results["loop_filter"])
+        results["vco"] = block_run(bench, "vco", window=window)
+
+    def converters():
+        results["bias"] = block_run(bench, "bias")
+        results["fd"] = fd_runs(bench)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for job in [pool.submit(analog_chain), pool.submit(converters)]:
+            job.result()
+    return results
+
+
+def levels_of(lf):
+    if "_levels" in lf:
+        levels = lf["_levels"]
+        return [float(levels[name]) for name in ("low", "mid", "high")]
+    return [float(lf[f"lf_level_{name}_v"]) for name in ("low", "mid", "high")]
+
+
+def case_from(corner, figures, iref_ua, f_ref=F_REF):
+    """The model case from the block figures, and a list of what had to be filled in from
+    an older figure because the newer one was not returned."""
+    missing = [block for block in ("pd", "loop_filter", "bias", "fd", "vco") if block not in figures]
+    if missing:
+        raise SimulationError(f"the model fit lacks the {', '.join(missing)} bench")
+    pd, lf, bias, fd, vco = (figures[block] for block in ("pd", "loop_filter", "bias", "fd", "vco"))
+    stand_ins = []
+
+    # tuning table
+    bands = {}
+    for band, (volts, freqs) in vco["_table"].items():
+        volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+        order = np.argsort(volts)
+        bands[str(int(band))] = [volts[order].tolist(), freqs[order].tolist()]
+    if sorted(int(band) for band in bands) != list(range(16)):
+        raise SimulationError("the vco table lacks a band")
+
+    # filter and forcing
+    filt = {key: float(lf["_filter"][key]) for key in ("r1", "c1", "c2", "r3", "c3")}
+    if not all(value > 0 for value in filt.values()):
+        raise SimulationError(f"the filter fit holds a non-positive element: {filt}")
+    if "_levels" not in lf:
+        stand_ins.append("VSET levels from the printed lf_level figures")
+    levels = levels_of(lf)
+    if "_vset_ohms" in lf:
+        source = float(lf["_vset_ohms"])
+    else:
+        source = float(lf["_filter"]["r_source"])
+        stand_ins.append("VSET source resistance from _filter r_source")
+
+    # converter currents
+    unit = iref_ua * 1e-6 / 10
+    if "_ipd_a" in bias:
+        ipd = np.asarray(bias["_ipd_a"], dtype=float)
+    else:
+        ipd = unit * (np.arange(CODES) + 1)
+        stand_ins.append("pd converter current nominal, IREF/10 a code")
+    if "_ifd_a" in bias:
+        ifd = np.asarray(bias["_ifd_a"], dtype=float)
+    else:
+        ifd = ipd * float(bias["bias_fd_ratio"])
+        stand_ins.append("FD converter current from bias_fd_ratio at mid code")
+    if "_up_dn_ratio" in pd:
+        ratio = float(pd["_up_dn_ratio"])
+    else:
+        ratio = 1.0
+        stand_ins.append("UP and DN currents equal")
+    up = ipd * 2 * ratio / (1 + ratio)
+    down = ipd * 2 / (1 + ratio)
+
+    # FD charge and sign
+    if "_fd_ratio" in fd:
+        fd_ratio = float(fd["_fd_ratio"])
+    else:
+        fd_ratio = float(fd["fd_lead_charge_fc"]) / float(fd["fd_expected_charge_fc"])
+        stand_ins.append("FD charge ratio from the lead charge over its expected value")
+    fd_current = ifd * fd_ratio
+
+    # mirror settling
+    if "_mirror_settle_s" in pd:
+        settle = max(float(value) for value in pd["_mirror_settle_s"].values())
+        tau = settle / math.log(100)
+    else:
+        # worst settling seen at the trimmed codes in the first loop's review, until the pd
+        # bench measures it
+        tau = MIRROR_SETTLE_STAND_IN / math.log(100)
+        stand_ins.append("mirror settling 420 ns, not measured here")
+
+    for name, values in (("pd", ipd), ("FD", ifd)):
+        if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise SimulationError(f"the {name} converter currents are not 32 positive values")
+    if not (source > 0 and tau > 0 and levels[0] < levels[1] < levels[2]):
+        raise SimulationError(f"forcing or mirror figures out of order: {source}, {tau}, {levels}")
+
+    case = {
+        "corner": corner, "f_ref": f_ref, "bands": bands, "filter": filt,
+        "vset_levels": levels, "vset_ohms": source,
+        "icp_up_a": up.tolist(), "icp_dn_a": down.tolist(), "fd_a": fd_current.tolist(),
+        "mirror_tau_s": tau,
+        "source": "fitted by esparl.fit from the pd, loop_filter, bias, fd and vco benches at "
+                  f"{corner}" + (f"; stand-ins: {'; '.join(stand_ins)}" if stand_ins else ""),
+    }
+    return case, stand_ins
+
+
+def fit(bench, workers=2):
+    figures = run_blocks(bench, workers)
+    case, stand_ins = case_from(bench.corner.name, figures, bench.corner.iref_ua)
+    return case, stand_ins, figures
+
+
+# figures of the fitted model
+
+def table(case, band):
+    volts, freqs = case["bands"][str(band)]
+    return np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+
+
+def lock_point(case, band, ratio):
+    """Control voltage where the band runs at N times the reference."""
+    volts, freqs = table(case, band)
+    target = ratio * case["f_ref"]
+    if not freqs.min() <= target <= freqs.max():
+        raise SimulationError(f"band {band} does not reach {target / 1e9:.3f} GHz")
+    order = np.argsort(freqs)
+    return float(np.interp(target, freqs[order], volts[order]))
+
+
+def loop_for(case, band, icp, ratio):
+    volts, freqs = table(case, band)
+    current = 0.5 * (case["icp_up_a"][icp] + case["icp_dn_a"][icp])
+    filt = Filter(**case["filter"])
+    return Loop(volts, freqs, ratio, current, current,
+                fd_ratio=case["fd_a"][icp] / current, filt=filt)
+
+
+def count(case, band, ratio, volts, cycles=TRIM_CYCLES):
+    """DIVCLK rises over `cycles` reference cycles: DIVCLK runs at twice the feedback rate."""
+    hertz = float(np.interp(volts, *table(case, band)))
+    return 2 * cycles * hertz / (ratio * case["f_ref"])
+
+
+def chord(case, band, ratio, side):
+    mid = case["vset_levels"][1]
+    level = case["vset_levels"][2 if side > 0 else 0]
+    return abs(count(case, band, ratio, level) - count(case, band, ratio, mid))
+
+
+def bandwidth_current(case, band, ratio, volts, target=BANDWIDTH_TARGET):
+    """Converter current that puts the closed-loop -3 dB point of the model at target."""
+    volts_table, freqs = table(case, band)
+    filt = Filter(**case["filter"])
+    low, high = 0.1e-6, 500e-6
+    for _ in range(30):
+        middle = math.sqrt(low * high)
+        bandwidth = Loop(volts_table, freqs, ratio, middle, middle, filt=filt).margins(volts)[2]
+        low, high = (middle, high) if bandwidth < target else (low, middle)
+    return math.sqrt(low * high)
+
+
+def trim_constant(case, iref_ua, target=BANDWIDTH_TARGET):
+    """TRIM_K for ICP + 1 = round(TRIM_K / chord), from every N's lock band, with the
+    band chosen the way the search does (mid count nearest the target)."""
+    unit = iref_ua * 1e-6 / 10
+    values = []
+    for ratio in RATIOS.values():
+        mid = case["vset_levels"][1]
+        band = min(range(16), key=lambda b: abs(count(case, b, ratio, mid) - 2 * TRIM_CYCLES))
+        volts = lock_point(case, band, ratio)
+        side = 1 if volts > mid else -1
+        current = bandwidth_current(case, band, ratio, volts, target)
+        values.append(current / unit * chord(case, band, ratio, side))
+    return float(np.mean(values)), values

@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from esparl.benches import loop
+from esparl.model import Loop
+from esparl.spice import SimulationError, Waves
+
+VOLTS = np.linspace(0.5, 1.3, 9)
+
+
+def model():
+    return Loop(VOLTS, 1e9 + 600e6 * (VOLTS - 0.9), 20, 10e-6, 10e-6)
+
+
+def square(time, period, fall, vdd=1.8):
+    """High in the half period ahead of each fall at fall + k period."""
+    phase = ((time - fall) / period) % 1.0
+    return np.where(phase >= 0.5, vdd, 0.0)
+
+
+def waves(late, cycles=12, step=10e-12, vdd=1.8):
+    time = np.arange(0, cycles * loop.T_REF, step)
+    i_wave = square(time, loop.T_REF, 10e-9)
+    ref = square(time, loop.T_REF, 10e-9 + late - loop.T_REF / 2)
+    values = {"time": time, "v(xpll.i)": i_wave, "v(xpll.refi)": ref, "v(xpll.xbeh.ph)": np.zeros_like(time)}
+    return Waves(values)
+
+
+@pytest.mark.parametrize("late", [3e-9, -3e-9])
+def test_run_reads_the_sign_of_the_error_and_the_count(late):
+    run = loop.Run(waves(late), 1.8, 0.0, True)
+    assert run.errors == pytest.approx(np.full(run.errors.size, late), abs=20e-12)
+    assert np.all(run.counts == loop.RATIO)
+
+
+def test_run_without_edges_fails():
+    flat = waves(1e-9)
+    flat["v(xpll.i)"] = np.zeros_like(flat["time"])
+    with pytest.raises(SimulationError):
+        loop.Run(flat, 1.8, 0.0, True)
+
+
+@pytest.mark.parametrize("late", [2e-9, -8e-9, 8e-9])
+def test_schedule_puts_refi_late_after_the_target(late):
+    ref_to_refi, target = 0.7e-9, 95.3e-9
+    delay, enable = loop.schedule(ref_to_refi, target, late)
+    assert 0 <= delay < loop.T_REF
+    assert enable == pytest.approx(target - 10e-9)
+    cycles = (target + late - ref_to_refi - delay) / loop.T_REF
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+
+
+def test_settle_top_replaces_the_oscillator_and_dividers():
+    text = loop.settle_top()
+    words = [line.split()[0].lower() for line in text.splitlines() if line.split()]
+    assert not set(loop.BEHAVIOURAL) & set(words)
+    assert words.index("xbeh") == words.index("xlf") + 1
+    assert ".subckt esparl_pll_settle" in text and ".ends esparl_pll_settle" in text
+
+
+def slow_tail(final, amplitude, tau, first, count, noise=0.3e-12):
+    cycles = np.arange(count)
+    values = np.full(count, 3e-9)
+    tail = cycles >= first
+    values[tail] = final + amplitude * np.exp(-(cycles[tail] - first) / tau)
+    values[tail] += np.random.default_rng(5).normal(0.0, noise, np.count_nonzero(tail))
+    return values
+
+
+def test_settled_error_reads_the_asymptote_not_the_last_cycles():
+    errors = slow_tail(4e-12, -300e-12, 24.0, 80, 80 + 60)
+    fit = loop.settled_error(errors, 80, 20.0)
+    assert fit["final"] == pytest.approx(4e-12, abs=0.5e-12)
+    assert fit["settled"] == 1
+    # the last ten cycles still sit some 20 ps under it
+    assert np.mean(errors[-10:]) < 4e-12 - 15e-12
+
+
+def test_settled_error_refuses_a_fit_across_the_fast_transient():
+    errors = slow_tail(4e-12, -300e-12, 24.0, 80, 80 + 60)
+    errors[80:90] += 200e-12 * np.exp(-np.arange(10) / 3.0)
+    assert loop.settled_error(errors, 80, 20.0)["settled"] == 0
+
+
+def test_settled_error_needs_the_fit_window():
+    with pytest.raises(SimulationError):
+        loop.settled_error(slow_tail(0.0, 50e-12, 20.0, 80, 90), 80, 20.0)
+
+
+def test_plan_covers_the_slow_mode_and_the_model_settling():
+    near = loop.plan(model(), 0.9, 2e-9)
+    far = loop.plan(model(), 0.9, 8e-9)
+    for item in (near, far):
+        assert 5 < item["tau"] < 200
+        assert item["cycles"] >= item["first"] + loop.FIT_WINDOW
+        assert item["cycles"] >= item["settle"] + loop.TAIL_CYCLES
+    assert far["cycles"] > near["cycles"]
+
+
+def test_model_error_is_zero_for_a_matching_response():
+    response = 2e-9 * np.exp(-np.arange(60) / 10.0)
+    assert loop.model_error(response, response + 5e-12, 5e-12) == pytest.approx(0.0, abs=1e-6)
+    assert loop.model_error(2 * response, response, 0.0) == pytest.approx(100.0, rel=1e-6)
+    assert loop.model_error(response, 2 * response, 0.0) == pytest.approx(50.0, rel=1e-6)
+
+
+def test_model_error_needs_twenty_cycles():
+    with pytest.raises(SimulationError):
+        loop.model_error(np.ones(15), np.ones(15), 0.0)

@@ -1,0 +1,35 @@
+import pytest
+
+from esparl.spice import log_times
+
+LOG = """No. of Data Rows : 11208
+Total elapsed time (seconds) = 12.075
+Total DRAM available = 24103.863 MB.
+Total analysis time (seconds) = 11.5
+Transient analysis time = 11.49
+"""
+
+
+def test_log_times_reads_both_lines():
+    assert log_times(LOG) == {"elapsed": pytest.approx(12.075), "analysis": pytest.approx(11.5)}
+
+
+def test_log_times_keeps_the_last_analysis():
+    assert log_times(LOG + "Total analysis time (seconds) = 20.25\n")["analysis"] == pytest.approx(20.25)
+
+
+def test_log_without_rusage_has_no_times():
+    assert log_times("ngspice-45 done\n") == {}
+
+
+def test_a_transient_without_a_maximum_step_is_refused(tmp_path):
+    from esparl.spice import Bench, Corner, SimulationError
+
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    bench = Bench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run",
+                  Corner("tt", "tt", 1.8, 27, 20))
+    with pytest.raises(SimulationError, match="maximum step"):
+        bench.run("short", "r1 a 0 1k", "tran 10p 1n", ["v(a)"])
+    with pytest.raises(SimulationError, match="maximum step"):
+        bench.run("short", "r1 a 0 1k", "tran 10p 1n 0 uic", ["v(a)"])

@@ -1,13 +1,13 @@
-# pd: UP and DN stop paths out of balance
+# pd: stop paths judged by the lock point
 
 ## Seen
 
-The tt run of the pd bench gave a stop skew of 64 ps with REF 2 ns late and 92 ps with REF 2 ns early (the UP current stops later than the DN current), against a target of 50 ps. The gain, window and duty figures were within their targets in the same run.
+The tt run of the pd bench gave a stop skew (`pd_stop_skew_ps`) of 64 ps with REF 2 ns late and 92 ps with REF 2 ns early, against the plan's 50 ps for the delay mismatch of the UP and DN stop paths. Sizing the DN stop device and the UP gate moved it by tens of picoseconds either way without closing it.
 
 ## Cause
 
-The stop edge of each pulse passes one gate (the NAND pull-up for UP, the NOR pull-down for DN), but the UP current then has to leave the source node of a 48 um PMOS cascode, which holds more charge than the 24 um LVT NMOS cascode on the DN side. The first tuning runs also read the skew on a schedule that changed the REF phase every cycle, and up to 3 fC left over from the previous cycle moved the crossings by tens of picoseconds.
+That figure was the delay from each stop edge (I falling, REFL rising) to the point where the net current crossed half of Icp. The UP current has to drain the source node of the 48 um PMOS cascode, so its tail is longer than the DN tail, but the tail carries little charge, and the loop responds to charge only. The crossing also depended on the transient tolerance: at `reltol=1e-4` it read 252 and 295 ps at tt, with the charge unchanged.
 
 ## Fix
 
-The bench now holds each phase for two cycles and reads only the second one, which agrees with a third cycle within 0.01 fC. Widening the DN stop device (xdn3) from 0.5 to 0.84 um moved the skew by under 20 ps. Speeding up the UP gate and its inverter swung the two cases apart (-207 ps and +25 ps), so that change was taken back. The skew is left open: the next step is to size the UP cascode source node down (or split the cascode) and to read the skew at the switch gates as well as in the current, to separate gate delay from cascode tail.
+The balance of the stop paths is now read from the charge-based lock point, the REFL phase against I's fall at which the net charge of a cycle is zero (`pd_lockpoint_ps`, VCP held at 0.9 V, mid code). It holds the stop-path skew and the converter mismatch at 0.9 V together, and reads -7 ps at tt, -51 ps at ss and +15 ps at ff (schematic, pd bench), inside the 100 ps that the plan gives those two terms. The current-tail figure is no longer printed.
