@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from esparl.blocks import fd as fd_bench
+from esparl.blocks import pd as pd_bench
 from esparl.model import RATIOS, Filter, Loop
 from esparl.spice import Bench, SimulationError
 
@@ -16,7 +18,10 @@ CODES = 32
 WINDOW_MARGIN = 0.05
 TRIM_CYCLES = 128
 BANDWIDTH_TARGET = 1.6e6
-MIRROR_SETTLE_STAND_IN = 420e-9
+
+
+def own_bench(bench, block):
+    return Bench(bench.header, bench.netlist, Path(bench.rundir) / block, bench.corner, bench.seed)
 
 
 def block_run(bench, block, **given):
@@ -38,31 +43,24 @@ def tuning_window(pd, lf):
     return (min(low, levels[0] - WINDOW_MARGIN), max(high, levels[2] + WINDOW_MARGIN))
 
 
-def own_bench(bench, block):
-    return Bench(bench.header, bench.netlist, Path(bench.rundir) / block, bench.corner, bench.seed)
-
-
 def pd_runs(bench):
     """The pd bench's window and mirror runs alone. Its charge sweep and ripple run take
     more CPU than the model's whole budget leaves, and the model reads neither."""
-    from esparl.blocks import pd
-
     own = own_bench(bench, "pd")
-    dc = pd.dc_window(own, bench.corner.iref_ua)
+    dc = pd_bench.dc_window(own, bench.corner.iref_ua)
     return {"vctrl_low_v": dc["mid"][0][0], "vctrl_high_v": dc["mid"][0][1],
-            "_up_dn_ratio": dc["mid"][3], "_mirror_settle_s": pd.mirror_settling(own)}
+            "_up_dn_ratio": dc["mid"][3], "_mirror_settle_s": pd_bench.mirror_settling(own)}
 
 
 def fd_runs(bench):
-    """The fd bench's charge run alone, for the same reason; PHOK and leakage are left out."""
-    from esparl.blocks import fd
-
+    """The fd bench's charge run alone, for the same reason. PHOK and leakage are left out."""
     own = own_bench(bench, "fd")
-    code = fd.ICP_CODE
-    (lead_fc, lag_fc, _), _, ifd = fd.run_charge(own, code)
+    code = fd_bench.ICP_CODE
+    (lead_fc, lag_fc, _), _, ifd = fd_bench.run_charge(own, code)
+    lead = fd_bench.LEAD
     return {"fd_lead_charge_fc": lead_fc,
-            "fd_expected_charge_fc": 2 * fd.icp_amps(code, bench.corner.iref_ua) * fd.LEAD * 1e15,
-            "_fd_ratio": fd.charge_ratio(lead_fc, lag_fc, ifd * fd.LEAD * 1e15)}
+            "fd_expected_charge_fc": 2 * fd_bench.icp_amps(code, bench.corner.iref_ua) * lead * 1e15,
+            "_fd_ratio": fd_bench.charge_ratio(lead_fc, lag_fc, ifd * lead * 1e15)}
 
 
 def run_blocks(bench, workers=2):
@@ -153,14 +151,11 @@ def case_from(corner, figures, iref_ua, f_ref=F_REF):
     fd_current = ifd * fd_ratio
 
     # mirror settling
-    if "_mirror_settle_s" in pd:
-        settle = max(float(value) for value in pd["_mirror_settle_s"].values())
-        tau = settle / math.log(100)
-    else:
-        # worst settling seen at the trimmed codes in the first loop's review, until the pd
-        # bench measures it
-        tau = MIRROR_SETTLE_STAND_IN / math.log(100)
-        stand_ins.append("mirror settling 420 ns, not measured here")
+    if not pd.get("_mirror_settle_s"):
+        raise SimulationError("the pd bench gave no mirror settling time")
+    # the slowest code sets one time constant for every step, from its 1% settling time
+    settle = max(float(value) for value in pd["_mirror_settle_s"].values())
+    tau = settle / math.log(100)
 
     for name, values in (("pd", ipd), ("FD", ifd)):
         if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):

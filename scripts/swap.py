@@ -69,7 +69,7 @@ def main():
             run = loop.settle(bench, "swap", setup, behavioural, late, cycles)
             cpu = bench.cpu_seconds["swap"]
             locked, drift = run.locked()
-            error = loop.settled_error(run.errors, plan["first"], plan["tau"])["final"] * 1e12
+            error = loop.settled_error(run.errors, plan["first"], plan["tau"])["static"] * 1e12
             rows.append((label, str(locked), f"{error:.1f}", f"{drift * 1e12:.2f}", f"{cpu:.0f}"))
         except SimulationError as failure:
             rows.append((label, "0", "-", "-", f"failed: {failure}"))

@@ -105,3 +105,21 @@ def test_swing_change_refuses_short_or_reversed_sweeps():
         bias.swing_change_pct(voltage[::-1], np.ones(voltage.size), 0.8, 1.0, 1.0)
     with pytest.raises(MeasureError):
         bias.swing_change_pct(voltage, np.ones(voltage.size - 1), 0.8, 1.0, 1.0)
+
+
+# instance for the next stages' benches
+
+def test_instance_ties_the_code_bits():
+    text = bias.instance("b", 11, "ipd", "ifd", supply="vx", ground="0")
+    pins = next(line for line in text.splitlines() if line.startswith("xb ")).split()
+    # IREF EN ICP0..ICP4 IPD IFD VDDA VSS, code 11 = 01011
+    assert pins[1:] == ["b_iref", "vx", "vx", "vx", "0", "vx", "0", "ipd", "ifd", "vx", "0", "bias"]
+    assert "{iref_ua*1u}" in text
+    assert "1.8e-05" in bias.instance("b", 0, "ipd", "ifd", iref_ua=18)
+
+
+def test_instance_refuses_bad_codes():
+    with pytest.raises(ValueError):
+        bias.instance("b", 32, "ipd", "ifd")
+    with pytest.raises(ValueError):
+        bias.instance("b", None, "ipd", "ifd", pins=["a", "b"])

@@ -82,6 +82,8 @@ def test_garbled_figures_fail():
     with pytest.raises(SimulationError):
         fit.case_from("tt", figures(bias___ipd_a=[2e-6] * 31), 20.0)
     with pytest.raises(SimulationError):
+        fit.case_from("tt", figures(pd___mirror_settle_s=None), 20.0)
+    with pytest.raises(SimulationError):
         fit.case_from("tt", figures(loop_filter___levels={"low": 0.9, "mid": 0.675, "high": 1.125}), 20.0)
 
 

@@ -70,8 +70,8 @@ def slow_tail(final, amplitude, tau, first, count, noise=0.3e-12):
 def test_settled_error_reads_the_asymptote_not_the_last_cycles():
     errors = slow_tail(4e-12, -300e-12, 24.0, 80, 80 + 60)
     fit = loop.settled_error(errors, 80, 20.0)
-    assert fit["final"] == pytest.approx(4e-12, abs=0.5e-12)
-    assert fit["settled"] == 1
+    assert fit["static"] == pytest.approx(4e-12, abs=0.5e-12)
+    assert fit["settled"] == 1 and fit["reading"] == "fit"
     # the last ten cycles still sit some 20 ps under it
     assert np.mean(errors[-10:]) < 4e-12 - 15e-12
 
@@ -80,6 +80,22 @@ def test_settled_error_refuses_a_fit_across_the_fast_transient():
     errors = slow_tail(4e-12, -300e-12, 24.0, 80, 80 + 60)
     errors[80:90] += 200e-12 * np.exp(-np.arange(10) / 3.0)
     assert loop.settled_error(errors, 80, 20.0)["settled"] == 0
+
+
+def test_settled_error_reads_a_run_that_stops_short_of_the_exponential():
+    # a linear approach that stops dead at +1 ps fits no exponential, but has settled
+    errors = slow_tail(0.0, 0.0, 20.0, 80, 80 + 60)
+    errors[80:] = np.maximum(np.linspace(120e-12, -60e-12, 60), 1e-12)
+    fit = loop.settled_error(errors, 80, 20.0)
+    assert fit["reading"] == "flat" and fit["settled"] == 1
+    assert fit["static"] == pytest.approx(1e-12, abs=0.1e-12)
+
+
+def test_settled_error_refuses_a_run_still_moving():
+    errors = slow_tail(0.0, 0.0, 20.0, 80, 80 + 60)
+    errors[80:] = np.linspace(-120e-12, -100e-12, 60) + np.where(np.arange(60) > 50, 15e-12, 0.0)
+    fit = loop.settled_error(errors, 80, 20.0)
+    assert fit["settled"] == 0 and fit["reading"] == "not settled"
 
 
 def test_settled_error_needs_the_fit_window():

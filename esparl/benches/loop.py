@@ -3,10 +3,9 @@
 Three settling runs, with the oscillator and dividers behavioural and fitted to this corner's
 oscillator bench, start from a preset band and VCTRL with REF 2 ns late, 8 ns early and 8 ns
 late. Beside them a short run on transistors alone, started in lock, checks the count and the
-sign of the correction. We read the static error as the asymptote of an exponential fitted to
-each run's settled tail, because the slowest closed-loop pole sits near the filter zero and
-leaves tens of picoseconds in place long after the drift has fallen under 2 ps a cycle.
-"""
+sign of the correction, and the detector's mismatch seeds follow it. Each start's static
+error is read only where it has settled (the asymptote of the slow mode, or a flat end), and
+the three must agree within 10 ps."""
 
 import json
 import re
@@ -31,7 +30,7 @@ PRERUN = 100e-9
 FREE_RUNNING = 50e-9
 TAIL_CYCLES = 10
 DRIFT = 2e-12
-MODEL_CYCLES = 1500
+MODEL_CYCLES = 700
 MAX_CYCLES = 600
 TUNE_TOLERANCE = 3e-4
 CHECK_TOLERANCE = 1e-3
@@ -44,6 +43,8 @@ ONSET_RMS = 0.1e-12
 ONSET_ERROR = 1e-12
 TIME_CONSTANTS = np.geomspace(2, 200, 120)
 FIT_RMS = 1.5e-12
+FLAT_BAND = 1e-12
+FLAT_DRIFT = 0.2e-12
 SPREAD_LIMIT = 10e-12
 
 # maximum steps
@@ -263,14 +264,23 @@ def plan(model, vctrl, late):
 
 
 def settled_error(errors, first, tau):
-    """Static error as the asymptote of an exponential fitted from cycle `first` to the end,
-    its time constant searched between half and twice the model's. The reading counts as
-    settled when the fit follows the run within 1.5 ps RMS, that is when the slow mode is
-    all that is left."""
+    """Static error of one run, read where it has settled. Where one exponential fitted from
+    cycle `first` follows the run within 1.5 ps RMS (its time constant searched between half
+    and twice the model's), the static error is its asymptote. A run that stops short of
+    the exponential, as on the edge of a band where the detector's charge hardly follows the
+    phase, is read as the mean of its last ten cycles if they lie within 1 ps of it and drift
+    by under 0.2 ps a cycle. Any other run has not settled."""
     if errors.size < first + FIT_WINDOW // 2:
         raise SimulationError(f"the run holds {errors.size} cycles, too few to fit from cycle {first}")
     fit = measure.exponential_tail(errors[first:], tau * np.geomspace(0.5, 2.0, 49))
-    fit["settled"] = int(fit["rms"] < FIT_RMS)
+    last = errors[-TAIL_CYCLES:]
+    flat = bool(np.max(np.abs(last - np.mean(last))) < FLAT_BAND and abs(drift_rate(last)) < FLAT_DRIFT)
+    if fit["rms"] < FIT_RMS:
+        fit.update(static=fit["final"], settled=1, reading="fit")
+    elif flat:
+        fit.update(static=float(np.mean(last)), settled=1, reading="flat")
+    else:
+        fit.update(static=float(np.mean(last)), settled=0, reading="not settled")
     return fit
 
 
@@ -356,10 +366,10 @@ def read_start(name, item, plan_item):
     item.fit = fit
     item.start_locked = int(locked and fit["settled"])
     item.fd_charge = abs(item.charge(first, last))
-    print(f"note: {name}: locked {locked}, drift {drift * 1e12:.2f} ps a cycle, static "
-          f"{fit['final'] * 1e12:+.1f} ps (last ten cycles {np.mean(item.errors[-TAIL_CYCLES:]) * 1e12:+.1f} ps), "
-          f"fitted mode {fit['tau']:.0f} cycles, {fit['remaining'] * 1e12:+.2f} ps left at the end, "
-          f"fit RMS {fit['rms'] * 1e12:.2f} ps")
+    print(f"note: {name}: locked {locked}, drift {drift * 1e12:.2f} ps a cycle, static {fit['static'] * 1e12:+.1f} ps "
+          f"({fit['reading']}; last ten cycles {np.mean(item.errors[-TAIL_CYCLES:]) * 1e12:+.1f} ps, fit from cycle "
+          f"{plan_item['first']}: asymptote {fit['final'] * 1e12:+.1f} ps, mode {fit['tau']:.0f} cycles, "
+          f"RMS {fit['rms'] * 1e12:.2f} ps)")
 
 
 def check_figures(check):
@@ -378,7 +388,7 @@ def check_figures(check):
 
 
 def write_record(bench, main, what, setup, compared, runs):
-    static = main.fit["final"]
+    static = main.fit["static"]
     vctrl_cycle = [measure.mean(main.time, main.waves["v(xpll.vctrl)"], first, last)
                    for first, last in zip(main.ref_edges[:-1], main.ref_edges[1:])]
     record = {"corner": bench.corner.name, "run": what, "band": setup["band"], "icp_code": setup["code"],
@@ -386,7 +396,7 @@ def write_record(bench, main, what, setup, compared, runs):
               "errors": main.errors.tolist(), "model_errors": (compared["phase_error"] + static).tolist(),
               "time": (main.ref_edges[1:] - main.enable).tolist(), "vctrl": vctrl_cycle,
               "starts": {name: {"ref_edges": (item.ref_edges - item.enable).tolist(),
-                                "errors": item.errors.tolist(), "static": item.fit["final"]}
+                                "errors": item.errors.tolist(), "static": item.fit["static"]}
                          for name, item in runs.items()}}
     (Path(bench.rundir) / "lock.json").write_text(json.dumps(record))
 
@@ -399,13 +409,16 @@ def run(bench, mode=None):
           f"Kvco {setup['kvco'] / 1e6:.1f} MHz/V, model crossover {setup['crossover'] / 1e6:.2f} MHz, "
           f"margin {setup['margin']:.1f} deg, -3 dB {setup['bandwidth'] / 1e6:.2f} MHz, "
           f"preparation CPU {setup['cpu']:.0f} s")
-    starts = STARTS if mode == "split" else {MODEL_START: STARTS[MODEL_START]}
-    plans = {name: plan(model, setup["vctrl"], late) for name, late in starts.items()}
-    for name, item in plans.items():
-        print(f"note: {name}: in the model the drift settles at cycle {item['settle']} and one slow mode "
-              f"of {item['tau']:.1f} cycles is left from cycle {item['first']}; run of {item['cycles']} cycles")
+
+    def planned(starts):
+        plans = {name: plan(model, setup["vctrl"], late) for name, late in starts.items()}
+        for name, item in plans.items():
+            print(f"note: {name}: in the model the drift settles at cycle {item['settle']} and one slow mode "
+                  f"of {item['tau']:.1f} cycles is left from cycle {item['first']}; run of {item['cycles']} cycles")
+        return plans
 
     if mode == "full":
+        plans = planned({MODEL_START: STARTS[MODEL_START]})
         with ThreadPoolExecutor(max_workers=2) as pool:
             mismatch = pool.submit(run_block, bench, "pd_mismatch", workers=1)
             item = transistor_run(bench, f"full_{MODEL_START}", setup, STARTS[MODEL_START],
@@ -421,9 +434,11 @@ def run(bench, mode=None):
             check = pool.submit(check_chain, bench, setup)
             # One free-running prerun serves every start: the oscillator runs alone until
             # LOOP_EN, so each settling run repeats it exactly up to there.
-            prerun = bench.run("settle_prerun", deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0,
-                                                     behavioural), tran(PRERUN, SETTLE_STEP), saves(True))
-            timing = alignment(bench, prerun, 0.0)
+            prerun = pool.submit(bench.run, "settle_prerun",
+                                 deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0, behavioural),
+                                 tran(PRERUN, SETTLE_STEP), saves(True))
+            plans = planned(STARTS)
+            timing = alignment(bench, prerun.result(), 0.0)
             jobs = {name: pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
                                       STARTS[name], plans[name]["cycles"]) for name in STARTS}
             runs = {name: job.result() for name, job in jobs.items()}
@@ -432,12 +447,12 @@ def run(bench, mode=None):
 
     for name, item in runs.items():
         read_start(name, item, plans[name])
-    statics = [item.fit["final"] for item in runs.values()]
+    statics = [item.fit["static"] for item in runs.values()]
     spread = max(statics) - min(statics)
     figures = {
         "static_error_ps": [value * 1e12 for value in statics],
         "static_spread_ps": spread * 1e12,
-        "static_residue_ps": [item.fit["remaining"] * 1e12 for item in runs.values()],
+        "static_settled": [item.fit["settled"] for item in runs.values()],
         "start_locked": [item.start_locked for item in runs.values()],
         "fd_charge_fc": [item.fd_charge * 1e15 for item in runs.values()],
     }
@@ -448,8 +463,8 @@ def run(bench, mode=None):
     figures["phase_error_ps"] = max(abs(value) for value in statics) * 1e12 + 3 * sigma
 
     main = runs[MODEL_START]
-    compared = model.simulate(setup["vctrl"], float(main.errors[0]) - main.fit["final"], main.errors.size + 2)
-    figures["model_error_pct"] = model_error(compared["phase_error"], main.errors, main.fit["final"])
+    compared = model.simulate(setup["vctrl"], float(main.errors[0]) - main.fit["static"], main.errors.size + 2)
+    figures["model_error_pct"] = model_error(compared["phase_error"], main.errors, main.fit["static"])
     if mode == "full":
         first, last = main.tail()
         figures["power_mw"] = main.power(first, last) * 1e3

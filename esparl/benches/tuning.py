@@ -10,7 +10,7 @@ from esparl import measure
 from esparl.benches import block_bench
 from esparl.blocks import loop_filter, pd, vco
 
-LEVELS = 5
+LEVELS = 4
 WORKERS = 2
 
 
@@ -57,12 +57,14 @@ def figures_of(table, levels, window):
 
 def run(bench):
     results = {}
+    filter_bench, detector, oscillator = (block_bench(bench, block)
+                                          for block in ("loop_filter", "pd", "vco"))
 
     def levels():
-        results["levels"] = loop_filter.forced_levels(block_bench(bench, "loop_filter"))
+        results["levels"] = loop_filter.forced_levels(filter_bench)
 
     def converter():
-        dc = pd.dc_window(block_bench(bench, "pd"), bench.corner.iref_ua)
+        dc = pd.dc_window(detector, bench.corner.iref_ua)
         results["window"] = dc["mid"][0]
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -71,15 +73,20 @@ def run(bench):
     forced, _ = results["levels"]
     volts = list(np.linspace(forced["low"], forced["high"], LEVELS))
 
-    # two chains of bands, the fast half and the slow half, each sized from its last band
-    oscillator = block_bench(bench, "vco")
+    # Two chains of bands, the fast half and the slow half, each sized from its last band.
+    # The vco bench already checks that EN stops the ring, so these runs end with the levels.
     halves = [range(0, vco.BANDS // 2), range(vco.BANDS // 2, vco.BANDS)]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(vco.sweep_bands, oscillator, half, volts, period)
+        jobs = [pool.submit(vco.sweep_bands, oscillator, half, volts, period, False)
                 for half, period in zip(halves, (vco.FIRST_PERIOD, 2 * vco.FIRST_PERIOD))]
         table = {}
         for job in jobs:
             table.update(job.result()[0])
+
+    cpu = {name: sum(own.cpu_seconds.values())
+           for name, own in (("loop_filter", filter_bench), ("pd", detector), ("vco", oscillator))}
+    print("note: ngspice CPU " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu.items())
+          + f", total {sum(cpu.values()):.0f} s")
 
     figures = figures_of(table, forced, results["window"])
     record = {"corner": bench.corner.name, "window": list(results["window"]),

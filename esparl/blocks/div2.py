@@ -57,7 +57,8 @@ def simulate(bench, name, frequency):
     stop = (SETTLE_CYCLES + 2 * OUTPUT_CYCLES + 2) * period
     step = period / STEPS_PER_CYCLE
     waves = bench.run(name, circuit(frequency, bench.netlist),
-                      f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", ["v(clk)", "v(out)", "v(outb)", "i(vdd_div2)"])
+                      f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                      ["v(clk)", "v(out)", "v(outb)", "i(vdd_div2)"])
     return waves, SETTLE_CYCLES * period
 
 

@@ -236,8 +236,8 @@ def run(bench, **given):
     c3_bare = ramp_capacitance(time, tran["i(vct_cb)"], RAMP_WINDOW, slope)
 
     # the oscillator's input in a run of its own, so its edges set the time step only here
-    ramp = bench.run("loop_filter_vco_ramp", vco_ramp_circuit(), f"tran 20p {RAMP_WINDOW[1] * 1e9:g}n 0 20p",
-                     ["i(vct_cv)"])
+    ramp = bench.run("loop_filter_vco_ramp", vco_ramp_circuit(),
+                     f"tran 20p {RAMP_WINDOW[1] * 1e9:g}n 0 20p", ["i(vct_cv)"])
     c3 = ramp_capacitance(ramp["time"], ramp["i(vct_cv)"], RAMP_WINDOW, slope)
 
     dc = bench.run(
@@ -269,7 +269,8 @@ def run(bench, **given):
         "lf_ladder_off_na": float(np.max(ladder_off)) * 1e9,
         "lf_ladder_on_ua": ladder_on * 1e6,
         "lf_leak_pa": abs(worst_magnitude(leak)) * 1e12,
-        "lf_leak_span_pa": abs(worst_between(dc["v(sweep)"], leak, levels["low"], levels["high"])) * 1e12,
+        "lf_leak_span_pa": abs(worst_between(dc["v(sweep)"], leak, levels["low"],
+                                             levels["high"])) * 1e12,
         "lf_c1_pf": c1 * 1e12,
         "lf_r1_kohm": r1 * 1e-3,
         "_filter": {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3, "c3_bare": c3_bare,

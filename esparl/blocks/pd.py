@@ -407,7 +407,8 @@ def run(bench, **given):
     # ripple into the loop filter at the lock point
     cycles_total = 8
     waves = bench.run("pd_ripple", tran_circuit([(lock, 0.5)] * cycles_total, "filter", iref_ua),
-                      f"tran 100p {cycles_total * PERIOD:.6g} 0 {TRAN_MAX_STEP:.3g}", ["v(lf_out)"])
+                      f"tran 100p {cycles_total * PERIOD:.6g} 0 {TRAN_MAX_STEP:.3g}", ["v(lf_out)"],
+                      options=CHARGE_OPTIONS)
     ripple = tone_amplitude(waves["time"], waves["v(lf_out)"], 1 / PERIOD, 3 * PERIOD, 4)
     figures["_ripple_v"] = ripple
     figures["pd_ripple_uv"] = ripple * 1e6

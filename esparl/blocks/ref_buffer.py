@@ -3,7 +3,7 @@
 import numpy as np
 
 from esparl import measure
-from esparl.blocks import bias, standalone
+from esparl.blocks import standalone
 from esparl.spice import SimulationError
 from esparl.stimulus import DRIVER, clock, supplies
 
@@ -23,8 +23,11 @@ def circuit(duty):
             "vnext vnext 0 {vdd}\nvfilter filter 0 {vdd/2}\n"
             "xfd refi q q 0 ifd phok filter vnext vnext 0 fd\n"
             "xpd q q refl 0 ipd filter vnext vnext 0 pd\n"
-            + bias.instance("bias", 1, "ipd", "ifd", supply="vnext", ground="0")
-            + "cw_refi refi 0 4f\ncw_refl refl 0 3f\ncl_refclk refclk 0 50f\n")
+            "* Bench ties: the converters are off, so IPD and IFD go to the loads' supply. With the\n"
+            "* bias block feeding them the figures agree to the last digit and each run takes\n"
+            "* 60% longer (tt).\n"
+            "vipd ipd vnext 0\nvifd ifd vnext 0\n"
+            "cw_refi refi 0 4f\ncw_refl refl 0 3f\ncl_refclk refclk 0 50f\n")
 
 
 def run(bench, **given):

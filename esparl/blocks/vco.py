@@ -156,11 +156,12 @@ def nearest_point(table, target):
     return best[1], best[2]
 
 
-def simulate_band(bench, band, volts, period=FIRST_PERIOD):
+def simulate_band(bench, band, volts, period=FIRST_PERIOD, check_off=True):
     """Frequency and VDDA power at each control level; period is a guess of the longest
-    period, used only to size the run."""
+    period, used only to size the run. With check_off the run goes on with EN low and
+    fails if the ring keeps running."""
     times = level_times(period, len(volts))
-    stop = times[-1][1] + OFF_TIME
+    stop = times[-1][1] + (OFF_TIME if check_off else 0.0)
     step = period / STEPS_PER_CYCLE
     waves = bench.run(f"vco_band{band:02d}", circuit(band, volts, bench.netlist, period=period),
                       f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
@@ -177,6 +178,9 @@ def simulate_band(bench, band, volts, period=FIRST_PERIOD):
         freqs.append(freq)
         powers.append(measure.supply_power(time, bench.vdd, [waves["i(vdda)"]],
                                            edges[0], edges[-1]))
+    if not check_off:
+        return freqs, powers
+
     # one late edge is the hold devices settling the ring; two or more means it still runs
     late = measure.crossings(time, out, level, "both", after=time[-1] - OFF_CHECK)
     if late.size > 1:
@@ -184,7 +188,7 @@ def simulate_band(bench, band, volts, period=FIRST_PERIOD):
     return freqs, powers
 
 
-def sweep_bands(bench, bands, volts, period=FIRST_PERIOD):
+def sweep_bands(bench, bands, volts, period=FIRST_PERIOD, check_off=True):
     """Frequencies and powers of several bands, in order, each run sized from the one before."""
     table, powers = {}, {}
     for band in bands:
@@ -192,7 +196,7 @@ def sweep_bands(bench, bands, volts, period=FIRST_PERIOD):
         # too few periods fit its levels: run it again with each level twice as long.
         for attempt in range(RETRIES + 1):
             try:
-                freqs, power = simulate_band(bench, band, volts, period)
+                freqs, power = simulate_band(bench, band, volts, period, check_off)
                 break
             except measure.MeasureError as error:
                 if "not running" not in str(error) or attempt == RETRIES:

@@ -1,4 +1,94 @@
-# CPU time of the transistor loop
+# CPU time of the loop bench
+
+The loop bench closes Esparl at 1.0 GHz (N = 20) at one corner. It first repeats the block
+runs whose figures it reads: the pd's DC window, the vco bands across that window and the
+loop_filter's element values. It then starts four runs at once, each one ngspice process
+with one thread in the bench's run folder:
+
+| Run | What it is | Length at tt |
+|---|---|---|
+| settle_late2 | settling run from REF 2 ns late | 110 reference cycles |
+| settle_early8 | settling run from REF 8 ns early, through the FD handover | 130 cycles |
+| settle_late8 | settling run from REF 8 ns late, through the FD handover | 183 cycles |
+| check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late, then the detector's mismatch seeds | 100 ns, then 310 ns, then 9 pd runs |
+
+The settling runs have the oscillator and dividers behavioural, fitted to the corner's vco
+bench, and every other block on transistors. One behavioural prerun with LOOP_EN low serves
+all three, because the oscillator runs alone until LOOP_EN and each settling run repeats it
+exactly up to there. The check chain tunes its own VCTRL from its prerun, so it never waits
+for a settling run. We plan the settling runs while the preruns go.
+
+Every transient sets its maximum step. The runner refuses a `tran` without one, records
+each run's CPU from the operating system and puts ngspice's `rusage all` lines in the log.
+The bench prints both as a note. Note that ngspice's "Total analysis time" is wall time, so
+it reads above the CPU time on a loaded machine.
+
+## Figures at tt
+
+From `signoff sim signoff/esparl.toml loop --corner tt` on the schematic (split run), while
+other benches kept the machine at a load of 5 to 8:
+
+| Run | CPU (s) | ngspice analysis (s) |
+|---|---|---|
+| pd DC window, vco bands, loop_filter (preparation) | 184 | |
+| settle_prerun | 25 | 23 |
+| settle_late2, 110 cycles | 600 | 660 |
+| settle_early8, 130 cycles | 706 | 781 |
+| settle_late8, 183 cycles | 901 | 979 |
+| check_prerun | 141 | 145 |
+| check | 431 | 488 |
+| pd mismatch, nominal and 8 seeds | | 123 |
+
+The whole bench took 19 min 25 s of wall time and 52.8 min of CPU (`/usr/bin/time -v`).
+The late8 run is the longest path. A settling run costs about 5 s of CPU a reference
+cycle at 50 ps steps, because the top has 2027 equations and device evaluation takes four
+fifths of the time.
+
+## Maximum step of the settling runs
+
+We kept the settling runs at a 50 ps maximum step. A 60-cycle settling run at tt from REF
+2 ns late was run at each setting below, each with its own prerun, and its per-cycle phase
+error compared with the 50 ps run:
+
+| Maximum step | Options | Time points | CPU (s) | Largest difference (ps) |
+|---|---|---|---|---|
+| 50 ps | | 26,735 | 273 | |
+| 100 ps | | 14,606 | 165 | 80 |
+| 200 ps | | 9,052 | 117 | 85 |
+| 50 ps | trtol=1 | 32,717 | 429 | 38 |
+| 200 ps | trtol=1 | 17,858 | 300 | 35 |
+| 500 ps | trtol=1 | 15,085 | 287 | 39 |
+| 50 ps | bypass=1 | 26,730 | 235 | 42 |
+
+No setting came within 1 ps of the 50 ps run. The three `trtol=1` runs agree with each other
+within 8 ps, so the transient of the 50 ps run itself is good to some tens of picoseconds
+(see the failure note on the settling step). The tighter tolerance costs more CPU than the
+longer step saves.
+
+## Reading the static error
+
+The static error of each start is read only where the run has settled, in one of two ways:
+
+1. The model gives the cycle from which one exponential describes its own response (the
+   slow mode near the filter zero, about 22 cycles at tt). If one exponential fitted to the
+   run from that cycle follows it within 1.5 ps RMS, the static error is its asymptote.
+2. If the run stops short of the exponential, its last ten cycles must lie within 1 ps of
+   their mean and drift by under 0.2 ps a cycle, and the static error is that mean.
+
+Any other run has not settled. A run lasts 40 cycles past the model's single-mode cycle and
+never less than the model's settling time plus the ten judged cycles. A start counts as
+locked when the drift rule holds and its error has settled, and the corner counts as
+locked when all three starts have, their spread (`static_spread_ps`) is under 10 ps and the
+transistor check passes.
+
+At tt the two 8 ns starts ended on +1.0 and +1.3 ps, while the start from REF 2 ns late
+held at -122 ps for 30 cycles and then moved off again at -75 ps when the run ended. The
+loop is therefore not locked by this rule at tt. During that plateau VCTRL stood still and
+VC1 kept rising, so the detector's net charge did not follow the phase error. The whole
+transistor loop also stopped at about -105 ps from the same start (below), which points to
+the detector rather than to the behavioural oscillator.
+
+## The whole transistor loop
 
 The whole loop on transistors was run once at tt, on the schematic with wire loads, by
 `make loop-full CORNER=tt` (`python3 -m esparl.bench loop --mode full` under `esparl.dev`),
@@ -16,30 +106,6 @@ one ngspice thread, on this project's 8-core build machine while other jobs shar
 Both runs locked: every one of the last ten cycles held 20 oscillator cycles and the phase
 error drifted by under 0.5 ps a cycle. The second run, which started on 1.0 GHz, settled at
 105 ps with REF early, drew 1.82 mW, and differed from the sampled model by 9.3% RMS on the
-phase-step response (`doc/plots/lock_tt_full.png`). The figures come from the schematic, at tt.
-
-## What CI runs
-
-One settling run on transistors takes 24 to 27 minutes of CPU at tt, and the loop bench needs
-three of them at each corner: from REF 2 ns late, 8 ns early and 8 ns late, the last two so
-that the frequency detector acts and hands over. That is over 70 minutes a corner, well past
-30, so CI uses the split run at every corner, as the specification allows: the three
-settling runs with the oscillator and dividers replaced by the phase-domain model fitted to
-the corner's oscillator bench, and ten reference cycles on transistors alone, started in
-lock with REF 1 ns late, which must show 20 oscillator cycles in each reference cycle and a
-falling VC1. The whole transistor loop stays a make target, `make loop-full`, whose results
-are recorded here.
-
-In the first run the preset VCTRL, read from the oscillator bench's five-point table, gave
-1.0054 GHz instead of 1.0 GHz, so the run began with a 5 MHz frequency error as well as the
-phase step. The loop bench now measures the frequency in the prerun and corrects VCTRL
-before the loop is released, as the second run did.
-
-## CI time
-
-A clean-clone run of `.ci/run` took about 96 minutes on this machine while it ran about 2.5
-times slower than earlier in the day (a 23 s bench took 45 s). The blocks bench took about
-15 minutes a corner and the loop bench 70 to 96 minutes; at ss the loop bench passed its
-90-minute limit during its last transistor check. Two changes followed without a further
-whole run: the runner now saves only the vectors a bench reads (the long loop runs had
-grown to about 1 GB each), and the loop bench's limit is 110 minutes.
+phase-step response (`doc/plots/lock_tt_full.png`). These runs read the static error as the
+mean of the last ten cycles, before the settled reading above. The whole transistor loop
+stays a make target because three such runs a corner would take over 70 minutes of CPU.

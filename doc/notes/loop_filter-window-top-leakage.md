@@ -10,6 +10,6 @@ This is channel current in the lvt PMOS halves (about 6 pA per um at 1.2 V). Wit
 
 ## Status
 
-This case is closed by reading the leakage where the loop can lock. The trim only accepts a band whose counts at the VSET low and high levels bracket the target, so the locked VCTRL lies between those levels, which at 1.71 V end at 1.067 V. The bench now also prints `lf_leak_span_pa`, the worst leakage between the measured levels. At this crossing it is 8.5 pA against 238 pA over the whole sweep, and it stays under 1 pA at tt, ss and ff (loop_filter bench, schematic). Against the smallest converter current (2 uA) 8.5 pA moves the lock point by about 0.1 ps.
+This case is closed by reading the leakage where the loop can lock. The trim only accepts a band whose counts at the VSET low and high levels bracket the target, so the locked VCTRL lies between those levels, which at 1.71 V end at 1.067 V. The bench now also prints `lf_leak_span_pa`, the worst leakage between the measured levels. At this crossing it is 8.7 pA against 245 pA over the whole sweep, and it stays under 1 pA at tt, ss and ff (loop_filter bench, schematic). Against the smallest converter current (2 uA) 8.7 pA moves the lock point by about 0.1 ps.
 
 A PMOS half at L = 0.5 um would leak about ten times less, but it would need to be 1.6 times wider to settle in time, so the devices were left as they are.

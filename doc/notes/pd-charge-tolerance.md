@@ -10,4 +10,4 @@ The lock point is where the net charge of a cycle crosses zero, and the slope th
 
 ## Fix
 
-The charge runs (`pd_charge` and every mismatch seed) set `reltol=1e-4` and keep a 100 ps maximum step. That run gives -580 ps, within 1 ps of the 20 ps-step run, and its seed offsets agree with it within 3 ps, at about 1.5 times the CPU time of the default. The mirror settling run uses Gear, because trap rings by 0.2% on the held VCP source once the steps grow to 5 ns. With the tighter tolerance the current-tail skew that `pd_stop_skew_ps` used to print moved from 62 and 90 ps to 252 and 295 ps at tt, while the lock point moved by under 1 ps, so that figure is no longer printed (note on the stop paths).
+The charge runs (`pd_charge`, `pd_ripple` and every mismatch seed) set `reltol=1e-4` and keep a 100 ps maximum step. That run gives -580 ps, within 1 ps of the 20 ps-step run, and its seed offsets agree with it within 3 ps, at about 1.5 times the CPU time of the default. The ripple run had the same trouble: at ss and -40 C, VCTRL jumped by 30 mV from cycle to cycle and `pd_ripple_uv` read 7269, against 793 at `reltol=1e-4` (1108 and 1209 at tt). The mirror settling run uses Gear, because trap rings by 0.2% on the held VCP source once the steps grow to 5 ns. With the tighter tolerance the charge-based lock point at tt (`pd_lockpoint_ps`, REFL against I's fall) moved from -49 to -7 ps, and the current-tail skew that `pd_stop_skew_ps` used to print moved from 62 and 90 ps to 252 and 295 ps, so that figure is no longer printed (note on the stop paths).

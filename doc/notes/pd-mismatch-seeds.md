@@ -10,10 +10,10 @@ Every kit device written with `m` now carries the same `mult`, because the kit s
 
 Eight seeds (1 to 8) at each corner, schematic, against the plan's sigma of 0.8% of the 5 ns pulse (40 ps):
 
-| Corner | Sigma (ps) | Mean offset (ps) | CPU, nine runs (s) |
-|---|---|---|---|
-| tt | 26.8 | -7.0 | 120 |
-| ss | 29.3 | -10.5 | 146 |
-| ff | 27.6 | -6.8 | 165 |
+| Corner | Sigma (ps) | Mean offset (ps) |
+|---|---|---|
+| tt | 26.8 | -7.0 |
+| ss | 29.3 | -10.5 |
+| ff | 27.6 | -6.8 |
 
-The draws change with the seed. At tt the offsets of seeds 1 to 8 were -41.5, -8.6, -27.8, 21.7, -36.2, 28.0, -6.4 and 15.0 ps, and the same seeds stand out at ss and ff (seed 6 is the most positive at every corner, and seeds 1, 3 and 5 the three most negative). The mean offset is within one standard error (sigma over sqrt 8, about 10 ps) of zero. Eight seeds give the sigma to about 25%, so 3 sigma is 80 to 88 ps here and may read up to about 110 ps with more seeds. The CPU column is the runs' elapsed time on a shared machine, two at a time.
+The draws change with the seed. At tt the offsets of seeds 1 to 8 were -41.5, -8.6, -27.8, 21.7, -36.2, 28.0, -6.4 and 15.0 ps, and the same seeds stand out at ss and ff (seed 6 is the most positive at every corner, and seeds 1, 3 and 5 the three most negative). The mean offset is within one standard error (sigma over sqrt 8, about 10 ps) of zero. Eight seeds give the sigma to about 25%, so 3 sigma is 80 to 88 ps here and may read up to about 110 ps with more seeds. A second run of the ff loop gave the same offsets to the last digit. The nine runs of a corner take 140 CPU-seconds at ff, the slowest corner, and about 75 s of wall time two at a time.

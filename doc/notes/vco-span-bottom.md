@@ -15,4 +15,12 @@ Over the narrower span each band covers about 1.18 to 1.4 to one, so the bank mu
 | before | every capacitor 1.6 x 1.6 um | 0.600 | 1.437 | 18.6 |
 | 1 | bit 0 at 1.4 x 1.4 um, bits 1 to 3 at 1.7 x 1.7 um | 0.561 | 1.437 | 29.8 |
 
-Attempt 1 meets every corner and crossing (`doc/crossings-oscillator.md`), so no second attempt was made. All figures come from the schematic with wire loads, in the `tuning` bench with five levels over the span.
+The figures above come from the schematic with wire loads, in the `tuning` bench with five levels over the span, run through `esparl.dev`. Attempt 1 meets every corner and crossing, so no second attempt was made. Run through `signoff sim` (which starts ngspice in HSPICE compatibility mode, where the ring runs 2 to 4% slower), the final design gives the figures below (four levels over the span).
+
+| Corner | range_low_ghz | range_high_ghz | Smallest overlap (%) |
+|---|---|---|---|
+| tt | 0.371 | 1.858 | 47.7 |
+| ss | 0.276 | 1.417 | 31.2 |
+| ff | 0.530 | 2.407 | 50.9 |
+
+Band 0 at the VSET high level at ss (1.417 GHz) keeps 5% over the 1.35 GHz that the schematic must hold for extraction.

@@ -1,0 +1,66 @@
+# Crossing runs of the oscillator, loop filter, output buffer and dividers
+
+Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow beyond the three signoff corners.
+
+| Case | Transistors | Temperature | Supply | Resistors and capacitors | IREF |
+|---|---|---|---|---|---|
+| slow and cold | ss | -40 C | 1.71 V | high | 18 uA |
+| fast and hot, low supply | ff | 125 C | 1.71 V | low | 22 uA |
+| ss with low R and C | ss | 125 C | 1.71 V | low | 18 uA |
+| ff with high R and C | ff | -40 C | 1.89 V | high | 22 uA |
+
+The first two ran through `signoff sim` with `--at` (the `tuning` bench) or through `esparl.dev` with `--temp` and `--vdd` (the block benches). For the last two we wrote the dev header by hand, as `esparl.dev` does, with the corner's own transistors, temperature and supply but the opposite resistor and capacitor corner. Every run used the ngspice start-up file that signoff uses, which selects HSPICE compatibility mode. Note that without it the ring runs 2 to 4% faster, so figures from `esparl.dev` alone do not match signoff's. Every figure is from the schematic with wire loads and junction areas, after the changes of this round.
+
+## vco: range over the VSET span
+
+The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the loop_filter, the converter's 1% window from the pd, and each band at four levels between the VSET low and high levels. Band 0 at ss must reach 1.35 GHz on the schematic, and the plan aims at a Kvco spread of at most 15%.
+
+| Case | range_low_ghz | range_high_ghz | Smallest overlap_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.371 | 1.858 | 47.7 (bands 0 and 1) | 4.5 | 0.675 to 1.125 | 0.285 to 1.465 |
+| ss | 0.276 | 1.417 | 31.2 (bands 0 and 1) | 5.1 | 0.641 to 1.069 | 0.340 to 1.340 |
+| ff | 0.530 | 2.407 | 50.9 (bands 1 and 2) | 5.5 | 0.709 to 1.181 | 0.255 to 1.580 |
+| ss, -40 C | 0.204 | 1.562 | 27.7 (bands 0 and 1) | 12.2 | 0.641 to 1.068 | 0.250 to 1.415 |
+| ff, 125 C, 1.71 V | 0.534 | 1.784 | 44.5 (bands 1 and 2) | 7.9 | 0.640 to 1.067 | 0.355 to 1.320 |
+| ss, low R and C | 0.438 | 1.528 | 42.5 (bands 3 and 4) | 9.7 | 0.639 to 1.065 | 0.340 to 1.325 |
+| ff, high R and C | 0.315 | 2.144 | 40.7 (bands 0 and 1) | 7.8 | 0.710 to 1.184 | 0.265 to 1.585 |
+
+The limits are the specification's: range_low_ghz at most 0.6, range_high_ghz at least 1.0 and every overlap at least 15%. Every range row holds at every crossing, band 0 at the VSET high level at ss is 1.417 GHz, and the span keeps at least 0.25 V from either edge of the window. The three corner rows are the runs that drew the tuning curves, and the figure `vco_kvco_spread_pct` is read from the bench's four levels.
+
+One figure is left open. At ss and -40 C band 0 gains 12.2% less over the lowest third of the span than at its middle, and a run with five levels read 15.2% over the lowest fifth, against the plan's 15%. Every other band stays within 4.8% there (6.4% with five levels).
+
+## loop_filter
+
+The levels track the supply (3/8, 1/2 and 5/8 of VDDA). `lf_leak_pa` is the worst net leakage into VC1 and VCTRL over 0.6 to 1.2 V with VSET = 0, and `lf_leak_span_pa` the worst between the measured VSET low and high levels, where the loop locks after trim.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| lf_settle_ns | 136.1 | 80.9 | 91.2 | 104.8 | met (160, 8 reference cycles) |
+| lf_level_low_v / lf_level_high_v | 0.641 / 1.068 | 0.640 / 1.067 | 0.639 / 1.065 | 0.710 / 1.184 | met, inside the window |
+| lf_leak_pa | 0.019 | 245 | 2.63 | 0.28 | 245 pA at 1.2 V when hot, outside the span |
+| lf_leak_span_pa | 0.014 | 8.7 | 0.57 | 0.077 | met, about 0.1 ps of lock point at the smallest Icp |
+| lf_ladder_off_na | 0.002 | 20.8 | 10.2 | 0.009 | no limit; mostly the lvt select devices when hot |
+| lf_c1_pf / lf_r1_kohm | 36.0 / 21.9 | 28.4 / 18.2 | 28.4 / 17.9 | 36.0 / 22.3 | as the R and C corners give |
+
+At the corners `lf_settle_ns` is 97.2 (tt), 134.4 (ss) and 69.4 (ff), and `lf_leak_span_pa` stays under 0.6 pA. The DC sweep no longer falls back to gmin stepping when cold (note on the cold DC convergence).
+
+## out_buffer
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| out_duty_pct | 48.2 | 50.9 | 52.3 | 48.6 | met (stretch row 47 to 53, bench driver included) |
+| out_rise_ps | 105.5 | 76.0 | 94.9 | 67.4 | met |
+
+The buffer has no kit resistor or capacitor, so the two passive crossings give exactly the ss and ff figures. At the corners the duty is 49.8% (tt), 52.3% (ss) and 48.6% (ff). It read 46.2% at ss and -40 C before the PMOS of stages 1 and 3 were widened (note on the cold duty).
+
+## div2 and div345
+
+Neither divider holds a kit resistor or capacitor, so the passive crossings are the ss and ff corners and were not run again.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | Outcome |
+|---|---|---|---|
+| div2_fmax_ghz | 2.5 | 4.0 | met, above 1.2 times band 0 at the VSET high level (1.88 and 2.14 GHz) |
+| div2_duty_pct / div2_skew_ps | 50.3 / 5.5 | 50.0 / 4.2 | met |
+| div345_duty_pct (3, 4, 5) | 50.43, 50.35, 50.24 | 49.49, 50.05, 49.69 | met (50 +/- 2) |
+| div345_fmax_ghz | 1.38 | 2.12 | met, above half of band 0 at the VSET high level |
+| div345_count_ok / div345_start_ok | 1 / 1 | 1 / 1 | met |

@@ -1,0 +1,13 @@
+# model: frequency loop margin at ff
+
+## Seen
+
+The `model` bench at ff (`signoff sim signoff/esparl.toml model --corner ff`, schematic blocks, fitted model) gives a frequency loop margin with the FD on (`fll_pm_deg`) of 36.7 to 38.3 degrees over N = 12, 16 and 20, against the plan's 39 degrees. The same bench gives 42.4 to 44.3 degrees at tt and 46.7 to 47.0 degrees at ss. The phase loop's own margin stays at 59.9 to 61.0 degrees at ff.
+
+## Cause
+
+The trim lands on ICP code 3 at every N at ff (Icp = 8.8 uA with IREF at 22 uA), which puts the closed loop at 1.30 to 1.48 MHz, near the low end of what rounding allows. The FD adds integral gain alone (its current goes into C1), so the lower the phase loop's crossover sits against the R1-C1 zero, the more of the margin the FD takes. The ff filter also has the lowest R1 C1.
+
+## Status
+
+Not mended. The frequency loop acts only while PHOK is low, and the lock time in the same run stays at most 14.4 us. The specification binds the phase loop's margin, not this one, which stays above the 35 degrees that the architecture asks for. A finer ICP step at the low codes would raise it.
