@@ -38,7 +38,7 @@ tables: setup
 	$(PYTHON) scripts/sizing_tables.py
 
 plots: setup
-	$(PYTHON) scripts/plot_tuning.py $(wildcard build/signoff/esparl*/spec/blocks/*) doc/plots/tuning.png
+	$(PYTHON) scripts/plot_tuning.py $(foreach corner,tt ss ff,build/signoff/esparl/spec/tuning/$(corner)) doc/plots/tuning.png
 
 signoff:
 	for config in signoff/*.toml; do \

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work against the specification alone, by working
 concrete cases through it (R1 to R10). A second reading of the plan and the specification
-added cases C1 to C3. Each row gives the failing case, how bad it is, what was changed,
+added cases C1 to C3, and a review of the first transistor loop after it landed added
+D1 to D10. Each row gives the failing case, how bad it is, what was changed,
 and the run or test that now covers it. Rows marked *open* have no covering
 run yet and stand in ``signoff/pending``.
 
@@ -23,16 +24,17 @@ run yet and stand in ``signoff/pending``.
      - Wire loads on every block from its floorplan; the top band edge at ss is held at
        1.35 GHz or more on the schematic; div2 must divide 1.2 times the fastest band at ff;
        the layout step re-centres the bands after extraction.
-     - ``blocks``: ``range_high_ghz``, ``vco_*`` and ``div2_fmax_ghz`` at every corner.
-       The extracted check (``signoff/vco.toml``) is *open* until the ring is drawn.
+     - ``tuning``: ``range_high_ghz`` over the VSET span at every corner (1.417 GHz at
+       ss on the schematic); ``blocks``: ``div2_fmax_ghz``. The extracted check
+       (``signoff/vco.toml``) is *open* until the ring is drawn.
    * - R2
      - A control window defined by 5% current droop let UP sit 5% below DN at the window's
        edge, worth 250 ps of static phase error at ss in band 0.
      - serious
      - The window is where UP and DN differ by at most 1% of their mean; the range rows
        use that window.
-     - ``blocks``: ``vctrl_low_v`` and ``vctrl_high_v`` from the pd bench, fed to the
-       oscillator bench.
+     - ``tuning``: ``vctrl_low_v``, ``vctrl_high_v`` and the span's margins inside the
+       window.
    * - R3
      - With odd ratios and no duty correction the UP pulse lasted 3.33 or 6.67 ns, giving
        318 ps of static error at N = 12 and a lopsided linear range.
@@ -52,9 +54,10 @@ run yet and stand in ``signoff/pending``.
      - serious
      - Degenerated control device (Kvco within +/-15% over the window), bracketing band
        and a chord on the target's side.
-     - ``blocks``: ``vco_kvco_spread_pct``, which holds 15% only between 0.6 and 1.2 V and
-       reaches 46% over the whole 1% window at tt (*open*). The trim itself comes with the
-       logic and is *open*.
+     - ``tuning``: ``vco_kvco_spread_pct`` over the VSET span, 4.5 to 5.5% at the corners
+       and 12.2% at ss and -40 C (15.2% on a five-level run, *open*). ``logic``: the
+       ``lock_n12``, ``lock_n16`` and ``lock_n20`` cases check that the band brackets the
+       target; ``cal_fail_gap`` and ``cal_fail_edge`` check cal_fail and the nearest band.
    * - R6
      - VSET forced Vctrl through R1 and R3, a 1.2 us time constant against 8 settling
        cycles, so the trim saw 0.61 of the step and set Icp 1.64 times high.
@@ -67,15 +70,17 @@ run yet and stand in ``signoff/pending``.
        32.8 degrees at ff.
      - moderate
      - The FD current is mirrored from the trimmed DAC at twice Icp.
-     - ``blocks``: ``bias_fd_ratio`` and ``bias_fd_ratio_error_pct``. The model's
-       frequency-loop margin is *open*.
+     - ``blocks``: ``bias_fd_ratio``; ``model``: ``fll_pm_deg`` with the FD current
+       fitted from the bias and fd benches, 36.7 to 47.0 degrees over the corners, under
+       the plan's 39 degrees at ff (*open*, above the 35 degrees of the architecture).
    * - R8
      - After a ratio change with the output 20% fast, PHOK misses came in runs of 2 or 3,
        so LOCK never dropped and acquire had no timeout.
      - serious
      - Count window 64 +/- 1 while locked, at most 3 PHOK misses in 16 cycles, a 250-cycle
        acquire timeout, search_fail after two failed searches.
-     - Comes with the logic and its bench; *open*.
+     - ``logic``: ``frequency_step_plus_20``, ``frequency_step_count_rule``,
+       ``phok_four_misses``, ``search_fail_twice`` and ``restart_ratio_change``.
    * - R9
      - The transistor loop run was too short and its CPU time underestimated (25 to 90
        minutes a corner), and a 4 ns step started at the edge of PHOK.
@@ -109,11 +114,92 @@ run yet and stand in ``signoff/pending``.
      - ``bw_mhz`` is the closed-loop -3 dB frequency (``esparl.model.Loop.margins``);
        the loop bench aims its ICP choice at 1.6 MHz closed-loop, a crossover near
        1 MHz.
-     - ``tests/test_model.py``; the bandwidth row itself waits for the trim and is *open*.
+     - ``tests/test_model.py``; ``model``: ``bw_mhz`` after the trim for each N and start
+       phase.
    * - C3
      - Trim counts over 64 cycles give about 14 counts on the chord, so one count of error
        sets Icp up to 27% high (2.4 MHz crossover and 49 degrees at ss).
      - serious
-     - The trim must count mid and the target's side over 128 cycles each, and the model
-       must sweep the starting DIVCLK phase and print the worst bandwidth and margin.
-     - Comes with the logic; *open*.
+     - The trim counts mid and the target's side over 128 cycles each, and the model
+       bench runs eight DIVCLK start phases for each N and prints every case.
+     - ``logic``: ``lock_n12``, ``lock_n16``, ``lock_n20`` (counts against the model, the
+       ICP arithmetic, the side level) and ``trim_moves_band``; ``model``: ``bw_mhz`` and
+       ``pm_deg`` for each N and start phase.
+   * - D3
+     - The phase margin was read as 180 degrees plus the wrapped angle, so a loop whose
+       phase passes -180 degrees (-182.7 degrees at 8 MHz with the ss filter) read
+       357 degrees.
+     - serious
+     - The margin is read from the unwrapped phase.
+     - ``tests/test_model.py::test_margin_unwraps_past_minus_180`` (a loop of about
+       -54 degrees that would read +306); ``model``: ``pm_deg``.
+   * - D4
+     - The range rows were read over the whole 1% window, but the trim brackets the
+       target only between the VSET low and high levels. At ss band 0 reached 1.410 GHz
+       there, not 1.534, and at ff only bands 14 and 15 reached 0.6 GHz, the slowest
+       starting at 0.600 GHz.
+     - serious
+     - The ``tuning`` bench reads range and overlap between the measured VSET levels.
+       The bank's unit capacitor grew to 1.7 um square with a 1.4 um bit 0, which brings
+       the slowest band to 0.530 GHz at ff.
+     - ``tuning``: ``range_low_ghz``, ``range_high_ghz``, ``overlap_pct`` and the span's
+       margins at every corner; the four crossings in ``doc/crossings.md``.
+   * - D5
+     - The static phase error carried no mismatch term, and the bias DAC's ``m=16``
+       devices each drew the sigma of one unit.
+     - serious
+     - The loop bench adds 3 sigma of the detector's lock-point offset from a fixed-seed
+       loop over the pd bench with its bias DAC, and every kit device with ``m`` carries
+       ``mult``. Sigma is 26.8, 29.3 and 27.6 ps at tt, ss and ff over 8 seeds, against
+       the plan's 40 ps.
+     - ``loop``: ``phase_error_ps``, ``pd_offset_sigma_ps``, ``pd_mismatch_count``;
+       ``tests/test_block_pd_mismatch.py`` (the draws change with the seed).
+   * - D6
+     - ref_buffer was loaded by capacitors in place of the detectors' inputs, and the pd,
+       fd and qdiv2 converters were fed from an ideal current into a bench device.
+     - moderate
+     - ref_buffer drives the real fd and pd inputs, and the converters in the pd
+       transients, fd and qdiv2 benches are fed from the bias block. The pd DC window
+       keeps its bench sink, said so beside it: one run with the bias block moved the
+       window's edges by 5 to 10 mV.
+     - ``blocks``: ``ref_skew_ps`` (7.1 ps at tt), ``fd_lead_charge_fc``,
+       ``qdiv2_quad_error_ps``.
+   * - D7
+     - Open failures had no owner: the pd lock point moved 1347 ps at 30% reference duty at
+       ss and -40 C, the stop-path skew read a current tail, the passives crossings were
+       never run, and the pd mirror settled in up to 420 ns against a 160 ns release.
+     - moderate
+     - The duty case was the transient's tolerance, not the circuit: at ``reltol=1e-4``
+       the shift is -2.9 ps there, and the pd charge runs now use it. The stop paths are
+       judged by the charge-based lock point (-63 ps at worst). The crossings are run and
+       recorded. The sequencer holds VSET mid for 32 cycles (640 ns) after every ICP
+       change, longer than the slowest settling measured (523 ns at code 0), and the model
+       includes the mirror's settling.
+     - ``blocks``: ``pd_lockpoint_ps``, ``pd_lockpoint_shift_ps``,
+       ``pd_mirror_settle_ns``; ``doc/crossings.md``; ``logic``: the release check of
+       ``lock_n*``; ``tests/test_plant.py::test_mirror_follows_an_icp_change``.
+   * - D8
+     - Band 0 at the VSET high level at ss is 1.41 GHz on the schematic, so the 1.0 GHz
+       row needs an extracted-to-schematic ratio of at least 0.709.
+     - serious
+     - Band 0 at the VSET high level at ss is held at 1.35 GHz or more on the schematic
+       (1.417 GHz), and the drawn ring must keep 10% over 1.0 GHz after extraction.
+     - ``tuning``: ``range_high_ghz`` at ss; the extracted part is *open* until the ring
+       is drawn.
+   * - D9
+     - A bench with no corners gets no corner, so the logic bench could not lock around
+       each corner's fitted model.
+     - moderate
+     - Per-corner locks for each N run in the ``model`` bench. The logic bench closes
+       around a fixed case, ``tests/cases/model_case_tt.json``, written by
+       ``scripts/model_case.py``.
+     - ``model``: ``lock_us`` for each N and start phase; ``logic``: every case.
+   * - D10
+     - NSEL lives in CTRL, whose write restarts the sequence, so the count rule of the
+       lock monitor had no case.
+     - moderate
+     - A +20% frequency step of the model with no register write, and runs of 3 and 4
+       PHOK misses in 16 cycles.
+     - ``logic``: ``frequency_step_plus_20`` (LOCK drops 13 cycles after the step),
+       ``frequency_step_count_rule`` (PHOK held high, 30 cycles), ``phok_three_misses``
+       (holds) and ``phok_four_misses`` (drops).

@@ -6,6 +6,9 @@
 writes a header like the one signoff gives for that corner and a netlist of every
 leaf block in analog/ plus the kit's standard cells, then prints the SIGNOFF_*
 variables. Figures made this way are for design work only; signoff runs are the record.
+
+HOME moves to the run folder, which gets the same .spiceinit as signoff's runs: without its
+HSPICE compatibility mode the ring runs 2 to 4% faster than it does under signoff.
 """
 
 import argparse
@@ -17,6 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 LIMITS = ROOT / "signoff" / "esparl.limits.toml"
 TOP_FILES = {"esparl_pll.spice"}
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa"]
 
 
 def corners():
@@ -85,7 +90,9 @@ def main():
     netlist = rundir / "cells.spice"
     header.write_text(header_text(corner))
     netlist.write_text(netlist_text())
+    (rundir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     exports = {
+        "HOME": rundir,
         "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": rundir,
         "SIGNOFF_CORNER": corner["name"], "SIGNOFF_PROCESS": corner["process"],
         "SIGNOFF_VDD": corner["vdd"], "SIGNOFF_TEMP": corner["temp"],

@@ -193,7 +193,7 @@ def sweep_inverters(bench):
                 lines.append(f"cl_{tag} y_{tag} 0 {value}f")
             cases.append((wn, kind, value, tag))
     save = [f"v(a_{tag})" for *_, tag in cases] + [f"v(y_{tag})" for *_, tag in cases]
-    waves = bench.run("sizing_inverter", "\n".join(lines), f"tran 1p {PERIOD * 2:.4g}", save)
+    waves = bench.run("sizing_inverter", "\n".join(lines), f"tran 1p {PERIOD * 2:.4g} 0 1p", save)
     time = waves["time"]
     rows = []
     # second cycle, after the chain has settled from the operating point

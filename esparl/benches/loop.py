@@ -42,13 +42,19 @@ ONSET_STEP = 5
 ONSET_RMS = 0.1e-12
 ONSET_ERROR = 1e-12
 TIME_CONSTANTS = np.geomspace(2, 200, 120)
-FIT_RMS = 1.5e-12
+FIT_RMS = 3e-12
 FLAT_BAND = 1e-12
 FLAT_DRIFT = 0.2e-12
 SPREAD_LIMIT = 10e-12
 
-# maximum steps
+# maximum steps and tolerance
 SETTLE_STEP = "50p"
+# At ngspice's default reltol the detector's charge was wrong by tens of picoseconds of lock
+# point, and the starts of one corner disagreed by up to 105 ps; at 1e-4 they agree within 5 ps.
+SETTLE_OPTIONS = "reltol=1e-4"
+# The transistor loop settles more slowly than the model: at ss the runs planned from the
+# model alone still drifted by 2.2 to 2.5 ps a cycle at their end.
+EXTRA_CYCLES = 30
 TRANSISTOR_STEP = "20p"
 
 TOP = ROOT / "analog" / "esparl_pll.spice"
@@ -256,7 +262,7 @@ def plan(model, vctrl, late):
     else:
         raise SimulationError(f"the model's response from REF {late * 1e9:+.0f} ns never narrows "
                               "to one slow mode")
-    cycles = max(first + FIT_WINDOW, settle + TAIL_CYCLES)
+    cycles = max(first + FIT_WINDOW, settle + TAIL_CYCLES) + EXTRA_CYCLES
     if cycles > MAX_CYCLES:
         raise SimulationError(f"the model needs {cycles} cycles from REF {late * 1e9:+.0f} ns, "
                               f"over the bench's {MAX_CYCLES}")
@@ -265,11 +271,11 @@ def plan(model, vctrl, late):
 
 def settled_error(errors, first, tau):
     """Static error of one run, read where it has settled. Where one exponential fitted from
-    cycle `first` follows the run within 1.5 ps RMS (its time constant searched between half
-    and twice the model's), the static error is its asymptote. A run that stops short of
-    the exponential, as on the edge of a band where the detector's charge hardly follows the
-    phase, is read as the mean of its last ten cycles if they lie within 1 ps of it and drift
-    by under 0.2 ps a cycle. Any other run has not settled."""
+    cycle `first` follows the run within 3 ps RMS (its time constant searched between half
+    and twice the model's), the static error is its asymptote. REFI's edges alone scatter by
+    about 2 ps from cycle to cycle, so a tighter bound would refuse clean runs. A run that
+    stops short of the exponential is read as the mean of its last ten cycles if they lie
+    within 1 ps of it and drift by under 0.2 ps a cycle. Any other run has not settled."""
     if errors.size < first + FIT_WINDOW // 2:
         raise SimulationError(f"the run holds {errors.size} cycles, too few to fit from cycle {first}")
     fit = measure.exponential_tail(errors[first:], tau * np.geomspace(0.5, 2.0, 49))
@@ -301,7 +307,7 @@ def settling_run(bench, name, setup, behavioural, timing, late, cycles):
     delay, enable = schedule(ref_to_refi, target, late)
     stop = enable + cycles * T_REF
     waves = bench.run(name, deck(setup["band"], setup["code"], setup["vctrl"], delay, enable, behavioural),
-                      tran(stop, SETTLE_STEP), saves(True), timeout=3 * 3600)
+                      tran(stop, SETTLE_STEP), saves(True), options=SETTLE_OPTIONS, timeout=3 * 3600)
     run = Run(waves, bench.vdd, enable, True)
     run.enable = enable
     return run
@@ -310,7 +316,8 @@ def settling_run(bench, name, setup, behavioural, timing, late, cycles):
 def settle(bench, name, setup, behavioural, late, cycles):
     """Prerun and settling run of one start, for a script that closes the loop once."""
     prerun = bench.run(f"{name}_prerun", deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0,
-                                              behavioural), tran(PRERUN, SETTLE_STEP), saves(True))
+                                              behavioural), tran(PRERUN, SETTLE_STEP), saves(True),
+                       options=SETTLE_OPTIONS)
     return settling_run(bench, name, setup, behavioural, alignment(bench, prerun, 0.0), late, cycles)
 
 
@@ -436,7 +443,7 @@ def run(bench, mode=None):
             # LOOP_EN, so each settling run repeats it exactly up to there.
             prerun = pool.submit(bench.run, "settle_prerun",
                                  deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0, behavioural),
-                                 tran(PRERUN, SETTLE_STEP), saves(True))
+                                 tran(PRERUN, SETTLE_STEP), saves(True), options=SETTLE_OPTIONS)
             plans = planned(STARTS)
             timing = alignment(bench, prerun.result(), 0.0)
             jobs = {name: pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,

@@ -372,10 +372,11 @@ def run(bench, **given):
         "_up_dn_ratio": dc["mid"][3],
     }
 
-    # converter current after an ICP change
-    settle = mirror_settling(bench)
-    figures["_mirror_settle_s"] = settle
-    figures["pd_mirror_settle_ns"] = [settle[code] * 1e9 for code in sorted(settle)]
+    # converter current after an ICP change; the spur bench reads no settling
+    if given.get("settling", True):
+        settle = mirror_settling(bench)
+        figures["_mirror_settle_s"] = settle
+        figures["pd_mirror_settle_ns"] = [settle[code] * 1e9 for code in sorted(settle)]
 
     # one transient, each REF phase and duty held for two cycles
     # A change of phase leaves up to 3 fC in the next cycle from the cascode sources, so

@@ -52,20 +52,22 @@ the last whole run timed out at ss.
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
-    make loop     # main job: the loop bench at tt through signoff (about 40 minutes), and doc/plots/lock_tt.png
+    make loop     # main job: the loop bench at tt through signoff, and doc/plots/lock_tt.png
     make test     # installs the Python packages and passes the tests
 
-`.ci/run` runs `make test` and then `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending`. The project needs the `signoff` command, which judges every row of
-the specification on the project's own benches. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a whole run ends
-`SIGNOFF OPEN`, which is not a sign-off.
+`.ci/run` runs `make test`, builds esparl_ctrl from source (`make rtl`: Verilator lint,
+Yosys synthesis with no latch, an Icarus build), then `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which
+judges every row of the specification on the project's own benches. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a whole
+run ends `SIGNOFF OPEN`, which is not a sign-off.
 
-Other targets: `make tables` rebuilds the gm/ID and inverter-delay tables in `doc/sizing`,
-`make loop-full` runs the whole transistor loop at one corner (about 33 minutes at tt, see
-`doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last blocks run.
+Other targets: `make logic` runs the logic bench, `make tables` rebuilds the gm/ID and
+inverter-delay tables in `doc/sizing`, `make loop-full` runs the whole transistor loop at one
+corner (`doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last tuning runs.
 `python3 scripts/swap.py` closes the loop on behavioural blocks and swaps in one transistor
-block at a time.
+block at a time. The logic bench's fixed model case is written again by
+`eval "$(python3 -m esparl.dev tt --dir build/model_case/tt)" && python3 scripts/model_case.py`.
 
 ## Ports
 
@@ -85,31 +87,107 @@ block at a time.
 | DIVCLK | out | divide-by-3/4/5 output, 100 MHz at lock for every N |
 | PHOK | out | reference inside the phase detector's range, launched on REF |
 
+## Logic
+
+esparl_ctrl (`rtl/`) runs on REFCLK. After reset it settles the bias for 25 cycles with VSET
+at mid, searches the band whose DIVCLK count over 32 cycles is nearest 64, trims the converter
+current from the counts at VSET mid and on the target's side over 128 cycles each
+(ICP + 1 = round(193 / chord)), holds VSET mid for 32 cycles while the pd mirror settles,
+releases the loop and asserts LOCK after 64 consecutive PHOK. While locked every 32-cycle count
+must be 64 ± 1 and PHOK may miss at most 3 times in 16 cycles, else LOCK drops and the loop
+acquires again. A second loss searches again, and two failed acquires set search_fail.
+
+The controller has nine byte-wide registers on an APB-style port clocked by REFCLK (`psel`,
+`penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`). A transfer takes a setup
+cycle and an access cycle with no wait states. Writes take effect at the end of the access
+cycle, and read data is captured at the end of the setup cycle and held through the access
+cycle. Addresses 0x9 to 0xF read 0 and ignore writes.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | RW | 0 | enable: starts the sequence, and 0 holds EN low |
+| | | 2:1 | RW | 0 | nsel: 0, 1, 2 select N = 12, 16, 20 (3 is reserved) |
+| | | 3 | RW | 0 | manual: BAND and ICP come from their registers, with no search or trim |
+| | | 4 | W | 0 | restart: reads 0, because every write to CTRL restarts anyway |
+| 0x1 | STATUS | 0 | R | 0 | lock, as on the LOCK pin |
+| | | 1 | R, W1C | 0 | loss: set by every loss of lock, cleared by writing 1 |
+| | | 2 | R | 0 | cal_fail |
+| | | 3 | R | 0 | search_fail |
+| | | 6:4 | R | 0 | sequencer state (see below) |
+| 0x2 | BAND | 3:0 | RW | 8 | writes the manual band; reads the band on the BAND pins |
+| 0x3 | ICP | 4:0 | RW | 15 | writes the manual converter code; reads the code on the ICP pins |
+| 0x4 | COUNT | 7:0 | R | 0 | last window count, 255 when larger |
+| 0x5 | MID_LOW | 7:0 | R | 0 | trim count at VSET mid, bits 7:0 |
+| 0x6 | MID_HIGH | 2:0 | R | 0 | trim count at VSET mid, bits 10:8 |
+| 0x7 | SIDE_LOW | 7:0 | R | 0 | trim count at the VSET level on the target's side, bits 7:0 |
+| 0x8 | SIDE_HIGH | 2:0 | R | 0 | trim count on the target's side, bits 10:8 |
+
+Every write to CTRL, BAND or ICP restarts the sequence from settle, even with the same value,
+and clears cal_fail and search_fail. A restart is no loss of lock, so it leaves the loss bit
+alone. Writing CTRL with enable at 0 stops the sequencer in idle.
+
+| State | Code | EN | VSET | LOOP_EN |
+|---|---|---|---|---|
+| idle | 0 | 0 | 0 | 0 |
+| settle | 1 | 1 | mid | 0 |
+| search | 2 | 1 | mid | 0 |
+| trim | 3 | 1 | mid, then low or high | 0 |
+| release | 4 | 1 | mid | 0 |
+| acquire | 5 | 1 | 0 | 1 |
+| locked | 6 | 1 | 0 | 1 |
+| failed | 7 | 1 | 0 | 1 |
+
+### Counts
+
+COUNT holds the last window of DIVCLK rising edges, 32 reference cycles long in the search and
+while locked and 128 in the trim. DIVCLK runs at 100 MHz at lock for every N, so COUNT reads
+64 in lock (63 to 65 is accepted). The trim counts read 256 when the oscillator is exactly on
+target. For example, MID 243 and SIDE 274 mean that the band reaches the target between VSET
+mid and VSET high, with a chord of 31 counts, so ICP + 1 = round(193 / 31) = 6 and ICP reads 5.
+
+### Flags
+
+cal_fail is set when no band brackets the target, when the chord is under 4 counts, or when
+the ICP code would leave 0 to 31. The nearest band and the nearest code are kept in each case,
+and the loop is still released. search_fail is set after two acquires in a row time out after
+250 cycles each. The sequencer then stays in the failed state with the loop closed on the last
+codes until the next restart.
+
 ## How the benches run
 
-`python3 -m esparl.bench blocks` and `python3 -m esparl.bench loop` are the two command benches
-of `signoff/esparl.toml`. Both read the corner's header and netlist from signoff, run every
-deck in their own folder with one ngspice thread, and print `name = value` lines.
+Every bench of `signoff/esparl.toml` is `python3 -m esparl.bench NAME` at each corner, except
+the logic bench, which runs once. Each bench repeats the block runs it needs, shares no results
+and keeps no cache. Every ngspice run has its own folder, one thread and an explicit maximum
+step, and its log carries its CPU time.
 
-The blocks bench runs each block's own testbench (`esparl/blocks/`) with real drivers and the
-next stage as load, then turns the phase detector's ripple and the measured oscillator gain into
-the reference spur for each N. The loop bench repeats the block runs it needs, picks the band
-and VCTRL for 1.0 GHz from its own oscillator run and the ICP code from the model, and closes
-the loop with REF 2 ns late. The whole transistor loop takes far longer than 30 minutes a corner,
-so the bench uses the split run that the specification allows: a settling run with the
-oscillator and dividers replaced by a phase-domain model fitted to this corner's oscillator
-bench, and ten reference cycles on transistors alone, started in lock, that show the right count
-and a correction of the right sign. The settling run is repeated from 8 ns early and 8 ns late,
-which makes the frequency detector act and hand over to the phase detector.
+| Bench | Rows | What it runs |
+|---|---|---|
+| blocks | the project's own block figures | every block's own testbench, with real drivers and the next stage as load |
+| tuning | range_low, range_high, band_overlap | loop_filter VSET levels, the pd's 1% window, every band at four levels across the VSET span |
+| spur | reference_spur | pd ripple into the loop filter, Kvco at each N's lock point |
+| model | bandwidth, phase_margin, lock_time | the model fitted to this corner's bias, pd, fd, loop_filter and vco runs, then esparl_ctrl in Icarus under cocotb around it, for each N and 8 DIVCLK start phases |
+| loop | lock_typical, lock_corners, static_phase_error, fd_charge, power, model_agreement | three settling runs, the transistor check and the pd mismatch seeds, at once |
+| logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 14 cocotb cases around the fixed tt model case |
+
+The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
+split run that the specification allows. Three settling runs, with the oscillator and dividers
+replaced by a phase-domain model fitted to this corner's oscillator bench, start with REF 2 ns
+late, 8 ns early and 8 ns late, the last two so that the frequency detector acts and hands over.
+Ten reference cycles on transistors alone, started in lock, must show the right count and a
+correction of the right sign. The static phase error is read only where a run has settled, the
+three starts must agree within 10 ps, and the row adds 3 sigma of the detector's lock-point
+offset from eight fixed mismatch seeds of the pd bench with its bias DAC.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `analog/` | one subcircuit a block, and the top netlist `esparl_pll.spice` |
+| `rtl/` | esparl_ctrl, one module a file |
+| `tb/` | the Icarus reset test and the cocotb bench of esparl_ctrl |
 | `models/behavioural/` | behavioural blocks with the same ports, for the swap sequence |
-| `esparl/` | ngspice runner, waveform measurements, the loop model and the benches |
+| `esparl/` | ngspice runner, waveform measurements, the loop model and its fit, block benches (`blocks/`) and sign-off benches (`benches/`) |
 | `scripts/` | sizing tables, swap sequence, plots |
 | `signoff/` | configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with inputs in `tests/cases/` |
+| `tests/` | pytest cases, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes, sizing tables, plots |

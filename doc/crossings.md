@@ -1,34 +1,141 @@
 # Crossing runs
 
-Each block's own bench was run once outside CI at the two crossings that the
-specification's ranges allow beyond the three signoff corners: slow process at -40 C
-(1.71 V), and fast process at 125 C with the low supply (1.71 V). The runs used
-`esparl.dev` with `--temp` and `--vdd` on the schematic with wire loads, one block at a
-time, while the blocks were designed; the figures below are the final ones of those runs.
-They are not part of CI.
+Each block's shortest bench was run once outside CI at four crossings that the
+specification's ranges allow beyond the three signoff corners: slow and cold (ss, -40 C,
+1.71 V), fast and hot at the low supply (ff, 125 C, 1.71 V), and passives against
+transistors (ss transistors with low R and C, ff transistors with high R and C). Every
+figure is from the schematic with wire loads. A case that failed was mended and kept as a
+row here, or stands in `signoff/pending`.
 
-| Block | Figure | ss, -40 C | ff, 125 C, 1.71 V | Outcome |
-|---|---|---|---|---|
-| bias | bias_icp_error_pct | -0.37 | -0.13 | met |
-| bias | bias_loaded_error_pct | -1.85 | -0.41 | met; IPD sits at 0.21 V at top code when cold |
-| bias | bias_off_na | 0.04 | 5.7 | over "a few nA" when hot, listed as pending |
-| ref_buffer | ref_skew_ps (30, 50, 70% duty) | 6.4 | 14.3 | met (20 ps) |
-| ref_buffer | ref_clear_ok | 1 | 1 | met |
-| vco | range_low_ghz / range_high_ghz | 0.224 / 1.721 | 0.568 / 1.877 | met |
-| vco | smallest overlap_pct | 35.3 | 58.0 | met (15); under the plan's 40 when cold |
-| vco | vco_kvco_spread_pct | 12.4 | 14.1 | met (15) |
-| out_buffer | out_duty_pct | 46.2 | 50.0 | 46.2% when cold, below the stretch 47%; bench driver included |
-| div2 | div2_fmax_ghz | 2.5 | 4.0 | met |
-| div345 | div345_duty_pct (3, 4, 5) | 50.52, 50.43, 50.29 | 49.53, 50.09, 49.71 | met |
-| div345 | div345_fmax_ghz | 1.38 | 2.12 | met |
-| qdiv2 | qdiv2_quad_error_ps | 1.2 | 4.2 | met |
-| pd | vctrl_low_v / vctrl_high_v | 0.25 / 1.405 | 0.355 / 1.32 | met |
-| pd | pd_mismatch_pct | 0.82 | 0.66 | met (1) |
-| pd | pd_lockpoint_shift_ps (30%, 70%) | 1347, 34 | 2, 5 | fails at 30% duty when cold, listed as pending |
-| fd | fd_sign | 1 | 1 | met |
-| fd | fd_leak_pa | 0.0014 | 2.4 | met (10) |
-| loop_filter | lf_settle_ns | 135.6 | 80.3 | met (160) |
-| loop_filter | lf_leak_pa | 0.02 | 238 | 238 pA at 1.2 V when hot, listed as pending |
+## Detectors, converters, bias and reference buffer
 
-The ref_buffer figures were taken again after its bench loads were set to the estimated
-next stages (8 fF on REFI, 7 fF on REFL); with 8 and 5 fF the cold skew had read 19.4 ps.
+Each block's own bench was run once outside CI at four crossings that the specification's ranges allow beyond the three signoff corners. Slow and cold is ss at -40 C (1.71 V, IREF 18 uA), and fast and hot is ff at 125 C with the low supply (1.71 V, IREF 22 uA), both set up with `esparl.dev` and `--temp` and `--vdd`. For passives against transistors we wrote the dev header by hand, as `esparl.dev` does, with the corner's own transistors, temperature and supply but the opposite resistor and capacitor corner: ss transistors with low R and C, and ff transistors with high R and C. Every figure is from the schematic with wire loads and junction areas, from the benches as they stand after the changes of this round (real bias block feeding the converters, real pd and fd inputs on ref_buffer, charge runs at `reltol=1e-4`).
+
+### pd
+
+Mid code (11) for the lock point and ripple, the bias block feeding IPD in the transients.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| vctrl_low_v / vctrl_high_v | 0.25 / 1.405 | 0.355 / 1.32 | 0.34 / 1.32 | 0.265 / 1.59 | met |
+| pd_mismatch_pct | 0.82 | 0.66 | 0.67 | 0.44 | met (1) |
+| pd_gain_ratio | 0.995 | 0.998 | 0.995 | 0.998 | met |
+| pd_lockpoint_ps | -36 | 10 | -63 | 14 | within the plan's 100 ps for stop paths and converter mismatch together |
+| pd_lockpoint_shift_ps (30%, 70%) | -2.9, -1.6 | -1.9, -2.1 | -1.3, -1.8 | -1.9, -2.9 | met; the 1347 ps seen before was the transient's tolerance (note on the cold duty case) |
+| pd_mirror_settle_ns (codes 0, 4, 11, 16, 31) | 394, 102, 175, 394, 214 | 443, 134, 69, 91, 66 | 523, 152, 81, 105, 70 | 335, 105, 62, 73, 60 | over the 160 ns release at low codes, and at codes 11 to 31 when cold (note on mirror settling) |
+| pd_ripple_uv | 793 | 2216 | 1812 | 1015 | no bound of its own; the spur row reads it at the signoff corners |
+
+The ripple at ss and -40 C first read 7269 uV, with VCTRL jumping by 30 mV from one cycle to the next. That too was the transient's tolerance, and the ripple run now uses `reltol=1e-4` like the charge runs.
+
+### bias
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| bias_icp_error_pct | -0.37 | -0.13 | -0.82 | -0.13 | met |
+| bias_fd_ratio_error_pct | 0.19 | 0.12 | 0.43 | 0.09 | met |
+| bias_loaded_error_pct | -1.85 | -0.41 | -0.35 | -0.17 | met; IPD sits at 0.21 V at top code when cold |
+| bias_off_na | 0.04 | 5.72 | 4.14 | 0.05 | 5.7 nA (10 nW) when hot, left as it is (note on the off current) |
+| bias_power_mw | 0.031 | 0.038 | 0.031 | 0.042 | met (0.2) |
+
+### fd
+
+ICP code 7, the bias block feeding IFD.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| fd_sign | 1 | 1 | 1 | 1 | met |
+| fd_lead_charge_fc / fd_lag_charge_fc | 213 / -203 | 271 / -273 | 223 / -230 | 266 / -251 | met |
+| fd_charge_error_pct | 11.8 | 3.8 | 3.3 | 10.9 | met (30) |
+| fd_locked_charge_fc | 0.005 | 0.003 | 0.004 | 0.003 | met |
+| fd_phok_ok | 1 | 1 | 1 | 1 | met |
+| fd_leak_pa | 0.0014 | 2.4 | 0.39 | 0.016 | met (10) |
+
+### ref_buffer
+
+REFI into the fd and REFL into the pd, both with their converters off, plus the top's wires. These runs still had the bias block feeding the loads' converters. The bench now ties IPD and IFD to the loads' supply instead, which gives the same figures to the last digit at tt in 60% of the time.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| ref_skew_ps (30, 50, 70% duty) | 9.1, 9.1, 9.1 | 7.4, 7.4, 7.4 | 9.6, 9.6, 9.6 | 6.4, 6.4, 6.4 | met (20) |
+| ref_clear_ok | 1 | 1 | 1 | 1 | met |
+| ref_refclk_delay_ps | 288 | 216 | 293 | 177 | met |
+
+### qdiv2
+
+Loaded by the pd, fd and ref_buffer with the bias block feeding the converters at code 1.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| qdiv2_quad_error_ps | 1.2 | 4.2 | 16.5 | 7.6 | met |
+| qdiv2_complement_skew_ps | 12.2 | 2.0 | 9.4 | 8.8 | met |
+| qdiv2_duty_pct (I, Q) | 49.65, 49.66 | 49.86, 49.87 | 49.79, 49.76 | 49.76, 49.81 | met |
+| qdiv2_fmin_mhz / qdiv2_fmax_mhz | 10 / 800 | 10 / 800 | 10 / 800 | 10 / 800 | met; both ends of the list tried |
+
+qdiv2 holds no resistor or kit capacitor, so the passives crossings change only its loads and read as the plain corners do.
+
+## Oscillator, loop filter, output buffer and dividers
+
+Each block's shortest bench was run once outside CI at four crossings that the specification's ranges allow beyond the three signoff corners.
+
+| Case | Transistors | Temperature | Supply | Resistors and capacitors | IREF |
+|---|---|---|---|---|---|
+| slow and cold | ss | -40 C | 1.71 V | high | 18 uA |
+| fast and hot, low supply | ff | 125 C | 1.71 V | low | 22 uA |
+| ss with low R and C | ss | 125 C | 1.71 V | low | 18 uA |
+| ff with high R and C | ff | -40 C | 1.89 V | high | 22 uA |
+
+The first two ran through `signoff sim` with `--at` (the `tuning` bench) or through `esparl.dev` with `--temp` and `--vdd` (the block benches). For the last two we wrote the dev header by hand, as `esparl.dev` does, with the corner's own transistors, temperature and supply but the opposite resistor and capacitor corner. Every run used the ngspice start-up file that signoff uses, which selects HSPICE compatibility mode. Note that without it the ring runs 2 to 4% faster, so figures from `esparl.dev` alone do not match signoff's. Every figure is from the schematic with wire loads and junction areas, after the changes of this round.
+
+### vco: range over the VSET span
+
+The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the loop_filter, the converter's 1% window from the pd, and each band at four levels between the VSET low and high levels. Band 0 at ss must reach 1.35 GHz on the schematic, and the plan aims at a Kvco spread of at most 15%.
+
+| Case | range_low_ghz | range_high_ghz | Smallest overlap_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.371 | 1.858 | 47.7 (bands 0 and 1) | 4.5 | 0.675 to 1.125 | 0.285 to 1.465 |
+| ss | 0.276 | 1.417 | 31.2 (bands 0 and 1) | 5.1 | 0.641 to 1.069 | 0.340 to 1.340 |
+| ff | 0.530 | 2.407 | 50.9 (bands 1 and 2) | 5.5 | 0.709 to 1.181 | 0.255 to 1.580 |
+| ss, -40 C | 0.204 | 1.562 | 27.7 (bands 0 and 1) | 12.2 | 0.641 to 1.068 | 0.250 to 1.415 |
+| ff, 125 C, 1.71 V | 0.534 | 1.784 | 44.5 (bands 1 and 2) | 7.9 | 0.640 to 1.067 | 0.355 to 1.320 |
+| ss, low R and C | 0.438 | 1.528 | 42.5 (bands 3 and 4) | 9.7 | 0.639 to 1.065 | 0.340 to 1.325 |
+| ff, high R and C | 0.315 | 2.144 | 40.7 (bands 0 and 1) | 7.8 | 0.710 to 1.184 | 0.265 to 1.585 |
+
+The limits are the specification's: range_low_ghz at most 0.6, range_high_ghz at least 1.0 and every overlap at least 15%. Every range row holds at every crossing, band 0 at the VSET high level at ss is 1.417 GHz, and the span keeps at least 0.25 V from either edge of the window. The three corner rows are the runs that drew the tuning curves, and the figure `vco_kvco_spread_pct` is read from the bench's four levels.
+
+One figure is left open. At ss and -40 C band 0 gains 12.2% less over the lowest third of the span than at its middle, and a run with five levels read 15.2% over the lowest fifth, against the plan's 15%. Every other band stays within 4.8% there (6.4% with five levels).
+
+### loop_filter
+
+The levels track the supply (3/8, 1/2 and 5/8 of VDDA). `lf_leak_pa` is the worst net leakage into VC1 and VCTRL over 0.6 to 1.2 V with VSET = 0, and `lf_leak_span_pa` the worst between the measured VSET low and high levels, where the loop locks after trim.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| lf_settle_ns | 136.1 | 80.9 | 91.2 | 104.8 | met (160, 8 reference cycles) |
+| lf_level_low_v / lf_level_high_v | 0.641 / 1.068 | 0.640 / 1.067 | 0.639 / 1.065 | 0.710 / 1.184 | met, inside the window |
+| lf_leak_pa | 0.019 | 245 | 2.63 | 0.28 | 245 pA at 1.2 V when hot, outside the span |
+| lf_leak_span_pa | 0.014 | 8.7 | 0.57 | 0.077 | met, about 0.1 ps of lock point at the smallest Icp |
+| lf_ladder_off_na | 0.002 | 20.8 | 10.2 | 0.009 | no limit; mostly the lvt select devices when hot |
+| lf_c1_pf / lf_r1_kohm | 36.0 / 21.9 | 28.4 / 18.2 | 28.4 / 17.9 | 36.0 / 22.3 | as the R and C corners give |
+
+At the corners `lf_settle_ns` is 97.2 (tt), 134.4 (ss) and 69.4 (ff), and `lf_leak_span_pa` stays under 0.6 pA. The DC sweep no longer falls back to gmin stepping when cold (note on the cold DC convergence).
+
+### out_buffer
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
+|---|---|---|---|---|---|
+| out_duty_pct | 48.2 | 50.9 | 52.3 | 48.6 | met (stretch row 47 to 53, bench driver included) |
+| out_rise_ps | 105.5 | 76.0 | 94.9 | 67.4 | met |
+
+The buffer has no kit resistor or capacitor, so the two passive crossings give exactly the ss and ff figures. At the corners the duty is 49.8% (tt), 52.3% (ss) and 48.6% (ff). It read 46.2% at ss and -40 C before the PMOS of stages 1 and 3 were widened (note on the cold duty).
+
+### div2 and div345
+
+Neither divider holds a kit resistor or capacitor, so the passive crossings are the ss and ff corners and were not run again.
+
+| Figure | ss, -40 C | ff, 125 C, 1.71 V | Outcome |
+|---|---|---|---|
+| div2_fmax_ghz | 2.5 | 4.0 | met, above 1.2 times band 0 at the VSET high level (1.88 and 2.14 GHz) |
+| div2_duty_pct / div2_skew_ps | 50.3 / 5.5 | 50.0 / 4.2 | met |
+| div345_duty_pct (3, 4, 5) | 50.43, 50.35, 50.24 | 49.49, 50.05, 49.69 | met (50 +/- 2) |
+| div345_fmax_ghz | 1.38 | 2.12 | met, above half of band 0 at the VSET high level |
+| div345_count_ok / div345_start_ok | 1 / 1 | 1 / 1 | met |

@@ -39,10 +39,14 @@ other benches kept the machine at a load of 5 to 8:
 | check | 431 | 488 |
 | pd mismatch, nominal and 8 seeds | | 123 |
 
-The whole bench took 19 min 25 s of wall time and 52.8 min of CPU (`/usr/bin/time -v`).
-The late8 run is the longest path. A settling run costs about 5 s of CPU a reference
-cycle at 50 ps steps, because the top has 2027 equations and device evaluation takes four
-fifths of the time.
+The whole bench took 19 min 25 s of wall time and 52.8 min of CPU (`/usr/bin/time -v`), and
+the late8 run was its longest path. At ss it took 18 min 38 s and 51.1 min of CPU, with the
+228-cycle run from REF 8 ns late (960 s) as the longest path. At ff, on a lightly loaded
+machine, it took 22 min 45 s and 66.3 min of CPU, because the model's response there holds
+two modes of 13 and 27 cycles and the single-mode cycle comes late (runs of 155, 175 and
+215 cycles). A settling run costs about 5 s
+of CPU a reference cycle at 50 ps steps, because its top has 2027 equations and device
+evaluation takes four fifths of the time.
 
 ## Maximum step of the settling runs
 
@@ -70,8 +74,9 @@ longer step saves.
 The static error of each start is read only where the run has settled, in one of two ways:
 
 1. The model gives the cycle from which one exponential describes its own response (the
-   slow mode near the filter zero, about 22 cycles at tt). If one exponential fitted to the
-   run from that cycle follows it within 1.5 ps RMS, the static error is its asymptote.
+   slow mode near the filter zero, about 22 cycles at tt and 34 at ss). If one exponential
+   fitted to the run from that cycle follows it within 3 ps RMS, the static error is its
+   asymptote. REFI's edges alone scatter by about 2 ps from cycle to cycle.
 2. If the run stops short of the exponential, its last ten cycles must lie within 1 ps of
    their mean and drift by under 0.2 ps a cycle, and the static error is that mean.
 
@@ -81,12 +86,30 @@ locked when the drift rule holds and its error has settled, and the corner count
 locked when all three starts have, their spread (`static_spread_ps`) is under 10 ps and the
 transistor check passes.
 
-At tt the two 8 ns starts ended on +1.0 and +1.3 ps, while the start from REF 2 ns late
-held at -122 ps for 30 cycles and then moved off again at -75 ps when the run ended. The
-loop is therefore not locked by this rule at tt. During that plateau VCTRL stood still and
-VC1 kept rising, so the detector's net charge did not follow the phase error. The whole
-transistor loop also stopped at about -105 ps from the same start (below), which points to
-the detector rather than to the behavioural oscillator.
+The settling runs gave these static errors on the schematic (split run). A dash marks a
+start that has not settled, with the mean of its last ten cycles in parentheses.
+
+| Corner | REF 2 ns late (ps) | 8 ns early (ps) | 8 ns late (ps) | Spread (ps) | Drift rule |
+|---|---|---|---|---|---|
+| tt | - (-104) | +1.0 (flat end) | - (+1.3) | 105 | held for the 8 ns starts |
+| ss | -133.1 (fit) | -136.1 (fit) | -134.8 (fit) | 3.0 | 2.2 to 2.5 ps a cycle at the end |
+| ff | -57.6 (fit) | -57.6 (fit) | -35.0 (fit) | 22.6 | held |
+
+At ss the fitted asymptotes agree within 3 ps although the runs end 45 to 75 ps short of
+them, which is what the reading is for. The transistor loop's slow mode there is 34 to 37
+cycles, as in the model, but the runs still drift by just over 2 ps a cycle at the end, so
+they miss the drift rule and the corner reads as not locked. Runs long enough for the rule
+would need some 30 more cycles each, about 2.5 minutes of CPU a run.
+
+At ff the starts from REF 2 ns late and 8 ns early both freeze on -57.6 ps, the same to
+0.1 ps, with no cycle-to-cycle change at all, while the start from 8 ns late settles on
+-35.0 ps.
+
+At tt the two 8 ns starts stop on +1.0 and +1.3 ps, while the start from REF 2 ns late
+holds at -122 ps for 30 cycles and then moves off again, reaching -75 ps when the run ends. During that
+plateau VCTRL stood still and VC1 kept rising, so the detector's net charge did not follow
+the phase error. The whole transistor loop also stopped at about -105 ps from the same
+start (below), which points to the detector rather than to the behavioural oscillator.
 
 ## The whole transistor loop
 

@@ -23,5 +23,6 @@ the real dividers driving the pd.
 
 The bench now reads the static error only where it has settled (the asymptote of one
 exponential fitted from the cycle where the model has only the slow mode left, or a flat end
-of the run) and requires the three starts to agree within 10 ps, so the corner reads as not
-locked. The band in the detector's response is not mended here.
+of the run) and requires the three starts to agree within 10 ps. At ss the three fitted
+asymptotes agree within 3 ps (-133 to -136 ps). At tt the corner reads as not locked,
+because the band in the detector's response is not mended here.
