@@ -88,14 +88,15 @@ run yet and stand in ``signoff/pending``.
      - A 2 ns step with REF late, a run that ends on a drift criterion and never before
        the model's settling time, a measured CPU time, and the split run if a corner
        exceeds 30 minutes.
-     - ``loop``: ``locked`` (drift under 2 ps a cycle over ten cycles), ``loop_cpu_s``;
-       the CPU record is in ``doc/loop-cpu.md``.
+     - ``loop``: ``start_locked`` for each start (drift under 2 ps a cycle over ten
+       cycles) and ``locked``; the CPU record is in ``doc/loop-cpu.md`` and
+       ``doc/signoff-time.md``.
    * - R10
      - At ss a 2.5 us run left 19 to 24 ps of the step, which would have been read as
        static error.
      - moderate
      - As R9: the error is read only once the drift criterion holds.
-     - ``loop``: ``phase_error_ps`` and ``loop_drift_ps``.
+     - ``loop``: ``static_error_ps``, ``static_settled`` and ``phase_error_ps``.
    * - C1
      - No run turned the transistor FD on: with REF 2 ns late PHOK stays high, so a
        swapped FD would pass every row, and about half of all start phases on silicon
@@ -105,7 +106,7 @@ run yet and stand in ``signoff/pending``.
        and size of the charge against 2 Icp; the loop bench adds settling runs that start
        8 ns early and 8 ns late and must hand over to the phase detector and lock.
      - ``blocks``: ``fd_lead_charge_fc``, ``fd_lag_charge_fc``, ``fd_sign``; ``loop``:
-       ``handover_locked`` and ``fd_charge_fc`` for each start.
+       ``start_locked`` and ``fd_charge_fc`` for each start.
    * - C2
      - The plan's 1.1 to 2.3 MHz are open-loop crossover figures; the closed-loop -3 dB
        bandwidth is 1.5 to 1.7 times the crossover, so a 2.3 MHz crossover misses the
@@ -125,6 +126,33 @@ run yet and stand in ``signoff/pending``.
      - ``logic``: ``lock_n12``, ``lock_n16``, ``lock_n20`` (counts against the model, the
        ICP arithmetic, the side level) and ``trim_moves_band``; ``model``: ``bw_mhz`` and
        ``pm_deg`` for each N and start phase.
+   * - D1
+     - The sign-off took about 40 minutes, all of it the loop bench at ss in series, and a
+       fault rerunning a 15 to 20 CPU-minute blocks bench at every corner would have added
+       90 to 120 CPU-minutes.
+     - serious
+     - Each locked row is read from a short bench (tuning, spur, model, loop, logic), each
+       repeating the block runs it needs. The loop's three settling runs, the transistor
+       check and the mismatch seeds run at once, one ngspice thread and one folder each,
+       after one shared behavioural prerun. Every transient sets its maximum step (the
+       runner refuses one that does not) and every log carries its CPU time. The pd and
+       loop_filter DC sweeps no longer fall back to gmin stepping at ff (node sets on the
+       pd's held states, L 0.18 um on the filter's decode devices).
+     - ``doc/signoff-time.md`` (wall and CPU of each bench and corner from the run's own
+       logs); ``tests/test_spice.py``. The 40-minute and 200 CPU-minute bars are not met
+       yet (*open*).
+   * - D2
+     - The three settling runs of one corner ended on different static errors: at tt -76 ps
+       from REF 2 ns late against +0.9 ps from 8 ns early.
+     - serious
+     - The main cause was the solver: at the default ``reltol`` the converter's charge was
+       wrong by tens of picoseconds of lock point, and the settling runs now use 1e-4. The
+       static error is read where the run has settled (the asymptote of one exponential
+       fitted from the model's single-mode cycle, or a flat end), the runs are planned 30
+       cycles past the model's settling, and a corner counts as locked only when its three
+       starts agree within 10 ps.
+     - ``loop``: ``static_error_ps`` for each start, ``static_spread_ps``, ``locked``;
+       ``tests/test_loop.py``; ``doc/loop-cpu.md``.
    * - D3
      - The phase margin was read as 180 degrees plus the wrapped angle, so a loop whose
        phase passes -180 degrees (-182.7 degrees at 8 MHz with the ss filter) read
@@ -150,8 +178,9 @@ run yet and stand in ``signoff/pending``.
      - serious
      - The loop bench adds 3 sigma of the detector's lock-point offset from a fixed-seed
        loop over the pd bench with its bias DAC, and every kit device with ``m`` carries
-       ``mult``. Sigma is 26.8, 29.3 and 27.6 ps at tt, ss and ff over 8 seeds, against
-       the plan's 40 ps.
+       ``mult``. Over 8 seeds sigma is 41.0, 35.0 and 47.5 ps at tt, ss and ff in the
+       whole signoff run, against the plan's 40 ps (*open*), and the row reads 241 ps at
+       ss.
      - ``loop``: ``phase_error_ps``, ``pd_offset_sigma_ps``, ``pd_mismatch_count``;
        ``tests/test_block_pd_mismatch.py`` (the draws change with the seed).
    * - D6

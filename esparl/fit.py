@@ -1,38 +1,22 @@
 """The loop model's case, fitted to this corner's block benches."""
 
-import importlib
 import math
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from esparl.benches import block_bench, run_block
 from esparl.blocks import fd as fd_bench
 from esparl.blocks import pd as pd_bench
 from esparl.model import RATIOS, Filter, Loop
-from esparl.spice import Bench, SimulationError
+from esparl.spice import SimulationError
 
 F_REF = 50e6
 CODES = 32
 WINDOW_MARGIN = 0.05
 TRIM_CYCLES = 128
 BANDWIDTH_TARGET = 1.6e6
-
-
-def own_bench(bench, block):
-    return Bench(bench.header, bench.netlist, Path(bench.rundir) / block, bench.corner, bench.seed)
-
-
-def block_run(bench, block, **given):
-    module = importlib.import_module(f"esparl.blocks.{block}")
-    own = own_bench(bench, block)
-    started = time.time()
-    figures = module.run(own, **given)
-    if not isinstance(figures, dict) or not figures:
-        raise SimulationError(f"the {block} bench returned no figures")
-    figures["_seconds"] = time.time() - started
-    return figures
 
 
 def tuning_window(pd, lf):
@@ -46,7 +30,7 @@ def tuning_window(pd, lf):
 def pd_runs(bench):
     """The pd bench's window and mirror runs alone. Its charge sweep and ripple run take
     more CPU than the model's whole budget leaves, and the model reads neither."""
-    own = own_bench(bench, "pd")
+    own = block_bench(bench, "pd")
     dc = pd_bench.dc_window(own, bench.corner.iref_ua)
     return {"vctrl_low_v": dc["mid"][0][0], "vctrl_high_v": dc["mid"][0][1],
             "_up_dn_ratio": dc["mid"][3], "_mirror_settle_s": pd_bench.mirror_settling(own)}
@@ -54,7 +38,7 @@ def pd_runs(bench):
 
 def fd_runs(bench):
     """The fd bench's charge run alone, for the same reason. PHOK and leakage are left out."""
-    own = own_bench(bench, "fd")
+    own = block_bench(bench, "fd")
     code = fd_bench.ICP_CODE
     (lead_fc, lag_fc, _), _, ifd = fd_bench.run_charge(own, code)
     lead = fd_bench.LEAD
@@ -70,12 +54,12 @@ def run_blocks(bench, workers=2):
 
     def analog_chain():
         results["pd"] = pd_runs(bench)
-        results["loop_filter"] = block_run(bench, "loop_filter")
+        results["loop_filter"] = run_block(bench, "loop_filter")
         window = tuning_window(results["pd"], results["loop_filter"])
-        results["vco"] = block_run(bench, "vco", window=window)
+        results["vco"] = run_block(bench, "vco", window=window)
 
     def converters():
-        results["bias"] = block_run(bench, "bias")
+        results["bias"] = run_block(bench, "bias")
         results["fd"] = fd_runs(bench)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

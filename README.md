@@ -22,31 +22,38 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-Every figure below is from the schematic with wire loads and junction areas; no block is
-drawn yet. The blocks and loop figures come from a clean-clone run of `.ci/run`
-(`signoff run signoff/esparl.toml`) before the last change, on a machine that ran about 2.5
-times slower than earlier in the day: there the ss loop bench passed its 90-minute limit in
-its last transistor check and gave no figures, so the limit is now 110 minutes; the whole transistor loop at tt comes from
-`make loop-full` (`doc/loop-cpu.md`). The model rows, jitter, the logic and the layout are not
-built yet and stand in `signoff/pending`, so the run ends SIGNOFF OPEN, not signed off.
-`python3 scripts/datasheet.py build/signoff/esparl/spec/values.csv doc/datasheet.md` writes the
-datasheet of every row at every corner from a whole run; it is not committed yet, because
-the last whole run timed out at ss.
+The figures below come from one clean-clone run of `.ci/run` (`signoff run
+signoff/esparl.toml`), which ended SIGNOFF OPEN on the rows of `signoff/pending` alone, so
+Esparl is not signed off. No block is drawn yet, so every analog figure comes from the
+schematic with wire loads and junction areas. The model rows come from the loop model fitted
+to that corner's block benches, closed around esparl_ctrl in Icarus. `doc/datasheet.md`,
+written by `scripts/datasheet.py` from the same run, gives every row at every corner.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Lowest band at the window's low end (GHz) | <= 0.6 | 0.305 | 0.232 | 0.434 | blocks |
-| Highest band at the window's high end (GHz) | >= 1.0 | 2.10 | 1.53 | 2.81 | blocks |
-| Smallest adjacent-band overlap (%) | >= 15 | 71.7 | 64.6 | 80.2 | blocks |
-| Reference spur, worst N (dBc) | <= -32 | -43.2 | -42.9 | -39.9 | blocks |
-| Loop locks from REF 2 ns late, with the transistor check | 1 | 1 | timed out | 1 | loop, split run |
-| Handover from REF 8 ns early and 8 ns late | 1 | 1, 1 | timed out | 1, 1 | loop, settling runs |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0004 | timed out | 0.016 | loop, settling runs |
-| Static phase error, magnitude (ps) | <= 300 at ss | 76 | timed out | 57 | loop, settling run |
-| Model against the loop on the phase step (%) | <= 20 | 12.5 | timed out | 11.4 | loop, settling run |
-| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.74 | - | 2.16 | loop, transistor check |
+| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.371 | 0.276 | 0.530 | tuning, schematic |
+| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.858 | 1.417 | 2.407 | tuning, schematic |
+| Smallest adjacent-band overlap (%) | >= 15 | 47.7 | 31.2 | 50.9 | tuning, schematic |
+| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.43 to 1.82 | 1.71 to 2.12 | 1.30 to 1.48 | model, 3 N x 8 start phases |
+| Phase margin after trim (deg) | >= 50 | 63.4 to 63.5 | 62.1 to 63.6 | 59.9 to 61.0 | model |
+| Lock from reset release (us) | <= 20 | 11.9 to 13.1 | 11.9 to 13.3 | 11.9 to 14.4 | model with esparl_ctrl |
+| Reference spur, worst N (dBc) | <= -32 | -41.4 | -43.6 | -38.8 | spur, schematic |
+| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, schematic split run |
+| Static error of the three starts (ps) | | -66.8, -67.8, -67.9 | -135.9, -134.0, -134.6 | -32.9, -30.8, -31.2 | loop, settling runs |
+| Detector lock-point sigma, 8 seeds (ps) | | 41.0 | 35.0 | 47.5 | loop, pd mismatch seeds |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 190.9 | 240.8 | 175.4 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0002 | 0.0003 | 0.0002 | loop, settling runs |
+| Model against the loop on the phase step (%) | <= 20 | 7.7 | 8.2 | 6.6 | loop, settling run from REF 2 ns late |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.78 | 1.56 | 2.10 | loop, transistor check |
+| Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 14, 0 | | | logic, RTL |
 
-![Lock of the whole transistor loop at tt](doc/plots/lock_tt_full.png)
+The jitter estimate, the output duty under mismatch, the logic's flow and the drawn
+oscillator are not built yet. The sign-off also misses its own time bars (59 minutes and 378
+CPU-minutes against 40 and 200, `doc/signoff-time.md`). Each stands in `signoff/pending`.
+
+![Tuning curves over the VSET span](doc/plots/tuning.png)
+
+![Settling runs of the loop at tt, from the same run](doc/plots/lock_tt.png)
 
 ## Running it
 

@@ -66,8 +66,24 @@ error compared with the 50 ps run:
 
 No setting came within 1 ps of the 50 ps run. The three `trtol=1` runs agree with each other
 within 8 ps, so the transient of the 50 ps run itself is good to some tens of picoseconds
-(see the failure note on the settling step). The tighter tolerance costs more CPU than the
-longer step saves.
+(see the failure note on the settling step).
+
+The error was the solver's relative tolerance. At ngspice's default `reltol` of 1e-3 the pd
+bench's charge runs placed the lock point 40 to 70 ps away from a run at 20 ps steps, and
+at 1e-4 within 1 ps, so the settling runs now use `reltol=1e-4`. We compared steps again at
+that tolerance, with the loop bench's own functions run at tt under `esparl.dev` (schematic,
+split run, the starts from REF 2 ns late and 8 ns early):
+
+| Maximum step | late2 static (ps) | early8 static (ps) | Largest difference from 50 ps (ps) | ngspice time, late2 and early8 (s) |
+|---|---|---|---|---|
+| 50 ps | -65.0 | -69.6 | | 839, 919 |
+| 100 ps | -68.4 | -68.4 | 2.5 | 705, 784 |
+| 200 ps | -68.5 | -69.8 | 3.0 | 639, 722 |
+
+The two starts now agree within 5 ps at every step, against 105 ps at the default tolerance.
+Neither longer step came within 1 ps of the 50 ps run on every cycle, so the settling runs
+keep 50 ps. Both 8 ns early runs ended drifting by 2.0 to 2.1 ps a cycle, on the edge of the
+drift rule, so every run is now planned 30 cycles longer than the model asks for.
 
 ## Reading the static error
 

@@ -13,16 +13,17 @@ detector's net charge hardly follows the phase error between about -125 and +1 p
 
 ## Cause
 
-Two effects add up. The slowest closed-loop mode sits near the filter zero (about 22 cycles
-in the model at tt with the trimmed ICP code), and a tail of 40 ps on such a mode still
-drifts by only 2 ps a cycle, so the drift rule alone stops runs early. The plateau is the
-detector's: the whole transistor loop stopped at about -105 ps from the same start, with
-the real dividers driving the pd.
+The plateau was the solver, not the detector. At ngspice's default relative tolerance
+(1e-3) the converter's charge in each cycle was wrong by tens of picoseconds of lock point,
+the same error that the pd bench showed in its charge runs. The slowest closed-loop mode sits
+near the filter zero (about 22 cycles at tt), and a tail of 40 ps on such a mode still
+drifts by only 2 ps a cycle, so the drift rule alone also stopped runs early.
 
 ## Fix
 
-The bench now reads the static error only where it has settled (the asymptote of one
-exponential fitted from the cycle where the model has only the slow mode left, or a flat end
-of the run) and requires the three starts to agree within 10 ps. At ss the three fitted
-asymptotes agree within 3 ps (-133 to -136 ps). At tt the corner reads as not locked,
-because the band in the detector's response is not mended here.
+The settling runs use `reltol=1e-4`, and the static error is read only where it has settled
+(the asymptote of one exponential fitted from the cycle where the model has only the slow
+mode left, or a flat end of the run). The three starts must agree within 10 ps. At tt the
+starts from REF 2 ns late and 8 ns early now read -65.0 and -69.6 ps, against -104 and +1.0
+ps before. The runs are planned 30 cycles longer than the model's settling, because the
+transistor loop drifted just over 2 ps a cycle at the end of the planned length.
