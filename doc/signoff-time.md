@@ -8,6 +8,9 @@ time, with 22,577 s of user and 107 s of system CPU (378 CPU-minutes), measured 
 other 40 seconds. The one-minute load average, sampled every minute, had a median of 9.6 and
 a peak of 16.0.
 
+A second clean-clone run after the last code change printed the same figures to the last
+digit in 59 min 30 s of wall time and 367 CPU-minutes, and ended SIGNOFF OPEN.
+
 signoff starts every bench and corner at once on eight threads. The blocks bench was not run,
 because no row reads it. The logic fault reran the logic bench once (30 s).
 
