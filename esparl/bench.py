@@ -4,8 +4,7 @@ import argparse
 import importlib
 import sys
 
-from esparl.benches import F_REF, RATIOS, band_for, kvco_at, print_figures, run_block, window_of  # noqa: F401
-from esparl.benches.spur import spur_dbc  # noqa: F401
+from esparl.benches import print_figures
 from esparl.spice import Bench, SimulationError
 
 BENCHES = ["blocks", "tuning", "spur", "model", "loop"]

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from esparl.bench import band_for, spur_dbc
+from esparl.benches import band_for
+from esparl.benches.spur import spur_dbc
 from esparl.model import Filter, Loop, drift_rate, expm, settling_cycles
 from esparl.spice import SimulationError
 

@@ -3,7 +3,7 @@
 
 def standalone(run):
     """Run one block bench at the corner that SIGNOFF_* (or esparl.dev) sets, and print it."""
-    from esparl.bench import print_figures
+    from esparl.benches import print_figures
     from esparl.spice import Bench
 
     print_figures(run(Bench.from_env()))
