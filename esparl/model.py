@@ -254,17 +254,19 @@ def settling_cycles(errors, drift=2e-12, window=10):
     return None
 
 
-def behavioural_vcodiv(name, vctrl, frequency, ratio, sharpness=60, resistance=300):
+def behavioural_vcodiv(name, vctrl, frequency, ratio, sharpness=60, resistance=300, time_offset=0.0):
     """Phase-domain oscillator and divider chain as an ngspice subcircuit, for the settling
     run. The node ph integrates only the deviation from N times the reference, in feedback
     cycles, so it stays within a few units: a node that counted whole cycles would reach
     hundreds, and the solver's relative tolerance would then let its phase slip by tens of
     picoseconds. The outputs are smooth square waves with the edge order of qdiv2 (DIVCLK
     rises as I toggles). Their edges take about 120 ps, so that a 50 ps step limit resolves
-    them; sharper edges were stepped over and the detector's charge came in 100 ps steps."""
+    them; sharper edges were stepped over and the detector's charge came in 100 ps steps.
+    A run that carries on from an earlier one at its time_offset keeps the earlier run's clock."""
     rate = 1 / T_REF
     points = ", ".join(f"{v:.5g}, {(f / ratio - rate) * 1e-9:.8g}" for v, f in zip(vctrl, frequency))
-    phase = f"({rate:.8g}*time+v(ph))"
+    clock = f"(time+{time_offset:.12g})" if time_offset else "time"
+    phase = f"({rate:.8g}*{clock}+v(ph))"
     waves = {
         "i_o": f"sin(2*pi*{phase})",
         "q_o": f"sin(2*pi*({phase}-0.25))",

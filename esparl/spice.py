@@ -140,7 +140,8 @@ class Bench:
             f".include {self.netlist}",
             circuit.strip(),
             # keep only the vectors that the bench reads: a long loop run that keeps every
-            # node grows to a gigabyte and runs two to three times slower
+            # node grows to a gigabyte and runs two to three times slower; a run that hands
+            # its state to the next keeps every node, on a coarse output grid
             f".save {saves}",
             f".options {options}" if options else "",
             ".control",
@@ -205,6 +206,10 @@ class Bench:
             detail = "; ".join(problems[:3]) or f"exit {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
         waves = read_raw(raw)
+        if list(save) == ["all"]:
+            if not any(name.startswith("v(") for name in waves):
+                raise SimulationError(f"{name}: no node voltages in {raw}")
+            return waves
         wanted = [vector_name(expr) for expr in save]
         absent = [expr for expr, vec in zip(save, wanted) if vec not in waves]
         if absent:

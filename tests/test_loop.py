@@ -123,3 +123,48 @@ def test_model_error_is_zero_for_a_matching_response():
 def test_model_error_needs_twenty_cycles():
     with pytest.raises(SimulationError):
         loop.model_error(np.ones(15), np.ones(15), 0.0)
+
+
+def test_feedback_falls_find_the_half_cycles_of_the_phase_node():
+    time = np.arange(0, 200e-9, 1e-9)
+    phase = 0.05 + 1e5 * time          # the divider runs 0.2% fast
+    falls = loop.feedback_falls(time, phase)
+    expected = (np.arange(1, 4) - 0.5 - 0.05) / (1 / loop.T_REF + 1e5)
+    assert falls[:3] == pytest.approx(expected, abs=1e-15)
+
+
+def test_handoff_falls_between_feedback_edges():
+    ref_to_refi, target = 0.65e-9, 95.3e-9
+    delay, enable = loop.schedule(ref_to_refi, target, 2e-9)
+    predicted = np.full(50, 100e-12)
+    t_hand = loop.handoff_time(delay, enable, ref_to_refi, predicted, 30)
+    refi = target + 2e-9 + 30 * loop.T_REF
+    fall = refi - 100e-12
+    # I, Q and DIVCLK edges come every 2.5 ns from the fall; the hand-off sits midway
+    gap = ((fall - t_hand) % 2.5e-9)
+    assert gap == pytest.approx(1.25e-9, abs=1e-15)
+    assert fall - t_hand == pytest.approx(loop.HANDOFF_BEFORE_FALL)
+
+
+def test_carried_state_skips_driven_and_internal_nodes():
+    text = "vvdda VDDA 0 1.8\nven EN 0 1.8\nvprobe_fd VC1_FD VC1 dc 0\n"
+    waves = Waves({"time": np.array([0.0, 1e-9]), "v(vdda)": np.array([1.8, 1.8]),
+                   "v(en)": np.array([1.8, 1.8]), "v(xpll.vc1)": np.array([0.8, 0.81]),
+                   "v(xpll.xbeh.ph)": np.array([0.0, -0.01]), "i(vvdda)": np.array([0.0, 1e-3]),
+                   "v(m.xpll.xpd.xm1.msky130_fd_pr__nfet_01v8#body)": np.array([0.0, 0.0])})
+    lines = loop.carried_state(waves, text)
+    assert lines == [".ic v(xpll.vc1)=0.81", ".ic v(xpll.xbeh.ph)=-0.01"]
+
+
+def test_carried_state_needs_the_oscillator_phase():
+    waves = Waves({"time": np.array([0.0, 1e-9]), "v(xpll.vc1)": np.array([0.8, 0.81])})
+    with pytest.raises(SimulationError):
+        loop.carried_state(waves, "")
+
+
+def test_a_carried_on_deck_holds_loop_en_and_every_node():
+    state = [".ic v(xpll.vc1)=0.81", ".ic v(xpll.xbeh.ph)=-0.01"]
+    text = loop.deck(2, 4, 0.9, 3e-9, None, "* behavioural\n", state=state)
+    assert "vloop LOOP_EN 0 {vdd}" in text
+    assert text.rstrip().endswith(".ic v(xpll.xbeh.ph)=-0.01")
+    assert "v(xpll.vctrl)=0.9" not in text

@@ -112,3 +112,13 @@ def test_frequency_loop_margin_falls_with_fd_current():
     # the FD adds integral gain alone, so the crossover rises and the margin falls
     assert double[0] > plain[0]
     assert triple[1] < double[1] < plain[1] - 15
+
+
+def test_behavioural_oscillator_keeps_the_earlier_run_clock():
+    from esparl.model import behavioural_vcodiv
+    volts = np.linspace(0.5, 1.3, 5)
+    plain = behavioural_vcodiv("osc", volts, 1e9 + 0 * volts, 20)
+    carried = behavioural_vcodiv("osc", volts, 1e9 + 0 * volts, 20, time_offset=2.08593e-6)
+    assert "(50000000*time+v(ph))" in plain
+    assert "(50000000*(time+2.08593e-06)+v(ph))" in carried
+    assert "(time+" not in plain

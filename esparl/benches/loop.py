@@ -51,9 +51,23 @@ SPREAD_LIMIT = 10e-12
 SETTLE_STEP = "50p"
 # At ngspice's default reltol the detector's charge was wrong by tens of picoseconds of lock
 # point, and the starts of one corner disagreed by up to 105 ps; at 1e-4 they agree within 5 ps.
-SETTLE_OPTIONS = "reltol=1e-4"
+# KLU moved no cycle of a 30-cycle run at tt by more than 0.9 ps and took a tenth off its time.
+SETTLE_OPTIONS = "reltol=1e-4 klu"
+# Each settling run is cut in two. The acquisition runs at ngspice's default tolerance with
+# 200 ps steps, about five times cheaper a cycle, and keeps every node on a 1 ns grid; the
+# settling run proper carries on from its last point at reltol 1e-4 and 50 ps steps, and
+# alone gives the lock, the static error and the FD charge.
+COARSE_STEP = "200p"
+COARSE_OPTIONS = "klu interp"
+COARSE_GRID = 1e-9
+FINE_CYCLES = 70
+FINE_ONSET = 25
+# the hand-off falls midway between feedback edges, which come every 2.5 ns (I, Q, DIVCLK)
+HANDOFF_BEFORE_FALL = 6.25e-9
+MIN_COARSE_CYCLES = 10
 # The transistor loop settles more slowly than the model: at ss the runs planned from the
-# model alone still drifted by 2.2 to 2.5 ps a cycle at their end.
+# model alone still drifted by 2.2 to 2.5 ps a cycle at their end. The margin goes on the
+# drift rule's end; the fit window needs none, as the fit reads its own time constant.
 EXTRA_CYCLES = 30
 TRANSISTOR_STEP = "20p"
 
@@ -81,8 +95,10 @@ def settle_top():
     return "\n".join(lines) + "\n"
 
 
-def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
-    """Bench around the top: supplies, IREF, REF through 50 ohm, static codes."""
+def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None, state=None):
+    """Bench around the top: supplies, IREF, REF through 50 ohm, static codes. A run that
+    carries on from an earlier one has LOOP_EN high throughout and takes every node from
+    `state` (.ic lines) instead of the preset control voltage."""
     vdd = "{vdd}"
     lines = []
     if behavioural is None:
@@ -102,7 +118,8 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
         # EN is high from the start, so the bias and converter mirrors begin at their operating
         # point; their gate nodes carry several pF and would otherwise take some 300 ns to settle.
         f"ven EN 0 {vdd}",
-        f"vloop LOOP_EN 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 100e-12:.6g} {vdd})",
+        f"vloop LOOP_EN 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 100e-12:.6g} {vdd})"
+        if state is None else f"vloop LOOP_EN 0 {vdd}",
     ]
     codes = {"BAND": bits(band, 4), "ICP": bits(icp_code, 5), "NSEL": bits(NSEL, 2), "VSET": [0, 0]}
     pins = []
@@ -117,8 +134,11 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None):
         "cl_divclk DIVCLK 0 10f",
         "cl_phok PHOK 0 5f",
         "rl_clkout CLKOUT 0 100meg",
-        f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f}",
     ]
+    if state is not None:
+        lines += state
+        return "\n".join(lines) + "\n"
+    lines.append(f".ic v(xpll.vctrl)={vctrl:.5f} v(xpll.vc1)={vctrl:.5f} v(xpll.vcp)={vctrl:.5f}")
     if behavioural is not None:
         lines.append(".ic v(xpll.xbeh.ph)=0")
     else:
@@ -141,9 +161,10 @@ def tran(stop, step):
 class Run:
     """Edges and per-cycle figures of one loop transient."""
 
-    def __init__(self, waves, vdd, start, behavioural):
+    def __init__(self, waves, vdd, start, behavioural, offset=0.0):
         self.waves = waves
-        self.time = waves["time"]
+        # a run that carries on from another counts time from the first run's start
+        self.time = waves["time"] + offset
         self.vdd = vdd
         level = vdd / 2
         self.refi = measure.crossings(self.time, waves["v(xpll.refi)"], level, "rise", start)
@@ -248,7 +269,7 @@ def plan(model, vctrl, late):
     under 2 ps a cycle, the first cycle from which a single exponential describes it (the
     slow mode alone is left), that mode's time constant, and the run's length. The run
     covers the fit window after the single-mode onset and never ends before the model's
-    settling plus the ten judged cycles."""
+    settling plus the ten judged cycles and the transistor loop's margin."""
     predicted = model.simulate(vctrl, late, MODEL_CYCLES)["phase_error"]
     settle = settling_cycles(predicted, DRIFT, TAIL_CYCLES)
     if settle is None:
@@ -262,11 +283,11 @@ def plan(model, vctrl, late):
     else:
         raise SimulationError(f"the model's response from REF {late * 1e9:+.0f} ns never narrows "
                               "to one slow mode")
-    cycles = max(first + FIT_WINDOW, settle + TAIL_CYCLES) + EXTRA_CYCLES
+    cycles = max(first + FIT_WINDOW, settle + TAIL_CYCLES + EXTRA_CYCLES)
     if cycles > MAX_CYCLES:
         raise SimulationError(f"the model needs {cycles} cycles from REF {late * 1e9:+.0f} ns, "
                               f"over the bench's {MAX_CYCLES}")
-    return {"settle": settle, "first": first, "tau": fit["tau"], "cycles": cycles}
+    return {"settle": settle, "first": first, "tau": fit["tau"], "cycles": cycles, "predicted": predicted}
 
 
 def settled_error(errors, first, tau):
@@ -302,7 +323,100 @@ def model_error(model_errors, run_errors, static):
     return 100 * float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(response ** 2)))
 
 
-def settling_run(bench, name, setup, behavioural, timing, late, cycles):
+def handoff_time(delay, enable, ref_to_refi, predicted, cycle):
+    """A time midway between feedback edges ahead of the I fall that meets REFI edge `cycle`
+    (counted from LOOP_EN), placed from the model's phase error there."""
+    first = np.ceil((enable - ref_to_refi - delay) / T_REF)
+    refi = delay + ref_to_refi + (first + cycle) * T_REF
+    return float(refi - predicted[cycle] - HANDOFF_BEFORE_FALL)
+
+
+def carried_state(waves, text):
+    """.ic lines for every node of a run's last point, bar the nodes that the bench's own
+    sources drive and the devices' internal body nodes, which the operating point of the
+    next run solves from the rest."""
+    driven = set(re.findall(r"^v\S*\s+(\S+)\s+0\s", text.lower(), re.M))
+    lines = []
+    for vector, values in waves.items():
+        if not vector.startswith("v(") or "#" in vector or vector[2:-1] in driven:
+            continue
+        lines.append(f".ic {vector}={values[-1]:.9g}")
+    if not any(line.startswith(".ic v(xpll.xbeh.ph)=") for line in lines):
+        raise SimulationError("the acquisition run kept no oscillator phase to carry on from")
+    return lines
+
+
+def feedback_falls(time, phase):
+    """I's falls of the behavioural divider, where REF cycles plus the phase node pass k + 1/2."""
+    cycles = time / T_REF + phase
+    halves = np.arange(np.ceil(cycles[0] - 0.5), np.floor(cycles[-1] - 0.5) + 1) + 0.5
+    index = np.clip(np.searchsorted(cycles, halves), 1, cycles.size - 1)
+    share = (halves - cycles[index - 1]) / (cycles[index] - cycles[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
+def acquisition_cycles(waves, refi, node_delay):
+    """Per-cycle errors and feedback edges of the acquisition run, from its phase node on the
+    1 ns grid (I's falls found that way sit within 0.1 ps of those of a 50 ps run) and the
+    REF source's own edges, for the REFI edges in `refi`."""
+    falls = feedback_falls(waves["time"], waves["v(xpll.xbeh.ph)"]) + node_delay
+    errors = -measure.nearest_offsets(refi, falls)
+    return errors, refi - errors
+
+
+def divided_cycles(time, phase, at):
+    """Oscillator cycles counted by the behavioural divider up to the times `at`."""
+    return np.interp(at, time, (time / T_REF + phase) * RATIO)
+
+
+def settling_run(bench, name, setup, behavioural, timing, late, plan_item, predicted):
+    """Acquisition at the coarse tolerance up to FINE_CYCLES before the planned end, then the
+    settling run proper from its last point; their cycles are joined into one record."""
+    ref_to_refi, target = timing
+    delay, enable = schedule(ref_to_refi, target, late)
+    cycles = plan_item["cycles"]
+    handoff = max(MIN_COARSE_CYCLES, cycles - FINE_CYCLES)
+    t_hand = handoff_time(delay, enable, ref_to_refi, predicted, handoff)
+    grid = t_hand / round(t_hand / COARSE_GRID)
+    text = deck(setup["band"], setup["code"], setup["vctrl"], delay, enable, behavioural)
+    coarse = bench.run(f"{name}_acquire", text, f"tran {grid:.9g} {t_hand:.9g} 0 {COARSE_STEP}", ["all"],
+                       options=COARSE_OPTIONS, timeout=3 * 3600)
+    if abs(coarse["time"][-1] - t_hand) > 1e-12:
+        raise SimulationError(f"{name}_acquire ends at {coarse['time'][-1]:.6g} s, "
+                              f"not at the hand-off {t_hand:.6g} s")
+    volts, freqs = setup["table"]
+    carried = behavioural_vcodiv("vcodiv_fit", volts, freqs, RATIO, time_offset=t_hand)
+    fine_text = deck(setup["band"], setup["code"], setup["vctrl"], (delay - t_hand) % T_REF, None, carried,
+                     state=carried_state(coarse, text))
+    waves = bench.run(name, fine_text, tran((cycles - handoff) * T_REF, SETTLE_STEP), saves(True),
+                      options=SETTLE_OPTIONS, timeout=3 * 3600)
+    run = Run(waves, bench.vdd, t_hand, True, offset=t_hand)
+    phase = waves["v(xpll.xbeh.ph)"]
+    # I's pin lags the phase node's own fall by its 300 ohm and load; the settling run measures it
+    feedback = run.ref_edges - run.errors
+    node_delay = -float(np.median(measure.nearest_offsets(feedback, feedback_falls(run.time, phase))))
+    # REFI follows the REF source's own edges by the 50 ohm, the edge's half rise and the
+    # buffer; the settling run gives that lag too
+    lag = float((run.ref_edges[0] - t_hand - (delay - t_hand) % T_REF) % T_REF)
+    first = np.ceil((enable - lag - delay) / T_REF)
+    refi = delay + lag + (first + np.arange(handoff)) * T_REF
+    errors, coarse_feedback = acquisition_cycles(coarse, refi, node_delay)
+    counted = np.concatenate([divided_cycles(coarse["time"], coarse["v(xpll.xbeh.ph)"], coarse_feedback),
+                              divided_cycles(run.time, phase, feedback)])
+    run.handoff = handoff
+    run.node_delay = node_delay
+    run.ref_edges = np.concatenate([refi, run.ref_edges])
+    run.errors = np.concatenate([errors, run.errors])
+    run.counts = np.round(np.diff(counted))
+    # VCTRL through both runs, for the record
+    run.vctrl_trace = (np.concatenate([coarse["time"], run.time[1:]]),
+                       np.concatenate([coarse["v(xpll.vctrl)"], waves["v(xpll.vctrl)"][1:]]))
+    run.enable = enable
+    return run
+
+
+def continuous_run(bench, name, setup, behavioural, timing, late, cycles):
+    """One settling run at reltol 1e-4 and 50 ps steps from LOOP_EN to its end."""
     ref_to_refi, target = timing
     delay, enable = schedule(ref_to_refi, target, late)
     stop = enable + cycles * T_REF
@@ -318,7 +432,7 @@ def settle(bench, name, setup, behavioural, late, cycles):
     prerun = bench.run(f"{name}_prerun", deck(setup["band"], setup["code"], setup["vctrl"], 10e-9, 1.0,
                                               behavioural), tran(PRERUN, SETTLE_STEP), saves(True),
                        options=SETTLE_OPTIONS)
-    return settling_run(bench, name, setup, behavioural, alignment(bench, prerun, 0.0), late, cycles)
+    return continuous_run(bench, name, setup, behavioural, alignment(bench, prerun, 0.0), late, cycles)
 
 
 def transistor_run(bench, name, setup, late, cycles):
@@ -368,14 +482,19 @@ def check_chain(bench, setup):
 def read_start(name, item, plan_item):
     """Lock, settled static error and FD charge of one settling run."""
     locked, drift = item.locked()
-    fit = settled_error(item.errors, plan_item["first"], plan_item["tau"])
+    # only the settling run proper is read, from where the hand-off's own transient has passed
+    start = max(plan_item["first"], getattr(item, "handoff", 0) + FINE_ONSET)
+    fit = settled_error(item.errors, start, plan_item["tau"])
     first, last = item.tail()
     item.fit = fit
     item.start_locked = int(locked and fit["settled"])
     item.fd_charge = abs(item.charge(first, last))
+    if hasattr(item, "handoff"):
+        print(f"note: {name}: acquisition at the default tolerance to cycle {item.handoff}, then {item.errors.size - item.handoff} "
+              f"cycles at reltol 1e-4; I's pin lags the phase node by {item.node_delay * 1e12:.1f} ps")
     print(f"note: {name}: locked {locked}, drift {drift * 1e12:.2f} ps a cycle, static {fit['static'] * 1e12:+.1f} ps "
           f"({fit['reading']}; last ten cycles {np.mean(item.errors[-TAIL_CYCLES:]) * 1e12:+.1f} ps, fit from cycle "
-          f"{plan_item['first']}: asymptote {fit['final'] * 1e12:+.1f} ps, mode {fit['tau']:.0f} cycles, "
+          f"{start}: asymptote {fit['final'] * 1e12:+.1f} ps, mode {fit['tau']:.0f} cycles, "
           f"RMS {fit['rms'] * 1e12:.2f} ps)")
 
 
@@ -396,7 +515,8 @@ def check_figures(check):
 
 def write_record(bench, main, what, setup, compared, runs):
     static = main.fit["static"]
-    vctrl_cycle = [measure.mean(main.time, main.waves["v(xpll.vctrl)"], first, last)
+    time, vctrl = getattr(main, "vctrl_trace", (main.time, main.waves["v(xpll.vctrl)"]))
+    vctrl_cycle = [measure.mean(time, vctrl, first, last)
                    for first, last in zip(main.ref_edges[:-1], main.ref_edges[1:])]
     record = {"corner": bench.corner.name, "run": what, "band": setup["band"], "icp_code": setup["code"],
               "static": static, "ref_edges": (main.ref_edges - main.enable).tolist(),
@@ -446,8 +566,11 @@ def run(bench, mode=None):
                                  tran(PRERUN, SETTLE_STEP), saves(True), options=SETTLE_OPTIONS)
             plans = planned(STARTS)
             timing = alignment(bench, prerun.result(), 0.0)
-            jobs = {name: pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
-                                      STARTS[name], plans[name]["cycles"]) for name in STARTS}
+            # the start that the model is compared with runs at the fine tolerance throughout
+            jobs = {name: pool.submit(continuous_run, bench, f"settle_{name}", setup, behavioural, timing,
+                                      STARTS[name], plans[name]["cycles"]) if name == MODEL_START else
+                    pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
+                                STARTS[name], plans[name], plans[name]["predicted"]) for name in STARTS}
             runs = {name: job.result() for name, job in jobs.items()}
             check, mismatch = check.result()
         what = "settling run from REF 2 ns late, behavioural oscillator and dividers"

@@ -7,9 +7,9 @@ with one thread in the bench's run folder:
 
 | Run | What it is | Length at tt |
 |---|---|---|
-| settle_late2 | settling run from REF 2 ns late | 110 reference cycles |
-| settle_early8 | settling run from REF 8 ns early, through the FD handover | 130 cycles |
-| settle_late8 | settling run from REF 8 ns late, through the FD handover | 183 cycles |
+| settle_late2 | settling run from REF 2 ns late, at reltol 1e-4 and 50 ps steps throughout | 115 reference cycles |
+| settle_early8_acquire, settle_early8 | from REF 8 ns early through the FD handover: acquisition at the default tolerance, then the settling run proper from its last point | 90 + 70 cycles |
+| settle_late8_acquire, settle_late8 | the same from REF 8 ns late | 143 + 70 cycles |
 | check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late, then the detector's mismatch seeds | 100 ns, then 310 ns, then 9 pd runs |
 
 The settling runs have the oscillator and dividers behavioural, fitted to the corner's vco
@@ -47,6 +47,57 @@ two modes of 13 and 27 cycles and the single-mode cycle comes late (runs of 155,
 215 cycles). A settling run costs about 5 s
 of CPU a reference cycle at 50 ps steps, because its top has 2027 equations and device
 evaluation takes four fifths of the time.
+
+## Acquisition and settling in two runs
+
+The starts from REF 8 ns early and late spend most of their cycles in acquisition: the FD
+pulls in, and from 8 ns late the phase slips for some 60 cycles. None of that decides a figure,
+so each of these starts now runs in two parts:
+
+1. `settle_NAME_acquire` runs from time zero at ngspice's default tolerance (reltol 1e-3), KLU,
+   200 ps steps, and keeps every node on a 1 ns output grid. It stops midway between feedback
+   edges (I, Q and DIVCLK move every 2.5 ns), 70 cycles before the planned end.
+2. `settle_NAME` carries on from that last point at reltol 1e-4 and 50 ps steps: every node but
+   the bench's sources and the devices' internal body nodes is held by `.ic` at its last value,
+   the operating point solves the body nodes from them, the behavioural oscillator keeps the
+   first run's clock, LOOP_EN is high and REF keeps its phase. Only this part is read for lock,
+   drift, static error (fitted from 25 cycles after the hand-off on) and FD charge.
+
+The acquisition's per-cycle errors come from the oscillator's phase node on the 1 ns grid (I's
+falls found that way lie within 0.1 ps of those of the 50 ps run) and the REF source's edges,
+with the REF-to-REFI lag and I's pin lag (2.0 ps) measured in the second part.
+
+The start from REF 2 ns late, which the model is compared with, stays one run at reltol 1e-4
+throughout. With it cut the same way at ss, the acquisition's phase node jumped by about
+0.3 ns every 15 cycles, the first 50 cycles departed from the fine run by up to 0.8 ns, and the
+model comparison read 58.8% against 8.2%.
+
+Checks of the hand-off, one-off runs made from the tt and ff settling decks of the last
+clean-clone sign-off (scratch folders, not a make target):
+
+| Case | Result |
+|---|---|
+| tt, REF 2 ns late, cut at 225 ns, both parts at reltol 1e-4 and 50 ps | the 23 cycles after the cut within 0.7 ps of the uncut run |
+| tt, REF 2 ns late, acquisition to cycle 104, then 60 cycles at reltol 1e-4 | starts 22.6 ps off the uncut fine run and ends 2.9 ps off it, within 0.3 ps of that run's fitted asymptote (-66.8 ps) |
+| ff, REF 2 ns late, the same | moves up to 43 ps away and returns by 0.4 ps a cycle; with the acquisition also at reltol 1e-4 and KLU it moves the same way (up to 43 ps) |
+| acquisition cost, tt, 104 cycles | 120 s of ngspice analysis, against about 6 s a cycle at reltol 1e-4 on the same machine |
+
+At ff the settled error therefore depends on the run's history by some tens of picoseconds even
+at the fine tolerance (the pd's behaviour near its lock point at ff, noted before as starts that
+froze on different values at the default tolerance). The three starts still agree within 3.6 ps
+there, as below.
+
+`signoff sim signoff/esparl.toml loop --corner C` at tt, ss and ff, run together on this
+8-core machine (load 10 to 12), schematic:
+
+| Corner | Wall (min) | CPU (min) | Static errors, late2 / early8 / late8 (ps) | Spread (ps) | Model (%) |
+|---|---|---|---|---|---|
+| tt | 18.9 | 46.9 | -66.3 / -67.4 / -67.3 | 1.1 | 7.7 |
+| ss | 19.4 | 45.6 | -135.3 / -133.7 / -130.1 | 5.2 | 8.2 |
+| ff | 22.1 | 55.9 | -34.3 / -30.8 / -30.7 | 3.6 | 6.6 |
+
+In the clean-clone sign-off before this change the loop bench took 47.8 to 53.1 minutes a
+corner. Every corner's three starts locked and the transistor check passed in both.
 
 ## Maximum step of the settling runs
 
