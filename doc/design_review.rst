@@ -137,10 +137,14 @@ run yet and stand in ``signoff/pending``.
        after one shared behavioural prerun. Every transient sets its maximum step (the
        runner refuses one that does not) and every log carries its CPU time. The pd and
        loop_filter DC sweeps no longer fall back to gmin stepping at ff (node sets on the
-       pd's held states, L 0.18 um on the filter's decode devices).
+       pd's held states, L 0.18 um on the filter's decode devices). The starts from REF 8 ns
+       early and late acquire at the default tolerance and hand every node to the settling
+       run proper at reltol 1e-4, which alone is read (``doc/loop-cpu.md``); the settling
+       runs use KLU.
      - ``doc/signoff-time.md`` (wall and CPU of each bench and corner from the run's own
-       logs); ``tests/test_spice.py``. The 40-minute and 200 CPU-minute bars are not met
-       yet (*open*).
+       logs, and the attempts on the bars); ``tests/test_spice.py``,
+       ``tests/test_loop.py``. The bars stand in ``signoff/pending`` where the run misses
+       them.
    * - D2
      - The three settling runs of one corner ended on different static errors: at tt -76 ps
        from REF 2 ns late against +0.9 ps from 8 ns early.

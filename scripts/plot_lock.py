@@ -32,6 +32,10 @@ def main(folder, out):
         errors = np.array(start["errors"]) * 1e12
         middle.plot(np.array(start["ref_edges"]) * 1e6, errors, ".", markersize=2, label=LABELS.get(name, name))
         middle.axhline(start["static"] * 1e12, linewidth=0.6, color="0.4")
+        if start.get("handoff"):
+            # where the acquisition at the default tolerance hands over to reltol 1e-4
+            middle.axvline(start["ref_edges"][start["handoff"]] * 1e6, linewidth=0.6, linestyle=":",
+                           color=middle.lines[-2].get_color())
     statics = [start["static"] * 1e12 for start in record["starts"].values()]
     middle.set_ylim(min(statics) - 50, max(statics) + 50)
     middle.set_ylabel("settled error (ps)")

@@ -523,7 +523,8 @@ def write_record(bench, main, what, setup, compared, runs):
               "errors": main.errors.tolist(), "model_errors": (compared["phase_error"] + static).tolist(),
               "time": (main.ref_edges[1:] - main.enable).tolist(), "vctrl": vctrl_cycle,
               "starts": {name: {"ref_edges": (item.ref_edges - item.enable).tolist(),
-                                "errors": item.errors.tolist(), "static": item.fit["static"]}
+                                "errors": item.errors.tolist(), "static": item.fit["static"],
+                                "handoff": getattr(item, "handoff", None)}
                          for name, item in runs.items()}}
     (Path(bench.rundir) / "lock.json").write_text(json.dumps(record))
 

@@ -39,17 +39,19 @@ written by `scripts/datasheet.py` from the same run, gives every row at every co
 | Lock from reset release (us) | <= 20 | 11.9 to 13.1 | 11.9 to 13.3 | 11.9 to 14.4 | model with esparl_ctrl |
 | Reference spur, worst N (dBc) | <= -32 | -41.4 | -43.6 | -38.8 | spur, schematic |
 | Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, schematic split run |
-| Static error of the three starts (ps) | | -66.8, -67.8, -67.9 | -135.9, -134.0, -134.6 | -32.9, -30.8, -31.2 | loop, settling runs |
+| Static error of the three starts (ps) | | -66.3, -67.4, -67.3 | -135.3, -133.7, -130.1 | -34.3, -30.8, -30.7 | loop, settling runs (8 ns starts read after their hand-off) |
 | Detector lock-point sigma, 8 seeds (ps) | | 41.0 | 35.0 | 47.5 | loop, pd mismatch seeds |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 190.9 | 240.8 | 175.4 | loop |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0002 | 0.0003 | 0.0002 | loop, settling runs |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 190.3 | 240.2 | 176.7 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0002 | 0.0002 | 0.0002 | loop, settling runs |
 | Model against the loop on the phase step (%) | <= 20 | 7.7 | 8.2 | 6.6 | loop, settling run from REF 2 ns late |
 | Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.78 | 1.56 | 2.10 | loop, transistor check |
 | Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 14, 0 | | | logic, RTL |
 
 The jitter estimate, the output duty under mismatch, the logic's flow and the drawn
-oscillator are not built yet. The sign-off also misses its own time bars (59 minutes and 378
-CPU-minutes against 40 and 200, `doc/signoff-time.md`). Each stands in `signoff/pending`.
+oscillator are not built yet. The whole `.ci/run` took 28 min 50 s and the sign-off 190.6
+CPU-minutes, within the 40 minutes and 200 CPU-minutes set for them, but the loop bench took
+21.6 to 24.8 minutes a corner, over the 15 minutes that one bench may take
+(`doc/signoff-time.md`). Each stands in `signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 
@@ -180,6 +182,9 @@ The whole transistor loop takes far longer than 30 minutes a corner, so the loop
 split run that the specification allows. Three settling runs, with the oscillator and dividers
 replaced by a phase-domain model fitted to this corner's oscillator bench, start with REF 2 ns
 late, 8 ns early and 8 ns late, the last two so that the frequency detector acts and hands over.
+The two 8 ns starts acquire at ngspice's default tolerance and hand every node to the settling
+run proper at reltol 1e-4, whose last 70 cycles alone are read; the start from REF 2 ns late,
+which the model is compared with, runs at reltol 1e-4 throughout (`doc/loop-cpu.md`).
 Ten reference cycles on transistors alone, started in lock, must show the right count and a
 correction of the right sign. The static phase error is read only where a run has settled, the
 three starts must agree within 10 ps, and the row adds 3 sigma of the detector's lock-point

@@ -82,10 +82,11 @@ clean-clone sign-off (scratch folders, not a make target):
 | ff, REF 2 ns late, the same | moves up to 43 ps away and returns by 0.4 ps a cycle; with the acquisition also at reltol 1e-4 and KLU it moves the same way (up to 43 ps) |
 | acquisition cost, tt, 104 cycles | 120 s of ngspice analysis, against about 6 s a cycle at reltol 1e-4 on the same machine |
 
-At ff the settled error therefore depends on the run's history by some tens of picoseconds even
-at the fine tolerance (the pd's behaviour near its lock point at ff, noted before as starts that
-froze on different values at the default tolerance). The three starts still agree within 3.6 ps
-there, as below.
+At ff the trajectory after the cut therefore depends on the run's history by some tens of
+picoseconds even at the fine tolerance; the cause is not traced. Among the nodes that moved most
+in the run after the cut were the FD's internal gate nodes (the NAND stacks' middle nodes, some
+30 mV over 40 cycles at ff and -40 C), which may be no more than the slowest nodes of the
+circuit. The three starts of the bench still agree within 3.6 ps at ff, as below.
 
 `signoff sim signoff/esparl.toml loop --corner C` at tt, ss and ff, run together on this
 8-core machine (load 10 to 12), schematic:

@@ -1,18 +1,20 @@
 # Sign-off time
 
-The figures below come from one clean-clone run of `.ci/run` (empty HOME, `CI=true`) on this
-project's 8-core build machine, which ran nothing else but a sampler of the load average. The
-whole `.ci/run` took 58 min 56 s and `signoff run signoff/esparl.toml` 58 min 17 s of wall
-time, with 22,577 s of user and 107 s of system CPU (378 CPU-minutes), measured by
+The figures below come from one clean-clone run of `.ci/run` (empty HOME, `CI=true`, a copy of
+the shared folder beside the clone) of the commit that cut the 8 ns settling runs in two, on
+this project's 8-core build machine, which ran nothing else but a sampler of the load average.
+The whole `.ci/run` took 28 min 50 s and `signoff run signoff/esparl.toml` 28 min 21 s of wall
+time, with 11,366 s of user and 71 s of system CPU (190.6 CPU-minutes), measured by
 `/usr/bin/time -v` around each command. The set-up, the pytest cases and `make rtl` took the
-other 40 seconds. The one-minute load average, sampled every minute, had a median of 9.6 and
-a peak of 16.0.
+other 29 seconds. The one-minute load average, sampled every minute, had a median of 10.4 and
+a peak of 15.1. The run ended SIGNOFF OPEN with every failing row on the pending list.
 
-A second clean-clone run after the last code change printed the same figures to the last
-digit in 59 min 30 s of wall time and 367 CPU-minutes, and ended SIGNOFF OPEN.
+Both bars are met in that run: at most 40 minutes for the whole `.ci/run` and at most 200
+CPU-minutes for the sign-off, the logic fault's rerun included. The margin on the CPU bar is
+9 CPU-minutes.
 
 signoff starts every bench and corner at once on eight threads. The blocks bench was not run,
-because no row reads it. The logic fault reran the logic bench once (30 s).
+because no row reads it. The logic fault reran the logic bench once (25 s).
 
 The table is written by `scripts/signoff_time.py` from the run folder. Wall time runs from a
 bench's command file to the last line of its log. The ngspice column adds each run's own
@@ -21,28 +23,59 @@ above their CPU time.
 
 | Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
 |---|---|---|---|---|
-| logic | tt | 0.8 | 0 | 0.0 |
-| loop | ff | 53.1 | 37 | 163.2 |
-| loop | ss | 50.7 | 37 | 143.2 |
-| loop | tt | 47.8 | 37 | 143.1 |
-| model | ff | 10.0 | 27 | 9.3 |
-| model | ss | 8.0 | 27 | 7.0 |
-| model | tt | 7.8 | 27 | 6.9 |
-| spur | ff | 7.5 | 21 | 7.5 |
-| spur | ss | 4.8 | 21 | 4.7 |
-| spur | tt | 4.6 | 21 | 4.6 |
-| tuning | ff | 1.9 | 18 | 2.9 |
-| tuning | ss | 1.6 | 18 | 2.2 |
-| tuning | tt | 1.7 | 18 | 2.3 |
-| all | | | 309 | 496.7 |
+| logic | tt | 0.6 | 0 | 0.0 |
+| loop | ff | 24.8 | 39 | 80.0 |
+| loop | ss | 21.6 | 39 | 71.7 |
+| loop | tt | 21.7 | 39 | 74.6 |
+| model | ff | 6.8 | 27 | 6.2 |
+| model | ss | 5.9 | 27 | 5.2 |
+| model | tt | 5.5 | 27 | 4.7 |
+| spur | ff | 5.5 | 21 | 5.5 |
+| spur | ss | 3.2 | 21 | 3.1 |
+| spur | tt | 3.1 | 21 | 3.0 |
+| tuning | ff | 1.3 | 18 | 2.1 |
+| tuning | ss | 1.3 | 18 | 1.7 |
+| tuning | tt | 1.2 | 18 | 1.7 |
+| all | | | 315 | 259.6 |
 
-The loop bench is the sign-off's longest path. Its nine settling runs at 50 ps steps and
-`reltol=1e-4` took 31 to 47 minutes each (80,000 to 163,000 time points for 130 to 258
-reference cycles), and the longest, from REF 8 ns late, sets each corner's wall time. The
-run therefore misses both bars, 40 minutes for the whole `.ci/run` and 200 CPU-minutes for
-the sign-off, and that stands in `signoff/pending` as `signoff_time`. The tighter tolerance
-is what made the three starts of a corner agree (`doc/loop-cpu.md`), and no longer step came
-within 1 ps of the 50 ps runs, so neither was traded for time. The 8 ns starts run long
-because the model puts their drift below 2 ps a cycle only after 90 to 220 cycles, and at
-ff the single-mode fit starts late (cycles 115 to 175) because the model's response there
-holds two modes of 13 and 27 cycles.
+The loop bench is still the sign-off's longest path, and at 21.6 to 24.8 minutes a corner it
+is over the 15 minutes that one bench may take at a corner; that stands in `signoff/pending`
+as `loop_bench_minutes`. Its longest run is now the settling run from REF 2 ns late, which the
+model is compared with and which runs at reltol 1e-4 and 50 ps steps throughout (115, 113 and
+155 cycles at tt, ss and ff); the two 8 ns starts acquire at the default tolerance and settle
+in 70 cycles at reltol 1e-4 (`doc/loop-cpu.md`).
+
+## Attempts on the time bar
+
+The run before these attempts, a clean-clone `.ci/run` of the same kind, took 58 min 56 s and
+378 CPU-minutes, the loop bench 47.8 to 53.1 minutes a corner; a second run of the same commit
+took 59 min 30 s and 367 CPU-minutes.
+
+1. **Longer maximum step.** At reltol 1e-4 a 60-cycle settling run at tt with 100 and 200 ps
+   steps moved the per-cycle phase error by up to 2.5 and 3.0 ps from the 50 ps run, against
+   the 1 ps that a longer step must meet, and saved 15 and 23% of the time. Not taken
+   (`doc/loop-cpu.md`).
+2. **Solver options.** A 30-cycle settling run at tt (reltol 1e-4, 50 ps), from the deck of
+   the last clean-clone run, was repeated in a scratch folder with one option changed, several
+   at once on this machine (load about 5), and each cycle's phase error compared with the
+   unchanged run:
+
+   | Option | Largest difference (ps) | ngspice analysis against the unchanged run |
+   |---|---|---|
+   | KLU | 0.91 | 0.90 |
+   | bypass=1 | 15.2 | 0.89 |
+   | bypass=1, 100 ps | 11.4 | 0.77 |
+   | trtol=10 | 5.6 | 1.01 |
+   | abstol=1e-10 | 1.06 | 1.05 |
+
+   KLU was taken for the settling runs; the others were not. Switching the tolerance inside
+   one ngspice run was tried too: after `stop`, `option reltol=...` and `resume`, and after
+   `snsave` and `snload` with another tolerance in the deck, ngspice 45 went on at the first
+   run's tolerance, so it could not serve.
+3. **Two-part settling runs.** The starts from REF 8 ns early and late acquire at the
+   default tolerance (about five times cheaper a cycle) and hand every node to a run at
+   reltol 1e-4 for their last 70 cycles, which alone is read; the loop's margin of 30 cycles
+   now lengthens only the drift rule's end, not the fit window. With the 2 ns start cut the
+   same way, the model comparison at ss read 58.8% (`doc/notes/loop-coarse-acquisition.md`),
+   so that start stays whole. This is the run above: 28 min 50 s and 190.6 CPU-minutes, with
+   every static error within 5 ps and every model error within 0.1 point of the run before.
