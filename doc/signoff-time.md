@@ -13,6 +13,18 @@ Both bars are met in that run: at most 40 minutes for the whole `.ci/run` and at
 CPU-minutes for the sign-off, the logic fault's rerun included. The margin on the CPU bar is
 9 CPU-minutes.
 
+A second clean-clone run, of the next commit (which changed only documents, the pending list,
+the lock plot's script and one field of the loop bench's record), printed the same figures to
+the last digit and ended SIGNOFF OPEN with exit 0, but took 36 min 11 s for the whole
+`.ci/run`, 35 min 40 s and 233.2 CPU-minutes (13,910 s user, 85 s system) for the sign-off,
+with a load median of 11.6 and a peak of 15.5. The same ngspice runs took 10 to 25% more CPU
+each than in the first run (the ff settling run from REF 2 ns late 1,176 s against 950 s).
+The cause was not measured: the run's own processes kept the load a little higher, and cache
+and memory contention raise an ngspice run's CPU time; the machine ran nothing else but the
+sampler and, for a few seconds during the set-up, a scan of the source tree. The CPU bar is
+missed in that run. That stands in
+`signoff/pending` as `signoff_cpu`. Its table is the second below.
+
 signoff starts every bench and corner at once on eight threads. The blocks bench was not run,
 because no row reads it. The logic fault reran the logic bench once (25 s).
 
@@ -38,8 +50,27 @@ above their CPU time.
 | tuning | tt | 1.2 | 18 | 1.7 |
 | all | | | 315 | 259.6 |
 
-The loop bench is still the sign-off's longest path, and at 21.6 to 24.8 minutes a corner it
-is over the 15 minutes that one bench may take at a corner; that stands in `signoff/pending`
+The second run, by the same script:
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 0.9 | 0 | 0.0 |
+| loop | ff | 31.5 | 39 | 102.7 |
+| loop | ss | 27.4 | 39 | 91.5 |
+| loop | tt | 26.6 | 39 | 93.4 |
+| model | ff | 8.6 | 27 | 7.9 |
+| model | ss | 6.8 | 27 | 5.8 |
+| model | tt | 7.2 | 27 | 6.3 |
+| spur | ff | 6.6 | 21 | 6.6 |
+| spur | ss | 3.7 | 21 | 3.6 |
+| spur | tt | 4.0 | 21 | 4.0 |
+| tuning | ff | 1.7 | 18 | 2.5 |
+| tuning | ss | 1.4 | 18 | 1.9 |
+| tuning | tt | 1.5 | 18 | 2.1 |
+| all | | | 315 | 328.3 |
+
+The loop bench is still the sign-off's longest path, and at 21.6 to 24.8 minutes a corner (26.6 to
+31.5 in the second run) it is over the 15 minutes that one bench may take at a corner; that stands in `signoff/pending`
 as `loop_bench_minutes`. Its longest run is now the settling run from REF 2 ns late, which the
 model is compared with and which runs at reltol 1e-4 and 50 ps steps throughout (115, 113 and
 155 cycles at tt, ss and ff); the two 8 ns starts acquire at the default tolerance and settle
@@ -77,5 +108,6 @@ took 59 min 30 s and 367 CPU-minutes.
    reltol 1e-4 for their last 70 cycles, which alone is read; the loop's margin of 30 cycles
    now lengthens only the drift rule's end, not the fit window. With the 2 ns start cut the
    same way, the model comparison at ss read 58.8% (`doc/notes/loop-coarse-acquisition.md`),
-   so that start stays whole. This is the run above: 28 min 50 s and 190.6 CPU-minutes, with
-   every static error within 5 ps and every model error within 0.1 point of the run before.
+   so that start stays whole. These are the runs above: 28 min 50 s and 190.6 CPU-minutes in
+   the first, 36 min 11 s and 233.2 CPU-minutes in the second, with every static error within
+   5 ps and every model error within 0.1 point of the run before the attempts.
