@@ -207,7 +207,7 @@ class Bench:
             raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
         waves = read_raw(raw)
         if list(save) == ["all"]:
-            if not any(name.startswith("v(") for name in waves):
+            if not any(vector.startswith("v(") for vector in waves):
                 raise SimulationError(f"{name}: no node voltages in {raw}")
             return waves
         wanted = [vector_name(expr) for expr in save]

@@ -5,7 +5,7 @@ import pytest
 
 from esparl.benches import band_for
 from esparl.benches.spur import spur_dbc
-from esparl.model import Filter, Loop, drift_rate, expm, settling_cycles
+from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, expm, settling_cycles
 from esparl.spice import SimulationError
 
 VOLTS = np.linspace(0.5, 1.3, 9)
@@ -115,7 +115,6 @@ def test_frequency_loop_margin_falls_with_fd_current():
 
 
 def test_behavioural_oscillator_keeps_the_earlier_run_clock():
-    from esparl.model import behavioural_vcodiv
     volts = np.linspace(0.5, 1.3, 5)
     plain = behavioural_vcodiv("osc", volts, 1e9 + 0 * volts, 20)
     carried = behavioural_vcodiv("osc", volts, 1e9 + 0 * volts, 20, time_offset=2.08593e-6)

@@ -323,12 +323,16 @@ def model_error(model_errors, run_errors, static):
     return 100 * float(np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(response ** 2)))
 
 
+def refi_edges(delay, lag, enable, cycles):
+    """REFI's edges from LOOP_EN on, `lag` after those of a REF source delayed by `delay`."""
+    first = np.ceil((enable - lag - delay) / T_REF)
+    return delay + lag + (first + np.asarray(cycles)) * T_REF
+
+
 def handoff_time(delay, enable, ref_to_refi, predicted, cycle):
     """A time midway between feedback edges ahead of the I fall that meets REFI edge `cycle`
     (counted from LOOP_EN), placed from the model's phase error there."""
-    first = np.ceil((enable - ref_to_refi - delay) / T_REF)
-    refi = delay + ref_to_refi + (first + cycle) * T_REF
-    return float(refi - predicted[cycle] - HANDOFF_BEFORE_FALL)
+    return float(refi_edges(delay, ref_to_refi, enable, cycle) - predicted[cycle] - HANDOFF_BEFORE_FALL)
 
 
 def carried_state(waves, text):
@@ -369,14 +373,14 @@ def divided_cycles(time, phase, at):
     return np.interp(at, time, (time / T_REF + phase) * RATIO)
 
 
-def settling_run(bench, name, setup, behavioural, timing, late, plan_item, predicted):
+def settling_run(bench, name, setup, behavioural, timing, late, plan_item):
     """Acquisition at the coarse tolerance up to FINE_CYCLES before the planned end, then the
     settling run proper from its last point; their cycles are joined into one record."""
     ref_to_refi, target = timing
     delay, enable = schedule(ref_to_refi, target, late)
     cycles = plan_item["cycles"]
     handoff = max(MIN_COARSE_CYCLES, cycles - FINE_CYCLES)
-    t_hand = handoff_time(delay, enable, ref_to_refi, predicted, handoff)
+    t_hand = handoff_time(delay, enable, ref_to_refi, plan_item["predicted"], handoff)
     grid = t_hand / round(t_hand / COARSE_GRID)
     text = deck(setup["band"], setup["code"], setup["vctrl"], delay, enable, behavioural)
     coarse = bench.run(f"{name}_acquire", text, f"tran {grid:.9g} {t_hand:.9g} 0 {COARSE_STEP}", ["all"],
@@ -398,8 +402,7 @@ def settling_run(bench, name, setup, behavioural, timing, late, plan_item, predi
     # REFI follows the REF source's own edges by the 50 ohm, the edge's half rise and the
     # buffer; the settling run gives that lag too
     lag = float((run.ref_edges[0] - t_hand - (delay - t_hand) % T_REF) % T_REF)
-    first = np.ceil((enable - lag - delay) / T_REF)
-    refi = delay + lag + (first + np.arange(handoff)) * T_REF
+    refi = refi_edges(delay, lag, enable, np.arange(handoff))
     errors, coarse_feedback = acquisition_cycles(coarse, refi, node_delay)
     counted = np.concatenate([divided_cycles(coarse["time"], coarse["v(xpll.xbeh.ph)"], coarse_feedback),
                               divided_cycles(run.time, phase, feedback)])
@@ -571,7 +574,7 @@ def run(bench, mode=None):
             jobs = {name: pool.submit(continuous_run, bench, f"settle_{name}", setup, behavioural, timing,
                                       STARTS[name], plans[name]["cycles"]) if name == MODEL_START else
                     pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
-                                STARTS[name], plans[name], plans[name]["predicted"]) for name in STARTS}
+                                STARTS[name], plans[name]) for name in STARTS}
             runs = {name: job.result() for name, job in jobs.items()}
             check, mismatch = check.result()
         what = "settling run from REF 2 ns late, behavioural oscillator and dividers"
