@@ -73,7 +73,7 @@ throughout. With it cut the same way at ss, the acquisition's phase node jumped 
 model comparison read 58.8% against 8.2%.
 
 Checks of the hand-off, one-off runs made from the tt and ff settling decks of the last
-clean-clone sign-off (scratch folders, not a make target):
+clean-clone sign-off (schematic, split run; scratch folders, not a make target):
 
 | Case | Result |
 |---|---|
