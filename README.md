@@ -50,8 +50,8 @@ written by `scripts/datasheet.py` from the same run, gives every row at every co
 The jitter estimate, the output duty under mismatch, the logic's flow and the drawn
 oscillator are not built yet. The whole `.ci/run` took 28 min 50 s and the sign-off 190.6
 CPU-minutes in one clean-clone run, within the 40 minutes and 200 CPU-minutes set for them, and
-36 min 11 s and 233.2 CPU-minutes in a second run that printed the same figures; the loop bench
-took 21.6 to 31.5 minutes a corner, over the 15 minutes that one bench may take
+36 min 11 s and 233.2 CPU-minutes, then 35 min 2 s and 233.7 CPU-minutes, in two more runs that
+printed the same figures; the loop bench took 21.6 to 31.5 minutes a corner, over the 15 minutes that one bench may take
 (`doc/signoff-time.md`). Each stands in `signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)

@@ -22,8 +22,15 @@ each than in the first run (the ff settling run from REF 2 ns late 1,176 s again
 The cause was not measured: the run's own processes kept the load a little higher, and cache
 and memory contention raise an ngspice run's CPU time; the machine ran nothing else but the
 sampler and, for a few seconds during the set-up, a scan of the source tree. The CPU bar is
-missed in that run. That stands in
-`signoff/pending` as `signoff_cpu`. Its table is the second below.
+missed in that run.
+
+A third clean-clone run, of the commit after that (which moved the loop bench's REFI-edge
+arithmetic into one helper without changing what it computes), again printed the same figures
+and ended SIGNOFF OPEN with exit 0, in 35 min 2 s for the whole `.ci/run` and 34 min 19 s and
+233.7 CPU-minutes (13,935 s user, 85 s system) for the sign-off, load median 11.7 and peak
+16.0. So the CPU bar is missed in two of the three runs and met only in the first, whose runs
+were the cheapest; that stands in `signoff/pending` as `signoff_cpu`. The second run's table is
+the second below; in the third the loop bench took 26.3, 26.3 and 29.7 minutes at tt, ss and ff.
 
 signoff starts every bench and corner at once on eight threads. The blocks bench was not run,
 because no row reads it. The logic fault reran the logic bench once (25 s).
@@ -70,7 +77,7 @@ The second run, by the same script:
 | all | | | 315 | 328.3 |
 
 The loop bench is still the sign-off's longest path, and at 21.6 to 24.8 minutes a corner (26.6 to
-31.5 in the second run) it is over the 15 minutes that one bench may take at a corner; that stands in `signoff/pending`
+31.5 in the second run, 26.3 to 29.7 in the third) it is over the 15 minutes that one bench may take at a corner; that stands in `signoff/pending`
 as `loop_bench_minutes`. Its longest run is now the settling run from REF 2 ns late, which the
 model is compared with and which runs at reltol 1e-4 and 50 ps steps throughout (115, 113 and
 155 cycles at tt, ss and ff); the two 8 ns starts acquire at the default tolerance and settle
@@ -109,5 +116,6 @@ took 59 min 30 s and 367 CPU-minutes.
    now lengthens only the drift rule's end, not the fit window. With the 2 ns start cut the
    same way, the model comparison at ss read 58.8% (`doc/notes/loop-coarse-acquisition.md`),
    so that start stays whole. These are the runs above: 28 min 50 s and 190.6 CPU-minutes in
-   the first, 36 min 11 s and 233.2 CPU-minutes in the second, with every static error within
+   the first, 36 min 11 s and 233.2 CPU-minutes in the second (35 min 2 s and 233.7 in a
+   third), with every static error within
    5 ps and every model error within 0.1 point of the run before the attempts.
