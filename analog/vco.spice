@@ -34,35 +34,39 @@ xsw_o RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * Every PMOS here and in the ring is lvt at its minimum L of 0.35 um. The standard pfet at 0.3 um
 * has |Vth| = 0.94 V (pfet gm/ID table, tt, L = 0.3) and would leave the control NMOS no drain
 * headroom at Vctrl = 1.2 V.
-* 1:6 to the starving devices
+* 1:7 to the starving devices
 xpb PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * off pulls wide enough to stop the ring within about 2 ns of EN falling
 xpb_off PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpc NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1:6 to the starving devices
+* 1:7 to the starving devices
 xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 1
 * Wide starving devices keep Vdsat low, so they stay saturated over more of the swing and their
-* drain charge speeds the first part of each edge (band 0 at ss gains about 15%).
-xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* inverters 4 and 8 um wide so the ring stays starved up to band 0; L = 0.3 um against flicker
-xni1 R1 R3 VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns1 VN1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* drain charge speeds the first part of each edge (band 0 at ss gains about 15%). 1:7 rather than
+* 1:6 since the drawn ring carries about 20 fF of wiring and bank plates on each node: with the
+* larger bank below, band 0 at ss stays over 1.1 GHz after extraction (doc/vco-extraction.md).
+xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* inverters 4 and 8 um wide, two fingers each so that one drain strip sits on the node; the NMOS
+* at L = 0.15 um, since at 0.3 um its gate and the node's wiring held band 0 at ss to 0.88 GHz
+* after extraction (at 0.15 um, 1.08 GHz on the same layout)
+xni1 R1 R3 VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xns1 VN1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
 
 * stage 2
-xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xpi2 R2 R1 VP2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xni2 R2 R1 VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns2 VN2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+xpi2 R2 R1 VP2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xni2 R2 R1 VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xns2 VN2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
 
 * stage 3
-xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
-xpi3 R3 R2 VP3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xni3 R3 R2 VN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xns3 VN3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.3 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+xpi3 R3 R2 VP3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xni3 R3 R2 VN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xns3 VN3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
 
 * hold R1 high and R2 low while disabled
 * EN rising then starts the ring from a fixed state. Holding R1 high puts the one conflicting stage's
@@ -71,72 +75,73 @@ xhold_p R1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xhold_n R2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band bank on R1
-* Bits 1 to 3 use 1.7 x 1.7 um units (about 5.8 fF), which bring band 15 at the VSET low level to
-* about 0.56 GHz at ff. Bit 0 is a smaller 1.4 x 1.4 um capacitor (about 3.9 fF). Bit 1's narrow
-* switch hides part of its pair, so a full unit on bit 0 made the step from band 0 to band 1 the
-* largest of the bank and left those two bands overlapping by only 19% at ss. The switches are
-* small to keep their junctions off the node while open, and Ron x C stays under 15 ps. Bit 3 keeps
+* Bits 1 to 3 use 1.95 x 1.95 um units (about 7.6 fF), which bring band 15 at the VSET low level
+* to about 0.51 GHz at ff after extraction with the 1:7 ring (trials in doc/vco-extraction.md).
+* Bit 0 is a smaller 1.6 x 1.6 um capacitor (about 5.1 fF). Bit 1's narrow switch hides part of
+* its pair, so a full unit on bit 0 made the step from band 0 to band 1 the largest of the bank and
+* left those two bands overlapping by only 19% at ss. The switches are small to keep their
+* junctions off the node while open, and Ron x C stays near 20 ps. Bit 3 keeps
 * to W = 1.68 because the 3 to 5 um bin of nfet_01v8 at L = 0.15 fails its parameter check at ss.
-xc1_0_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xc1_0_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xs1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1_1_0 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc1_1_0 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1_2_0 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_2_1 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_2_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_2_3 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc1_2_0 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_2_1 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_2_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_2_3 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs1_2 B1_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc1_3_0 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_1 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_2 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_4 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_5 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_6 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc1_3_7 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc1_3_0 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_1 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_2 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_4 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_5 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_6 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_7 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs1_3 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * band bank on R2
-xc2_0_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xc2_0_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xs2_0 B2_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_1_0 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_1_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc2_1_0 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_1_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs2_1 B2_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_2_0 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_2_1 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_2_3 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc2_2_0 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_2_1 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_2_3 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs2_2 B2_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2_3_0 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_1 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_2 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_4 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_5 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_6 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc2_3_7 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc2_3_0 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_1 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_2 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_4 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_5 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_6 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_7 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs2_3 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * band bank on R3
-xc3_0_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+xc3_0_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xs3_0 B3_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_1_0 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_1_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc3_1_0 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_1_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs3_1 B3_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_2_0 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_2_1 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_2_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_2_3 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc3_2_0 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_2_1 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_2_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_2_3 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs3_2 B3_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc3_3_0 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_1 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_2 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_4 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_5 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_6 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-xc3_3_7 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+xc3_3_0 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_1 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_2 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_4 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_5 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_6 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_7 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
 xs3_3 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * output squaring
@@ -144,11 +149,5 @@ xs3_3 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wire loads
-* ring nodes about 20 um each with the bank, bias rails about 25 um
-cw_r1 R1 VSS 2.5f
-cw_r2 R2 VSS 2.5f
-cw_r3 R3 VSS 2.5f
-cw_pb PB VSS 3f
-cw_nb NB VSS 3f
+* no wire loads: the drawn oscillator's own are read from its extraction (layout/vco.py)
 .ends vco
