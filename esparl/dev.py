@@ -4,8 +4,8 @@
     python3 -m esparl.blocks.vco
 
 writes a header like the one signoff gives for that corner and a netlist of every
-leaf block in analog/ plus the kit's standard cells, then prints the SIGNOFF_*
-variables. Figures made this way are for design work only; signoff runs are the record.
+leaf block in analog/ (the oscillator as extracted from its layout) plus the kit's standard
+cells, then prints the SIGNOFF_* variables. Figures made this way are for design work only; signoff runs are the record.
 
 HOME moves to the run folder, which gets the same .spiceinit as signoff's runs: without its
 HSPICE compatibility mode the ring runs 2 to 4% faster than it does under signoff.
@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 LIMITS = ROOT / "signoff" / "esparl.limits.toml"
 TOP_FILES = {"esparl_pll.spice"}
+DRAWN = {"vco": ROOT / "build" / "extracted" / "vco.spice"}
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
 
@@ -61,10 +62,16 @@ def header_text(corner):
 
 
 def netlist_text():
+    """Every leaf block's schematic, but a drawn block's extracted netlist (as signoff writes it
+    with `signoff extract`, after `make layout`), so that dev runs see the drawn oscillator."""
     lines = ["* leaf blocks (dev copy)"]
     for path in sorted((ROOT / "analog").glob("*.spice")):
-        if path.name not in TOP_FILES:
-            lines.append(f".include {path}")
+        if path.name in TOP_FILES:
+            continue
+        drawn = DRAWN.get(path.stem)
+        if drawn is not None and not drawn.is_file():
+            raise SystemExit(f"esparl.dev: {drawn} is missing; run make extract first")
+        lines.append(f".include {drawn or path}")
     lines.append(f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     return "\n".join(lines) + "\n"
 
