@@ -75,8 +75,8 @@ xhold_p R1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xhold_n R2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band bank on R1
-* Bits 1 to 3 use 1.95 x 1.95 um units (about 7.6 fF), which bring band 15 at the VSET low level
-* to about 0.51 GHz at ff after extraction with the 1:7 ring (trials in doc/vco-extraction.md).
+* Bits 1 to 3 use 2 x 2 um units (about 8 fF), which bring band 15 at the VSET low level to about
+* 0.49 GHz at ff and 0.53 GHz at ff, 125 C, 1.71 V after extraction (drawings in doc/vco-extraction.md).
 * Bit 0 is a smaller 1.6 x 1.6 um capacitor (about 5.1 fF). Bit 1's narrow switch hides part of
 * its pair, so a full unit on bit 0 made the step from band 0 to band 1 the largest of the bank and
 * left those two bands overlapping by only 19% at ss. The switches are small to keep their
@@ -84,64 +84,64 @@ xhold_n R2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * to W = 1.68 because the 3 to 5 um bin of nfet_01v8 at L = 0.15 fails its parameter check at ss.
 xc1_0_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xs1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1_1_0 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_1_0 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1_2_0 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_2_1 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_2_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_2_3 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_2_0 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_2_1 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_2_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_2_3 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1_2 B1_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc1_3_0 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_1 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_2 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_4 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_5 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_6 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc1_3_7 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc1_3_0 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_1 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_2 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_3 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_4 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_5 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_6 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_3_7 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs1_3 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * band bank on R2
 xc2_0_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xs2_0 B2_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_1_0 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_1_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_1_0 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_1_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs2_1 B2_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc2_2_0 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_2_1 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_2_3 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_2_0 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_2_1 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_2_3 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs2_2 B2_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc2_3_0 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_1 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_2 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_4 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_5 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_6 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc2_3_7 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc2_3_0 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_1 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_2 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_3 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_4 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_5 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_6 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3_7 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs2_3 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * band bank on R3
 xc3_0_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xs3_0 B3_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_1_0 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_1_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_1_0 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_1_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs3_1 B3_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3_2_0 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_2_1 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_2_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_2_3 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_2_0 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_2_1 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_2_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_2_3 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs3_2 B3_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xc3_3_0 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_1 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_2 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_4 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_5 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_6 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
-xc3_3_7 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=1.95 l=1.95
+xc3_3_0 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_1 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_2 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_3 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_4 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_5 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_6 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3_7 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xs3_3 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * output squaring

@@ -324,7 +324,7 @@ EXTRAS = {
 }
 OUT_GATE = 1.2       # the output inverter's input stub this far out, away from its OUT stub
 SWITCH_W = [0.42, 0.42, 0.84, 1.68]       # bits 0 to 3
-UNIT = 1.95
+UNIT = 2.0
 UNIT_BIT0 = 1.6
 CAP_PITCH = UNIT + 0.84                   # capm spacing 0.84
 # Each bank is four columns of units; a switch's drain stub comes down the gap left of the
@@ -375,6 +375,10 @@ def jog(d, net, starve, inverter):
 
 
 def build():
+    return drawing().cell
+
+
+def drawing():
     d = Drawing("vco")
     VIAS2.clear()
     pins = []                   # (net, x, y, via1 at y, section)
@@ -565,7 +569,7 @@ def build():
         if net in ("VCTRL", "EN") and section == "bias" or section == "band":
             d.label(MET3_LABEL, net, left + 0.1, ty)
     d.check_shorts()
-    return d.cell
+    return d
 
 
 def main(argv):

@@ -1,0 +1,65 @@
+import importlib.util
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("vco_layout", ROOT / "layout" / "vco.py")
+vco_layout = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(vco_layout)
+
+
+def schematic_ports():
+    text = (ROOT / "analog" / "vco.spice").read_text()
+    return set(re.search(r"^\.subckt vco (.*)$", text, re.M).group(1).split())
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return vco_layout.build()
+
+
+def test_every_port_is_labelled_on_metal(cell):
+    metal = {(68, 5), (69, 5), (70, 5), (71, 5)}
+    labels = {label.text for label in cell.labels if (label.layer, label.texttype) in metal}
+    assert labels == schematic_ports()
+
+
+def test_bank_units_are_the_schematics(cell):
+    sizes = Counter()
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == vco_layout.CAPM:
+            (x1, y1), (x2, y2) = polygon.bounding_box()
+            sizes[(round(x2 - x1, 3), round(y2 - y1, 3))] += 1
+    text = (ROOT / "analog" / "vco.spice").read_text()
+    wanted = Counter((float(w), float(l)) for w, l in
+                     re.findall(r"cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", text))
+    assert sizes == wanted
+
+
+def test_the_ring_nodes_tracks_have_one_length():
+    tracks = {}
+    for layer, (x1, y1, x2, y2), net in vco_layout.drawing().routed:
+        if layer == vco_layout.MET3 and net in ("R1", "R2", "R3"):
+            tracks.setdefault(net, []).append(round(x2 - x1, 3))
+    assert sorted(tracks) == ["R1", "R2", "R3"]
+    assert all(len(lengths) == 1 for lengths in tracks.values())
+    assert len({lengths[0] for lengths in tracks.values()}) == 1
+
+
+def test_touching_shapes_of_two_nets_are_refused():
+    drawing = vco_layout.Drawing("probe")
+    drawing.rect(vco_layout.MET2, 0, 0, 1, 0.4, "A")
+    drawing.rect(vco_layout.MET2, 0, 0.5, 1, 0.9, "B")         # 0.1 um apart, under 0.14
+    with pytest.raises(SystemExit, match="A and B"):
+        drawing.check_shorts()
+
+
+def test_shapes_of_one_net_may_touch():
+    drawing = vco_layout.Drawing("probe")
+    drawing.rect(vco_layout.MET3, 0, 0, 1, 0.4, "A")
+    drawing.rect(vco_layout.MET3, 0.5, 0, 2, 0.4, "A")
+    drawing.rect(vco_layout.MET3, 0, 0.7, 1, 1.1, "B")          # 0.3 um, met3's spacing
+    drawing.check_shorts()

@@ -24,8 +24,9 @@ hand-written SPICE subcircuit of kit devices.
 
 The figures below come from one clean-clone run of `.ci/run` (`signoff run
 signoff/esparl.toml`), which ended SIGNOFF OPEN on the rows of `signoff/pending` alone, so
-Esparl is not signed off. No block is drawn yet, so every analog figure comes from the
-schematic with wire loads and junction areas. The model rows come from the loop model fitted
+Esparl is not signed off. The oscillator is drawn, and every bench simulates its extracted
+netlist (Magic, capacitance only); every other block is its schematic with wire loads and
+junction areas. The model rows come from the loop model fitted
 to that corner's block benches, closed around esparl_ctrl in Icarus. `doc/datasheet.md`,
 written by `scripts/datasheet.py` from the same run, gives every row at every corner.
 
@@ -47,14 +48,19 @@ written by `scripts/datasheet.py` from the same run, gives every row at every co
 | Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.78 | 1.56 | 2.10 | loop, transistor check |
 | Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 14, 0 | | | logic, RTL |
 
-The jitter estimate, the output duty under mismatch, the logic's flow and the drawn
-oscillator are not built yet. The whole `.ci/run` took 28 min 50 s and the sign-off 190.6
+The jitter estimate, the output duty under mismatch and the logic's flow are not built yet. The whole `.ci/run` took 28 min 50 s and the sign-off 190.6
 CPU-minutes in one clean-clone run, within the 40 minutes and 200 CPU-minutes set for them, and
 36 min 11 s and 233.2 CPU-minutes, then 35 min 2 s and 233.7 CPU-minutes, in two more runs that
 printed the same figures; the loop bench took 21.6 to 31.5 minutes a corner, over the 15 minutes that one bench may take
 (`doc/signoff-time.md`). Each stands in `signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
+
+The drawn oscillator (`layout/vco.py`, `doc/vco-extraction.md`): ring, bias, converter and the
+three band banks, 5502 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
+judges band 0 at the VSET high level on its extraction at every corner.
+
+![The drawn oscillator](doc/plots/vco_layout.png)
 
 ![Settling runs of the loop at tt, from the same run](doc/plots/lock_tt.png)
 
@@ -66,13 +72,16 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
     make test     # installs the Python packages and passes the tests
 
 `.ci/run` runs `make test`, builds esparl_ctrl from source (`make rtl`: Verilator lint,
-Yosys synthesis with no latch, an Icarus build), then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which
+Yosys synthesis with no latch, an Icarus build) and the oscillator's GDS (`make layout`), then
+`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which
 judges every row of the specification on the project's own benches. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a whole
 run ends `SIGNOFF OPEN`, which is not a sign-off.
 
-Other targets: `make logic` runs the logic bench, `make tables` rebuilds the gm/ID and
+Other targets: `make layout` draws the oscillator into `build/layout/vco.gds`, `make extract`
+writes its extraction for runs outside signoff (`esparl.dev` uses it), `make ratios` writes
+`doc/vco-ratios.md` (extracted against schematic frequency), `make layout-plot` draws
+`doc/plots/vco_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make tables` rebuilds the gm/ID and
 inverter-delay tables in `doc/sizing`, `make loop-full` runs the whole transistor loop at one
 corner (`doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last tuning runs.
 `python3 scripts/swap.py` closes the loop on behavioural blocks and swaps in one transistor
@@ -178,6 +187,7 @@ step, and its log carries its CPU time.
 | model | bandwidth, phase_margin, lock_time | the model fitted to this corner's bias, pd, fd, loop_filter and vco runs, then esparl_ctrl in Icarus under cocotb around it, for each N and 8 DIVCLK start phases |
 | loop | lock_typical, lock_corners, static_phase_error, fd_charge, power, model_agreement | three settling runs, the transistor check and the pd mismatch seeds, at once |
 | logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 14 cocotb cases around the fixed tt model case |
+| vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop_filter schematic's VSET high level, on the extracted oscillator |
 
 The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
 split run that the specification allows. Three settling runs, with the oscillator and dividers
@@ -196,11 +206,12 @@ offset from eight fixed mismatch seeds of the pd bench with its bias DAC.
 | Folder | Holds |
 |---|---|
 | `analog/` | one subcircuit a block, and the top netlist `esparl_pll.spice` |
+| `layout/` | the oscillator's gdstk script |
 | `rtl/` | esparl_ctrl, one module a file |
 | `tb/` | the Icarus reset test and the cocotb bench of esparl_ctrl |
 | `models/behavioural/` | behavioural blocks with the same ports, for the swap sequence |
 | `esparl/` | ngspice runner, waveform measurements, the loop model and its fit, block benches (`blocks/`) and sign-off benches (`benches/`) |
-| `scripts/` | sizing tables, swap sequence, plots |
+| `scripts/` | sizing tables, swap sequence, extraction ratios, plots (the layout's through KLayout) |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, failure notes, sizing tables, plots |
