@@ -24,9 +24,11 @@ run yet and stand in ``signoff/pending``.
      - Wire loads on every block from its floorplan; the top band edge at ss is held at
        1.35 GHz or more on the schematic; div2 must divide 1.2 times the fastest band at ff;
        the layout step re-centres the bands after extraction.
-     - ``tuning``: ``range_high_ghz`` over the VSET span at every corner (1.417 GHz at
-       ss on the schematic); ``blocks``: ``div2_fmax_ghz``. The extracted check
-       (``signoff/vco.toml``) is *open* until the ring is drawn.
+     - ``tuning``: ``range_high_ghz`` over the VSET span at every corner, on the extracted
+       oscillator; ``blocks``: ``div2_fmax_ghz``; ``signoff/vco.toml``: ``range_high`` on
+       the oscillator alone, extracted (1.176 GHz at ss). The drawn ring runs at 0.46 to 0.54
+       of its bare schematic in band 0 (``doc/vco-ratios.md``), and was re-centred over five
+       drawings (``doc/vco-extraction.md``).
    * - R2
      - A control window defined by 5% current droop let UP sit 5% below DN at the window's
        edge, worth 250 ps of static phase error at ss in band 0.
@@ -215,10 +217,14 @@ run yet and stand in ``signoff/pending``.
      - Band 0 at the VSET high level at ss is 1.41 GHz on the schematic, so the 1.0 GHz
        row needs an extracted-to-schematic ratio of at least 0.709.
      - serious
-     - Band 0 at the VSET high level at ss is held at 1.35 GHz or more on the schematic
-       (1.417 GHz), and the drawn ring must keep 10% over 1.0 GHz after extraction.
-     - ``tuning``: ``range_high_ghz`` at ss; the extracted part is *open* until the ring
-       is drawn.
+     - Band 0 at the VSET high level at ss is held at 1.35 GHz or more on the schematic,
+       and the drawn ring must keep 10% over 1.0 GHz after extraction. The first drawing gave
+       0.737 GHz; the ring's own channel, two-finger inverters, NMOS inverters at 0.15 um and
+       1:7 starving mirrors lift it to 1.18 GHz, and 2.0 um bank units keep band 15 at the
+       VSET low level under 0.54 GHz at ff and its crossings.
+     - ``signoff/vco.toml``: ``range_high`` on the extracted oscillator at every corner;
+       ``tuning``: ``range_high_ghz`` and ``range_low_ghz`` with it in the loop; the
+       crossings in ``doc/vco-extraction.md``.
    * - D9
      - A bench with no corners gets no corner, so the logic bench could not lock around
        each corner's fitted model.

@@ -2,12 +2,15 @@
 
     python3 layout/vco.py build/layout/vco.gds
 
-Floorplan, bottom to top: the three band banks (MIM units on metal 3 and 4), the NMOS row on
-its substrate tap and VSS rail, a channel of horizontal metal 3 tracks, the PMOS row in one
-n-well under its VDDA rail. The resistors stand upright at the left, across the channel.
-Each ring stage is one slice: its starving and inverter devices and its bank's four switches,
-with its bank straight under it. The three ring nodes run on channel tracks of one length and
-climb to their banks on metal 4 risers of one length, so their wiring is equal.
+Floorplan, bottom to top: the three band banks (MIM units on metal 3 and 4), the BAND tracks,
+the band switches under the VSS rail, the NMOS row on the rail, the channel, the PMOS row under
+its VDDA rail. The resistors stand upright at the left. The bias section has a channel of ten
+metal 3 rows; the ring section to its right has its own lower PMOS row and a channel that holds
+only the three ring nodes, three rows apart, while its quiet nets run on metal 3 over the device
+rows. Each ring stage is one slice: its starving devices, its inverters, its four band switches
+and its bank straight under them. The three ring nodes' tracks are drawn to one length and each
+bank climbs to its node on a metal 4 riser from the same place in its slice, so their wiring is
+equal.
 
 Devices are drawn flat, finger by finger: gates upright, the source on a metal 1 bar on the
 rail side, the gate on a metal 1 bar beyond the diffusion, the drain on a metal 1 bar beyond
@@ -51,7 +54,6 @@ TRACK_PITCH = 0.7
 RAIL_LOW, RAIL_HIGH = -1.6, -1.0   # VSS rail below the NMOS row (mirrored for VDDA)
 SBAR = (-0.63, -0.3)               # a source bar that is not the rail
 DEVICE_TOP = 1.12                  # drain bar's far edge beyond the finger
-DEVICE_GAP = 1.0                   # between one device's gate stub and the next diffusion
 
 
 def snap(value):
@@ -208,7 +210,6 @@ class Row:
 
     def __init__(self, base, up):
         self.base, self.up = base, up
-        self.devices = []
 
 
 def stub(d, net, x, y_from, y_to, start_via=False):
@@ -351,6 +352,8 @@ def diffusion(spec):
 
 
 def width(spec, g_ext=0.4):
+    """A device's pitch in its row: its diffusion, its gate stub's reach and half width, both
+    implant edges and 0.6 um to the next device's implant."""
     return diffusion(spec) + g_ext + 0.16 + 0.25 + 0.6
 
 

@@ -1,9 +1,13 @@
-"""Datasheet table from a signoff run: every row at every corner.
+"""Datasheet table from a signoff run: every row at every corner, and the drawn oscillator.
 
     python3 scripts/datasheet.py build/signoff/esparl/spec/values.csv doc/datasheet.md
+
+Beside the models run's values it reads the same run's tuning logs (the oscillator's own
+power) and the analog run of signoff/vco.toml in build/signoff/vco (area, wiring, its row).
 """
 
 import csv
+import json
 import sys
 import tomllib
 from collections import defaultdict
@@ -11,9 +15,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "esparl.limits.toml"
+CONFIG = ROOT / "signoff" / "esparl.toml"
 CORNERS = ["tt", "ss", "ff"]
 # where a bench's figures come from, beyond the netlist that signoff records
-SOURCES = {"model": "model fitted to the {netlist} blocks", "logic": "RTL in Icarus",
+SOURCES = {"model": "model fitted to the blocks ({netlist})", "logic": "RTL in Icarus",
            "loop": "{netlist}, split run"}
 
 
@@ -33,8 +38,51 @@ def cell(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
+def drawn_cells():
+    """The blocks that the models configuration simulates from their layout."""
+    config = tomllib.loads(CONFIG.read_text())
+    return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+
+
+def printed(log, name):
+    """The value a bench printed under a name, from its command log."""
+    for line in Path(log).read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() == name:
+            return float(value)
+    raise SystemExit(f"{log}: no figure {name}")
+
+
+def oscillator_lines(values_path):
+    spec = Path(values_path).resolve().parent
+    analog = spec.parent.parent / "vco"
+    report = analog / "report.json"
+    if not report.is_file():
+        raise SystemExit(f"{report} is missing: run signoff run signoff/vco.toml first")
+    figures = json.loads(report.read_text())["figures"]
+    rows = {}
+    with open(analog / "spec" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows[record["where"].split()[0]] = float(record["value"])
+    powers = [printed(spec / "tuning" / corner / "command.log", "vco_power_mw") for corner in CORNERS]
+    at = [printed(spec / "tuning" / corner / "command.log", "vco_power_ghz") for corner in CORNERS]
+    return [
+        "",
+        "## Drawn oscillator",
+        "",
+        f"From the same run of signoff/vco.toml (build/signoff/vco): {figures['vco.area_um2']:.0f} um2 "
+        f"drawn (the layout's bounding box, reported and not bound) and {figures['vco.wiring_fF']:.1f} fF "
+        "of extracted wiring, capacitance only. Band 0 at the VSET high level on the extracted "
+        "oscillator alone: " + ", ".join(f"{rows[c]:.4g} GHz at {c}" for c in CORNERS if c in rows) + ".",
+        "",
+        "The oscillator's own VDDA power at its tuning point nearest 1.0 GHz (tuning bench, extracted): "
+        + ", ".join(f"{p:.3g} mW at {f:.3g} GHz at {c}" for p, f, c in zip(powers, at, CORNERS)) + ".",
+    ]
+
+
 def main(values_path, out_path):
     limits = tomllib.loads(LIMITS.read_text())
+    drawn = drawn_cells()
     table = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_path, newline="") as handle:
@@ -52,7 +100,9 @@ def main(values_path, out_path):
         "values that the run printed for that row at that corner (one per division ratio, band "
         "pair or start case where there are several); a dash is a row that the run did not "
         "measure there, which signoff/pending explains. The last column says whether the "
-        "figures come from the model, the RTL or the schematic.",
+        "figures come from the model, the RTL, the schematic or the extracted layout; "
+        + (f"{', '.join(drawn)} is drawn and every analog figure uses its extraction, with the "
+           "other blocks' schematics." if drawn else "no block is drawn."),
         "",
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
@@ -62,10 +112,12 @@ def main(values_path, out_path):
         stretch = " (stretch)" if row.get("stretch") else ""
         cells = [cell(table[name].get(corner, [])) for corner in CORNERS]
         netlist = ", ".join(sorted(netlists[name]))
+        if netlist == "schematic" and drawn:
+            netlist = f"schematic, {', '.join(drawn)} extracted"
         source = SOURCES.get(row["figure"].split(".")[0], "{netlist}").format(netlist=netlist) if netlist else "-"
         lines.append(f"| {name}{stretch} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} |")
-    lines += ["", "The oscillator is not drawn yet, so no area is reported."]
+    lines += oscillator_lines(values_path)
     Path(out_path).write_text("\n".join(lines) + "\n")
 
 

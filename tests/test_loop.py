@@ -146,14 +146,15 @@ def test_handoff_falls_between_feedback_edges():
     assert fall - t_hand == pytest.approx(loop.HANDOFF_BEFORE_FALL)
 
 
-def test_carried_state_skips_driven_and_internal_nodes():
+def test_carried_state_skips_driven_and_body_nodes_but_keeps_flip_flop_nodes():
     text = "vvdda VDDA 0 1.8\nven EN 0 1.8\nvprobe_fd VC1_FD VC1 dc 0\n"
     waves = Waves({"time": np.array([0.0, 1e-9]), "v(vdda)": np.array([1.8, 1.8]),
                    "v(en)": np.array([1.8, 1.8]), "v(xpll.vc1)": np.array([0.8, 0.81]),
                    "v(xpll.xbeh.ph)": np.array([0.0, -0.01]), "i(vvdda)": np.array([0.0, 1e-3]),
-                   "v(m.xpll.xpd.xm1.msky130_fd_pr__nfet_01v8#body)": np.array([0.0, 0.0])})
+                   "v(m.xpll.xpd.xm1.msky130_fd_pr__nfet_01v8#body)": np.array([0.0, 0.0]),
+                   "v(xpll.xfd.xdn_ff.a_27_47#)": np.array([1.8, 0.0])})
     lines = loop.carried_state(waves, text)
-    assert lines == [".ic v(xpll.vc1)=0.81", ".ic v(xpll.xbeh.ph)=-0.01"]
+    assert lines == [".ic v(xpll.vc1)=0.81", ".ic v(xpll.xbeh.ph)=-0.01", ".ic v(xpll.xfd.xdn_ff.a_27_47#)=0"]
 
 
 def test_carried_state_needs_the_oscillator_phase():

@@ -15,8 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from esparl import measure
-from esparl.benches import F_REF, band_for, kvco_at, run_block
+from esparl.benches import F_REF, band_for, block_bench, kvco_at, run_block
 from esparl.blocks import pd
+from esparl.blocks import vco as vco_block
 from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, settling_cycles
 from esparl.spice import ROOT, SimulationError, cpu_note, log_times
 
@@ -69,7 +70,14 @@ MIN_COARSE_CYCLES = 10
 # model alone still drifted by 2.2 to 2.5 ps a cycle at their end. The margin goes on the
 # drift rule's end; the fit window needs none, as the fit reads its own time constant.
 EXTRA_CYCLES = 30
+# A start that is cut in two acquires for this many more cycles, at the coarse tolerance, so
+# that the settling run proper begins nearer the end of the loop's transient: with the drawn
+# oscillator the ss start from REF 8 ns late was still swinging by 60 ps a cycle at its
+# hand-off, and its last 45 cycles fitted no single mode.
+ACQUIRE_EXTRA = 30
 TRANSISTOR_STEP = "20p"
+# first period guesses of the four band chains, in FIRST_PERIOD (the slow chains run longer)
+CHAIN_PERIODS = (1.0, 1.5, 2.2, 3.0)
 
 TOP = ROOT / "analog" / "esparl_pll.spice"
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
@@ -229,17 +237,24 @@ def schedule(ref_to_refi, target, late):
 
 
 def prepare(bench):
-    """Block runs whose figures the loop reads: the pd window, the tuning curves, the filter."""
-    def oscillator():
-        window = pd.dc_window(bench, bench.corner.iref_ua)["mid"][0]
-        return window, run_block(bench, "vco", window=window)
-
+    """Block runs whose figures the loop reads: the pd window, the tuning curves, the filter.
+    The bands run in four chains at once, each sized from its first guess, since the prepared
+    table gates every settling run."""
+    oscillator = block_bench(bench, "vco")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tuning = pool.submit(oscillator)
+        window = pool.submit(lambda: pd.dc_window(bench, bench.corner.iref_ua)["mid"][0])
         lf = pool.submit(run_block, bench, "loop_filter")
-        (window, vco), lf = tuning.result(), lf.result()
+        window, lf = window.result(), lf.result()
+    volts_window = list(np.linspace(window[0], window[1], vco_block.LEVELS))
+    chains = [range(start, start + vco_block.BANDS // 4) for start in range(0, vco_block.BANDS, vco_block.BANDS // 4)]
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        jobs = [pool.submit(vco_block.sweep_bands, oscillator, chain, volts_window,
+                            vco_block.FIRST_PERIOD * guess, False)
+                for chain, guess in zip(chains, CHAIN_PERIODS)]
+        table = {}
+        for job in jobs:
+            table.update(job.result()[0])
 
-    table = vco["_table"]
     band, vctrl = band_for(table, RATIO * F_REF, window)
     volts, freqs = (np.asarray(x, dtype=float) for x in table[band])
     filt = Filter(**{key: lf["_filter"][key] for key in ("r1", "c1", "c2", "r3", "c3")})
@@ -258,7 +273,7 @@ def prepare(bench):
     if best is None:
         raise SimulationError("no ICP code gives the model a unity-gain crossing")
     code, (crossover, margin, bandwidth), model = best
-    cpu = sum(vco["_cpu_seconds"].values()) + sum(lf["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"]
+    cpu = sum(oscillator.cpu_seconds.values()) + sum(lf["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"]
     return {"band": band, "vctrl": vctrl, "code": code, "model": model, "table": (volts, freqs),
             "kvco": kvco_at(table, band, vctrl), "crossover": crossover, "margin": margin,
             "bandwidth": bandwidth, "cpu": cpu}
@@ -337,12 +352,14 @@ def handoff_time(delay, enable, ref_to_refi, predicted, cycle):
 
 def carried_state(waves, text):
     """.ic lines for every node of a run's last point, bar the nodes that the bench's own
-    sources drive and the devices' internal body nodes, which the operating point of the
-    next run solves from the rest."""
+    sources drive and the devices' internal body nodes (m.INSTANCE...#body), which the
+    operating point of the next run solves from the rest. The kit's flip-flops name their
+    own storage nodes with a '#' too (a_27_47#); those are carried, or the operating point
+    could set a detector's flip-flop the other way."""
     driven = set(re.findall(r"^v\S*\s+(\S+)\s+0\s", text.lower(), re.M))
     lines = []
     for vector, values in waves.items():
-        if not vector.startswith("v(") or "#" in vector or vector[2:-1] in driven:
+        if not vector.startswith("v(") or vector.startswith("v(m.") or vector[2:-1] in driven:
             continue
         lines.append(f".ic {vector}={values[-1]:.9g}")
     if not any(line.startswith(".ic v(xpll.xbeh.ph)=") for line in lines):
@@ -378,7 +395,7 @@ def settling_run(bench, name, setup, behavioural, timing, late, plan_item):
     settling run proper from its last point; their cycles are joined into one record."""
     ref_to_refi, target = timing
     delay, enable = schedule(ref_to_refi, target, late)
-    cycles = plan_item["cycles"]
+    cycles = plan_item["cycles"] + ACQUIRE_EXTRA
     handoff = max(MIN_COARSE_CYCLES, cycles - FINE_CYCLES)
     t_hand = handoff_time(delay, enable, ref_to_refi, plan_item["predicted"], handoff)
     grid = t_hand / round(t_hand / COARSE_GRID)

@@ -79,9 +79,11 @@ def run(bench):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(vco.sweep_bands, oscillator, half, volts, period, False)
                 for half, period in zip(halves, (vco.FIRST_PERIOD, 2 * vco.FIRST_PERIOD))]
-        table = {}
+        table, powers = {}, {}
         for job in jobs:
-            table.update(job.result()[0])
+            bands, band_powers = job.result()
+            table.update(bands)
+            powers.update(band_powers)
 
     cpu = {name: sum(own.cpu_seconds.values())
            for name, own in (("loop_filter", filter_bench), ("pd", detector), ("vco", oscillator))}
@@ -89,6 +91,10 @@ def run(bench):
           + f", total {sum(cpu.values()):.0f} s")
 
     figures = figures_of(table, forced, results["window"])
+    # the oscillator's own VDDA power at the tuning point nearest 1.0 GHz, with its real loads
+    band, index = vco.nearest_point(table, vco.NOMINAL_HZ)
+    figures["vco_power_mw"] = powers[band][index] * 1e3
+    figures["vco_power_ghz"] = table[band][1][index] / 1e9
     record = {"corner": bench.corner.name, "window": list(results["window"]),
               "span": [forced["low"], forced["high"]],
               "table": {str(band): [list(map(float, v)), list(map(float, f))]

@@ -88,7 +88,8 @@ The first two ran through `signoff sim` with `--at` (the `tuning` bench) or thro
 
 ### vco: range over the VSET span
 
-The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the loop_filter, the converter's 1% window from the pd, and each band at four levels between the VSET low and high levels. Band 0 at ss must reach 1.35 GHz on the schematic, and the plan aims at a Kvco spread of at most 15%.
+These runs are of the schematic oscillator with wire loads, before it was drawn; the drawn
+oscillator's crossings, on its extraction, are in `doc/vco-extraction.md`. The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the loop_filter, the converter's 1% window from the pd, and each band at four levels between the VSET low and high levels. Band 0 at ss must reach 1.35 GHz on the schematic, and the plan aims at a Kvco spread of at most 15%.
 
 | Case | range_low_ghz | range_high_ghz | Smallest overlap_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
 |---|---|---|---|---|---|---|

@@ -56,10 +56,12 @@ so each of these starts now runs in two parts:
 
 1. `settle_NAME_acquire` runs from time zero at ngspice's default tolerance (reltol 1e-3), KLU,
    200 ps steps, and keeps every node on a 1 ns output grid. It stops midway between feedback
-   edges (I, Q and DIVCLK move every 2.5 ns), 70 cycles before the planned end.
+   edges (I, Q and DIVCLK move every 2.5 ns), 70 cycles before the planned end, which for these
+   starts lies 30 cycles beyond the model's plan.
 2. `settle_NAME` carries on from that last point at reltol 1e-4 and 50 ps steps: every node but
-   the bench's sources and the devices' internal body nodes is held by `.ic` at its last value,
-   the operating point solves the body nodes from them, the behavioural oscillator keeps the
+   the bench's sources and the devices' internal body nodes is held by `.ic` at its last value
+   (the kit flip-flops' own nodes, named with a `#`, included), the operating point solves the
+   body nodes from them, the behavioural oscillator keeps the
    first run's clock, LOOP_EN is high and REF keeps its phase. Only this part is read for lock,
    drift, static error (fitted from 25 cycles after the hand-off on) and FD charge.
 
@@ -82,11 +84,12 @@ clean-clone sign-off (schematic, split run; scratch folders, not a make target):
 | ff, REF 2 ns late, the same | moves up to 43 ps away and returns by 0.4 ps a cycle; with the acquisition also at reltol 1e-4 and KLU it moves the same way (up to 43 ps) |
 | acquisition cost, tt, 104 cycles | 120 s of ngspice analysis, against about 6 s a cycle at reltol 1e-4 on the same machine |
 
-At ff the trajectory after the cut therefore depends on the run's history by some tens of
-picoseconds even at the fine tolerance; the cause is not traced. Among the nodes that moved most
-in the run after the cut were the FD's internal gate nodes (the NAND stacks' middle nodes, some
-30 mV over 40 cycles at ff and -40 C), which may be no more than the slowest nodes of the
-circuit. The three starts of the bench still agree within 3.6 ps at ff, as below.
+At ff the trajectory after the cut therefore depended on the run's history by some tens of
+picoseconds even at the fine tolerance. These checks were made while the hand-off still left
+out every node named with a `#`, which drops the kit flip-flops' storage nodes as well as the
+devices' body nodes; with the drawn oscillator that cost an ss start its lock, and the hand-off
+now carries the flip-flops' nodes (`doc/notes/loop-handoff-flip-flop-state.md`). The checks
+above were not repeated since.
 
 `signoff sim signoff/esparl.toml loop --corner C` at tt, ss and ff, run together on this
 8-core machine (load 10 to 12), schematic:
