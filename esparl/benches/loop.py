@@ -76,8 +76,6 @@ EXTRA_CYCLES = 30
 # hand-off, and its last 45 cycles fitted no single mode.
 ACQUIRE_EXTRA = 30
 TRANSISTOR_STEP = "20p"
-# first period guesses of the four band chains, in FIRST_PERIOD (the slow chains run longer)
-CHAIN_PERIODS = (1.0, 1.5, 2.2, 3.0)
 
 TOP = ROOT / "analog" / "esparl_pll.spice"
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
@@ -246,14 +244,7 @@ def prepare(bench):
         lf = pool.submit(run_block, bench, "loop_filter")
         window, lf = window.result(), lf.result()
     volts_window = list(np.linspace(window[0], window[1], vco_block.LEVELS))
-    chains = [range(start, start + vco_block.BANDS // 4) for start in range(0, vco_block.BANDS, vco_block.BANDS // 4)]
-    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
-        jobs = [pool.submit(vco_block.sweep_bands, oscillator, chain, volts_window,
-                            vco_block.FIRST_PERIOD * guess, False)
-                for chain, guess in zip(chains, CHAIN_PERIODS)]
-        table = {}
-        for job in jobs:
-            table.update(job.result()[0])
+    table, _ = vco_block.sweep_chains(oscillator, volts_window, check_off=False)
 
     band, vctrl = band_for(table, RATIO * F_REF, window)
     volts, freqs = (np.asarray(x, dtype=float) for x in table[band])

@@ -1,5 +1,7 @@
 """Bench of the vco: band table, range, overlap, gain and power."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from esparl import measure
@@ -21,6 +23,8 @@ SOURCE_EDGE = 80e-12
 VCTRL_EDGE = 100e-12
 NOMINAL_HZ = 1.0e9
 RETRIES = 3
+# first period guesses of four band chains run at once, in FIRST_PERIOD (slower chains longer)
+CHAIN_PERIODS = (1.0, 1.5, 2.2, 3.0)
 
 
 def level_times(period, count=LEVELS):
@@ -208,6 +212,22 @@ def sweep_bands(bench, bands, volts, period=FIRST_PERIOD, check_off=True):
     return table, powers
 
 
+def sweep_chains(bench, volts, check_off=True):
+    """Every band, in CHAINS chains of neighbouring bands at once, each chain sized from its
+    own first guess; the table and powers of sweep_bands for all of them."""
+    size = BANDS // len(CHAIN_PERIODS)
+    chains = [range(start, start + size) for start in range(0, BANDS, size)]
+    table, powers = {}, {}
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        jobs = [pool.submit(sweep_bands, bench, chain, volts, FIRST_PERIOD * guess, check_off)
+                for chain, guess in zip(chains, CHAIN_PERIODS)]
+        for job in jobs:
+            bands, band_powers = job.result()
+            table.update(bands)
+            powers.update(band_powers)
+    return table, powers
+
+
 def disabled_current(bench, band, volts):
     """Supply current with EN held low, from an operating point."""
     waves = bench.run(f"vco_off{band:02d}", circuit(band, volts, bench.netlist, enable=False),
@@ -223,7 +243,7 @@ def run(bench, **given):
     if not low < high:
         raise measure.MeasureError(f"control window {low}..{high} is empty")
     volts = list(np.linspace(low, high, LEVELS))
-    table, powers = sweep_bands(bench, range(BANDS), volts)
+    table, powers = sweep_chains(bench, volts)
     off = [disabled_current(bench, band, [high]) for band in (0, BANDS - 1)]
 
     ranges = [(min(freqs), max(freqs)) for _, freqs in table.values()]
