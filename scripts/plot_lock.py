@@ -46,7 +46,7 @@ def main(folder, out):
     bottom.set_ylabel("VCTRL, cycle mean (V)")
     bottom.grid(True, alpha=0.3)
     figure.suptitle(f"Esparl lock at 1.0 GHz, {record['corner']} (band {record['band']}, "
-                    f"ICP {record['icp_code']}), {record['run'].split(' from ')[0]}, schematic", fontsize=9)
+                    f"ICP {record['icp_code']}), {record['run'].split(' from ')[0]}, oscillator fitted to the extracted ring", fontsize=9)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=90)

@@ -41,7 +41,7 @@ def main(folders, out):
             axis.axhline(target, color="black", linewidth=0.5)
         low, high = record["span"]
         axis.set_xlim(min(record["window"][0], low) - 0.05, max(record["window"][1], high) + 0.05)
-        axis.set_title(f"{record['corner']}, schematic, VSET {low:.3f} to {high:.3f} V", fontsize=9)
+        axis.set_title(f"{record['corner']}, extracted oscillator, VSET {low:.3f} to {high:.3f} V", fontsize=9)
         axis.set_xlabel("VCTRL (V)")
         axis.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz)")

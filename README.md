@@ -22,37 +22,41 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` (`signoff run
+The figures below come from one clean-clone run of `.ci/run` of commit 8629e59 (`signoff run
 signoff/esparl.toml`), which ended SIGNOFF OPEN on the rows of `signoff/pending` alone, so
 Esparl is not signed off. The oscillator is drawn, and every bench simulates its extracted
 netlist (Magic, capacitance only); every other block is its schematic with wire loads and
-junction areas. The model rows come from the loop model fitted
-to that corner's block benches, closed around esparl_ctrl in Icarus. `doc/datasheet.md`,
-written by `scripts/datasheet.py` from the same run, gives every row at every corner.
+junction areas. The model rows come from the loop model fitted to that corner's block benches,
+closed around esparl_ctrl in Icarus. `doc/datasheet.md`, written by `scripts/datasheet.py` from
+the same run, gives every row at every corner.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.371 | 0.276 | 0.530 | tuning, schematic |
-| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.858 | 1.417 | 2.407 | tuning, schematic |
-| Smallest adjacent-band overlap (%) | >= 15 | 47.7 | 31.2 | 50.9 | tuning, schematic |
-| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.43 to 1.82 | 1.71 to 2.12 | 1.30 to 1.48 | model, 3 N x 8 start phases |
-| Phase margin after trim (deg) | >= 50 | 63.4 to 63.5 | 62.1 to 63.6 | 59.9 to 61.0 | model |
-| Lock from reset release (us) | <= 20 | 11.9 to 13.1 | 11.9 to 13.3 | 11.9 to 14.4 | model with esparl_ctrl |
-| Reference spur, worst N (dBc) | <= -32 | -41.4 | -43.6 | -38.8 | spur, schematic |
-| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, schematic split run |
-| Static error of the three starts (ps) | | -66.3, -67.4, -67.3 | -135.3, -133.7, -130.1 | -34.3, -30.8, -30.7 | loop, settling runs (8 ns starts read after their hand-off) |
-| Detector lock-point sigma, 8 seeds (ps) | | 41.0 | 35.0 | 47.5 | loop, pd mismatch seeds |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 190.3 | 240.2 | 176.7 | loop |
+| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.333 | 0.244 | 0.490 | tuning, extracted oscillator |
+| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.561 | 1.171 | 2.116 | tuning, extracted oscillator |
+| The same, oscillator alone (GHz) | >= 1.0 | 1.562 | 1.176 | 2.114 | vco (`signoff/vco.toml`), extracted oscillator |
+| Smallest adjacent-band overlap (%) | >= 15 | 47.5 | 37.2 | 52.3 | tuning, extracted oscillator |
+| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.51 to 1.58 | 1.64 to 2.14 | 1.40 to 1.46 | model fitted to the blocks, 3 N x 8 start phases |
+| Phase margin after trim (deg) | >= 50 | 63.4 | 61.9 to 63.7 | 60.4 to 60.7 | model |
+| Lock from reset release (us) | <= 20 | 11.9 to 13.1 | 11.9 to 13.2 | 11.9 to 13.0 | model with esparl_ctrl |
+| Reference spur, worst N (dBc) | <= -32 | -41.1 | -43.2 | -38.4 | spur, extracted oscillator's Kvco |
+| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, split run, extracted oscillator in the check |
+| Static error of the three starts (ps) | | -82.1, -82.8, -83.0 | -121.6, -120.6, -115.0 | -29.8, -31.4, -31.6 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
+| Detector lock-point sigma, 8 seeds (ps) | | 41.0 | 35.0 | 47.5 | loop, pd mismatch seeds (schematic) |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 205.9 | 226.5 | 174.0 | loop |
 | FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0002 | 0.0002 | 0.0002 | loop, settling runs |
-| Model against the loop on the phase step (%) | <= 20 | 7.7 | 8.2 | 6.6 | loop, settling run from REF 2 ns late |
-| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.78 | 1.56 | 2.10 | loop, transistor check |
+| Model against the loop on the phase step (%) | <= 20 | 8.8 | 7.8 | 5.7 | loop, settling run from REF 2 ns late |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.87 | 1.62 | 2.47 | loop, transistor check, extracted oscillator |
+| Oscillator's own power near 1.0 GHz (mW) | | 1.06 | 0.88 | 1.31 | tuning, extracted oscillator |
+| Drawn oscillator area (um2) | reported | 5502 | | | `signoff/vco.toml`, layout's bounding box |
 | Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 14, 0 | | | logic, RTL |
 
-The jitter estimate, the output duty under mismatch and the logic's flow are not built yet. The whole `.ci/run` took 28 min 50 s and the sign-off 190.6
-CPU-minutes in one clean-clone run, within the 40 minutes and 200 CPU-minutes set for them, and
-36 min 11 s and 233.2 CPU-minutes, then 35 min 2 s and 233.7 CPU-minutes, in two more runs that
-printed the same figures; the loop bench took 21.6 to 31.5 minutes a corner, over the 15 minutes that one bench may take
-(`doc/signoff-time.md`). Each stands in `signoff/pending`.
+The jitter estimate, the output duty under mismatch and the logic's flow are not built yet.
+The whole `.ci/run` took 41 min 52 s and the sign-off 280.1 CPU-minutes, over the 40 minutes
+and 200 CPU-minutes set for them: every band sweep of the extracted oscillator costs about
+twice what it did on the schematic, and the loop bench took 34.1 to 35.3 minutes a corner,
+over the 15 minutes that one bench may take (`doc/signoff-time.md`). Each stands in
+`signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 

@@ -1,5 +1,66 @@
 # Sign-off time
 
+## With the drawn oscillator
+
+The figures below come from one clean-clone run of `.ci/run` (empty HOME, `CI=true`, a copy of
+the shared folder beside the clone) of commit 8629e59, the first in which every bench simulates
+the extracted oscillator, on this project's 8-core build machine, which ran nothing else but a
+sampler of the load average. The whole `.ci/run` took 41 min 52 s: `signoff run
+signoff/esparl.toml` 40 min 57 s of wall time with 16,697 s of user and 107 s of system CPU
+(280.1 CPU-minutes), and `signoff run signoff/vco.toml` 10 s and 0.4 CPU-minutes, measured by
+`/usr/bin/time -v` around each command. The load average had a median of 12.0 and a peak of
+15.2. The models run ended SIGNOFF OPEN with every failing row on the pending list, the analog
+run SIGNOFF PASS, and `.ci/run` exited 0.
+
+Both bars are missed in that run: the whole `.ci/run` took 1 min 52 s over its 40 minutes and
+the sign-off 80 CPU-minutes over its 200. The extracted oscillator has 145 devices, one for each
+drawn finger, against the schematic's 88, and some 300 wiring capacitors, so every band sweep
+costs about twice what it did on the schematic: against the first schematic run below, the
+model bench went from 5.5 to 6.8 minutes a corner to 11.0 to 12.1, the spur bench from 3.1 to
+5.5 to 5.2 to 7.7, the tuning bench from 1.2 to 1.3 to 2.7 to 3.8, and the loop bench's preparation (its band table) from 210 to 294 CPU
+seconds to 378 to 527. The loop bench itself, 34.1 to 35.3 minutes a corner, is the longest
+path, and it acquires 30 cycles longer than before (below). Both stand in `signoff/pending`, as
+`signoff_cpu` and `signoff_minutes`, with `loop_bench_minutes`.
+
+Two runs of earlier commits of this change, recorded for their failures:
+
+- Commit fba7b99: 39 min 44 s for the whole `.ci/run` and 263.0 CPU-minutes for the sign-off
+  (load median 10.3). The ss start from REF 8 ns late did not lock, since the hand-off dropped
+  the kit flip-flops' own nodes (`doc/notes/loop-handoff-flip-flop-state.md`).
+- Commit 43f1d05 (that fix, and 30 more acquisition cycles): 45 min 57 s and 284.1 CPU-minutes
+  (load median 11.6). The model bench at ff ran past its 15 minutes: it swept the 16 bands one
+  after another (about 40 s each under that load), and signoff stopped it. Its bands, and those
+  of the spur bench and of the loop's preparation, now run in four chains at once.
+
+Attempts on the bars with the drawn oscillator, beside the three recorded below for the
+schematic: (1) the loop's band table in four chains at once (commit 43f1d05: the preparation
+still ended 12 to 15 minutes after the start, under the load of every other bench's sweeps);
+(2) the vco block bench's bands in four chains at once (commit 8629e59: the model bench back
+under 15 minutes at every corner, 41 min 52 s for the whole run). Not tried: merging each
+drawn device's fingers into one netlist device, which signoff allows as a project's own
+extraction if it matches the schematic and keeps at least half of Magic's capacitance.
+
+The table is written by `scripts/signoff_time.py` from the run folder, as below.
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 0.6 | 0 | 0.0 |
+| loop | ff | 35.3 | 37 | 114.8 |
+| loop | ss | 34.1 | 37 | 108.7 |
+| loop | tt | 34.4 | 37 | 112.3 |
+| model | ff | 12.1 | 27 | 19.8 |
+| model | ss | 11.0 | 27 | 13.7 |
+| model | tt | 11.3 | 27 | 14.3 |
+| spur | ff | 7.7 | 21 | 15.7 |
+| spur | ss | 5.2 | 21 | 8.6 |
+| spur | tt | 5.6 | 21 | 9.1 |
+| tuning | ff | 3.8 | 18 | 6.3 |
+| tuning | ss | 2.8 | 18 | 3.8 |
+| tuning | tt | 2.7 | 18 | 4.3 |
+| all | | | 309 | 431.3 |
+
+## Before the oscillator was drawn
+
 The figures below come from one clean-clone run of `.ci/run` (empty HOME, `CI=true`, a copy of
 the shared folder beside the clone) of the commit that cut the 8 ns settling runs in two, on
 this project's 8-core build machine, which ran nothing else but a sampler of the load average.

@@ -30,7 +30,7 @@ are 1.2 um apart and every MIM unit 1.34 um from a plate not its own (capm.2b an
 
 ## Checks
 
-`signoff run signoff/vco.toml` on the fifth drawing, run here before the clean-clone run: drc
+`signoff run signoff/vco.toml` on the fifth drawing, here and in the clean-clone run of 8629e59: drc
 no violation, lvs 88 devices and 9 ports matched (the schematic's multi-finger devices against
 one drawn device a finger), pex 398.1 fF of wiring, the row `range_high` met at every corner
 (1.176 GHz at ss, the least, to 2.114 GHz at ff), and the layout fault `vco_switch_gate` (bit
@@ -91,4 +91,8 @@ Band 0 at the VSET high level keeps its 10% over 1.0 GHz at every crossing (1.13
 Every bench of `signoff/esparl.toml` simulates the extracted oscillator, so the range, overlap,
 spur (with the extracted Kvco), bandwidth, phase margin, lock time, static phase error, lock
 and power figures of the README and `doc/datasheet.md` are those of the drawn ring with every
-other block's schematic.
+other block's schematic, from the clean-clone run of 8629e59. The settling runs of the loop
+bench replace the ring by a phase-domain oscillator fitted to the extracted ring's tuning
+table; the transistor check runs the extracted ring itself. The oscillator's own VDDA power at
+its tuning point nearest 1.0 GHz, from the tuning bench of that run, is 1.06 mW at tt, 0.88 mW
+at ss and 1.31 mW at ff; the whole loop draws 1.87 mW at tt.
