@@ -213,8 +213,8 @@ def sweep_bands(bench, bands, volts, period=FIRST_PERIOD, check_off=True):
 
 
 def sweep_chains(bench, volts, check_off=True):
-    """Every band, in CHAINS chains of neighbouring bands at once, each chain sized from its
-    own first guess; the table and powers of sweep_bands for all of them."""
+    """Every band, in four chains of neighbouring bands at once, each chain sized from its own
+    first guess (CHAIN_PERIODS); the table and powers of sweep_bands for all of them."""
     size = BANDS // len(CHAIN_PERIODS)
     chains = [range(start, start + size) for start in range(0, BANDS, size)]
     table, powers = {}, {}
