@@ -92,22 +92,28 @@ def main():
     if args.vdd is not None:
         corner["vdd"] = args.vdd
     rundir = Path(args.dir or ROOT / "build" / "dev" / args.corner).resolve()
+    for key, value in run_folder(corner, rundir).items():
+        print(f"export {key}={value}")
+
+
+def run_folder(corner, rundir, netlist=None):
+    """Header, netlist (netlist_text() unless given) and .spiceinit of one corner in rundir;
+    the SIGNOFF_* variables, and HOME, that a bench reads, as strings."""
     rundir.mkdir(parents=True, exist_ok=True)
     header = rundir / "header.spice"
-    netlist = rundir / "cells.spice"
+    cells = rundir / "cells.spice"
     header.write_text(header_text(corner))
-    netlist.write_text(netlist_text())
+    cells.write_text(netlist_text() if netlist is None else netlist)
     (rundir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     exports = {
         "HOME": rundir,
-        "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": rundir,
+        "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": rundir,
         "SIGNOFF_CORNER": corner["name"], "SIGNOFF_PROCESS": corner["process"],
         "SIGNOFF_VDD": corner["vdd"], "SIGNOFF_TEMP": corner["temp"],
         "SIGNOFF_RES": corner.get("res", "nom"), "SIGNOFF_CAP": corner.get("cap", "nom"),
     }
     exports.update({f"SIGNOFF_{key.upper()}": value for key, value in corner.get("params", {}).items()})
-    for key, value in exports.items():
-        print(f"export {key}={value}")
+    return {key: str(value) for key, value in exports.items()}
 
 
 if __name__ == "__main__":

@@ -66,6 +66,7 @@ class Drawing:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.routed = []          # (layer, box, net) on metal 2 and metal 3
+        self.vias2 = {}           # (net, y) -> x of each via 2 placed on that net's track
 
     def rect(self, layer, x1, y1, x2, y2, net=None):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -125,13 +126,12 @@ class Mos:
     """One transistor of nf fingers. Terminal reach points: (x, y) where a metal 2 stub starts."""
 
     def __init__(self, d, name, kind, w, l, nf, x0, row, nets, s_rail, g_ext=0.4, s_via=True):
-        self.name, self.nets = name, nets
         nmos = kind.startswith("n")
         lvt = kind.endswith("lvt")
         fw = w / nf                      # finger width: the model's w is the total of the fingers
         dw = nf * l + (nf + 1) * SD
         f = Frame(x0, row.base, row.up)
-        self.frame, self.fw, self.dw = f, fw, dw
+        self.frame = f
 
         def box(layer, x1, y1, x2, y2, net=None):
             d.rect(layer, f.x(x1), f.y(y1), f.x(x2), f.y(y2), net)
@@ -185,15 +185,12 @@ class Mos:
         dcols = self.columns["D"]
         box(MET1, dcols[0] - 0.16, db, dcols[-1] + 0.16, db + 0.33)
         self.d_y = db + 0.165
-        self.top = db + 0.33
         scols = self.columns["S"]
         if not s_rail:
             box(MET1, scols[0] - 0.145, SBAR[0], scols[-1] + 0.145, SBAR[1])
             if s_via:
                 via1(d, f.x(scols[0]), f.y(sum(SBAR) / 2))
         self.s_y = sum(SBAR) / 2
-        self.right = dw + g_ext + 0.16 + 0.125   # the gate bar's far edge, and the implant's
-        self.left = -0.125
 
     def reach(self, terminal):
         """(x, y) of the terminal's stub start, in the drawing's coordinates."""
@@ -219,16 +216,13 @@ def stub(d, net, x, y_from, y_to, start_via=False):
     if start_via:
         via1(d, x, y_from)
     key = (net, round(y_to, 3))
-    for other in VIAS2.setdefault(key, []):
+    for other in d.vias2.setdefault(key, []):
         if abs(other - x) < 0.6:               # a stub of the same net beside it: join, one via
             d.rect(MET2, min(x, other) - STUB_W / 2, y_to - 0.185, max(x, other) + STUB_W / 2,
                    y_to + 0.185, net)
             return
-    VIAS2[key].append(x)
+    d.vias2[key].append(x)
     via2(d, x, y_to)
-
-
-VIAS2 = {}
 
 
 def resistor(d, x, y0, length):
@@ -294,39 +288,46 @@ OVER_NMOS = {"ENB": 1.6, "NB": 2.4}
 OVER_PMOS = {"EN": 2.2, "PB": 3.0}
 BAND_ROWS = 4        # under the switch row, BAND0 on top
 
-# (name, kind, w, l, nf, {S, G, D}); sizes as in analog/vco.spice
-NMOS_BIAS = [
-    ("xvi", "nlvt", 40, 0.5, 8, {"S": "SD", "G": "VCTRL", "D": "PB"}),
-    ("xvs1", "nlvt", 4, 0.5, 1, {"S": "SS1", "G": "VCTRL", "D": "PB"}),
-    ("xvs2", "nlvt", 4, 0.5, 1, {"S": "SS2", "G": "SS1", "D": "SS1"}),
-    ("xsw_d", "n", 2, 0.15, 1, {"S": "VSS", "G": "EN", "D": "RD"}),
-    ("xsw_o", "n", 2, 0.15, 1, {"S": "VSS", "G": "EN", "D": "RO"}),
-    ("xnb", "nlvt", 4, 0.3, 1, {"S": "VSS", "G": "NB", "D": "NB"}),
-    ("xnb_off", "n", 0.84, 0.15, 1, {"S": "VSS", "G": "ENB", "D": "NB"}),
-    ("xen_n", "n", 0.42, 0.15, 1, {"S": "VSS", "G": "EN", "D": "ENB"}),
-]
+SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "vco.spice"
+KINDS = {"nfet_01v8": "n", "nfet_01v8_lvt": "nlvt", "pfet_01v8": "p", "pfet_01v8_lvt": "plvt"}
+
+
+def schematic_devices(path=SCHEMATIC):
+    """Each transistor of the schematic as (name, kind, w, l, nf, {D, G, S}), and each MIM
+    unit's width by name: the drawing takes every size and net from analog/vco.spice."""
+    devices, units = {}, {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        kind = model.removeprefix("sky130_fd_pr__")
+        if kind in KINDS:
+            drain, gate, source = words[1:4]
+            devices[words[0]] = (words[0], KINDS[kind], float(params["w"]), float(params["l"]),
+                                 int(params.get("nf", 1)), {"D": drain, "G": gate, "S": source})
+        elif kind == "cap_mim_m3_1":
+            units[words[0]] = float(params["w"])
+    return devices, units
+
+
+DEVICES, UNITS = schematic_devices()
+NMOS_BIAS = [DEVICES[name] for name in
+             ("xvi", "xvs1", "xvs2", "xsw_d", "xsw_o", "xnb", "xnb_off", "xen_n")]
 # the PMOS whose drains run to the channel's far side stand over NMOS of the same nets
 PMOS_AT = {"xpb": 0.0, "xpb_off": 2.8}
 PMOS_OVER = {"xpc": "xnb", "xen_p": "xnb_off"}
-PMOS_BIAS = [
-    ("xpb", "plvt", 8, 0.35, 1, {"S": "VDDA", "G": "PB", "D": "PB"}),
-    ("xpc", "plvt", 8, 0.35, 1, {"S": "VDDA", "G": "PB", "D": "NB"}),
-    ("xpb_off", "p", 2, 0.15, 1, {"S": "VDDA", "G": "EN", "D": "PB"}),
-    ("xen_p", "p", 0.84, 0.15, 1, {"S": "VDDA", "G": "EN", "D": "ENB"}),
-]
+PMOS_BIAS = [DEVICES[name] for name in ("xpb", "xpc", "xpb_off", "xen_p")]
 # small devices beyond a slice's gate stubs, each inside its node's span: the output inverter
 # on R1 in slice 1, the hold devices on R1 and R2 in slice 2
-EXTRAS = {
-    1: ([("xon", "n", 0.84, 0.15, 1, {"S": "VSS", "G": "R1", "D": "OUT"})],
-        [("xop", "p", 1.68, 0.15, 1, {"S": "VDDA", "G": "R1", "D": "OUT"})]),
-    2: ([("xhold_n", "n", 0.42, 0.15, 1, {"S": "VSS", "G": "ENB", "D": "R2"})],
-        [("xhold_p", "p", 1, 0.15, 1, {"S": "VDDA", "G": "EN", "D": "R1"})]),
-    3: ([], []),
-}
+EXTRAS = {1: ([DEVICES["xon"]], [DEVICES["xop"]]),
+          2: ([DEVICES["xhold_n"]], [DEVICES["xhold_p"]]),
+          3: ([], [])}
 OUT_GATE = 1.2       # the output inverter's input stub this far out, away from its OUT stub
-SWITCH_W = [0.42, 0.42, 0.84, 1.68]       # bits 0 to 3
-UNIT = 2.0
-UNIT_BIT0 = 1.6
+SWITCH_W = max(DEVICES[f"xs1_{bit}"][2] for bit in range(4))   # the widest band switch
+UNIT = UNITS["xc1_1_0"]                   # bits 1 to 3
+UNIT_BIT0 = UNITS["xc1_0_0"]
 CAP_PITCH = UNIT + 0.84                   # capm spacing 0.84
 # Each bank is four columns of units; a switch's drain stub comes down the gap left of the
 # column under it, so the switch order puts every stub inside its own plate.
@@ -339,11 +340,8 @@ JOG = 0.8          # the internal node's metal 2 jog, beyond a starving device's
 
 
 def ring_stage(i):
-    prev = f"R{(i - 2) % 3 + 1}"
-    return ([("xns%d" % i, "nlvt", 28, 0.3, 8, {"S": "VSS", "G": "NB", "D": "VN%d" % i}),
-             ("xni%d" % i, "nlvt", 4, 0.15, 2, {"S": "VN%d" % i, "G": prev, "D": "R%d" % i})],
-            [("xps%d" % i, "plvt", 56, 0.35, 8, {"S": "VDDA", "G": "PB", "D": "VP%d" % i}),
-             ("xpi%d" % i, "plvt", 8, 0.35, 2, {"S": "VP%d" % i, "G": prev, "D": "R%d" % i})])
+    """Stage i's NMOS (starving, inverting) and PMOS (starving, inverting)."""
+    return ([DEVICES[f"xns{i}"], DEVICES[f"xni{i}"]], [DEVICES[f"xps{i}"], DEVICES[f"xpi{i}"]])
 
 
 def diffusion(spec):
@@ -383,7 +381,6 @@ def build():
 
 def drawing():
     d = Drawing("vco")
-    VIAS2.clear()
     pins = []                   # (net, x, y, via1 at y, section)
     spans = {}
 
@@ -461,8 +458,7 @@ def drawing():
                   OUT_GATE if s[0] == "xop" else 0.4)
         devices = {}
         for position, bit in enumerate(SWITCH_ORDER):   # at the capm pitch, drains over column gaps
-            spec = ("xs%d_%d" % (i, bit), "n", SWITCH_W[bit], 0.15, 1,
-                    {"S": "VSS", "G": "BAND%d" % bit, "D": "B%d_%d" % (i, bit)})
+            spec = DEVICES[f"xs{i}_{bit}"]
             devices[bit] = Mos(d, *spec[:5], x0 + position * CAP_PITCH, srow, spec[5], True)
         banks.append((i, x0, devices))
     x_right = x_ring + 3 * pitch
@@ -489,7 +485,7 @@ def drawing():
         return ring_y[RING_ROWS.index(net)]
 
     # band banks: four plates on metal 3 under each slice, MIM units on them, metal 4 to the node
-    band_y = [srow.base - (max(SWITCH_W) + DEVICE_TOP) - 0.7 - k * TRACK_PITCH
+    band_y = [srow.base - (SWITCH_W + DEVICE_TOP) - 0.7 - k * TRACK_PITCH
               for k in range(BAND_ROWS)]
     bank_top = band_y[-1] - TRACK_W / 2 - 1.2 - 0.2
     for i, x0, devices in banks:

@@ -25,24 +25,15 @@ WORKERS = 6
 
 def benches(corner_name, root):
     """The extracted and the schematic bench of one corner, each in its own run folder."""
-    table = dev.corners()
-    corner = table[corner_name]
+    corner = dev.corners()[corner_name]
     made = {}
     for kind in ("extracted", "schematic"):
-        rundir = (root / corner_name / kind).resolve()
-        rundir.mkdir(parents=True, exist_ok=True)
-        header = rundir / "header.spice"
-        header.write_text(dev.header_text(corner))
         text = dev.netlist_text()
         if kind == "schematic":
             text = text.replace(str(dev.DRAWN["vco"]), str(dev.ROOT / "analog" / "vco.spice"))
-        netlist = rundir / "cells.spice"
-        netlist.write_text(text)
-        (rundir / ".spiceinit").write_text("\n".join(dev.SPICEINIT) + "\n")
-        env = {"SIGNOFF_CORNER": corner_name, "SIGNOFF_PROCESS": corner["process"],
-               "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"])}
-        env.update({f"SIGNOFF_{k.upper()}": str(v) for k, v in corner.get("params", {}).items()})
-        made[kind] = Bench(header, netlist, rundir, Corner.from_env(env), None)
+        env = dev.run_folder(corner, (root / corner_name / kind).resolve(), text)
+        made[kind] = Bench(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                           Corner.from_env(env), None)
     return made
 
 
