@@ -22,6 +22,12 @@ seconds to 378 to 527. The loop bench itself, 34.1 to 35.3 minutes a corner, is 
 path, and it acquires 30 cycles longer than before (below). Both stand in `signoff/pending`, as
 `signoff_cpu` and `signoff_minutes`, with `loop_bench_minutes`.
 
+A later clean-clone run of commit 7945891 (the review's clean-up: the drawing reads its sizes
+from the schematic and draws the same shapes; the ratio script shares esparl.dev's set-up)
+printed the same loop figures, ended the same way with exit 0, and took 35 min 45 s for the whole
+`.ci/run` and 245.9 CPU-minutes (14,662 s user, 94 s system) for the sign-off: the wall bar held
+there, the CPU bar did not. The load was not sampled in that run.
+
 Two runs of earlier commits of this change, recorded for their failures:
 
 - Commit fba7b99: 39 min 44 s for the whole `.ci/run` and 263.0 CPU-minutes for the sign-off
