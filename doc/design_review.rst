@@ -242,3 +242,37 @@ run yet and stand in ``signoff/pending``.
      - ``logic``: ``frequency_step_plus_20`` (LOCK drops 13 cycles after the step),
        ``frequency_step_count_rule`` (PHOK held high, 30 cycles), ``phok_three_misses``
        (holds) and ``phok_four_misses`` (drops).
+   * - E4
+     - A CTRL write during the trim, or a second loss of lock, could land the old window's
+       ``done`` in the same cycle as the new search's first ``window_start``, because a start
+       cleared ``running`` but not a ``done`` already registered, and the sequencer raised
+       ``measuring`` on the start's own edge. The search then took the old 128-cycle count
+       (233 for band 8, 38 on the model), and the trim walked from band 9 down to band 4,
+       which locked 40.4 us after the write against 20 us.
+     - serious
+     - ``esparl_window_count`` drops a ``done`` in any cycle in which ``start`` is high, since
+       a window that finishes on that edge belongs to the measurement before the restart.
+     - ``logic``: ``restart_in_mid_window_*`` and ``restart_in_side_window_*`` (16 offsets
+       each) and ``second_loss_*`` (10 offsets). The offset runs from the new search's first
+       window start to the old window's end, at every cycle from -4 to 4 and every sixteenth
+       elsewhere in the window, and each case must relock within 20 us with a first search
+       count within 1 of the model's. On the RTL before the fix only the three offset-0 cases
+       failed (265, 233 and 58 counts against 38.2, and no relock within 20 us after either
+       trim write), and on the fixed RTL they read 39, 38 and 38. All 42 cases relock in
+       11.98 to 12.80 us (``doc/notes/logic-stale-window-count.md``).
+   * - E6
+     - Copies of the controller with the locked count tolerance widened from 64 ± 1 to ± 6,
+       or with LOCK asserted after 16 consecutive PHOK instead of 64, failed no case. The
+       count rule was reached only by a +20% step, and no case counted the PHOK run before
+       LOCK.
+     - serious
+     - The harness adds or removes DIVCLK pulses while PHOK is held high, so that every
+       32-cycle window counts exactly 64 plus the change, and cases count the PHOK run in
+       acquire.
+     - ``logic``: ``count_rule_65`` and ``count_rule_63`` (LOCK holds for 8 windows),
+       ``count_rule_66`` and ``count_rule_62`` (LOCK falls 30 cycles after the change, within
+       two windows), ``phok_run_63`` (no LOCK) and ``phok_run_64`` (LOCK exactly 67 cycles
+       after the run began). One bench run on each altered copy failed: the ± 6 copy in
+       ``count_rule_66`` and ``count_rule_62`` (LOCK never fell), the 16-PHOK copy in
+       ``phok_run_63`` and ``phok_run_64`` (LOCK 19 cycles into the run)
+       (``doc/notes/logic-lock-rule-cases.md``).

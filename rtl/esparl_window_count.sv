@@ -19,6 +19,7 @@ module esparl_window_count #(
     logic [WIDTH-1:0] base;
     logic [7:0]       remaining;
     logic             running;
+    logic             finished;
 
     // Gray to binary
     always_comb begin
@@ -33,10 +34,10 @@ module esparl_window_count #(
             base      <= '0;
             remaining <= '0;
             running   <= 1'b0;
-            done      <= 1'b0;
+            finished  <= 1'b0;
             count     <= '0;
         end else begin
-            done <= 1'b0;
+            finished <= 1'b0;
 
             // a new start cancels any window still running
             if (start) begin
@@ -44,7 +45,7 @@ module esparl_window_count #(
                 remaining <= long_window ? 8'(LONG_CYCLES) : 8'(SHORT_CYCLES);
                 running   <= 1'b1;
             end else if (running && remaining == 8'd1) begin
-                done      <= 1'b1;
+                finished  <= 1'b1;
                 count     <= position - base;
                 base      <= position;
                 remaining <= long_window ? 8'(LONG_CYCLES) : 8'(SHORT_CYCLES);
@@ -54,5 +55,10 @@ module esparl_window_count #(
             end
         end
     end
+
+    // A window that finished on the edge that raised start belongs to the measurement before
+    // the restart, so its done is dropped. The sequencer raises measuring on that same edge
+    // and would otherwise take the old count as the new window's.
+    assign done = finished && !start;
 
 endmodule

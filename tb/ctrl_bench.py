@@ -2,6 +2,7 @@
 
 import copy
 import json
+import logging
 import os
 from pathlib import Path
 
@@ -9,19 +10,21 @@ import cocotb
 import numpy as np
 
 from esparl.cosim import trim_code
-from harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_ICP, ADDR_STATUS, RATIOS,
-                     Harness, ctrl_word)
+from harness import (ADDR_BAND, ADDR_COUNT, ADDR_CTRL, ADDR_ICP, ADDR_STATUS, COUNT_WINDOW,
+                     RATIOS, Harness, ctrl_word)
 
 LOCK_LIMIT_US = 20.0
 LOCK_CYCLES = 1000
 MIRROR_CYCLES = 32
 SETTLE_CYCLES = 25
 ACQUIRE_TIMEOUT = 250
-COUNT_WINDOW = 32
 # synchroniser, count register, sequencer and output register between DIVCLK and the LOCK pin
 PIPELINE_CYCLES = 5
 TRIM_TARGET = 256
 TRIM_CYCLES = 128
+LOCK_RUN = 64
+# PHOK synchroniser and the LOCK output register
+PHOK_PIPELINE_CYCLES = 3
 
 
 class Checks:
@@ -31,13 +34,23 @@ class Checks:
         self.name = name
         self.items = []
         self.figures = {}
+        self.harnesses = []
+
+    def watch(self, harness):
+        """Registers a harness whose unknown outputs fail the case."""
+        self.harnesses.append(harness)
+        return harness
 
     def expect(self, label, passed, detail=""):
         self.items.append({"check": label, "passed": bool(passed), "detail": str(detail)})
         if not passed:
-            cocotb.log.warning("%s: %s failed (%s)", self.name, label, detail)
+            logging.getLogger("cocotb.ctrl_bench").warning("%s: %s failed (%s)", self.name,
+                                                           label, detail)
 
     def finish(self):
+        for harness in self.harnesses:
+            self.expect("no unknown output", harness.unknown_cycles == 0,
+                        f"{harness.unknown_cycles} unknown output reads")
         folder = Path(os.environ["ESPARL_BENCH_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
         record = {"case": self.name, "checks": self.items, "figures": self.figures}
@@ -97,11 +110,15 @@ async def drop_cycle(harness, limit):
     return None if record is None else record["cycle"]
 
 
+def register(case):
+    globals()[case.__name__] = cocotb.test()(case)
+
+
 def lock_case(nsel):
     async def case(dut):
         checks = Checks(f"lock_n{RATIOS[nsel]}")
         model = fixed_case()
-        harness = Harness(dut, model, start_phase=0.3)
+        harness = checks.watch(Harness(dut, model, start_phase=0.3))
         record = await start_locked(harness, checks, nsel)
         if record is None:
             checks.finish()
@@ -221,7 +238,7 @@ def flat_band_case(model, nsel):
 async def trim_moves_band(dut):
     checks = Checks("trim_moves_band")
     model, searched, bracketing = flat_band_case(fixed_case(), 1)
-    harness = Harness(dut, model, start_phase=0.3)
+    harness = checks.watch(Harness(dut, model, start_phase=0.3))
     await harness.start()
     record = await harness.lock_from_release(ctrl_word(nsel=1), LOCK_CYCLES)
     checks.expect("locks", record is not None)
@@ -247,7 +264,7 @@ async def trim_moves_band(dut):
 async def cal_fail_gap(dut):
     checks = Checks("cal_fail_gap")
     model, nearest = gap_case(fixed_case(), 1)
-    harness = Harness(dut, model, start_phase=0.3)
+    harness = checks.watch(Harness(dut, model, start_phase=0.3))
     await harness.start()
     await harness.write(ADDR_CTRL, ctrl_word(nsel=1))
     record = await harness.until(lambda r: r["loop_en"], LOCK_CYCLES)
@@ -266,7 +283,7 @@ async def cal_fail_gap(dut):
 async def cal_fail_edge(dut):
     checks = Checks("cal_fail_edge")
     model = fixed_case()
-    harness = Harness(dut, model, start_phase=0.3)
+    harness = checks.watch(Harness(dut, model, start_phase=0.3))
     # every band 20% too slow for 1.0 GHz, even band 0 at VSET high
     fastest = frequency_at(model, 0, model["vset_levels"][2])
     harness.plant.frequency_scale = 0.8 * RATIOS[2] * 50e6 / fastest
@@ -289,7 +306,7 @@ async def cal_fail_edge(dut):
 @cocotb.test()
 async def restart_ratio_change(dut):
     checks = Checks("restart_ratio_change")
-    harness = Harness(dut, fixed_case(), start_phase=0.3)
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
     if await start_locked(harness, checks, 2, "N = 20") is None:
         checks.finish()
         return
@@ -316,7 +333,7 @@ async def restart_ratio_change(dut):
 
 async def frequency_step(dut, name, phok_high):
     checks = Checks(name)
-    harness = Harness(dut, fixed_case(), start_phase=0.3)
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
     if await start_locked(harness, checks, 2) is None:
         checks.finish()
         return
@@ -350,7 +367,7 @@ async def frequency_step_count_rule(dut):
 @cocotb.test()
 async def phok_three_misses(dut):
     checks = Checks("phok_three_misses")
-    harness = Harness(dut, fixed_case(), start_phase=0.3)
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
     if await start_locked(harness, checks, 1) is None:
         checks.finish()
         return
@@ -377,7 +394,7 @@ async def phok_three_misses(dut):
 @cocotb.test()
 async def phok_four_misses(dut):
     checks = Checks("phok_four_misses")
-    harness = Harness(dut, fixed_case(), start_phase=0.3)
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
     record = await start_locked(harness, checks, 1)
     if record is None:
         checks.finish()
@@ -421,10 +438,104 @@ async def phok_four_misses(dut):
     checks.finish()
 
 
+def count_rule_case(change):
+    """PHOK held high at the pin, so that only the count rule can drop LOCK, and DIVCLK
+    carrying `change` pulses more (or fewer) than 64 in every 32-cycle window."""
+    count = 64 + change
+    drops = abs(change) > 1
+    name = f"count_rule_{count}"
+
+    async def case(dut):
+        checks = Checks(name)
+        harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
+        if await start_locked(harness, checks, 1) is None:
+            checks.finish()
+            return
+        await harness.cycles(100)
+        harness.phok_held = 1
+        changed = harness.change_divclk(change)
+        await harness.until(lambda r: r["cycle"] >= changed - 1, COUNT_WINDOW + 1)
+        checks.expect("LOCK holds while DIVCLK is delayed",
+                      all(r["lock"] for r in harness.trace[changed - COUNT_WINDOW:changed]))
+
+        if drops:
+            limit = 2 * COUNT_WINDOW + PIPELINE_CYCLES
+            dropped = await drop_cycle(harness, limit + 20)
+            checks.expect(f"LOCK falls within two windows on {count} counts",
+                          dropped is not None and dropped - changed <= limit,
+                          "never" if dropped is None else f"{dropped - changed} cycles")
+            read = await harness.read(ADDR_COUNT)
+            checks.expect(f"the window that dropped LOCK counted {count}", read == count, read)
+            status = await harness.status()
+            checks.expect("sticky loss set", status["loss"], status)
+            checks.figures = {"drop_cycles": None if dropped is None else dropped - changed}
+        else:
+            reads = []
+            for _ in range(8):
+                await harness.cycles(COUNT_WINDOW)
+                reads.append(await harness.read(ADDR_COUNT))
+            held = all(r["lock"] for r in harness.trace[changed:])
+            checks.expect(f"LOCK holds for 8 windows of {count} counts", held)
+            checks.expect(f"every window after the first counts {count}",
+                          all(read == count for read in reads[1:]), reads)
+            status = await harness.status()
+            checks.expect("no sticky loss", not status["loss"], status)
+        checks.finish()
+
+    case.__name__ = case.__qualname__ = name
+    return case
+
+
+for change in (1, -1, 2, -2):
+    register(count_rule_case(change))
+
+
+def phok_run_case(length):
+    """A run of `length` PHOK in acquire, with PHOK held low before it and after it."""
+    name = f"phok_run_{length}"
+
+    async def case(dut):
+        checks = Checks(name)
+        harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
+        harness.phok_held = 0
+        await harness.start()
+        await harness.write(ADDR_CTRL, ctrl_word(nsel=1))
+        released = await harness.until(lambda r: r["loop_en"], LOCK_CYCLES)
+        checks.expect("the loop is released", released is not None)
+        if released is None:
+            checks.finish()
+            return
+        begin = harness.cycle + 20
+        for offset in range(length):
+            harness.phok_forced[begin + offset] = 1
+        record = await harness.until(lambda r: r["lock"], LOCK_RUN + PHOK_PIPELINE_CYCLES + 40)
+        if harness.cycle <= begin + length:
+            await harness.until(lambda r: r["cycle"] >= begin + length, length + 2)
+        run = [r["phok"] for r in harness.trace[begin - 1:begin + length + 1]]
+        checks.expect(f"the pin saw exactly {length} PHOK in a row",
+                      run == [0] + [1] * length + [0], f"{sum(run)} high")
+        if length < LOCK_RUN:
+            checks.expect(f"{length} PHOK in a row do not assert LOCK", record is None,
+                          "" if record is None else f"LOCK {record['cycle'] - begin} cycles in")
+        else:
+            expected = LOCK_RUN + PHOK_PIPELINE_CYCLES
+            checks.expect(f"LOCK exactly {expected} cycles after the run began",
+                          record is not None and record["cycle"] - begin == expected,
+                          "never" if record is None else f"{record['cycle'] - begin} cycles")
+        checks.finish()
+
+    case.__name__ = case.__qualname__ = name
+    return case
+
+
+register(phok_run_case(63))
+register(phok_run_case(64))
+
+
 @cocotb.test()
 async def search_fail_twice(dut):
     checks = Checks("search_fail_twice")
-    harness = Harness(dut, fixed_case(), start_phase=0.3)
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
     # PHOK stuck low at the pin: no acquire can finish
     harness.phok_held = 0
     await harness.start()
@@ -460,7 +571,7 @@ async def manual_mode(dut):
     mid_level = model["vset_levels"][1]
     band = int(np.argmin([abs(frequency_at(model, b, mid_level) - target) for b in range(16)]))
     icp = 9
-    harness = Harness(dut, model, start_phase=0.3)
+    harness = checks.watch(Harness(dut, model, start_phase=0.3))
     await harness.start()
     await harness.write(ADDR_BAND, band)
     await harness.write(ADDR_ICP, icp)
@@ -483,10 +594,166 @@ async def manual_mode(dut):
     checks.finish()
 
 
+# Stale window counts. A restart or a second loss of lock must never hand the count of the
+# window that was running to the new search. A case is named by its offset, the cycles from
+# the new search's first window start to the end of that old window, so that at offset 0 the
+# old window's done lands on the start. The offsets are dense around 0 and sparse elsewhere.
+SEARCH_STATE = 2
+TRIM_STATE = 3
+# from the call of a CTRL write to the new search's first window start: two APB cycles, the
+# restart flop, settle and the search's own 11 cycles
+RESTART_LEAD = 39
+# from the first of four forced PHOK misses to the loss (synchroniser, miss history, the
+# three misses after it) and then to the new search's first window start
+LOSS_DELAY = 7
+LOSS_LEAD = 18
+
+
+def window_offsets(earliest, latest, near=4, stride=16):
+    """Every offset within `near` of 0 and every `stride`-th one elsewhere, from earliest to
+    latest."""
+    return [offset for offset in range(earliest, latest + 1)
+            if abs(offset) <= near or offset % stride == 0]
+
+
+def offset_label(offset):
+    return f"minus_{-offset}" if offset < 0 else f"plus_{offset}" if offset > 0 else "0"
+
+
+def search_count(model, band, ratio):
+    """The model's 32-cycle count of a band at VSET mid."""
+    return COUNT_WINDOW * 20e-9 * frequency_at(model, band, model["vset_levels"][1]) / (ratio / 2)
+
+
+def force_misses(harness, first):
+    for offset in range(4):
+        harness.phok_forced[first + offset] = 0
+
+
+async def check_new_search(harness, checks, model, ratio, left, end, offset, since):
+    """Checks the search that follows the restart or loss at record `left`, against the old
+    window that ends at record `end`, and the relock within 20 us of record `since`."""
+    relock = await harness.until(lambda r: r["lock"], LOCK_CYCLES)
+    checks.expect(f"relocks within {LOCK_CYCLES} cycles", relock is not None)
+    relock_us = None
+    if relock is not None:
+        relock_us = (relock["time_ps"] - harness.trace[since]["time_ps"]) * 1e-6
+        checks.expect(f"relock within {LOCK_LIMIT_US} us", relock_us <= LOCK_LIMIT_US,
+                      f"{relock_us:.2f} us")
+
+    # the case landed where it aimed
+    trace = harness.trace
+    started = next((r["cycle"] for r in trace[left:]
+                    if r["window_start"] and r["state"] == SEARCH_STATE), None)
+    landed = started is not None and end - started == offset
+    if landed:
+        before = trace[min(end, started) - 1]
+        landed = before["running"] and before["cycle"] + before["remaining"] == end
+    checks.expect(f"the old window ends {offset} cycles after the new search's first start",
+                  landed, "no search" if started is None else f"{end - started} cycles")
+
+    # the first count that the search takes
+    taken = next((r for r in trace[left:]
+                  if r["state"] == SEARCH_STATE and r["taken"] is not None), None)
+    expected = None if taken is None else search_count(model, taken["band"], ratio)
+    checks.expect("the first search count is within 1 of the model's",
+                  taken is not None and abs(taken["taken"] - expected) <= 1,
+                  "none" if taken is None else
+                  f"{taken['taken']} in band {taken['band']}, model {expected:.1f}")
+    checks.figures = {"offset": offset, "relock_us": relock_us,
+                      "first_count": None if taken is None else taken["taken"]}
+
+
+def restart_in_trim_case(window, offset):
+    """A CTRL write during the trim's window at VSET mid or on the target's side."""
+    name = f"restart_in_{window}_window_{offset_label(offset)}"
+    side = window == "side"
+    nsel = 2
+
+    async def case(dut):
+        checks = Checks(name)
+        model = fixed_case()
+        harness = checks.watch(Harness(dut, model, start_phase=0.3, probe=True))
+        await harness.start()
+        await harness.write(ADDR_CTRL, ctrl_word(nsel=nsel))
+        opened = await harness.until(lambda r: r["window_start"] and r["state"] == TRIM_STATE
+                                     and (r["vset"] != 2) == side, LOCK_CYCLES)
+        checks.expect(f"the trim opens its {window} window", opened is not None)
+        if opened is None:
+            checks.finish()
+            return
+
+        # the window's done is registered on the edge after its last counted cycle
+        end = opened["cycle"] + TRIM_CYCLES + 1
+        written = end - offset - RESTART_LEAD
+        await harness.until(lambda r: r["cycle"] >= written, TRIM_CYCLES + 1)
+        await harness.write(ADDR_CTRL, ctrl_word(nsel=nsel))
+        await check_new_search(harness, checks, model, RATIOS[nsel], written, end, offset,
+                               written)
+        checks.finish()
+
+    case.__name__ = case.__qualname__ = name
+    return case
+
+
+def second_loss_case(offset):
+    """A second loss of lock, which searches again, placed against the 32-cycle lock window."""
+    name = f"second_loss_{offset_label(offset)}"
+    nsel = 2
+
+    async def case(dut):
+        checks = Checks(name)
+        model = fixed_case()
+        harness = checks.watch(Harness(dut, model, start_phase=0.3, probe=True))
+        if await start_locked(harness, checks, nsel) is None:
+            checks.finish()
+            return
+
+        # first loss: acquire again
+        await harness.cycles(20)
+        force_misses(harness, harness.cycle + 2)
+        dropped = await drop_cycle(harness, 30)
+        relock = await harness.until(lambda r: r["lock"], LOCK_CYCLES)
+        checks.expect("relocks after the first loss", dropped is not None and relock is not None)
+        if relock is None:
+            checks.finish()
+            return
+
+        # second loss
+        await harness.cycles(2)
+        now = harness.trace[-1]
+        end = now["cycle"] + now["remaining"]
+        first = end - offset - LOSS_LEAD
+        while first <= harness.cycle + 1:
+            end += COUNT_WINDOW
+            first += COUNT_WINDOW
+        force_misses(harness, first)
+        dropped = await drop_cycle(harness, first - harness.cycle + 30)
+        checks.expect("LOCK falls on the second loss", dropped is not None)
+        if dropped is None:
+            checks.finish()
+            return
+        await check_new_search(harness, checks, model, RATIOS[nsel], first, end, offset, dropped)
+        checks.finish()
+
+    case.__name__ = case.__qualname__ = name
+    return case
+
+
+# A write on the window's last cycle lands its end RESTART_LEAD - 1 cycles before the new
+# start, and one on its first cycle TRIM_CYCLES - RESTART_LEAD cycles after it.
+for window in ("mid", "side"):
+    for offset in window_offsets(1 - RESTART_LEAD, TRIM_CYCLES - RESTART_LEAD):
+        register(restart_in_trim_case(window, offset))
+
+for offset in window_offsets(LOSS_DELAY - LOSS_LEAD, LOSS_DELAY - LOSS_LEAD + COUNT_WINDOW - 1):
+    register(second_loss_case(offset))
+
+
 @cocotb.test()
 async def registers(dut):
     checks = Checks("registers")
-    harness = Harness(dut, fixed_case(), start_phase=0.3)
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
     await harness.start()
 
     # reset values

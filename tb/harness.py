@@ -22,17 +22,45 @@ ADDR_SIDE_HIGH = 0x8
 
 STATES = ("idle", "settle", "search", "trim", "release", "acquire", "locked", "failed")
 OUTPUTS = ("en", "band", "icp", "nsel", "vset", "loop_en", "lock")
+COUNT_WINDOW = 32
+# While the pulse count is changed, DIVCLK runs a quarter period late, so that its locked
+# rises sit at 5 and 15 ns and an added pulse fits between them.
+DIVCLK_DELAY_PS = REF_PERIOD_PS // 4
+ADDED_PULSE_PS = 11000
+ADDED_WIDTH_PS = 2000
 
 
 def ctrl_word(enable=1, nsel=2, manual=0):
     return (enable & 1) | (nsel & 3) << 1 | (manual & 1) << 3
 
 
+def changed_rises(rises, cycle, change, first, period):
+    """One cycle's DIVCLK rises (seconds after the REF edge) with `change` pulses added, or
+    removed if negative, in every 32-cycle window from cycle `first` on. One pulse goes in or
+    out every 32 / |change| cycles, so that every window holds exactly |change| of them.
+    Returns the rises kept and the times of the pulses added."""
+    if change == 0 or cycle < first:
+        return list(rises), []
+    if COUNT_WINDOW % abs(change):
+        raise ValueError(f"{change} pulses do not divide a {COUNT_WINDOW}-cycle window")
+    if (cycle - first) % (COUNT_WINDOW // abs(change)):
+        return list(rises), []
+    if change > 0:
+        return list(rises), [ADDED_PULSE_PS * 1e-12]
+    if not rises:
+        raise ValueError(f"cycle {cycle} has no DIVCLK rise to remove")
+    # the rise nearest the middle of the cycle, well clear of the REFCLK edge
+    middle = min(rises, key=lambda r: abs(r - period / 2))
+    kept = list(rises)
+    kept.remove(middle)
+    return kept, []
+
+
 class Harness:
     """Drives REFCLK, the register port and the plant's DIVCLK and PHOK, one reference
     period a step. Every cycle's controls are kept in `trace` for the checks."""
 
-    def __init__(self, dut, case, start_phase=0.0):
+    def __init__(self, dut, case, start_phase=0.0, probe=False):
         self.dut = dut
         self.plant = Plant(case, start_phase=start_phase)
         self.cycle = 0
@@ -44,6 +72,15 @@ class Harness:
         self.unknown_cycles = 0
         self.waiters = []
         self.outputs = {name: getattr(dut, name) for name in OUTPUTS}
+        self.divclk_delay_ps = 0
+        self.divclk_change = 0
+        self.divclk_from = 0
+        self.probes = None
+        if probe:
+            self.probes = {"state": dut.state_code, "window_start": dut.window_start,
+                           "window_done": dut.window_done, "window_count": dut.window_count,
+                           "measuring": dut.seq.measuring, "running": dut.window.running,
+                           "remaining": dut.window.remaining}
 
     # start-up
     async def start(self):
@@ -90,6 +127,18 @@ class Harness:
     def microseconds_since_release(self, record):
         return (record["time_ps"] - self.release_ps) * 1e-6
 
+    def change_divclk(self, change):
+        """Adds (or removes) `change` DIVCLK pulses in every 32-cycle window, from one window
+        on; returns the first cycle changed.
+
+        At lock a DIVCLK rise sits on the REFCLK edge, so the plant's own count can read 63
+        or 65 whenever its phase crosses the edge. DIVCLK is therefore delayed at once and the
+        pulses change a window later, after the one window that the delay may shorten."""
+        self.divclk_delay_ps = DIVCLK_DELAY_PS
+        self.divclk_change = change
+        self.divclk_from = self.cycle + COUNT_WINDOW
+        return self.divclk_from
+
     # plant coupling
     def read_outputs(self):
         values = {}
@@ -100,6 +149,19 @@ class Harness:
                 values[name] = 0
             else:
                 values[name] = int(value)
+        return values
+
+    def read_probes(self):
+        """Internal window and sequencer signals of this cycle, and the count that the
+        sequencer takes on the next edge (None when it takes none)."""
+        values = {}
+        for name, handle in self.probes.items():
+            value = handle.value
+            if not value.is_resolvable:
+                raise ValueError(f"{name} is unknown in cycle {self.cycle} ({value})")
+            values[name] = int(value)
+        taken = values["measuring"] and values["window_done"]
+        values["taken"] = values["window_count"] if taken else None
         return values
 
     async def pulse(self, delays_ps, width_ps):
@@ -135,9 +197,13 @@ class Harness:
             rises, self.phok_next = self.plant.step(
                 controls["en"], controls["band"], controls["icp"], nsel,
                 controls["vset"], controls["loop_en"])
+            rises, added = changed_rises(rises, self.cycle, self.divclk_change,
+                                         self.divclk_from, self.plant.period)
             record = dict(controls, cycle=self.cycle, time_ps=edge_ps, phok=phok,
-                          rises=len(rises), frequency=self.plant.frequency,
+                          rises=len(rises) + len(added), frequency=self.plant.frequency,
                           vctrl=self.plant.vctrl)
+            if self.probes is not None:
+                record.update(self.read_probes())
             self.trace.append(record)
             self.cycle += 1
             self.wake(record)
@@ -145,8 +211,11 @@ class Harness:
             if rises:
                 period = self.plant.ratio / 2 / max(self.plant.frequency, 1e6)
                 width = int(min(0.4 * period, 4e-9) * 1e12)
-                delays = [int(round(r * 1e12)) - 1 for r in rises]
+                delays = [int(round(r * 1e12)) - 1 + self.divclk_delay_ps for r in rises]
                 cocotb.start_soon(self.pulse(delays, max(width, 100)))
+            if added:
+                delays = [int(round(r * 1e12)) - 1 for r in added]
+                cocotb.start_soon(self.pulse(delays, ADDED_WIDTH_PS))
 
     # register port
     async def write(self, address, data):
