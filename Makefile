@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup test rtl layout extract ratios layout-plot logic loop loop-full tables plots signoff clean
+.PHONY: setup test rtl layout extract merge ratios layout-plot logic loop loop-full tables plots signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -20,15 +20,19 @@ rtl:
 	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
 	iverilog -g2012 -s esparl_ctrl -o build/rtl/esparl_ctrl.vvp $(RTL)
 
-# the drawn oscillator: GDS from its gdstk script, then Magic's extraction for dev runs
+# the drawn oscillator: GDS from its gdstk script, Magic's extraction, then the merged netlist
+# that signoff/esparl.toml and esparl.dev simulate (checked against Magic's, never committed)
 layout: setup
 	$(PYTHON) layout/vco.py build/layout/vco.gds
 
 extract: layout
 	signoff extract signoff/vco.toml vco
 
+merge: extract
+	$(PYTHON) -m esparl.merge build/extracted/vco.spice build/merged/vco.spice
+
 # extracted against schematic oscillator frequency, to doc/vco-ratios.md (a few minutes)
-ratios: extract
+ratios: merge
 	$(PYTHON) scripts/vco_ratio.py
 
 layout-plot: layout
@@ -38,12 +42,12 @@ logic: setup rtl
 	signoff sim signoff/esparl.toml logic
 
 # main job: the loop at one corner through signoff, then its lock transient plot
-loop: setup layout
+loop: setup merge
 	signoff sim signoff/esparl.toml loop --corner $(CORNER)
 	$(PYTHON) scripts/plot_lock.py build/signoff/esparl.sim.loop/spec/loop/$(CORNER) doc/plots/lock_$(CORNER).png
 
 # whole transistor loop at one corner (long; results go to doc/loop-cpu.md by hand of the run log)
-loop-full: setup extract
+loop-full: setup merge
 	mkdir -p build/full/$(CORNER)
 	eval "$$($(PYTHON) -m esparl.dev $(CORNER) --dir build/full/$(CORNER))" && \
 	  $(PYTHON) -m esparl.bench loop --mode full | tee build/full/$(CORNER)/figures.txt
@@ -54,7 +58,7 @@ tables: setup
 plots: setup
 	$(PYTHON) scripts/plot_tuning.py $(foreach corner,tt ss ff,build/signoff/esparl/spec/tuning/$(corner)) doc/plots/tuning.png
 
-signoff: layout
+signoff: merge
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \

@@ -4,8 +4,9 @@
     python3 -m esparl.blocks.vco
 
 writes a header like the one signoff gives for that corner and a netlist of every
-leaf block in analog/ (the oscillator as extracted from its layout) plus the kit's standard
-cells, then prints the SIGNOFF_* variables. Figures made this way are for design work only; signoff runs are the record.
+leaf block in analog/ (the oscillator as extracted from its layout, with its fingers merged as
+signoff/esparl.toml names it) plus the kit's standard cells, then prints the SIGNOFF_* variables.
+Figures made this way are for design work only; signoff runs are the record.
 
 HOME moves to the run folder, which gets the same .spiceinit as signoff's runs: without its
 HSPICE compatibility mode the ring runs 2 to 4% faster than it does under signoff.
@@ -19,10 +20,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 LIMITS = ROOT / "signoff" / "esparl.limits.toml"
+CONFIG = ROOT / "signoff" / "esparl.toml"
 TOP_FILES = {"esparl_pll.spice"}
-DRAWN = {"vco": ROOT / "build" / "extracted" / "vco.spice"}
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
+
+
+def drawn_netlists(config=CONFIG):
+    """The netlist that signoff simulates for each drawn cell of the models configuration:
+    its `extracted` file where one is named, else Magic's own from `signoff extract`."""
+    netlists = {}
+    for cell in tomllib.loads(Path(config).read_text()).get("cell", []):
+        if cell.get("extracted"):
+            netlists[cell["name"]] = ROOT / cell["extracted"]
+        elif cell.get("layout"):
+            netlists[cell["name"]] = ROOT / "build" / "extracted" / f"{cell['name']}.spice"
+    return netlists
+
+
+DRAWN = drawn_netlists()
 
 
 def corners():
@@ -62,15 +78,15 @@ def header_text(corner):
 
 
 def netlist_text():
-    """Every leaf block's schematic, but a drawn block's extracted netlist (as signoff writes it
-    with `signoff extract`, after `make layout`), so that dev runs see the drawn oscillator."""
+    """Every leaf block's schematic, but a drawn block's extracted netlist (DRAWN, which
+    `make merge` writes), so that dev runs see the same oscillator as signoff's benches."""
     lines = ["* leaf blocks (dev copy)"]
     for path in sorted((ROOT / "analog").glob("*.spice")):
         if path.name in TOP_FILES:
             continue
         drawn = DRAWN.get(path.stem)
         if drawn is not None and not drawn.is_file():
-            raise SystemExit(f"esparl.dev: {drawn} is missing; run make extract first")
+            raise SystemExit(f"esparl.dev: {drawn} is missing; run make merge first")
         lines.append(f".include {drawn or path}")
     lines.append(f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     return "\n".join(lines) + "\n"

@@ -39,5 +39,5 @@ def test_dev_netlist_takes_the_extracted_oscillator(tmp_path, monkeypatch):
 
 def test_dev_netlist_without_the_extraction_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(dev, "DRAWN", {"vco": tmp_path / "missing.spice"})
-    with pytest.raises(SystemExit, match="make extract"):
+    with pytest.raises(SystemExit, match="make merge"):
         dev.netlist_text()
