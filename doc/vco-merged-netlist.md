@@ -27,9 +27,13 @@ device of its own.
 
 Each group is written as one device of the finger width with `m` and `mult` both equal to the
 count. `mult` is needed because the kit scales each device's mismatch by 1/sqrt(l·w·mult), and
-`m` alone would leave a merged device with one finger's sigma. `nf` is not used, because a device
-written with `nf` in place of `m` moved the ss and ff bands by up to 2%. A group of one is
-written exactly as Magic wrote it.
+`m` alone would leave a merged device with one finger's sigma. A group of one is written exactly
+as Magic wrote it.
+
+`nf` is not used. We tried the merged ring written with `nf` (the total width and the total
+areas, no `m`) in a dev run through `esparl.dev`: bands 0 and 15 at ss ran 5 to 7% faster than
+with `m`, and at ff ngspice stopped on a parameter check of an inverter NMOS (Pclm not positive),
+although the schematic's device of the same size simulates there. We did not trace either.
 
 Junction area and perimeter are summed per net and divided by the count. Magic gives a shared
 inner strip half to each of its two fingers and an outer strip wholly to its one finger, so the
