@@ -106,7 +106,12 @@ run also spends about 0.6 s reading its netlist).
 
 One band run covers all four VSET levels of its corner, so its CPU is given once. Over every band
 and all four levels the two netlists differ by at most 0.048% (tt, band 13; ff, band 7), against
-the 0.3% allowed. The oscillator's share of the tuning bench fell from 53, 51 and 96 CPU seconds
+the 0.3% allowed. In principle the merge changes no figure at all, because the fingers of a group
+are identical devices on the same nets and the junction charge is linear in area and perimeter,
+so each net keeps its junctions. What is left is ngspice's time-step control, which takes slightly
+different steps on the two netlists. The spur bench at tt (`signoff sim signoff/esparl.toml spur
+--corner tt`) printed the same spur, Kvco and ripple figures to six digits on both netlists, and
+its ngspice CPU fell from 158 to 118 s. The oscillator's share of the tuning bench fell from 53, 51 and 96 CPU seconds
 at tt, ss and ff to 35, 30 and 56 seconds (the bench's own CPU note), and the pd and loop_filter
 runs of the bench did not change.
 
