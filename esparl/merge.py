@@ -92,14 +92,14 @@ class Netlist:
 def logical_lines(text, source):
     """(line number, text) of each line, continuations joined."""
     joined = []
-    for number_, raw in enumerate(text.splitlines(), 1):
+    for line_number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if line.startswith("+"):
             if not joined:
-                raise MergeError(f"{source}:{number_}: a continuation with no line before it")
+                raise MergeError(f"{source}:{line_number}: a continuation with no line before it")
             joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
         else:
-            joined.append((number_, line))
+            joined.append((line_number, line))
     return joined
 
 

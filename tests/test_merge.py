@@ -83,6 +83,11 @@ def test_own_output_passes_its_check():
     assert merge.check(magic, merged_of(magic_text())) == []
 
 
+def test_continuation_lines_read_as_one_line():
+    split = magic_text().replace(" ad=0.6 pd=4.6 as=0 ps=0", "\n+ ad=0.6 pd=4.6\n+ as=0 ps=0")
+    assert merge.merge(merge.parse(split, "magic")) == merge.merge(merge.parse(magic_text(), "magic"))
+
+
 # unequal finger areas, in both orders
 
 def test_finger_order_does_not_move_the_areas_per_net():
