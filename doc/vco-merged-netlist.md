@@ -83,8 +83,11 @@ with the fifth drawing of the oscillator (95 fingers, 398.1 fF of wiring) and ev
 as its schematic:
 
     signoff sim signoff/esparl.toml tuning --corner CORNER
+    grep -v '^extracted = ' signoff/esparl.toml > build/esparl-magic.toml
+    signoff sim build/esparl-magic.toml tuning --corner CORNER
 
-The runs on Magic's netlist used a copy of `signoff/esparl.toml` without the `extracted` key.
+The second pair of commands runs the same bench on Magic's netlist, from a copy of the
+configuration without the `extracted` key.
 Both runs of a corner read the same VSET levels from the loop_filter schematic. Frequencies come
 from each run's `tuning.json`. CPU is ngspice's own analysis time from the band run's log (each
 run also spends about 0.6 s reading its netlist).
