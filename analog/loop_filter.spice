@@ -7,6 +7,9 @@
 
 .subckt loop_filter VCP VC1 VCTRL VSET0 VSET1 VDDA VSS
 
+* Multi-finger devices share their inner diffusion strips as the kit's symbols do, with the
+* drain on the fewer strips.
+
 * filter
 * R1 20k and R3 18k at tt; w 1.41 keeps the width bias small
 xr1 VCP VC1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
@@ -35,7 +38,7 @@ xc3 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=7.97 l=7.97
 
 * ladder
 * on only while VSET is not zero; about 13 ohm at tt, and L 0.25 for low hot leakage when off
-xsw lad8 any_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=116.0 as=116.0 pd=823.2 ps=823.2
+xsw lad8 any_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 * 8 segments of 150 ohm (two 300 ohm strips each), 1.5 mA at tt; taps at 3/8, 1/2 and 5/8
 * give at most 300 ohm of source resistance
 xrl1a lad1 VSS VSS sky130_fd_pr__res_high_po w=5.73 l=4
@@ -58,28 +61,28 @@ xrl8b lad8 lad7 VSS sky130_fd_pr__res_high_po w=5.73 l=3.55
 
 * NMOS halves
 * lvt because the mid level leaves under 0.3 V of overdrive at ss and -40 C
-xsel_l tap_l en_l bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-xsel_m tap_m en_m bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xsel_l tap_l en_l bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xsel_m tap_m en_m bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * the high level is carried by the PMOS halves; this one only completes the gate
 xsel_h tap_h en_h bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * weak keeper, so that bus_n rises slowly after the forcing devices are off
 xkeep bus_n any VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * about 40 ohm at the low level, 240 ohm at mid in ss at -40 C
-xn_c1 bus_n any VC1 VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96
-xn_ct bus_n any VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xn_c1 bus_n any VC1 VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06
+xn_ct bus_n any VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * PMOS halves
 * lvt at L 0.35 for the high level at ss and -40 C (about 260 ohm for xp_c1_h)
 xp_c1_l tap_l en_l_b VC1 VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp_c1_m tap_m en_m_b VC1 VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
-xp_c1_h tap_h en_h_b VC1 VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64
+xp_c1_m tap_m en_m_b VC1 VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xp_c1_h tap_h en_h_b VC1 VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xp_ct_l tap_l en_l_b VCTRL VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp_ct_m tap_m en_m_b VCTRL VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp_ct_h tap_h en_h_b VCTRL VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * leakage balance
 * Off PMOS with source and drain on the node: their p+ junctions return the n+ junction
 * current of the NMOS halves (about 1 nA at 125 C), sized for a net of about 1 pA.
-xdum_c1 VC1 VDDA VC1 VDDA sky130_fd_pr__pfet_01v8 w=42.15 l=0.15 nf=8 ad=12.2235 as=12.2235 pd=88.94 ps=88.94
+xdum_c1 VC1 VDDA VC1 VDDA sky130_fd_pr__pfet_01v8 w=42.15 l=0.15 nf=8 ad=6.1117 as=7.6397 pd=44.47 ps=55.5875
 xdum_ct VCTRL VDDA VCTRL VDDA sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 ps=9.98
 
 * decode

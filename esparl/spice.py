@@ -241,8 +241,11 @@ def cpu_note(bench, names=None):
 
 
 def junction(width, fingers=1):
-    """ad, as, pd, ps for a straight device of total width W (um), 0.29 um diffusions."""
+    """ad, as, pd, ps for a device of total width W (um) with 0.29 um diffusions.
+
+    Inner strips are shared between fingers, as in the kit's own device symbols: the drain
+    takes int((nf + 1) / 2) strips and the source int((nf + 2) / 2)."""
     finger = width / fingers
-    area = round(0.29 * width, 4)
-    perimeter = round(2 * (finger + 0.29) * fingers, 4)
-    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+    drain, source = (fingers + 1) // 2, (fingers + 2) // 2
+    return (f"ad={round(0.29 * finger * drain, 4)} as={round(0.29 * finger * source, 4)} "
+            f"pd={round(2 * (finger + 0.29) * drain, 4)} ps={round(2 * (finger + 0.29) * source, 4)}")

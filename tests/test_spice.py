@@ -1,6 +1,6 @@
 import pytest
 
-from esparl.spice import log_times
+from esparl.spice import junction, log_times
 
 LOG = """No. of Data Rows : 11208
 Total elapsed time (seconds) = 12.075
@@ -33,3 +33,13 @@ def test_a_transient_without_a_maximum_step_is_refused(tmp_path):
         bench.run("short", "r1 a 0 1k", "tran 10p 1n", ["v(a)"])
     with pytest.raises(SimulationError, match="maximum step"):
         bench.run("short", "r1 a 0 1k", "tran 10p 1n 0 uic", ["v(a)"])
+
+
+def test_junction_of_one_finger():
+    assert junction(2) == "ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def test_junction_shares_inner_strips():
+    # four fingers of 12 um: the drain sits on two strips, the source on three
+    assert junction(48, 4) == "ad=6.96 as=10.44 pd=49.16 ps=73.74"
+    assert junction(8, 2) == "ad=1.16 as=2.32 pd=8.58 ps=17.16"
