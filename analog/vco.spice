@@ -34,7 +34,7 @@ xsw_o RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * Every PMOS here and in the ring is lvt at its minimum L of 0.35 um. The standard pfet at 0.3 um
 * has |Vth| = 0.94 V (pfet gm/ID table, tt, L = 0.3) and would leave the control NMOS no drain
 * headroom at Vctrl = 1.2 V.
-* 1:7 to the starving devices
+* mirrored to the starving PMOS at 1:8.5
 xpb PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * off pulls wide enough to stop the ring within about 2 ns of EN falling
 xpb_off PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,10 +45,11 @@ xnb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * stage 1
 * Wide starving devices keep Vdsat low, so they stay saturated over more of the swing and their
-* drain charge speeds the first part of each edge (band 0 at ss gains about 15%). 1:7 rather than
-* 1:6 since the drawn ring carries about 20 fF of wiring and bank plates on each node: with the
-* larger bank below, band 0 at ss stays over 1.1 GHz after extraction (doc/vco-extraction.md).
-xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+* drain charge speeds the first part of each edge (band 0 at ss gains about 15%). The NMOS are 1:7
+* to their diode; the PMOS are 68 um, 8.5 times theirs, because at 56 um each node rose more slowly
+* than it fell (R1 high for 46.5% of the cycle at tt) and band 0 at ss and -40 C read 1.09 GHz on
+* the extracted ring once the band switches were widened.
+xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=140.64 ps=140.64
 xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * inverters 4 and 8 um wide, two fingers each so that one drain strip sits on the node; the NMOS
 * at L = 0.15 um, since at 0.3 um its gate and the node's wiring held band 0 at ss to 0.88 GHz
@@ -57,13 +58,13 @@ xni1 R1 R3 VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 p
 xns1 VN1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
 
 * stage 2
-xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=140.64 ps=140.64
 xpi2 R2 R1 VP2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xni2 R2 R1 VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xns2 VN2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
 
 * stage 3
-xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64
+xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=140.64 ps=140.64
 xpi3 R3 R2 VP3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xni3 R3 R2 VN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xns3 VN3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
@@ -75,23 +76,22 @@ xhold_p R1 EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xhold_n R2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band bank on R1
-* Bits 1 to 3 use 2 x 2 um units (about 8 fF), which bring band 15 at the VSET low level to about
-* 0.49 GHz at ff and 0.53 GHz at ff, 125 C, 1.71 V after extraction (drawings in doc/vco-extraction.md).
-* Bit 0 is a smaller 1.6 x 1.6 um capacitor (about 5.1 fF). Bit 1's narrow switch hides part of
-* its pair, so a full unit on bit 0 made the step from band 0 to band 1 the largest of the bank and
-* left those two bands overlapping by only 19% at ss. The switches are small to keep their
-* junctions off the node while open, and Ron x C stays near 20 ps. Bit 3 keeps
-* to W = 1.68 because the 3 to 5 um bin of nfet_01v8 at L = 0.15 fails its parameter check at ss.
-xc1_0_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xs1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Bits 0 to 3 are 1, 2, 4 and 8 units of 2 x 2 um (11.2 fF each at ss with high C). Each switch
+* is sized for Ron x C of at most 40 ps with its own bit's capacitor at ss, 125 C and 1.71 V,
+* against a stage delay near 150 ps, so every bit is fully switched in (Ron from a DC run at
+* that corner: 3.21 kOhm at 0.5 um, 1.67 kOhm at 0.84 um, 852 Ohm at 1.5 um, giving 36, 38, 38
+* and 38 ps). A wider switch would only add open-switch junction to band 0. Bit 3 is two 1.5 um
+* instances, because the 3 to 5 um bin of nfet_01v8 at L = 0.15 fails its parameter check at ss.
+xc1_0_0 R1 B1_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc1_1_0 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_1_1 R1 B1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc1_2_0 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_2_1 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_2_2 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_2_3 R1 B1_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs1_2 B1_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs1_2 B1_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xc1_3_0 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_3_1 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_3_2 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -100,19 +100,20 @@ xc1_3_4 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_3_5 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_3_6 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc1_3_7 R1 B1_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs1_3 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs1_3_0 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1_3_1 B1_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * band bank on R2
-xc2_0_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xs2_0 B2_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc2_0_0 R2 B2_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs2_0 B2_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc2_1_0 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_1_1 R2 B2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs2_1 B2_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs2_1 B2_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc2_2_0 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_2_1 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_2_2 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_2_3 R2 B2_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs2_2 B2_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs2_2 B2_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xc2_3_0 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_3_1 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_3_2 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -121,19 +122,20 @@ xc2_3_4 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_3_5 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_3_6 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc2_3_7 R2 B2_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs2_3 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs2_3_0 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2_3_1 B2_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * band bank on R3
-xc3_0_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xs3_0 B3_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc3_0_0 R3 B3_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xs3_0 B3_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xc3_1_0 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_1_1 R3 B3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs3_1 B3_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs3_1 B3_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xc3_2_0 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_2_1 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_2_2 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_2_3 R3 B3_2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs3_2 B3_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xs3_2 B3_2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xc3_3_0 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_3_1 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_3_2 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -142,12 +144,17 @@ xc3_3_4 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_3_5 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_3_6 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc3_3_7 R3 B3_3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xs3_3 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xs3_3_0 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs3_3_1 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output squaring
-* small, to keep the tap light; about fan-out 2 of the inverter table's 1 um size (80 ps at tt)
-xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* lvt at the ring inverters' lengths, so its threshold follows the ring's switching point over
+* the corners; the standard-threshold inverter used before sat on R1's slow edge away from that
+* point and left OUT at 53 to 56%. P/N of 1.6/0.79 centres OUT on the extracted ring with div2
+* and out_buffer as load (doc/vco-extraction.md); a smaller PMOS could not drive that load at
+* band 0 at ss.
+xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
 
 * no wire loads: the drawn oscillator's own are read from its extraction (layout/vco.py)
 .ends vco

@@ -17,6 +17,7 @@ rail side, the gate on a metal 1 bar beyond the diffusion, the drain on a metal 
 the gate, reached by metal 2 jumpers. Each terminal climbs to its track on a metal 2 stub.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -325,7 +326,22 @@ EXTRAS = {1: ([DEVICES["xon"]], [DEVICES["xop"]]),
           2: ([DEVICES["xhold_n"]], [DEVICES["xhold_p"]]),
           3: ([], [])}
 OUT_GATE = 1.2       # the output inverter's input stub this far out, away from its OUT stub
-SWITCH_W = max(DEVICES[f"xs1_{bit}"][2] for bit in range(4))   # the widest band switch
+
+
+def band_switch(node, bit):
+    """A bit's switch on one node as one drawn device, a finger for each repeated instance of
+    the schematic (xs1_3_0 and xs1_3_1 are two fingers of bit 3 on R1)."""
+    pattern = re.compile(rf"xs{node}_{bit}(_\d+)?")
+    parts = [spec for name, spec in DEVICES.items() if pattern.fullmatch(name)]
+    if not parts or len({(kind, w, l, nf, tuple(sorted(nets.items())))
+                         for _, kind, w, l, nf, nets in parts}) != 1:
+        raise SystemExit(f"layout: the switch of bit {bit} on R{node} is missing or its "
+                         "instances differ")
+    name, kind, w, l, nf, nets = parts[0]
+    return name, kind, w * len(parts), l, nf * len(parts), nets
+
+
+SWITCH_W = max(band_switch(1, bit)[2] / band_switch(1, bit)[4] for bit in range(4))  # finger
 UNIT = UNITS["xc1_1_0"]                   # bits 1 to 3
 UNIT_BIT0 = UNITS["xc1_0_0"]
 CAP_PITCH = UNIT + 0.84                   # capm spacing 0.84
@@ -458,7 +474,7 @@ def drawing():
                   OUT_GATE if s[0] == "xop" else 0.4)
         devices = {}
         for position, bit in enumerate(SWITCH_ORDER):   # at the capm pitch, drains over column gaps
-            spec = DEVICES[f"xs{i}_{bit}"]
+            spec = band_switch(i, bit)
             devices[bit] = Mos(d, *spec[:5], x0 + position * CAP_PITCH, srow, spec[5], True)
         banks.append((i, x0, devices))
     x_right = x_ring + 3 * pitch

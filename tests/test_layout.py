@@ -63,3 +63,38 @@ def test_shapes_of_one_net_may_touch():
     drawing.rect(vco_layout.MET3, 0.5, 0, 2, 0.4, "A")
     drawing.rect(vco_layout.MET3, 0, 0.7, 1, 1.1, "B")          # 0.3 um, met3's spacing
     drawing.check_shorts()
+
+
+def test_every_schematic_transistor_carries_the_junctions_of_its_fingers():
+    from esparl.spice import junction
+    text = (ROOT / "analog" / "vco.spice").read_text()
+    checked = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x") or "fet_01v8" not in line:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        wanted = dict(item.split("=") for item in
+                      junction(float(params["w"]), int(params.get("nf", 1))).split())
+        for key, value in wanted.items():
+            assert float(params[key]) == pytest.approx(float(value), abs=1e-4), (words[0], key)
+        checked += 1
+    assert checked > 40
+
+
+def test_a_repeated_switch_is_drawn_as_one_device_of_its_fingers():
+    name, kind, w, l, nf, nets = vco_layout.band_switch(1, 3)
+    parts = [spec for key, spec in vco_layout.DEVICES.items() if key.startswith("xs1_3_")]
+    assert len(parts) >= 2 and nf == len(parts)
+    assert w == pytest.approx(sum(spec[2] for spec in parts))
+    assert nets == {"D": "B1_3", "G": "BAND3", "S": "VSS"}
+    assert vco_layout.band_switch(1, 0)[4] == 1
+
+
+def test_a_switch_whose_instances_differ_is_refused(monkeypatch):
+    devices = dict(vco_layout.DEVICES)
+    name, kind, w, l, nf, nets = devices["xs1_3_1"]
+    devices["xs1_3_1"] = (name, kind, w + 0.1, l, nf, nets)
+    monkeypatch.setattr(vco_layout, "DEVICES", devices)
+    with pytest.raises(SystemExit, match="bit 3 on R1"):
+        vco_layout.band_switch(1, 3)

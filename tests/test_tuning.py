@@ -27,6 +27,8 @@ def test_figures_of_the_case_file():
     assert figures["span_margin_low_v"] == pytest.approx(0.25)
     assert figures["span_margin_high_v"] == pytest.approx(0.15)
     assert figures["lf_level_low_v"] == 0.65 and figures["vctrl_high_v"] == 1.20
+    # 0.15 GHz under 1.40 GHz at the top level, 0.53 GHz under 1.15 GHz at mid
+    assert figures["band_step_pct"] == pytest.approx([100 * 0.15 / 1.40, 100 * 0.53 / 1.15])
 
 
 def test_bands_are_read_in_code_order_whatever_the_table_order():
@@ -69,3 +71,69 @@ def test_figures_refuse_a_garbled_table(damage):
         table[0] = ([0.65, 0.85, 1.05], [1.40e9, 1.30e9, 1.20e9])
     with pytest.raises(MeasureError):
         tuning.figures_of(table, levels, window)
+
+
+@pytest.mark.parametrize("first, last, least", [
+    ((1.00e9, 0.90e9), (2.00e9, 1.96e9), 2.0),      # least at the last level
+    ((1.00e9, 0.98e9), (2.00e9, 1.50e9), 2.0),      # least at the first level
+])
+def test_band_step_is_the_least_over_the_levels(first, last, least):
+    table = {0: ([0.6, 1.0], [first[0], last[0]]), 1: ([0.6, 1.0], [first[1], last[1]])}
+    assert tuning.band_steps(table) == pytest.approx([least])
+
+
+def test_band_step_is_read_pair_by_pair_in_code_order():
+    table = {2: ([0.6, 1.0], [0.50e9, 0.60e9]), 0: ([0.6, 1.0], [1.00e9, 1.20e9]),
+             1: ([0.6, 1.0], [0.99e9, 1.08e9])}
+    assert tuning.band_steps(table) == pytest.approx([1.0, 100 * 0.48 / 1.08])
+
+
+def test_a_reversed_pair_gives_a_negative_step_in_percent_of_the_faster_band():
+    table = {0: ([0.6, 1.0], [1.0e9, 1.0e9]), 1: ([0.6, 1.0], [1.1e9, 0.9e9])}
+    assert tuning.band_steps(table) == pytest.approx([-100 * 0.1 / 1.1])
+
+
+@pytest.mark.parametrize("order", ["lower_first", "higher_first"])
+def test_overlap_refuses_a_reversed_pair(order):
+    # bands 1 and 2 of the case swapped: band 2 runs faster than band 1 at every level
+    table, levels, window = load_case()
+    table[1], table[2] = table[2], table[1]
+    if order == "higher_first":
+        table = dict(reversed(list(table.items())))
+    with pytest.raises(MeasureError, match="band 2 runs faster than band 1"):
+        tuning.ordered_overlaps(table)
+    with pytest.raises(MeasureError, match="reversed"):
+        tuning.figures_of(table, levels, window)
+
+
+def test_overlap_refuses_a_pair_reversed_at_one_level_only():
+    table = {0: ([0.6, 0.8, 1.0], [1.00e9, 1.10e9, 1.20e9]),
+             1: ([0.6, 0.8, 1.0], [0.90e9, 1.00e9, 1.21e9])}
+    with pytest.raises(MeasureError, match="reversed"):
+        tuning.ordered_overlaps(table)
+
+
+def test_a_tie_is_scored_and_left_to_the_step_figure():
+    table = {0: ([0.6, 1.0], [1.0e9, 1.2e9]), 1: ([0.6, 1.0], [0.9e9, 1.2e9])}
+    assert tuning.band_steps(table) == pytest.approx([0.0])
+    assert tuning.ordered_overlaps(table) == pytest.approx([100.0])
+
+
+@pytest.mark.parametrize("damage", ["gap", "other_levels", "short", "one_band", "zero", "nan"])
+def test_band_step_refuses_a_garbled_table(damage):
+    table = {0: ([0.6, 1.0], [1.0e9, 1.2e9]), 1: ([0.6, 1.0], [0.9e9, 1.1e9]),
+             2: ([0.6, 1.0], [0.8e9, 1.0e9])}
+    if damage == "gap":
+        table[3] = table.pop(2)
+    elif damage == "other_levels":
+        table[1] = ([0.6, 1.1], [0.9e9, 1.1e9])
+    elif damage == "short":
+        table[2] = ([0.6, 1.0], [0.8e9])
+    elif damage == "one_band":
+        table = {0: table[0]}
+    elif damage == "zero":
+        table[2] = ([0.6, 1.0], [0.0, 1.0e9])
+    else:
+        table[1] = ([0.6, 1.0], [float("nan"), 1.1e9])
+    with pytest.raises(MeasureError):
+        tuning.band_steps(table)

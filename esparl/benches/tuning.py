@@ -27,6 +27,38 @@ def band_ranges(table):
     return ranges
 
 
+def band_steps(table):
+    """For each pair of adjacent codes, how much slower the higher code runs than the code below
+    it, the least over the levels, in percent of the faster of the two."""
+    bands = sorted(table)
+    if len(bands) < 2:
+        raise measure.MeasureError("the table needs two or more bands")
+    if bands != list(range(bands[0], bands[0] + len(bands))):
+        raise measure.MeasureError(f"band codes {bands} are not adjacent")
+    volts = [float(v) for v in table[bands[0]][0]]
+    steps = []
+    for lower, higher in zip(bands[:-1], bands[1:]):
+        for band in (lower, higher):
+            levels, freqs = table[band]
+            if [float(v) for v in levels] != volts or len(freqs) != len(volts) or not volts:
+                raise measure.MeasureError(f"band {band} is not read at the levels of band {bands[0]}")
+            if not all(np.isfinite(f) and f > 0 for f in freqs):
+                raise measure.MeasureError(f"band {band} has a frequency that is not positive")
+        steps.append(min(100.0 * (fast - slow) / max(fast, slow)
+                         for fast, slow in zip(table[lower][1], table[higher][1])))
+    return steps
+
+
+def ordered_overlaps(table):
+    """Overlap of each adjacent pair; a pair whose higher code runs faster than the code below
+    it at any level is refused, since its overlap would read as a wide one."""
+    for (lower, higher), step in zip(zip(sorted(table)[:-1], sorted(table)[1:]), band_steps(table)):
+        if step < 0:
+            raise measure.MeasureError(f"band {higher} runs faster than band {lower} "
+                                       f"(by {-step:.3g}% at one level): the pair is reversed")
+    return vco.overlaps(band_ranges(table))
+
+
 def span_margins(span, window):
     """Room between the forced levels and the converter's window at each end, in volts."""
     (low, high), (window_low, window_high) = span, window
@@ -44,7 +76,8 @@ def figures_of(table, levels, window):
     return {
         "range_low_ghz": min(low for low, _ in ranges) / 1e9,
         "range_high_ghz": max(high for _, high in ranges) / 1e9,
-        "overlap_pct": vco.overlaps(ranges),
+        "overlap_pct": ordered_overlaps(table),
+        "band_step_pct": band_steps(table),
         "vco_kvco_spread_pct": max(vco.gain_spread_pct(*table[band]) for band in table),
         "lf_level_low_v": levels["low"],
         "lf_level_high_v": levels["high"],
