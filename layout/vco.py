@@ -9,8 +9,10 @@ metal 3 rows; the ring section to its right has its own lower PMOS row and a cha
 only the three ring nodes, three rows apart, while its quiet nets run on metal 3 over the device
 rows. Each ring stage is one slice: its starving devices, its inverters, its four band switches
 and its bank straight under them. The three ring nodes' tracks are drawn to one length and each
-bank climbs to its node on a metal 4 riser from the same place in its slice, so their wiring is
-equal.
+bank climbs to its node on a metal 4 riser from the same place in its slice. Their wiring is not
+equal: the extraction gives R1 27.1 fF, R2 23.6 fF and R3 22.4 fF, because slice 1 also holds the
+output inverter, whose gate stub on R1 crosses the NB and ENB tracks and whose OUT stubs run
+beside R1.
 
 Devices are drawn flat, finger by finger: gates upright, the source on a metal 1 bar on the
 rail side, the gate on a metal 1 bar beyond the diffusion, the drain on a metal 1 bar beyond
@@ -569,7 +571,7 @@ def drawing():
         via2(d, x, track_y(net, "bias"))
         spans[(net, "bias")].append(x)
         spans[(net, "ring")].append(x)
-    # the three ring nodes' tracks are drawn to one length, so their wiring is equal
+    # the three ring nodes' tracks are drawn to one length
     nodes = [spans[("R%d" % k, "ring")] for k in (1, 2, 3)]
     longest = max(max(xs) - min(xs) for xs in nodes)
     for xs in nodes:

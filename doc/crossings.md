@@ -83,13 +83,43 @@ Each block's shortest bench was run once outside CI at four crossings that the s
 | fast and hot, low supply | ff | 125 C | 1.71 V | low | 22 uA |
 | ss with low R and C | ss | 125 C | 1.71 V | low | 18 uA |
 | ff with high R and C | ff | -40 C | 1.89 V | high | 22 uA |
+| ss at the high supply | ss | 125 C | 1.89 V | high | 18 uA |
 
-The first two ran through `signoff sim` with `--at` (the `tuning` bench) or through `esparl.dev` with `--temp` and `--vdd` (the block benches). For the last two we wrote the dev header by hand, as `esparl.dev` does, with the corner's own transistors, temperature and supply but the opposite resistor and capacitor corner. Every run used the ngspice start-up file that signoff uses, which selects HSPICE compatibility mode. Note that without it the ring runs 2 to 4% faster, so figures from `esparl.dev` alone do not match signoff's. Every figure is from the schematic with wire loads and junction areas, after the changes of this round.
+The last case was added for the band switches, whose on-resistance is highest when slow and hot
+while a high supply speeds the ring. Only the oscillator's `tuning` bench has run there so far
+(`--at vdd=1.89`), which also reads the loop_filter's levels and the pd's window. The first two ran through `signoff sim` with `--at` (the `tuning` bench) or through `esparl.dev` with `--temp` and `--vdd` (the block benches). For the last two we wrote the dev header by hand, as `esparl.dev` does, with the corner's own transistors, temperature and supply but the opposite resistor and capacitor corner. Every run used the ngspice start-up file that signoff uses, which selects HSPICE compatibility mode. Note that without it the ring runs 2 to 4% faster, so figures from `esparl.dev` alone do not match signoff's. Every figure is from the schematic with wire loads and junction areas, after the changes of this round.
 
 ### vco: range over the VSET span
 
-These runs are of the schematic oscillator with wire loads, before it was drawn; the drawn
-oscillator's crossings, on its extraction, are in `doc/vco-extraction.md`. The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the loop_filter, the converter's 1% window from the pd, and each band at four levels between the VSET low and high levels. Band 0 at ss must reach 1.35 GHz on the schematic, and the plan aims at a Kvco spread of at most 15%.
+The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the
+loop_filter, the converter's 1% window from the pd, and each band at four levels between the
+VSET low and high levels. The figures below are of the drawn oscillator (sixth drawing, extracted
+by Magic, capacitance only) with every other block's schematic, from
+`signoff sim signoff/esparl.toml tuning --corner X` with `--at` for the temperature and supply
+crossings, and from `python3 -m esparl.bench tuning` in an `esparl.dev` run folder whose header
+takes the opposite resistor and capacitor corner for the last two.
+
+| Case | range_low_ghz | range_high_ghz | Least overlap_pct | Least band_step_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.338 | 1.563 | 53.0 (bands 1 and 2) | 3.67 (bands 14 and 15) | 4.5 | 0.675 to 1.125 | 0.285 to 1.465 |
+| ss | 0.246 | 1.178 | 40.2 (bands 1 and 2) | 3.99 (bands 14 and 15) | 13.0 | 0.641 to 1.069 | 0.340 to 1.340 |
+| ff | 0.498 | 2.107 | 60.9 (bands 1 and 2) | 3.25 (bands 14 and 15) | 3.1 | 0.709 to 1.181 | 0.255 to 1.580 |
+| ss, -40 C | 0.177 | 1.134 | 50.1 | 4.07 | 11.7 | 0.641 to 1.068 | 0.250 to 1.415 |
+| ff, 125 C, 1.71 V | 0.519 | 1.732 | 47.4 | 3.20 | 10.5 | 0.640 to 1.067 | 0.355 to 1.320 |
+| ss, 125 C, 1.89 V | 0.281 | 1.362 | 42.9 | 4.02 | 8.7 | 0.710 to 1.183 | 0.335 to 1.515 |
+| ss, low R and C | 0.381 | 1.295 | 48.4 (bands 3 and 4) | 3.15 (bands 14 and 15) | 12.6 | 0.639 to 1.065 | 0.340 to 1.325 |
+| ff, high R and C | 0.304 | 1.842 | 46.4 (bands 0 and 1) | 4.08 (bands 14 and 15) | 7.3 | 0.710 to 1.184 | 0.265 to 1.585 |
+
+The limits are the specification's (range_low_ghz at most 0.6, range_high_ghz at least 1.0, every
+overlap at least 15%) and the locked row's 1% for every band step. Every row holds at every
+case. The layout's own targets, 10% inside the range limits because capacitance-only
+extraction reads fast, hold too: band 0 at the VSET high level keeps at least 1.1 GHz (1.134 GHz
+at ss and -40 C is the least) and the slowest band at the VSET low level stays under 0.54 GHz
+(0.519 GHz at ff, 125 C, 1.71 V is the most). The Kvco spread stays under the plan's 15% but
+rose at ss from 10.0% with the fifth drawing to 13.0%.
+
+Before it was drawn, the schematic oscillator with wire loads gave the figures below over the
+same span (band 0 at ss had to reach 1.35 GHz on the schematic).
 
 | Case | range_low_ghz | range_high_ghz | Smallest overlap_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
 |---|---|---|---|---|---|---|
@@ -101,9 +131,8 @@ oscillator's crossings, on its extraction, are in `doc/vco-extraction.md`. The o
 | ss, low R and C | 0.438 | 1.528 | 42.5 (bands 3 and 4) | 9.7 | 0.639 to 1.065 | 0.340 to 1.325 |
 | ff, high R and C | 0.315 | 2.144 | 40.7 (bands 0 and 1) | 7.8 | 0.710 to 1.184 | 0.265 to 1.585 |
 
-The limits are the specification's: range_low_ghz at most 0.6, range_high_ghz at least 1.0 and every overlap at least 15%. Every range row holds at every crossing, band 0 at the VSET high level at ss is 1.417 GHz, and the span keeps at least 0.25 V from either edge of the window. The three corner rows are the runs that drew the tuning curves, and the figure `vco_kvco_spread_pct` is read from the bench's four levels.
-
-One figure is left open. At ss and -40 C band 0 gains 12.2% less over the lowest third of the span than at its middle, and a run with five levels read 15.2% over the lowest fifth, against the plan's 15%. Every other band stays within 4.8% there (6.4% with five levels).
+Every range row held at every crossing then too. At ss and -40 C band 0 gained 12.2% less over
+the lowest third of the span than at its middle (15.2% over the lowest fifth in a five-level run).
 
 ### loop_filter
 

@@ -25,30 +25,40 @@ inverter by a metal 2 jog in the gap between them. The three ring-node tracks ar
 length, and each bank climbs to its node on a metal 4 riser from the same place in its slice.
 
 Each switch's drain comes straight down the gap beside one column of its bank, so the switch
-order (bits 3, 1, 2, 0) puts every drain stub inside its own plate. Plates of different bits
+order (bits 3, 1, 2, 0) puts every drain stub inside its own plate. Bit 3's switch, two 1.5 um
+instances in the schematic, is drawn as one device of two fingers.
+
+The three ring nodes do not carry equal wiring. Summing every extracted capacitor on each node
+gives 27.1 fF on R1, 23.6 fF on R2 and 22.4 fF on R3. R1's extra 3.5 and 4.7 fF come from
+slice 1's output inverter: its gate stub on R1 crosses the NB and ENB tracks (1.3 fF to NB, none
+on the other nodes), its OUT stubs run beside R1 (1.05 fF against 0.55 fF on R3), and its devices
+sit by the rails (R1 has 2.2 fF to VDDA and 6.3 fF to VSS, R3 1.4 and 5.3 fF). Giving R2 and R3
+the same load would cost about 4% of band 0, which the top of the range cannot spare. Plates of different bits
 are 1.2 um apart and every MIM unit 1.34 um from a plate not its own (capm.2b and capm.11).
 
 ## Checks
 
-`signoff run signoff/vco.toml` on the fifth drawing, here and in the clean-clone run of 8629e59: drc
-no violation, lvs 88 devices and 9 ports matched (the schematic's multi-finger devices against
-one drawn device a finger), pex 398.1 fF of wiring, the row `range_high` met at every corner
-(1.176 GHz at ss, the least, to 2.114 GHz at ff), and the layout fault `vco_switch_gate` (bit
-3's switch gate in the second bank left unconnected) caught by lvs ("port BAND3 lacks 1
-nfet_01v8 gate"). The drawn area is 5502 um2 (`vco.area_um2`, the layout's bounding box),
+`signoff run signoff/vco.toml` on the sixth drawing: drc no violation (both decks), lvs 91
+devices and 9 ports matched (the schematic's multi-finger devices and repeated switches against
+one drawn device a finger), pex 417.4 fF of wiring, the row `range_high` met at every corner
+(1.183 GHz at ss, the least, to 2.106 GHz at ff), and the layout fault `vco_switch_gate` (bit 3's
+switch gate in the second bank left unconnected) caught by lvs ("port BAND3 lacks 1 nfet_01v8
+gate"). SIGNOFF PASS. The drawn area is 5557 um2 (`vco.area_um2`, the layout's bounding box),
 reported and not bound.
 
 ## Extracted against schematic
 
 `make ratios` runs `scripts/vco_ratio.py`, which writes `doc/vco-ratios.md`: every band at tt,
 and bands 0 and 15 at ss and ff, at the VSET low and high levels, extracted against the
-schematic with no wire loads, both with every other block's schematic as load. Band 0 runs at
-0.46 to 0.54 of its bare schematic and band 15 at 0.85: the fixed wiring weighs most where the
-bank adds least. On the schematic alone, bands 1 and 2 at tt come out in the wrong
-order (2.18 and 2.39 GHz at the low level), with bit 1's narrow switch at near 3 GHz; the
-extracted bands are in order. The cause was not traced, since no bench reads the bare schematic.
+schematic with no wire loads, both with every other block's schematic as load. On the sixth
+drawing band 0 runs at 0.49 to 0.57 of its bare schematic and band 15 at 0.86: the fixed wiring
+weighs most where the bank adds least. With the fifth drawing's narrow switches the bare
+schematic had bands 1 and 2 at tt in the wrong order (2.180 and 2.512 GHz at the VSET low
+level in that run of `make ratios`, not 2.39 GHz as this page said), because bit 1's 0.42 um
+switch barely switched its pair in at the schematic's speed. With the switches sized for 40 ps
+every band of the bare schematic is in order (1.956 and 1.568 GHz for bands 1 and 2).
 
-## The five drawings
+## The six drawings
 
 Each drawing passed drc and lvs; the figures are band 0 at the VSET high level at ss and band 15
 at the VSET low level at ff, both on the extracted netlist (ngspice on the netlist that pex
@@ -63,28 +73,48 @@ reads 9 to 14% faster than an extraction with resistance.
 | 3 | the ring's own channel, quiet nets over the rows | 24.7, 21.6, 20.4 | 0.883 | 0.451 | `notes/vco-layout-ring-channel.md` |
 | 4 | NMOS inverters at L = 0.15 um, 1:7 starving mirrors, 1.95 um units | 26.2, 23.0, 21.8 | 1.178 | 0.507 | met at the corners; 0.5425 GHz at ff, 125 C, 1.71 V: `notes/vco-layout-crossing-bottom.md` |
 | 5 | 2.0 um units | 26.4, 23.2, 22.0 | 1.175 | 0.490 | met at the corners and crossings |
+| 6 | switches for 40 ps, bit 0 a full unit, 68 um starving PMOS, lvt squaring inverter | 27.1, 23.6, 22.4 | 1.178 | 0.498 | met at the corners and crossings: `notes/vco-band-switches.md`, `notes/vco-output-duty.md` |
 
 The trials that chose the fourth drawing's sizes edited the third drawing's extracted netlist
 (device sizes only, the wiring as drawn) and are listed in its note. Then the sizes went into
-the schematic and the drawing, and the fourth extraction was measured afresh.
+the schematic and the drawing, and the fourth extraction was measured afresh. The sixth
+drawing's figures come from `signoff sim signoff/esparl.toml tuning` at ss and ff, and its
+squaring inverter and starving PMOS were chosen by trials on the extraction of the same drawing
+with the old squarer, listed in its notes.
 
 ## Crossings
 
-The figures of the fourth drawing at the corners' crossings, on the extracted oscillator. The
-tuning bench ran through `signoff sim ... --at` for the temperature and supply crossings, and
-through `esparl.dev` with a header written for the opposite resistor and capacitor corner for
-the other two.
-
-| Case | range_low_ghz | range_high_ghz | Smallest overlap_pct | vco_kvco_spread_pct | VSET span (V) |
-|---|---|---|---|---|---|
-| ss, -40 C | 0.171 | 1.139 | 50.4 | 9.6 | 0.641 to 1.068 |
-| ff, 125 C, 1.71 V | 0.526 | 1.733 | 44.6 | 9.0 | 0.640 to 1.067 |
-| ss, low R and C | 0.382 | 1.289 | 39.9 | 10.1 | 0.639 to 1.065 |
-| ff, high R and C | 0.297 | 1.853 | 46.8 | 8.8 | 0.710 to 1.184 |
-
-Band 0 at the VSET high level keeps its 10% over 1.0 GHz at every crossing (1.139 GHz at ss and
--40 C is the least) and band 15 at the VSET low level its 10% under 0.6 GHz (0.526 GHz at ff,
+The sixth drawing's tuning figures at the corners and at the five crossings (slow and cold, fast
+and hot at the low supply, ss at 125 C and 1.89 V, and passives against transistors both ways)
+are in the oscillator's section of `doc/crossings.md`. Every range, overlap and band-step row
+holds at every case. Band 0 at the VSET high level keeps its 1.1 GHz (1.134 GHz at ss and -40 C
+is the least) and the slowest band at the VSET low level stays under 0.54 GHz (0.519 GHz at ff,
 125 C, 1.71 V is the most).
+
+## Output duty
+
+vco OUT and CLKOUT on the extracted ring, loaded by div2 and out_buffer (with 100 fF on
+CLKOUT) as in the vco block bench's `circuit`, one transient a case with VCTRL held, duty at
+VDD/2 over the last 20 cycles. The cases are the band nearest 1 GHz at mid-window where the top
+of the range is not at stake, and band 0 at the VSET high level where it is.
+
+| Case | Band, VCTRL (V) | Frequency (GHz) | OUT (%) | CLKOUT (%) |
+|---|---|---|---|---|
+| tt | 4, 0.90 | 0.86 | 50.56 | 50.72 |
+| ss | 0, 1.069 | 1.18 | 50.11 | 56.72 |
+| ff | 8, 0.90 | 0.84 | 50.48 | 48.95 |
+| ss, -40 C | 0, 1.068 | 1.14 | 49.68 | 51.81 |
+| ff, 125 C, 1.71 V | 15, 0.640 | 0.52 | 50.50 | 50.83 |
+| ss, 125 C, 1.89 V | 0, 1.181 | 1.37 | 49.74 | 56.84 |
+| ss, low R and C | 0, 1.065 | 1.30 | 49.82 | 57.81 |
+| ff, high R and C | 8, 0.90 | 0.55 | 50.56 | 48.82 |
+| tt, top of band 0 | 0, 1.125 | 1.57 | 49.24 | 53.62 |
+| ff, top of band 0 | 0, 1.181 | 2.12 | 49.13 | 50.58 |
+
+OUT stays within 49.1 to 50.6% over these cases, against 53.7 to 56.1% with the old squarer.
+CLKOUT does not: out_buffer adds up to 7.7 points at ss, where OUT's 20 to 80% edges take about
+170 ps rising and 125 ps falling at band 0 (133 ps both ways with the old squarer), so the whole
+chain misses 48.5 to 51.5% at every ss case. None of this includes mismatch.
 
 ## Figures that come from the drawn oscillator
 
@@ -94,5 +124,7 @@ and power figures of the README and `doc/datasheet.md` are those of the drawn ri
 other block's schematic, from the clean-clone run of 8629e59. The settling runs of the loop
 bench replace the ring by a phase-domain oscillator fitted to the extracted ring's tuning
 table; the transistor check runs the extracted ring itself. The oscillator's own VDDA power at
-its tuning point nearest 1.0 GHz, from the tuning bench of that run, is 1.06 mW at tt, 0.88 mW
-at ss and 1.31 mW at ff; the whole loop draws 1.87 mW at tt.
+its tuning point nearest 1.0 GHz was 1.06 mW at tt, 0.88 mW at ss and 1.31 mW at ff in that
+run; the whole loop drew 1.87 mW at tt. The sixth drawing draws 1.30 mW at tt (0.986 GHz),
+0.88 mW at ss and 1.36 mW at ff in the tuning bench (`signoff sim`), within the plan's 1.5 mW;
+the wider starving PMOS adds most of the rise at tt.

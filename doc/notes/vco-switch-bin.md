@@ -6,8 +6,8 @@ The first ss run stopped in ngspice with "Fatal: Pclm = -0.151203 is not positiv
 
 ## Cause
 
-The kit picks the model bin from the total width, not the width of one finger. W = 4 um at L = 0.15 um falls in nshort_model.24 (W from 3 to 5 um), whose ss parameters are out of range. Bits 0 to 2 were in other bins and passed.
+The kit picks the model bin from the total width, not the width of one finger. W = 4 um at L = 0.15 um falls in nshort_model.24 (W from 3 to 5 um), whose ss parameters are out of range. The bins at L = 0.15 um are 0.42 to 0.55, 0.55 to 1, 1 to 3, 3 to 5, 5 to 7 and over 7 um.
 
 ## Fix
 
-The switches are 0.42, 0.42, 0.84 and 1.68 um wide, all outside that bin. The narrower switches also take less junction capacitance off the ring nodes while open, and Ron x C stays under 15 ps for every bit.
+No switch is drawn in the 3 to 5 um bin. A switch that needs more width is repeated: bit 3 is two 1.5 um instances, which the drawing lays out as one device of two fingers and Magic extracts as two 1.5 um devices. The switch sizes themselves follow the R·C rule in `vco-band-switches.md`.
