@@ -1,4 +1,4 @@
-"""Range and band overlap over the span of the forced VSET levels, inside the converter's window."""
+"""Range, band overlap and band step over the span of the forced VSET levels, inside the converter's window."""
 
 import json
 from concurrent.futures import ThreadPoolExecutor
@@ -44,8 +44,8 @@ def band_steps(table):
                 raise measure.MeasureError(f"band {band} is not read at the levels of band {bands[0]}")
             if not all(np.isfinite(f) and f > 0 for f in freqs):
                 raise measure.MeasureError(f"band {band} has a frequency that is not positive")
-        steps.append(min(100.0 * (fast - slow) / max(fast, slow)
-                         for fast, slow in zip(table[lower][1], table[higher][1])))
+        steps.append(min(100.0 * (below - above) / max(below, above)
+                         for below, above in zip(table[lower][1], table[higher][1])))
     return steps
 
 

@@ -26,15 +26,17 @@ length, and each bank climbs to its node on a metal 4 riser from the same place 
 
 Each switch's drain comes straight down the gap beside one column of its bank, so the switch
 order (bits 3, 1, 2, 0) puts every drain stub inside its own plate. Bit 3's switch, two 1.5 um
-instances in the schematic, is drawn as one device of two fingers.
+instances in the schematic, is drawn as one device of two fingers. Plates of different bits
+are 1.2 um apart and every MIM unit 1.34 um from a plate not its own (capm.2b and capm.11).
 
 The three ring nodes do not carry equal wiring. Summing every extracted capacitor on each node
-gives 27.1 fF on R1, 23.6 fF on R2 and 22.4 fF on R3. R1's extra 3.5 and 4.7 fF come from
-slice 1's output inverter: its gate stub on R1 crosses the NB and ENB tracks (1.3 fF to NB, none
-on the other nodes), its OUT stubs run beside R1 (1.05 fF against 0.55 fF on R3), and its devices
-sit by the rails (R1 has 2.2 fF to VDDA and 6.3 fF to VSS, R3 1.4 and 5.3 fF). Giving R2 and R3
-the same load would cost about 4% of band 0, which the top of the range cannot spare. Plates of different bits
-are 1.2 um apart and every MIM unit 1.34 um from a plate not its own (capm.2b and capm.11).
+gives 27.1 fF on R1, 23.6 fF on R2 and 22.4 fF on R3. Most of R1's extra 4.7 fF over R3 is in
+three terms: 1.3 fF to NB (under 0.3 fF on R2 and R3), 1.05 fF to OUT (0.55 fF on R3, none on
+R2), and 2.2 and 6.3 fF to VDDA and VSS (1.4 and 5.3 fF on R3). Slice 1 holds the output
+inverter, whose gate stubs on R1 and OUT stubs beside it account for the OUT term; the NB term
+was not traced to a shape. Identical dummy loads on R2 and R3 cost 4.4% of band 0 at ss in a
+trial (`notes/vco-output-duty.md`), which the top of the range cannot spare, so they were not
+drawn.
 
 ## Checks
 
