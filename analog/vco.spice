@@ -150,11 +150,11 @@ xs3_3_1 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 * output squaring
 * lvt at the ring inverters' lengths, so its threshold follows the ring's switching point over
 * the corners; the standard-threshold inverter used before sat on R1's slow edge away from that
-* point and left OUT at 53 to 56%. P/N of 1.6/0.79 centres OUT on the extracted ring with div2
-* and out_buffer as load (doc/vco-extraction.md); a smaller PMOS could not drive that load at
-* band 0 at ss.
-xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+* point and left OUT at 53 to 56%. P/N of 2/1.03 centres OUT on the extracted ring with div2 and
+* out_buffer as load (doc/vco-extraction.md). At 1.6 um the PMOS held the spread over the cases
+* to 1.4 points, and under 1.2 um it could not drive that load at band 0 at ss.
+xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 
 * no wire loads: the drawn oscillator's own are read from its extraction (layout/vco.py)
 .ends vco

@@ -10,7 +10,7 @@ only the three ring nodes, three rows apart, while its quiet nets run on metal 3
 rows. Each ring stage is one slice: its starving devices, its inverters, its four band switches
 and its bank straight under them. The three ring nodes' tracks are drawn to one length and each
 bank climbs to its node on a metal 4 riser from the same place in its slice. Their wiring is not
-equal: the extraction gives R1 27.1 fF, R2 23.6 fF and R3 22.4 fF, R1's extra mostly to NB, OUT
+equal: the extraction gives R1 27.0 fF, R2 23.6 fF and R3 22.4 fF, R1's extra mostly to NB, OUT
 and the rails (slice 1 also holds the output inverter).
 
 Devices are drawn flat, finger by finger: gates upright, the source on a metal 1 bar on the

@@ -101,22 +101,22 @@ takes the opposite resistor and capacitor corner for the last two.
 
 | Case | range_low_ghz | range_high_ghz | Least overlap_pct | Least band_step_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.338 | 1.563 | 53.0 (bands 1 and 2) | 3.67 (bands 14 and 15) | 4.5 | 0.675 to 1.125 | 0.285 to 1.465 |
-| ss | 0.246 | 1.178 | 40.2 (bands 1 and 2) | 3.99 (bands 14 and 15) | 13.0 | 0.641 to 1.069 | 0.340 to 1.340 |
-| ff | 0.498 | 2.107 | 60.9 (bands 1 and 2) | 3.25 (bands 14 and 15) | 3.1 | 0.709 to 1.181 | 0.255 to 1.580 |
-| ss, -40 C | 0.177 | 1.134 | 50.1 | 4.07 | 11.7 | 0.641 to 1.068 | 0.250 to 1.415 |
-| ff, 125 C, 1.71 V | 0.519 | 1.732 | 47.4 | 3.20 | 10.5 | 0.640 to 1.067 | 0.355 to 1.320 |
-| ss, 125 C, 1.89 V | 0.281 | 1.362 | 42.9 | 4.02 | 8.7 | 0.710 to 1.183 | 0.335 to 1.515 |
-| ss, low R and C | 0.381 | 1.295 | 48.4 (bands 3 and 4) | 3.15 (bands 14 and 15) | 12.6 | 0.639 to 1.065 | 0.340 to 1.325 |
-| ff, high R and C | 0.304 | 1.842 | 46.4 (bands 0 and 1) | 4.08 (bands 14 and 15) | 7.3 | 0.710 to 1.184 | 0.265 to 1.585 |
+| tt | 0.338 | 1.550 | 53.4 (bands 1 and 2) | 3.66 (bands 14 and 15) | 4.3 | 0.675 to 1.125 | 0.285 to 1.465 |
+| ss | 0.245 | 1.168 | 40.6 (bands 1 and 2) | 4.00 (bands 14 and 15) | 12.4 | 0.641 to 1.069 | 0.340 to 1.340 |
+| ff | 0.496 | 2.090 | 61.2 (bands 1 and 2) | 3.30 (bands 14 and 15) | 3.4 | 0.709 to 1.181 | 0.255 to 1.580 |
+| ss, -40 C | 0.176 | 1.127 | 50.5 | 4.05 | 11.5 | 0.641 to 1.068 | 0.250 to 1.415 |
+| ff, 125 C, 1.71 V | 0.517 | 1.720 | 47.9 | 3.27 | 10.2 | 0.640 to 1.067 | 0.355 to 1.320 |
+| ss, 125 C, 1.89 V | 0.281 | 1.349 | 43.3 | 3.99 | 7.1 | 0.710 to 1.183 | 0.335 to 1.515 |
+| ss, low R and C | 0.380 | 1.283 | 48.8 (bands 3 and 4) | 3.15 (bands 14 and 15) | 12.6 | 0.639 to 1.065 | 0.340 to 1.325 |
+| ff, high R and C | 0.304 | 1.828 | 46.9 (bands 0 and 1) | 4.08 (bands 14 and 15) | 7.3 | 0.710 to 1.184 | 0.265 to 1.585 |
 
 The limits are the specification's (range_low_ghz at most 0.6, range_high_ghz at least 1.0, every
 overlap at least 15%) and the locked row's 1% for every band step. Every row holds at every
 case. The layout's own targets, 10% inside the range limits because capacitance-only
-extraction reads fast, hold too: band 0 at the VSET high level keeps at least 1.1 GHz (1.134 GHz
+extraction reads fast, hold too: band 0 at the VSET high level keeps at least 1.1 GHz (1.127 GHz
 at ss and -40 C is the least) and the slowest band at the VSET low level stays under 0.54 GHz
-(0.519 GHz at ff, 125 C, 1.71 V is the most). The Kvco spread stays under the plan's 15% but
-rose at ss from 10.0% with the fifth drawing to 13.0%.
+(0.517 GHz at ff, 125 C, 1.71 V is the most). The Kvco spread stays under the plan's 15% but
+rose at ss from 10.0% with the fifth drawing to 12.4%.
 
 Before it was drawn, the schematic oscillator with wire loads gave the figures below over the
 same span (band 0 at ss had to reach 1.35 GHz on the schematic).

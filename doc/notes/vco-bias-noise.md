@@ -51,8 +51,9 @@ and the PB pole would eat into the tuning bench's 4 ns settling at each level.
 
 ## Fix
 
-Not fixed. The bias sizes stay as they were, and the figure stands at 3.36e-10 A/rtHz, which is
-also its value at the final lock point (band 1 at VCTRL 0.951 V, `doc/vco-bias-noise.md`). A real
+Not fixed. The bias sizes stay as they were, and the figure stands at 3.36e-10 A/rtHz at
+VCTRL 0.95 V and 2.84e-10 A/rtHz at the final lock point (band 0 at VCTRL 0.730 V,
+`doc/vco-bias-noise.md`). A real
 cut needs the starving devices and their reference at one length, so that the mirror stays
 linear, at a cost in ring speed at the top band, or NB and PB taken from separate converter
 branches.

@@ -30,6 +30,13 @@ Each was tried on the extracted netlist, editing the output devices only, with
 | lvt 1.2/0.6 um | 52.0 | 50.9 | 51.9 |
 | lvt 1.6/0.9 um | 51.0 | 50.1 | 51.1 |
 | lvt 1.6/0.96 um | 50.5 | 49.2 | 50.6 |
+| lvt 1.6/0.79 um, with the 68 um starving PMOS | 50.6 | 50.1 | 50.5 |
+| lvt 2/1.03 um, with the 68 um starving PMOS | 50.4 | 50.2 | 50.2 |
+
+The last two rows were run at all ten cases of `scripts/vco_duty.py`, each on its own drawing:
+1.6/0.79 um spread over 49.1 to 50.6%, and 2/1.03 um over 49.3 to 50.4%, at 0.9% less band 0 at
+ss and -40 C. A second,
+standard inverter after the lvt one (to sharpen OUT) spread the cases over 45.8 to 49.7%.
 
 The lvt inverter at the ring's own lengths follows the ring's switching point over the corners,
 while the two-phase combination and the two-stage squarer followed R1's own duty, which moves by
@@ -39,7 +46,7 @@ cost 4.4% of band 0 at ss, so they were not drawn.
 
 ## Fix
 
-The squaring inverter is lvt, 1.6/0.79 um at L = 0.35/0.15 um. The starving PMOS went from 56 to
+The squaring inverter is lvt, 2/1.03 um at L = 0.35/0.15 um. The starving PMOS went from 56 to
 68 um (R1 high for 47.4% at tt instead of 46.5%), which also restores band 0 at ss and -40 C.
 The figures of the drawing are in the duty table of the drawn oscillator's record
 (`doc/vco-extraction.md`). The squarer is no sharper than before, so its sensitivity to
