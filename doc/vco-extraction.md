@@ -59,10 +59,9 @@ schematic with no wire loads, both with every other block's schematic as load. O
 drawing band 0 runs at 0.50 to 0.57 of its bare schematic and band 15 at 0.86: the fixed wiring
 weighs most where the bank adds least. With the fifth drawing's narrow switches the bare
 schematic had bands 1 and 2 at tt in the wrong order (2.180 and 2.512 GHz at the VSET low
-level in that run of `make ratios`, not 2.39 GHz as this page said), because bit 1's 0.42 um
-switch barely switched its pair in at the schematic's speed. With the switches sized for 40 ps
-every band of the bare schematic is in order (1.931 and 1.550 GHz for bands 1 and 2 at the VSET
-low level).
+level in that run of `make ratios`, not 2.39 GHz as this page said). With the switches sized for
+40 ps every band of the bare schematic is in order (1.931 and 1.550 GHz for bands 1 and 2 at the
+VSET low level), so the reversal came from the narrow switches.
 
 ## The six drawings
 
