@@ -41,11 +41,15 @@ this point).
 | 1 | 57.4/1, 57.4/1, 6.7/1 | 1:7 | 2.62e-10 | -2.2 dB |
 | 2 | 57.4/1, 114.7/1, 23.2/2 | 1:3.5 | 1.77e-10 | -5.6 dB |
 | 3 | 57.4/1, 172.1/1, 34.8/2 | 1:2.3 | 1.63e-10 | -6.3 dB |
+| 4 | 8/0.35, 24/0.35, 11.07/0.3 | 1:2.3 | 2.42e-10 | -2.9 dB |
 
 Only the third reaches 6 dB, with 230 um of PMOS gate at L = 1 um on PB (four and a half times
 today's PB gate area), a 2 um reference NMOS that changes Kvco, an NB branch of three times the
 converter current (about 0.23 mW more at tt, estimated and not run) and a VCTRL pole near 60 MHz.
-The second already lowers that pole to 64 MHz. None of these was taken into the oscillator: the
+The second already lowers that pole to 64 MHz. The fourth keeps today's lengths, so the mirror
+stays linear (the current's slope against VCTRL 324 against 339 uA/V, the pole at 93 MHz), and
+shows what a lower ratio alone is worth for about 0.23 mW: 2.9 dB, with `xpb` left as the
+largest share. None of these was taken into the oscillator: the
 Kvco change alone would move every tuning table, the loop model fitted to it and the range rows,
 and the PB pole would eat into the tuning bench's 4 ns settling at each level.
 
