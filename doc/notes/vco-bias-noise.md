@@ -48,7 +48,7 @@ today's PB gate area), a 2 um reference NMOS that changes Kvco, an NB branch of 
 converter current (about 0.23 mW more at tt, estimated and not run) and a VCTRL pole near 60 MHz.
 The second already lowers that pole to 64 MHz. The fourth keeps today's lengths, so the mirror
 stays linear (the current's slope against VCTRL 324 against 339 uA/V, the pole at 93 MHz), and
-shows what a lower ratio alone is worth for about 0.23 mW: 2.9 dB, with `xpb` left as the
+shows what a lower ratio alone is worth for about 0.23 mW (estimated, not run): 2.9 dB, with `xpb` left as the
 largest share. None of these was taken into the oscillator: the
 Kvco change alone would move every tuning table, the loop model fitted to it and the range rows,
 and the PB pole would eat into the tuning bench's 4 ns settling at each level.
