@@ -9,14 +9,16 @@ metal 3 rows; the ring section to its right has its own lower PMOS row and a cha
 only the three ring nodes, three rows apart, while its quiet nets run on metal 3 over the device
 rows. Each ring stage is one slice: its starving devices, its inverters, its four band switches
 and its bank straight under them. The three ring nodes' tracks are drawn to one length and each
-bank climbs to its node on a metal 4 riser from the same place in its slice, so their wiring is
-equal.
+bank climbs to its node on a metal 4 riser from the same place in its slice. Their wiring is not
+equal: the extraction gives R1 27.0 fF, R2 23.6 fF and R3 22.4 fF, R1's extra mostly to NB, OUT
+and the rails (slice 1 also holds the output inverter).
 
 Devices are drawn flat, finger by finger: gates upright, the source on a metal 1 bar on the
 rail side, the gate on a metal 1 bar beyond the diffusion, the drain on a metal 1 bar beyond
 the gate, reached by metal 2 jumpers. Each terminal climbs to its track on a metal 2 stub.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -325,7 +327,22 @@ EXTRAS = {1: ([DEVICES["xon"]], [DEVICES["xop"]]),
           2: ([DEVICES["xhold_n"]], [DEVICES["xhold_p"]]),
           3: ([], [])}
 OUT_GATE = 1.2       # the output inverter's input stub this far out, away from its OUT stub
-SWITCH_W = max(DEVICES[f"xs1_{bit}"][2] for bit in range(4))   # the widest band switch
+
+
+def band_switch(node, bit):
+    """A bit's switch on one node as one drawn device, a finger for each repeated instance of
+    the schematic (xs1_3_0 and xs1_3_1 are two fingers of bit 3 on R1)."""
+    pattern = re.compile(rf"xs{node}_{bit}(_\d+)?")
+    parts = [spec for name, spec in DEVICES.items() if pattern.fullmatch(name)]
+    if not parts or len({(kind, w, l, nf, tuple(sorted(nets.items())))
+                         for _, kind, w, l, nf, nets in parts}) != 1:
+        raise SystemExit(f"layout: the switch of bit {bit} on R{node} is missing or its "
+                         "instances differ")
+    name, kind, w, l, nf, nets = parts[0]
+    return name, kind, w * len(parts), l, nf * len(parts), nets
+
+
+SWITCH_W = max(band_switch(1, bit)[2] / band_switch(1, bit)[4] for bit in range(4))  # finger
 UNIT = UNITS["xc1_1_0"]                   # bits 1 to 3
 UNIT_BIT0 = UNITS["xc1_0_0"]
 CAP_PITCH = UNIT + 0.84                   # capm spacing 0.84
@@ -458,7 +475,7 @@ def drawing():
                   OUT_GATE if s[0] == "xop" else 0.4)
         devices = {}
         for position, bit in enumerate(SWITCH_ORDER):   # at the capm pitch, drains over column gaps
-            spec = DEVICES[f"xs{i}_{bit}"]
+            spec = band_switch(i, bit)
             devices[bit] = Mos(d, *spec[:5], x0 + position * CAP_PITCH, srow, spec[5], True)
         banks.append((i, x0, devices))
     x_right = x_ring + 3 * pitch
@@ -553,7 +570,7 @@ def drawing():
         via2(d, x, track_y(net, "bias"))
         spans[(net, "bias")].append(x)
         spans[(net, "ring")].append(x)
-    # the three ring nodes' tracks are drawn to one length, so their wiring is equal
+    # the three ring nodes' tracks are drawn to one length
     nodes = [spans[("R%d" % k, "ring")] for k in (1, 2, 3)]
     longest = max(max(xs) - min(xs) for xs in nodes)
     for xs in nodes:
