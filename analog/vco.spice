@@ -9,7 +9,7 @@ xen_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * control voltage to current
 * lvt at W/L = 80 runs in weak inversion, so Vgs stays near 0.5 V and 1/gm is under a third of Rd
 * even at Vctrl = 0.6 V
-xvi PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xvi PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * Rd = 11.9 kOhm sets Kvco
 xrd SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
 * enable switch, Ron under 1% of the resistors
@@ -49,25 +49,25 @@ xnb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 * to their diode; the PMOS are 68 um, 8.5 times theirs, because at 56 um each node rose more slowly
 * than it fell (R1 high for 46.5% of the cycle at tt) and band 0 at ss and -40 C read 1.09 GHz on
 * the extracted ring once the band switches were widened.
-xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=140.64 ps=140.64
-xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * inverters 4 and 8 um wide, two fingers each so that one drain strip sits on the node; the NMOS
 * at L = 0.15 um, since at 0.3 um its gate and the node's wiring held band 0 at ss to 0.88 GHz
 * after extraction (at 0.15 um, 1.08 GHz on the same layout)
-xni1 R1 R3 VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xns1 VN1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
+xni1 R1 R3 VN1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xns1 VN1 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 
 * stage 2
-xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=140.64 ps=140.64
-xpi2 R2 R1 VP2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xni2 R2 R1 VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xns2 VN2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
+xps2 VP2 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xpi2 R2 R1 VP2 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xni2 R2 R1 VN2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xns2 VN2 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 
 * stage 3
-xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=19.72 as=19.72 pd=140.64 ps=140.64
-xpi3 R3 R2 VP3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xni3 R3 R2 VN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xns3 VN3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=8.12 as=8.12 pd=60.64 ps=60.64
+xps3 VP3 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
+xpi3 R3 R2 VP3 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xni3 R3 R2 VN3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xns3 VN3 NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.3 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 
 * hold R1 high and R2 low while disabled
 * EN rising then starts the ring from a fixed state. Holding R1 high puts the one conflicting stage's
