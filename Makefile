@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup test rtl layout extract ratios layout-plot logic loop loop-full tables plots signoff clean
+.PHONY: setup test rtl layout extract ratios layout-plot logic loop loop-full duty-chain tables plots signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -47,6 +47,11 @@ loop-full: setup extract
 	mkdir -p build/full/$(CORNER)
 	eval "$$($(PYTHON) -m esparl.dev $(CORNER) --dir build/full/$(CORNER))" && \
 	  $(PYTHON) -m esparl.bench loop --mode full | tee build/full/$(CORNER)/figures.txt
+
+# oscillator, out_buffer and div2 near 1.0 GHz at one corner, or a crossing with TEMP, VDD, RES and CAP
+duty-chain: extract
+	$(PYTHON) -m esparl.blocks.duty_chain $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
+	  $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 
 tables: setup
 	$(PYTHON) scripts/sizing_tables.py

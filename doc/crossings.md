@@ -122,12 +122,42 @@ At the corners `lf_settle_ns` is 97.2 (tt), 134.4 (ss) and 69.4 (ff), and `lf_le
 
 ### out_buffer
 
-| Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
-|---|---|---|---|---|---|
-| out_duty_pct | 48.2 | 50.9 | 52.3 | 48.6 | met (stretch row 47 to 53, bench driver included) |
-| out_rise_ps | 105.5 | 76.0 | 94.9 | 67.4 | met |
+The block bench drives IN from a copy of the oscillator's squaring inverter (1.68/0.84 um) fed with R1-like ramps, with div2, the top's 4 fF and the drawn oscillator's own OUT wiring on IN and 100 fF on CLKOUT. It trims its source until IN reads 50.0 +/- 0.1%, so `out_duty_pct` is what a 50% input leaves at CLKOUT. Each case was run alone through `esparl.dev`, for example
 
-The buffer has no kit resistor or capacitor, so the two passive crossings give exactly the ss and ff figures. At the corners the duty is 49.8% (tt), 52.3% (ss) and 48.6% (ff). It read 46.2% at ss and -40 C before the PMOS of stages 1 and 3 were widened (note on the cold duty).
+    eval "$(python3 -m esparl.dev ss --dir build/dev/ob_ss_cold --temp -40)" && python3 -m esparl.blocks.out_buffer
+
+Every figure is from the schematic buffer with wire loads and junction areas.
+
+| Figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V | ss, 125 C, 1.89 V | Outcome |
+|---|---|---|---|---|---|---|---|
+| out_duty_pct | 50.37 | 50.12 | 50.51 | 49.95 | 49.54 | 50.05 | within 0.51 points of the input |
+| out_in_rise_ps / out_in_fall_ps | 128 / 117 | 139 / 140 | 125 / 105 | 139 / 116 | 138 / 121 | 133 / 132 | IN's edges, 20 to 80% |
+| out_rise_ps | 83.1 | 98.8 | 69.2 | 108.6 | 78.9 | 87.4 | about 80 ps at tt |
+| out_power_mw | 0.514 | 0.471 | 0.561 | 0.458 | 0.478 | 0.579 | 0.6 mW budget at tt |
+
+Neither the buffer nor its bench holds a kit resistor or capacitor, so the two passive crossings give the ss and ff figures and were not run. The three-stage chain that this one replaced read 49.08% (ff) to 53.24% (ss) on the same bench (note on the duty over the corners).
+
+#### Chain duty run
+
+The chain duty run puts the drawn oscillator's extraction (Magic, capacitance only) in front of out_buffer and div2, with div345 behind div2 at N = 20, the top's wire loads between them and 100 fF on CLKOUT. It picks the band by bisection at VCTRL = VDDA/2, then VCTRL from two probes, and reads 40 cycles of one final run, which must land within 3% of 1.0 GHz. A missing edge, a band out of order or a frequency off target fails the run. One case takes about a minute of CPU:
+
+    make duty-chain CORNER=ss TEMP=-40
+    make duty-chain CORNER=ff RES=high CAP=high
+
+`VDD` moves the supply in the same way. The make target extracts the oscillator first and then runs `python3 -m esparl.blocks.duty_chain`. The table below is from the ring as drawn at commit efc32fc (`layout/vco.py`, Magic extraction) with the four-stage out_buffer (schematic). CLKOUT follows OUT, so the last duty column is what the buffer adds.
+
+| Case | Band | VCTRL (V) | f (GHz) | OUT duty (%) | CLKOUT duty (%) | CLKOUT - OUT | OUT rise / fall (ps) | CLKOUT rise (ps) | out_buffer power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.802 | 1.0011 | 54.36 | 54.92 | +0.56 | 138 / 133 | 83.1 | 0.515 |
+| ss | 1 | 0.886 | 1.0004 | 56.21 | 56.25 | +0.04 | 144 / 150 | 98.8 | 0.471 |
+| ff | 7 | 0.938 | 1.0014 | 52.44 | 53.08 | +0.65 | 128 / 111 | 69.2 | 0.562 |
+| ss, -40 C | 0 | 0.863 | 1.0007 | 52.25 | 52.66 | +0.41 | 150 / 130 | 108.6 | 0.459 |
+| ff, 125 C, 1.71 V | 7 | 0.851 | 1.0011 | 56.74 | 56.36 | -0.38 | 146 / 135 | 79.0 | 0.479 |
+| ss, 125 C, 1.89 V | 3 | 0.893 | 1.0005 | 56.76 | 57.01 | +0.25 | 146 / 155 | 87.5 | 0.580 |
+| ss, low R and C | 3 | 0.827 | 1.0014 | 56.23 | 56.26 | +0.03 | 146 / 151 | 98.8 | 0.472 |
+| ff, high R and C | 3 | 0.813 | 1.0007 | 52.99 | 53.81 | +0.82 | 137 / 121 | 69.2 | 0.561 |
+
+OUT itself sits at 52.2 to 56.8%, so CLKOUT misses the stretch row's 47 to 53% at every case but ss and -40 C before any mismatch. That offset is the squaring inverter's and is treated in the vco section. With the three-stage buffer the same ring gave CLKOUT 45.0 to 47.6% (the inverse of OUT, moved by up to 3.4 points). The buffer adds more here than on its bench because OUT is far from 50% and its edges are 10 to 20 ps slower than the bench's.
 
 ### div2 and div345
 

@@ -21,3 +21,5 @@ The stage 1 PMOS went from 0.84 to 0.94 um and the stage 3 PMOS from 10 to 10.8 
 | ff, 125 C, 1.71 V | 50.0 | 51.1 |
 
 Note that this is the buffer alone, driven by a bench inverter pair. The stretch row is read on the oscillator and buffer together under mismatch, where the ring's own duty adds to this.
+
+The chain has since become four stages, balanced over every corner and crossing with the oscillator's edges (note on the duty over the corners).
