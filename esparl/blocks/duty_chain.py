@@ -24,7 +24,6 @@ PROBE_CYCLES = 8
 DUTY_CYCLES = 40
 PROBE_STEP = 20e-12
 DUTY_STEP = 4e-12
-SOURCE_EDGE = 80e-12
 
 
 def bits(value, count):
@@ -182,7 +181,7 @@ def main(argv=None):
     given."""
     from esparl import dev
     from esparl.benches import print_figures
-    from esparl.spice import Bench, SimulationError
+    from esparl.spice import Bench, SimulationError, cpu_note
 
     parser = argparse.ArgumentParser(description="chain duty run at one corner or crossing")
     parser.add_argument("corner", nargs="?")
@@ -215,11 +214,11 @@ def main(argv=None):
             os.environ.update(exports)
             bench = Bench.from_env()
         corner = bench.corner
-        print(f"note: {corner.name} at {corner.temp:g} C and {corner.vdd:g} V, "
+        print(f"note: {corner.name} at {corner.temp:g} C and {corner.vdd:g} V, resistors "
+              f"{os.environ.get('SIGNOFF_RES', 'nom')}, capacitors {os.environ.get('SIGNOFF_CAP', 'nom')}, "
               f"netlist {bench.netlist}")
         figures = run(bench)
         print_figures(figures)
-        from esparl.spice import cpu_note
         print(f"note: {cpu_note(bench)}")
     except (SimulationError, measure.MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
