@@ -23,4 +23,4 @@ The chain has four stages, and CLKOUT now follows IN. A rising CLKOUT edge goes 
 
 Both columns come from the out_buffer block bench (schematic, with IN at 50%) through `esparl.dev`. The cost is 0.51 mW at tt against 0.47 mW, and 83 ps of rise time against 81 ps.
 
-The balance still depends on IN's edges, and most on their asymmetry. In the design sweep (schematic, source ramps moved), edges 25 ps faster than these kept every case within 0.45 points, while 140/141 ps edges at tt moved CLKOUT up by about a point. A chain duty run on a trial extraction with an lvt squaring inverter (1.6/0.79 um), whose OUT rose in 164 ps and fell in 117 ps at ss, left CLKOUT 1.2 points under OUT there. The bench's copy of the squaring inverter, and then the first stage and the output NMOS, must therefore follow any change to the oscillator's output. The first stage's input is also 0.6 um wider than before (about 0.9 fF more on the oscillator output), which moved OUT's duty by at most 0.04 points and its frequency by under 0.01% at tt, ss and ff in the chain duty runs. The chain duty run (`make duty-chain`, out_buffer section of `doc/crossings.md`) reads both on the drawn ring.
+The balance still depends on IN's edges, and most on their asymmetry. In the design sweep (schematic, source ramps moved), edges 25 ps faster than these kept every case within 0.45 points, while 140/141 ps edges at tt moved CLKOUT up by about a point. A chain duty run on a trial extraction with an lvt squaring inverter (1.6/0.79 um), whose OUT rose in 164 ps and fell in 117 ps at ss, left CLKOUT 1.2 points under OUT there. The bench's copy of the squaring inverter, and then the first stage and the output NMOS, must therefore follow any change to the oscillator's output. The first stage's input is also 0.6 um wider than before (about 0.9 fF more on the oscillator output), which moved OUT's duty by at most 0.09 points and its frequency by under 0.05% over the eight cases of the chain duty run. The chain duty run (`make duty-chain`, out_buffer section of `doc/crossings.md`) reads both on the drawn ring.
