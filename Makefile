@@ -53,7 +53,7 @@ loop-full: setup merge
 	  $(PYTHON) -m esparl.bench loop --mode full | tee build/full/$(CORNER)/figures.txt
 
 # oscillator, out_buffer and div2 near 1.0 GHz at one corner, or a crossing with TEMP, VDD, RES and CAP
-duty-chain: extract
+duty-chain: merge
 	$(PYTHON) -m esparl.blocks.duty_chain $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
 	  $(if $(RES),--res $(RES)) $(if $(CAP),--cap $(CAP))
 

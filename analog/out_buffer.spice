@@ -36,8 +36,8 @@ xm6 s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3
 * three stages leave and holds CLKOUT within about 0.5 points of a 50% input at every corner
 * and crossing.
 * NMOS widths of 3 to 5 um are avoided, as that model bin fails its parameter check at ss.
-xm7 CLKOUT s3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=2 ad=3.132 as=3.132 pd=22.76 ps=22.76
-xm8 CLKOUT s3 VSS VSS sky130_fd_pr__nfet_01v8 w=7.87 l=0.15 nf=2 ad=2.2823 as=2.2823 pd=16.9 ps=16.9
+xm7 CLKOUT s3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76
+xm8 CLKOUT s3 VSS VSS sky130_fd_pr__nfet_01v8 w=7.87 l=0.15 nf=2 ad=1.1411 as=2.2823 pd=8.45 ps=16.9
 
 * wire loads
 cw_s1 s1 VSS 0.5f
