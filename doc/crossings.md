@@ -151,42 +151,42 @@ At the corners `lf_settle_ns` is 97.2 (tt), 134.4 (ss) and 69.4 (ff), and `lf_le
 
 ### out_buffer
 
-The block bench drives IN from a copy of the oscillator's squaring inverter (1.68/0.84 um) fed with R1-like ramps, with div2, the top's 4 fF and the drawn oscillator's own OUT wiring on IN and 100 fF on CLKOUT. It trims its source until IN reads 50.0 +/- 0.1%, so `out_duty_pct` is what a 50% input leaves at CLKOUT. Each case was run alone through `esparl.dev`, for example
+The block bench drives IN from a copy of the oscillator's squaring inverter (lvt, 2/0.35 and 1.03/0.15 um) fed with R1-like ramps, with div2, the top's 4 fF and the drawn oscillator's own OUT wiring on IN and 100 fF on CLKOUT. It trims its source until IN reads 50.0 +/- 0.1%, so `out_duty_pct` is what a 50% input leaves at CLKOUT. Each case was run alone through `esparl.dev`, for example
 
     eval "$(python3 -m esparl.dev ss --dir build/dev/ob_ss_cold --temp -40)" && python3 -m esparl.blocks.out_buffer
 
-Every figure is from the schematic buffer with wire loads and junction areas.
+Every figure is from the schematic buffer with wire loads and junction areas, with the output devices' inner strips shared.
 
 | Figure | tt | ss | ff | ss, -40 C | ff, 125 C, 1.71 V | ss, 125 C, 1.89 V | Outcome |
 |---|---|---|---|---|---|---|---|
-| out_duty_pct | 50.37 | 50.12 | 50.51 | 49.95 | 49.54 | 50.05 | within 0.51 points of the input |
-| out_in_rise_ps / out_in_fall_ps | 128 / 117 | 139 / 140 | 125 / 105 | 139 / 116 | 138 / 121 | 133 / 132 | IN's edges, 20 to 80% |
-| out_rise_ps | 83.1 | 98.8 | 69.2 | 108.6 | 78.9 | 87.4 | about 80 ps at tt |
-| out_power_mw | 0.514 | 0.471 | 0.561 | 0.458 | 0.478 | 0.579 | 0.6 mW budget at tt |
+| out_duty_pct | 49.88 | 48.91 | 50.36 | 49.81 | 49.29 | 49.39 | within 1.1 points of the input |
+| out_in_rise_ps / out_in_fall_ps | 130 / 102 | 157 / 116 | 109 / 95 | 130 / 96 | 140 / 115 | 149 / 115 | IN's edges, 20 to 80% |
+| out_rise_ps | 81.0 | 96.1 | 67.6 | 105.4 | 77.2 | 85.1 | about 80 ps at tt |
+| out_power_mw | 0.503 | 0.460 | 0.551 | 0.448 | 0.469 | 0.566 | 0.6 mW budget at tt |
 
-Neither the buffer nor its bench holds a kit resistor or capacitor, so the two passive crossings give the ss and ff figures and were not run. The three-stage chain that this one replaced read 49.08% (ff) to 53.24% (ss) on the same bench (note on the duty over the corners).
+The widths were fitted with the older squaring inverter in front (1.68/0.84 um, standard threshold), whose edges were nearly equal. There the buffer stayed within 0.51 points of its input at every case (49.54 to 50.51%). The lvt squaring inverter rises 30 to 40 ps slower than it falls, which moves the buffer's own contribution down by up to 1.1 points at ss. Neither the buffer nor its bench holds a kit resistor or capacitor, so the two passive crossings give the ss and ff figures and were not run. The three-stage chain that this one replaced read 49.08% (ff) to 53.24% (ss) on the bench with the older driver (note on the duty over the corners).
 
 #### Chain duty run
 
-The chain duty run puts the drawn oscillator's extraction (Magic, capacitance only) in front of out_buffer and div2, with div345 behind div2 at N = 20, the top's wire loads between them and 100 fF on CLKOUT. It picks the band by bisection at VCTRL = VDDA/2, then VCTRL from two probes, and reads 40 cycles of one final run, which must land within 3% of 1.0 GHz. A missing edge, a band out of order or a frequency off target fails the run. One case takes about a minute of CPU:
+The chain duty run puts the drawn oscillator's extraction (Magic, capacitance only, with its fingers merged) in front of out_buffer and div2, with div345 behind div2 at N = 20, the top's wire loads between them and 100 fF on CLKOUT. It picks the band by bisection at VCTRL = VDDA/2, then VCTRL from two probes, and reads 40 cycles of one final run, which must land within 3% of 1.0 GHz. A missing edge, a band out of order or a frequency off target fails the run. One case takes about a minute of CPU:
 
     make duty-chain CORNER=ss TEMP=-40
     make duty-chain CORNER=ff RES=high CAP=high
 
-`VDD` moves the supply in the same way. The make target extracts the oscillator first and then runs `python3 -m esparl.blocks.duty_chain`. The table below is from the ring as drawn at commit efc32fc (`layout/vco.py`, Magic extraction) with the four-stage out_buffer (schematic). CLKOUT follows OUT, so the last duty column is what the buffer adds.
+`VDD` moves the supply in the same way. The make target builds the merged netlist first and then runs `python3 -m esparl.blocks.duty_chain`. The table below is from the sixth drawing of the oscillator (the ring with the 40 ps band switches and the lvt squaring inverter) and the four-stage out_buffer (schematic), all eight cases run at once on one machine. CLKOUT follows OUT, so the last duty column is what the buffer adds. There is no mismatch in these runs.
 
 | Case | Band | VCTRL (V) | f (GHz) | OUT duty (%) | CLKOUT duty (%) | CLKOUT - OUT | OUT rise / fall (ps) | CLKOUT rise (ps) | out_buffer power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.802 | 1.0011 | 54.36 | 54.92 | +0.56 | 138 / 133 | 83.1 | 0.515 |
-| ss | 1 | 0.886 | 1.0004 | 56.21 | 56.25 | +0.04 | 144 / 150 | 98.8 | 0.471 |
-| ff | 7 | 0.938 | 1.0014 | 52.44 | 53.08 | +0.65 | 128 / 111 | 69.2 | 0.562 |
-| ss, -40 C | 0 | 0.863 | 1.0007 | 52.25 | 52.66 | +0.41 | 150 / 130 | 108.6 | 0.459 |
-| ff, 125 C, 1.71 V | 7 | 0.851 | 1.0011 | 56.74 | 56.36 | -0.38 | 146 / 135 | 79.0 | 0.479 |
-| ss, 125 C, 1.89 V | 3 | 0.893 | 1.0005 | 56.76 | 57.01 | +0.25 | 146 / 155 | 87.5 | 0.580 |
-| ss, low R and C | 3 | 0.827 | 1.0014 | 56.23 | 56.26 | +0.03 | 146 / 151 | 98.8 | 0.472 |
-| ff, high R and C | 3 | 0.813 | 1.0007 | 52.99 | 53.81 | +0.82 | 137 / 121 | 69.2 | 0.561 |
+| tt | 3 | 0.931 | 1.0009 | 50.26 | 50.07 | -0.19 | 134 / 99 | 81.0 | 0.504 |
+| ss | 1 | 0.942 | 1.0010 | 50.51 | 49.35 | -1.15 | 164 / 117 | 96.1 | 0.460 |
+| ff | 6 | 0.910 | 1.0016 | 50.13 | 50.39 | +0.27 | 109 / 89 | 67.6 | 0.552 |
+| ss, -40 C | 0 | 0.879 | 1.0015 | 50.18 | 49.78 | -0.40 | 142 / 97 | 105.4 | 0.449 |
+| ff, 125 C, 1.71 V | 6 | 0.908 | 1.0013 | 50.00 | 49.21 | -0.79 | 144 / 109 | 77.2 | 0.470 |
+| ss, 125 C, 1.89 V | 2 | 1.016 | 1.0012 | 50.48 | 49.81 | -0.66 | 156 / 116 | 85.1 | 0.567 |
+| ss, low R and C | 2 | 0.854 | 1.0013 | 50.57 | 49.40 | -1.16 | 161 / 114 | 96.1 | 0.460 |
+| ff, high R and C | 3 | 0.940 | 1.0012 | 50.14 | 50.50 | +0.36 | 112 / 93 | 67.6 | 0.551 |
 
-OUT itself sits at 52.2 to 56.8%, so CLKOUT misses the stretch row's 47 to 53% at every case but ss and -40 C before any mismatch. That offset is the squaring inverter's and is treated in the vco section. With the three-stage buffer the same ring gave CLKOUT 45.0 to 47.6% (the inverse of OUT, moved by up to 3.4 points). The buffer adds more here than on its bench because OUT is far from 50% and its edges are 10 to 20 ps slower than the bench's.
+CLKOUT reads 49.21 to 50.50% at every corner and crossing, inside 48.5 to 51.5%, and OUT itself 50.00 to 50.57%. On the fifth drawing (commit efc32fc, the standard-threshold squaring inverter on R1's slow edge) the same run with the same buffer gave OUT 52.2 to 56.8% and CLKOUT 52.7 to 57.0%, and the three-stage buffer before it gave CLKOUT 45.0 to 47.6%. The duty under mismatch is not run yet.
 
 ### div2 and div345
 

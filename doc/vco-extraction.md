@@ -118,9 +118,11 @@ of the range is not at stake, and band 0 at the VSET high level where it is.
 
 The table is `python3 scripts/vco_duty.py` after `make extract`. OUT stays within 49.8 to 50.4%
 at the corners and crossings and 49.3% at the top of band 0 at ff, against 53.7 to 56.1% with the
-old squarer. CLKOUT does not: out_buffer adds up to 7.1 points at ss, where OUT's 20 to 80% edges
-at band 0 take about 150 ps rising and 105 ps falling (133 ps both ways with the old squarer), so the whole chain misses 48.5 to 51.5% at every ss case at 125 C. None of
-this includes mismatch.
+old squarer. The CLKOUT column was read with the three-stage out_buffer of that time, which adds
+up to 7.1 points at ss, where OUT's 20 to 80% edges at band 0 take about 150 ps rising and 105 ps
+falling (133 ps both ways with the old squarer). With the four-stage out_buffer the chain duty
+run reads CLKOUT at 49.2 to 50.5% near 1.0 GHz at every corner and crossing (out_buffer section
+of `doc/crossings.md`). None of this includes mismatch.
 
 ## Figures that come from the drawn oscillator
 

@@ -51,3 +51,6 @@ The squaring inverter is lvt, 2/1.03 um at L = 0.35/0.15 um. The starving PMOS w
 The figures of the drawing are in the duty table of the drawn oscillator's record
 (`doc/vco-extraction.md`). The squarer is no sharper than before, so its sensitivity to
 threshold mismatch stays to be read from the duty bench under mismatch.
+
+The whole chain with the four-stage out_buffer reads CLKOUT at 49.2 to 50.5% near 1.0 GHz at
+every corner and crossing (chain duty run, out_buffer section of `doc/crossings.md`).
