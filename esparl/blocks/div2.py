@@ -43,7 +43,7 @@ def circuit(frequency, netlist):
         "* block with its top-level wires and out_buffer's first stage beside it on CLK",
         "xdut clk out outb vddd 0 div2",
         "cw_clk clk 0 4f",
-        inverter("sibling", "sibling_out", "clk", "vload", 0.42, 0.84),
+        inverter("sibling", "sibling_out", "clk", "vload", 0.70, 1.27),
         "cw_out out 0 3f",
         "cw_outb outb 0 3f",
         "",
