@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work against the specification alone, by working
 concrete cases through it (R1 to R10). A second reading of the plan and the specification
 added cases C1 to C3, and a review of the first transistor loop after it landed added
-D1 to D10. Each row gives the failing case, how bad it is, what was changed,
+D1 to D10. A review of the calibrated loop with the drawn oscillator added E1 to E6, and
+a reading of the repair's plan added A1 to A5, of which A5 has its own row and the others are
+folded into the rows they amend. Each row gives the failing case, how bad it is, what was changed,
 and the run or test that now covers it. Rows marked *open* have no covering
 run yet and stand in ``signoff/pending``.
 
@@ -242,6 +244,51 @@ run yet and stand in ``signoff/pending``.
      - ``logic``: ``frequency_step_plus_20`` (LOCK drops 13 cycles after the step),
        ``frequency_step_count_rule`` (PHOK held high, 30 cycles), ``phok_three_misses``
        (holds) and ``phok_four_misses`` (drops).
+   * - E1
+     - Bit 1's 0.42 um band switch was 3.97 kOhm at ss and 125 C, an R·C of 79 ps against a
+       150 ps stage (bits 2 and 3 at 67 and 61 ps), so bits 1 to 3 were only partly switched
+       in. At ss bands 1 and 2 tied at the VSET high level, which the overlap figure scored as
+       99.9%, and at ss, 125 C and 1.89 V band 2 ran faster than band 1.
+     - serious
+     - Every switch is sized for an R·C of at most 40 ps at ss, 125 C and 1.71 V with its own
+       bit capacitor (36, 38, 38 and 38 ps from DC runs of Ron), bit 3 as two 1.5 um
+       instances out of the failing width bin, and bit 0 a full unit again. A 20 ps rule was
+       not taken, because the open switches' junctions pull band 0 at ss under 1.1 GHz. The
+       tuning bench prints ``band_step_pct`` for each pair of adjacent bands and refuses a
+       reversed pair in the overlap figure.
+     - ``tuning``: ``band_step_pct`` (least 3.66, 4.00 and 3.30% at tt, ss and ff, 3.15% over
+       the crossings), ``band_overlap_pct`` and ``range_high_ghz`` (band 0 at ss 1.168 GHz,
+       1.127 GHz at ss and -40 C) on the extracted oscillator; ``tests/test_tuning.py``; the
+       crossings, ss, 125 C and 1.89 V among them, in ``doc/crossings.md``.
+   * - E2
+     - With the drawn ring driving out_buffer and div2, CLKOUT read 46.3, 46.8 and 46.3% at
+       tt, ss and ff. The squaring inverter switched on R1's slow starved edge at a threshold
+       away from the ring's own, and out_buffer alone moved a 50% input to 48.2 to 52.3% over
+       the corners.
+     - moderate
+     - The squaring inverter is lvt at the ring inverters' lengths (2/0.35 and 1.03/0.15 um),
+       so it follows the ring's switching point, and the starving PMOS went from 56 to 68 um
+       to balance the ring's edges. out_buffer has four stages, so its NMOS and PMOS drift
+       over temperature cancels in pairs. Combining two ring phases and a two-stage squarer
+       were tried and spread wider (``doc/notes/vco-output-duty.md``).
+     - ``make duty-chain`` at every corner and crossing, extracted oscillator with the
+       schematic out_buffer and div2 near 1.0 GHz: OUT 50.00 to 50.57%, CLKOUT 49.21 to
+       50.50% (out_buffer section of ``doc/crossings.md``). The duty under mismatch is not
+       built (*open*).
+   * - E3
+     - The starving NMOS current carried 3.4e-10 A/rtHz at 10 kHz at ss, 125 C and VCTRL
+       0.95 V, mostly the flicker noise of the 4/0.3 um reference device ``xnb`` and then
+       ``xpc`` and ``xpb``, multiplied by the 1:7 mirror, worth 5 to 7 ps rms at 1.0 GHz
+       against 4 ps planned for the whole oscillator.
+     - moderate
+     - Not fixed (*open*). With L of about 1 um on the three reference devices the noise fell
+       2.2 dB, because the long NMOS reference no longer tracks the 0.3 um starving devices
+       and the current's slope against VCTRL rose by a third. Lowering the mirror ratio to
+       1:3.5 gave 5.6 dB with the VCTRL pole down to 64 MHz, and 1:2.3 gave 6.3 dB with
+       230 um of PMOS gate on PB. No attempt was adopted.
+     - ``scripts/vco_bias_noise.py`` (``.noise`` of the schematic oscillator at ss, 125 C and
+       1.71 V): 2.84e-10 A/rtHz at the lock point (VCTRL 0.730 V) and 3.36e-10 at 0.95 V;
+       ``doc/vco-bias-noise.md``, ``doc/notes/vco-bias-noise.md``.
    * - E4
      - A CTRL write during the trim, or a second loss of lock, could land the old window's
        ``done`` in the same cycle as the new search's first ``window_start``, because a start
