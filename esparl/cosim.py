@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 TOP = "esparl_ctrl"
+HOLD_CYCLES = 256
 
 
 def trim_code(trim_k, mid, side):
@@ -26,49 +27,67 @@ def sources():
     return files
 
 
-def runner(rundir, parameters=None):
-    """Builds (or reuses) the simulation in rundir/sim_build and returns the runner."""
+def paths():
+    for path in (str(ROOT), str(TB)):
+        if path not in sys.path:
+            sys.path.append(path)
+
+
+def build(build_dir, parameters=None):
+    """Compiles esparl_ctrl for Icarus into build_dir; every run of a bench can share it."""
+    from cocotb_tools.runner import get_runner
+
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    paths()
+    sim = get_runner("icarus")
+    sim.build(sources=sources(), hdl_toplevel=TOP, build_dir=build_dir,
+              timescale=("1ps", "1ps"), parameters=parameters or {}, always=True,
+              log_file=build_dir / "build.log")
+    if not (build_dir / "sim.vvp").is_file():
+        raise RuntimeError(f"the Icarus build left no sim.vvp in {build_dir}; see build.log")
+    return build_dir
+
+
+def simulate(rundir, module, env, testcase=None, parameters=None, build_dir=None):
+    """Runs one cocotb test module in rundir, on the build in build_dir or, without one, on
+    its own build in rundir/sim_build; returns the results file. Raises if the simulator
+    itself fails."""
     from cocotb_tools.runner import get_runner
 
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    for path in (str(ROOT), str(TB)):
-        if path not in sys.path:
-            sys.path.append(path)
+    if build_dir is None:
+        build_dir = build(rundir / "sim_build", parameters)
+    build_dir = Path(build_dir).resolve()
+    if not (build_dir / "sim.vvp").is_file():
+        raise RuntimeError(f"no Icarus build in {build_dir}")
+    paths()
     sim = get_runner("icarus")
-    sim.build(sources=sources(), hdl_toplevel=TOP, build_dir=rundir / "sim_build",
-              timescale=("1ps", "1ps"), parameters=parameters or {},
-              log_file=rundir / "build.log")
-    return sim
-
-
-def simulate(rundir, module, env, testcase=None, parameters=None):
-    """Runs one cocotb test module; returns the results file. Raises if the simulator
-    itself fails."""
-    rundir = Path(rundir).resolve()
-    sim = runner(rundir, parameters)
     try:
-        return sim.test(hdl_toplevel=TOP, test_module=module, testcase=testcase,
-                        build_dir=rundir / "sim_build", test_dir=rundir,
+        return sim.test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=module,
+                        testcase=testcase, build_dir=build_dir, test_dir=rundir,
                         extra_env=env, results_xml=str(rundir / "results.xml"),
                         log_file=rundir / "sim.log")
     except SystemExit as error:
         raise RuntimeError(f"the simulation in {rundir} failed ({error.code}); see sim.log") from None
 
 
-def run_lock(case, nsel, start_phase, rundir, cycles=1500):
+def run_lock(case, nsel, start_phase, rundir, cycles=1500, build_dir=None):
     """Start-up from reset release in enable mode with CTRL.nsel = nsel. Returns locked,
-    lock_us, band, icp, cal_fail and search_fail (band and icp as left at LOCK)."""
+    lock_us, band, icp, cal_fail and search_fail (band and icp as left at LOCK). A lock
+    counts only once LOCK has held for HOLD_CYCLES at the right count with cal_fail
+    clear, and lock_us is the time of its rising edge."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     given = rundir / "cosim_input.json"
     result = rundir / "cosim_result.json"
-    given.write_text(json.dumps({"case": case, "nsel": int(nsel),
-                                 "start_phase": float(start_phase), "cycles": int(cycles)}))
+    given.write_text(json.dumps({"case": case, "nsel": int(nsel), "start_phase": float(start_phase),
+                                 "cycles": int(cycles), "hold_cycles": HOLD_CYCLES}))
     if result.exists():
         result.unlink()
     simulate(rundir, "cosim_lock", {"ESPARL_COSIM_INPUT": str(given),
-                                    "ESPARL_COSIM_RESULT": str(result)})
+                                    "ESPARL_COSIM_RESULT": str(result)}, build_dir=build_dir)
     if not result.exists():
         raise RuntimeError(f"the lock run in {rundir} wrote no result; see sim.log")
     figures = json.loads(result.read_text())

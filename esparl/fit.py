@@ -9,8 +9,9 @@ import numpy as np
 from esparl.benches import block_bench, run_block
 from esparl.blocks import fd as fd_bench
 from esparl.blocks import pd as pd_bench
-from esparl.model import RATIOS, Filter, Loop
-from esparl.spice import SimulationError
+from esparl.blocks import vco as vco_bench
+from esparl.model import RATIOS, Converter, Filter, Loop
+from esparl.spice import SimulationError, read_raw
 
 F_REF = 50e6
 CODES = 32
@@ -27,13 +28,52 @@ def tuning_window(pd, lf):
     return (min(low, levels[0] - WINDOW_MARGIN), max(high, levels[2] + WINDOW_MARGIN))
 
 
+def converter_curves(waves, dc, vdda):
+    """UP and DN current against VCP at each code of the pd's DC sweep, each as a fraction of
+    its value at the middle of that code's window."""
+    vcp = np.asarray(waves["v(v-sweep)"] if "v(v-sweep)" in waves else waves["v(vcp_set)"], dtype=float)
+    codes = sorted(pd_bench.CODES.items(), key=lambda item: item[1])
+    up_scale, dn_scale = [], []
+    for label, _ in codes:
+        middle = 0.5 * sum(dc[label][0])
+        for source, scales in (("up", up_scale), ("dn", dn_scale)):
+            current = np.abs(np.asarray(waves[f"i(vo_{label}_{source})"], dtype=float))
+            if current.shape != vcp.shape:
+                raise SimulationError(f"the pd sweep's {label} {source} current has "
+                                      f"{current.size} points for {vcp.size} VCP values")
+            at_middle = float(np.interp(middle, vcp, current))
+            if not at_middle > 0:
+                raise SimulationError(f"the pd's {label} {source} current is zero mid-window")
+            scales.append((current / at_middle).tolist())
+    curves = {"vcp_v": vcp.tolist(), "codes": [code for _, code in codes],
+              "up_scale": up_scale, "dn_scale": dn_scale, "vdda_v": float(vdda)}
+    try:
+        Converter(curves)
+    except ValueError as error:
+        raise SimulationError(f"the pd sweep gives no usable converter curves: {error}") from None
+    return curves
+
+
 def pd_runs(bench):
     """The pd bench's window and mirror runs alone. Its charge sweep and ripple run take
-    more CPU than the model's whole budget leaves, and the model reads neither."""
+    more CPU than the model's whole budget leaves, and the model reads neither. The
+    converters' curves are read back from the window sweep's own output."""
     own = block_bench(bench, "pd")
     dc = pd_bench.dc_window(own, bench.corner.iref_ua)
+    curves = converter_curves(read_raw(own.rundir / "pd_dc.raw"), dc, bench.vdd)
     return {"vctrl_low_v": dc["mid"][0][0], "vctrl_high_v": dc["mid"][0][1],
-            "_up_dn_ratio": dc["mid"][3], "_mirror_settle_s": pd_bench.mirror_settling(own)}
+            "_up_dn_ratio": dc["mid"][3], "_mirror_settle_s": pd_bench.mirror_settling(own),
+            "_converter": curves}
+
+
+def vco_runs(bench, window):
+    """The vco bench's band table alone, over the window. Its enable-off runs are left out
+    because the model reads none of them."""
+    own = block_bench(bench, "vco")
+    low, high = window
+    volts = list(np.linspace(low, high, vco_bench.LEVELS))
+    table, _ = vco_bench.sweep_chains(own, volts, check_off=False)
+    return {"_table": table, "_cpu_seconds": dict(own.cpu_seconds)}
 
 
 def fd_runs(bench):
@@ -56,7 +96,7 @@ def run_blocks(bench, workers=2):
         results["pd"] = pd_runs(bench)
         results["loop_filter"] = run_block(bench, "loop_filter")
         window = tuning_window(results["pd"], results["loop_filter"])
-        results["vco"] = run_block(bench, "vco", window=window)
+        results["vco"] = vco_runs(bench, window)
 
     def converters():
         results["bias"] = run_block(bench, "bias")
@@ -137,6 +177,15 @@ def case_from(corner, figures, iref_ua, f_ref=F_REF):
     # mirror settling
     if not pd.get("_mirror_settle_s"):
         raise SimulationError("the pd bench gave no mirror settling time")
+
+    # converter output against VCP
+    if "_converter" not in pd:
+        raise SimulationError("the pd bench gave no DC sweep of its converters")
+    converter = pd["_converter"]
+    try:
+        Converter(converter)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
     # the slowest code sets one time constant for every step, from its 1% settling time
     settle = max(float(value) for value in pd["_mirror_settle_s"].values())
     tau = settle / math.log(100)
@@ -151,7 +200,7 @@ def case_from(corner, figures, iref_ua, f_ref=F_REF):
         "corner": corner, "f_ref": f_ref, "bands": bands, "filter": filt,
         "vset_levels": levels, "vset_ohms": source,
         "icp_up_a": up.tolist(), "icp_dn_a": down.tolist(), "fd_a": fd_current.tolist(),
-        "mirror_tau_s": tau,
+        "mirror_tau_s": tau, "converter": converter,
         "source": "fitted by esparl.fit from the pd, loop_filter, bias, fd and vco benches at "
                   f"{corner}" + (f"; stand-ins: {'; '.join(stand_ins)}" if stand_ins else ""),
     }
@@ -181,12 +230,19 @@ def lock_point(case, band, ratio):
     return float(np.interp(target, freqs[order], volts[order]))
 
 
-def loop_for(case, band, icp, ratio):
+def loop_for(case, band, icp, ratio, vcp=None):
+    """The continuous-time loop at one band and code, with the converters' current at vcp
+    when it is given."""
     volts, freqs = table(case, band)
-    current = 0.5 * (case["icp_up_a"][icp] + case["icp_dn_a"][icp])
+    up, down, fd = case["icp_up_a"][icp], case["icp_dn_a"][icp], case["fd_a"][icp]
+    if vcp is not None:
+        converter = Converter(case["converter"])
+        up *= converter.sourcing(icp, vcp)
+        down *= converter.sinking(icp, vcp)
+        fd *= 0.5 * (converter.sourcing(icp, vcp) + converter.sinking(icp, vcp))
+    current = 0.5 * (up + down)
     filt = Filter(**case["filter"])
-    return Loop(volts, freqs, ratio, current, current,
-                fd_ratio=case["fd_a"][icp] / current, filt=filt)
+    return Loop(volts, freqs, ratio, current, current, fd_ratio=fd / current, filt=filt)
 
 
 def count(case, band, ratio, volts, cycles=TRIM_CYCLES):

@@ -288,8 +288,69 @@ def behavioural_vcodiv(name, vctrl, frequency, ratio, sharpness=60, resistance=3
 
 RATIOS = {0: 12, 1: 16, 2: 20}
 CASE_KEYS = ("f_ref", "bands", "filter", "vset_levels", "vset_ohms", "icp_up_a", "icp_dn_a",
-             "fd_a", "mirror_tau_s")
+             "fd_a", "mirror_tau_s", "converter")
 MAX_INTERVAL = 2.5e-9
+CODES = 32
+
+
+class Converter:
+    """Output current of the converters against their output node, as a fraction of the
+    current at the middle of the window, from the pd's DC sweep at a few codes. Codes in
+    between are interpolated and codes outside take the nearest measured one.
+
+    Past the sweep each source falls linearly to zero at its own rail (UP at VDDA, DN at
+    VSS) and holds its end value towards the other rail, so no current can push a node
+    beyond the supply."""
+
+    def __init__(self, given):
+        try:
+            grid = np.asarray(given["vcp_v"], dtype=float)
+            codes = [int(code) for code in given["codes"]]
+            up = np.asarray(given["up_scale"], dtype=float)
+            down = np.asarray(given["dn_scale"], dtype=float)
+            self.vdda = float(given["vdda_v"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"the converter sweep is incomplete or garbled ({error})") from None
+        if grid.ndim != 1 or grid.size < 3 or np.any(np.diff(grid) <= 0):
+            raise ValueError("the converter sweep needs three or more rising VCP points")
+        if not 0 < grid[0] < grid[-1] < self.vdda:
+            raise ValueError(f"the converter sweep {grid[0]}..{grid[-1]} V must lie inside "
+                             f"0..{self.vdda} V")
+        if not codes or codes != sorted(set(codes)) or not 0 <= codes[0] <= codes[-1] < CODES:
+            raise ValueError(f"converter codes {codes} must rise inside 0..{CODES - 1}")
+        for name, scale in (("up_scale", up), ("dn_scale", down)):
+            if scale.shape != (len(codes), grid.size) or not np.all(np.isfinite(scale)):
+                raise ValueError(f"{name} needs one finite curve of {grid.size} points a code")
+            if np.any(scale < 0):
+                raise ValueError(f"{name} holds a negative scale")
+
+        # rails
+        self.grid = np.concatenate([[0.0], grid, [self.vdda]])
+        up = np.hstack([up[:, :1], up, np.zeros((len(codes), 1))])
+        down = np.hstack([np.zeros((len(codes), 1)), down, down[:, -1:]])
+
+        self.up, self.down = [], []
+        for code in range(CODES):
+            self.up.append(self.between(codes, up, code))
+            self.down.append(self.between(codes, down, code))
+
+    @staticmethod
+    def between(codes, curves, code):
+        if code <= codes[0]:
+            return curves[0]
+        if code >= codes[-1]:
+            return curves[-1]
+        upper = next(index for index, value in enumerate(codes) if value >= code)
+        if codes[upper] == code:
+            return curves[upper]
+        share = (code - codes[upper - 1]) / (codes[upper] - codes[upper - 1])
+        return curves[upper - 1] + share * (curves[upper] - curves[upper - 1])
+
+    def sourcing(self, code, volts):
+        return float(np.interp(volts, self.grid, self.up[code]))
+
+    def sinking(self, code, volts):
+        return float(np.interp(volts, self.grid, self.down[code]))
 
 
 class Network:
@@ -342,8 +403,7 @@ class Plant:
             self.tables[int(band)] = (volts, freqs)
         if sorted(self.tables) != list(range(16)):
             raise ValueError("the model case needs bands 0 to 15")
-        self.curves = {band: (volts.tolist(), freqs.tolist(), (np.diff(freqs) / np.diff(volts)).tolist(),
-                              0.05 * float(freqs.min()))
+        self.curves = {band: (volts.tolist(), freqs.tolist(), (np.diff(freqs) / np.diff(volts)).tolist())
                        for band, (volts, freqs) in self.tables.items()}
         self.levels = [float(v) for v in case["vset_levels"]]
         if len(self.levels) != 3:
@@ -357,6 +417,10 @@ class Plant:
         self.tau = float(case["mirror_tau_s"])
         if not self.tau > 0:
             raise ValueError("mirror_tau_s must be positive")
+        self.converter = Converter(case["converter"])
+        self.vdda = self.converter.vdda
+        if not 0 < self.levels[0] < self.levels[2] < self.vdda:
+            raise ValueError(f"the VSET levels {self.levels} lie outside the supply")
         filt = Filter(**{key: float(case["filter"][key]) for key in ("r1", "c1", "c2", "r3", "c3")})
         self.loop = Network(filt)
         self.forced = Network(filt, float(case["vset_ohms"]))
@@ -383,11 +447,16 @@ class Plant:
         return self.oscillator(self.band, self.vctrl) if self.enabled else 0.0
 
     def oscillator(self, band, volts):
-        """Tuning curve of the band, carried on linearly past its ends."""
-        table, freqs, slopes, floor = self.curves[band]
-        index = min(max(bisect.bisect_right(table, volts) - 1, 0), len(slopes) - 1)
-        value = freqs[index] + (volts - table[index]) * slopes[index]
-        return self.frequency_scale * max(value, floor)
+        """Tuning curve of the band, held at its end values past the table."""
+        table, freqs, slopes = self.curves[band]
+        if volts <= table[0]:
+            value = freqs[0]
+        elif volts >= table[-1]:
+            value = freqs[-1]
+        else:
+            index = bisect.bisect_right(table, volts) - 1
+            value = freqs[index] + (volts - table[index]) * slopes[index]
+        return self.frequency_scale * value
 
     @staticmethod
     def q_level(phase):
@@ -436,13 +505,20 @@ class Plant:
             q_level = (inside - 0.25) % 1.0 < 0.5
             up = i_level and q_level
             down = q_level and not self.refl
+            i_pd = i_fd = 0.0
             if en and loop_en:
                 decay = np.exp(-t / self.tau) - np.exp(-t_next / self.tau)
                 mean = target + (start_currents - target) * self.tau * decay / length
-                i_pd = mean[0] * up - mean[1] * down
-                i_fd = mean[2] * (self.pfd_up - self.pfd_dn) if gate_fd else 0.0
-            else:
-                i_pd = i_fd = 0.0
+                vcp, vc1 = self.state[0], self.state[1]
+                if up:
+                    i_pd += mean[0] * self.converter.sourcing(icp, vcp)
+                if down:
+                    i_pd -= mean[1] * self.converter.sinking(icp, vcp)
+                if gate_fd and self.pfd_up != self.pfd_dn:
+                    # the FD's own output is not swept, so it takes the pd's curves at C1
+                    i_fd = mean[2] * (self.pfd_up - self.pfd_dn)
+                    i_fd *= (self.converter.sourcing(icp, vc1) if i_fd > 0
+                             else self.converter.sinking(icp, vc1))
             inputs = np.array([i_pd, i_fd, level])
 
             new_state = network(self.state, inputs, length)
@@ -465,7 +541,9 @@ class Plant:
                 # an edge within a few femtoseconds of the boundary is on it
                 if boundary - self.phase < 1e-9:
                     self.phase = boundary
-            self.state = new_state
+            # The current is held over the interval at its starting value, so a node close to
+            # a rail can step past it by a few millivolts: clip it, as the junctions would.
+            self.state = np.clip(new_state, 0.0, self.vdda)
             t = t_next
 
             # edges at t

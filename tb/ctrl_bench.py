@@ -524,3 +524,53 @@ async def registers(dut):
     read = await harness.read(ADDR_STATUS)
     checks.expect("STATUS reads lock in the locked state", read & 0x71 == 0x61, f"{read:#x}")
     checks.finish()
+
+
+@cocotb.test()
+async def unreachable_target(dut):
+    checks = Checks("unreachable_target")
+    model = copy.deepcopy(fixed_case())
+    # every band scaled so that band 0 tops out at 0.8 GHz anywhere on its table
+    scale = 0.8e9 / max(model["bands"]["0"][1])
+    for band, (table, freqs) in model["bands"].items():
+        model["bands"][band] = [table, [f * scale for f in freqs]]
+    harness = Harness(dut, model, start_phase=0.3)
+    await harness.start()
+    await harness.write(ADDR_CTRL, ctrl_word(nsel=2))
+
+    # first search: band 0 trimmed, cal_fail, released with PHOK left to the model
+    released = await harness.until(lambda r: r["loop_en"], LOCK_CYCLES)
+    checks.expect("the loop is released after the first trim", released is not None)
+    status = await harness.status()
+    checks.expect("cal_fail set", status["cal_fail"], status)
+    checks.expect("search_fail clear after the first search", not status["search_fail"], status)
+    band = await harness.read(ADDR_BAND)
+    checks.expect("band 0 kept as the nearest", band == 0, band)
+    first = released["cycle"] if released else harness.cycle
+    reopened = await harness.until(lambda r: not r["loop_en"], ACQUIRE_TIMEOUT + 20)
+    checks.expect(f"acquire times out after {ACQUIRE_TIMEOUT} cycles into a search",
+                  reopened is not None and abs(reopened["cycle"] - first - ACQUIRE_TIMEOUT) <= 3,
+                  "never" if reopened is None else f"{reopened['cycle'] - first} cycles")
+
+    # second search ends in the failed state
+    released = await harness.until(lambda r: r["loop_en"], LOCK_CYCLES)
+    checks.expect("the loop is released after the second trim", released is not None)
+    await harness.cycles(ACQUIRE_TIMEOUT + 20)
+    status = await harness.status()
+    checks.expect("search_fail set after two failed searches", status["search_fail"], status)
+    checks.expect("the sequencer stops in the failed state", status["state"] == "failed", status)
+    checks.expect("LOCK never rose", not any(r["lock"] for r in harness.trace))
+
+    # the model stays inside what the circuit can do
+    vdda = model["converter"]["vdda_v"]
+    closed = [r for r in harness.trace if r["loop_en"]]
+    highest = max((r["vctrl"] for r in closed), default=None)
+    fastest = max((r["frequency"] for r in closed), default=None)
+    checks.expect("VCTRL stays inside the supply", highest is not None and 0 <= highest <= vdda,
+                  highest)
+    checks.expect("the oscillator stays at or under band 0's top",
+                  fastest is not None and fastest <= 0.8e9 * (1 + 1e-9), fastest)
+    phoks = "".join(str(r["phok"]) for r in closed)
+    checks.figures = {"vctrl_max_v": highest, "frequency_max_hz": fastest,
+                      "longest_phok_run": max(len(run) for run in phoks.split("0"))}
+    checks.finish()

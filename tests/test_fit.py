@@ -5,9 +5,18 @@ import pytest
 
 from esparl import fit
 from esparl.model import Filter, Loop
-from esparl.spice import SimulationError
+from esparl.spice import SimulationError, Waves
 
 VOLTS = [0.6, 0.75, 0.9, 1.05, 1.2]
+SWEEP = [0.2 + 0.1 * k for k in range(16)]
+
+
+def converter():
+    """Flat from 0.2 to 1.5 V; UP droops to 0.6 at 1.7 V, DN to 0.9 at 0.2 V."""
+    up = [1.0] * 14 + [0.8, 0.6]
+    down = [0.9] + [1.0] * 15
+    return {"vcp_v": SWEEP, "codes": [3, 11, 23], "up_scale": [up] * 3,
+            "dn_scale": [down] * 3, "vdda_v": 1.8}
 
 
 def figures(**extra):
@@ -17,7 +26,8 @@ def figures(**extra):
              for band in range(16)}
     result = {
         "pd": {"vctrl_low_v": 0.5, "vctrl_high_v": 1.3, "_up_dn_ratio": 1.02,
-               "_mirror_settle_s": {0: 100e-9, 11: 300e-9, 31: 200e-9}},
+               "_mirror_settle_s": {0: 100e-9, 11: 300e-9, 31: 200e-9},
+               "_converter": converter()},
         "loop_filter": {"_filter": {"r1": 20e3, "c1": 32e-12, "c2": 0.9e-12, "r3": 18e3, "c3": 0.2e-12,
                                     "r_source": 600.0},
                         "_levels": {"low": 0.675, "mid": 0.9, "high": 1.125}, "_vset_ohms": 450.0,
@@ -85,6 +95,12 @@ def test_garbled_figures_fail():
         fit.case_from("tt", figures(pd___mirror_settle_s=None), 20.0)
     with pytest.raises(SimulationError):
         fit.case_from("tt", figures(loop_filter___levels={"low": 0.9, "mid": 0.675, "high": 1.125}), 20.0)
+    with pytest.raises(SimulationError):
+        fit.case_from("tt", figures(pd___converter=None), 20.0)
+    garbled = converter()
+    garbled["dn_scale"] = garbled["dn_scale"][:2]
+    with pytest.raises(SimulationError):
+        fit.case_from("tt", figures(pd___converter=garbled), 20.0)
 
 
 def test_count_and_lock_point():
@@ -129,3 +145,56 @@ def test_bench_figures_at_the_lock_point():
     loop.fd_ratio = 0.98 * 2
     assert result["fll_pm_deg"] == pytest.approx(loop.margins(volts, frequency_detector=True)[1], abs=1e-6)
     assert result["fll_pm_deg"] < result["pm_deg"] - 10
+
+
+def sweep_waves(up_amps, down_amps):
+    vcp = np.linspace(0.2, 1.7, 301)
+    waves = Waves({"v(v-sweep)": vcp})
+    for label in ("low", "mid", "high"):
+        # the probes read UP negative and DN positive into the held VCP source
+        waves[f"i(vo_{label}_up)"] = -up_amps(vcp)
+        waves[f"i(vo_{label}_dn)"] = down_amps(vcp)
+    return vcp, waves
+
+
+def test_converter_curves_from_the_pd_sweep():
+    # UP 20 uA falling linearly from 1.5 V to 10 uA at 1.7 V; DN 20 uA with 1% a volt of slope
+    vcp, waves = sweep_waves(lambda v: 20e-6 * np.where(v > 1.5, 1 - 2.5 * (v - 1.5), 1.0),
+                             lambda v: 20e-6 * (1 + 0.01 * (v - 0.8)))
+    dc = {label: ((0.3, 1.3),) for label in ("low", "mid", "high")}
+    curves = fit.converter_curves(waves, dc, 1.8)
+    assert curves["codes"] == [3, 11, 23]
+    assert curves["vdda_v"] == 1.8
+    up, down = np.array(curves["up_scale"][1]), np.array(curves["dn_scale"][1])
+    # each curve is 1 at the middle of its window (0.8 V)
+    assert np.interp(0.8, vcp, up) == pytest.approx(1.0)
+    assert np.interp(0.8, vcp, down) == pytest.approx(1.0)
+    assert np.interp(1.7, vcp, up) == pytest.approx(0.5)
+    assert np.interp(1.7, vcp, down) == pytest.approx(1.009)
+    assert np.interp(0.2, vcp, down) == pytest.approx(0.994)
+
+
+def test_converter_curves_refuse_a_broken_sweep():
+    vcp, waves = sweep_waves(lambda v: 20e-6 * np.ones_like(v), lambda v: 20e-6 * np.ones_like(v))
+    dc = {label: ((0.3, 1.3),) for label in ("low", "mid", "high")}
+    dead = Waves(waves)
+    dead["i(vo_mid_dn)"] = np.zeros_like(vcp)
+    with pytest.raises(SimulationError):
+        fit.converter_curves(dead, dc, 1.8)
+    short = Waves(waves)
+    del short["i(vo_high_up)"]
+    with pytest.raises(SimulationError):
+        fit.converter_curves(short, dc, 1.8)
+    with pytest.raises(SimulationError):
+        fit.converter_curves(waves, dc, 1.6)
+
+
+def test_loop_takes_the_converter_current_at_the_lock_point():
+    case, _ = fit.case_from("tt", figures(), 20.0)
+    # code 10: 22 uA mean with UP 1.02 times DN; at 1.7 V UP falls to 0.6 and DN stays at 1.0
+    middle = fit.loop_for(case, 1, 10, 20, vcp=0.9)
+    top = fit.loop_for(case, 1, 10, 20, vcp=1.7)
+    assert middle.icp_up == pytest.approx(22e-6)
+    assert top.icp_up == pytest.approx(22e-6 * (0.6 * 1.02 + 1.0) / 2.02)
+    assert top.fd_ratio * top.icp_up == pytest.approx(0.8 * middle.fd_ratio * middle.icp_up)
+    assert fit.loop_for(case, 1, 10, 20).icp_up == pytest.approx(22e-6)

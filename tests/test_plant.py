@@ -4,9 +4,17 @@ import time
 import numpy as np
 import pytest
 
-from esparl.model import Filter, Loop, Plant
+from esparl.model import Converter, Filter, Loop, Plant
 
 VOLTS = [0.6, 0.75, 0.9, 1.05, 1.2]
+SWEEP = [0.2 + 0.1 * k for k in range(16)]
+
+
+def converter(up=None, down=None, codes=(3, 11, 23), vdda=1.8):
+    """A pd sweep from 0.2 to 1.7 V, flat unless curves are given (one per code)."""
+    flat = [[1.0] * len(SWEEP) for _ in codes]
+    return {"vcp_v": SWEEP, "codes": list(codes), "up_scale": up or flat,
+            "dn_scale": down or flat, "vdda_v": vdda}
 
 
 def case(kvco=300e6, centre=1.0e9, step=0.05, fd_sign=1.0):
@@ -23,7 +31,7 @@ def case(kvco=300e6, centre=1.0e9, step=0.05, fd_sign=1.0):
         "icp_up_a": [unit * (code + 1) for code in range(32)],
         "icp_dn_a": [unit * (code + 1) for code in range(32)],
         "fd_a": [fd_sign * 2 * unit * (code + 1) for code in range(32)],
-        "mirror_tau_s": 60e-9, "source": "test",
+        "mirror_tau_s": 60e-9, "converter": converter(), "source": "test",
     }
 
 
@@ -171,3 +179,93 @@ def test_phase_step_matches_the_interval_model():
         errors.append(((plant.phase % 1.0) - 0.5) * 20 / plant.oscillator(0, plant.vctrl))
         plant.step(1, 0, 10, 2, 0, 1)
     assert np.array(errors[1:]) * 1e9 == pytest.approx(reference["phase_error"] * 1e9, abs=0.02)
+
+
+def test_converter_falls_to_zero_at_its_own_rail():
+    flat = Converter(converter())
+    # UP is sourced from VDDA: it falls from the sweep's last point (1.7 V) to 0 at 1.8 V
+    assert flat.sourcing(11, 0.9) == 1.0
+    assert flat.sourcing(11, 1.75) == pytest.approx(0.5)
+    assert flat.sourcing(11, 1.8) == 0.0
+    assert flat.sourcing(11, 2.0) == 0.0
+    assert flat.sourcing(11, 0.05) == 1.0
+    # DN sinks to VSS: it falls from 0.2 V to 0 at 0 V and holds towards VDDA
+    assert flat.sinking(11, 0.15) == pytest.approx(0.75)
+    assert flat.sinking(11, 0.0) == 0.0
+    assert flat.sinking(11, -0.1) == 0.0
+    assert flat.sinking(11, 1.79) == 1.0
+
+
+def test_converter_reads_its_curves_and_codes_between():
+    drooping = [[1.0] * 13 + [0.9, 0.6, 0.2] for _ in range(3)]
+    levels = [[0.8] * 16, [1.0] * 16, [1.4] * 16]
+    measured = Converter(converter(up=drooping, down=levels))
+    assert measured.sourcing(11, 1.6) == pytest.approx(0.6)
+    assert measured.sourcing(11, 1.65) == pytest.approx(0.4)
+    assert measured.sourcing(11, 1.75) == pytest.approx(0.1)
+    # codes 3, 11, 23 measured; 7 and 17 lie half way, the ends take the nearest curve
+    assert measured.sinking(7, 0.9) == pytest.approx(0.9)
+    assert measured.sinking(17, 0.9) == pytest.approx(1.2)
+    assert measured.sinking(0, 0.9) == pytest.approx(0.8)
+    assert measured.sinking(31, 0.9) == pytest.approx(1.4)
+    assert measured.sinking(23, 0.1) == pytest.approx(0.7)
+
+
+def test_garbled_converter_sweeps_fail():
+    for broken in (converter(up=[[1.0] * 15] * 3),
+                   converter(down=[[1.0] * 15 + [-0.1]] * 3),
+                   converter(codes=(11, 3, 23)),
+                   converter(codes=(3, 11, 32)),
+                   converter(vdda=1.7),
+                   converter(up=[[1.0] * 15 + [float("nan")]] * 3)):
+        with pytest.raises(ValueError):
+            Converter(broken)
+    missing = converter()
+    del missing["vdda_v"]
+    with pytest.raises(ValueError):
+        Converter(missing)
+    no_sweep = case()
+    del no_sweep["converter"]
+    with pytest.raises(ValueError):
+        Plant(no_sweep)
+
+
+def test_tuning_curve_holds_its_ends():
+    plant = Plant(case())
+    # band 2 is 0.9 GHz at 0.9 V with 300 MHz/V over 0.6 to 1.2 V
+    assert plant.oscillator(2, 1.05) == pytest.approx(0.945e9)
+    assert plant.oscillator(2, 1.2) == pytest.approx(0.99e9)
+    assert plant.oscillator(2, 1.7) == pytest.approx(0.99e9)
+    assert plant.oscillator(2, 0.2) == pytest.approx(0.81e9)
+    assert plant.oscillator(2, -0.3) == pytest.approx(0.81e9)
+
+
+def closed_run(model, band, cycles, vctrl=0.9):
+    plant = Plant(model, start_phase=0.3, vctrl=vctrl)
+    trace = []
+    for _ in range(cycles):
+        _, phok = plant.step(1, band, 10, 2, 0, 1)
+        trace.append((plant.vctrl, plant.frequency, phok, plant.state.copy()))
+    return plant, trace
+
+
+@pytest.mark.parametrize("band, limit", [(0, 1.7), (15, 0.2)])
+def test_unreachable_target_rails_the_filter(band, limit):
+    # Band 0 tops out 10% under 1.0 GHz, or band 15 bottoms out 10% over it: the FD drives
+    # the filter to the rail on the target's side, where that converter runs out of room.
+    model = case(kvco=300e6, centre=0.81e9 if band == 0 else 4.76e9)
+    plant, trace = closed_run(model, band, 600)
+    states = np.array([state for *_, state in trace])
+    assert states.min() >= 0.0 and states.max() <= 1.8
+    frequencies = np.array([f for _, f, _, _ in trace])
+    assert np.all(np.abs(frequencies / 1.0e9 - 1) > 0.05)
+    final = plant.vctrl
+    if band == 0:
+        assert limit < final <= 1.8
+        assert plant.frequency == pytest.approx(0.9e9)
+    else:
+        assert 0.0 <= final < limit
+        assert plant.frequency == pytest.approx(1.1e9)
+    # PHOK comes and goes as the phase slips, never in a run of 64
+    runs = "".join(str(phok) for _, _, phok, _ in trace).split("0")
+    assert max(len(run) for run in runs) < 64

@@ -79,8 +79,10 @@ def closed_loop(rundir, case_path):
     rundir = Path(rundir)
     records_dir = rundir / "cases"
     shutil.rmtree(records_dir, ignore_errors=True)
+    build_dir = cosim.build(rundir / "sim_build")
     results = cosim.simulate(rundir, BENCH_MODULE, {"ESPARL_BENCH_CASE": str(case_path),
-                                                    "ESPARL_BENCH_DIR": str(records_dir)})
+                                                    "ESPARL_BENCH_DIR": str(records_dir)},
+                             build_dir=build_dir)
     outcome = results_of(results)
     failures, records = tally(outcome, records_dir)
     return len(outcome), failures, records

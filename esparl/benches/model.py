@@ -5,7 +5,7 @@ import resource
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from esparl import fit
+from esparl import cosim, fit
 from esparl.cosim import run_lock
 from esparl.model import RATIOS, T_REF
 from esparl.spice import SimulationError
@@ -15,16 +15,16 @@ WORKERS = 4
 CYCLES = 1500
 
 
-def lock_case(case, nsel, phase, rundir):
+def lock_case(case, nsel, phase, rundir, build_dir):
     Path(rundir).mkdir(parents=True, exist_ok=True)
-    return run_lock(case, nsel, phase, rundir, cycles=CYCLES)
+    return run_lock(case, nsel, phase, rundir, cycles=CYCLES, build_dir=build_dir)
 
 
 def loop_figures(case, nsel, band, icp):
     """Bandwidth, margin and frequency-loop margin of the model at the lock point."""
     ratio = RATIOS[nsel]
     volts = fit.lock_point(case, band, ratio)
-    loop = fit.loop_for(case, band, icp, ratio)
+    loop = fit.loop_for(case, band, icp, ratio, vcp=volts)
     _, margin, bandwidth = loop.margins(volts)
     _, fll_margin, _ = loop.margins(volts, frequency_detector=True)
     return {"bw_mhz": bandwidth / 1e6, "pm_deg": margin, "fll_pm_deg": fll_margin}
@@ -36,11 +36,13 @@ def run(bench):
     for item in stand_ins:
         print(f"note: model fit stand-in: {item}")
 
-    # every N and start phase at once, one folder each
+    # one Icarus build, then every N and start phase at once, one folder each
+    build_dir = cosim.build(Path(bench.rundir) / "cosim" / "sim_build")
     jobs = [(nsel, index / PHASES) for nsel in sorted(RATIOS) for index in range(PHASES)]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(lock_case, case, nsel, phase,
-                               str(Path(bench.rundir) / "cosim" / f"n{RATIOS[nsel]}_p{index}"))
+                               str(Path(bench.rundir) / "cosim" / f"n{RATIOS[nsel]}_p{index}"),
+                               str(build_dir))
                    for index, (nsel, phase) in enumerate(jobs)]
         results = [future.result() for future in futures]
 
@@ -51,13 +53,14 @@ def run(bench):
     for (nsel, phase), result in zip(jobs, results):
         tag = f"N = {RATIOS[nsel]}, start phase {phase:.3f}"
         if not result.get("locked") or result.get("lock_us") is None:
-            failed.append(f"{tag}: no lock in {CYCLES} cycles ({CYCLES * T_REF * 1e6:.0f} us), "
+            failed.append(f"{tag}: no lock held {cosim.HOLD_CYCLES} cycles within {CYCLES} cycles "
+                          f"({CYCLES * T_REF * 1e6:.0f} us) of the enable ({result.get('refused')}), "
                           f"cal_fail {result.get('cal_fail')}, search_fail {result.get('search_fail')}")
             continue
         loop = loop_figures(case, nsel, result["band"], result["icp"])
         print(f"note: {tag}: band {result['band']}, ICP {result['icp']}, lock {result['lock_us']:.2f} us, "
               f"-3 dB {loop['bw_mhz']:.2f} MHz, margin {loop['pm_deg']:.1f} deg, "
-              f"FD on {loop['fll_pm_deg']:.1f} deg, cal_fail {result['cal_fail']}")
+              f"FD on {loop['fll_pm_deg']:.1f} deg, LOCK rises {result['lock_rises']}")
         for name, value in loop.items():
             figures[name].append(value)
         figures["lock_us"].append(float(result["lock_us"]))
