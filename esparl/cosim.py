@@ -1,6 +1,7 @@
 """esparl_ctrl in Icarus under cocotb, closed around the loop model."""
 
 import json
+import shutil
 import sys
 from pathlib import Path
 
@@ -73,24 +74,35 @@ def simulate(rundir, module, env, testcase=None, parameters=None, build_dir=None
         raise RuntimeError(f"the simulation in {rundir} failed ({error.code}); see sim.log") from None
 
 
-def run_lock(case, nsel, start_phase, rundir, cycles=1500, build_dir=None):
-    """Start-up from reset release in enable mode with CTRL.nsel = nsel. Returns locked,
+def run_locks(case, starts, rundir, cycles=1500, build_dir=None):
+    """Start-ups from reset release in enable mode, one cocotb test each in a single Icarus
+    session, for every (nsel, start phase) in starts. Returns one dict a start with locked,
     lock_us, band, icp, cal_fail and search_fail (band and icp as left at LOCK). A lock
     counts only once LOCK has held for HOLD_CYCLES at the right count with cal_fail
     clear, and lock_us is the time of its rising edge."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     given = rundir / "cosim_input.json"
-    result = rundir / "cosim_result.json"
-    given.write_text(json.dumps({"case": case, "nsel": int(nsel), "start_phase": float(start_phase),
-                                 "cycles": int(cycles), "hold_cycles": HOLD_CYCLES}))
-    if result.exists():
-        result.unlink()
+    results = rundir / "cosim_results"
+    shutil.rmtree(results, ignore_errors=True)
+    results.mkdir()
+    starts = [{"nsel": int(nsel), "start_phase": float(phase)} for nsel, phase in starts]
+    given.write_text(json.dumps({"case": case, "starts": starts, "cycles": int(cycles),
+                                 "hold_cycles": HOLD_CYCLES}))
     simulate(rundir, "cosim_lock", {"ESPARL_COSIM_INPUT": str(given),
-                                    "ESPARL_COSIM_RESULT": str(result)}, build_dir=build_dir)
-    if not result.exists():
-        raise RuntimeError(f"the lock run in {rundir} wrote no result; see sim.log")
-    figures = json.loads(result.read_text())
-    if figures.pop("unknown_cycles"):
-        raise RuntimeError(f"esparl_ctrl drove unknown outputs in {rundir}")
+                                    "ESPARL_COSIM_RESULT": str(results)}, build_dir=build_dir)
+    figures = []
+    for index in range(len(starts)):
+        path = results / f"start{index}.json"
+        if not path.is_file():
+            raise RuntimeError(f"start {index} of the lock runs in {rundir} wrote no result; see sim.log")
+        result = json.loads(path.read_text())
+        if result.pop("unknown_cycles"):
+            raise RuntimeError(f"esparl_ctrl drove unknown outputs in start {index} in {rundir}")
+        figures.append(result)
     return figures
+
+
+def run_lock(case, nsel, start_phase, rundir, cycles=1500, build_dir=None):
+    """One start-up of run_locks."""
+    return run_locks(case, [(nsel, start_phase)], rundir, cycles, build_dir)[0]

@@ -40,30 +40,41 @@ async def held_lock(harness, limit, hold):
     return None, rises, f"no LOCK that held {hold} cycles" if rises else "LOCK never rose"
 
 
-@cocotb.test()
-async def lock_from_reset(dut):
+def lock_test(index, start, given):
+    async def lock_from_reset(dut):
+        harness = Harness(dut, given["case"], start_phase=start["start_phase"])
+        await harness.start()
+        await harness.write(ADDR_CTRL, ctrl_word(nsel=start["nsel"]))
+        record, rises, reason = await held_lock(harness, given["cycles"], given["hold_cycles"])
+        status = await harness.read(ADDR_STATUS)
+        cal_fail = status >> 2 & 1
+        if record is not None and cal_fail:
+            record, reason = None, "LOCK held with cal_fail set"
+        last = record or harness.trace[-1]
+        result = {
+            "locked": int(record is not None),
+            "lock_us": harness.microseconds_since_release(record) if record else None,
+            "band": last["band"],
+            "icp": last["icp"],
+            "cal_fail": cal_fail,
+            "search_fail": status >> 3 & 1,
+            "lock_rises": rises,
+            "refused": reason,
+            "vctrl_max_v": max(r["vctrl"] for r in harness.trace),
+            "unknown_cycles": harness.unknown_cycles,
+        }
+        path = os.path.join(os.environ["ESPARL_COSIM_RESULT"], f"start{index}.json")
+        with open(path, "w") as handle:
+            json.dump(result, handle)
+
+    lock_from_reset.__name__ = lock_from_reset.__qualname__ = f"lock_start{index}"
+    return lock_from_reset
+
+
+# Every start of the input gets its own test, so each begins from a fresh reset, clock and
+# plant, while the session pays for the simulator and Python start-up once.
+if "ESPARL_COSIM_INPUT" in os.environ:
     with open(os.environ["ESPARL_COSIM_INPUT"]) as handle:
-        given = json.load(handle)
-    harness = Harness(dut, given["case"], start_phase=given["start_phase"])
-    await harness.start()
-    await harness.write(ADDR_CTRL, ctrl_word(nsel=given["nsel"]))
-    record, rises, reason = await held_lock(harness, given["cycles"], given["hold_cycles"])
-    status = await harness.read(ADDR_STATUS)
-    cal_fail = status >> 2 & 1
-    if record is not None and cal_fail:
-        record, reason = None, "LOCK held with cal_fail set"
-    last = record or harness.trace[-1]
-    result = {
-        "locked": int(record is not None),
-        "lock_us": harness.microseconds_since_release(record) if record else None,
-        "band": last["band"],
-        "icp": last["icp"],
-        "cal_fail": cal_fail,
-        "search_fail": status >> 3 & 1,
-        "lock_rises": rises,
-        "refused": reason,
-        "vctrl_max_v": max(r["vctrl"] for r in harness.trace),
-        "unknown_cycles": harness.unknown_cycles,
-    }
-    with open(os.environ["ESPARL_COSIM_RESULT"], "w") as handle:
-        json.dump(result, handle)
+        GIVEN = json.load(handle)
+    for number, entry in enumerate(GIVEN["starts"]):
+        globals()[f"lock_start{number}"] = cocotb.test()(lock_test(number, entry, GIVEN))

@@ -6,7 +6,6 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from esparl import cosim, fit
-from esparl.cosim import run_lock
 from esparl.model import RATIOS, T_REF
 from esparl.spice import SimulationError
 
@@ -15,9 +14,8 @@ WORKERS = 4
 CYCLES = 1500
 
 
-def lock_case(case, nsel, phase, rundir, build_dir):
-    Path(rundir).mkdir(parents=True, exist_ok=True)
-    return run_lock(case, nsel, phase, rundir, cycles=CYCLES, build_dir=build_dir)
+def lock_cases(case, starts, rundir, build_dir):
+    return cosim.run_locks(case, starts, rundir, cycles=CYCLES, build_dir=build_dir)
 
 
 def loop_figures(case, nsel, band, icp):
@@ -36,15 +34,20 @@ def run(bench):
     for item in stand_ins:
         print(f"note: model fit stand-in: {item}")
 
-    # one Icarus build, then every N and start phase at once, one folder each
+    # One Icarus build, then the starts in one session a worker. A session costs about
+    # 1.7 CPU seconds to start, against about 0.8 s for a start-up in it (tt).
     build_dir = cosim.build(Path(bench.rundir) / "cosim" / "sim_build")
     jobs = [(nsel, index / PHASES) for nsel in sorted(RATIOS) for index in range(PHASES)]
+    groups = [list(range(worker, len(jobs), WORKERS)) for worker in range(WORKERS)]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(lock_case, case, nsel, phase,
-                               str(Path(bench.rundir) / "cosim" / f"n{RATIOS[nsel]}_p{index}"),
+        futures = [pool.submit(lock_cases, case, [jobs[index] for index in group],
+                               str(Path(bench.rundir) / "cosim" / f"session{worker}"),
                                str(build_dir))
-                   for index, (nsel, phase) in enumerate(jobs)]
-        results = [future.result() for future in futures]
+                   for worker, group in enumerate(groups)]
+        results = [None] * len(jobs)
+        for group, future in zip(groups, futures):
+            for index, result in zip(group, future.result()):
+                results[index] = result
 
     print("note: bw_mhz, pm_deg, fll_pm_deg and lock_us come from the fitted model, "
           "closed around esparl_ctrl for lock_us; pm_deg includes half a reference period of delay")
