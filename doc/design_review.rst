@@ -307,6 +307,24 @@ run yet and stand in ``signoff/pending``.
        failed (265, 233 and 58 counts against 38.2, and no relock within 20 us after either
        trim write), and on the fixed RTL they read 39, 38 and 38. All 42 cases relock in
        11.98 to 12.80 us (``doc/notes/logic-stale-window-count.md``).
+   * - E5
+     - With every band scaled so that band 0 tops out at 0.8 GHz, the controller set cal_fail,
+       kept band 0 and released, and the model then locked at 1.0 GHz with VCTRL at 2.13 V:
+       its filter nodes had no rail, its converters were ideal at any VCTRL and its tuning
+       curves ran on linearly past their tables. The model bench also took the first LOCK
+       edge as the lock time without checking that LOCK held.
+     - serious
+     - The converters' currents follow the pd DC sweep that the model bench runs (codes 3,
+       11 and 23, scaled to 1 at the window's middle) and fall to zero at their own rail; the
+       three filter nodes are held between the rails; each tuning curve holds its end value
+       past its table. ``lock_us`` counts a LOCK only once it has held 256 cycles with every
+       window at 64 +/- 1 and cal_fail clear. The FD converter has no sweep of its own and
+       takes the pd's curves at C1 (``doc/notes/model-supply-rails.md``).
+     - ``logic``: ``unreachable_target`` (PHOK left to the model) ends in search_fail with
+       LOCK never rising and VCTRL at most 1.799 V; the model before the repair locked at
+       15.7 us with cal_fail set. ``model``: the rows at tt, ss and ff unchanged but for one
+       step of the bandwidth grid at ss. ``tests/test_plant.py``, ``tests/test_fit.py``,
+       ``tests/test_cosim.py``.
    * - E6
      - Copies of the controller with the locked count tolerance widened from 64 ± 1 to ± 6,
        or with LOCK asserted after 16 consecutive PHOK instead of 64, failed no case. The
