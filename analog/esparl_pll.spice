@@ -13,9 +13,7 @@ xref REF Q REFI REFL REFCLK VDDD VSS ref_buffer
 
 * detectors into the filter
 xpd I Q REFL LOOP_EN IPD VCP VDDA VDDD VSS pd
-xfd REFI IB Q LOOP_EN IFD PHOK VC1_FD VDDA VDDD VSS fd
-* Zero-volt probe on the FD current, read by the loop bench for the FD charge figure.
-vprobe_fd VC1_FD VC1 dc 0
+xfd REFI IB Q LOOP_EN IFD PHOK VC1 VDDA VDDD VSS fd
 xlf VCP VC1 VCTRL VSET0 VSET1 VDDA VSS loop_filter
 
 * oscillator and output

@@ -188,3 +188,25 @@ def test_worst_between_refuses_a_span_outside_the_sweep_or_reversed():
         loop_filter.worst_between(SWEEP, leak, 1.0, 0.7)
     with pytest.raises(MeasureError):
         loop_filter.worst_between(SWEEP[::-1], leak, 0.7, 1.0)
+
+
+# resistors
+
+def test_resistances_of_known_currents_in_either_order():
+    # 50 mV across 10 kohm and 40 kohm
+    assert loop_filter.resistances(5e-6, 1.25e-6) == pytest.approx((10e3, 40e3))
+    assert loop_filter.resistances(1.25e-6, 5e-6) == pytest.approx((40e3, 10e3))
+
+
+@pytest.mark.parametrize("currents", [(0.0, 1e-6), (1e-6, -1e-6), (float("nan"), 1e-6)])
+def test_resistances_refuse_a_port_that_carries_nothing(currents):
+    with pytest.raises(MeasureError):
+        loop_filter.resistances(*currents)
+
+
+def test_resistor_copy_steps_vcp_alone():
+    lines = loop_filter.resistor_copy("rs")
+    sources = {line.split()[0]: float(line.split()[3]) for line in lines if line.startswith(("vcp", "vc1", "vct"))}
+    assert sources["vcp_rs"] - sources["vc1_rs"] == pytest.approx(loop_filter.R_STEP)
+    assert sources["vc1_rs"] == sources["vct_rs"]
+    assert any(line.startswith("xlf_rs ") for line in lines)

@@ -4,8 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from esparl.benches import band_for
 from esparl.blocks import vco
 from esparl.measure import MeasureError
+from esparl.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -179,3 +181,90 @@ def test_staircase_holds_each_level():
     assert pairs[0] == (0.0, 0.6)
     assert pairs[-1][1] == pytest.approx(1.2)
     assert [value for _, value in pairs] == sorted(value for _, value in pairs)
+
+
+# band search
+
+SPAN = list(np.linspace(0.285, 1.465, 5))
+
+
+def measured_table():
+    rows = np.loadtxt(CASES / "vco_band_table_tt.csv", delimiter=",", comments="#", skiprows=3)
+    return {int(row[0]): (SPAN, list(row[1:] * 1e9)) for row in rows}
+
+
+def search(table, targets):
+    """The bands that find_bands would run, in order, with the table standing in for ngspice."""
+    known, order = {}, []
+    for target in targets:
+        while (band := vco.next_band(known, target)) is not None:
+            order.append(band)
+            known[band] = table[band]
+    return known, order
+
+
+def test_band_search_of_the_measured_table():
+    # 1.0 GHz sits between bands 3 and 4 at the middle level; band 3 meets it nearest the middle
+    known, order = search(measured_table(), [1.0e9])
+    assert order == [2, 3, 4]
+    assert band_for(known, 1.0e9, (SPAN[0], SPAN[-1]))[0] == 3
+
+
+@pytest.mark.parametrize("scale", [0.7, 1.0, 1.5])
+def test_band_search_picks_what_the_whole_table_picks(scale):
+    table = {band: (volts, [freq * scale for freq in freqs]) for band, (volts, freqs) in measured_table().items()}
+    targets = [0.6e9, 0.8e9, 1.0e9]
+    known, order = search(table, targets)
+    assert len(order) == len(set(order)) <= 8
+    window = (SPAN[0], SPAN[-1])
+    assert [band_for(known, t, window) for t in targets] == [band_for(table, t, window) for t in targets]
+
+
+def test_band_search_ignores_the_order_of_the_table():
+    table = measured_table()
+    known = {band: table[band] for band in (4, 2)}
+    backwards = {band: table[band] for band in (2, 4)}
+    assert vco.next_band(known, 1.0e9) == vco.next_band(backwards, 1.0e9) == 3
+
+
+def test_band_search_stops_at_either_end():
+    table = measured_table()
+    known, order = search(table, [2.0e9])
+    assert order[-1] == 0 and vco.next_band(known, 2.0e9) is None
+    with pytest.raises(SimulationError):
+        band_for(known, 2.0e9, (SPAN[0], SPAN[-1]))
+    known, order = search(table, [0.3e9])
+    assert order[-1] == 15 and band_for(known, 0.3e9, (SPAN[0], SPAN[-1]))[0] == 15
+
+
+def test_band_search_refuses_bands_out_of_order_or_garbled():
+    table = measured_table()
+    swapped = {2: table[5], 5: table[2]}
+    with pytest.raises(MeasureError):
+        vco.next_band(swapped, 1.0e9)
+    broken = {2: (SPAN, [np.nan] * 5)}
+    with pytest.raises(MeasureError):
+        vco.next_band(broken, 1.0e9)
+
+
+def test_band_period_follows_the_chains():
+    table = measured_table()
+    assert vco.band_period({}, 4) == pytest.approx(vco.FIRST_PERIOD * vco.CHAIN_PERIODS[1])
+    assert vco.band_period({2: table[2]}, 3) == pytest.approx(vco.PERIOD_MARGIN / 0.77506e9)
+    # band 6 sized from band 4's longest period, a band and a half longer again
+    guess = vco.band_period({4: table[4]}, 6)
+    assert vco.PERIOD_MARGIN / 0.56236e9 < guess < 1.3 * vco.PERIOD_MARGIN / 0.56236e9
+
+
+def test_find_bands_runs_only_the_search(monkeypatch):
+    table = measured_table()
+    calls = []
+
+    def simulated(bench, band, volts, period=vco.FIRST_PERIOD, check_off=True):
+        calls.append((band, check_off))
+        return table[band][1], [1e-3] * len(volts)
+
+    monkeypatch.setattr(vco, "simulate_band", simulated)
+    found, powers = vco.find_bands(None, SPAN, [1.0e9])
+    assert calls == [(2, False), (3, False), (4, False)]
+    assert sorted(found) == sorted(powers) == [2, 3, 4]

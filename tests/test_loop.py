@@ -169,3 +169,62 @@ def test_a_carried_on_deck_holds_loop_en_and_every_node():
     assert "vloop LOOP_EN 0 {vdd}" in text
     assert text.rstrip().endswith(".ic v(xpll.xbeh.ph)=-0.01")
     assert "v(xpll.vctrl)=0.9" not in text
+
+
+TOP_TEXT = """.subckt esparl_pll VDDA VSS
+xpd I Q REFL LOOP_EN IPD VCP VDDA VDDD VSS pd
+xfd REFI IB Q LOOP_EN IFD PHOK VC1 VDDA VDDD VSS fd
+xlf VCP VC1 VCTRL VSET0 VSET1 VDDA VSS loop_filter
+.ends esparl_pll
+"""
+
+
+def test_bench_top_probes_the_fd_current():
+    lines = loop.bench_top(TOP_TEXT).splitlines()
+    fd = lines.index("xfd REFI IB Q LOOP_EN IFD PHOK VC1_FD VDDA VDDD VSS fd")
+    assert lines[fd + 1] == "vprobe_fd VC1_FD VC1 dc 0"
+    assert sum(line.startswith("vprobe_fd") for line in lines) == 1
+
+
+def test_the_product_top_has_no_probe_and_the_bench_tops_have_one():
+    assert "vprobe_fd" not in loop.TOP.read_text()
+    assert "vprobe_fd VC1_FD VC1 dc 0" in loop.bench_top()
+    assert "vprobe_fd VC1_FD VC1 dc 0" in loop.settle_top()
+
+
+@pytest.mark.parametrize("text", [TOP_TEXT.replace("PHOK VC1 VDDA", "PHOK VCP VDDA"),
+                                  TOP_TEXT.replace("xfd ", "* xfd "),
+                                  TOP_TEXT + "xfd REFI IB Q LOOP_EN IFD PHOK VC1 VDDA VDDD VSS fd\n"])
+def test_bench_top_refuses_a_top_without_one_fd_on_vc1(text):
+    with pytest.raises(SimulationError):
+        loop.bench_top(text)
+
+
+def test_next_fall_keeps_the_phase_of_the_prerun():
+    # last I fall 8 ns before the hand-off at 1.0 GHz: the next at 12 ns, then every 20 ns
+    assert loop.next_fall(92e-9, 100e-9, 1e9, 1e9, 27.5e-9) == pytest.approx(32e-9)
+    assert loop.next_fall(92e-9, 100e-9, 1e9, 1e9, 5e-9) == pytest.approx(12e-9)
+    # from 1.01 GHz retuned to 1.0 GHz, the 12.12 cycles left take 12.12 ns
+    left = 20 - 8e-9 * 1.01e9
+    assert loop.next_fall(92e-9, 100e-9, 1.01e9, 1e9, 0.0) == pytest.approx(left * 1e-9)
+
+
+def test_next_fall_refuses_a_prerun_without_a_fall_ahead():
+    with pytest.raises(SimulationError):
+        loop.next_fall(101e-9, 100e-9, 1e9, 1e9, 0.0)
+    with pytest.raises(SimulationError):
+        loop.next_fall(70e-9, 100e-9, 1e9, 1e9, 0.0)
+
+
+def test_a_transistor_run_carries_its_ring_and_raises_loop_en():
+    text = "vvdda VDDA 0 1.8\n"
+    waves = Waves({"time": np.array([0.0, 1e-9]), "v(xpll.vco)": np.array([0.0, 1.2]),
+                   "v(xpll.vc1)": np.array([0.8, 0.8])})
+    lines = loop.carried_state(waves, text, "v(xpll.vco)")
+    assert ".ic v(xpll.vco)=1.2" in lines
+    with pytest.raises(SimulationError):
+        loop.carried_state(waves, text)
+    deck = loop.deck(2, 4, 0.9, 3e-9, 20e-9, state=lines)
+    assert "vloop LOOP_EN 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})" in deck
+    assert "v(xpll.vctrl)=0.9" not in deck and ".ic v(xpll.xvco.r1)=0" not in deck
+    assert "vprobe_fd VC1_FD VC1 dc 0" in deck

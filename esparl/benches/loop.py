@@ -29,6 +29,13 @@ MODEL_START = "late2"
 CHECK_LATE = 1e-9
 PRERUN = 100e-9
 FREE_RUNNING = 50e-9
+# The transistor prerun's REF is low over its last 5 ns, so the check's own REF carries on
+# from a low level at the hand-off. The check reads the tuned rate from 5 ns after the
+# hand-off, and REF is late to an I fall at least 27.5 ns after it: a REF edge of the new
+# timing and 12 oscillator cycles come before LOOP_EN.
+CHECK_PRERUN_REF = 5e-9
+CHECK_SETTLE = 5e-9
+CHECK_FIRST_FALL = 27.5e-9
 TAIL_CYCLES = 10
 DRIFT = 2e-12
 MODEL_CYCLES = 700
@@ -86,10 +93,30 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
-def settle_top():
-    """The top netlist with the oscillator and dividers replaced by the fitted model."""
+def bench_top(text=None):
+    """The bench's own copy of the top, with a zero-volt probe between fd and VC1 for the FD
+    charge figure."""
     lines = []
-    for line in TOP.read_text().splitlines():
+    found = 0
+    for line in (TOP.read_text() if text is None else text).splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xfd":
+            if len(words) != 12 or words[7].upper() != "VC1":
+                raise SimulationError(f"the top's fd instance does not drive VC1 on its seventh pin: {line}")
+            words[7] = "VC1_FD"
+            lines += [" ".join(words), "vprobe_fd VC1_FD VC1 dc 0"]
+            found += 1
+            continue
+        lines.append(line)
+    if found != 1:
+        raise SimulationError(f"the top holds {found} fd instances, not one")
+    return "\n".join(lines) + "\n"
+
+
+def settle_top():
+    """The bench's top with the oscillator and dividers replaced by the fitted model."""
+    lines = []
+    for line in bench_top().splitlines():
         word = line.split()[0].lower() if line.split() else ""
         if word in BEHAVIOURAL:
             continue
@@ -103,12 +130,12 @@ def settle_top():
 
 def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None, state=None):
     """Bench around the top: supplies, IREF, REF through 50 ohm, static codes. A run that
-    carries on from an earlier one has LOOP_EN high throughout and takes every node from
-    `state` (.ic lines) instead of the preset control voltage."""
+    carries on from an earlier one takes every node from `state` (.ic lines) instead of the
+    preset control voltage; LOOP_EN is high throughout where `loop_enable` is None."""
     vdd = "{vdd}"
     lines = []
     if behavioural is None:
-        lines.append(f".include {TOP}")
+        lines.append(bench_top())
         top = "esparl_pll"
     else:
         lines.append(behavioural)
@@ -125,7 +152,7 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None, state=
         # point; their gate nodes carry several pF and would otherwise take some 300 ns to settle.
         f"ven EN 0 {vdd}",
         f"vloop LOOP_EN 0 pwl(0 0 {loop_enable:.6g} 0 {loop_enable + 100e-12:.6g} {vdd})"
-        if state is None else f"vloop LOOP_EN 0 {vdd}",
+        if loop_enable is not None else f"vloop LOOP_EN 0 {vdd}",
     ]
     codes = {"BAND": bits(band, 4), "ICP": bits(icp_code, 5), "NSEL": bits(NSEL, 2), "VSET": [0, 0]}
     pins = []
@@ -235,16 +262,15 @@ def schedule(ref_to_refi, target, late):
 
 
 def prepare(bench):
-    """Block runs whose figures the loop reads: the pd window, the tuning curves, the filter.
-    The bands run in four chains at once, each sized from its first guess, since the prepared
-    table gates every settling run."""
+    """Block runs whose figures the loop reads: the pd window, the tuning curve of the one
+    band that the loop runs in, and the filter's elements."""
     oscillator = block_bench(bench, "vco")
     with ThreadPoolExecutor(max_workers=2) as pool:
         window = pool.submit(lambda: pd.dc_window(bench, bench.corner.iref_ua)["mid"][0])
-        lf = pool.submit(run_block, bench, "loop_filter")
+        lf = pool.submit(run_block, bench, "loop_filter", elements_only=True)
         window, lf = window.result(), lf.result()
     volts_window = list(np.linspace(window[0], window[1], vco_block.LEVELS))
-    table, _ = vco_block.sweep_chains(oscillator, volts_window, check_off=False)
+    table, _ = vco_block.find_bands(oscillator, volts_window, [RATIO * F_REF])
 
     band, vctrl = band_for(table, RATIO * F_REF, window)
     volts, freqs = (np.asarray(x, dtype=float) for x in table[band])
@@ -267,7 +293,7 @@ def prepare(bench):
     cpu = sum(oscillator.cpu_seconds.values()) + sum(lf["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"]
     return {"band": band, "vctrl": vctrl, "code": code, "model": model, "table": (volts, freqs),
             "kvco": kvco_at(table, band, vctrl), "crossover": crossover, "margin": margin,
-            "bandwidth": bandwidth, "cpu": cpu}
+            "bandwidth": bandwidth, "cpu": cpu, "bands_run": sorted(table)}
 
 
 def plan(model, vctrl, late):
@@ -341,20 +367,21 @@ def handoff_time(delay, enable, ref_to_refi, predicted, cycle):
     return float(refi_edges(delay, ref_to_refi, enable, cycle) - predicted[cycle] - HANDOFF_BEFORE_FALL)
 
 
-def carried_state(waves, text):
+def carried_state(waves, text, oscillator="v(xpll.xbeh.ph)"):
     """.ic lines for every node of a run's last point, bar the nodes that the bench's own
     sources drive and the devices' internal body nodes (m.INSTANCE...#body), which the
     operating point of the next run solves from the rest. The kit's flip-flops name their
     own storage nodes with a '#' too (a_27_47#); those are carried, or the operating point
-    could set a detector's flip-flop the other way."""
+    could set a detector's flip-flop the other way. The oscillator's node must be among
+    them."""
     driven = set(re.findall(r"^v\S*\s+(\S+)\s+0\s", text.lower(), re.M))
     lines = []
     for vector, values in waves.items():
         if not vector.startswith("v(") or vector.startswith("v(m.") or vector[2:-1] in driven:
             continue
         lines.append(f".ic {vector}={values[-1]:.9g}")
-    if not any(line.startswith(".ic v(xpll.xbeh.ph)=") for line in lines):
-        raise SimulationError("the acquisition run kept no oscillator phase to carry on from")
+    if not any(line.startswith(f".ic {oscillator}=") for line in lines):
+        raise SimulationError(f"the run kept no {oscillator} to carry on from")
     return lines
 
 
@@ -447,38 +474,58 @@ def settle(bench, name, setup, behavioural, late, cycles):
 
 
 def transistor_run(bench, name, setup, late, cycles):
-    """The loop on transistors alone from REF `late`, after a free-running prerun that tunes
-    VCTRL to 1.0 GHz."""
+    """The loop on transistors alone from REF `late`. A free-running prerun tunes VCTRL to
+    1.0 GHz, and the run carries on from the prerun's last point with REF retimed and
+    LOOP_EN raised 10 ns ahead of the I fall that REF is late to."""
     band, code, vctrl, kvco = setup["band"], setup["code"], setup["vctrl"], setup["kvco"]
-    waves = bench.run(f"{name}_prerun", deck(band, code, vctrl, 10e-9, 1.0), tran(PRERUN, TRANSISTOR_STEP),
-                      saves(False))
+    text = deck(band, code, vctrl, CHECK_PRERUN_REF, 1.0)
+    prerun = bench.run(f"{name}_prerun", text, tran(PRERUN, TRANSISTOR_STEP), ["all"])
     level = bench.vdd / 2
-    frequency = measure.frequency(waves["time"], waves["v(xpll.vco)"], level, after=FREE_RUNNING)
-    error = frequency - RATIO * F_REF
-    ref_to_refi, target = alignment(bench, waves, late)
-    if abs(error) > TUNE_TOLERANCE * RATIO * F_REF:
+    aim = RATIO * F_REF
+    frequency = measure.frequency(prerun["time"], prerun["v(xpll.vco)"], level, after=FREE_RUNNING)
+    ref_to_refi, last_fall = alignment(bench, prerun, late)
+    state = carried_state(prerun, text, "v(xpll.vco)")
+    rate = frequency
+    if abs(frequency - aim) > TUNE_TOLERANCE * aim:
         # The tuning table is interpolated between points 0.3 V apart and can be 0.5% off,
-        # so VCTRL moves by the error over Kvco. The ring starts at time zero, so its edges
-        # scale with the period, and the REF timing follows them without a second prerun.
-        vctrl -= error / kvco
-        target *= frequency / (RATIO * F_REF)
+        # so the filter nodes move by the error over Kvco at the hand-off.
+        vctrl -= (frequency - aim) / kvco
+        filter_nodes = tuple(f".ic v(xpll.{node})=" for node in ("vctrl", "vc1", "vcp"))
+        state = [line for line in state if not line.startswith(filter_nodes)]
+        state += [f"{node}{vctrl:.5f}" for node in filter_nodes]
+        rate = aim
+    target = next_fall(last_fall, float(prerun["time"][-1]), frequency, rate, CHECK_FIRST_FALL)
     delay, enable = schedule(ref_to_refi, target, late)
     stop = enable + cycles * T_REF
-    waves = bench.run(name, deck(band, code, vctrl, delay, enable), tran(stop, TRANSISTOR_STEP), saves(False),
-                      timeout=4 * 3600)
+    waves = bench.run(name, deck(band, code, vctrl, delay, enable, state=state), tran(stop, TRANSISTOR_STEP),
+                      saves(False), timeout=4 * 3600)
     run = Run(waves, bench.vdd, enable, False)
-    edges = measure.crossings(run.time, waves["v(xpll.vco)"], level, "rise", FREE_RUNNING)
+    edges = measure.crossings(run.time, waves["v(xpll.vco)"], level, "rise", CHECK_SETTLE)
     edges = edges[edges <= enable]
     if edges.size < 10:
         raise SimulationError(f"{name}: too few oscillator edges before LOOP_EN")
     tuned = (edges.size - 1) / (edges[-1] - edges[0])
-    if abs(tuned / (RATIO * F_REF) - 1) > CHECK_TOLERANCE:
+    if abs(tuned / aim - 1) > CHECK_TOLERANCE:
         raise SimulationError(f"{name}: the oscillator runs free at {tuned / 1e9:.5f} GHz before LOOP_EN, "
                               f"over {CHECK_TOLERANCE:.1%} off 1 GHz")
     run.enable = enable
     run.vctrl = vctrl
     run.tuning = (frequency, tuned)
     return run
+
+
+def next_fall(last_fall, handoff, frequency, rate, earliest):
+    """The first I fall at least `earliest` after a hand-off, in the carried-on run's time.
+    The prerun's last I fall came at `last_fall` with the oscillator at `frequency`; from
+    the hand-off it runs at `rate`."""
+    if not (last_fall < handoff and frequency > 0 and rate > 0):
+        raise SimulationError("the prerun gives no I fall ahead of its hand-off")
+    left = (last_fall + RATIO / frequency - handoff) * frequency
+    if left <= 0:
+        raise SimulationError("the prerun missed an I fall ahead of its hand-off")
+    first = left / rate
+    period = RATIO / rate
+    return first + period * max(0, int(np.ceil((earliest - first) / period)))
 
 
 def check_chain(bench, setup):
@@ -547,7 +594,7 @@ def run(bench, mode=None):
     print(f"note: band {setup['band']}, VCTRL {setup['vctrl']:.4f} V, ICP code {setup['code']}, "
           f"Kvco {setup['kvco'] / 1e6:.1f} MHz/V, model crossover {setup['crossover'] / 1e6:.2f} MHz, "
           f"margin {setup['margin']:.1f} deg, -3 dB {setup['bandwidth'] / 1e6:.2f} MHz, "
-          f"preparation CPU {setup['cpu']:.0f} s")
+          f"preparation CPU {setup['cpu']:.0f} s, bands run {setup['bands_run']}")
 
     def planned(starts):
         plans = {name: plan(model, setup["vctrl"], late) for name, late in starts.items()}
@@ -622,5 +669,12 @@ def run(bench, mode=None):
                     for path in sorted((Path(bench.rundir) / "pd_mismatch").rglob("*.log"))]
     print(f"note: pd mismatch seeds: {len(mismatch_cpu)} runs, ngspice analysis {sum(mismatch_cpu):.0f} s, "
           f"mean offset {np.mean(mismatch['_offsets_s']) * 1e12:+.1f} ps")
+    parts = {"preparation": setup["cpu"],
+             "settling starts": sum(value for key, value in bench.cpu_seconds.items() if key.startswith("settle")),
+             "transistor check": sum(value for key, value in bench.cpu_seconds.items()
+                                     if key.startswith(("check", "full"))),
+             "seeds": sum(mismatch["_cpu_seconds"].values())}
+    print("note: ngspice CPU by part: " + ", ".join(f"{key} {value:.0f} s" for key, value in parts.items())
+          + f", all {sum(parts.values()):.0f} s")
     write_record(bench, main, what, setup, compared, runs)
     return figures

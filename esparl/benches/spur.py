@@ -18,7 +18,7 @@ def run(bench):
     # in series, because the vco bench spans the window that the pd bench measures
     detector = run_block(bench, "pd", settling=False)
     window = (detector["vctrl_low_v"], detector["vctrl_high_v"])
-    oscillator = run_block(bench, "vco", window=window)
+    oscillator = run_block(bench, "vco", window=window, targets=[ratio * F_REF for ratio in sorted(RATIOS)])
 
     ripple = detector["_ripple_v"]
     table = oscillator["_table"]
@@ -30,6 +30,7 @@ def run(bench):
         figures["spur_kvco_mhz_per_v"].append(kvco / 1e6)
         print(f"note: N {ratio}: band {band}, VCTRL {vctrl:.3f} V, Kvco {kvco / 1e6:.0f} MHz/V")
     figures["spur_ripple_uv"] = ripple * 1e6
-    cpu = sum(sum(result["_cpu_seconds"].values()) for result in (detector, oscillator))
-    print(f"note: ngspice CPU {cpu:.0f} s")
+    cpu = {name: sum(result["_cpu_seconds"].values()) for name, result in (("pd", detector), ("vco", oscillator))}
+    print(f"note: vco bands run {sorted(table)}")
+    print(f"note: ngspice CPU {sum(cpu.values()):.0f} s (pd {cpu['pd']:.0f} s, vco {cpu['vco']:.0f} s)")
     return figures

@@ -86,6 +86,43 @@ def vco_ramp_circuit():
     return "\n".join(lines)
 
 
+def resistor_copy(tag):
+    """A copy with VSET = 0 and VCP a small step above VC1 and VCTRL, whose sources on VC1
+    and VCTRL sink what flows through R1 and R3."""
+    lines = [f"vdd_{tag} vdd_{tag} 0 {{vdd}}"]
+    lines += vset_drive(tag, 0)
+    lines += [f"vcp_{tag} {tag}_cp 0 {0.9 + R_STEP}", f"vc1_{tag} {tag}_c1 0 0.9", f"vct_{tag} {tag}_ct 0 0.9",
+              f"xlf_{tag} {tag}_cp {tag}_c1 {tag}_ct {tag}_s0 {tag}_s1 vdd_{tag} 0 loop_filter"]
+    return lines
+
+
+def resistances(current_c1, current_ct):
+    """R1 and R3 from the currents that the VC1 and VCTRL sources sink at the step."""
+    currents = np.array([current_c1, current_ct], dtype=float)
+    if not (np.all(np.isfinite(currents)) and np.all(currents > 0)):
+        raise measure.MeasureError("no current from VCP into VC1 or VCTRL")
+    r1, r3 = R_STEP / currents
+    return float(r1), float(r3)
+
+
+def elements(bench):
+    """R1, C1, C2, R3 and C3 alone, for a bench that reads nothing else: one ramp of the
+    copy loaded by the oscillator and one operating point of the resistor copy."""
+    lines = [DRIVER, "vdrive vdd_drive 0 {vdd}", "vvco vdd_vco 0 {vdd}"] + ramp_copy("cv") + vco_load("cv", "cv_ct")
+    ramp = bench.run("loop_filter_elements", "\n".join(lines), f"tran 20p {RAMP_WINDOW[1] * 1e9:g}n 0 20p",
+                     ["i(vc1_cv)", "i(vcp_cv)", "i(vct_cv)"])
+    start, low, stop, high = RAMP
+    slope = (high - low) / (stop - start)
+    c1, c2, c3 = (ramp_capacitance(ramp["time"], ramp[f"i({port}_cv)"], RAMP_WINDOW, slope)
+                  for port in ("vc1", "vcp", "vct"))
+
+    lines = [DRIVER, "vdrive vdd_drive 0 {vdd}"] + resistor_copy("rs")
+    op = bench.run("loop_filter_resistors", "\n".join(lines), "op", ["i(vc1_rs)", "i(vct_rs)"],
+                   options="gmin=1e-15")
+    r1, r3 = resistances(op["i(vc1_rs)"][0], op["i(vct_rs)"][0])
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
+
+
 def dc_circuit():
     lines = [DRIVER, "vdrive vdd_drive 0 {vdd}", "vsweep sweep 0 0.9"]
 
@@ -96,10 +133,7 @@ def dc_circuit():
               "xlf_lk sweep lk_c1 lk_ct lk_s0 lk_s1 vdd_lk 0 loop_filter"]
 
     # resistors from a small difference between VCP and the other two ports
-    lines += ["vdd_rs vdd_rs 0 {vdd}"]
-    lines += vset_drive("rs", 0)
-    lines += [f"vcp_rs rs_cp 0 {0.9 + R_STEP}", "vc1_rs rs_c1 0 0.9", "vct_rs rs_ct 0 0.9",
-              "xlf_rs rs_cp rs_c1 rs_ct rs_s0 rs_s1 vdd_rs 0 loop_filter"]
+    lines += resistor_copy("rs")
 
     lines += level_copies()
     return "\n".join(lines)
@@ -215,6 +249,9 @@ def worst_between(volts, values, low, high):
 
 
 def run(bench, **given):
+    if given.get("elements_only"):
+        return {"_filter": elements(bench)}
+
     # 20 ps gives about 50 points a cycle of the loading oscillator
     tran = bench.run(
         "loop_filter_tran", tran_circuit(), f"tran 20p {STOP * 1e9:g}n 0 20p",
@@ -248,10 +285,7 @@ def run(bench, **given):
     middle = int(np.argmin(np.abs(dc["v(sweep)"] - 0.9)))
 
     # resistors: the sources on VC1 and VCTRL sink what flows from VCP
-    r1 = R_STEP / dc["i(vc1_rs)"][middle]
-    r3 = R_STEP / dc["i(vct_rs)"][middle]
-    if not (r1 > 0 and r3 > 0):
-        raise measure.MeasureError("no current from VCP into VC1 or VCTRL")
+    r1, r3 = resistances(dc["i(vc1_rs)"][middle], dc["i(vct_rs)"][middle])
 
     levels, sources = read_levels({name: dc[name][middle] for name in level_saves()})
     source = max(sources.values())

@@ -25,6 +25,10 @@ NOMINAL_HZ = 1.0e9
 RETRIES = 3
 # first period guesses of four band chains run at once, in FIRST_PERIOD (slower chains longer)
 CHAIN_PERIODS = (1.0, 1.5, 2.2, 3.0)
+# The period at the middle level grows about linearly with the band code, because the bank's
+# capacitance does: 0.731 ns plus 0.119 ns a code in the extracted oscillator's table at tt
+# (loop preparation, window 0.285 to 1.465 V). Only the first guess of a band search uses it.
+MIDDLE_PERIOD = (0.731e-9, 0.119e-9)
 
 
 def level_times(period, count=LEVELS):
@@ -228,6 +232,82 @@ def sweep_chains(bench, volts, check_off=True):
     return table, powers
 
 
+def at_middle(volts, freqs):
+    """Frequency of one band at the middle of its control span."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 2 or volts.shape != freqs.shape or not np.all(np.isfinite(freqs)):
+        raise measure.MeasureError("a band needs two or more finite points")
+    return float(np.interp(0.5 * (volts[0] + volts[-1]), volts, freqs))
+
+
+def next_band(table, target):
+    """The band to run next in a search for the band that meets `target` nearest the middle
+    of the span, or None once the table holds it. Bands slow down as the code rises, so
+    that band is one of the pair whose middle frequencies straddle the target, or an end
+    band. The next guess comes from the period at the middle, which is about linear in the
+    code."""
+    middle = {band: at_middle(*curve) for band, curve in table.items()}
+    faster = [band for band, freq in middle.items() if freq >= target]
+    slower = [band for band, freq in middle.items() if freq < target]
+    low = max(faster, default=None)
+    high = min(slower, default=None)
+    if low is not None and high is not None and low > high:
+        raise measure.MeasureError(f"band {high} runs slower than band {low} at the middle of the span")
+    if high == 0 or low == BANDS - 1 or (low is not None and high is not None and high == low + 1):
+        return None
+
+    first = 0 if low is None else low + 1
+    last = BANDS - 1 if high is None else high - 1
+    known = sorted(middle, key=lambda band: abs(1 / middle[band] - 1 / target))[:2]
+    if len(known) == 2:
+        (a, b) = known
+        slope = (1 / middle[b] - 1 / middle[a]) / (b - a)
+        base = (a, 1 / middle[a])
+    elif len(known) == 1:
+        (a,) = known
+        offset, per_code = MIDDLE_PERIOD
+        # the table's own scale, with the slope in proportion
+        slope = per_code * (1 / middle[a]) / (offset + per_code * a)
+        base = (a, 1 / middle[a])
+    else:
+        slope = MIDDLE_PERIOD[1]
+        base = (0, MIDDLE_PERIOD[0])
+    if slope > 0:
+        estimate = base[0] + (1 / target - base[1]) / slope
+    else:
+        estimate = first if low is not None else last
+    return int(np.clip(round(estimate), first, last))
+
+
+def band_period(table, band):
+    """Period guess of one search run, by the rule that the chains follow: from the band
+    before when it has run, from the chain's own first guess at the start of a chain, else
+    from the nearest band that has run, scaled by the linear middle period."""
+    size = BANDS // len(CHAIN_PERIODS)
+    if band - 1 in table:
+        return PERIOD_MARGIN / min(table[band - 1][1])
+    if band % size == 0 or not table:
+        return FIRST_PERIOD * CHAIN_PERIODS[band // size]
+    nearest = min(table, key=lambda known: abs(known - band))
+    offset, per_code = MIDDLE_PERIOD
+    scale = (offset + per_code * (band - 1)) / (offset + per_code * nearest)
+    return PERIOD_MARGIN * scale / min(table[nearest][1])
+
+
+def find_bands(bench, volts, targets, check_off=False):
+    """Bands searched one run at a time until each target's band (as band_for picks it from
+    the whole table) and its neighbour across the target have run; the table and powers of
+    sweep_bands for the bands that ran."""
+    table, powers = {}, {}
+    for target in targets:
+        while (band := next_band(table, target)) is not None:
+            bands, band_powers = sweep_bands(bench, [band], volts, band_period(table, band), check_off)
+            table.update(bands)
+            powers.update(band_powers)
+    return table, powers
+
+
 def disabled_current(bench, band, volts):
     """Supply current with EN held low, from an operating point."""
     waves = bench.run(f"vco_off{band:02d}", circuit(band, volts, bench.netlist, enable=False),
@@ -243,6 +323,11 @@ def run(bench, **given):
     if not low < high:
         raise measure.MeasureError(f"control window {low}..{high} is empty")
     volts = list(np.linspace(low, high, LEVELS))
+    # a bench that reads only the bands at a few lock points searches for them alone, with
+    # no check of the disabled ring
+    if given.get("targets"):
+        table, powers = find_bands(bench, volts, given["targets"], given.get("check_off", False))
+        return {"vco_bands_run": len(table), "_table": table, "_powers": powers}
     table, powers = sweep_chains(bench, volts)
     off = [disabled_current(bench, band, [high]) for band in (0, BANDS - 1)]
 
