@@ -228,3 +228,18 @@ def test_a_transistor_run_carries_its_ring_and_raises_loop_en():
     assert "vloop LOOP_EN 0 pwl(0 0 2e-08 0 2.01e-08 {vdd})" in deck
     assert "v(xpll.vctrl)=0.9" not in deck and ".ic v(xpll.xvco.r1)=0" not in deck
     assert "vprobe_fd VC1_FD VC1 dc 0" in deck
+
+
+def test_retuning_moves_the_whole_filter_level_and_nothing_else():
+    state = [".ic v(xpll.vctrl)=0.81334", ".ic v(xpll.vc1)=0.81334", ".ic v(xpll.vcp)=0.81334",
+             ".ic v(xpll.vc1_fd)=0.81334", ".ic v(xpll.xlf.xr1.rb)=0.81334", ".ic v(xpll.xlf.xr3.rb)=0.81334",
+             ".ic v(xpll.xlf.tap_m)=0.9", ".ic v(xpll.xvco.sd)=0.3"]
+    lines = loop.retuned(state, 0.8023)
+    assert lines[:6] == [line.split("=")[0] + "=0.802300" for line in state[:6]]
+    assert lines[6:] == state[6:]
+
+
+def test_retuning_refuses_a_state_without_the_probe_node():
+    state = [".ic v(xpll.vctrl)=0.81", ".ic v(xpll.vc1)=0.81", ".ic v(xpll.vcp)=0.81"]
+    with pytest.raises(SimulationError):
+        loop.retuned(state, 0.80)

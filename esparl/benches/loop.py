@@ -36,6 +36,8 @@ FREE_RUNNING = 50e-9
 CHECK_PRERUN_REF = 5e-9
 CHECK_SETTLE = 5e-9
 CHECK_FIRST_FALL = 27.5e-9
+FILTER_NODES = ("xpll.vctrl", "xpll.vc1", "xpll.vcp", "xpll.vc1_fd")
+FILTER_BODIES = ("xpll.xlf.xr1.", "xpll.xlf.xr3.")
 TAIL_CYCLES = 10
 DRIFT = 2e-12
 MODEL_CYCLES = 700
@@ -490,9 +492,7 @@ def transistor_run(bench, name, setup, late, cycles):
         # The tuning table is interpolated between points 0.3 V apart and can be 0.5% off,
         # so the filter nodes move by the error over Kvco at the hand-off.
         vctrl -= (frequency - aim) / kvco
-        filter_nodes = tuple(f".ic v(xpll.{node})=" for node in ("vctrl", "vc1", "vcp"))
-        state = [line for line in state if not line.startswith(filter_nodes)]
-        state += [f"{node}{vctrl:.5f}" for node in filter_nodes]
+        state = retuned(state, vctrl)
         rate = aim
     target = next_fall(last_fall, float(prerun["time"][-1]), frequency, rate, CHECK_FIRST_FALL)
     delay, enable = schedule(ref_to_refi, target, late)
@@ -512,6 +512,23 @@ def transistor_run(bench, name, setup, late, cycles):
     run.vctrl = vctrl
     run.tuning = (frequency, tuned)
     return run
+
+
+def retuned(state, vctrl):
+    """Carried .ic lines with every node of the filter's own level moved to `vctrl`: VCTRL,
+    VC1, VCP, the FD probe's VC1_FD and the bodies of R1 and R3. A node left at the old level
+    would pull the rest back in the operating point (VC1_FD through the zero-volt probe)."""
+    moved = 0
+    lines = []
+    for line in state:
+        node = line[len(".ic v("):line.index(")=")]
+        if node in FILTER_NODES or node.startswith(FILTER_BODIES):
+            line = f".ic v({node})={vctrl:.6f}"
+            moved += node in FILTER_NODES
+        lines.append(line)
+    if moved != len(FILTER_NODES):
+        raise SimulationError(f"the carried state holds {moved} of the filter's {len(FILTER_NODES)} nodes")
+    return lines
 
 
 def next_fall(last_fall, handoff, frequency, rate, earliest):
