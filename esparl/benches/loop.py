@@ -690,7 +690,7 @@ def run(bench, mode=None):
              "settling starts": sum(value for key, value in bench.cpu_seconds.items() if key.startswith("settle")),
              "transistor check": sum(value for key, value in bench.cpu_seconds.items()
                                      if key.startswith(("check", "full"))),
-             "seeds": sum(mismatch["_cpu_seconds"].values())}
+             "seeds": mismatch["_cpu_s"]}
     print("note: ngspice CPU by part: " + ", ".join(f"{key} {value:.0f} s" for key, value in parts.items())
           + f", all {sum(parts.values()):.0f} s")
     write_record(bench, main, what, setup, compared, runs)
