@@ -230,13 +230,16 @@ def test_a_transistor_run_carries_its_ring_and_raises_loop_en():
     assert "vprobe_fd VC1_FD VC1 dc 0" in deck
 
 
-def test_retuning_moves_the_whole_filter_level_and_nothing_else():
+def test_retuning_moves_the_whole_filter_level_and_frees_the_oscillator_bias():
     state = [".ic v(xpll.vctrl)=0.81334", ".ic v(xpll.vc1)=0.81334", ".ic v(xpll.vcp)=0.81334",
              ".ic v(xpll.vc1_fd)=0.81334", ".ic v(xpll.xlf.xr1.rb)=0.81334", ".ic v(xpll.xlf.xr3.rb)=0.81334",
-             ".ic v(xpll.xlf.tap_m)=0.9", ".ic v(xpll.xvco.sd)=0.3"]
+             ".ic v(xpll.xlf.tap_m)=0.9", ".ic v(xpll.xvco.r2)=1.1", ".ic v(xpll.xvco.vp3)=1.5",
+             ".ic v(xpll.xvco.vn1)=0.2", ".ic v(xpll.xvco.b2_3)=0.4", ".ic v(xpll.vco)=1.7",
+             ".ic v(xpll.xvco.sd)=0.3", ".ic v(xpll.xvco.pb)=1.0", ".ic v(xpll.xvco.net_1_155_26_42)=0.2",
+             ".ic v(xpll.xvco.r12)=0.5"]
     lines = loop.retuned(state, 0.8023)
     assert lines[:6] == [line.split("=")[0] + "=0.802300" for line in state[:6]]
-    assert lines[6:] == state[6:]
+    assert lines[6:] == state[6:12]
 
 
 def test_retuning_refuses_a_state_without_the_probe_node():

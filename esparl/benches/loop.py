@@ -30,14 +30,15 @@ CHECK_LATE = 1e-9
 PRERUN = 100e-9
 FREE_RUNNING = 50e-9
 # The transistor prerun's REF is low over its last 5 ns, so the check's own REF carries on
-# from a low level at the hand-off. The check reads the tuned rate from 5 ns after the
-# hand-off, and REF is late to an I fall at least 27.5 ns after it: a REF edge of the new
+# from a low level at the hand-off. The check reads the tuned rate from 10 ns after the
+# hand-off, and REF is late to an I fall at least 32.5 ns after it: a REF edge of the new
 # timing and 12 oscillator cycles come before LOOP_EN.
 CHECK_PRERUN_REF = 5e-9
-CHECK_SETTLE = 5e-9
-CHECK_FIRST_FALL = 27.5e-9
+CHECK_SETTLE = 10e-9
+CHECK_FIRST_FALL = 32.5e-9
 FILTER_NODES = ("xpll.vctrl", "xpll.vc1", "xpll.vcp", "xpll.vc1_fd")
 FILTER_BODIES = ("xpll.xlf.xr1.", "xpll.xlf.xr3.")
+RING_STATE = r"r\d|v[pn]\d|b\d_\d"
 TAIL_CYCLES = 10
 DRIFT = 2e-12
 MODEL_CYCLES = 700
@@ -500,11 +501,12 @@ def transistor_run(bench, name, setup, late, cycles):
     waves = bench.run(name, deck(band, code, vctrl, delay, enable, state=state), tran(stop, TRANSISTOR_STEP),
                       saves(False), timeout=4 * 3600)
     run = Run(waves, bench.vdd, enable, False)
-    edges = measure.crossings(run.time, waves["v(xpll.vco)"], level, "rise", CHECK_SETTLE)
-    edges = edges[edges <= enable]
-    if edges.size < 10:
-        raise SimulationError(f"{name}: too few oscillator edges before LOOP_EN")
-    tuned = (edges.size - 1) / (edges[-1] - edges[0])
+    try:
+        # an even count of periods, since div2 loads alternate cycles differently
+        tuned = vco_block.window_frequency(run.time, waves["v(xpll.vco)"], level, CHECK_SETTLE, enable,
+                                           minimum_periods=10)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}: {error} before LOOP_EN") from None
     if abs(tuned / aim - 1) > CHECK_TOLERANCE:
         raise SimulationError(f"{name}: the oscillator runs free at {tuned / 1e9:.5f} GHz before LOOP_EN, "
                               f"over {CHECK_TOLERANCE:.1%} off 1 GHz")
@@ -515,13 +517,18 @@ def transistor_run(bench, name, setup, late, cycles):
 
 
 def retuned(state, vctrl):
-    """Carried .ic lines with every node of the filter's own level moved to `vctrl`: VCTRL,
-    VC1, VCP, the FD probe's VC1_FD and the bodies of R1 and R3. A node left at the old level
-    would pull the rest back in the operating point (VC1_FD through the zero-volt probe)."""
+    """Carried .ic lines with every node of the filter's own level moved to `vctrl` (VCTRL,
+    VC1, VCP, the FD probe's VC1_FD and the bodies of R1 and R3) and the oscillator's bias
+    chain left to the operating point. A filter node left at the old level would pull the
+    rest back (VC1_FD through the zero-volt probe). The bias chain follows VCTRL, and carried
+    at the old level it kicked VCTRL by 1.1 mV through the converter's gate capacitance when
+    released; the ring, its starved rails and the bank nodes keep their state."""
     moved = 0
     lines = []
     for line in state:
         node = line[len(".ic v("):line.index(")=")]
+        if node.startswith("xpll.xvco.") and not re.fullmatch(RING_STATE, node[len("xpll.xvco."):]):
+            continue
         if node in FILTER_NODES or node.startswith(FILTER_BODIES):
             line = f".ic v({node})={vctrl:.6f}"
             moved += node in FILTER_NODES
