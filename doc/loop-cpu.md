@@ -1,16 +1,16 @@
 # CPU time of the loop bench
 
-The loop bench closes Esparl at 1.0 GHz (N = 20) at one corner. It first repeats the block
-runs whose figures it reads: the pd's DC window, the vco bands across that window and the
-loop_filter's element values. It then starts four runs at once, each one ngspice process
-with one thread in the bench's run folder:
+The loop bench closes Esparl at 1.0 GHz (N = 20) at one corner. It first makes the block
+runs whose figures it reads: the pd's DC window, the tuning curve of the one band that the
+loop runs in, and the loop_filter's five elements. It then starts four runs at once, each one
+ngspice process with one thread in the bench's run folder:
 
 | Run | What it is | Length at tt |
 |---|---|---|
-| settle_late2 | settling run from REF 2 ns late, at reltol 1e-4 and 50 ps steps throughout | 115 reference cycles |
-| settle_early8_acquire, settle_early8 | from REF 8 ns early through the FD handover: acquisition at the default tolerance, then the settling run proper from its last point | 90 + 70 cycles |
-| settle_late8_acquire, settle_late8 | the same from REF 8 ns late | 143 + 70 cycles |
-| check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late, then the detector's mismatch seeds | 100 ns, then 310 ns, then 9 pd runs |
+| settle_late2 | settling run from REF 2 ns late, at reltol 1e-4 and 50 ps steps throughout | 120 reference cycles |
+| settle_early8_acquire, settle_early8 | from REF 8 ns early through the FD handover: acquisition at the default tolerance, then the settling run proper from its last point | 120 + 70 cycles |
+| settle_late8_acquire, settle_late8 | the same from REF 8 ns late | 175 + 70 cycles |
+| check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late carried on from the prerun's last point, then the detector's mismatch seeds | 100 ns, then about 250 ns, then 9 pd runs |
 
 The settling runs have the oscillator and dividers behavioural, fitted to the corner's vco
 bench, and every other block on transistors. One behavioural prerun with LOOP_EN low serves
@@ -18,10 +18,124 @@ all three, because the oscillator runs alone until LOOP_EN and each settling run
 exactly up to there. The check chain tunes its own VCTRL from its prerun, so it never waits
 for a settling run. We plan the settling runs while the preruns go.
 
+Every deck of the bench holds its own copy of the top, with a zero-volt probe (`vprobe_fd`)
+between the fd's output and VC1 for the FD charge figure, so the product's top carries no
+bench element (`doc/notes/loop-fd-probe-in-top.md`).
+
 Every transient sets its maximum step. The runner refuses a `tran` without one, records
 each run's CPU from the operating system and puts ngspice's `rusage all` lines in the log.
 The bench prints both as a note. Note that ngspice's "Total analysis time" is wall time, so
 it reads above the CPU time on a loaded machine.
+
+## Preparation
+
+The loop runs in one band, the one whose tuning curve meets 1.0 GHz nearest the middle of the
+pd's window, so the preparation searches for that band instead of sweeping all sixteen
+(`find_bands` in `esparl/blocks/vco.py`). The bands slow down as the code rises, so the band
+is one of the two whose frequencies at the middle of the window straddle 1.0 GHz. The period
+at the middle level grows about linearly with the code (0.731 ns plus 0.119 ns a code at tt),
+so each guess comes from a line through the two bands already run that lie nearest the
+target, and the search stops once both bands of the pair have run. A band is run with the
+same five levels and is sized by the rule that the chains follow, from the band before where
+that band has run. At tt the search ran bands 2, 3 and 4, and band 3's curve came within
+0.02% of the one in the sweep of all sixteen (VCTRL at lock 0.8133 V against 0.8134 V).
+Bands out of order at the middle of the window stop the search with an error.
+
+The loop reads R1, C1, C2, R3 and C3 from the loop_filter and nothing else, so it no longer
+runs the whole loop_filter bench (the settling run with its oscillator load, the DC sweep of
+every copy). One ramp of the copy loaded by the oscillator gives the three capacitors, and one
+operating point of the resistor copy gives R1 and R3. At tt the five values agreed with those of
+the whole bench to a relative 2e-12.
+
+## The transistor check
+
+The check's prerun runs the ring free for 100 ns on transistors and keeps every node. From its
+frequency after 50 ns the check moves VCTRL by the error over Kvco, because the table is
+interpolated between points 0.3 V apart and can be 0.5% off. The check itself carries on from
+the prerun's last point instead of starting again from time zero:
+
+1. Every node is held by `.ic` at its last value, except the filter's level (VCTRL, VC1, VCP,
+   the FD probe's VC1_FD and the nodes inside R1 and R3), which moves to the retuned VCTRL,
+   and the oscillator's bias chain, which the operating point solves again at that VCTRL.
+   The ring nodes, the starved rails and the bank nodes keep their state.
+2. The prerun's REF is low over its last 5 ns, so the check's own REF starts low.
+3. REF is 1 ns late to the first I fall at least 32.5 ns after the hand-off, so one REF edge of
+   the new timing comes before LOOP_EN, which rises 10 ns ahead of that fall.
+4. The tuned rate is read from 10 ns after the hand-off to LOOP_EN, over an even count of
+   periods, and must lie within 0.1% of 1.0 GHz as before.
+
+The check thus runs free for 22.5 to 42.5 ns where it repeated 70 to 90 ns before. The
+retuning has to move the whole filter level and free the bias chain, or the check starts off
+its tuned VCTRL (`doc/notes/loop-check-retune.md`).
+
+## The cuts measured
+
+The before and after runs are `signoff sim signoff/esparl.toml loop --corner tt` (and `spur`)
+of commit efc32fc, in an untouched clone, and of commit 6a15e2c, one after the other on this
+8-core machine while other jobs shared it. Each run was held to two cores (`taskset -c 6,7`),
+so the loop bench's four runs at once shared them. The oscillator is the extracted one in
+every run. In the transistor check it is on transistors; in the settling runs it is
+behavioural, fitted to the extracted oscillator's band at that corner.
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| lock (`locked`) | 1 | 1 | settling runs and transistor check |
+| static error, late2 / early8 / late8 (ps) | -82.1 / -82.8 / -83.0 | -81.8 / -82.5 / -82.7 | settling runs |
+| spread of the three starts (ps) | 0.80 | 0.87 | settling runs |
+| static phase error, settled plus 3 sigma (ps) | 205.9 | 205.7 | settling runs, pd mismatch seeds (schematic) |
+| FD charge, worst start (fC) | 0.00023 | 0.00020 | settling runs |
+| power at 1.0 GHz (mW) | 1.870 | 1.870 | transistor check |
+| model against the loop (%) | 8.78 | 8.76 | settling run from REF 2 ns late |
+| band, VCTRL at lock, ICP code, Kvco | 3, 0.8134 V, 3, 728.4 MHz/V | 3, 0.8133 V, 3, 728.4 MHz/V | preparation |
+
+The transistor check, against the check that repeats the free-running part:
+
+| | Before | After |
+|---|---|---|
+| prerun, then tuned rate before LOOP_EN (GHz) | 1.00809, 0.99949 | 1.00803, 0.99944 |
+| REF late at the first edge (ns) | 1.01 | 1.05 |
+| oscillator cycles in each of the ten cycles | 20 | 20 |
+| phase error at the first and the last of the eleven REF edges (ps) | 1006, 129 | 1054, 141 |
+| VC1 over the ten cycles (mV) | -1.444 | -1.519 |
+| power over the ten cycles (mW) | 1.8699 | 1.8697 |
+| free running before LOOP_EN, simulated length (ns) | 84.7, 315 | 23.9, 254 |
+
+The correction has the same sign and, for the 4.7% larger first error, a 5.2% larger move of
+VC1. A second run of the carried-on check (the run that failed the tuned rate, see the note)
+started 1.02 ns late and moved VC1 by -1.482 mV.
+
+ngspice CPU of each part, from the runner (the child's user and system time), and the sum of
+each part's iterations times its equations, which does not depend on the load. The seeds' CPU
+was not printed before the change, and their runs are the same.
+
+| Part | CPU before (s) | CPU after (s) | Iterations x equations, before and after (millions) | Ratio of the work |
+|---|---|---|---|---|
+| preparation | 146 | 83 | 196.3, 49.8 | 0.25 |
+| settling starts | 1735 | 1637 | 1727.5, 1727.9 | 1.00 |
+| transistor check | 485 | 377 | 309.3, 263.6 | 0.85 |
+| seeds | | 83 | 85.6, 85.6 | 1.00 |
+| loop bench | 2449 with the seeds' 83 | 2180 | 2318.7, 2126.9 | 0.92 |
+
+The CPU of identical work moved a lot with the load: the after-preparation took 49, 59 and
+83 s in three runs, and the check's prerun (the same 21,470 iterations) 96 s before and 120 to
+127 s after, with its device evaluation alone 133 s before and 158 to 174 s after. The CPU
+ratio of the whole loop bench reads 0.89 and the work ratio 0.92. Its wall time was 21.5 min
+before and 22.0 min after, both on two cores, because settle_late2 is the longest path and
+did not change.
+
+The spur bench reads Kvco at each N's lock point, so it searches for the band at 0.6, 0.8
+and 1.0 GHz the same way, one run at a time and with no check of the disabled ring, which no
+figure of it reads. The pd bench that it runs first is unchanged. At each corner:
+
+| Corner | Bands run | Worst spur before, after (dBc) | CPU before, after (s) | Iterations x equations, before and after (millions) |
+|---|---|---|---|---|
+| tt | 16 and two disabled checks, then 6 | -41.117, -41.095 | 172, 124 | 162.7, 104.7 |
+| ss | 16 and two, then 8 | -43.171, -43.256 | 168, 126 | 145.2, 107.3 |
+| ff | 16 and two, then 8 | -38.348, -38.354 | 281, 154 | 259.9, 164.6 |
+
+Every N kept its band at every corner. A band run in the search is not always sized from the
+band before as in the chains, so its step can differ and Kvco moved by up to 1.1% (N = 16 at
+ss), which moved that spur by 0.09 dB.
 
 ## Figures at tt
 
