@@ -265,15 +265,18 @@ def schedule(ref_to_refi, target, late):
 
 
 def prepare(bench):
-    """Block runs whose figures the loop reads: the pd window, the tuning curve of the one
-    band that the loop runs in, and the filter's elements."""
+    """Block runs whose figures the loop reads: the pd window, the tuning curves and the
+    filter's elements."""
     oscillator = block_bench(bench, "vco")
     with ThreadPoolExecutor(max_workers=2) as pool:
         window = pool.submit(lambda: pd.dc_window(bench, bench.corner.iref_ua)["mid"][0])
         lf = pool.submit(run_block, bench, "loop_filter", elements_only=True)
         window, lf = window.result(), lf.result()
     volts_window = list(np.linspace(window[0], window[1], vco_block.LEVELS))
-    table, _ = vco_block.find_bands(oscillator, volts_window, [RATIO * F_REF])
+    # Every band, in the four chains: the settling runs' behavioural oscillator takes its
+    # curve from this table, and at ss the start from REF 8 ns early did not settle with the
+    # curve of the band search, which sizes its runs differently.
+    table, _ = vco_block.sweep_chains(oscillator, volts_window, check_off=False)
 
     band, vctrl = band_for(table, RATIO * F_REF, window)
     volts, freqs = (np.asarray(x, dtype=float) for x in table[band])
