@@ -1,8 +1,8 @@
 # CPU time of the loop bench
 
 The loop bench closes Esparl at 1.0 GHz (N = 20) at one corner. It first makes the block
-runs whose figures it reads: the pd's DC window, the tuning curve of the one band that the
-loop runs in, and the loop_filter's five elements. It then starts four runs at once, each one
+runs whose figures it reads: the pd's DC window, the vco bands across that window and the
+loop_filter's five elements. It then starts four runs at once, each one
 ngspice process with one thread in the bench's run folder:
 
 | Run | What it is | Length at tt |
@@ -30,16 +30,22 @@ it reads above the CPU time on a loaded machine.
 ## Preparation
 
 The loop runs in one band, the one whose tuning curve meets 1.0 GHz nearest the middle of the
-pd's window, so the preparation searches for that band instead of sweeping all sixteen
-(`find_bands` in `esparl/blocks/vco.py`). The bands slow down as the code rises, so the band
-is one of the two whose frequencies at the middle of the window straddle 1.0 GHz. The period
-at the middle level grows about linearly with the code (0.731 ns plus 0.119 ns a code at tt),
-so each guess comes from a line through the two bands already run that lie nearest the
-target, and the search stops once both bands of the pair have run. A band is run with the
-same five levels and is sized by the rule that the chains follow, from the band before where
-that band has run. At tt the search ran bands 2, 3 and 4, and band 3's curve came within
-0.02% of the one in the sweep of all sixteen (VCTRL at lock 0.8133 V against 0.8134 V).
-Bands out of order at the middle of the window stop the search with an error.
+pd's window. A search for that band (`find_bands` in `esparl/blocks/vco.py`, which the spur
+bench uses) needs three or four band runs instead of sixteen: the bands slow down as the code
+rises, so the band is one of the two whose frequencies at the middle of the window straddle
+the target, and the period at the middle level grows about linearly with the code (0.731 ns
+plus 0.119 ns a code at tt), so each guess comes from a line through the two bands already run
+that lie nearest the target. A search run is sized from the band before only where that band
+has run, so its step, and with it the curve, can differ slightly from the sweep's.
+
+The loop's preparation still sweeps every band in the four chains. With the search, the loop
+at tt ran bands 2, 3 and 4, its band 3 curve came within 0.02% of the sweep's and every figure
+held (below). At ss, though, the start from REF 8 ns early did not settle: its last cycles
+fitted no single mode (RMS 8.2 ps), it read -140.4 ps against -121.6 and -118.7 ps for the
+other two starts, and the corner missed its lock. The same start settled at -120.6 ps in the
+clean-clone run with the swept table. Which difference in the curve tipped that start was
+not traced, so the loop keeps the swept table until the ss starts settle with the searched one
+(run of commit 6a15e2c at ss, `signoff sim signoff/esparl.toml loop --corner ss`).
 
 The loop reads R1, C1, C2, R3 and C3 from the loop_filter and nothing else, so it no longer
 runs the whole loop_filter bench (the settling run with its oscillator load, the DC sweep of
@@ -72,7 +78,9 @@ its tuned VCTRL (`doc/notes/loop-check-retune.md`).
 
 The before and after runs are `signoff sim signoff/esparl.toml loop --corner tt` (and `spur`)
 of commit efc32fc, in an untouched clone, and of commit 6a15e2c, one after the other on this
-8-core machine while other jobs shared it. Each run was held to two cores (`taskset -c 6,7`),
+8-core machine while other jobs shared it. Commit 6a15e2c still searched the loop's band, so
+its preparation row below holds the search; the loop now sweeps every band again (above),
+which puts the sixteen band runs (some 65 s of the 146 s) back into the preparation. Each run was held to two cores (`taskset -c 6,7`),
 so the loop bench's four runs at once shared them. The oscillator is the extracted one in
 every run. In the transistor check it is on transistors; in the settling runs it is
 behavioural, fitted to the extracted oscillator's band at that corner.
