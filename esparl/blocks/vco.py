@@ -60,7 +60,7 @@ def next_stage(netlist):
     if defines(netlist, "out_buffer"):
         lines += ["xout out clkout vddd 0 out_buffer", "cload clkout 0 100f"]
     else:
-        lines.append(inverter("load_buffer", "buffer_load", "out", "vddd", 0.42, 0.84))
+        lines.append(inverter("load_buffer", "buffer_load", "out", "vddd", 0.70, 1.27))
     return "\n".join(lines)
 
 
