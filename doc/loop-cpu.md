@@ -45,7 +45,10 @@ fitted no single mode (RMS 8.2 ps), it read -140.4 ps against -121.6 and -118.7 
 other two starts, and the corner missed its lock. The same start settled at -120.6 ps in the
 clean-clone run with the swept table. Which difference in the curve tipped that start was
 not traced, so the loop keeps the swept table until the ss starts settle with the searched one
-(run of commit 6a15e2c at ss, `signoff sim signoff/esparl.toml loop --corner ss`).
+(run of commit 6a15e2c at ss, `signoff sim signoff/esparl.toml loop --corner ss`). With the swept
+table again (commit 0962b63) the ss run locked, with the three starts at -121.6,
+-120.6 and -115.0 ps as in the clean-clone run, the transistor check passed (REF 1.10 ns late,
+every count 20, VC1 -2.145 mV) and the bench took 2332 s of ngspice CPU on two cores.
 
 The loop reads R1, C1, C2, R3 and C3 from the loop_filter and nothing else, so it no longer
 runs the whole loop_filter bench (the settling run with its oscillator load, the DC sweep of
