@@ -16,7 +16,7 @@ def spur_dbc(ripple_v, kvco):
 
 def run(bench):
     # in series, because the vco bench spans the window that the pd bench measures
-    detector = run_block(bench, "pd", settling=False)
+    detector = run_block(bench, "pd", settling=False, duty_steps=False)
     window = (detector["vctrl_low_v"], detector["vctrl_high_v"])
     oscillator = run_block(bench, "vco", window=window, targets=[ratio * F_REF for ratio in sorted(RATIOS)])
 

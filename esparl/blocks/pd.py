@@ -380,9 +380,11 @@ def run(bench, **given):
 
     # one transient, each REF phase and duty held for two cycles
     # A change of phase leaves up to 3 fC in the next cycle from the cascode sources, so
-    # only the second cycle of each pair is used.
+    # only the second cycle of each pair is used. The spur bench reads no duty steps.
+    duty_steps = given.get("duty_steps", True)
     steps = [(p * 1e-9, 0.5) for p in PHASES_NS]
-    steps += [(p * 1e-9, duty) for duty in (0.3, 0.7) for p in LOCK_PHASES_NS]
+    if duty_steps:
+        steps += [(p * 1e-9, duty) for duty in (0.3, 0.7) for p in LOCK_PHASES_NS]
     schedule = [(0.0, 0.5)] + [step for step in steps for _ in range(REPEAT)]
     waves, cycles = charge_sweep(bench, schedule, iref_ua)
     used = cycles[REPEAT::REPEAT]
@@ -395,12 +397,13 @@ def run(bench, **given):
     figures["pd_lockpoint_ps"] = zero_crossing([c["refl_phase"] for c in gain], charges) * 1e12
 
     # lock point at 30% and 70% duty
-    shifts = []
-    for index in range(2):
-        pair = used[len(PHASES_NS) + 2 * index:len(PHASES_NS) + 2 * index + 2]
-        point = zero_crossing([c["phase"] for c in pair], [c["charge"] for c in pair])
-        shifts.append((point - lock) * 1e12)
-    figures["pd_lockpoint_shift_ps"] = shifts
+    if duty_steps:
+        shifts = []
+        for index in range(2):
+            pair = used[len(PHASES_NS) + 2 * index:len(PHASES_NS) + 2 * index + 2]
+            point = zero_crossing([c["phase"] for c in pair], [c["charge"] for c in pair])
+            shifts.append((point - lock) * 1e12)
+        figures["pd_lockpoint_shift_ps"] = shifts
     start, end = cycles[1]["start"], cycles[-1]["end"]
     power = measure.supply_power(waves["time"], vdd, [waves["i(vvdda)"], waves["i(vvddd)"]], start, end)
     figures["pd_power_uw"] = power * 1e6
