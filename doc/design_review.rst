@@ -341,3 +341,51 @@ run yet and stand in ``signoff/pending``.
        ``count_rule_66`` and ``count_rule_62`` (LOCK never fell), the 16-PHOK copy in
        ``phok_run_63`` and ``phok_run_64`` (LOCK 19 cycles into the run)
        (``doc/notes/logic-lock-rule-cases.md``).
+   * - A5
+     - The project's own netlist of the drawn oscillator was guarded only by signoff's check
+       that it holds half of Magic's wiring: with every wiring capacitor at 55% it would pass,
+       and band 0 at ss would read 1.482 instead of 1.180 GHz. Magic's fingers carry unequal
+       junction areas, so copying one finger's line with ``m`` set to the count would go wrong
+       unseen.
+     - serious
+     - ``esparl.merge`` groups fingers by model, W, L and terminal nets, writes each group at
+       the finger width with ``m`` and ``mult`` equal to the count and the per-net mean
+       junctions, and refuses its own output unless the ports, the total and per-net wiring
+       (within 0.1%), the junction area and perimeter per net, W·m per group and the MIM
+       capacitors and resistors all match Magic's. ``signoff/vco.toml`` stays on Magic's
+       netlist.
+     - ``tests/test_merge.py`` (known answer, both finger orders, wiring at 55% and +/-0.2%, a
+       moved capacitor, a copied finger, a lost finger, garbled input); the tuning bench on
+       both netlists agrees within 0.048% over every band at tt, ss and ff
+       (``doc/vco-merged-netlist.md``).
+   * - L1
+     - A zero-volt probe (``vprobe_fd``) sat between fd and loop_filter in the product's top
+       netlist.
+     - minor
+     - The top connects fd to VC1 directly; the loop bench writes its own copy of the top with
+       the probe, and fails unless that top has exactly one fd on VC1.
+     - ``tests/test_loop.py``; ``loop``: ``fd_charge_fc`` at every corner.
+   * - L2
+     - Multi-finger devices in the ring, pd, out_buffer and loop_filter booked every finger's
+       diffusion unshared, unlike the kit's own device symbols.
+     - minor
+     - ``junction()`` and every multi-finger device of vco, pd, out_buffer and loop_filter
+       share the inner strips as the kit's symbols do, with the drain on the fewer strips. At
+       tt the pd ripple went from 1209 to 1481 uV (about 1.8 dB of spur) and its lock point
+       from -7.0 to -0.8 ps.
+     - ``tests/test_spice.py``, ``tests/test_layout.py`` (every schematic transistor of the
+       oscillator); ``spur`` and ``blocks`` at every corner.
+   * - L3
+     - The drawing claimed equal ring-node wiring while R1 carried 4.4 fF more.
+     - minor
+     - Not equalised: on the sixth drawing R1, R2 and R3 carry 27.0, 23.6 and 22.4 fF, the
+       extra on R1 mostly to NB, OUT and the rails. Dummy loads on R2 and R3 cost 4.4% of
+       band 0 at ss in a trial, so they were not drawn, and the drawing's own text now gives
+       these figures.
+     - ``doc/vco-extraction.md``; the duty of OUT (50.0 to 50.6%) shows no effect of the
+       uneven nodes at the corners and crossings.
+   * - L4
+     - The cocotb harness counted unknown outputs, but the bench never checked the count.
+     - minor
+     - Every case fails when the harness has counted an unknown output.
+     - ``logic``: every case; ``tests/test_logic_bench.py``.

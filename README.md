@@ -76,14 +76,16 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
     make test     # installs the Python packages and passes the tests
 
 `.ci/run` runs `make test`, builds esparl_ctrl from source (`make rtl`: Verilator lint,
-Yosys synthesis with no latch, an Icarus build) and the oscillator's GDS (`make layout`), then
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which
+Yosys synthesis with no latch, an Icarus build), the oscillator's GDS (`make layout`) and its
+merged netlist (`make merge`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which
 judges every row of the specification on the project's own benches. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While rows stay in `signoff/pending`, a whole
 run ends `SIGNOFF OPEN`, which is not a sign-off.
 
 Other targets: `make layout` draws the oscillator into `build/layout/vco.gds`, `make extract`
-writes its extraction for runs outside signoff (`esparl.dev` uses it), `make ratios` writes
+writes Magic's extraction of it, `make merge` writes the merged netlist that the models
+configuration and `esparl.dev` simulate (below), `make duty-chain CORNER=ss TEMP=-40` runs the
+drawn oscillator with out_buffer and div2 near 1.0 GHz and reads the output duty, `make ratios` writes
 `doc/vco-ratios.md` (extracted against schematic frequency), `make layout-plot` draws
 `doc/plots/vco_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make tables` rebuilds the gm/ID and
 inverter-delay tables in `doc/sizing`, `make loop-full` runs the whole transistor loop at one
@@ -183,14 +185,22 @@ the logic bench, which runs once. Each bench repeats the block runs it needs, sh
 and keeps no cache. Every ngspice run has its own folder, one thread and an explicit maximum
 step, and its log carries its CPU time.
 
+The drawn oscillator is simulated from the project's own extraction (`extracted` in
+`signoff/esparl.toml`): Magic's netlist with each device's fingers written as one device of
+the finger width, with `m` and `mult` equal to the count and each terminal's junction the
+fingers' mean (`esparl/merge.py`, `doc/vco-merged-netlist.md`). It halves a band run's CPU and
+moves no band by more than 0.05%. The merge refuses its own output unless its ports, its wiring
+in total and on each net (within 0.1%), its junctions on each net and its W·m per device group
+match Magic's netlist, on which `signoff/vco.toml` stays.
+
 | Bench | Rows | What it runs |
 |---|---|---|
 | blocks | the project's own block figures | every block's own testbench, with real drivers and the next stage as load |
-| tuning | range_low, range_high, band_overlap | loop_filter VSET levels, the pd's 1% window, every band at four levels across the VSET span |
-| spur | reference_spur | pd ripple into the loop filter, Kvco at each N's lock point |
+| tuning | range_low, range_high, band_overlap, band_step | loop_filter VSET levels, the pd's 1% window, every band at four levels across the VSET span |
+| spur | reference_spur | pd ripple into the loop filter, a band search and Kvco at each N's lock point |
 | model | bandwidth, phase_margin, lock_time | the model fitted to this corner's bias, pd, fd, loop_filter and vco runs, then esparl_ctrl in Icarus under cocotb around it, for each N and 8 DIVCLK start phases |
 | loop | lock_typical, lock_corners, static_phase_error, fd_charge, power, model_agreement | three settling runs, the transistor check and the pd mismatch seeds, at once |
-| logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 14 cocotb cases around the fixed tt model case |
+| logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 63 cocotb cases around the fixed tt model case |
 | vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop_filter schematic's VSET high level, on the extracted oscillator |
 
 The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
