@@ -1,0 +1,25 @@
+# Loop: the ss start from REF 8 ns late ended unsettled
+
+## Seen
+
+In the clean-clone run of the sixth drawing of the oscillator (commit f8ba848), the loop bench
+at ss read `start_locked = 0` for the start from REF 8 ns late, so `lock_corners` failed there.
+Its settling run proper drifted by 1.83 ps a cycle over its last ten cycles, and the fit of its
+tail found a 64-cycle mode with 10 ps RMS, against the model's single mode of 32 cycles. The
+starts from REF 2 ns late and 8 ns early settled at -87.0 and -85.3 ps.
+
+## Cause
+
+The coarse acquisition left the detector's range again and again, with excursions of 1.3 to
+2.4 ns, and the last of them ended at cycle 236, 13 cycles after the hand-off that the model's
+plan had set at cycle 223. The settling run proper therefore began inside the transient, with
+an overshoot to -202 ps at cycle 256, and 70 cycles were too few to leave one slow mode. The
+fifth drawing's run of the same start had its last excursion near cycle 200. The excursions
+are at least partly the coarse tolerance's own (`loop-coarse-acquisition.md`); they were not
+traced further.
+
+## Fix
+
+The start from REF 8 ns late acquires 60 cycles longer at the coarse tolerance before the
+settling run proper (90 cycles past the model's plan instead of 30), which costs about 100 CPU
+seconds a corner. The start from REF 8 ns early keeps its 30.
