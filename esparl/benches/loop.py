@@ -85,10 +85,11 @@ EXTRA_CYCLES = 30
 # oscillator the ss start from REF 8 ns late was still swinging by 60 ps a cycle at its
 # hand-off, and its last 45 cycles fitted no single mode.
 ACQUIRE_EXTRA = 30
-# The start from REF 8 ns late acquires for 60 cycles more again. With the sixth drawing of the
-# oscillator its ss run left and re-entered the phase detector's range until cycle 236, 13
-# cycles after the planned hand-off, and ended still drifting by 1.8 ps a cycle.
-LATE_ACQUIRE_EXTRA = 90
+# The start from REF 8 ns late runs at the fine tolerance throughout, 60 cycles past the model's
+# plan. Cut in two, its ss run with the sixth drawing of the oscillator left and re-entered the
+# detector's range until cycle 236, past the planned hand-off, and a hand-off 60 cycles later
+# still settled 20 ps away from the other two starts, on a 64-cycle mode.
+FINE_STARTS = {"late2": 0, "late8": 60}
 TRANSISTOR_STEP = "20p"
 
 TOP = ROOT / "analog" / "esparl_pll.spice"
@@ -423,7 +424,7 @@ def settling_run(bench, name, setup, behavioural, timing, late, plan_item):
     settling run proper from its last point; their cycles are joined into one record."""
     ref_to_refi, target = timing
     delay, enable = schedule(ref_to_refi, target, late)
-    cycles = plan_item["cycles"] + (LATE_ACQUIRE_EXTRA if late > 0 else ACQUIRE_EXTRA)
+    cycles = plan_item["cycles"] + ACQUIRE_EXTRA
     handoff = max(MIN_COARSE_CYCLES, cycles - FINE_CYCLES)
     t_hand = handoff_time(delay, enable, ref_to_refi, plan_item["predicted"], handoff)
     grid = t_hand / round(t_hand / COARSE_GRID)
@@ -658,7 +659,8 @@ def run(bench, mode=None):
             timing = alignment(bench, prerun.result(), 0.0)
             # the start that the model is compared with runs at the fine tolerance throughout
             jobs = {name: pool.submit(continuous_run, bench, f"settle_{name}", setup, behavioural, timing,
-                                      STARTS[name], plans[name]["cycles"]) if name == MODEL_START else
+                                      STARTS[name], plans[name]["cycles"] + FINE_STARTS[name])
+                    if name in FINE_STARTS else
                     pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
                                 STARTS[name], plans[name]) for name in STARTS}
             runs = {name: job.result() for name, job in jobs.items()}

@@ -207,9 +207,11 @@ The whole transistor loop takes far longer than 30 minutes a corner, so the loop
 split run that the specification allows. Three settling runs, with the oscillator and dividers
 replaced by a phase-domain model fitted to this corner's oscillator bench, start with REF 2 ns
 late, 8 ns early and 8 ns late, the last two so that the frequency detector acts and hands over.
-The two 8 ns starts acquire at ngspice's default tolerance and hand every node to the settling
-run proper at reltol 1e-4, whose last 70 cycles alone are read; the start from REF 2 ns late,
-which the model is compared with, runs at reltol 1e-4 throughout (`doc/loop-cpu.md`).
+The start from REF 8 ns early acquires at ngspice's default tolerance and hands every node to
+the settling run proper at reltol 1e-4, whose last 70 cycles alone are read. The start from REF
+2 ns late, which the model is compared with, and the start from REF 8 ns late, which settled
+20 ps away from the others when cut in two (`doc/notes/loop-late-start-handoff.md`), run at
+reltol 1e-4 throughout (`doc/loop-cpu.md`).
 Ten reference cycles on transistors alone, started in lock, must show the right count and a
 correction of the right sign. The static phase error is read only where a run has settled, the
 three starts must agree within 10 ps, and the row adds 3 sigma of the detector's lock-point

@@ -20,6 +20,11 @@ traced further.
 
 ## Fix
 
-The start from REF 8 ns late acquires 60 cycles longer at the coarse tolerance before the
-settling run proper (90 cycles past the model's plan instead of 30), which costs about 100 CPU
-seconds a corner. The start from REF 8 ns early keeps its 30.
+A first repair let the start acquire 60 cycles longer at the coarse tolerance (hand-off at cycle
+283, clean-clone run of f766e4e). It then settled, but at -66.8 ps on a 64-cycle mode, 20 ps from
+the other two starts (-87.0 and -85.3 ps), against the 10 ps that the three must agree within.
+The coarse tolerance moves the detector's lock point by tens of picoseconds, and 70 cycles at
+the fine tolerance did not wash that out on this start. The start from REF 8 ns late now runs
+at reltol 1e-4 throughout, like the start from REF 2 ns late, for 60 cycles past the model's
+plan. It costs about 1,000 CPU seconds more a corner than the cut run, and sets the loop bench's
+wall time.
