@@ -22,46 +22,54 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` of commit 8629e59 (`signoff run
-signoff/esparl.toml`), which ended SIGNOFF OPEN on the rows of `signoff/pending` alone, so
-Esparl is not signed off. The oscillator is drawn, and every bench simulates its extracted
-netlist (Magic, capacitance only); every other block is its schematic with wire loads and
-junction areas. The model rows come from the loop model fitted to that corner's block benches,
-closed around esparl_ctrl in Icarus. `doc/datasheet.md`, written by `scripts/datasheet.py` from
-the same run, gives every row at every corner.
+The figures below come from one clean-clone run of `.ci/run` of commit f766e4e (`signoff run
+signoff/esparl.toml`), so Esparl is not signed off. That run ended SIGNOFF FAIL: at ss the start
+from REF 8 ns late, then cut in two at the coarse tolerance, settled at -66.8 ps, 20 ps from the
+other two starts, over the 10 ps they must agree within, so `lock_corners` read 0 there. The
+commit after it runs that start at reltol 1e-4 throughout
+(`doc/notes/loop-late-start-handoff.md`); it was not run whole before this page was written. The
+oscillator is drawn, and every bench simulates its extraction (Magic, capacitance only, with
+each device's fingers merged); every other block is its schematic with wire loads and junction
+areas. The model rows come from the loop model fitted to that corner's block benches, closed
+around esparl_ctrl in Icarus. `doc/datasheet.md`, written by `scripts/datasheet.py` from the
+same run, gives every row at every corner.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.333 | 0.244 | 0.490 | tuning, extracted oscillator |
-| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.561 | 1.171 | 2.116 | tuning, extracted oscillator |
-| The same, oscillator alone (GHz) | >= 1.0 | 1.562 | 1.176 | 2.114 | vco (`signoff/vco.toml`), extracted oscillator |
-| Smallest adjacent-band overlap (%) | >= 15 | 47.5 | 37.2 | 52.3 | tuning, extracted oscillator |
-| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.51 to 1.58 | 1.64 to 2.14 | 1.40 to 1.46 | model fitted to the blocks, 3 N x 8 start phases |
-| Phase margin after trim (deg) | >= 50 | 63.4 | 61.9 to 63.7 | 60.4 to 60.7 | model |
-| Lock from reset release (us) | <= 20 | 11.9 to 13.1 | 11.9 to 13.2 | 11.9 to 13.0 | model with esparl_ctrl |
-| Reference spur, worst N (dBc) | <= -32 | -41.1 | -43.2 | -38.4 | spur, extracted oscillator's Kvco |
-| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, split run, extracted oscillator in the check |
-| Static error of the three starts (ps) | | -82.1, -82.8, -83.0 | -121.6, -120.6, -115.0 | -29.8, -31.4, -31.6 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
-| Detector lock-point sigma, 8 seeds (ps) | | 41.0 | 35.0 | 47.5 | loop, pd mismatch seeds (schematic) |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 205.9 | 226.5 | 174.0 | loop |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0002 | 0.0002 | 0.0002 | loop, settling runs |
-| Model against the loop on the phase step (%) | <= 20 | 8.8 | 7.8 | 5.7 | loop, settling run from REF 2 ns late |
-| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 1.87 | 1.62 | 2.47 | loop, transistor check, extracted oscillator |
-| Oscillator's own power near 1.0 GHz (mW) | | 1.06 | 0.88 | 1.31 | tuning, extracted oscillator |
-| Drawn oscillator area (um2) | reported | 5502 | | | `signoff/vco.toml`, layout's bounding box |
-| Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 14, 0 | | | logic, RTL |
+| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.338 | 0.245 | 0.496 | tuning, extracted oscillator |
+| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.550 | 1.169 | 2.092 | tuning, extracted oscillator |
+| The same, oscillator alone (GHz) | >= 1.0 | 1.553 | 1.175 | 2.090 | vco (`signoff/vco.toml`), extracted oscillator |
+| Smallest adjacent-band overlap (%) | >= 15 | 53.4 | 40.7 | 61.3 | tuning, extracted oscillator |
+| Smallest step between adjacent bands (%) | >= 1 | 3.66 | 3.99 | 3.28 | tuning, extracted oscillator |
+| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.52 to 1.75 | 1.78 to 2.06 | 1.34 to 1.39 | model fitted to the blocks, 3 N x 8 start phases |
+| Phase margin after trim (deg) | >= 50 | 63.3 to 63.4 | 62.2 to 63.2 | 60.1 to 60.4 | model |
+| Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.6 | 11.9 to 13.6 | model with esparl_ctrl |
+| Reference spur, worst N (dBc) | <= -32 | -40.3 | -42.7 | -37.3 | spur, extracted oscillator's Kvco |
+| Loop locked, three starts and the transistor check | 1 | 1 | 0 (see above) | 1 | loop, split run, extracted oscillator in the check |
+| Static error of the three starts (ps) | | -61.1, -64.4, -63.7 | -87.0, -85.3, -66.8 | -2.1, -4.0, -8.2 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
+| Detector lock-point sigma, 8 seeds (ps) | | 40.3 | 35.6 | 47.6 | loop, pd mismatch seeds (schematic) |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 185.4 | 193.7 | 151.0 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0001 | 0.0001 | loop, settling runs |
+| Model against the loop on the phase step (%) | <= 20 | 7.7 | 9.2 | 6.3 | loop, settling run from REF 2 ns late |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.05 | 1.59 | 2.54 | loop, transistor check, extracted oscillator |
+| Oscillator's own power near 1.0 GHz (mW) | | 1.31 | 0.89 | 1.37 | tuning, extracted oscillator |
+| Output duty near 1.0 GHz, no mismatch (%) | 47 to 53, stretch, under mismatch | 50.07 | 49.35 | 50.39 | `make duty-chain`, extracted oscillator (`doc/crossings.md`) |
+| Drawn oscillator area (um2) | reported | 5557 | | | `signoff/vco.toml`, layout's bounding box |
+| Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 63, 0 | | | logic, RTL |
 
 The jitter estimate, the output duty under mismatch and the logic's flow are not built yet.
-The whole `.ci/run` took 41 min 52 s and the sign-off 280.1 CPU-minutes, over the 40 minutes
-and 200 CPU-minutes set for them: every band sweep of the extracted oscillator costs about
-twice what it did on the schematic, and the loop bench took 34.1 to 35.3 minutes a corner,
-over the 15 minutes that one bench may take (`doc/signoff-time.md`). Each stands in
-`signoff/pending`.
+The sign-off of commit 70b5475 took 199.2 CPU-minutes on this machine; run one after the other
+on the same idle machine, the first run of these repairs (commit f8ba848) took 168.9, a ratio
+of 0.848, and commit f766e4e 205.4, a ratio of 1.03, with its last minutes shared with another
+run. Running the start from REF 8 ns late at the fine tolerance adds about 1,000 CPU seconds a
+corner, so the head is over the 0.85 asked and over the 200 CPU-minutes set for the sign-off
+(`doc/signoff-time.md`). The loop bench took 24.4 to 29.9 minutes a corner, over the 15 minutes
+that one bench may take. Each stands in `signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 
 The drawn oscillator (`layout/vco.py`, `doc/vco-extraction.md`): ring, bias, converter and the
-three band banks, 5502 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
+three band banks, 5557 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
 judges band 0 at the VSET high level on its extraction at every corner.
 
 ![The drawn oscillator](doc/plots/vco_layout.png)

@@ -1,5 +1,76 @@
 # Sign-off time
 
+## The repairs against the drawn oscillator's sign-off
+
+Two clean-clone runs of `.ci/run` were made one after the other on this project's 8-core build
+machine, with nothing else running but a sampler of the load average, and `/usr/bin/time -v`
+around each `signoff run`. The first is commit 70b5475, the head before these repairs, run
+against its own locked limits; the second is commit f8ba848, with the merged netlist, the cuts
+of the loop and spur benches, the model bench's single Icarus build, the sixth drawing of the
+oscillator and every case that the repairs add (63 logic cases, the band step figure).
+
+| Run | Whole `.ci/run` | `signoff/esparl.toml` user + system (s) | `signoff/vco.toml` (s) | Sign-off (CPU-min) | Load median, peak |
+|---|---|---|---|---|---|
+| 70b5475 | 28 min 10 s | 11,833 + 86 | 30.1 + 2.4 | 199.2 | 12.0, 15.2 |
+| f8ba848 | 27 min 10 s | 10,034 + 67 | 32.1 + 3.1 | 168.9 | 11.0, 17.3 |
+
+The ratio is 0.848, under the 0.85 asked. That run ended SIGNOFF FAIL, because at ss the start
+from REF 8 ns late did not settle (`doc/notes/loop-late-start-handoff.md`). Its first repair,
+commit f766e4e, acquired that start 60 cycles longer and took 35 min 12 s and 205.4 CPU-minutes
+(12,217 s user, 75 s system, and 0.55 CPU-minutes for `signoff/vco.toml`), a ratio of 1.03; its
+last seven minutes shared the machine with a loop bench at ss, and it failed the same row on the
+starts' 20 ps spread. The head runs that start at the fine tolerance throughout, which adds
+about 1,000 CPU seconds a corner by the run logs (the ss start from REF 2 ns late took 783 CPU
+seconds for 123 cycles), so its sign-off is expected near 215 CPU-minutes, over both the 0.85
+ratio and the 200 CPU-minutes. It was not run whole. The same code has taken 190.6 to 233.7
+CPU-minutes in three runs on machines of this kind, so a single pair of runs gives the ratio to
+about 10%.
+
+Where the cut came from, by the ngspice elapsed time of the run logs (which reads above CPU
+time under this load): the spur bench fell from 18.4 to 7.4 minutes over three corners (band
+search at each N's lock point, no enable-off runs, no duty steps), the model bench from 26.9 to
+19.6, the tuning bench from 7.4 to 5.4 (merged netlist), and the loop bench from 231.2 to 205.3
+(preparation, carried-on transistor check, merged netlist in the check). The three settling
+starts were not cut.
+
+The table of 70b5475's run:
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 0.5 | 0 | 0.0 |
+| loop | ff | 24.3 | 37 | 79.7 |
+| loop | ss | 23.1 | 37 | 74.0 |
+| loop | tt | 22.8 | 37 | 77.5 |
+| model | ff | 7.2 | 27 | 11.3 |
+| model | ss | 6.3 | 27 | 7.5 |
+| model | tt | 6.4 | 27 | 8.1 |
+| spur | ff | 4.2 | 21 | 8.8 |
+| spur | ss | 2.7 | 21 | 4.5 |
+| spur | tt | 3.0 | 21 | 5.1 |
+| tuning | ff | 2.0 | 18 | 3.3 |
+| tuning | ss | 1.4 | 18 | 1.9 |
+| tuning | tt | 1.5 | 18 | 2.2 |
+| all | | | 309 | 283.9 |
+
+The table of f8ba848's run:
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 3.7 | 0 | 0.0 |
+| loop | ff | 22.0 | 36 | 73.1 |
+| loop | ss | 19.2 | 36 | 65.7 |
+| loop | tt | 18.9 | 36 | 66.5 |
+| model | ff | 5.1 | 25 | 7.6 |
+| model | ss | 4.7 | 25 | 5.7 |
+| model | tt | 5.2 | 25 | 6.3 |
+| spur | ff | 3.3 | 10 | 3.3 |
+| spur | ss | 2.0 | 10 | 1.8 |
+| spur | tt | 2.4 | 10 | 2.3 |
+| tuning | ff | 1.3 | 18 | 2.2 |
+| tuning | ss | 1.1 | 18 | 1.5 |
+| tuning | tt | 1.1 | 18 | 1.7 |
+| all | | | 267 | 237.8 |
+
 ## With the drawn oscillator
 
 The figures below come from one clean-clone run of `.ci/run` (empty HOME, `CI=true`, a copy of
