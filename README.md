@@ -25,8 +25,8 @@ hand-written SPICE subcircuit of kit devices.
 The figures below come from one clean-clone run of `.ci/run` of commit f766e4e (`signoff run
 signoff/esparl.toml`), so Esparl is not signed off. That run ended SIGNOFF FAIL: at ss the start
 from REF 8 ns late, then cut in two at the coarse tolerance, settled at -66.8 ps, 20 ps from the
-other two starts, over the 10 ps they must agree within, so `lock_corners` read 0 there. The
-commit after it runs that start at reltol 1e-4 throughout
+other two starts, over the 10 ps they must agree within, so `lock_corners` read 0 there.
+Commit e423115 runs that start at reltol 1e-4 throughout
 (`doc/notes/loop-late-start-handoff.md`); it was not run whole before this page was written. The
 oscillator is drawn, and every bench simulates its extraction (Magic, capacitance only, with
 each device's fingers merged); every other block is its schematic with wire loads and junction
