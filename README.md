@@ -27,7 +27,7 @@ signoff/esparl.toml`), so Esparl is not signed off. That run ended SIGNOFF FAIL:
 from REF 8 ns late, then cut in two at the coarse tolerance, settled at -66.8 ps, 20 ps from the
 other two starts, over the 10 ps they must agree within, so `lock_corners` read 0 there.
 Commit e423115 runs that start at reltol 1e-4 throughout
-(`doc/notes/loop-late-start-handoff.md`); it was not run whole before this page was written. The
+(`doc/notes/loop-late-start-handoff.md`); it was not run whole before this page was written, and its loop bench at ss alone read the three starts within 1.7 ps with every loop row met. The
 oscillator is drawn, and every bench simulates its extraction (Magic, capacitance only, with
 each device's fingers merged); every other block is its schematic with wire loads and junction
 areas. The model rows come from the loop model fitted to that corner's block benches, closed

@@ -22,7 +22,8 @@ last seven minutes shared the machine with a loop bench at ss, and it failed the
 starts' 20 ps spread. The head runs that start at the fine tolerance throughout, which adds
 about 1,000 CPU seconds a corner by the run logs (the ss start from REF 2 ns late took 783 CPU
 seconds for 123 cycles), so its sign-off is expected near 215 CPU-minutes, over both the 0.85
-ratio and the 200 CPU-minutes. It was not run whole. The same code has taken 190.6 to 233.7
+ratio and the 200 CPU-minutes. It was not run whole; its loop bench at ss alone took 3,402 s of
+ngspice CPU against 2,593 s in f8ba848's run, and met every loop row there. The same code has taken 190.6 to 233.7
 CPU-minutes in three runs on machines of this kind, so a single pair of runs gives the ratio to
 about 10%.
 

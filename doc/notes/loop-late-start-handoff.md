@@ -28,3 +28,8 @@ the fine tolerance did not wash that out on this start. The start from REF 8 ns 
 at reltol 1e-4 throughout, like the start from REF 2 ns late, for 60 cycles past the model's
 plan. It costs about 1,000 CPU seconds more a corner than the cut run, and sets the loop bench's
 wall time.
+
+A loop bench at ss of commit e423115 (`signoff sim signoff/esparl.toml loop --corner ss`, on an
+otherwise idle machine) then read the three starts at -87.0, -85.3 and -86.5 ps (spread 1.7 ps),
+the start from REF 8 ns late settled on a 32-cycle mode like the model's, and every loop row was
+met at ss. The bench's ngspice CPU was 3,402 s there, against 2,593 s with the start cut in two.
