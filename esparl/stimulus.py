@@ -56,3 +56,8 @@ def defines(netlist, subcircuit, depth=3):
         if defines(child, subcircuit, depth - 1):
             return True
     return False
+
+
+def bits(value, count):
+    """The low `count` bits of a code, least significant first."""
+    return [(value >> index) & 1 for index in range(count)]

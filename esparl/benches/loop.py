@@ -20,6 +20,7 @@ from esparl.blocks import pd
 from esparl.blocks import vco as vco_block
 from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, settling_cycles
 from esparl.spice import ROOT, SimulationError, cpu_note, log_times
+from esparl.stimulus import bits
 
 RATIO = 20
 NSEL = {12: 0, 16: 1, 20: 2}[RATIO]
@@ -95,10 +96,6 @@ TRANSISTOR_STEP = "20p"
 TOP = ROOT / "analog" / "esparl_pll.spice"
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
 WORKERS = 4
-
-
-def bits(value, count):
-    return [(value >> index) & 1 for index in range(count)]
 
 
 def bench_top(text=None):

@@ -9,7 +9,7 @@ import numpy as np
 
 from esparl import measure
 from esparl.blocks.out_buffer import duty_over, even_window, transition
-from esparl.stimulus import inverter
+from esparl.stimulus import bits, inverter
 
 TARGET_HZ = 1.0e9
 TOLERANCE = 0.03
@@ -24,10 +24,6 @@ PROBE_CYCLES = 8
 DUTY_CYCLES = 40
 PROBE_STEP = 20e-12
 DUTY_STEP = 4e-12
-
-
-def bits(value, count):
-    return [(value >> bit) & 1 for bit in range(count)]
 
 
 def circuit(band, vctrl):
