@@ -65,7 +65,7 @@ SETTLE_STEP = "50p"
 # point, and the starts of one corner disagreed by up to 105 ps; at 1e-4 they agree within 5 ps.
 # KLU moved no cycle of a 30-cycle run at tt by more than 0.9 ps and took a tenth off its time.
 SETTLE_OPTIONS = "reltol=1e-4 klu"
-# Each settling run is cut in two. The acquisition runs at ngspice's default tolerance with
+# A start outside FINE_STARTS is cut in two. The acquisition runs at ngspice's default tolerance with
 # 200 ps steps, about five times cheaper a cycle, and keeps every node on a 1 ns grid; the
 # settling run proper carries on from its last point at reltol 1e-4 and 50 ps steps, and
 # alone gives the lock, the static error and the FD charge.
@@ -82,12 +82,12 @@ MIN_COARSE_CYCLES = 10
 # drift rule's end; the fit window needs none, as the fit reads its own time constant.
 EXTRA_CYCLES = 30
 # A start that is cut in two acquires for this many more cycles, at the coarse tolerance, so
-# that the settling run proper begins nearer the end of the loop's transient: with the drawn
-# oscillator the ss start from REF 8 ns late was still swinging by 60 ps a cycle at its
-# hand-off, and its last 45 cycles fitted no single mode.
+# that the settling run proper begins nearer the end of the loop's transient: with the fifth
+# drawing of the oscillator the ss start from REF 8 ns late, then cut in two, was still swinging
+# by 60 ps a cycle at its hand-off, and its last 45 cycles fitted no single mode.
 ACQUIRE_EXTRA = 30
-# The start from REF 8 ns late runs at the fine tolerance throughout, 60 cycles past the model's
-# plan. Cut in two, its ss run with the sixth drawing of the oscillator left and re-entered the
+# Starts run at the fine tolerance throughout, with their cycles past the model's plan: the one
+# the model is compared with, and the start from REF 8 ns late. Cut in two, its ss run with the sixth drawing of the oscillator left and re-entered the
 # detector's range until cycle 236, past the planned hand-off, and a hand-off 60 cycles later
 # still settled 20 ps away from the other two starts, on a 64-cycle mode.
 FINE_STARTS = {"late2": 0, "late8": 60}
