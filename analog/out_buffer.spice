@@ -33,8 +33,8 @@ xm6 s3 s2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 ad=0.4002 as=0.4002 pd=3
 * The PMOS sets the rise time: the table's 2/4 um inverter rises in 180 ps (10 to 90%, tt)
 * into 50 fF, so 10.8 um into 100 fF and its own junctions gives about 80 ps from 20 to 80%.
 * The NMOS at 7.87 um falls faster than the PMOS rises. That skew balances what the first
-* three stages leave and holds CLKOUT within about 0.5 points of a 50% input at every corner
-* and crossing.
+* three stages leave and holds CLKOUT within 1.1 points of a 50% input at every corner and
+* crossing, driven by the lvt squaring inverter (within 0.51 with the older, equal-edged one).
 * NMOS widths of 3 to 5 um are avoided, as that model bin fails its parameter check at ss.
 xm7 CLKOUT s3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=2 ad=1.566 as=3.132 pd=11.38 ps=22.76
 xm8 CLKOUT s3 VSS VSS sky130_fd_pr__nfet_01v8 w=7.87 l=0.15 nf=2 ad=1.1411 as=2.2823 pd=8.45 ps=16.9
