@@ -94,12 +94,12 @@ def run_blocks(bench, workers=2):
 
     def analog_chain():
         results["pd"] = pd_runs(bench)
-        results["loop_filter"] = run_block(bench, "loop_filter")
+        results["loop_filter"] = run_block(bench, "loop_filter", model_inputs=True)
         window = tuning_window(results["pd"], results["loop_filter"])
         results["vco"] = vco_runs(bench, window)
 
     def converters():
-        results["bias"] = run_block(bench, "bias")
+        results["bias"] = run_block(bench, "bias", codes_only=True)
         results["fd"] = fd_runs(bench)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -180,6 +180,9 @@ def run(bench, **given):
     figures["bias_fd_ratio_error_pct"] = worst_magnitude(ratio_errors_pct(ifd, ipd, 2.0))
     figures["_ipd_a"] = [float(x) for x in ipd]
     figures["_ifd_a"] = [float(x) for x in ifd]
+    if given.get("codes_only"):
+        # the model reads the converter currents at every code and nothing else
+        return figures
 
     # output swing at mid code
     top = vdd - SWING_HEADROOM

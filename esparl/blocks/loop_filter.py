@@ -251,6 +251,11 @@ def worst_between(volts, values, low, high):
 def run(bench, **given):
     if given.get("elements_only"):
         return {"_filter": elements(bench)}
+    if given.get("model_inputs"):
+        # what the model reads: the five elements, the forced levels and the largest source
+        # resistance behind them, from one ramp and two operating points
+        levels, source = forced_levels(bench)
+        return {"_filter": elements(bench), "_levels": levels, "_vset_ohms": source}
 
     # 20 ps gives about 50 points a cycle of the loading oscillator
     tran = bench.run(
