@@ -99,6 +99,12 @@ def vector_name(expr):
     return f"v({expr})"
 
 
+def with_klu(options):
+    """A run's option words with ngspice's KLU solver among them."""
+    words = options.split()
+    return words if "klu" in (word.lower() for word in words) else ["klu"] + words
+
+
 class Bench:
     """The header, netlist and run folder of one corner, with a deck runner."""
 
@@ -143,7 +149,10 @@ class Bench:
             # node grows to a gigabyte and runs two to three times slower; a run that hands
             # its state to the next keeps every node, on a coarse output grid
             f".save {saves}",
-            f".options {options}" if options else "",
+            # KLU for every run: against ngspice's default sparse solver it gave the same
+            # currents to 1e-16 A in the pd's DC sweep and the same ring rate to 1e-12 in a
+            # transistor prerun, at 64% and 80% of the CPU
+            f".options {' '.join(with_klu(options))}",
             ".control",
             "set num_threads=1",
             "set filetype=binary",

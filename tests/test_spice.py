@@ -43,3 +43,17 @@ def test_junction_shares_inner_strips():
     # four fingers of 12 um: the drain sits on two strips, the source on three
     assert junction(48, 4) == "ad=6.96 as=10.44 pd=49.16 ps=73.74"
     assert junction(8, 2) == "ad=1.16 as=2.32 pd=8.58 ps=17.16"
+
+
+def test_every_deck_names_klu_once(tmp_path):
+    from esparl.spice import Bench, Corner, with_klu
+
+    assert with_klu("") == ["klu"]
+    assert with_klu("reltol=1e-4 KLU") == ["reltol=1e-4", "KLU"]
+    assert with_klu("gmin=1e-15 method=gear") == ["klu", "gmin=1e-15", "method=gear"]
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    bench = Bench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run",
+                  Corner("tt", "tt", 1.8, 27, 20))
+    text, _ = bench.deck("short", "r1 a 0 1k", "op", ["v(a)"], options="gmin=1e-15")
+    assert [line for line in text.splitlines() if line.startswith(".options")] == [".options klu gmin=1e-15"]
