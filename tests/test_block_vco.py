@@ -268,3 +268,34 @@ def test_find_bands_runs_only_the_search(monkeypatch):
     found, powers = vco.find_bands(None, SPAN, [1.0e9])
     assert calls == [(2, False), (3, False), (4, False)]
     assert sorted(found) == sorted(powers) == [2, 3, 4]
+
+
+def test_exact_search_sizes_every_band_as_the_sweep(monkeypatch):
+    # a stand-in whose curve depends on the period that sizes the run, as a real run's
+    # time step does: the exact search must reproduce the sweep's sizing band for band
+    table = measured_table()
+    calls = []
+
+    def simulated(bench, band, volts, period=vco.FIRST_PERIOD, check_off=True):
+        calls.append((band, period))
+        return [freq * (1 + 1e-3 * period / vco.FIRST_PERIOD) for freq in table[band][1]], [1e-3] * len(volts)
+
+    monkeypatch.setattr(vco, "simulate_band", simulated)
+    swept, _ = vco.sweep_chains(None, SPAN, check_off=False)
+    sweep_calls = dict(calls)
+    calls.clear()
+    found, _ = vco.find_bands(None, SPAN, [1.0e9], exact=True)
+    # the search's guesses 2, 4 and 3, each after the bands before it in its chain
+    assert [band for band, _ in calls] == [0, 1, 2, 4, 3]
+    assert all(period == sweep_calls[band] for band, period in calls)
+    assert all(found[band] == swept[band] for band in found)
+    window = (SPAN[0], SPAN[-1])
+    assert band_for(found, 1.0e9, window) == band_for(swept, 1.0e9, window)
+
+
+def test_chain_prefix_starts_after_the_bands_run():
+    table = measured_table()
+    bands, period = vco.chain_prefix({}, 6)
+    assert bands == [4, 5, 6] and period == pytest.approx(vco.FIRST_PERIOD * vco.CHAIN_PERIODS[1])
+    bands, period = vco.chain_prefix({4: table[4]}, 6)
+    assert bands == [5, 6] and period == pytest.approx(vco.PERIOD_MARGIN / min(table[4][1]))

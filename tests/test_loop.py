@@ -113,6 +113,19 @@ def test_plan_covers_the_slow_mode_and_the_model_settling():
     assert far["cycles"] > near["cycles"]
 
 
+def test_a_start_that_leaves_the_range_hands_off_while_the_fd_acts():
+    near = loop.plan(model(), 0.9, 2e-9)
+    far = loop.plan(model(), 0.9, 8e-9)
+    # the 2 ns start stays inside PHOK, so the FD never acts and there is nothing to hand off
+    assert near["fd_end"] is None
+    with pytest.raises(SimulationError):
+        loop.range_handoff(near)
+    handoff = loop.range_handoff(far)
+    assert handoff == far["fd_end"] - loop.RANGE_MARGIN
+    assert abs(far["predicted"][handoff]) > 4e-9
+    assert handoff + loop.FINE_ONSET < far["first"] < far["cycles"]
+
+
 def test_model_error_is_zero_for_a_matching_response():
     response = 2e-9 * np.exp(-np.arange(60) / 10.0)
     assert loop.model_error(response, response + 5e-12, 5e-12) == pytest.approx(0.0, abs=1e-6)

@@ -30,6 +30,15 @@ MODEL_START = "late2"
 CHECK_LATE = 1e-9
 PRERUN = 100e-9
 FREE_RUNNING = 50e-9
+# The transistor check's preruns: the ring settles within 15 ns of its operating point, and at
+# ss its rate over 30 to 60 ns came within 1e-4 of the rate over 50 to 100 ns. A second prerun
+# CHECK_SLOPE_STEP lower gives the retuning its Kvco on transistors: the table's slope at the
+# lock point (502 MHz/V at ss, a central difference over points 0.25 V apart) retuned the ss
+# check to 0.0999% and 0.1113% under 1.0 GHz with 100 and 60 ns preruns, against the 0.1%
+# that the check allows; the ring there moved by 535 MHz/V.
+CHECK_PRERUN = 60e-9
+CHECK_FREE_RUNNING = 30e-9
+CHECK_SLOPE_STEP = 0.03
 # The transistor prerun's REF is low over its last 5 ns, so the check's own REF carries on
 # from a low level at the hand-off. The check reads the tuned rate from 10 ns after the
 # hand-off, and REF is late to an I fall at least 32.5 ns after it: a REF edge of the new
@@ -65,7 +74,7 @@ SETTLE_STEP = "50p"
 # point, and the starts of one corner disagreed by up to 105 ps; at 1e-4 they agree within 5 ps.
 # KLU moved no cycle of a 30-cycle run at tt by more than 0.9 ps and took a tenth off its time.
 SETTLE_OPTIONS = "reltol=1e-4 klu"
-# A start outside FINE_STARTS is cut in two. The acquisition runs at ngspice's default tolerance with
+# A start outside FINE_STARTS is cut in two (see RANGE_STARTS for where). The acquisition runs at ngspice's default tolerance with
 # 200 ps steps, about five times cheaper a cycle, and keeps every node on a 1 ns grid; the
 # settling run proper carries on from its last point at reltol 1e-4 and 50 ps steps, and
 # alone gives the lock, the static error and the FD charge.
@@ -81,16 +90,24 @@ MIN_COARSE_CYCLES = 10
 # model alone still drifted by 2.2 to 2.5 ps a cycle at their end. The margin goes on the
 # drift rule's end; the fit window needs none, as the fit reads its own time constant.
 EXTRA_CYCLES = 30
-# A start that is cut in two acquires for this many more cycles, at the coarse tolerance, so
-# that the settling run proper begins nearer the end of the loop's transient: with the fifth
+# A start cut FINE_CYCLES before its end (the start from REF 8 ns early) acquires for this many
+# more cycles, at the coarse tolerance, so that the settling run proper begins nearer the end of
+# the loop's transient: with the fifth
 # drawing of the oscillator the ss start from REF 8 ns late, then cut in two, was still swinging
 # by 60 ps a cycle at its hand-off, and its last 45 cycles fitted no single mode.
 ACQUIRE_EXTRA = 30
-# Starts run at the fine tolerance throughout, with their cycles past the model's plan: the one
-# the model is compared with, and the start from REF 8 ns late. Cut in two, its ss run with the sixth drawing of the oscillator left and re-entered the
-# detector's range until cycle 236, past the planned hand-off, and a hand-off 60 cycles later
-# still settled 20 ps away from the other two starts, on a 64-cycle mode.
-FINE_STARTS = {"late2": 0, "late8": 60}
+# The start that the model is compared with runs at the fine tolerance throughout.
+FINE_STARTS = {"late2"}
+# Starts that leave the detector's range hand off while the FD still acts, RANGE_MARGIN cycles
+# before the model's last cycle with FD charge, and run at the fine tolerance to their planned
+# end. While the FD's charge drives the loop the coarse run follows the fine one within a few
+# picoseconds; once the detector takes over it does not: cut 70 cycles before its end, the ss
+# start from REF 8 ns late with the sixth drawing of the oscillator left and re-entered the
+# detector's range past the hand-off, and a hand-off 60 cycles later still settled 20 ps away
+# from the other two starts. An acquisition at reltol 1e-4 with 200 ps steps settled 8 ps away.
+RANGE_STARTS = {"late8"}
+RANGE_MARGIN = 5
+FD_ACTIVE = 1e-15
 TRANSISTOR_STEP = "20p"
 
 TOP = ROOT / "analog" / "esparl_pll.spice"
@@ -244,14 +261,14 @@ class Run:
                                     start, stop)
 
 
-def alignment(bench, waves, late):
+def alignment(bench, waves, late, after=FREE_RUNNING):
     """REF pin delay that puts REFI `late` after the last I fall of a free-running run, the
-    time to raise LOOP_EN, and that I fall."""
+    time to raise LOOP_EN, and that I fall; edges are read from `after` on."""
     time_axis = waves["time"]
     level = bench.vdd / 2
     ref_pin = measure.crossings(time_axis, waves["v(ref)"], level, "rise")
     refi = measure.crossings(time_axis, waves["v(xpll.refi)"], level, "rise")
-    i_fall = measure.crossings(time_axis, waves["v(xpll.i)"], level, "fall", FREE_RUNNING)
+    i_fall = measure.crossings(time_axis, waves["v(xpll.i)"], level, "fall", after)
     if ref_pin.size < 2 or refi.size < 2 or i_fall.size < 2:
         raise SimulationError("the free-running prerun shows no divider or REF activity")
     ref_to_refi = float(np.median(measure.edge_delays(ref_pin, refi)))
@@ -275,10 +292,12 @@ def prepare(bench):
         lf = pool.submit(run_block, bench, "loop_filter", elements_only=True)
         window, lf = window.result(), lf.result()
     volts_window = list(np.linspace(window[0], window[1], vco_block.LEVELS))
-    # Every band, in the four chains: the settling runs' behavioural oscillator takes its
-    # curve from this table, and at ss the start from REF 8 ns early did not settle with the
-    # curve of the band search, which sizes its runs differently.
-    table, _ = vco_block.sweep_chains(oscillator, volts_window, check_off=False)
+    # The loop's band and its neighbour across 1.0 GHz, each run after the bands before it in
+    # its chain and sized as the sweep of every band sizes it, so the settling runs'
+    # behavioural oscillator takes the sweep's curve to the last digit. A search sized from
+    # the nearest band run moved that curve slightly, and at ss the start from REF 8 ns early
+    # then did not settle.
+    table, _ = vco_block.find_bands(oscillator, volts_window, [RATIO * F_REF], exact=True)
 
     band, vctrl = band_for(table, RATIO * F_REF, window)
     volts, freqs = (np.asarray(x, dtype=float) for x in table[band])
@@ -310,7 +329,8 @@ def plan(model, vctrl, late):
     slow mode alone is left), that mode's time constant, and the run's length. The run
     covers the fit window after the single-mode onset and never ends before the model's
     settling plus the ten judged cycles and the transistor loop's margin."""
-    predicted = model.simulate(vctrl, late, MODEL_CYCLES)["phase_error"]
+    response = model.simulate(vctrl, late, MODEL_CYCLES)
+    predicted = response["phase_error"]
     settle = settling_cycles(predicted, DRIFT, TAIL_CYCLES)
     if settle is None:
         raise SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles from REF "
@@ -327,7 +347,10 @@ def plan(model, vctrl, late):
     if cycles > MAX_CYCLES:
         raise SimulationError(f"the model needs {cycles} cycles from REF {late * 1e9:+.0f} ns, "
                               f"over the bench's {MAX_CYCLES}")
-    return {"settle": settle, "first": first, "tau": fit["tau"], "cycles": cycles, "predicted": predicted}
+    acting = np.flatnonzero(np.abs(response["fd_charge"]) > FD_ACTIVE)
+    fd_end = int(acting[-1]) if acting.size else None
+    return {"settle": settle, "first": first, "tau": fit["tau"], "cycles": cycles, "predicted": predicted,
+            "fd_end": fd_end}
 
 
 def settled_error(errors, first, tau):
@@ -416,13 +439,30 @@ def divided_cycles(time, phase, at):
     return np.interp(at, time, (time / T_REF + phase) * RATIO)
 
 
-def settling_run(bench, name, setup, behavioural, timing, late, plan_item):
-    """Acquisition at the coarse tolerance up to FINE_CYCLES before the planned end, then the
-    settling run proper from its last point; their cycles are joined into one record."""
+def range_handoff(plan_item):
+    """The hand-off cycle of a start that leaves the detector's range: RANGE_MARGIN cycles
+    before the model's last cycle with FD charge."""
+    if plan_item["fd_end"] is None:
+        raise SimulationError("the model's response turns the FD on in no cycle, so the start "
+                              "has no acquisition to hand off from")
+    return max(MIN_COARSE_CYCLES, plan_item["fd_end"] - RANGE_MARGIN)
+
+
+def settling_run(bench, name, setup, behavioural, timing, late, plan_item, handoff=None):
+    """Acquisition at the coarse tolerance, then the settling run proper from its last point;
+    their cycles are joined into one record. The hand-off comes FINE_CYCLES before the
+    planned end lengthened by ACQUIRE_EXTRA, or at cycle `handoff` with the run ending at
+    the planned end."""
     ref_to_refi, target = timing
     delay, enable = schedule(ref_to_refi, target, late)
-    cycles = plan_item["cycles"] + ACQUIRE_EXTRA
-    handoff = max(MIN_COARSE_CYCLES, cycles - FINE_CYCLES)
+    if handoff is None:
+        cycles = plan_item["cycles"] + ACQUIRE_EXTRA
+        handoff = max(MIN_COARSE_CYCLES, cycles - FINE_CYCLES)
+    else:
+        cycles = plan_item["cycles"]
+        if not MIN_COARSE_CYCLES <= handoff < cycles - FINE_ONSET:
+            raise SimulationError(f"{name}: hand-off at cycle {handoff} leaves no settling run "
+                                  f"in {cycles} cycles")
     t_hand = handoff_time(delay, enable, ref_to_refi, plan_item["predicted"], handoff)
     grid = t_hand / round(t_hand / COARSE_GRID)
     text = deck(setup["band"], setup["code"], setup["vctrl"], delay, enable, behavioural)
@@ -485,18 +525,28 @@ def transistor_run(bench, name, setup, late, cycles):
     """The loop on transistors alone from REF `late`. A free-running prerun tunes VCTRL to
     1.0 GHz, and the run carries on from the prerun's last point with REF retimed and
     LOOP_EN raised 10 ns ahead of the I fall that REF is late to."""
-    band, code, vctrl, kvco = setup["band"], setup["code"], setup["vctrl"], setup["kvco"]
+    band, code, vctrl = setup["band"], setup["code"], setup["vctrl"]
     text = deck(band, code, vctrl, CHECK_PRERUN_REF, 1.0)
-    prerun = bench.run(f"{name}_prerun", text, tran(PRERUN, TRANSISTOR_STEP), ["all"])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        slope_run = pool.submit(bench.run, f"{name}_slope", deck(band, code, vctrl - CHECK_SLOPE_STEP,
+                                                                 CHECK_PRERUN_REF, 1.0),
+                                tran(CHECK_PRERUN, TRANSISTOR_STEP), ["v(xpll.vco)"])
+        prerun = bench.run(f"{name}_prerun", text, tran(CHECK_PRERUN, TRANSISTOR_STEP), ["all"])
+        slope_run = slope_run.result()
     level = bench.vdd / 2
     aim = RATIO * F_REF
-    frequency = measure.frequency(prerun["time"], prerun["v(xpll.vco)"], level, after=FREE_RUNNING)
-    ref_to_refi, last_fall = alignment(bench, prerun, late)
+    frequency = measure.frequency(prerun["time"], prerun["v(xpll.vco)"], level, after=CHECK_FREE_RUNNING)
+    lower = measure.frequency(slope_run["time"], slope_run["v(xpll.vco)"], level, after=CHECK_FREE_RUNNING)
+    kvco = (frequency - lower) / CHECK_SLOPE_STEP
+    if not kvco > 0:
+        raise SimulationError(f"{name}: the ring runs no faster {CHECK_SLOPE_STEP * 1e3:.0f} mV higher "
+                              f"({lower / 1e9:.5f} and {frequency / 1e9:.5f} GHz)")
+    ref_to_refi, last_fall = alignment(bench, prerun, late, CHECK_FREE_RUNNING)
     state = carried_state(prerun, text, "v(xpll.vco)")
     rate = frequency
     if abs(frequency - aim) > TUNE_TOLERANCE * aim:
-        # The tuning table is interpolated between points 0.3 V apart and can be 0.5% off,
-        # so the filter nodes move by the error over Kvco at the hand-off.
+        # The tuning table is interpolated between points 0.25 V apart and can be 0.5% off,
+        # so the filter nodes move by the error over the Kvco that the two preruns measure.
         vctrl -= (frequency - aim) / kvco
         state = retuned(state, vctrl)
         rate = aim
@@ -518,6 +568,7 @@ def transistor_run(bench, name, setup, late, cycles):
     run.enable = enable
     run.vctrl = vctrl
     run.tuning = (frequency, tuned)
+    run.kvco = kvco
     return run
 
 
@@ -592,7 +643,8 @@ def check_figures(check):
     end = vc1[-1]
     right_sign = bool(end < begin and np.all(check.errors[-TAIL_CYCLES:] > 0))
     count_ok = bool(counts.size == TAIL_CYCLES and np.all(counts == RATIO))
-    print(f"note: transistor check: prerun {check.tuning[0] / 1e9:.5f} GHz, tuned {check.tuning[1] / 1e9:.5f} GHz "
+    print(f"note: transistor check: prerun {check.tuning[0] / 1e9:.5f} GHz, Kvco {check.kvco / 1e6:.1f} MHz/V, "
+          f"tuned {check.tuning[1] / 1e9:.5f} GHz "
           f"at VCTRL {check.vctrl:.4f} V, REF {check.errors[0] * 1e9:+.2f} ns late at the first edge, "
           f"counts {counts.astype(int).tolist()}, VC1 moved {1e3 * (end - begin):.3f} mV")
     first, last = check.ref_edges[-(TAIL_CYCLES + 1)], check.ref_edges[-1]
@@ -656,10 +708,12 @@ def run(bench, mode=None):
             timing = alignment(bench, prerun.result(), 0.0)
             # the start that the model is compared with runs at the fine tolerance throughout
             jobs = {name: pool.submit(continuous_run, bench, f"settle_{name}", setup, behavioural, timing,
-                                      STARTS[name], plans[name]["cycles"] + FINE_STARTS[name])
+                                      STARTS[name], plans[name]["cycles"])
                     if name in FINE_STARTS else
                     pool.submit(settling_run, bench, f"settle_{name}", setup, behavioural, timing,
-                                STARTS[name], plans[name]) for name in STARTS}
+                                STARTS[name], plans[name],
+                                range_handoff(plans[name]) if name in RANGE_STARTS else None)
+                    for name in STARTS}
             runs = {name: job.result() for name, job in jobs.items()}
             check, mismatch = check.result()
         what = "settling run from REF 2 ns late, behavioural oscillator and dividers"

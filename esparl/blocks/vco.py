@@ -295,15 +295,33 @@ def band_period(table, band):
     return PERIOD_MARGIN * scale / min(table[nearest][1])
 
 
-def find_bands(bench, volts, targets, check_off=False):
+def chain_prefix(table, band):
+    """The bands of `band`'s chain that sweep_chains runs before it and up to it, from the
+    first that the table lacks, and the period that sweep_chains sizes the first of them by.
+    A table filled only through this holds every band's predecessors in its chain."""
+    size = BANDS // len(CHAIN_PERIODS)
+    start = band - band % size
+    first = next(known for known in range(start, band + 1) if known not in table)
+    period = FIRST_PERIOD * CHAIN_PERIODS[band // size] if first == start \
+        else PERIOD_MARGIN / min(table[first - 1][1])
+    return list(range(first, band + 1)), period
+
+
+def find_bands(bench, volts, targets, check_off=False, exact=False):
     """Bands searched one run at a time until each target's band (as band_for picks it from
     the whole table) and its neighbour across the target have run; the table and powers of
-    sweep_bands for the bands that ran."""
+    sweep_bands for the bands that ran. With `exact` a band runs after the bands before it
+    in its chain, each sized as sweep_chains sizes it, so its curve is the sweep's to the
+    last digit; otherwise each search run is sized from the nearest band that has run."""
     table, powers = {}, {}
     for target in targets:
         while (band := next_band(table, target)) is not None:
-            bands, band_powers = sweep_bands(bench, [band], volts, band_period(table, band), check_off)
-            table.update(bands)
+            if exact:
+                bands, period = chain_prefix(table, band)
+            else:
+                bands, period = [band], band_period(table, band)
+            swept, band_powers = sweep_bands(bench, bands, volts, period, check_off)
+            table.update(swept)
             powers.update(band_powers)
     return table, powers
 

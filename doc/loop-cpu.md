@@ -1,16 +1,16 @@
 # CPU time of the loop bench
 
 The loop bench closes Esparl at 1.0 GHz (N = 20) at one corner. It first makes the block
-runs whose figures it reads: the pd's DC window, the vco bands across that window and the
-loop_filter's five elements. It then starts four runs at once, each one
+runs whose figures it reads: the pd's DC window, the vco bands that the search for its band
+runs across that window and the loop_filter's five elements. It then starts four runs at once, each one
 ngspice process with one thread in the bench's run folder:
 
 | Run | What it is | Length at tt |
 |---|---|---|
 | settle_late2 | settling run from REF 2 ns late, at reltol 1e-4 and 50 ps steps throughout | 120 reference cycles |
 | settle_early8_acquire, settle_early8 | from REF 8 ns early through the FD handover: acquisition at the default tolerance, then the settling run proper from its last point | 120 + 70 cycles |
-| settle_late8_acquire, settle_late8 | the same from REF 8 ns late | 175 + 70 cycles |
-| check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late carried on from the prerun's last point, then the detector's mismatch seeds | 100 ns, then about 250 ns, then 9 pd runs |
+| settle_late8_acquire, settle_late8 | from REF 8 ns late: acquisition at the default tolerance while the FD acts, then reltol 1e-4 to the planned end | 52 + 161 cycles |
+| check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late carried on from the prerun's last point, then the detector's mismatch seeds | 60 ns, then about 250 ns, then 9 pd runs |
 
 The settling runs have the oscillator and dividers behavioural, fitted to the corner's vco
 bench, and every other block on transistors. One behavioural prerun with LOOP_EN low serves
@@ -38,7 +38,7 @@ plus 0.119 ns a code at tt), so each guess comes from a line through the two ban
 that lie nearest the target. A search run is sized from the band before only where that band
 has run, so its step, and with it the curve, can differ slightly from the sweep's.
 
-The loop's preparation still sweeps every band in the four chains. With the search, the loop
+The loop's preparation searched that way once. With the search, the loop
 at tt ran bands 2, 3 and 4, its band 3 curve came within 0.02% of the sweep's and every figure
 held (below). At ss, though, the start from REF 8 ns early did not settle: its last cycles
 fitted no single mode (RMS 8.2 ps), it read -140.4 ps against -121.6 and -118.7 ps for the
@@ -50,6 +50,13 @@ table again (commit 0962b63) the ss run locked, with the three starts at -121.6,
 -120.6 and -115.0 ps as in the clean-clone run, the transistor check passed (REF 1.10 ns late,
 every count 20, VC1 -2.145 mV) and the bench took 2332 s of ngspice CPU on two cores.
 
+The loop now searches with every band sized as the sweep sizes it (`find_bands(..., exact=True)`):
+the sweep runs four chains of four bands, each run sized from the band before it in its chain,
+so a band searched for runs after the bands before it in its chain that have not run yet, and
+its curve is the sweep's to the last digit. At ss the loop runs bands 0, 1 and 2 instead of
+sixteen, and band 0, VCTRL 0.7473 V, ICP code 4 and Kvco 502.3 MHz/V came out as with the sweep
+(loop bench at ss of this change, preparation CPU 57 s against 101 s).
+
 The loop reads R1, C1, C2, R3 and C3 from the loop_filter and nothing else, so it no longer
 runs the whole loop_filter bench (the settling run with its oscillator load, the DC sweep of
 every copy). One ramp of the copy loaded by the oscillator gives the three capacitors, and one
@@ -58,9 +65,14 @@ the whole bench to a relative 2e-12.
 
 ## The transistor check
 
-The check's prerun runs the ring free for 100 ns on transistors and keeps every node. From its
-frequency after 50 ns the check moves VCTRL by the error over Kvco, because the table is
-interpolated between points 0.3 V apart and can be 0.5% off. The check itself carries on from
+The check's prerun runs the ring free for 60 ns on transistors and keeps every node. From its
+frequency after 30 ns the check moves VCTRL by the error over Kvco, because the table is
+interpolated between points 0.3 V apart and can be 0.5% off. The ring settles within 15 ns
+of its operating point: in a 100 ns prerun at ss its rate over 20 to 40, 30 to 60 and 50 to
+100 ns agreed within 2e-4. With the prerun cut from 100 to 60 ns, scratch checks at tt and ff
+from the preparation of the clean-clone run of f766e4e read the prerun at 1.00991 and
+1.00527 GHz (1.00986 and 1.00525 GHz in that run), every count 20 and the power at 2.0514 and
+2.5360 mW (2.0516 and 2.5357 mW), with 89 and 95 s of prerun CPU. The check itself carries on from
 the prerun's last point instead of starting again from time zero:
 
 1. Every node is held by `.ic` at its last value, except the filter's level (VCTRL, VC1, VCP,
