@@ -143,8 +143,8 @@ run yet and stand in ``signoff/pending``.
        loop_filter DC sweeps no longer fall back to gmin stepping at ff (node sets on the
        pd's held states, L 0.18 um on the filter's decode devices). The starts from REF 8 ns
        early and late acquire at the default tolerance and hand every node to the settling
-       run proper at reltol 1e-4, which alone is read (``doc/loop-cpu.md``); the settling
-       runs use KLU.
+       run proper at reltol 1e-4, which alone is read, the start from 8 ns late while the FD
+       still acts (``doc/loop-cpu.md``); every run uses KLU.
      - ``doc/signoff-time.md`` (wall and CPU of each bench and corner from the run's own
        logs, and the attempts on the bars); ``tests/test_spice.py``,
        ``tests/test_loop.py``. The bars stand in ``signoff/pending`` where the run misses

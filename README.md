@@ -217,11 +217,15 @@ replaced by a phase-domain model fitted to this corner's oscillator bench, start
 late, 8 ns early and 8 ns late, the last two so that the frequency detector acts and hands over.
 The start from REF 8 ns early acquires at ngspice's default tolerance and hands every node to
 the settling run proper at reltol 1e-4, whose last 70 cycles alone are read. The start from REF
-2 ns late, which the model is compared with, and the start from REF 8 ns late, which settled
-20 ps away from the others when cut in two (`doc/notes/loop-late-start-handoff.md`), run at
-reltol 1e-4 throughout (`doc/loop-cpu.md`).
+8 ns late acquires at the default tolerance only while the frequency detector acts, and runs at
+reltol 1e-4 from five cycles before the model's last cycle with FD charge to its planned end:
+cut later, it settled 20 ps away from the others (`doc/notes/loop-late-start-handoff.md`). The
+start from REF 2 ns late, which the model is compared with, runs at reltol 1e-4 throughout
+(`doc/loop-cpu.md`). The loop searches for its one band, running each band after the bands
+before it in its sweep chain so that its curve is the sweep's.
 Ten reference cycles on transistors alone, started in lock, must show the right count and a
-correction of the right sign. The static phase error is read only where a run has settled, the
+correction of the right sign; two free-running transistor preruns 30 mV apart give the Kvco that
+retunes them to 1.0 GHz. The static phase error is read only where a run has settled, the
 three starts must agree within 10 ps, and the row adds 3 sigma of the detector's lock-point
 offset from eight fixed mismatch seeds of the pd bench with its bias DAC.
 
