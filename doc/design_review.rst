@@ -389,3 +389,20 @@ run yet and stand in ``signoff/pending``.
      - minor
      - Every case fails when the harness has counted an unknown output.
      - ``logic``: every case; ``tests/test_logic_bench.py``.
+   * - C1
+     - The sign-off had no room for the noise, duty and flow benches and the two circuit
+       faults: 171.6 CPU-minutes on this machine, the loop bench 130 of them.
+     - serious
+     - The drawn oscillator is simulated from the merged netlist; the loop searches for its one
+       band with every band sized as the sweep sizes it, and runs only the loop_filter runs
+       that it reads; the transistor check carries on from its prerun, whose Kvco a second
+       prerun measures; spur searches its bands and drops its enable-off and duty runs; the
+       model bench runs only the block runs that the fit reads and builds Icarus once; every
+       run uses KLU. The start from REF 8 ns late, which settled 20 ps away when cut 70 cycles
+       before its end, acquires at the default tolerance only while the FD acts. Not met
+       (*open*): the ratio against 70b5475 and the loop bench's 15 minutes.
+     - Clean-clone ``.ci/run`` of 70b5475 and of 0d93bb8, one after the other on this idle
+       machine: 180.5 and 169.9 CPU-minutes for the sign-off, a ratio of 0.941 against 0.85;
+       29 min 5 s for the whole of 0d93bb8's, every locked row with a bench met at every
+       corner; the loop bench 22.1 to 23.0 minutes a corner (``doc/signoff-time.md``,
+       ``signoff/pending``).

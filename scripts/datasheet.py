@@ -1,6 +1,9 @@
 """Datasheet table from a signoff run: every row at every corner, and the drawn oscillator.
 
-    python3 scripts/datasheet.py build/signoff/esparl/spec/values.csv doc/datasheet.md
+    python3 scripts/datasheet.py build/signoff/esparl/spec/values.csv doc/datasheet.md ["RUN"]
+
+RUN, where given, names the run that the values come from (for example "the clean-clone
+.ci/run of commit 0d93bb8"); the page says it under its first paragraph.
 
 Beside the models run's values it reads the same run's tuning logs (the oscillator's own
 power) and the analog run of signoff/vco.toml in build/signoff/vco (area, wiring, its row).
@@ -80,7 +83,7 @@ def oscillator_lines(values_path):
     ]
 
 
-def main(values_path, out_path):
+def main(values_path, out_path, run=None):
     limits = tomllib.loads(LIMITS.read_text())
     drawn = drawn_cells()
     table = defaultdict(lambda: defaultdict(list))
@@ -104,6 +107,10 @@ def main(values_path, out_path):
         + (f"{', '.join(drawn)} is drawn and every analog figure uses its extraction, with the "
            "other blocks' schematics." if drawn else "no block is drawn."),
         "",
+    ]
+    if run:
+        lines += [f"The run is {run}.", ""]
+    lines += [
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
     ]
@@ -122,4 +129,6 @@ def main(values_path, out_path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit(__doc__)
+    main(*sys.argv[1:])

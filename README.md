@@ -22,17 +22,15 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` of commit f766e4e (`signoff run
-signoff/esparl.toml`), so Esparl is not signed off. That run ended SIGNOFF FAIL: at ss the start
-from REF 8 ns late, then cut in two at the coarse tolerance, settled at -66.8 ps, 20 ps from the
-other two starts, over the 10 ps they must agree within, so `lock_corners` read 0 there.
-Commit e423115 runs that start at reltol 1e-4 throughout
-(`doc/notes/loop-late-start-handoff.md`); it was not run whole before this page was written, and its loop bench at ss alone read the three starts within 1.7 ps with every loop row met. The
-oscillator is drawn, and every bench simulates its extraction (Magic, capacitance only, with
-each device's fingers merged); every other block is its schematic with wire loads and junction
-areas. The model rows come from the loop model fitted to that corner's block benches, closed
-around esparl_ctrl in Icarus. `doc/datasheet.md`, written by `scripts/datasheet.py` from the
-same run, gives every row at every corner.
+The figures below come from one clean-clone run of `.ci/run` of commit 0d93bb8 (`signoff run
+signoff/esparl.toml`), which ended SIGNOFF OPEN with every failing row on `signoff/pending`, so
+Esparl is not signed off: the jitter estimate, the output duty under mismatch, the logic's flow
+and two circuit faults are not built yet. Every locked row that has a bench is met at every
+corner. The oscillator is drawn, and every bench simulates its extraction (Magic, capacitance
+only, with each device's fingers merged); every other block is its schematic with wire loads and
+junction areas. The model rows come from the loop model fitted to that corner's block benches,
+closed around esparl_ctrl in Icarus. `doc/datasheet.md`, written by `scripts/datasheet.py` from
+the same run, gives every row at every corner.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -43,13 +41,13 @@ same run, gives every row at every corner.
 | Smallest step between adjacent bands (%) | >= 1 | 3.66 | 3.99 | 3.28 | tuning, extracted oscillator |
 | Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.52 to 1.75 | 1.78 to 2.06 | 1.34 to 1.39 | model fitted to the blocks, 3 N x 8 start phases |
 | Phase margin after trim (deg) | >= 50 | 63.3 to 63.4 | 62.2 to 63.2 | 60.1 to 60.4 | model |
-| Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.6 | 11.9 to 13.6 | model with esparl_ctrl |
+| Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.5 | 11.9 to 13.6 | model with esparl_ctrl |
 | Reference spur, worst N (dBc) | <= -32 | -40.3 | -42.7 | -37.3 | spur, extracted oscillator's Kvco |
-| Loop locked, three starts and the transistor check | 1 | 1 | 0 (see above) | 1 | loop, split run, extracted oscillator in the check |
-| Static error of the three starts (ps) | | -61.1, -64.4, -63.7 | -87.0, -85.3, -66.8 | -2.1, -4.0, -8.2 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
-| Detector lock-point sigma, 8 seeds (ps) | | 40.3 | 35.6 | 47.6 | loop, pd mismatch seeds (schematic) |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 185.4 | 193.7 | 151.0 | loop |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0001 | 0.0001 | loop, settling runs |
+| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, split run, extracted oscillator in the check |
+| Static error of the three starts (ps) | | -61.5, -64.4, -64.0 | -87.0, -84.4, -86.3 | -2.3, -2.2, -2.2 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
+| Detector lock-point sigma, 8 seeds (ps) | | 40.4 | 35.3 | 47.7 | loop, pd mismatch seeds (schematic) |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 185.7 | 192.8 | 145.5 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0002 | 0.0001 | loop, settling runs |
 | Model against the loop on the phase step (%) | <= 20 | 7.7 | 9.2 | 6.3 | loop, settling run from REF 2 ns late |
 | Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.05 | 1.59 | 2.54 | loop, transistor check, extracted oscillator |
 | Oscillator's own power near 1.0 GHz (mW) | | 1.31 | 0.89 | 1.37 | tuning, extracted oscillator |
@@ -57,14 +55,11 @@ same run, gives every row at every corner.
 | Drawn oscillator area (um2) | reported | 5557 | | | `signoff/vco.toml`, layout's bounding box |
 | Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 63, 0 | | | logic, RTL |
 
-The jitter estimate, the output duty under mismatch and the logic's flow are not built yet.
-The sign-off of commit 70b5475 took 199.2 CPU-minutes on this machine; run one after the other
-on the same idle machine, the first run of these repairs (commit f8ba848) took 168.9, a ratio
-of 0.848, and commit f766e4e 205.4, a ratio of 1.03, with its last minutes shared with another
-run. Running the start from REF 8 ns late at the fine tolerance adds about 1,000 CPU seconds a
-corner, so the head is over the 0.85 asked and over the 200 CPU-minutes set for the sign-off
-(`doc/signoff-time.md`). The loop bench took 24.4 to 29.9 minutes a corner, over the 15 minutes
-that one bench may take. Each stands in `signoff/pending`.
+Run one after the other on this idle 8-core machine, the sign-off of commit 70b5475 took 180.5
+CPU-minutes and that of 0d93bb8 169.9, a ratio of 0.941 against the 0.85 asked, under the 200
+CPU-minutes set for the sign-off; the whole `.ci/run` took 29 min 5 s against 40 minutes. The
+loop bench took 22.1 to 23.0 minutes a corner, over the 15 minutes that one bench may take
+(`doc/signoff-time.md`). Both misses stand in `signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 

@@ -65,14 +65,17 @@ the whole bench to a relative 2e-12.
 
 ## The transistor check
 
-The check's prerun runs the ring free for 60 ns on transistors and keeps every node. From its
-frequency after 30 ns the check moves VCTRL by the error over Kvco, because the table is
-interpolated between points 0.3 V apart and can be 0.5% off. The ring settles within 15 ns
+The check's prerun runs the ring free for 60 ns on transistors and keeps every node, and a
+second prerun at once with it runs the ring 30 mV lower. From their frequencies after 30 ns
+the check moves VCTRL by the error over the Kvco that the two give, because the table is
+interpolated between points 0.25 V apart and can be 0.5% off, and its slope at the lock point
+was 6% under the ring's on transistors at ss (`doc/notes/loop-check-kvco.md`). The ring settles within 15 ns
 of its operating point: in a 100 ns prerun at ss its rate over 20 to 40, 30 to 60 and 50 to
 100 ns agreed within 2e-4. With the prerun cut from 100 to 60 ns, scratch checks at tt and ff
 from the preparation of the clean-clone run of f766e4e read the prerun at 1.00991 and
 1.00527 GHz (1.00986 and 1.00525 GHz in that run), every count 20 and the power at 2.0514 and
-2.5360 mW (2.0516 and 2.5357 mW), with 89 and 95 s of prerun CPU. The check itself carries on from
+2.5360 mW (2.0516 and 2.5357 mW), with 89 and 95 s of prerun CPU; those scratch checks still
+retuned from the table's slope. The check itself carries on from
 the prerun's last point instead of starting again from time zero:
 
 1. Every node is held by `.ic` at its last value, except the filter's level (VCTRL, VC1, VCP,

@@ -1,6 +1,96 @@
 # Sign-off time
 
-## The repairs against the drawn oscillator's sign-off
+## The repairs against the drawn oscillator's sign-off, second pair
+
+Two more clean-clone runs of `.ci/run` were made one after the other on this project's 8-core
+build machine, with nothing else running but a sampler of the load average, `/usr/bin/time -v`
+around each `signoff run` (as `.ci/run` itself puts it) and around the whole `.ci/run`. The
+first is commit 70b5475 against its own locked limits, as in the pair below; the second is
+commit 0d93bb8, with every case that the repairs add (63 logic cases, the band step figure),
+the merged netlist, the cuts of the spur and model benches and these changes to the loop bench:
+
+- the start from REF 8 ns late acquires at the default tolerance only while the FD acts, five
+  cycles before the model's last cycle with FD charge, and runs at reltol 1e-4 from there to
+  its planned end (`doc/notes/loop-late-start-handoff.md`);
+- the loop searches for its band, each band run after the bands before it in its sweep chain
+  and sized as the sweep sizes it, so that its curve is the sweep's (3 to 7 band runs for 16);
+- the transistor check's prerun is 60 ns, with a second 60 ns prerun 30 mV lower at once for
+  the Kvco that retunes it (`doc/notes/loop-check-kvco.md`);
+- the model bench runs only the loop_filter's element and level runs and the bias codes;
+- every run names ngspice's KLU solver (the pd's DC sweep 36% and the transistor prerun 20%
+  cheaper, with the same currents and ring rate).
+
+| Run | Whole `.ci/run` | `signoff/esparl.toml` user + system (s) | `signoff/vco.toml` (s) | Sign-off (CPU-min) | Load median, peak |
+|---|---|---|---|---|---|
+| 70b5475 | 25 min 27 s | 10,715.7 + 84.7 | 29.5 + 2.6 | 180.5 | 12.0, 15.1 |
+| 0d93bb8 | 29 min 5 s | 10,088.6 + 68.1 | 31.8 + 2.8 | 169.9 | 9.2, 15.1 |
+
+Both exited 0: 70b5475 with SIGNOFF OPEN on its own pending rows, 0d93bb8 with SIGNOFF OPEN on
+the rows of `signoff/pending` (the noise, duty and flow benches not built) and SIGNOFF PASS for
+the oscillator, with every locked row that has a bench met at every corner and the logic fault
+caught (19 failures, 143 s). The ratio is 0.941, over the 0.85 asked; the sign-off's 169.9
+CPU-minutes are under the 200 set for it and the whole `.ci/run`'s 29 min 5 s under its 40
+minutes. The same 70b5475 had taken 199.2 CPU-minutes in the pair below, so one pair gives
+the ratio to about 10%.
+
+Where the CPU went, by the benches' own CPU notes of the two runs (seconds, three corners; 70b5475's loop notes give its seeds as ngspice analysis time, and the pd DC run once):
+
+| Bench | 70b5475 | 0d93bb8 |
+|---|---|---|
+| loop | about 8,240 | 8,466 |
+| model | 1,213 | 721 |
+| spur | 715 | 322 |
+| tuning | 430 | 244 |
+| logic, and its rerun for the fault | 22 + 22 | 126 + about 140 |
+
+The loop bench did not get cheaper. Against 70b5475 its preparation fell from 226 to 282 s a
+corner to 43 to 95 s (the merged netlist and the band search) and its transistor check from
+490 to 594 s to 375 to 413 s (KLU and the shorter preruns), but the start from REF 8 ns late,
+cut 70 cycles before its end in 70b5475 (605 to 725 s a corner), now runs some 160 to 200 of
+its cycles at reltol 1e-4 (939 to 1,000 s a corner), because cut that late it settled 20 ps away
+from the other two starts with the sixth drawing of the oscillator. The logic bench's 63 cases
+cost about 100 s more than its 14 did, and its fault reruns it once. The rest of the cut came
+from the model, spur and tuning benches.
+
+The table of 70b5475's run, by `scripts/signoff_time.py`:
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 0.4 | 0 | 0.0 |
+| loop | ff | 20.9 | 37 | 70.3 |
+| loop | ss | 20.2 | 37 | 64.7 |
+| loop | tt | 19.9 | 37 | 66.4 |
+| model | ff | 7.1 | 27 | 11.2 |
+| model | ss | 6.7 | 27 | 8.1 |
+| model | tt | 6.8 | 27 | 8.7 |
+| spur | ff | 4.3 | 21 | 8.9 |
+| spur | ss | 3.3 | 21 | 5.2 |
+| spur | tt | 3.5 | 21 | 5.4 |
+| tuning | ff | 2.2 | 18 | 3.8 |
+| tuning | ss | 1.8 | 18 | 2.4 |
+| tuning | tt | 1.8 | 18 | 2.8 |
+| all | | | 309 | 257.8 |
+
+The table of 0d93bb8's run:
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 3.9 | 0 | 0.0 |
+| loop | ff | 22.8 | 28 | 64.4 |
+| loop | ss | 23.0 | 24 | 65.4 |
+| loop | tt | 22.1 | 25 | 64.2 |
+| model | ff | 4.9 | 23 | 6.9 |
+| model | ss | 2.9 | 23 | 3.6 |
+| model | tt | 4.3 | 23 | 5.2 |
+| spur | ff | 3.8 | 10 | 3.8 |
+| spur | ss | 2.7 | 10 | 2.4 |
+| spur | tt | 2.4 | 10 | 2.3 |
+| tuning | ff | 1.4 | 18 | 2.3 |
+| tuning | ss | 1.1 | 18 | 1.4 |
+| tuning | tt | 1.1 | 18 | 1.6 |
+| all | | | 230 | 223.6 |
+
+## The repairs against the drawn oscillator's sign-off, first pair
 
 Two clean-clone runs of `.ci/run` were made one after the other on this project's 8-core build
 machine, with nothing else running but a sampler of the load average, and `/usr/bin/time -v`

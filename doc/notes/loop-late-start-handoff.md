@@ -60,3 +60,8 @@ before the end, settled 5 ps away at ss, on a 40-cycle mode: the hand-off itself
 run by a few picoseconds, which the long settling run after an early hand-off leaves behind.
 Truncating the fine runs at the model's plan without the 30 extra cycles read 3.5 ps (ss) and
 4.3 ps (tt) off the full runs, at a drift of about 2 ps a cycle, so the extra cycles stay.
+
+In the clean-clone run of 0d93bb8 the start from REF 8 ns late handed off at cycles 52, 64 and
+41 at tt, ss and ff, and the three starts of each corner agreed within 2.9, 2.5 and 0.1 ps, with
+every loop row met. The start then costs 939 to 1,000 CPU seconds a corner in the sign-off,
+against 605 to 725 s cut 70 cycles before its end in the run of 70b5475 (`doc/signoff-time.md`).
