@@ -74,10 +74,10 @@ SETTLE_STEP = "50p"
 # point, and the starts of one corner disagreed by up to 105 ps; at 1e-4 they agree within 5 ps.
 # KLU moved no cycle of a 30-cycle run at tt by more than 0.9 ps and took a tenth off its time.
 SETTLE_OPTIONS = "reltol=1e-4 klu"
-# A start outside FINE_STARTS is cut in two (see RANGE_STARTS for where). The acquisition runs at ngspice's default tolerance with
-# 200 ps steps, about five times cheaper a cycle, and keeps every node on a 1 ns grid; the
-# settling run proper carries on from its last point at reltol 1e-4 and 50 ps steps, and
-# alone gives the lock, the static error and the FD charge.
+# A start outside FINE_STARTS is cut in two (RANGE_STARTS says where). The acquisition runs at
+# ngspice's default tolerance with 200 ps steps, about five times cheaper a cycle, and keeps
+# every node on a 1 ns grid; the settling run proper carries on from its last point at reltol
+# 1e-4 and 50 ps steps, and alone gives the lock, the static error and the FD charge.
 COARSE_STEP = "200p"
 COARSE_OPTIONS = "klu interp"
 COARSE_GRID = 1e-9
@@ -92,12 +92,12 @@ MIN_COARSE_CYCLES = 10
 EXTRA_CYCLES = 30
 # A start cut FINE_CYCLES before its end (the start from REF 8 ns early) acquires for this many
 # more cycles, at the coarse tolerance, so that the settling run proper begins nearer the end of
-# the loop's transient: with the fifth
-# drawing of the oscillator the ss start from REF 8 ns late, then cut in two, was still swinging
-# by 60 ps a cycle at its hand-off, and its last 45 cycles fitted no single mode.
+# the loop's transient: with the fifth drawing of the oscillator the ss start from REF 8 ns
+# late, then cut in two, was still swinging by 60 ps a cycle at its hand-off, and its last 45
+# cycles fitted no single mode.
 ACQUIRE_EXTRA = 30
 # The start that the model is compared with runs at the fine tolerance throughout.
-FINE_STARTS = {"late2"}
+FINE_STARTS = {MODEL_START}
 # Starts that leave the detector's range hand off while the FD still acts, RANGE_MARGIN cycles
 # before the model's last cycle with FD charge, and run at the fine tolerance to their planned
 # end. While the FD's charge drives the loop the coarse run follows the fine one within a few
@@ -706,7 +706,6 @@ def run(bench, mode=None):
                                  tran(PRERUN, SETTLE_STEP), saves(True), options=SETTLE_OPTIONS)
             plans = planned(STARTS)
             timing = alignment(bench, prerun.result(), 0.0)
-            # the start that the model is compared with runs at the fine tolerance throughout
             jobs = {name: pool.submit(continuous_run, bench, f"settle_{name}", setup, behavioural, timing,
                                       STARTS[name], plans[name]["cycles"])
                     if name in FINE_STARTS else
