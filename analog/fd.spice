@@ -58,15 +58,15 @@ xm34 dn_mid enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xm35 dn_on dn_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm36 dn_on dn_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* current mirrors
+* current mirrors (two-finger devices share their middle strip, the drain on the outer two)
 * L 0.5 for output resistance. At ICP 7 the PMOS run at 4 uA/um, gm/ID 7.8 and VSG 1.2 V
 * (pfet L 0.5, tt), and the NMOS at 8 uA/um, gm/ID 10.4 and VGS 0.79 V (nfet L 0.5, tt).
-xm37 IFD IFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm38 src_up pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm37 IFD IFD VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm38 src_up pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * one finger of the diode's two: the NMOS branch runs at Icp to save power
 xm39 ndiode pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm40 ndiode ndiode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm41 src_dn ndiode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm41 src_dn ndiode VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * mirror cut-off
 * Only the PMOS gate is cut, because IFD sits low enough for the transmission gate's NMOS to

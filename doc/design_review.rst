@@ -369,12 +369,15 @@ run yet and stand in ``signoff/pending``.
      - Multi-finger devices in the ring, pd, out_buffer and loop_filter booked every finger's
        diffusion unshared, unlike the kit's own device symbols.
      - minor
-     - ``junction()`` and every multi-finger device of vco, pd, out_buffer and loop_filter
-       share the inner strips as the kit's symbols do, with the drain on the fewer strips. At
+     - ``junction()`` and every multi-finger device of vco, pd, out_buffer, loop_filter and
+       fd share the inner strips as the kit's symbols do, with the drain on the fewer strips
+       (fd's three two-finger mirror devices last: at tt its lead charge moved from 245.2 to
+       244.8 fC, fd bench under ``esparl.dev``). At
        tt the pd ripple went from 1209 to 1481 uV (about 1.8 dB of spur) and its lock point
        from -7.0 to -0.8 ps.
-     - ``tests/test_spice.py``, ``tests/test_layout.py`` (every schematic transistor of the
-       oscillator); ``spur`` and ``blocks`` at every corner.
+     - ``tests/test_spice.py`` (every multi-finger device in ``analog/``; it failed on fd's
+       old lines), ``tests/test_layout.py`` (every schematic transistor of the oscillator);
+       ``spur`` and ``blocks`` at every corner.
    * - L3
      - The drawing claimed equal ring-node wiring while R1 carried 4.4 fF more.
      - minor

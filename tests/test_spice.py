@@ -57,3 +57,20 @@ def test_every_deck_names_klu_once(tmp_path):
                   Corner("tt", "tt", 1.8, 27, 20))
     text, _ = bench.deck("short", "r1 a 0 1k", "op", ["v(a)"], options="gmin=1e-15")
     assert [line for line in text.splitlines() if line.startswith(".options")] == [".options klu gmin=1e-15"]
+
+
+def test_every_multi_finger_device_shares_its_inner_strips():
+    import re
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent / "analog"
+    checked = 0
+    for path in sorted(root.glob("*.spice")):
+        for line in path.read_text().splitlines():
+            params = dict(re.findall(r"(\w+)=([0-9.]+)", line))
+            if line.startswith(("x", "X")) and int(params.get("nf", 1)) > 1:
+                expected = dict(pair.split("=") for pair in junction(float(params["w"]), int(params["nf"])).split())
+                assert {key: float(params[key]) for key in expected} == \
+                    pytest.approx({key: float(value) for key, value in expected.items()}), f"{path.name}: {line}"
+                checked += 1
+    assert checked > 0
