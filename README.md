@@ -22,7 +22,7 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` of commit 0d93bb8 (`signoff run
+The figures below come from one clean-clone run of `.ci/run` of commit 425367f (`signoff run
 signoff/esparl.toml`), which ended SIGNOFF OPEN with every failing row on `signoff/pending`, so
 Esparl is not signed off: the jitter estimate, the output duty under mismatch, the logic's flow
 and two circuit faults are not built yet. Every locked row that has a bench is met at every
@@ -44,11 +44,11 @@ the same run, gives every row at every corner.
 | Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.5 | 11.9 to 13.6 | model with esparl_ctrl |
 | Reference spur, worst N (dBc) | <= -32 | -40.3 | -42.7 | -37.3 | spur, extracted oscillator's Kvco |
 | Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, split run, extracted oscillator in the check |
-| Static error of the three starts (ps) | | -61.5, -64.4, -64.0 | -87.0, -84.4, -86.3 | -2.3, -2.2, -2.2 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
+| Static error of the three starts (ps) | | -61.7, -65.0, -63.8 | -86.3, -89.3, -86.4 | -2.8, -2.7, -3.1 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
 | Detector lock-point sigma, 8 seeds (ps) | | 40.4 | 35.3 | 47.7 | loop, pd mismatch seeds (schematic) |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 185.7 | 192.8 | 145.5 | loop |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 186.3 | 195.2 | 146.2 | loop |
 | FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0002 | 0.0001 | loop, settling runs |
-| Model against the loop on the phase step (%) | <= 20 | 7.7 | 9.2 | 6.3 | loop, settling run from REF 2 ns late |
+| Model against the loop on the phase step (%) | <= 20 | 7.8 | 9.2 | 6.3 | loop, settling run from REF 2 ns late |
 | Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.05 | 1.59 | 2.54 | loop, transistor check, extracted oscillator |
 | Oscillator's own power near 1.0 GHz (mW) | | 1.31 | 0.89 | 1.37 | tuning, extracted oscillator |
 | Output duty near 1.0 GHz, no mismatch (%) | 47 to 53, stretch, under mismatch | 50.07 | 49.35 | 50.39 | `make duty-chain`, extracted oscillator (`doc/crossings.md`) |
@@ -57,9 +57,11 @@ the same run, gives every row at every corner.
 
 Run one after the other on this idle 8-core machine, the sign-off of commit 70b5475 took 180.5
 CPU-minutes and that of 0d93bb8 169.9, a ratio of 0.941 against the 0.85 asked, under the 200
-CPU-minutes set for the sign-off; the whole `.ci/run` took 29 min 5 s against 40 minutes. The
-loop bench took 22.1 to 23.0 minutes a corner, over the 15 minutes that one bench may take
-(`doc/signoff-time.md`). Both misses stand in `signoff/pending`.
+CPU-minutes set for the sign-off. The clean-clone run of 425367f that these figures come from
+(fd's junction areas mended) took 161.1 CPU-minutes for the sign-off and 26 min 12 s for the
+whole `.ci/run`, against 40 minutes. The loop bench took 20.6 to 21.1 minutes a corner, over
+the 15 minutes that one bench may take (`doc/signoff-time.md`). Both misses stand in
+`signoff/pending`.
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 

@@ -55,7 +55,11 @@ the sweep runs four chains of four bands, each run sized from the band before it
 so a band searched for runs after the bands before it in its chain that have not run yet, and
 its curve is the sweep's to the last digit. At ss the loop runs bands 0, 1 and 2 instead of
 sixteen, and band 0, VCTRL 0.7473 V, ICP code 4 and Kvco 502.3 MHz/V came out as with the sweep
-(loop bench at ss of this change, preparation CPU 57 s against 101 s).
+(loop bench at ss of this change, preparation CPU 57 s against 101 s). The pytest case
+`test_exact_search_sizes_every_band_as_the_sweep` failed, as it should, on a copy whose exact
+search sized each band from the nearest band run (it ran bands 2, 3 and 4 only); the case
+`test_a_start_that_leaves_the_range_hands_off_while_the_fd_acts` failed on a copy that handed
+off five cycles after the model's last cycle with FD charge instead of before it.
 
 The loop reads R1, C1, C2, R3 and C3 from the loop_filter and nothing else, so it no longer
 runs the whole loop_filter bench (the settling run with its oscillator load, the DC sweep of

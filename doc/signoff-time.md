@@ -52,6 +52,33 @@ from the other two starts with the sixth drawing of the oscillator. The logic be
 cost about 100 s more than its 14 did, and its fault reruns it once. The rest of the cut came
 from the model, spur and tuning benches.
 
+After the pair, fd's three two-finger mirror devices were given the kit's shared-strip
+junction areas (commit 425367f, whose other changes since 0d93bb8 are documents, a reflowed
+comment and a test). Its clean-clone `.ci/run`, on the same idle machine about an hour after the
+pair, exited 0 in 26 min 12 s, with SIGNOFF OPEN on the rows of `signoff/pending` and SIGNOFF
+PASS for the oscillator; the sign-off took 9,577.7 + 64.8 s for `signoff/esparl.toml` and
+22.8 + 2.2 s for `signoff/vco.toml`, 161.1 CPU-minutes, load median 10.3 and peak 14.5. That is
+0.893 of 70b5475's run above, but it was not run straight after it, so the pair's 0.941 stands
+as the measured ratio; the two runs of nearly the same code differ by 5%. The README's results
+and `doc/datasheet.md` come from this run. Its table:
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| logic | tt | 3.1 | 0 | 0.0 |
+| loop | ff | 20.6 | 28 | 62.4 |
+| loop | ss | 21.1 | 24 | 61.7 |
+| loop | tt | 20.9 | 25 | 62.1 |
+| model | ff | 4.3 | 23 | 6.0 |
+| model | ss | 2.9 | 23 | 3.5 |
+| model | tt | 3.6 | 23 | 4.5 |
+| spur | ff | 3.4 | 10 | 3.3 |
+| spur | ss | 2.4 | 10 | 2.1 |
+| spur | tt | 2.5 | 10 | 2.4 |
+| tuning | ff | 1.6 | 18 | 2.6 |
+| tuning | ss | 1.1 | 18 | 1.6 |
+| tuning | tt | 1.0 | 18 | 1.7 |
+| all | | | 230 | 213.9 |
+
 The table of 70b5475's run, by `scripts/signoff_time.py`:
 
 | Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |

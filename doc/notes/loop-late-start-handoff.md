@@ -65,3 +65,5 @@ In the clean-clone run of 0d93bb8 the start from REF 8 ns late handed off at cyc
 41 at tt, ss and ff, and the three starts of each corner agreed within 2.9, 2.5 and 0.1 ps, with
 every loop row met. The start then costs 939 to 1,000 CPU seconds a corner in the sign-off,
 against 605 to 725 s cut 70 cycles before its end in the run of 70b5475 (`doc/signoff-time.md`).
+In the clean-clone run of 425367f (fd's junction areas mended) they agreed within 3.3, 3.0 and
+0.4 ps.
