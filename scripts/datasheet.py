@@ -6,23 +6,29 @@ RUN, where given, names the run that the values come from (for example "the clea
 .ci/run of commit 0d93bb8"); the page says it under its first paragraph.
 
 Beside the models run's values it reads the same run's tuning logs (the oscillator's own
-power) and the analog run of signoff/vco.toml in build/signoff/vco (area, wiring, its row).
+power), loop logs (power by block), flow log (the logic's area and power) and the analog run
+of signoff/vco.toml in build/signoff/vco (area, wiring, its row).
 """
 
 import csv
 import json
+import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from esparl import area  # noqa: E402
 LIMITS = ROOT / "signoff" / "esparl.limits.toml"
 CONFIG = ROOT / "signoff" / "esparl.toml"
 CORNERS = ["tt", "ss", "ff"]
 # where a bench's figures come from, beyond the netlist that signoff records
 SOURCES = {"model": "model fitted to the blocks ({netlist})", "logic": "RTL in Icarus",
-           "loop": "{netlist}, split run"}
+           "loop": "{netlist}, split run", "noise": "estimate: model fitted to the blocks with their simulated noise ({netlist})",
+           "duty": "{netlist}, mismatch seeds", "flow": "routed logic, OpenROAD on sky130hd"}
 
 
 def bound(row):
@@ -56,6 +62,60 @@ def printed(log, name):
     raise SystemExit(f"{log}: no figure {name}")
 
 
+def printed_all(log, pattern):
+    """Every figure of a command log whose name matches `pattern`, by its first group."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        match = re.fullmatch(pattern, key.strip())
+        if match:
+            found[match.group(1)] = float(value)
+    return found
+
+
+def power_lines(spec):
+    """Power by block in the transistor check at each corner, and the logic's from the flow."""
+    powers = {}
+    for corner in CORNERS:
+        log = spec / "loop" / corner / "command.log"
+        powers[corner] = printed_all(log, r"power_(\w+)_mw")
+        if not powers[corner]:
+            raise SystemExit(f"{log}: no power by block")
+        powers[corner]["all blocks"] = printed(log, "power_mw")
+    logic = printed(spec / "flow" / "tt" / "command.log", "logic_power_mw")
+    blocks = sorted(powers["tt"], key=lambda name: (name == "all blocks", name))
+    lines = ["", "## Power by block", "",
+             "Each block's supply power in mW, from zero-volt probes in its VDDA and VDDD pins during "
+             "the loop bench's transistor check, ten reference cycles locked at 1.0 GHz (N = 20) "
+             "with the drawn oscillator extracted and the other blocks' schematics. The power row "
+             "reads the sum at tt. The bias block runs on the IREF input (20 uA at tt), which comes "
+             "from outside the IP and is not in the sum. The logic's power comes from OpenROAD's report on the routed "
+             f"logic with both clocks at 50 MHz: {logic:.3g} mW, not in the sum.", "",
+             "| Block | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for block in blocks:
+        lines.append(f"| {block} | " + " | ".join(f"{powers[c].get(block, float('nan')):.3g}" for c in CORNERS) + " |")
+    return lines
+
+
+def area_lines(spec, drawn_um2):
+    ratio, estimates = area.blocks_estimate(drawn_um2)
+    logic = printed(spec / "flow" / "tt" / "command.log", "logic_area_um2")
+    lines = ["", "## Area", "",
+             f"The oscillator is drawn: {drawn_um2:.0f} um2. The other blocks are estimated by "
+             "esparl/area.py from their schematics: the footprint of each transistor, resistor and "
+             f"standard cell times {ratio:.2f}, the drawn oscillator's own ratio of drawn area to that "
+             "footprint, plus the MIM capacitors at their own footprint. The logic's standard-cell "
+             "area comes from the flow. None of these areas is bound.", "",
+             "| Block | Area (um2) | Source |", "|---|---|---|",
+             f"| vco | {drawn_um2:.0f} | drawn |"]
+    for name, value in sorted(estimates.items()):
+        lines.append(f"| {name} | {value:.0f} | estimate |")
+    lines.append(f"| esparl_ctrl | {logic:.0f} | flow, cell area |")
+    total = drawn_um2 + sum(estimates.values()) + logic
+    lines.append(f"| all | {total:.0f} | |")
+    return lines
+
+
 def oscillator_lines(values_path):
     spec = Path(values_path).resolve().parent
     analog = spec.parent.parent / "vco"
@@ -80,7 +140,7 @@ def oscillator_lines(values_path):
         "",
         "The oscillator's own VDDA power at its tuning point nearest 1.0 GHz (tuning bench, extracted): "
         + ", ".join(f"{p:.3g} mW at {f:.3g} GHz at {c}" for p, f, c in zip(powers, at, CORNERS)) + ".",
-    ]
+    ] + power_lines(spec) + area_lines(spec, figures["vco.area_um2"])
 
 
 def main(values_path, out_path, run=None):

@@ -10,7 +10,7 @@ datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
 
 
-def fake_run(tmp_path, with_vco=True):
+def fake_run(tmp_path, with_vco=True, with_power=True):
     spec = tmp_path / "signoff" / "esparl" / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
@@ -20,6 +20,12 @@ def fake_run(tmp_path, with_vco=True):
         (spec / "tuning" / corner).mkdir(parents=True)
         (spec / "tuning" / corner / "command.log").write_text(
             f"range_high_ghz = 1.5\nvco_power_mw = {power}\nvco_power_ghz = 1.01\n")
+    for corner in ("tt", "ss", "ff"):
+        (spec / "loop" / corner).mkdir(parents=True)
+        (spec / "loop" / corner / "command.log").write_text(
+            "power_mw = 2.05\npower_vco_mw = 1.3\npower_pd_mw = 0.75\n" if with_power else "power_mw = 2.05\n")
+    (spec / "flow" / "tt").mkdir(parents=True)
+    (spec / "flow" / "tt" / "command.log").write_text("logic_area_um2 = 2400\nlogic_power_mw = 0.31\n")
     if with_vco:
         analog = tmp_path / "signoff" / "vco"
         (analog / "spec").mkdir(parents=True)
@@ -42,3 +48,18 @@ def test_the_datasheet_names_the_drawn_oscillator_and_its_area(tmp_path):
 def test_without_the_analog_run_the_datasheet_stops(tmp_path):
     with pytest.raises(SystemExit, match="signoff/vco.toml"):
         datasheet.main(fake_run(tmp_path, with_vco=False), tmp_path / "datasheet.md")
+
+
+def test_the_datasheet_gives_power_by_block_and_area(tmp_path):
+    out = tmp_path / "datasheet.md"
+    datasheet.main(fake_run(tmp_path), out)
+    text = out.read_text()
+    assert "| vco | 1.3 | 1.3 | 1.3 |" in text and "| all blocks | 2.05 | 2.05 | 2.05 |" in text
+    assert "0.31 mW" in text
+    assert "| vco | 5502 | drawn |" in text and "| esparl_ctrl | 2400 | flow, cell area |" in text
+    assert "| loop_filter |" in text
+
+
+def test_without_power_by_block_the_datasheet_stops(tmp_path):
+    with pytest.raises(SystemExit, match="no power by block"):
+        datasheet.main(fake_run(tmp_path, with_power=False), tmp_path / "datasheet.md")

@@ -205,6 +205,41 @@ def test_the_product_top_has_no_probe_and_the_bench_tops_have_one():
     assert "vprobe_fd VC1_FD VC1 dc 0" in loop.settle_top()
 
 
+def test_bench_top_probes_each_block_supply():
+    lines = loop.bench_top(TOP_TEXT, supplies=True).splitlines()
+    assert "xpd I Q REFL LOOP_EN IPD VCP VDDA_xpd VDDD_xpd VSS pd" in lines
+    assert "xfd REFI IB Q LOOP_EN IFD PHOK VC1_FD VDDA_xfd VDDD_xfd VSS fd" in lines
+    assert "xlf VCP VC1 VCTRL VSET0 VSET1 VDDA_xlf VSS loop_filter" in lines
+    probes = sorted(line for line in lines if line.startswith("vsupply_"))
+    assert probes == ["vsupply_fd_vdda VDDA VDDA_xfd dc 0", "vsupply_fd_vddd VDDD VDDD_xfd dc 0",
+                      "vsupply_loop_filter_vdda VDDA VDDA_xlf dc 0", "vsupply_pd_vdda VDDA VDDA_xpd dc 0",
+                      "vsupply_pd_vddd VDDD VDDD_xpd dc 0"]
+    assert not any(line.startswith("vsupply_") for line in loop.settle_top().splitlines())
+
+
+def supplied(blocks, supply_ma):
+    """A run whose blocks draw the given mA on a 1.8 V rail and whose rail delivers supply_ma."""
+    time = np.linspace(0, 10e-9, 11)
+    values = {"time": time, "i(vvdda)": np.full(time.size, -supply_ma * 1e-3), "i(vvddd)": np.zeros(time.size)}
+    for name, current in blocks.items():
+        values[f"i(v.xpll.vsupply_{name})"] = np.full(time.size, current * 1e-3)
+    run = loop.Run.__new__(loop.Run)
+    run.waves, run.time, run.vdd = Waves(values), time, 1.8
+    return run
+
+
+def test_block_power_reads_each_block_and_adds_its_rails():
+    run = supplied({"vco_vdda": 0.5, "pd_vdda": 0.25, "pd_vddd": 0.5, "out_buffer_vddd": 0.25}, 1.5)
+    powers = loop.block_power(run, 0.0, 10e-9)
+    assert powers == pytest.approx({"vco": 0.9, "pd": 1.35, "out_buffer": 0.45})
+
+
+@pytest.mark.parametrize("blocks", [{"vco_vdda": 0.5, "pd_vdda": 0.25}, {}])
+def test_block_power_refuses_probes_that_miss_the_supply(blocks):
+    with pytest.raises(SimulationError):
+        loop.block_power(supplied(blocks, 1.25), 0.0, 10e-9)
+
+
 @pytest.mark.parametrize("text", [TOP_TEXT.replace("PHOK VC1 VDDA", "PHOK VCP VDDA"),
                                   TOP_TEXT.replace("xfd ", "* xfd "),
                                   TOP_TEXT + "xfd REFI IB Q LOOP_EN IFD PHOK VC1 VDDA VDDD VSS fd\n"])

@@ -9,6 +9,7 @@ the three must agree within 10 ps."""
 
 import json
 import re
+from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -111,28 +112,53 @@ FD_ACTIVE = 1e-15
 TRANSISTOR_STEP = "20p"
 
 TOP = ROOT / "analog" / "esparl_pll.spice"
+SUPPLY_PINS = ("VDDA", "VDDD")
 BEHAVIOURAL = ("xvco", "xout", "xdiv2", "xdiv345", "xqdiv", "cw_vco", "cw_ck2", "cw_ck2b")
 WORKERS = 4
 
 
-def bench_top(text=None):
+def bench_top(text=None, supplies=False):
     """The bench's own copy of the top, with a zero-volt probe between fd and VC1 for the FD
-    charge figure."""
+    charge figure, and with `supplies` a zero-volt probe in each block's VDDA and VDDD pins
+    for the power by block."""
     lines = []
     found = 0
     for line in (TOP.read_text() if text is None else text).splitlines():
         words = line.split()
+        probes = []
         if words and words[0].lower() == "xfd":
             if len(words) != 12 or words[7].upper() != "VC1":
                 raise SimulationError(f"the top's fd instance does not drive VC1 on its seventh pin: {line}")
             words[7] = "VC1_FD"
-            lines += [" ".join(words), "vprobe_fd VC1_FD VC1 dc 0"]
+            probes.append("vprobe_fd VC1_FD VC1 dc 0")
             found += 1
-            continue
-        lines.append(line)
+        if supplies and words and words[0].lower().startswith("x"):
+            instance, block = words[0].lower(), words[-1].lower()
+            for index, word in enumerate(words[1:-1], start=1):
+                if word.upper() in SUPPLY_PINS:
+                    words[index] = f"{word.upper()}_{instance}"
+                    probes.append(f"vsupply_{block}_{word.lower()} {word.upper()} {words[index]} dc 0")
+        lines += [" ".join(words)] + probes if probes else [line]
     if found != 1:
         raise SimulationError(f"the top holds {found} fd instances, not one")
     return "\n".join(lines) + "\n"
+
+
+def block_power(run, start, stop):
+    """Mean power of each block of the top (mW) from its supply probes, which carry the
+    current from the rail into the block; their sum must be the supplies' own."""
+    powers = defaultdict(float)
+    for name in run.waves:
+        found = re.fullmatch(r"i\(v\.xpll\.vsupply_(\w+)_vdd[ad]\)", name)
+        if found:
+            powers[found.group(1)] += run.vdd * measure.mean(run.time, run.waves[name], start, stop) * 1e3
+    if not powers:
+        raise SimulationError("the run holds no supply probe of a block")
+    total = run.power(start, stop) * 1e3
+    if abs(sum(powers.values()) - total) > 1e-3 * total:
+        raise SimulationError(f"the blocks' supply probes give {sum(powers.values()):.4f} mW, "
+                              f"the supplies {total:.4f} mW")
+    return dict(powers)
 
 
 def settle_top():
@@ -157,7 +183,7 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None, state=
     vdd = "{vdd}"
     lines = []
     if behavioural is None:
-        lines.append(bench_top())
+        lines.append(bench_top(supplies=True))
         top = "esparl_pll"
     else:
         lines.append(behavioural)
@@ -205,7 +231,12 @@ def deck(band, icp_code, vctrl, ref_delay, loop_enable, behavioural=None, state=
 def saves(behavioural):
     names = ["v(xpll.refi)", "v(xpll.i)", "v(xpll.q)", "v(xpll.vctrl)", "v(xpll.vc1)",
              "i(vvdda)", "i(vvddd)", "i(v.xpll.vprobe_fd)", "v(ref)"]
-    names.append("v(xpll.xbeh.ph)" if behavioural else "v(xpll.vco)")
+    if behavioural:
+        names.append("v(xpll.xbeh.ph)")
+    else:
+        names.append("v(xpll.vco)")
+        names += [f"i(v.xpll.{line.split()[0]})" for line in bench_top(supplies=True).splitlines()
+                  if line.startswith("vsupply_")]
     return names
 
 
@@ -648,8 +679,11 @@ def check_figures(check):
           f"at VCTRL {check.vctrl:.4f} V, REF {check.errors[0] * 1e9:+.2f} ns late at the first edge, "
           f"counts {counts.astype(int).tolist()}, VC1 moved {1e3 * (end - begin):.3f} mV")
     first, last = check.ref_edges[-(TAIL_CYCLES + 1)], check.ref_edges[-1]
-    return {"check_count_ok": int(count_ok), "check_sign_ok": int(right_sign),
-            "power_mw": check.power(first, last) * 1e3}
+    figures = {"check_count_ok": int(count_ok), "check_sign_ok": int(right_sign),
+               "power_mw": check.power(first, last) * 1e3}
+    for block, power in sorted(block_power(check, first, last).items()):
+        figures[f"power_{block}_mw"] = power
+    return figures
 
 
 def write_record(bench, main, what, setup, compared, runs):
