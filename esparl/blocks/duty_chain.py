@@ -72,10 +72,10 @@ def circuit(band, vctrl):
     ])
 
 
-def simulate(bench, name, band, vctrl, cycles, step):
+def simulate(bench, name, band, vctrl, cycles, step, extra="", preamble=""):
     stop = START + (cycles + 2) / (TARGET_HZ * (1 - 3 * TOLERANCE))
-    waves = bench.run(name, circuit(band, vctrl), f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-                      ["v(vco)", "v(clkout)", "i(vvddd_out)"])
+    waves = bench.run(name, circuit(band, vctrl) + extra, f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+                      ["v(vco)", "v(clkout)", "i(vvddd_out)"], preamble=preamble)
     return waves
 
 
@@ -132,12 +132,19 @@ def solve_vctrl(points, target=TARGET_HZ, limits=VCTRL_LIMITS):
     return float(np.clip(level, *limits))
 
 
-def run(bench, **given):
-    vdd = bench.vdd
+def tune(bench):
+    """Band nearest the target at VCTRL_MID, and two (fraction, frequency) points on it that
+    straddle or approach the target."""
     band, seen = search_band(lambda code: probe_frequency(bench, code, VCTRL_MID))
     points = [(VCTRL_MID, seen[band])]
     fraction = VCTRL_MID + (VCTRL_STEP if seen[band] < TARGET_HZ else -VCTRL_STEP)
     points.append((fraction, probe_frequency(bench, band, fraction)))
+    return band, points
+
+
+def run(bench, **given):
+    vdd = bench.vdd
+    band, points = tune(bench)
     fraction = solve_vctrl(points)
 
     # final run, then one more secant step if it lands outside the tolerance
