@@ -173,7 +173,7 @@ The chain duty run puts the drawn oscillator's extraction (Magic, capacitance on
     make duty-chain CORNER=ss TEMP=-40
     make duty-chain CORNER=ff RES=high CAP=high
 
-`VDD` moves the supply in the same way. The make target builds the merged netlist first and then runs `python3 -m esparl.blocks.duty_chain`. The table below is from the sixth drawing of the oscillator (the ring with the 40 ps band switches and the lvt squaring inverter) and the four-stage out_buffer (schematic), all eight cases run at once on one machine. CLKOUT follows OUT, so the last duty column is what the buffer adds. There is no mismatch in these runs.
+`VDD` moves the supply in the same way. The make target builds the merged netlist first and then runs `python3 -m esparl.blocks.duty_chain`. The table below is from the sixth drawing of the oscillator (the ring with the 40 ps band switches and the lvt squaring inverter) and the four-stage out_buffer (schematic), all eight cases run at once on one machine. CLKOUT follows OUT, so the last duty column is what the buffer adds. There is no mismatch in these runs. The duty bench runs the same circuit under the kit's mismatch (`doc/duty.md`).
 
 | Case | Band | VCTRL (V) | f (GHz) | OUT duty (%) | CLKOUT duty (%) | CLKOUT - OUT | OUT rise / fall (ps) | CLKOUT rise (ps) | out_buffer power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -186,7 +186,7 @@ The chain duty run puts the drawn oscillator's extraction (Magic, capacitance on
 | ss, low R and C | 2 | 0.854 | 1.0013 | 50.57 | 49.40 | -1.16 | 161 / 114 | 96.1 | 0.460 |
 | ff, high R and C | 3 | 0.940 | 1.0012 | 50.14 | 50.50 | +0.36 | 112 / 93 | 67.6 | 0.551 |
 
-CLKOUT reads 49.21 to 50.50% at every corner and crossing, inside 48.5 to 51.5%, and OUT itself 50.00 to 50.57%. On the fifth drawing (commit efc32fc, the standard-threshold squaring inverter on R1's slow edge) the same run with the same buffer gave OUT 52.2 to 56.8% and CLKOUT 52.7 to 57.0%, and the three-stage buffer before it gave CLKOUT 45.0 to 47.6%. The duty under mismatch is not run yet.
+CLKOUT reads 49.21 to 50.50% at every corner and crossing, inside 48.5 to 51.5%, and OUT itself 50.00 to 50.57%. On the fifth drawing (commit efc32fc, the standard-threshold squaring inverter on R1's slow edge) the same run with the same buffer gave OUT 52.2 to 56.8% and CLKOUT 52.7 to 57.0%, and the three-stage buffer before it gave CLKOUT 45.0 to 47.6%. Under the kit's mismatch, eight seeds at tt, ss, ff and the two temperature crossings read CLKOUT at 48.20 to 51.00% (`doc/duty.md`).
 
 ### div2 and div345
 

@@ -50,7 +50,8 @@ The squaring inverter is lvt, 2/1.03 um at L = 0.35/0.15 um. The starving PMOS w
 68 um (R1 high for 47.4% at tt instead of 46.5%), which also restores band 0 at ss and -40 C.
 The figures of the drawing are in the duty table of the drawn oscillator's record
 (`doc/vco-extraction.md`). The squarer is no sharper than before, so its sensitivity to
-threshold mismatch stays to be read from the duty bench under mismatch.
+threshold mismatch was read from the duty bench: over eight seeds OUT has a sigma of 0.29 to
+0.78 points at the corners and the two temperature crossings (`doc/duty.md`).
 
 The whole chain with the four-stage out_buffer reads CLKOUT at 49.2 to 50.5% near 1.0 GHz at
 every corner and crossing (chain duty run, out_buffer section of `doc/crossings.md`).
