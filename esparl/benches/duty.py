@@ -19,7 +19,7 @@ STEP = 20e-12
 ATTEMPTS = 5
 CHAIN_CELLS = ("vco", "out_buffer", "div2", "div345")
 # Smallest change (percentage points) that counts as a seed having moved the duty. A deck
-# without mismatch repeats its duty to about 1e-9, and the kit's draws move it by tenths.
+# gives the same duty on every run, and the kit's draws move it by tenths of a point.
 LEAST_MOVE = 1e-3
 
 
