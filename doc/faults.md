@@ -1,6 +1,6 @@
 # Planted faults
 
-Each `[[fault]]` entry is a slip that a designer could make, kept as a patch in `tests/faults/`. Signoff applies the patch to a copy of the project and its build, reruns the named check, and counts the fault as caught when a check that passes on the clean copy fails on the patched one. The patches change no file of the product.
+Each `[[fault]]` entry is a slip that a designer could make, kept as a patch in `tests/faults/`. Signoff applies the patch to a copy of the project and its build, reruns the named check, and counts the fault as caught when a check that passes on the clean copy fails on the patched one. A patch is only ever applied to such a copy.
 
 | Fault | Configuration | File patched | Slip | Check that must fail |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ The bandwidth row (1 to 3 MHz) fails at tt and ss, where every N is outside it, 
 
 ## C2 width
 
-C2 holds the detector's pulses at VCP. At a tenth of its area the ripple that reaches VCTRL at the reference frequency grows by 2.7 to 3.5 times, and the spur rises with it, since the spur bench reads it against the extracted oscillator's Kvco at each N's lock point. A smaller C2 also raises the model's phase margin, so only the spur shows the slip.
+C2 holds the detector's pulses at VCP. At a tenth of its area the ripple that reaches VCTRL at the reference frequency grows by 2.7 to 3.5 times, and the spur rises with it, since the spur bench reads it against the extracted oscillator's Kvco at each N's lock point. The model bench was not run with this patch, because the spur row is its target.
 
 | Corner | spur_ripple_uv, clean | spur_ripple_uv, patched | spur_dbc, clean (N = 12, 16, 20) | spur_dbc, patched (N = 12, 16, 20) |
 |---|---|---|---|---|
