@@ -7,7 +7,7 @@ import sys
 from esparl.benches import print_figures
 from esparl.spice import Bench, SimulationError
 
-BENCHES = ["blocks", "tuning", "spur", "model", "loop", "vco"]
+BENCHES = ["blocks", "tuning", "spur", "model", "noise", "loop", "vco"]
 
 
 def main(argv=None):

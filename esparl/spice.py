@@ -99,6 +99,10 @@ def vector_name(expr):
     return f"v({expr})"
 
 
+def is_noise(analysis):
+    return analysis.split()[:1] in (["noise"], [".noise"])
+
+
 def with_klu(options):
     """A run's option words with ngspice's KLU solver among them."""
     words = options.split()
@@ -138,6 +142,8 @@ class Bench:
     def deck(self, name, circuit, analysis, save, options="", preamble=""):
         raw = self.rundir / f"{name}.raw"
         saves = " ".join(save)
+        if is_noise(analysis):
+            return self.noise_deck(name, circuit, analysis, options, preamble), raw
         lines = [
             f"* esparl {name} at {self.corner.name}",
             # ahead of the header: ngspice keeps the first .option seed of a deck
@@ -165,6 +171,33 @@ class Bench:
             "",
         ]
         return "\n".join(line for line in lines if line != ""), raw
+
+    def noise_deck(self, name, circuit, analysis, options="", preamble=""):
+        """A .noise deck: the spectrum plot with every device's share, written whole."""
+        raw = self.rundir / f"{name}.raw"
+        # KLU is left out because ngspice's noise analysis fails under it, and so is .save,
+        # which stops the noise analysis from keeping its spectrum plot.
+        words = [word for word in options.split() if word.lower() != "klu"]
+        lines = [
+            f"* esparl {name} at {self.corner.name}",
+            preamble.strip(),
+            f".include {self.header}",
+            f".include {self.netlist}",
+            circuit.strip(),
+            f".options {' '.join(words)}" if words else "",
+            ".control",
+            "set num_threads=1",
+            "set filetype=binary",
+            f"{analysis}",
+            "rusage all",
+            "setplot noise1",
+            f"write {raw} all",
+            "quit",
+            ".endc",
+            ".end",
+            "",
+        ]
+        return "\n".join(line for line in lines if line != "")
 
     def run(self, name, circuit, analysis, save, options="", timeout=3600, preamble=""):
         """Run one deck in its own folder; return its vectors or raise SimulationError."""
@@ -215,6 +248,11 @@ class Bench:
             detail = "; ".join(problems[:3]) or f"exit {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
         waves = read_raw(raw)
+        if is_noise(analysis):
+            absent = [vector for vector in save if vector.lower() not in waves]
+            if absent:
+                raise SimulationError(f"{name}: noise vectors {', '.join(absent)} missing from {raw}")
+            return waves
         if list(save) == ["all"]:
             if not any(vector.startswith("v(") for vector in waves):
                 raise SimulationError(f"{name}: no node voltages in {raw}")

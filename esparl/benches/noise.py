@@ -1,0 +1,589 @@
+"""Jitter estimate at 1.0 GHz (N = 20): the drawn ring's impulse sensitivity and device noise,
+the bias, converter, filter resistors and edge jitter, each shaped by the fitted loop model."""
+
+import json
+import math
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from esparl import fit, measure
+from esparl import noise as arithmetic
+from esparl.benches import F_REF, block_bench, run_block
+from esparl.blocks import bias as bias_block
+from esparl.blocks import vco as vco_block
+from esparl.spice import ROOT, SimulationError, cpu_note
+from esparl.stimulus import bits, inverter
+
+RATIO = 20
+CARRIER = RATIO * F_REF
+BAND_LOW, BAND_HIGH = 10e3, 25e6
+OFFSETS = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), 161)
+WORKERS = 3
+SPOT_OFFSETS = (100e3, 1e6, 10e6)
+
+# charge kicks into ring node R1
+KICKS = 24
+KICK_CHARGE = 1e-15
+KICK_RISE = 2e-12
+KICK_FLAT = 6e-12
+KICK_START = 20e-9
+KICK_CYCLES = 5
+# edges read from two cycles after a kick to a quarter cycle before the next
+SETTLE_CYCLES = 2.0
+GUARD_CYCLES = 0.25
+STEPS_PER_CYCLE = 200
+ISF_OPTIONS = "reltol=1e-5"
+
+# bias points of the cycle for the stage's .noise
+PHASES = 24
+NOISE_SWEEP = "dec 10 1e3 1e10"
+RING_PORTS = ("R1", "R2", "R3", "PB", "NB")
+SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
+            ".rd", ".rg", ".rs")
+
+# starving current replica, as in scripts/vco_bias_noise.py
+HOLD_V = 0.4
+
+# mirror gates: a small DC current into each moves the ring's rate, read over whole cycles
+# of a window that the unkicked run shares step for step
+GATE_CURRENT = 1e-6
+GATE_WINDOW = (20e-9, 40e-9)
+GATES = ("nb", "pb")
+
+# both detector pulses last a quarter of the reference period at lock
+CONVERTER_DUTY = 0.25
+
+# Gate stages that time each stop edge of the detector, counted along the netlists: div2 3,
+# div345 6, qdiv2 6 and the pd's UP gates 2 behind I's fall; ref_buffer 10 (four inverters,
+# the delay line and the flip-flop's clock to Q) and the pd's DN gates 2 behind REF's rise.
+FEEDBACK_GATES = 17
+REFERENCE_GATES = 12
+TRIM_K = re.compile(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)")
+
+
+# netlist
+
+def subcircuit(netlist, name, depth=3):
+    """The text of one .subckt in the netlist or a file that it includes."""
+    path = Path(netlist)
+    text = path.read_text(errors="replace")
+    found = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b[^\n]*", text, re.I | re.M | re.S)
+    if found:
+        return found.group(0)
+    if depth > 0:
+        for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
+            child = path.parent / include
+            if child.suffix != ".spice" or "sky130_fd_sc" in child.name or not child.is_file():
+                continue
+            try:
+                return subcircuit(child, name, depth - 1)
+            except SimulationError:
+                continue
+    raise SimulationError(f"no subcircuit {name} in {netlist}")
+
+
+def probed_vco(netlist):
+    """The oscillator as vco_probe, with the ring nodes and the mirror gates as ports."""
+    lines = subcircuit(netlist, "vco").splitlines()
+    header = lines[0].split()
+    if len(header) != 11:
+        raise SimulationError(f"the vco subcircuit has {len(header) - 2} ports, not 9")
+    nodes = {word.lower() for line in lines[1:] for word in line.split()[1:5]}
+    absent = [port for port in RING_PORTS if port.lower() not in nodes]
+    if absent:
+        raise SimulationError(f"the vco netlist has no node {', '.join(absent)}")
+    lines[0] = " ".join([".subckt", "vco_probe"] + header[2:] + list(RING_PORTS))
+    lines[-1] = ".ends vco_probe"
+    return "\n".join(lines) + "\n"
+
+
+def starving_device(netlist):
+    """Stage 1's starving NMOS line (drain VN1, gate NB) of the vco subcircuit."""
+    for line in subcircuit(netlist, "vco").splitlines():
+        words = line.split()
+        if len(words) > 5 and [w.lower() for w in words[1:3]] == ["vn1", "nb"]:
+            return words
+    raise SimulationError("no starving NMOS with drain VN1 and gate NB in the vco netlist")
+
+
+def trim_constant():
+    found = TRIM_K.search((ROOT / "rtl" / "esparl_ctrl.sv").read_text())
+    if not found:
+        raise SimulationError("no TRIM_K parameter in rtl/esparl_ctrl.sv")
+    return int(found.group(1))
+
+
+# lock point
+
+def trimmed_code(chord, constant):
+    """ICP as esparl_ctrl trims it: ICP + 1 = round(TRIM_K / chord), halves up, within 0..31."""
+    if not chord > 0:
+        raise SimulationError(f"the trim chord {chord} is not positive")
+    return int(min(max(math.floor(constant / chord + 0.5), 1), 32)) - 1
+
+
+def lock_setup(bench):
+    """The band, VCTRL and trimmed ICP at N = 20, and the model loop there, from this corner's
+    pd, loop_filter, bias and vco runs as the model's fit reads them."""
+    results = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {"pd": pool.submit(fit.pd_runs, bench),
+                "loop_filter": pool.submit(run_block, bench, "loop_filter", model_inputs=True),
+                "bias": pool.submit(run_block, bench, "bias", codes_only=True)}
+        results = {name: job.result() for name, job in jobs.items()}
+    window = fit.tuning_window(results["pd"], results["loop_filter"])
+    oscillator = block_bench(bench, "vco")
+    volts = list(np.linspace(window[0], window[1], vco_block.LEVELS))
+    table, _ = vco_block.find_bands(oscillator, volts, [CARRIER], exact=True)
+
+    ratio = float(results["pd"]["_up_dn_ratio"])
+    ipd = np.asarray(results["bias"]["_ipd_a"], dtype=float)
+    case = {
+        "f_ref": F_REF,
+        "bands": {str(band): [list(map(float, v)), list(map(float, f))] for band, (v, f) in table.items()},
+        "filter": {key: float(results["loop_filter"]["_filter"][key]) for key in ("r1", "c1", "c2", "r3", "c3")},
+        "vset_levels": fit.levels_of(results["loop_filter"]),
+        "icp_up_a": (ipd * 2 * ratio / (1 + ratio)).tolist(),
+        "icp_dn_a": (ipd * 2 / (1 + ratio)).tolist(),
+        # the FD is off at lock, so its current only fills the case's slot
+        "fd_a": np.asarray(results["bias"]["_ifd_a"], dtype=float).tolist(),
+        "converter": results["pd"]["_converter"],
+    }
+
+    # the band that the search keeps: count at VSET mid nearest the target's
+    mid = case["vset_levels"][1]
+    target = 2 * fit.TRIM_CYCLES
+    candidates = [band for band in table
+                  if min(table[band][1]) <= CARRIER <= max(table[band][1])]
+    if not candidates:
+        raise SimulationError("no band that ran reaches 1.0 GHz")
+    band = min(candidates, key=lambda b: abs(fit.count(case, b, RATIO, mid) - target))
+    vctrl = fit.lock_point(case, band, RATIO)
+    side = 1 if vctrl > mid else -1
+    chord = fit.chord(case, band, RATIO, side)
+    code = trimmed_code(chord, trim_constant())
+    loop = fit.loop_for(case, band, code, RATIO, vcp=vctrl)
+    return {"band": band, "vctrl": vctrl, "code": code, "chord": chord, "loop": loop,
+            "filter": case["filter"], "bands_run": sorted(table), "window": window}
+
+
+# impulse sensitivity
+
+def kick_times(period, count=KICKS, start=KICK_START, cycles=KICK_CYCLES):
+    """Kick centres spaced by whole cycles plus 1/count of a cycle, so that they step once
+    round the cycle."""
+    return start + np.arange(count) * (cycles + 1 / count) * period
+
+
+def kick_source(times, charge):
+    current = charge / (KICK_FLAT + KICK_RISE)
+    points = ["0 0"]
+    for centre in times:
+        begin = centre - KICK_FLAT / 2 - KICK_RISE
+        for time, value in ((begin, 0), (begin + KICK_RISE, current),
+                            (begin + KICK_RISE + KICK_FLAT, current),
+                            (begin + 2 * KICK_RISE + KICK_FLAT, 0)):
+            points.append(f"{time:.9g} {value:.6g}")
+    return f"ikick 0 r1 pwl({' '.join(points)})"
+
+
+def ring_circuit(bench, band, vctrl, kicks=None, charge=KICK_CHARGE, extra=""):
+    """The drawn ring at one band and VCTRL, loaded by div2 and out_buffer as in the top."""
+    lines = [
+        probed_vco(bench.netlist),
+        "vdda vdda 0 {vdd}",
+        "vddd vddd 0 {vdd}",
+        f"ven en_source 0 pwl(0 0 0.5n 0 {0.5e-9 + vco_block.SOURCE_EDGE:.4g} {{vdd}})",
+        "ren en_source en_in 100",
+        inverter("en1", "en_mid", "en_in", "vddd", 0.42, 0.84),
+        inverter("en2", "en", "en_mid", "vddd", 0.42, 0.84),
+        f"vctrl_source ctrl_source 0 {vctrl:.6g}",
+        "rctrl ctrl_source vctrl 1k",
+        "cctrl vctrl 0 150f",
+    ]
+    lines += [f"rband{bit} band{bit} {'vddd' if value else '0'} 1k" for bit, value in enumerate(bits(band, 4))]
+    lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
+              "cw_out out 0 4f", vco_block.next_stage(bench.netlist)]
+    if kicks is not None:
+        lines.append(kick_source(kicks, charge))
+    lines.append(extra)
+    return "\n".join(lines)
+
+
+def ring_run(bench, name, band, vctrl, period, stop, kicks=None, charge=KICK_CHARGE, extra=""):
+    step = period / STEPS_PER_CYCLE
+    return bench.run(name, ring_circuit(bench, band, vctrl, kicks, charge, extra),
+                     f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                     ["v(r1)", "v(r2)", "v(r3)", "v(pb)", "v(nb)"], options=ISF_OPTIONS)
+
+
+def ring_edges(waves, vdd, after):
+    time, node = waves["time"], waves["v(r1)"]
+    rises = measure.crossings(time, node, vdd / 2, "rise", after)
+    both = measure.crossings(time, node, vdd / 2, "both", after)
+    return rises, both
+
+
+def isf_from_runs(reference, kicked, kicks, vdd, charge):
+    """Kick phases and the ISF at them in rad/C, with the unkicked period."""
+    rises, both = ring_edges(reference, vdd, KICK_START / 2)
+    _, kicked_both = ring_edges(kicked, vdd, KICK_START / 2)
+    period = float(np.mean(np.diff(rises)))
+    phases, steps = arithmetic.kick_response(both, kicked_both, kicks, period,
+                                             SETTLE_CYCLES * period, GUARD_CYCLES * period, rises)
+    return phases, steps / charge, period
+
+
+def bias_points(waves, vdd, period, count=PHASES):
+    """Ring node and mirror voltages at `count` phases of the last whole cycle, phase 0 at
+    R1's rising crossing."""
+    time = waves["time"]
+    rises = measure.crossings(time, waves["v(r1)"], vdd / 2, "rise")
+    if rises.size < 3:
+        raise SimulationError("the unkicked ring has too few cycles for its bias points")
+    start = rises[-2]
+    points = []
+    for index in range(count):
+        at = start + index / count * period
+        points.append({port: float(np.interp(at, time, waves[f"v({port.lower()})"])) for port in RING_PORTS})
+    return points
+
+
+def window_state(waves, vdd, window=GATE_WINDOW):
+    """Rate of R1 and the mean of each mirror gate over the whole cycles inside a window."""
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(r1)"], vdd / 2, "rise", window[0])
+    edges = edges[edges <= window[1]]
+    if edges.size < 5:
+        raise SimulationError(f"only {edges.size} rising edges of R1 inside the gate window")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    means = [float(np.trapezoid(waves[f"v({gate})"][inside], time[inside]) / (edges[-1] - edges[0]))
+             for gate in GATES]
+    return (edges.size - 1) / (edges[-1] - edges[0]), means
+
+
+def gate_sensitivities(reference, moved, vdd):
+    """Hz/V of the ring's rate to NB and PB, from the unkicked run and one run a gate."""
+    rate, gates = window_state(reference, vdd)
+    volt_steps, hertz_steps = [], []
+    for waves in moved:
+        moved_rate, moved_gates = window_state(waves, vdd)
+        volt_steps.append(np.subtract(moved_gates, gates))
+        hertz_steps.append(moved_rate - rate)
+    return arithmetic.gate_sensitivities(volt_steps, hertz_steps), volt_steps, hertz_steps
+
+
+# device noise
+
+def stage_noise_circuit(bench, band, vctrl, point):
+    """The ring held at one bias point, with R1's short-circuit current read at 1 V/A. PB and NB
+    are held too, so that the mirror's noise, counted with the starving current, stays out."""
+    lines = [probed_vco(bench.netlist),
+             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vctrl vctrl 0 {vctrl:.6g}"]
+    lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
+    lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
+              "cout out 0 4f",
+              f"vhold_r1 r1 0 {point['R1']:.6g}",
+              "hprobe noise 0 vhold_r1 1"]
+    lines += [f"vhold_{port.lower()} {port.lower()} 0 {point[port]:.6g} ac 1" if port == "R3"
+              else f"vhold_{port.lower()} {port.lower()} 0 {point[port]:.6g}"
+              for port in RING_PORTS if port != "R1"]
+    return "\n".join(lines)
+
+
+def device_densities(waves, total="onoise_spectrum"):
+    """Frequency, total and each device's flicker density (A^2/Hz at 1 V/A) of a noise plot."""
+    frequency = np.asarray(waves["frequency"], dtype=float)
+    flicker = {}
+    for name, values in waves.items():
+        if name.startswith("onoise.") and name.endswith(".1overf"):
+            flicker[name[len("onoise."):-len(".1overf")]] = np.asarray(values, dtype=float) ** 2
+    if not flicker:
+        raise SimulationError("the noise plot holds no device's flicker share")
+    return frequency, np.asarray(waves[total], dtype=float) ** 2, flicker
+
+
+def top_shares(waves, spot, count=4):
+    """The devices with the largest shares (percent of the power) of a noise plot at one
+    frequency."""
+    grid = np.asarray(waves["frequency"], dtype=float)
+    total = float(np.interp(spot, grid, np.asarray(waves["onoise_spectrum"], dtype=float) ** 2))
+    shares = {}
+    for name, values in waves.items():
+        parts = name.split(".")
+        if parts[0] != "onoise" or len(parts) < 4 or name.endswith(SUFFIXES):
+            continue
+        device = ".".join(parts[2:-1])
+        shares[device] = shares.get(device, 0.0) + float(np.interp(spot, grid, np.asarray(values) ** 2))
+    ranked = sorted(shares.items(), key=lambda item: -item[1])[:count]
+    return [(name, 100 * value / total) for name, value in ranked]
+
+
+def device_roles(netlist):
+    """Drain and gate of each device of the vco subcircuit, by instance name."""
+    roles = {}
+    for line in subcircuit(netlist, "vco").splitlines()[1:]:
+        words = line.split()
+        if len(words) > 4 and words[0].lower().startswith("x"):
+            roles[f"xdut.{words[0].lower()}"] = f"d {words[1].lower()}, g {words[2].lower()}"
+    return roles
+
+
+def log_interp(frequency, grid, values):
+    return np.exp(np.interp(np.log(frequency), np.log(grid), np.log(np.maximum(values, 1e-300))))
+
+
+def stage_noise(runs, offsets, carrier):
+    """White density at the carrier and each device's flicker over the offsets, a row a phase."""
+    white, flicker = [], {}
+    for index, waves in enumerate(runs):
+        grid, total, devices = device_densities(waves)
+        own = sum(log_interp(carrier, grid, values) for values in devices.values())
+        white.append(max(float(log_interp(carrier, grid, total)) - float(own), 0.0))
+        for device, values in devices.items():
+            flicker.setdefault(device, np.zeros((len(runs), offsets.size)))[index] = \
+                log_interp(offsets, grid, values)
+    # devices that never reach a millionth of the largest flicker are left out
+    peak = max(float(np.max(values)) for values in flicker.values())
+    flicker = {device: values for device, values in flicker.items() if np.max(values) > 1e-6 * peak}
+    return np.array(white), flicker
+
+
+def starving_circuit(bench, vctrl, band):
+    """The oscillator at its DC point with a replica of stage 1's starving NMOS on NB, its
+    drain held at HOLD_V through a probe at 1 V/A."""
+    words = starving_device(bench.netlist)
+    replica = " ".join(["xreplica", "probe_d", "nb", "0", "0"] + words[5:])
+    lines = [probed_vco(bench.netlist),
+             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vnoise vctrl 0 dc {vctrl:.6g} ac 1"]
+    lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
+    lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
+              "cout out 0 4f", replica, f"vprobe probe_d 0 {HOLD_V}", "hprobe noise 0 vprobe 1"]
+    return "\n".join(lines)
+
+
+def starving_noise(waves, offsets):
+    """VCTRL-referred noise (V^2/Hz) of the mirror chain over the offsets, the replica's own
+    share removed, since the ring's starving devices are counted in the stage noise."""
+    grid, total, devices = device_densities(waves)
+    gain = np.asarray(waves["onoise_spectrum"], dtype=float) / np.asarray(waves["inoise_spectrum"], dtype=float)
+    own = np.zeros_like(total)
+    for name, values in waves.items():
+        if name.startswith("onoise.") and ".xreplica." in name and name.count(".") == 3:
+            own += np.asarray(values, dtype=float) ** 2
+    if not np.any(own > 0):
+        raise SimulationError("the starving noise run has no share for the replica")
+    referred = np.maximum(total - own, 0.0) / gain ** 2
+    return log_interp(offsets, grid, referred), float(np.interp(1e4, grid, gain))
+
+
+def mirror_circuit(bench, vctrl, band, sensitivity):
+    """The oscillator at its DC point with the rate that NB and PB give, in Hz at 1 V/Hz, as
+    the output. The ring's own devices add nothing to the gates, so they stay out."""
+    lines = [probed_vco(bench.netlist),
+             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vnoise vctrl 0 dc {vctrl:.6g} ac 1"]
+    lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
+    lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
+              "cout out 0 4f",
+              "bfm fm 0 v=" + "+".join(f"({value:.8g})*v({gate})" for gate, value in zip(GATES, sensitivity))]
+    return "\n".join(lines)
+
+
+def converter_circuit(code, vctrl):
+    """bias and pd with UP and DN both on, as at lock, and VCP held at VCTRL through a probe.
+    IREF is an ideal source, the reference current from outside the IP."""
+    lines = [
+        "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
+        "iref vdda iref {iref_ua*1u}",
+        "vin i 0 {vdd} ac 1", "vq q 0 {vdd}", "vrefl refl 0 0", "ven en 0 {vdd}",
+        f"vifd ifd 0 {{vdd-{bias_block.PIN_DROP}}}",
+    ]
+    lines += [f"vicp{bit} icp{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(code, 5))]
+    lines += ["xbias iref en icp0 icp1 icp2 icp3 icp4 ipd ifd vdda 0 bias",
+              "cw_ipd ipd 0 5f",
+              "xpd i q refl en ipd vcp vdda vddd 0 pd",
+              f"vhold vcp 0 {vctrl:.6g}", "hprobe noise 0 vhold 1"]
+    return "\n".join(lines)
+
+
+def switching_circuit(vdd):
+    """A minimum inverter of the delay table at its switching point (input tied to output),
+    loaded by a copy of itself."""
+    return "\n".join([
+        "vddd vddd 0 dc {vdd} ac 1",
+        inverter("gate", "node", "node", "vddd", 0.42, 0.84),
+        inverter("load", "load", "node", "vddd", 0.42, 0.84),
+    ])
+
+
+def gate_jitter(waves, corner):
+    """One gate's edge jitter: rms noise at its switching point over its edge rate from the
+    delay table at this corner (fan-out of one)."""
+    frequency = np.asarray(waves["frequency"], dtype=float)
+    density = np.asarray(waves["onoise_spectrum"], dtype=float) ** 2
+    sigma_v = math.sqrt(np.trapezoid(density * frequency, np.log(frequency)))
+    rise, fall = delay_table_edges(corner.name)
+    slope = 0.8 * corner.vdd * 0.5 * (1 / rise + 1 / fall)
+    return sigma_v / slope, sigma_v, slope
+
+
+def delay_table_edges(corner, path=ROOT / "doc" / "sizing" / "inverter_delay.csv"):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split(",")
+        if fields[:4] == [corner, "0.42", "0.84", "1"]:
+            return float(fields[7]) * 1e-12, float(fields[8]) * 1e-12
+    raise SimulationError(f"the inverter delay table has no fan-out 1 row at {corner}")
+
+
+# the bench
+
+def cpu_used():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
+def run(bench):
+    corner = bench.corner
+    setup = lock_setup(bench)
+    setup_cpu = cpu_used()
+    band, vctrl, loop = setup["band"], setup["vctrl"], setup["loop"]
+    print(f"note: lock at N = 20: band {band} at VCTRL {vctrl:.4f} V, trimmed ICP {setup['code']} "
+          f"(chord {setup['chord']:.1f} counts), Kvco {loop.kvco(vctrl) / 1e6:.0f} MHz/V, "
+          f"bands run {setup['bands_run']}")
+    crossover, margin, bandwidth = loop.margins(vctrl)
+    print(f"note: model loop there: -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg")
+
+    own = block_bench(bench, "noise")
+    guess = 1 / CARRIER
+    kicks = kick_times(guess)
+    stop = kicks[-1] + (KICK_CYCLES + 1) * guess
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        reference = pool.submit(ring_run, own, "ring", band, vctrl, guess, stop)
+        kicked = pool.submit(ring_run, own, "ring_kicked", band, vctrl, guess, stop, kicks)
+        # into NB, and out of PB, which speeds the PMOS as the first speeds the NMOS
+        moved = [pool.submit(ring_run, own, f"ring_{gate}", band, vctrl, guess, GATE_WINDOW[1],
+                             extra=f"igate {'0 nb' if gate == 'nb' else 'pb 0'} dc {GATE_CURRENT:g}")
+                 for gate in GATES]
+        starving = pool.submit(own.run, "starving_noise", starving_circuit(own, vctrl, band),
+                               "noise v(noise) vnoise dec 10 1e3 1e8 1", ["onoise_spectrum"])
+        reference, kicked, starving = reference.result(), kicked.result(), starving.result()
+        moved = [job.result() for job in moved]
+    phases, isf, period = isf_from_runs(reference, kicked, kicks, corner.vdd, KICK_CHARGE)
+    points = bias_points(reference, corner.vdd, period)
+    sensitivity, volt_steps, hertz_steps = gate_sensitivities(reference, moved, corner.vdd)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        stage_jobs = [pool.submit(own.run, f"stage_noise{index:02d}",
+                                  stage_noise_circuit(own, band, vctrl, point),
+                                  f"noise v(noise) vhold_r3 {NOISE_SWEEP} 1", ["onoise_spectrum"])
+                      for index, point in enumerate(points)]
+        converter = pool.submit(own.run, "converter_noise", converter_circuit(setup["code"], vctrl),
+                                f"noise v(noise) vin {NOISE_SWEEP} 1", ["onoise_spectrum"])
+        gate = pool.submit(own.run, "gate_noise", switching_circuit(corner.vdd),
+                           "noise v(node) vddd dec 10 1e3 1e11 1", ["onoise_spectrum"])
+        mirror = pool.submit(own.run, "mirror_noise", mirror_circuit(own, vctrl, band, sensitivity),
+                             "noise v(fm) vnoise dec 10 1e3 1e8 1", ["onoise_spectrum"])
+        stage_runs = [job.result() for job in stage_jobs]
+        converter, gate, mirror = converter.result(), gate.result(), mirror.result()
+
+    frequency = OFFSETS
+    shapes = arithmetic.loop_shapes(loop, frequency, vctrl)
+    kvco = loop.kvco(vctrl)
+    noise_phases = np.arange(PHASES) / PHASES
+
+    # oscillator: ring devices through the ISF, mirror chain through Kvco
+    white, flicker = stage_noise(stage_runs, frequency, CARRIER)
+    ring_free = arithmetic.ring_phase_noise(frequency, (phases, isf), (noise_phases, white),
+                                            {device: (noise_phases, values) for device, values in flicker.items()})
+    grid, mirror_hz2, _ = device_densities(mirror)
+    shares = top_shares(mirror, 1e4)
+    bias_free = arithmetic.frequency_noise_ssb(frequency, log_interp(frequency, grid, mirror_hz2))
+    starving_v2, starving_gain = starving_noise(starving, frequency)
+    starving_free = arithmetic.frequency_noise_ssb(frequency, kvco ** 2 * starving_v2)
+
+    # converter, gated by the pulses
+    grid, on_density, _ = device_densities(converter)
+    converter_density = CONVERTER_DUTY * log_interp(frequency, grid, on_density)
+
+    # filter resistors
+    kelvin = corner.temp + 273.15
+    filt = loop.filt
+    to_r1, to_r3 = arithmetic.resistor_transfers(filt, frequency)
+
+    # edge jitter of the dividers and ref_buffer
+    sigma_gate, sigma_v, slope = gate_jitter(gate, corner)
+
+    sources = {
+        "oscillator": ring_free * np.abs(shapes["oscillator"]) ** 2,
+        "oscillator_bias": bias_free * np.abs(shapes["oscillator"]) ** 2,
+        "converter": converter_density * np.abs(shapes["converter"]) ** 2 / 2,
+        "r1": arithmetic.thermal_density(filt.r1, kelvin) * np.abs(to_r1 * shapes["vctrl"]) ** 2 / 2,
+        "r3": arithmetic.thermal_density(filt.r3, kelvin) * np.abs(to_r3 * shapes["vctrl"]) ** 2 / 2,
+        "dividers": arithmetic.edge_jitter_ssb(frequency, sigma_gate * math.sqrt(FEEDBACK_GATES), F_REF,
+                                               CARRIER, shapes["reference"]),
+        "ref_buffer": arithmetic.edge_jitter_ssb(frequency, sigma_gate * math.sqrt(REFERENCE_GATES), F_REF,
+                                                 CARRIER, shapes["reference"]),
+    }
+    total = sum(sources.values())
+    jitter = {name: arithmetic.rms_jitter(frequency, values, BAND_LOW, BAND_HIGH, CARRIER)
+              for name, values in sources.items()}
+    jitter_total = arithmetic.rms_jitter(frequency, total, BAND_LOW, BAND_HIGH, CARRIER)
+
+    rms, mean = arithmetic.isf_moments(phases, isf)
+    swing_charge = corner.vdd * KICK_CHARGE
+    print(f"note: ISF of R1 from {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC at {period * 1e12:.1f} ps: "
+          f"rms {rms:.4g} rad/C, mean {mean:.4g} rad/C, peak step {np.max(np.abs(isf)) * KICK_CHARGE * 1e3:.2f} mrad")
+    print(f"note: stage noise at {PHASES} bias points: white {np.min(white):.3g} to {np.max(white):.3g} A^2/Hz "
+          f"at {CARRIER / 1e9:g} GHz; {len(flicker)} devices carry flicker")
+    print(f"note: mirror gates: the ring moves {sensitivity[0] / 1e9:.3f} GHz/V with NB and "
+          f"{sensitivity[1] / 1e9:.3f} GHz/V with PB (steps "
+          + "; ".join(f"{gate.upper()} run: NB {v[0] * 1e3:+.2f} mV, PB {v[1] * 1e3:+.2f} mV, {f / 1e6:+.2f} MHz"
+                      for gate, v, f in zip(GATES, volt_steps, hertz_steps)) + ")")
+    roles = device_roles(own.netlist)
+    print("note: mirror noise at 10 kHz by device: "
+          + ", ".join(f"{name} ({roles.get(name, 'bench')}) {share:.0f}%" for name, share in shares))
+    starving_jitter = arithmetic.rms_jitter(frequency, starving_free * np.abs(shapes["oscillator"]) ** 2,
+                                            BAND_LOW, BAND_HIGH, CARRIER)
+    print(f"note: cross-check: the starving current's noise referred to VCTRL (dI/dVCTRL "
+          f"{starving_gain * 1e6:.0f} uA/V, {math.sqrt(np.interp(1e4, frequency, starving_v2)) * 1e9:.0f} "
+          f"nV/rtHz at 10 kHz) through Kvco would give {starving_jitter * 1e12:.2f} ps; it moves NB and PB "
+          "together, as only VCTRL does, so it overstates the NB-only devices")
+    print(f"note: gate edge jitter {sigma_gate * 1e15:.1f} fs ({sigma_v * 1e3:.2f} mV rms over "
+          f"{slope / 1e9:.2f} V/ns), {FEEDBACK_GATES} gates behind I, {REFERENCE_GATES} behind REF")
+    print("note: the FD converter is off at lock (PHOK high), so it adds no noise; "
+          "the REF source outside the IP is taken as noiseless")
+    for offset in SPOT_OFFSETS:
+        parts = ", ".join(f"{name} {arithmetic.dbc(np.interp(offset, frequency, values)):.1f}"
+                          for name, values in sources.items())
+        print(f"note: L({offset / 1e6:g} MHz) {arithmetic.dbc(np.interp(offset, frequency, total)):.1f} dBc/Hz "
+              f"({parts})")
+    print("note: jitter_ps is an estimate, not a simulation of random jitter: the ISF and stage "
+          "noise from the extracted ring (merged netlist), the mirror chain from the same netlist, "
+          "the converter, dividers and ref_buffer from their schematics, shaped by the model "
+          "fitted to this corner's block runs")
+
+    record = {
+        "corner": corner.name, "carrier_hz": CARRIER, "band": band, "vctrl_v": vctrl,
+        "icp_code": setup["code"], "bandwidth_hz": bandwidth, "margin_deg": margin,
+        "offset_hz": frequency.tolist(),
+        "free_running_dbc": {"oscillator": arithmetic.dbc(ring_free).tolist(),
+                             "oscillator_bias": arithmetic.dbc(bias_free).tolist()},
+        "closed_loop_dbc": {name: arithmetic.dbc(values).tolist() for name, values in sources.items()},
+        "total_dbc": arithmetic.dbc(total).tolist(),
+        "jitter_ps": {name: value * 1e12 for name, value in jitter.items()} | {"total": jitter_total * 1e12},
+        "isf": {"phase": phases.tolist(), "rad_per_coulomb": isf.tolist()},
+    }
+    (Path(bench.rundir) / "noise.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    used = cpu_used()
+    print(f"note: ngspice {cpu_note(own)}")
+    print(f"note: noise bench CPU {used:.0f} s: lock point {setup_cpu:.0f} s, "
+          f"noise runs {sum(own.cpu_seconds.values()):.0f} s")
+
+    figures = {"jitter_ps": jitter_total * 1e12}
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in jitter.items()})
+    return figures
