@@ -166,6 +166,21 @@ def gate_sensitivities(volt_steps, hertz_steps):
     return np.linalg.solve(volt_steps, hertz_steps)
 
 
+def gated_density(total, flicker, duty):
+    """Mean density of a current noise that reaches its node only for a share `duty` of each
+    reference period. White noise folds from every harmonic of the gate, so its mean is duty
+    times the noise when on. Flicker is far slower than the gate and passes only through the
+    gate's mean, so it keeps duty squared."""
+    total = _finite("the total density", total)
+    flicker = _finite("the flicker density", flicker)
+    if total.shape != flicker.shape or np.any(flicker < 0) or np.any(total < 0):
+        raise NoiseError("the densities differ in shape or hold a negative value")
+    if not 0 < duty <= 1:
+        raise NoiseError(f"a duty of {duty} is not a share of the period")
+    white = np.maximum(total - flicker, 0.0)
+    return duty * white + duty ** 2 * np.minimum(flicker, total)
+
+
 def frequency_noise_ssb(frequency, hertz_density):
     """SSB phase noise (1/Hz) of a frequency noise density (Hz^2/Hz, one-sided)."""
     frequency = _finite("the offsets", frequency, positive=True)
@@ -173,9 +188,9 @@ def frequency_noise_ssb(frequency, hertz_density):
 
 
 def edge_jitter_ssb(frequency, sigma, rate, carrier, transfer):
-    """SSB phase noise at the output (1/Hz) of white timing jitter sigma (s rms a sample) at the
-    reference rate, through the reference-to-output transfer normalised to 1 in band (the
-    closed loop's G/(1+G)). One-sided timing density is 2 sigma^2 / rate."""
+    """SSB phase noise at the output (1/Hz) of white timing jitter sigma (s rms an edge) on edges
+    that come at `rate`, through a transfer normalised to 1 in band (the closed loop's G/(1+G)
+    for the detector's edges, 1 for CLKOUT's). One-sided timing density is 2 sigma^2 / rate."""
     frequency = _finite("the offsets", frequency, positive=True)
     if not (sigma >= 0 and rate > 0 and carrier > 0):
         raise NoiseError("edge jitter needs a jitter, a rate and a carrier")

@@ -143,7 +143,8 @@ class Bench:
         raw = self.rundir / f"{name}.raw"
         saves = " ".join(save)
         if is_noise(analysis):
-            return self.noise_deck(name, circuit, analysis, options, preamble), raw
+            text, _ = self.noise_deck(name, circuit, [([], analysis)], options, preamble)
+            return text, raw
         lines = [
             f"* esparl {name} at {self.corner.name}",
             # ahead of the header: ngspice keeps the first .option seed of a deck
@@ -172,9 +173,11 @@ class Bench:
         ]
         return "\n".join(line for line in lines if line != ""), raw
 
-    def noise_deck(self, name, circuit, analysis, options="", preamble=""):
-        """A .noise deck: the spectrum plot with every device's share, written whole."""
-        raw = self.rundir / f"{name}.raw"
+    def noise_deck(self, name, circuit, steps, options="", preamble=""):
+        """A deck of one or more .noise analyses, each after its own control lines (alter),
+        with each spectrum plot and every device's share written to its own rawfile."""
+        raws = [self.rundir / (f"{name}.raw" if len(steps) == 1 else f"{name}_{index:02d}.raw")
+                for index in range(len(steps))]
         # KLU is left out because ngspice's noise analysis fails under it, and so is .save,
         # which stops the noise analysis from keeping its spectrum plot.
         words = [word for word in options.split() if word.lower() != "klu"]
@@ -188,16 +191,14 @@ class Bench:
             ".control",
             "set num_threads=1",
             "set filetype=binary",
-            f"{analysis}",
-            "rusage all",
-            "setplot noise1",
-            f"write {raw} all",
-            "quit",
-            ".endc",
-            ".end",
-            "",
         ]
-        return "\n".join(line for line in lines if line != "")
+        for index, ((commands, analysis), raw) in enumerate(zip(steps, raws)):
+            if not is_noise(analysis):
+                raise SimulationError(f"{name}: '{analysis}' is not a noise analysis")
+            # every noise analysis adds a spectrum plot and an integrated one
+            lines += list(commands) + [analysis, f"setplot noise{2 * index + 1}", f"write {raw} all"]
+        lines += ["rusage all", "quit", ".endc", ".end", ""]
+        return "\n".join(line for line in lines if line != ""), raws
 
     def run(self, name, circuit, analysis, save, options="", timeout=3600, preamble=""):
         """Run one deck in its own folder; return its vectors or raise SimulationError."""
@@ -208,12 +209,41 @@ class Bench:
             # ngspice's default maximum step is the print step itself, which silently sets
             # the run's length in CPU
             raise SimulationError(f"{name}: the transient '{analysis}' gives no maximum step")
+        if is_noise(analysis):
+            return self.run_noise(name, circuit, [([], analysis)], save, options, timeout, preamble)[0]
         text, raw = self.deck(name, circuit, analysis, save, options, preamble)
+        waves = self.execute(name, text, [raw], timeout)[0]
+        if list(save) == ["all"]:
+            if not any(vector.startswith("v(") for vector in waves):
+                raise SimulationError(f"{name}: no node voltages in {raw}")
+            return waves
+        wanted = [vector_name(expr) for expr in save]
+        absent = [expr for expr, vec in zip(save, wanted) if vec not in waves]
+        if absent:
+            raise SimulationError(f"{name}: vectors {', '.join(absent)} missing from {raw}")
+        return waves
+
+    def run_noise(self, name, circuit, steps, save, options="", timeout=3600, preamble=""):
+        """Several .noise analyses in one deck, each after its control lines; their plots."""
+        if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
+            raise SimulationError(f"bad run name {name!r}")
+        if not steps:
+            raise SimulationError(f"{name}: no noise analysis to run")
+        text, raws = self.noise_deck(name, circuit, steps, options, preamble)
+        plots = self.execute(name, text, raws, timeout)
+        for raw, waves in zip(raws, plots):
+            absent = [vector for vector in save if vector.lower() not in waves]
+            if absent:
+                raise SimulationError(f"{name}: noise vectors {', '.join(absent)} missing from {raw}")
+        return plots
+
+    def execute(self, name, text, raws, timeout):
         deck = self.rundir / f"{name}.sp"
         log = self.rundir / f"{name}.log"
         deck.write_text(text)
-        if raw.exists():
-            raw.unlink()
+        for raw in raws:
+            if raw.exists():
+                raw.unlink()
         with open(log, "w") as output:
             try:
                 process = subprocess.Popen([NGSPICE, "-b", str(deck)], cwd=self.rundir,
@@ -244,24 +274,11 @@ class Bench:
                     if re.search(r"(^|\s)(error|fatal)\b|could not find|singular matrix|"
                                  r"timestep too small|simulation interrupted", line, re.I)
                     and "warning" not in line.lower()]
-        if process.returncode != 0 or problems or not raw.exists():
+        missing = [raw for raw in raws if not raw.exists()]
+        if process.returncode != 0 or problems or missing:
             detail = "; ".join(problems[:3]) or f"exit {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
-        waves = read_raw(raw)
-        if is_noise(analysis):
-            absent = [vector for vector in save if vector.lower() not in waves]
-            if absent:
-                raise SimulationError(f"{name}: noise vectors {', '.join(absent)} missing from {raw}")
-            return waves
-        if list(save) == ["all"]:
-            if not any(vector.startswith("v(") for vector in waves):
-                raise SimulationError(f"{name}: no node voltages in {raw}")
-            return waves
-        wanted = [vector_name(expr) for expr in save]
-        absent = [expr for expr, vec in zip(save, wanted) if vec not in waves]
-        if absent:
-            raise SimulationError(f"{name}: vectors {', '.join(absent)} missing from {raw}")
-        return waves
+        return [read_raw(raw) for raw in raws]
 
 
 def log_times(text):

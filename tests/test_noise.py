@@ -136,6 +136,19 @@ def test_gate_sensitivities_solve_both_gates():
         noise.gate_sensitivities([[1e-3, 0.0]], [1e6])
 
 
+def test_gated_noise_keeps_duty_for_white_and_its_square_for_flicker():
+    total = np.array([5e-24, 2e-24])
+    flicker = np.array([4e-24, 1e-24])
+    assert noise.gated_density(total, flicker, 0.25) == pytest.approx(
+        [0.25 * 1e-24 + 0.0625 * 4e-24, 0.25 * 1e-24 + 0.0625 * 1e-24])
+    assert noise.gated_density(total, flicker, 1.0) == pytest.approx(total)
+    for duty in (0.0, 1.5):
+        with pytest.raises(noise.NoiseError):
+            noise.gated_density(total, flicker, duty)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_density(total, flicker[:1], 0.25)
+
+
 # loop shaping
 
 def test_frequency_noise_and_edge_jitter_known_answers():

@@ -25,20 +25,21 @@ OFFSETS = np.logspace(np.log10(BAND_LOW), np.log10(BAND_HIGH), 161)
 WORKERS = 3
 SPOT_OFFSETS = (100e3, 1e6, 10e6)
 
-# charge kicks into ring node R1
-KICKS = 24
+# charge kicks into each ring node, one run a node
+NODES = ("r1", "r2", "r3")
+KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
 KICK_START = 20e-9
-KICK_CYCLES = 5
+KICK_CYCLES = 4
 # edges read from two cycles after a kick to a quarter cycle before the next
 SETTLE_CYCLES = 2.0
 GUARD_CYCLES = 0.25
 STEPS_PER_CYCLE = 200
 ISF_OPTIONS = "reltol=1e-5"
 
-# bias points of the cycle for the stage's .noise
+# bias points of the cycle for the stages' .noise
 PHASES = 24
 NOISE_SWEEP = "dec 10 1e3 1e10"
 RING_PORTS = ("R1", "R2", "R3", "PB", "NB")
@@ -62,6 +63,9 @@ CONVERTER_DUTY = 0.25
 # the delay line and the flip-flop's clock to Q) and the pd's DN gates 2 behind REF's rise.
 FEEDBACK_GATES = 17
 REFERENCE_GATES = 12
+# out_buffer's four inverters and the ring's squaring inverter time every CLKOUT edge, outside
+# the loop
+OUTPUT_GATES = 5
 TRIM_K = re.compile(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)")
 
 
@@ -179,7 +183,7 @@ def kick_times(period, count=KICKS, start=KICK_START, cycles=KICK_CYCLES):
     return start + np.arange(count) * (cycles + 1 / count) * period
 
 
-def kick_source(times, charge):
+def kick_source(times, charge, node="r1"):
     current = charge / (KICK_FLAT + KICK_RISE)
     points = ["0 0"]
     for centre in times:
@@ -188,10 +192,10 @@ def kick_source(times, charge):
                             (begin + KICK_RISE + KICK_FLAT, current),
                             (begin + 2 * KICK_RISE + KICK_FLAT, 0)):
             points.append(f"{time:.9g} {value:.6g}")
-    return f"ikick 0 r1 pwl({' '.join(points)})"
+    return f"ikick 0 {node} pwl({' '.join(points)})"
 
 
-def ring_circuit(bench, band, vctrl, kicks=None, charge=KICK_CHARGE, extra=""):
+def ring_circuit(bench, band, vctrl, kicks=None, charge=KICK_CHARGE, extra="", node="r1"):
     """The drawn ring at one band and VCTRL, loaded by div2 and out_buffer as in the top."""
     lines = [
         probed_vco(bench.netlist),
@@ -209,14 +213,14 @@ def ring_circuit(bench, band, vctrl, kicks=None, charge=KICK_CHARGE, extra=""):
     lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
               "cw_out out 0 4f", vco_block.next_stage(bench.netlist)]
     if kicks is not None:
-        lines.append(kick_source(kicks, charge))
+        lines.append(kick_source(kicks, charge, node))
     lines.append(extra)
     return "\n".join(lines)
 
 
-def ring_run(bench, name, band, vctrl, period, stop, kicks=None, charge=KICK_CHARGE, extra=""):
+def ring_run(bench, name, band, vctrl, period, stop, kicks=None, charge=KICK_CHARGE, extra="", node="r1"):
     step = period / STEPS_PER_CYCLE
-    return bench.run(name, ring_circuit(bench, band, vctrl, kicks, charge, extra),
+    return bench.run(name, ring_circuit(bench, band, vctrl, kicks, charge, extra, node),
                      f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      ["v(r1)", "v(r2)", "v(r3)", "v(pb)", "v(nb)"], options=ISF_OPTIONS)
 
@@ -280,19 +284,22 @@ def gate_sensitivities(reference, moved, vdd):
 # device noise
 
 def stage_noise_circuit(bench, band, vctrl, point):
-    """The ring held at one bias point, with R1's short-circuit current read at 1 V/A. PB and NB
-    are held too, so that the mirror's noise, counted with the starving current, stays out."""
+    """The ring held at one bias point, with each node's short-circuit current read at 1 V/A.
+    PB and NB are held too, so that the mirror's noise, counted on its own, stays out."""
     lines = [probed_vco(bench.netlist),
-             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vctrl vctrl 0 {vctrl:.6g}"]
+             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.6g} ac 1"]
     lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
     lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
-              "cout out 0 4f",
-              f"vhold_r1 r1 0 {point['R1']:.6g}",
-              "hprobe noise 0 vhold_r1 1"]
-    lines += [f"vhold_{port.lower()} {port.lower()} 0 {point[port]:.6g} ac 1" if port == "R3"
-              else f"vhold_{port.lower()} {port.lower()} 0 {point[port]:.6g}"
-              for port in RING_PORTS if port != "R1"]
+              "cout out 0 4f"]
+    lines += [f"vhold_{port.lower()} {port.lower()} 0 {point[port]:.6g}" for port in RING_PORTS]
+    lines += [f"hprobe_{node} noise_{node} 0 vhold_{node} 1" for node in NODES]
     return "\n".join(lines)
+
+
+def stage_noise_steps(points, node):
+    """One .noise of a node's probe a bias point, each after moving the held nodes there."""
+    return [([f"alter vhold_{port.lower()} dc = {point[port]:.6g}" for port in RING_PORTS],
+             f"noise v(noise_{node}) vctrl {NOISE_SWEEP} 1") for point in points]
 
 
 def device_densities(waves, total="onoise_spectrum"):
@@ -463,31 +470,36 @@ def run(bench):
     stop = kicks[-1] + (KICK_CYCLES + 1) * guess
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         reference = pool.submit(ring_run, own, "ring", band, vctrl, guess, stop)
-        kicked = pool.submit(ring_run, own, "ring_kicked", band, vctrl, guess, stop, kicks)
+        kicked = [pool.submit(ring_run, own, f"ring_kicked_{node}", band, vctrl, guess, stop, kicks,
+                              KICK_CHARGE, "", node) for node in NODES]
         # into NB, and out of PB, which speeds the PMOS as the first speeds the NMOS
         moved = [pool.submit(ring_run, own, f"ring_{gate}", band, vctrl, guess, GATE_WINDOW[1],
                              extra=f"igate {'0 nb' if gate == 'nb' else 'pb 0'} dc {GATE_CURRENT:g}")
                  for gate in GATES]
         starving = pool.submit(own.run, "starving_noise", starving_circuit(own, vctrl, band),
                                "noise v(noise) vnoise dec 10 1e3 1e8 1", ["onoise_spectrum"])
-        reference, kicked, starving = reference.result(), kicked.result(), starving.result()
+        reference, starving = reference.result(), starving.result()
+        kicked = [job.result() for job in kicked]
         moved = [job.result() for job in moved]
-    phases, isf, period = isf_from_runs(reference, kicked, kicks, corner.vdd, KICK_CHARGE)
+    isf = {}
+    for node, waves in zip(NODES, kicked):
+        phases, values, period = isf_from_runs(reference, waves, kicks, corner.vdd, KICK_CHARGE)
+        isf[node] = (phases, values)
     points = bias_points(reference, corner.vdd, period)
     sensitivity, volt_steps, hertz_steps = gate_sensitivities(reference, moved, corner.vdd)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        stage_jobs = [pool.submit(own.run, f"stage_noise{index:02d}",
-                                  stage_noise_circuit(own, band, vctrl, point),
-                                  f"noise v(noise) vhold_r3 {NOISE_SWEEP} 1", ["onoise_spectrum"])
-                      for index, point in enumerate(points)]
+        circuit = stage_noise_circuit(own, band, vctrl, points[0])
+        stage_jobs = {node: pool.submit(own.run_noise, f"stage_noise_{node}", circuit,
+                                        stage_noise_steps(points, node), ["onoise_spectrum"])
+                      for node in NODES}
         converter = pool.submit(own.run, "converter_noise", converter_circuit(setup["code"], vctrl),
                                 f"noise v(noise) vin {NOISE_SWEEP} 1", ["onoise_spectrum"])
         gate = pool.submit(own.run, "gate_noise", switching_circuit(corner.vdd),
                            "noise v(node) vddd dec 10 1e3 1e11 1", ["onoise_spectrum"])
         mirror = pool.submit(own.run, "mirror_noise", mirror_circuit(own, vctrl, band, sensitivity),
                              "noise v(fm) vnoise dec 10 1e3 1e8 1", ["onoise_spectrum"])
-        stage_runs = [job.result() for job in stage_jobs]
+        stage_runs = {node: job.result() for node, job in stage_jobs.items()}
         converter, gate, mirror = converter.result(), gate.result(), mirror.result()
 
     frequency = OFFSETS
@@ -496,9 +508,15 @@ def run(bench):
     noise_phases = np.arange(PHASES) / PHASES
 
     # oscillator: ring devices through the ISF, mirror chain through Kvco
-    white, flicker = stage_noise(stage_runs, frequency, CARRIER)
-    ring_free = arithmetic.ring_phase_noise(frequency, (phases, isf), (noise_phases, white),
-                                            {device: (noise_phases, values) for device, values in flicker.items()})
+    ring_free = np.zeros(frequency.shape)
+    white_range, flicker_devices = [], 0
+    for node in NODES:
+        white, flicker = stage_noise(stage_runs[node], frequency, CARRIER)
+        ring_free += arithmetic.ring_phase_noise(
+            frequency, isf[node], (noise_phases, white),
+            {device: (noise_phases, values) for device, values in flicker.items()}, stages=1)
+        white_range += [float(np.min(white)), float(np.max(white))]
+        flicker_devices += len(flicker)
     grid, mirror_hz2, _ = device_densities(mirror)
     shares = top_shares(mirror, 1e4)
     bias_free = arithmetic.frequency_noise_ssb(frequency, log_interp(frequency, grid, mirror_hz2))
@@ -506,8 +524,10 @@ def run(bench):
     starving_free = arithmetic.frequency_noise_ssb(frequency, kvco ** 2 * starving_v2)
 
     # converter, gated by the pulses
-    grid, on_density, _ = device_densities(converter)
-    converter_density = CONVERTER_DUTY * log_interp(frequency, grid, on_density)
+    grid, on_density, devices = device_densities(converter)
+    converter_density = arithmetic.gated_density(log_interp(frequency, grid, on_density),
+                                                 log_interp(frequency, grid, sum(devices.values())),
+                                                 CONVERTER_DUTY)
 
     # filter resistors
     kelvin = corner.temp + 273.15
@@ -527,18 +547,21 @@ def run(bench):
                                                CARRIER, shapes["reference"]),
         "ref_buffer": arithmetic.edge_jitter_ssb(frequency, sigma_gate * math.sqrt(REFERENCE_GATES), F_REF,
                                                  CARRIER, shapes["reference"]),
+        "out_buffer": arithmetic.edge_jitter_ssb(frequency, sigma_gate * math.sqrt(OUTPUT_GATES), CARRIER,
+                                                 CARRIER, np.ones(frequency.shape)),
     }
     total = sum(sources.values())
     jitter = {name: arithmetic.rms_jitter(frequency, values, BAND_LOW, BAND_HIGH, CARRIER)
               for name, values in sources.items()}
     jitter_total = arithmetic.rms_jitter(frequency, total, BAND_LOW, BAND_HIGH, CARRIER)
 
-    rms, mean = arithmetic.isf_moments(phases, isf)
-    swing_charge = corner.vdd * KICK_CHARGE
-    print(f"note: ISF of R1 from {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC at {period * 1e12:.1f} ps: "
-          f"rms {rms:.4g} rad/C, mean {mean:.4g} rad/C, peak step {np.max(np.abs(isf)) * KICK_CHARGE * 1e3:.2f} mrad")
-    print(f"note: stage noise at {PHASES} bias points: white {np.min(white):.3g} to {np.max(white):.3g} A^2/Hz "
-          f"at {CARRIER / 1e9:g} GHz; {len(flicker)} devices carry flicker")
+    for node in NODES:
+        rms, mean = arithmetic.isf_moments(*isf[node])
+        print(f"note: ISF of {node.upper()} from {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC, period "
+              f"{period * 1e12:.1f} ps: rms {rms:.4g} rad/C, mean {mean:.4g} rad/C, largest step "
+              f"{np.max(np.abs(isf[node][1])) * KICK_CHARGE * 1e3:.2f} mrad")
+    print(f"note: stage noise at {PHASES} bias points a node: white {min(white_range):.3g} to "
+          f"{max(white_range):.3g} A^2/Hz at {CARRIER / 1e9:g} GHz; {flicker_devices} device shares carry flicker")
     print(f"note: mirror gates: the ring moves {sensitivity[0] / 1e9:.3f} GHz/V with NB and "
           f"{sensitivity[1] / 1e9:.3f} GHz/V with PB (steps "
           + "; ".join(f"{gate.upper()} run: NB {v[0] * 1e3:+.2f} mV, PB {v[1] * 1e3:+.2f} mV, {f / 1e6:+.2f} MHz"
@@ -553,7 +576,8 @@ def run(bench):
           f"nV/rtHz at 10 kHz) through Kvco would give {starving_jitter * 1e12:.2f} ps; it moves NB and PB "
           "together, as only VCTRL does, so it overstates the NB-only devices")
     print(f"note: gate edge jitter {sigma_gate * 1e15:.1f} fs ({sigma_v * 1e3:.2f} mV rms over "
-          f"{slope / 1e9:.2f} V/ns), {FEEDBACK_GATES} gates behind I, {REFERENCE_GATES} behind REF")
+          f"{slope / 1e9:.2f} V/ns), {FEEDBACK_GATES} gates behind I, {REFERENCE_GATES} behind REF, "
+          f"{OUTPUT_GATES} from the ring to CLKOUT")
     print("note: the FD converter is off at lock (PHOK high), so it adds no noise; "
           "the REF source outside the IP is taken as noiseless")
     for offset in SPOT_OFFSETS:
@@ -575,7 +599,8 @@ def run(bench):
         "closed_loop_dbc": {name: arithmetic.dbc(values).tolist() for name, values in sources.items()},
         "total_dbc": arithmetic.dbc(total).tolist(),
         "jitter_ps": {name: value * 1e12 for name, value in jitter.items()} | {"total": jitter_total * 1e12},
-        "isf": {"phase": phases.tolist(), "rad_per_coulomb": isf.tolist()},
+        "isf": {node: {"phase": phases.tolist(), "rad_per_coulomb": values.tolist()}
+                for node, (phases, values) in isf.items()},
     }
     (Path(bench.rundir) / "noise.json").write_text(json.dumps(record, indent=1) + "\n")
 
