@@ -567,6 +567,9 @@ def run(bench):
           + "; ".join(f"{gate.upper()} run: NB {v[0] * 1e3:+.2f} mV, PB {v[1] * 1e3:+.2f} mV, {f / 1e6:+.2f} MHz"
                       for gate, v, f in zip(GATES, volt_steps, hertz_steps)) + ")")
     roles = device_roles(own.netlist)
+    through = float(np.asarray(mirror["onoise_spectrum"])[0] / np.asarray(mirror["inoise_spectrum"])[0])
+    print(f"note: the gate gains put VCTRL's own gain at {through / 1e6:.0f} MHz/V through the mirror, "
+          f"against the band table's {kvco / 1e6:.0f} MHz/V")
     print("note: mirror noise at 10 kHz by device: "
           + ", ".join(f"{name} ({roles.get(name, 'bench')}) {share:.0f}%" for name, share in shares))
     starving_jitter = arithmetic.rms_jitter(frequency, starving_free * np.abs(shapes["oscillator"]) ** 2,
