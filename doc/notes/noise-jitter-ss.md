@@ -1,0 +1,31 @@
+# Noise: the jitter estimate misses 15 ps at ss
+
+## Seen
+
+`signoff sim signoff/esparl.toml noise --corner ss` reads `jitter_ps = 15.61` against the
+specification's 15 ps (and 12 ps stretch). Of the variance, the ring's mirror (NB and PB) gives
+12.75 ps, the ring's own devices 6.16 ps, the pd converter 5.49 ps and R1 and R3 2.5 ps each
+(`doc/noise.md` has the run and the other corners).
+
+## Cause
+
+The starving mirror's noise moves every stage at once. At ss the ring's rate moves by
+3.30 GHz/V with NB and by -1.12 GHz/V with PB, and the diodes `xnb` (4/0.3 um lvt) and `xpb`
+(8/0.35 um lvt) and the copy `xpc` carry flicker with a corner near 1 MHz and white noise above
+it. Free-running, the mirror's phase noise lies 6 dB over the ring devices' at 1 MHz and 4.5 dB
+at 10 MHz, so the loop's 1.78 MHz bandwidth leaves most of it in the band. The earlier reading
+through the starving current and Kvco (`doc/vco-bias-noise.md`) gives 18.1 ps for the same
+source, because it moves both gates for the noise of `xnb` and `xpc`, which move NB alone.
+
+## What it would take
+
+With the other sources as they are, the mirror must fall from 12.75 to 12.0 ps (0.5 dB of its
+noise power) for 15 ps, and to 8.2 ps (3.8 dB) for the 12 ps stretch. The trials in
+`notes/vco-bias-noise.md` give the size of such a change: a threefold NB branch at today's
+lengths cut the starving current's noise by 2.9 dB for about 0.23 mW (estimated, not run), and a
+1 um reference with a 1:2.3 NMOS ratio by 6.3 dB at a Kvco change of about a third. Neither is
+in the oscillator, and the noise bench has not been run on either.
+
+## Fix
+
+Not fixed. The figure stands as an estimate at 15.61 ps and the row stays on the pending list.
