@@ -154,7 +154,9 @@ corner, and most at ff, where the loop is narrowest and the ring moves twice as 
 at ss.
 
 The estimate misses the specification's 15 ps at ss by 0.6 ps, and at tt and ff it is higher
-still. `doc/notes/noise-jitter-ss.md` gives what it would take. Every corner stays within the
+still. `notes/noise-jitter-ss.md` gives what it would take: the mirror's noise power cut by
+0.5 dB, or one converter code more at ss (2.14 MHz, 14.58 ps from `scripts/noise_trim.py`,
+model with the ss run's spectra and the converter rerun on its schematic). Every corner stays within the
 5 CPU-minutes that the noise bench may take, ff with the least room (283 s, of which the band
 search for the lock point takes 117 s over seven band runs).
 

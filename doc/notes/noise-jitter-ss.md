@@ -21,10 +21,27 @@ source, because it moves both gates for the noise of `xnb` and `xpc`, which move
 
 With the other sources as they are, the mirror must fall from 12.75 to 12.0 ps (0.5 dB of its
 noise power) for 15 ps, and to 8.2 ps (3.8 dB) for the 12 ps stretch. The trials in
-`notes/vco-bias-noise.md` give the size of such a change: a threefold NB branch at today's
-lengths cut the starving current's noise by 2.9 dB for about 0.23 mW (estimated, not run), and a
-1 um reference with a 1:2.3 NMOS ratio by 6.3 dB at a Kvco change of about a third. Neither is
-in the oscillator, and the noise bench has not been run on either.
+`vco-bias-noise.md` give the size of such a change: a threefold NB branch at today's lengths
+cut the starving current's noise by 2.9 dB for about 0.23 mW (estimated, not run), and a 1 um
+reference with a 1:2.3 NMOS ratio by 6.3 dB at a Kvco change of about a third. Neither is in
+the oscillator, and the noise bench has not been run on either.
+
+A wider loop suppresses the mirror too. `python3 scripts/noise_trim.py ss
+build/signoff/esparl.sim.noise/spec/noise/ss` keeps the ss run's ring and mirror spectra, runs
+the converter's `.noise` again at each code and reshapes every source with the model:
+
+| ICP at ss | -3 dB (MHz) | Margin (deg) | Estimate (ps) |
+|---|---|---|---|
+| 5 (trimmed) | 1.78 | 63.2 | 15.61 |
+| 6 | 2.14 | 61.9 | 14.58 |
+| 7 | 2.50 | 60.3 | 13.80 |
+| 9 | 3.21 | 56.8 | 12.69 |
+
+One code more at ss meets 15 ps, which a bandwidth aim about 20% above today's 1.6 MHz
+(TRIM_K near 230 instead of 193) would give. The bandwidth row's 3 MHz and the other corners'
+spread then have to be checked in the model bench, and the spur bench sees a larger Icp. The
+stretch bound needs more than 3 MHz at ss by this route alone, so it needs the mirror cut as well.
+At ff the same script reads 18.01 ps at one code more (1.67 MHz) and 14.79 ps at three (2.40 MHz).
 
 ## Fix
 
