@@ -37,9 +37,10 @@ the converter's `.noise` again at each code and reshapes every source with the m
 | 7 | 2.50 | 60.3 | 13.80 |
 | 9 | 3.21 | 56.8 | 12.69 |
 
-One code more at ss meets 15 ps, which a bandwidth aim about 20% above today's 1.6 MHz
-(TRIM_K near 230 instead of 193) would give. The bandwidth row's 3 MHz and the other corners'
-spread then have to be checked in the model bench, and the spur bench sees a larger Icp. The
+One code more at ss meets 15 ps. The trim reads ICP + 1 = round(193 / 30.3) = round(6.37) there,
+so a TRIM_K of 197 or more gives code 6 and one of 212 or more code 7, which leaves room for the
+chord's spread. Either raises the bandwidth at every corner, so the bandwidth row's 3 MHz and the
+margins have to be checked in the model bench, and the spur bench sees a larger Icp. The
 stretch bound needs more than 3 MHz at ss by this route alone, so it needs the mirror cut as well.
 At ff the same script reads 18.01 ps at one code more (1.67 MHz) and 14.79 ps at three (2.40 MHz).
 
