@@ -234,7 +234,7 @@ def noise_plot(device_flicker):
 
 
 def test_device_densities_square_the_densities_and_fail_without_devices():
-    frequency, total, flicker = bench.device_densities(noise_plot({"xdut.x1": 2e-11}))
+    _, total, flicker = bench.device_densities(noise_plot({"xdut.x1": 2e-11}))
     assert total == pytest.approx(np.full(8, 9e-22))
     assert flicker["m.xdut.x1.msky130_fd_pr__nfet_01v8"] == pytest.approx(np.full(8, 4e-22))
     with pytest.raises(SimulationError):

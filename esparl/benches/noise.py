@@ -376,7 +376,7 @@ def starving_circuit(bench, vctrl, band):
 def starving_noise(waves, offsets):
     """VCTRL-referred noise (V^2/Hz) of the mirror chain over the offsets, the replica's own
     share removed, since the ring's starving devices are counted in the stage noise."""
-    grid, total, devices = device_densities(waves)
+    grid, total, _ = device_densities(waves)
     gain = np.asarray(waves["onoise_spectrum"], dtype=float) / np.asarray(waves["inoise_spectrum"], dtype=float)
     own = np.zeros_like(total)
     for name, values in waves.items():
@@ -461,7 +461,7 @@ def run(bench):
     print(f"note: lock at N = 20: band {band} at VCTRL {vctrl:.4f} V, trimmed ICP {setup['code']} "
           f"(chord {setup['chord']:.1f} counts), Kvco {loop.kvco(vctrl) / 1e6:.0f} MHz/V, "
           f"bands run {setup['bands_run']}")
-    crossover, margin, bandwidth = loop.margins(vctrl)
+    _, margin, bandwidth = loop.margins(vctrl)
     print(f"note: model loop there: -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg")
 
     own = block_bench(bench, "noise")
@@ -507,7 +507,7 @@ def run(bench):
     kvco = loop.kvco(vctrl)
     noise_phases = np.arange(PHASES) / PHASES
 
-    # oscillator: ring devices through the ISF, mirror chain through Kvco
+    # oscillator: ring devices through the ISF, mirror through the gate gains
     ring_free = np.zeros(frequency.shape)
     white_range, flicker_devices = [], 0
     for node in NODES:
@@ -534,7 +534,7 @@ def run(bench):
     filt = loop.filt
     to_r1, to_r3 = arithmetic.resistor_transfers(filt, frequency)
 
-    # edge jitter of the dividers and ref_buffer
+    # gate edges
     sigma_gate, sigma_v, slope = gate_jitter(gate, corner)
 
     sources = {
