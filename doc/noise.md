@@ -116,9 +116,10 @@ as signoff's). We ran it once at ss with the bench's lock point there
 | 20 into R2, 1 fC | 1.528e13 | 21.1e10 |
 
 Doubling the charge moves the rms by 0.1% and no single kick's value by more than 3.8% of the
-peak, which is the scatter of single kicks, so 1 fC is well inside the linear range. The mean
-is under 1.5% of the rms in every case and within that scatter, which is why the ring's flicker
-is read through each device's own product with the ISF and not through the ISF's mean alone.
+peak, so 1 fC lies inside the linear range. The mean is under 1.5% of the rms in every case and
+moves by as much between the two charges, so it is no better than the scatter of single kicks.
+That is one reason why the ring's flicker is read through each device's own product with the
+ISF, which weights the phases where that device is on, and not through the ISF's mean alone.
 R2 reads 6% above R1, which carries the squaring inverter and the hold device, so the bench
 kicks and probes all three nodes rather than scaling R1 by three. An earlier version that did
 scale R1 gave a ring figure 0.1% lower at tt and 2% lower at ss.
