@@ -59,6 +59,31 @@ def test_every_deck_names_klu_once(tmp_path):
     assert [line for line in text.splitlines() if line.startswith(".options")] == [".options klu gmin=1e-15"]
 
 
+def test_noise_decks_leave_out_klu_and_save(tmp_path):
+    import pytest
+
+    from esparl.spice import Bench, Corner, SimulationError
+
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    bench = Bench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run",
+                  Corner("tt", "tt", 1.8, 27, 20))
+    steps = [([], "noise v(a) vin dec 10 1e3 1e6 1"),
+             (["alter vin dc = 0.5"], "noise v(a) vin dec 10 1e3 1e6 1")]
+    text, raws = bench.noise_deck("two", "r1 a 0 1k", steps, options="klu reltol=1e-4")
+    lines = text.splitlines()
+    assert ".options reltol=1e-4" in lines
+    assert not any(line.startswith(".save") for line in lines)
+    assert [line for line in lines if line.startswith(".options")] == [".options reltol=1e-4"]
+    assert [line for line in lines if line.startswith("setplot")] == ["setplot noise1", "setplot noise3"]
+    assert lines.index("alter vin dc = 0.5") < lines.index("setplot noise3")
+    assert [raw.name for raw in raws] == ["two_00.raw", "two_01.raw"]
+    text, _ = bench.deck("one", "r1 a 0 1k", "noise v(a) vin dec 10 1e3 1e6 1", ["onoise_spectrum"])
+    assert ".options" not in text and "setplot noise1" in text
+    with pytest.raises(SimulationError):
+        bench.noise_deck("bad", "r1 a 0 1k", [([], "op")])
+
+
 def test_every_multi_finger_device_shares_its_inner_strips():
     import re
     from pathlib import Path
