@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Linearity and symmetry of the ring's impulse sensitivity, against the noise bench's own.
+"""Linearity and symmetry of the ring's impulse sensitivity and linearity of its gate gains,
+against the noise bench's own.
 
     python3 scripts/noise_isf_check.py ss --band 0 --vctrl 0.7473
 
 runs the noise bench's unkicked ring at one corner with the band and VCTRL that its lock note
-gives, then the bench's kicks into R1 at its kick size, at twice that size, and into R2, three
-runs at once, and prints the ISF's rms and mean from each.
+gives, then the bench's kicks into R1 at its kick size, at twice that size, and into R2, and
+its NB and PB runs at its gate current and at twice that, three runs at once. It prints the
+ISF's rms and mean from each set of kicks and the ring's rate against NB and PB from each
+gate current.
 """
 
 import argparse
@@ -53,6 +56,13 @@ def main(argv=None):
                                 args.vctrl, guess, stop, kicks, scale * charge, "", node)
                     for _, node, scale in CASES]
             runs = [job.result() for job in jobs]
+            gate_jobs = {scale: [pool.submit(bench_module.ring_run, bench, f"ring_{gate}_{scale}", args.band,
+                                             args.vctrl, guess, bench_module.GATE_WINDOW[1],
+                                             extra=f"igate {'0 nb' if gate == 'nb' else 'pb 0'} dc "
+                                                   f"{scale * bench_module.GATE_CURRENT:g}")
+                                 for gate in bench_module.GATES]
+                         for scale in (1, 2)}
+            gate_runs = {scale: [job.result() for job in jobs] for scale, jobs in gate_jobs.items()}
     except SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -68,6 +78,10 @@ def main(argv=None):
     single, double = results["R1"], results["R1, twice the charge"]
     spread = np.max(np.abs(double[1] - single[1])) / np.max(np.abs(single[1]))
     print(f"  twice the charge moves the ISF by at most {100 * spread:.2f}% of its peak")
+    for scale, moved in gate_runs.items():
+        gains, _, _ = bench_module.gate_sensitivities(reference, moved, bench.vdd)
+        print(f"  gate current {scale * bench_module.GATE_CURRENT * 1e6:g} uA: "
+              f"NB {gains[0] / 1e9:.4f} GHz/V, PB {gains[1] / 1e9:.4f} GHz/V")
     print(cpu_note(bench))
     return 0
 

@@ -107,7 +107,8 @@ The bench prints `jitter_ps` once, one figure per source, the spot phase noise a
 `scripts/noise_isf_check.py` runs the bench's kicks at twice the charge and on a second node,
 against the same unkicked run, in the set-up of `esparl.dev` (the same header and merged netlist
 as signoff's). We ran it once at ss with the bench's lock point there
-(`python3 scripts/noise_isf_check.py ss --band 0 --vctrl 0.7473`, commit a7ba979):
+(`python3 scripts/noise_isf_check.py ss --band 0 --vctrl 0.7473`, the kicks at commit
+a7ba979 and the gate runs at the next commit that adds them to the script):
 
 | Kicks | ISF rms (rad/C) | ISF mean (rad/C) |
 |---|---|---|
@@ -123,6 +124,11 @@ ISF, which weights the phases where that device is on, and not through the ISF's
 R2 reads 6% above R1, which carries the squaring inverter and the hold device, so the bench
 kicks and probes all three nodes rather than scaling R1 by three. An earlier version that did
 scale R1 gave a ring figure 0.1% lower at tt and 2% lower at ss.
+
+The same script repeats the mirror's gate runs at the bench's 1 uA and at 2 uA. The ring's rate
+read 3.244 and 3.212 GHz/V against NB and -1.108 and -1.145 GHz/V against PB, so the gains
+move by 1% and 3% with twice the step, a few percent of the mirror's noise power. The dev set-up
+reads NB 1.6% below signoff's run of the same commit (3.297 GHz/V), which we have not traced.
 
 ## Results
 
@@ -170,7 +176,8 @@ The plot is drawn from the ss run's `noise.json` by
 
 The gate counts are read off the netlists by hand and every gate takes the delay table's
 minimum inverter, so the divider and ref_buffer figures are an order of magnitude only. They
-are two orders under the ring's. The filter resistors' flicker is not counted. The ring's white
+are two orders under the ring's. The kit's res_high_po model is a plain resistor with no
+flicker term, so R1 and R3 give thermal noise alone. The ring's white
 noise is read at 1 GHz and its flicker at each offset. The mirror's gate gains are DC gains.
 The ring's rate follows its gates within a cycle, so they hold over the whole band, while the
 gates' own noise spectra come from `.noise` with every capacitance on them.
