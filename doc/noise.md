@@ -127,8 +127,10 @@ scale R1 gave a ring figure 0.1% lower at tt and 2% lower at ss.
 
 The same script repeats the mirror's gate runs at the bench's 1 uA and at 2 uA. The ring's rate
 read 3.244 and 3.212 GHz/V against NB and -1.108 and -1.145 GHz/V against PB, so the gains
-move by 1% and 3% with twice the step, a few percent of the mirror's noise power. The dev set-up
-reads NB 1.6% below signoff's run of the same commit (3.297 GHz/V), which we have not traced.
+move by 1% and 3% with twice the step, a few percent of the mirror's noise power. The script's
+run, with VCTRL rounded to 0.7473 V, reads NB 1.6% below the bench's (3.297 GHz/V). Each step
+moves the rate by only 6 to 11 MHz, so an error of 1e-4 in a rate measured over 20 ns reads as
+1 to 2% in a gain, which is the size of all these differences.
 
 ## Results
 
