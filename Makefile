@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup test rtl layout extract merge ratios layout-plot logic loop loop-full duty-chain tables plots signoff clean
+.PHONY: setup test rtl layout extract merge ratios layout-plot logic flow loop loop-full duty-chain tables plots signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -40,6 +40,11 @@ layout-plot: layout
 
 logic: setup rtl
 	signoff sim signoff/esparl.toml logic
+
+# esparl_ctrl through OpenROAD-flow-scripts, then its slack, routing and power figures
+flow: setup
+	flow/run.sh build/flow
+	$(PYTHON) -m esparl.benches.flow --read build/flow
 
 # main job: the loop at one corner through signoff, then its lock transient plot
 loop: setup merge

@@ -1,0 +1,31 @@
+# esparl_ctrl on sky130hd through OpenROAD-flow-scripts (flow/run.sh)
+export DESIGN_NAME     = esparl_ctrl
+export DESIGN_NICKNAME = esparl_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(DESIGN_DIR)/../rtl/*.sv))
+export SDC_FILE      = $(DESIGN_DIR)/esparl_ctrl.sdc
+
+# synthesis
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# The stock flow repairs only the corners that it is given, so it gets both sign-off corners.
+# The slow Liberty is the kit's slowest at 1.60 V (below the 1.71 V supply) and the fast one
+# its fastest at 1.95 V (above 1.89 V).
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# repair
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN  = 0.1
+export TNS_END_PERCENT    = 100
+
+# one thread, like every other run of the sign-off
+export NUM_CORES = 1

@@ -13,5 +13,12 @@ the fastest band at the fastest level runs well above the 1.0 GHz target.
 
 ## Fix
 
-None yet, because the flow is not built. Its DIVCLK constraint must be 3 ns or tighter, and
-the Gray counter's crossing into the REFCLK domain needs its own bound there.
+The flow keeps the plan's 4 ns on DIVCLK and bounds the Gray count's crossing into the REFCLK
+domain to one DIVCLK period (`doc/flow.md`). The DIVCLK domain's own setup slack on the routed
+design, with the 5% derate and 0.1 ns of uncertainty, is 0.625 ns at the slow corner
+(`ss_100C_1v60`) and 2.869 ns at the fast one (`ff_n40C_1v95`), so the counter would close at
+about 3.4 ns and 1.2 ns. Taken corner by corner, the extracted oscillator's fastest band at the
+VSET high level over 6 gives 5.1 ns at ss (1.169 GHz) and 2.87 ns at ff (2.092 GHz), both inside
+those periods. At tt the extracted oscillator gives 3.87 ns (1.550 GHz), and the typical corner
+is not timed by the flow. The 3.2 ns above came from the schematic oscillator, which runs faster
+than the drawn one.
