@@ -10,9 +10,9 @@ export SDC_FILE      = $(DESIGN_DIR)/esparl_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 export SYNTH_ARGS         = -noabc
 
-# The stock flow repairs only the corners that it is given, so it gets both sign-off corners.
-# The slow Liberty is the kit's slowest at 1.60 V (below the 1.71 V supply) and the fast one
-# its fastest at 1.95 V (above 1.89 V).
+# The stock flow repairs only the corners that it is given, so it gets both sign-off corners,
+# which flow/run.sh then times. The kit has no Liberty at 1.71 V, 1.89 V or 125 C: slow is ss at
+# 100 C and 1.60 V, fast is ff at -40 C and 1.95 V.
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib

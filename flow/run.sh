@@ -11,11 +11,9 @@ if [ $# -ne 1 ]; then
     exit 2
 fi
 : "${FLOW_HOME:?FLOW_HOME must name OpenROAD-flow-scripts/flow}"
-: "${PDK_ROOT:?PDK_ROOT must name the kit}"
 
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(realpath -m "$1")
-lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Every run starts empty, so nothing is reused from an earlier one. Yosys's abc hangs on a
 # long TMPDIR.
@@ -24,29 +22,32 @@ mkdir -p "$work"
 export TMPDIR=/tmp
 cd "$work"
 
+flow() {
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$@"
+}
+
+# Liberty as the configuration names it, so that sign-off times the corners that were repaired
+slow_lib=$(flow -s print-SLOW_LIB_FILES | sed -n 's/^SLOW_LIB_FILES: //p')
+fast_lib=$(flow -s print-FAST_LIB_FILES | sed -n 's/^FAST_LIB_FILES: //p')
+typical_lib=$(dirname "$slow_lib")/sky130_fd_sc_hd__tt_025C_1v80.lib
+for lib in "$slow_lib" "$fast_lib" "$typical_lib"; do
+    [ -r "$lib" ] || { echo "no Liberty file at '$lib'" >&2; exit 1; }
+done
+
 # The router's pin access spends about half its time in malloc. A larger per-thread cache took
 # one pin access from 254 s to 157 s of CPU, and changes no result.
 export GLIBC_TUNABLES=glibc.malloc.tcache_count=4096
 
 # flow, synthesis to the final report
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" finish \
-    > "$work/flow.log" 2>&1 || { echo "the flow failed; see $work/flow.log" >&2; exit 1; }
+flow finish > "$work/flow.log" 2>&1 || { echo "the flow failed; see $work/flow.log" >&2; exit 1; }
 
-results=$work/results/sky130hd/esparl_ctrl/base
-export FLOW_RESULTS=$results FLOW_SDC=$here/esparl_ctrl.sdc
+export FLOW_RESULTS=$work/results/sky130hd/esparl_ctrl/base FLOW_SDC=$here/esparl_ctrl.sdc
 
-# sign-off timing, one corner a session
-for corner in slow fast; do
-    case $corner in
-        slow) lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-        fast) lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-    esac
-    CORNER_NAME=$corner CORNER_LIB=$lib openroad -no_init -no_splash -exit -threads 1 \
-        "$here/signoff.tcl" > "$work/signoff_$corner.log" 2>&1 \
-        || { echo "sign-off timing failed at $corner; see $work/signoff_$corner.log" >&2; exit 1; }
-done
-
-# power and area at typical
-CORNER_NAME=typical CORNER_LIB=$lib_dir/sky130_fd_sc_hd__tt_025C_1v80.lib \
-    openroad -no_init -no_splash -exit -threads 1 "$here/power.tcl" > "$work/power.log" 2>&1 \
-    || { echo "the power report failed; see $work/power.log" >&2; exit 1; }
+# one corner a session
+report() {
+    CORNER_NAME=$1 CORNER_LIB=$2 openroad -no_init -no_splash -exit -threads 1 "$here/$3" \
+        > "$work/$4" 2>&1 || { echo "$3 failed at $1; see $work/$4" >&2; exit 1; }
+}
+report slow "$slow_lib" signoff.tcl signoff_slow.log
+report fast "$fast_lib" signoff.tcl signoff_fast.log
+report typical "$typical_lib" power.tcl power.log

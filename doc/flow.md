@@ -27,9 +27,9 @@ own ABC mapping does the rest.
 
 The stock flow repairs only the corners that it is given, so it gets both sign-off corners
 (`CORNERS = slow fast`). sky130hd has no Liberty at 125 C or at the 1.71 and 1.89 V supply ends,
-so we take the nearest outside ones: the slow corner is `ss_100C_1v60` (0.11 V below the supply's
-lower end) and the fast one `ff_n40C_1v95`. Synthesis still maps at the platform's typical
-Liberty. Setup and hold are repaired with 0.1 ns of margin (`SETUP_SLACK_MARGIN`,
+so we use the pair that signoff takes for sky130hd by default: `ss_100C_1v60` (0.11 V below the
+lowest supply, 25 C short of the hot end) and `ff_n40C_1v95` (0.06 V above the highest).
+Synthesis still maps at the platform's typical Liberty. Setup and hold are repaired with 0.1 ns of margin (`SETUP_SLACK_MARGIN`,
 `HOLD_SLACK_MARGIN`) on top of the SDC's 0.1 ns clock uncertainty. The core is placed at 40%
 utilisation and a placement density of 0.6. A sparser floorplan (30%, 0.45) left the router as
 much to mend (666 violations after its first pass against 648), and ABC's area script gave a
@@ -50,7 +50,9 @@ instead of 900 s (two runs, not back to back). The routed database came out bit 
 | divclk | `divclk` | 4 ns | 100 MHz at lock; 4 ns leaves margin for acquisition |
 
 The APB inputs and every output are timed against REFCLK with 30% of its period outside the
-block (`-max 6 ns`, `-min 0`). Outputs drive 20 fF, inputs are driven by a `buf_2`. The derate
+block (`-max 6 ns`, `-min 0`). Outputs drive 20 fF, inputs are driven by a `buf_2`. The delays
+count from the clock ports, so the REFCLK tree's insertion delay (1.2 to 1.3 ns at the slow
+corner) falls inside those budgets. The derate
 (`set_timing_derate -early 0.95 -late 1.05`) is in the SDC, so the flow repairs against the same
 figure that the sign-off reads.
 
@@ -89,7 +91,53 @@ The bench prints, once per corner where there is one:
 
 ## Results
 
-RESULTS
+`signoff sim signoff/esparl.toml flow` on commit 6bbba64 printed the figures below, all from the
+routed layout with the flow's extracted parasitics. The bench took 786 s of CPU (770 s user,
+16 s system) and 13 min 4 s of wall time, against the 15 CPU-minutes that the plan gives it.
+`make flow` on the same commit gave the same figures in 789 s of CPU.
+
+| Figure | Slow (`ss_100C_1v60`) | Fast (`ff_n40C_1v95`) |
+|---|---|---|
+| worst setup slack (ns) | 0.6246 | 2.8686 |
+| worst hold slack (ns) | 0.4836 | 0.1048 |
+
+| Figure | Value |
+|---|---|
+| detailed router violations | 0 (648 after its first pass, four passes) |
+| standard-cell area | 17617 um2 (1734 cells), 18265 um2 with taps |
+| die | 202 um square, core 39097 um2, 47% used |
+| power at typical, vectorless | 1.90 mW (1.32 mW of it sequential and clock) |
+
+The worst setup path at the slow corner is the Gray counter's increment and conversion into
+`gray[9]` in the DIVCLK domain. The crossing's bound has 2.88 ns to spare and the REFCLK domain
+6.42 ns. At the fast corner the worst hold (0.105 ns) is a removal check of the REFCLK reset
+tree, and every group's worst hold ends within 11 ps of the flow's 0.1 ns margin, which is
+where its hold repair stops.
+
+The power estimate is six times the plan's 0.3 mW for the logic. Most of it is the clock pins
+of 277 flip-flops (254 of them on REFCLK at 50 MHz) and the tree that drives them, which no activity figure
+removes. Added to the 2.05 mW of the analog blocks at 1.0 GHz (loop bench, transistor check),
+it stays far below the specification's 10 mW.
+
+### Other Liberty corners
+
+The flow repairs at the two corners above only. The same `flow/signoff.tcl` was run by hand on
+the routed design of that run at the kit's other sky130hd corners (same SDC, SPEF and derate):
+
+| Liberty | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| `ss_n40C_1v60` | 0.0509 | 0.4661 |
+| `ss_n40C_1v76` | 1.1441 | 0.3662 |
+| `tt_025C_1v80` | 2.2467 | 0.2298 |
+| `tt_100C_1v80` | 2.2753 | 0.2360 |
+| `ff_100C_1v95` | 2.8698 | 0.1178 |
+| `ff_n40C_1v76` | 2.6371 | 0.1440 |
+
+At 1.60 V the cold slow corner is slower than the hot one, so `ss_n40C_1v60` leaves only 51 ps.
+That is 0.11 V below the lowest supply that the specification allows. Between 1.60 and 1.76 V a
+straight line puts the cold corner near 0.8 ns at 1.71 V, but no Liberty exists there, so this
+is an interpolation and not a timing run. No Liberty exists at 125 C either, so the hot end of
+the range is not timed.
 
 ## Not run
 
