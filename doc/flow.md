@@ -11,7 +11,7 @@ afresh, so nothing is reused from an earlier run.
 |---|---|
 | `flow/config.mk` | the flow's design configuration |
 | `flow/esparl_ctrl.sdc` | clocks, port delays, derate and the crossing's bounds |
-| `flow/run.sh` | the flow, then sign-off timing and power |
+| `flow/run.sh` | the flow, then sign-off timing and power, at the Liberty that `config.mk` names |
 | `flow/signoff.tcl` | timing of the routed design at one corner |
 | `flow/power.tcl` | power and cell area at the typical corner |
 | `esparl/benches/flow.py` | the sign-off bench: runs `flow/run.sh`, reads and prints the figures |
@@ -29,16 +29,17 @@ The stock flow repairs only the corners that it is given, so it gets both sign-o
 (`CORNERS = slow fast`). sky130hd has no Liberty at 125 C or at the 1.71 and 1.89 V supply ends,
 so we use the pair that signoff takes for sky130hd by default: `ss_100C_1v60` (0.11 V below the
 lowest supply, 25 C short of the hot end) and `ff_n40C_1v95` (0.06 V above the highest).
-Synthesis still maps at the platform's typical Liberty. Setup and hold are repaired with 0.1 ns of margin (`SETUP_SLACK_MARGIN`,
-`HOLD_SLACK_MARGIN`) on top of the SDC's 0.1 ns clock uncertainty. The core is placed at 40%
+Synthesis still maps at the platform's typical Liberty. Setup and hold are repaired with 0.1 ns
+of margin (`SETUP_SLACK_MARGIN`, `HOLD_SLACK_MARGIN`) on top of the SDC's 0.1 ns clock
+uncertainty. The core is placed at 40%
 utilisation and a placement density of 0.6. A sparser floorplan (30%, 0.45) left the router as
 much to mend (666 violations after its first pass against 648), and ABC's area script gave a
 larger netlist (16921 um2 after synthesis against 16016), so neither was kept.
 
 Every OpenROAD step runs on one thread (`NUM_CORES = 1`) to share the machine with the other
-benches. Most of the flow's CPU goes to the detailed router's pin access, which is done once in
-global routing and again in detailed routing and spends about half its time in malloc. The
-script raises glibc's per-thread cache (`GLIBC_TUNABLES=glibc.malloc.tcache_count=4096`). Run
+benches. About half of the flow's CPU goes to pin access, which the router does once in global
+routing and again in detailed routing, and which spends about half of its own time in malloc.
+The script raises glibc's per-thread cache (`GLIBC_TUNABLES=glibc.malloc.tcache_count=4096`). Run
 alone, one pin access then took 157 s of CPU instead of 254 s, and a whole run took 811 s
 instead of 900 s (two runs, not back to back). The routed database came out bit for bit the same.
 
@@ -52,9 +53,8 @@ instead of 900 s (two runs, not back to back). The routed database came out bit 
 The APB inputs and every output are timed against REFCLK with 30% of its period outside the
 block (`-max 6 ns`, `-min 0`). Outputs drive 20 fF, inputs are driven by a `buf_2`. The delays
 count from the clock ports, so the REFCLK tree's insertion delay (1.2 to 1.3 ns at the slow
-corner) falls inside those budgets. The derate
-(`set_timing_derate -early 0.95 -late 1.05`) is in the SDC, so the flow repairs against the same
-figure that the sign-off reads.
+corner) falls inside those budgets. The derate (`set_timing_derate -early 0.95 -late 1.05`) is
+in the SDC, so the flow repairs against the same figure that the sign-off reads.
 
 The only data that crosses between the clocks is the Gray count of DIVCLK cycles, which
 `esparl_sync` takes into the REFCLK domain through two flops. It is bounded to one DIVCLK period
@@ -71,11 +71,12 @@ again and reports the worst setup and hold slack over every path group (both clo
 crossing's bound and the recovery and removal checks of the reset). It runs once at the slow and
 once at the fast corner, so a corner's clock latency is never mixed with the other's. The bench
 fails if check_setup reports anything (a port without a delay, an unconstrained endpoint, an
-unclocked register or a loop), because such a path has no slack to report.
+unclocked register or a loop), because such a path has no slack to report, and on any OpenSTA
+warning, such as an SDC name that matches nothing.
 
 `flow/power.tcl` reports power at the typical corner (`tt_025C_1v80`) with REFCLK at 50 MHz and
-DIVCLK at its lock rate of 100 MHz. No simulation drives it: OpenSTA's default activity applies
-(inputs toggling in 10% of cycles), so the figure is an estimate. The area figure sums the
+DIVCLK at its lock rate of 100 MHz. No simulation drives it, so OpenSTA's default input
+activity of 0.1 applies and the figure is an estimate. The area figure sums the
 standard cells without taps and fill.
 
 The bench prints, once per corner where there is one:
@@ -91,10 +92,12 @@ The bench prints, once per corner where there is one:
 
 ## Results
 
-`signoff sim signoff/esparl.toml flow` on commit 6bbba64 printed the figures below, all from the
-routed layout with the flow's extracted parasitics. The bench took 786 s of CPU (770 s user,
-16 s system) and 13 min 4 s of wall time, against the 15 CPU-minutes that the plan gives it.
-`make flow` on the same commit gave the same figures in 789 s of CPU.
+`signoff sim signoff/esparl.toml flow` on commit e14c881 printed the figures below, all from the
+routed layout with the flow's extracted parasitics. The bench took 778 s of CPU (763 s user,
+15 s system, `/usr/bin/time -v` around signoff; the bench's own `flow_cpu_s` read 772 s) and
+12 min 57 s of wall time, against the 15 CPU-minutes that the plan gives it. Global routing
+took 149 s of that and detailed routing 524 s, most of both in pin access. The runs of 6bbba64
+through signoff and through `make flow` gave the same figures in 786 and 789 s of CPU.
 
 | Figure | Slow (`ss_100C_1v60`) | Fast (`ff_n40C_1v95`) |
 |---|---|---|
@@ -122,7 +125,8 @@ it stays far below the specification's 10 mW.
 ### Other Liberty corners
 
 The flow repairs at the two corners above only. The same `flow/signoff.tcl` was run by hand on
-the routed design of that run at the kit's other sky130hd corners (same SDC, SPEF and derate):
+the routed design of the e14c881 run at the kit's other sky130hd corners (same SDC, SPEF and
+derate), with the Liberty named in `CORNER_LIB`:
 
 | Liberty | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
