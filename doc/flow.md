@@ -120,7 +120,7 @@ where its hold repair stops.
 The power estimate is six times the plan's 0.3 mW for the logic. Most of it is the clock pins
 of 277 flip-flops (254 of them on REFCLK at 50 MHz) and the tree that drives them, which no activity figure
 removes. Added to the 2.05 mW of the analog blocks at 1.0 GHz (loop bench, transistor check),
-it stays far below the specification's 10 mW.
+it stays far below the specification's 10 mW (`notes/flow-logic-power.md`).
 
 ### Other Liberty corners
 
