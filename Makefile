@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup test rtl layout extract merge ratios layout-plot logic flow loop loop-full duty-chain tables plots signoff clean
+.PHONY: setup test rtl layout extract merge ratios layout-plot logic flow noise loop loop-full duty-chain tables plots signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -56,6 +56,16 @@ loop-full: setup merge
 	mkdir -p build/full/$(CORNER)
 	eval "$$($(PYTHON) -m esparl.dev $(CORNER) --dir build/full/$(CORNER))" && \
 	  $(PYTHON) -m esparl.bench loop --mode full | tee build/full/$(CORNER)/figures.txt
+
+# jitter estimate at every corner through signoff (the row binds at ss), each corner's figures
+# kept in build/noise, then the phase noise plot of ss
+noise: setup merge
+	mkdir -p build/noise
+	for corner in tt ff ss; do \
+	  signoff sim signoff/esparl.toml noise --corner $$corner > build/noise/$$corner.txt || exit 1; \
+	  cat build/noise/$$corner.txt; \
+	done
+	$(PYTHON) scripts/plot_noise.py build/signoff/esparl.sim.noise/spec/noise/ss doc/plots/phase_noise_ss.png
 
 # oscillator, out_buffer and div2 near 1.0 GHz at one corner, or a crossing with TEMP, VDD, RES and CAP
 duty-chain: merge

@@ -92,7 +92,7 @@ writes Magic's extraction of it, `make merge` writes the merged netlist that the
 configuration and `esparl.dev` simulate (below), `make duty-chain CORNER=ss TEMP=-40` runs the
 drawn oscillator with out_buffer and div2 near 1.0 GHz and reads the output duty, `make ratios` writes
 `doc/vco-ratios.md` (extracted against schematic frequency), `make layout-plot` draws
-`doc/plots/vco_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make tables` rebuilds the gm/ID and
+`doc/plots/vco_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make flow` takes esparl_ctrl through the OpenROAD flow into `build/flow`, `make tables` rebuilds the gm/ID and
 inverter-delay tables in `doc/sizing`, `make loop-full` runs the whole transistor loop at one
 corner (`doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last tuning runs.
 `python3 scripts/swap.py` closes the loop on behavioural blocks and swaps in one transistor
@@ -206,6 +206,9 @@ match Magic's netlist, on which `signoff/vco.toml` stays.
 | model | bandwidth, phase_margin, lock_time | the model fitted to this corner's bias, pd, fd, loop_filter and vco runs, then esparl_ctrl in Icarus under cocotb around it, for each N and 8 DIVCLK start phases |
 | loop | lock_typical, lock_corners, static_phase_error, fd_charge, power, model_agreement | three settling runs, the transistor check and the pd mismatch seeds, at once |
 | logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 63 cocotb cases around the fixed tt model case |
+| noise | jitter, jitter_stretch | the model's lock point at N = 20, charge kicks and `.noise` at 24 bias points on the drawn ring, the mirror's gate gains, the converter, R1 and R3 and the gates' edges, shaped by the fitted loop (`doc/noise.md`) |
+| duty | duty_stretch | the drawn ring with out_buffer and the dividers at 1.0 GHz over 8 fixed mismatch seeds, each retuned to 1.0 GHz (`doc/duty.md`) |
+| flow (no corners) | setup_slack, hold_slack, route_violations | esparl_ctrl through OpenROAD-flow-scripts on sky130hd, then OpenSTA at the slow and fast Liberty with a 5% derate (`doc/flow.md`) |
 | vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop_filter schematic's VSET high level, on the extracted oscillator |
 
 The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
