@@ -139,19 +139,24 @@ class Bench:
     def vdd(self):
         return self.corner.vdd
 
-    def deck(self, name, circuit, analysis, save, options="", preamble=""):
-        raw = self.rundir / f"{name}.raw"
-        saves = " ".join(save)
-        if is_noise(analysis):
-            text, _ = self.noise_deck(name, circuit, [([], analysis)], options, preamble)
-            return text, raw
-        lines = [
+    def opening(self, name, circuit, preamble):
+        """Title, the seed preamble, the header and netlist, and the circuit."""
+        return [
             f"* esparl {name} at {self.corner.name}",
             # ahead of the header: ngspice keeps the first .option seed of a deck
             preamble.strip(),
             f".include {self.header}",
             f".include {self.netlist}",
             circuit.strip(),
+        ]
+
+    def deck(self, name, circuit, analysis, save, options="", preamble=""):
+        raw = self.rundir / f"{name}.raw"
+        saves = " ".join(save)
+        if is_noise(analysis):
+            text, _ = self.noise_deck(name, circuit, [([], analysis)], options, preamble)
+            return text, raw
+        lines = self.opening(name, circuit, preamble) + [
             # keep only the vectors that the bench reads: a long loop run that keeps every
             # node grows to a gigabyte and runs two to three times slower; a run that hands
             # its state to the next keeps every node, on a coarse output grid
@@ -181,12 +186,7 @@ class Bench:
         # KLU is left out because ngspice's noise analysis fails under it, and so is .save,
         # which stops the noise analysis from keeping its spectrum plot.
         words = [word for word in options.split() if word.lower() != "klu"]
-        lines = [
-            f"* esparl {name} at {self.corner.name}",
-            preamble.strip(),
-            f".include {self.header}",
-            f".include {self.netlist}",
-            circuit.strip(),
+        lines = self.opening(name, circuit, preamble) + [
             f".options {' '.join(words)}" if words else "",
             ".control",
             "set num_threads=1",

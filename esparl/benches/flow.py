@@ -10,21 +10,12 @@ import sys
 import time
 from pathlib import Path
 
+from esparl.benches.logic import BenchError, netlist_present
+
 ROOT = Path(__file__).resolve().parents[2]
 RUN_SCRIPT = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def netlist_present(env):
-    """The flow needs no analog netlist, but the bench checks that signoff handed one over."""
-    path = env.get("SIGNOFF_NETLIST")
-    if not path or not Path(path).is_file() or not Path(path).read_text().strip():
-        raise BenchError(f"SIGNOFF_NETLIST ({path}) is missing or empty")
 
 
 def number(text, what):
