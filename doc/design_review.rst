@@ -117,8 +117,8 @@ run yet and stand in ``signoff/pending``.
        3 MHz limit.
      - serious
      - ``bw_mhz`` is the closed-loop -3 dB frequency (``esparl.model.Loop.margins``);
-       the loop bench aims its ICP choice at 1.6 MHz closed-loop, a crossover near
-       1 MHz.
+       the trim and the loop bench aim at 2.1 MHz closed-loop, a crossover near
+       1.3 MHz.
      - ``tests/test_model.py``; ``model``: ``bw_mhz`` after the trim for each N and start
        phase.
    * - C3

@@ -17,7 +17,7 @@ F_REF = 50e6
 CODES = 32
 WINDOW_MARGIN = 0.05
 TRIM_CYCLES = 128
-BANDWIDTH_TARGET = 1.6e6
+BANDWIDTH_TARGET = 2.1e6
 
 
 def tuning_window(pd, lf):

@@ -121,14 +121,14 @@ def test_trim_constant_aims_at_the_target():
     case, _ = fit.case_from("tt", figures(), 20.0)
     constant, per_ratio = fit.trim_constant(case, 20.0)
     assert max(per_ratio) - min(per_ratio) < 0.02 * constant
-    # a current of TRIM_K / chord units must give 1.6 MHz at N = 16 in band 4
+    # a current of TRIM_K / chord units must give 2.1 MHz at N = 16 in band 4
     ratio, band = 16, 4
     volts = fit.lock_point(case, band, ratio)
     side = 1 if volts > 0.9 else -1
     current = 2e-6 * constant / fit.chord(case, band, ratio, side)
     filt = Filter(**case["filter"])
     loop = Loop(np.array(VOLTS), np.array(case["bands"][str(band)][1]), ratio, current, current, filt=filt)
-    assert loop.margins(volts)[2] == pytest.approx(1.6e6, rel=0.02)
+    assert loop.margins(volts)[2] == pytest.approx(2.1e6, rel=0.02)
 
 
 def test_bench_figures_at_the_lock_point():

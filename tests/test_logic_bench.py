@@ -15,18 +15,18 @@ RESULTS = """<testsuites><testsuite name="all">
 
 
 def test_trim_code_known_answers():
-    # chord 31: 193 / 31 = 6.23, so ICP + 1 = 6
-    assert trim_code(193, 243, 274) == 5
-    assert trim_code(193, 274, 243) == 5
+    # chord 31: 242 / 31 = 7.81, so ICP + 1 = 8
+    assert trim_code(242, 243, 274) == 7
+    assert trim_code(242, 274, 243) == 7
     # 10 / 4 = 2.5 rounds up, as the sequencer's division does
     assert trim_code(10, 100, 104) == 2
     assert trim_code(10, 100, 105) == 1
 
 
 def test_trim_code_clamps_both_ends():
-    assert trim_code(193, 256, 256) == 31
-    assert trim_code(193, 256, 258) == 31
-    assert trim_code(193, 100, 600) == 0
+    assert trim_code(242, 256, 256) == 31
+    assert trim_code(242, 256, 258) == 31
+    assert trim_code(242, 100, 600) == 0
 
 
 def test_results_of_reads_pass_failure_and_error(tmp_path):

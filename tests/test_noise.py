@@ -190,17 +190,18 @@ def test_loop_shapes_pass_the_reference_and_cut_the_oscillator_in_band():
 # bench helpers
 
 def test_trimmed_code_rounds_halves_up_and_clamps():
-    assert bench.trimmed_code(31, 193) == 5
-    assert bench.trimmed_code(193 / 6.5, 193) == 6
-    assert bench.trimmed_code(193 / 6.49, 193) == 5
-    assert bench.trimmed_code(1, 193) == 31
-    assert bench.trimmed_code(1000, 193) == 0
+    assert bench.trimmed_code(31, 242) == 7
+    # 242 / 44 = 5.5 rounds up
+    assert bench.trimmed_code(44, 242) == 5
+    assert bench.trimmed_code(44.01, 242) == 4
+    assert bench.trimmed_code(1, 242) == 31
+    assert bench.trimmed_code(1000, 242) == 0
     with pytest.raises(SimulationError):
-        bench.trimmed_code(0, 193)
+        bench.trimmed_code(0, 242)
 
 
 def test_trim_constant_is_the_rtl_parameter():
-    assert bench.trim_constant() == 193
+    assert bench.trim_constant() == 242
 
 
 def test_probed_oscillator_has_the_ring_ports():

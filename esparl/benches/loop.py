@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from esparl import measure
+from esparl import fit, measure
 from esparl.benches import F_REF, band_for, block_bench, kvco_at, run_block
 from esparl.blocks import pd
 from esparl.blocks import vco as vco_block
@@ -56,7 +56,7 @@ MODEL_CYCLES = 700
 MAX_CYCLES = 600
 TUNE_TOLERANCE = 3e-4
 CHECK_TOLERANCE = 1e-3
-TARGET_BANDWIDTH = 1.6e6
+TARGET_BANDWIDTH = fit.BANDWIDTH_TARGET
 
 # settled reading
 FIT_WINDOW = 40
