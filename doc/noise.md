@@ -135,39 +135,46 @@ moves the rate by only 6 to 11 MHz, so an error of 1e-4 in a rate measured over 
 ## Results
 
 The figures below come from `signoff sim signoff/esparl.toml noise --corner C` at commit
-a7ba979, one corner after the other on this 8-core machine. They are estimates. The ring's
-ISF, stage noise and mirror come from the extracted ring (Magic's netlist with its fingers
-merged), the converter and gates from their schematics, and the shaping from the loop model
-fitted to that corner's pd, loop_filter, bias and vco runs. The share is of the total variance.
+853111a (TRIM_K 242), one corner after the other on this 8-core machine. They are estimates.
+The ring's ISF, stage noise and mirror come from the extracted ring (Magic's netlist with its
+fingers merged), the converter and gates from their schematics, and the shaping from the loop
+model fitted to that corner's pd, loop_filter, bias and vco runs. The share is of the total
+variance.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| lock: band, VCTRL, trimmed ICP | 3, 0.947 V, 4 | 0, 0.747 V, 5 | 6, 0.917 V, 3 |
-| model loop: -3 dB, margin | 1.52 MHz, 63.4 deg | 1.78 MHz, 63.2 deg | 1.34 MHz, 60.1 deg |
-| `jitter_ps` (limit 15 at ss, stretch 12) | 17.00 | 15.61 | 20.69 |
-| ring mirror (NB, PB) | 14.97 ps, 78% | 12.75 ps, 67% | 19.16 ps, 86% |
-| ring devices | 4.96 ps, 8% | 6.16 ps, 16% | 4.49 ps, 5% |
-| pd converter | 5.35 ps, 10% | 5.49 ps, 12% | 5.37 ps, 7% |
-| R1 | 2.41 ps, 2% | 2.53 ps, 3% | 2.45 ps, 1% |
-| R3 | 2.43 ps, 2% | 2.60 ps, 3% | 2.43 ps, 1% |
-| dividers, ref_buffer, out_buffer | 0.08, 0.06, 0.03 ps | 0.14, 0.12, 0.06 ps | 0.05, 0.04, 0.02 ps |
+| lock: band, VCTRL, trimmed ICP | 3, 0.947 V, 6 | 0, 0.747 V, 7 | 6, 0.917 V, 4 |
+| model loop: -3 dB, margin | 2.23 MHz, 62.5 deg | 2.50 MHz, 60.3 deg | 1.67 MHz, 61.5 deg |
+| `jitter_ps` (limit 15 at ss, stretch 12) | 14.20 | 13.80 | 17.99 |
+| ring mirror (NB, PB) | 12.21 ps, 74% | 11.02 ps, 64% | 16.48 ps, 84% |
+| ring devices | 4.29 ps, 9% | 5.53 ps, 16% | 4.02 ps, 5% |
+| pd converter | 5.04 ps, 13% | 5.30 ps, 15% | 5.11 ps, 8% |
+| R1 | 2.07 ps, 2% | 2.23 ps, 3% | 2.20 ps, 2% |
+| R3 | 2.11 ps, 2% | 2.33 ps, 3% | 2.20 ps, 1% |
+| dividers, ref_buffer, out_buffer | 0.09, 0.07, 0.03 ps | 0.16, 0.14, 0.06 ps | 0.05, 0.04, 0.02 ps |
 | ring's rate against NB, PB (GHz/V) | 4.51, -1.30 | 3.30, -1.12 | 6.54, -1.00 |
 | VCTRL gain through the gates, band table's Kvco (MHz/V) | 644, 631 | 537, 557 | 731, 742 |
-| mirror through the starving current and Kvco (cross-check) | 19.29 ps | 18.09 ps | 23.02 ps |
-| CPU of `signoff sim` (user + system) | 238 s | 171 s | 283 s |
+| mirror through the starving current and Kvco (cross-check) | 15.74 ps | 15.65 ps | 19.80 ps |
+| CPU of the bench (its own note) | 201 s | 159 s | 260 s |
 
-The VCTRL gain that the two gate gains predict through the mirror lies within 4% of the band
-table's Kvco at every corner, and at ss it is close to the 535 MHz/V that the loop bench's
-transistor check read on the ring (`notes/loop-check-kvco.md`). The mirror dominates at every
-corner, and most at ff, where the loop is narrowest and the ring moves twice as fast with NB as
-at ss.
+The estimate meets the specification's 15 ps at ss with 1.2 ps to spare, and misses the 12 ps
+stretch bound. It comes from a loop aimed at 2.1 MHz. With the earlier 1.6 MHz aim (TRIM_K 193,
+commit 40bae3a) the same bench read 15.61 ps at ss, 17.00 ps at tt and 20.69 ps at ff, and
+`notes/loop-bandwidth-for-jitter.md` gives the estimate against the converter code at every
+corner and why the aim stops at 2.1 MHz. The mirror still dominates at every corner, and most
+at ff, where the loop is narrowest and the ring moves twice as fast with NB as at ss. The ring's
+ISF, the gate gains and the free-running spectra do not depend on the trim, so only the loop's
+shaping and the converter's code moved.
 
-The estimate misses the specification's 15 ps at ss by 0.6 ps, and at tt and ff it is higher
-still. `notes/noise-jitter-ss.md` gives what it would take: the mirror's noise power cut by
-0.5 dB, or one converter code more at ss (2.14 MHz, 14.58 ps from `scripts/noise_trim.py`,
-model with the ss run's spectra and the converter rerun on its schematic). Every corner stays within the
-5 CPU-minutes that the noise bench may take, ff with the least room (283 s, of which the band
-search for the lock point takes 117 s over seven band runs).
+At ss N = 20 the loop can also lock in band 1 (the model bench's start phases pick band 0 or
+band 1), at ICP 7 or 8 and 2.25 or 2.59 MHz. The bench estimates band 0 alone. The VCTRL gain
+through the gates lies within 4% of the band table's Kvco at every corner, and at ss it is close
+to the 535.9 MHz/V that the loop bench's transistor check read on the ring at the same commit.
+
+The bench's CPU stays within its 5 CPU-minutes at every corner in these runs. Note that ff
+has the least room, and its run at commit 40bae3a on the same machine under a heavier load
+took 317 s by the bench's own note (the band search for the lock point alone took 121 s over
+seven band runs).
 
 ![Phase noise by source at ss](plots/phase_noise_ss.png)
 

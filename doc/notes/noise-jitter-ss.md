@@ -46,4 +46,6 @@ At ff the same script reads 18.01 ps at one code more (1.67 MHz) and 14.79 ps at
 
 ## Fix
 
-Not fixed. The figure stands as an estimate at 15.61 ps and the row stays on the pending list.
+The trim now aims the loop at 2.1 MHz (TRIM_K 242), which puts ss N = 20 at ICP 7 and the
+estimate at 13.80 ps (`loop-bandwidth-for-jitter.md`). The mirror is unchanged, so the 12 ps
+stretch bound is still missed.
