@@ -13,15 +13,15 @@ A row's fault reruns that row's bench at each of the row's corners, so the two c
 
 ## Bias reference count
 
-With five units in the reference branch, each unit runs at about 4 uA and every unit of the converter DACs copies it, so the pd and FD currents are about twice their codes' values (1.98 and 1.92 times at ss in the fitted model's case). The trim cannot absorb this. It sets ICP + 1 = round(TRIM_K / chord) from DIVCLK counts alone, with TRIM_K fixed in `esparl_ctrl`, so in every case it picks the same band and ICP as on the clean copy (ICP 4 at tt, 5 or 6 at ss, 3 at ff) and the bandwidth doubles with the current.
+With five units in the reference branch, each unit runs at about 4 uA and every unit of the converter DACs copies it, so the pd and FD currents are about twice their codes' values (1.98 and 1.92 times at ss in the fitted model's case). The trim cannot absorb this. It sets ICP + 1 = round(TRIM_K / chord) from DIVCLK counts alone, with TRIM_K fixed in `esparl_ctrl`, so in every case it picks the same band and ICP as on the clean copy (ICP 5 or 6 at tt, 6 to 8 at ss, 4 at ff) and the bandwidth doubles with the current.
 
 | Corner | bw_mhz, clean | bw_mhz, patched | pm_deg, clean | pm_deg, patched |
 |---|---|---|---|---|
-| tt | 1.52 to 1.75 | 3.38 to 3.91 | 63.3 to 63.4 | 56.9 to 58.9 |
-| ss | 1.78 to 2.06 | 3.83 to 4.27 | 62.2 to 63.2 | 50.7 to 53.4 |
-| ff | 1.34 to 1.39 | 2.78 to 2.91 | 60.1 to 60.4 | 61.1 to 61.4 |
+| tt | 2.04 to 2.23 | 4.52 to 4.86 | 62.5 to 62.9 | 52.8 to 54.4 |
+| ss | 2.25 to 2.59 | 4.57 to 5.03 | 59.9 to 61.4 | 45.8 to 48.9 |
+| ff | 1.67 to 1.73 | 3.66 to 3.83 | 61.5 to 61.7 | 59.1 to 59.5 |
 
-The bandwidth row (1 to 3 MHz) fails at tt and ss, where every N is outside it, and still holds at ff, where the clean loop sits lowest. Every case locked in both copies (lock_us 11.9 to 13.6 us). The figures come from the model fitted to the block benches (schematic blocks, extracted oscillator), each range over N = 12, 16 and 20 and eight start phases, from `signoff sim signoff/esparl.toml model --corner C` at tt, ss and ff on commit fd590e7 and on a copy of it with the patch applied.
+The bandwidth row (1 to 3 MHz) fails at every corner, where every N is outside it, and the phase margin row fails at ss as well. Every case locked in both copies (lock_us 11.9 to 13.6 us). The figures come from the model fitted to the block benches (schematic blocks, extracted oscillator), each range over N = 12, 16 and 20 and eight start phases, from `signoff sim signoff/esparl.toml model --corner C` at tt, ss and ff on commit 853111a (TRIM_K 242) and on a copy of it with the patch applied. On commit fd590e7, with TRIM_K 193, the clean loop sat at 1.34 to 1.39 MHz at ff and the patched one at 2.78 to 2.91 MHz, so the row held there and failed at tt and ss alone.
 
 ## C2 width
 
@@ -37,4 +37,4 @@ The reference spur row (at most -32 dBc) fails at every corner with the patch, b
 
 ## CPU
 
-Each fault reruns its bench at three corners. In the runs above, measured with `/usr/bin/time -v` around `signoff sim`, the model bench took 157 to 232 CPU-seconds a corner (tt 229, ss 157, ff 209 with the patch) and the spur bench 92 to 130 (tt 95, ss 100, ff 130 with the patch). The two circuit faults therefore add about 15 CPU-minutes to the sign-off.
+Each fault reruns its bench at three corners. In the runs above, measured with `/usr/bin/time -v` around `signoff sim`, the model bench took 157 to 232 CPU-seconds a corner on fd590e7 (tt 229, ss 157, ff 209 with the patch) and 185 to 213 on 853111a with the patch (tt 193, ss 185, ff 213) and the spur bench 92 to 130 (tt 95, ss 100, ff 130 with the patch). The two circuit faults therefore add about 15 CPU-minutes to the sign-off.
