@@ -89,18 +89,24 @@ loop's three starts.
 | trimmed ICP (N = 12, 16, 20) | 5, 5, 6 | 6, 6, 7 or 8 | 4, 4, 4 |
 | noise `jitter_ps` | 14.20 | 13.80 | 17.99 |
 | spur `spur_dbc` | -43.71 to -40.29 | -45.26 to -42.70 | -41.42 to -37.31 |
-| loop `locked` | not run | 1 | 1 |
-| loop `static_error_ps` | not run | -38.50 to -36.38 | 8.88 to 11.00 |
-| loop `static_spread_ps` | not run | 2.12 | 2.13 |
-| loop `phase_error_ps` | not run | 144.3 | 154.2 |
-| loop `fd_charge_fc` | not run | 0.00015 to 0.00042 | 0.00010 to 0.00021 |
-| loop `model_error_pct` | not run | 8.74 | 6.08 |
-| loop ICP, its model's -3 dB | not run | 6, 2.15 MHz | 5, 2.03 MHz |
+| loop `locked` | 1 | 1 | 1 |
+| loop `static_error_ps` | -23.02 to -20.31 | -38.50 to -36.38 | 8.88 to 11.00 |
+| loop `static_spread_ps` | 2.72 | 2.12 | 2.13 |
+| loop `phase_error_ps` | 144.3 | 144.3 | 154.2 |
+| loop `fd_charge_fc` | 0.00008 to 0.00014 | 0.00015 to 0.00042 | 0.00010 to 0.00021 |
+| loop `model_error_pct` | 7.38 | 8.74 | 6.08 |
+| loop `power_mw` (transistor check) | 2.09 | 1.62 | 2.56 |
+| loop ICP, its model's -3 dB | 6, 2.23 MHz | 6, 2.15 MHz | 5, 2.03 MHz |
+| loop ngspice CPU, wall | 2318 s, 15.2 min | 2472 s, 18.5 min | 2598 s, 16.5 min |
 
 The noise bench's figures agree with the what-if table above to 0.02 ps at the trimmed codes
-(ICP 7 at ss, 6 at tt, 4 at ff). The spur figures equal those of the datasheet's run, as they should with the ripple read at
-code 11. The loop bench chooses its own ICP as the code whose model bandwidth lies nearest the
-target, without the trim's chord, so at ss and ff it runs one code away from the trim's N = 20
-code (6 against 7 at ss, 5 against 4 at ff). It did the same with the 1.6 MHz aim. The loop
-bench was not run at tt. The logic bench around the regenerated tt case reads 0 failures in 63
-cases and 0 reset unknowns, with ICP 5, 5 and 6 at N = 12, 16 and 20.
+(ICP 7 at ss, 6 at tt, 4 at ff). The spur figures equal those of the datasheet's run, as they
+should with the ripple read at code 11.
+
+The loop bench chooses its own ICP as the code whose model bandwidth lies nearest the target,
+without the trim's chord, so at ss and ff it runs one code away from the trim's N = 20 code
+(6 against 7 at ss, 5 against 4 at ff) and at tt on it. With the 1.6 MHz aim it ran at ss one
+code under the trim as well (ICP 4 against 5, `../loop-cpu.md`). The loop ran at ss and ff at
+the same time, from two copies of the tree, and at tt afterwards, on a machine shared with
+other runs (load average 4 to 16). The logic bench around the regenerated tt case reads 0
+failures in 63 cases and 0 reset unknowns, with ICP 5, 5 and 6 at N = 12, 16 and 20.
