@@ -28,7 +28,8 @@ CORNERS = ["tt", "ss", "ff"]
 # where a bench's figures come from, beyond the netlist that signoff records
 SOURCES = {"model": "model fitted to the blocks ({netlist})", "logic": "RTL in Icarus",
            "loop": "{netlist}, split run", "noise": "estimate: model fitted to the blocks with their simulated noise ({netlist})",
-           "duty": "{netlist}, mismatch seeds", "flow": "routed logic, OpenROAD on sky130hd"}
+           "duty": "{netlist}, mismatch seeds",
+           "flow": "routed logic, OpenROAD on sky130hd; the slow and the fast Liberty, both in the tt column"}
 
 
 def bound(row):
@@ -90,7 +91,8 @@ def power_lines(spec):
              "with the drawn oscillator extracted and the other blocks' schematics. The power row "
              "reads the sum at tt. The bias block runs on the IREF input (20 uA at tt), which comes "
              "from outside the IP and is not in the sum. The logic's power comes from OpenROAD's report on the routed "
-             f"logic with both clocks at 50 MHz: {logic:.3g} mW, not in the sum.", "",
+             "logic at the typical Liberty with REFCLK at 50 MHz and DIVCLK at 100 MHz and the tool's default "
+             f"activity, with no simulation: {logic:.3g} mW, not in the sum.", "",
              "| Block | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for block in blocks:
         lines.append(f"| {block} | " + " | ".join(f"{powers[c].get(block, float('nan')):.3g}" for c in CORNERS) + " |")
@@ -184,6 +186,8 @@ def main(values_path, out_path, run=None):
         source = SOURCES.get(row["figure"].split(".")[0], "{netlist}").format(netlist=netlist) if netlist else "-"
         lines.append(f"| {name}{stretch} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} |")
+    lines += ["", "The jitter rows bind at ss, so the sign-off runs the noise bench there alone; `make noise` "
+              "gives the estimate at tt and ff as well (`doc/noise.md`)."]
     lines += oscillator_lines(values_path)
     Path(out_path).write_text("\n".join(lines) + "\n")
 

@@ -122,7 +122,7 @@ block at a time. The logic bench's fixed model case is written again by
 esparl_ctrl (`rtl/`) runs on REFCLK. After reset it settles the bias for 25 cycles with VSET
 at mid, searches the band whose DIVCLK count over 32 cycles is nearest 64, trims the converter
 current from the counts at VSET mid and on the target's side over 128 cycles each
-(ICP + 1 = round(193 / chord)), holds VSET mid for 32 cycles while the pd mirror settles,
+(ICP + 1 = round(242 / chord)), holds VSET mid for 32 cycles while the pd mirror settles,
 releases the loop and asserts LOCK after 64 consecutive PHOK. While locked every 32-cycle count
 must be 64 ± 1 and PHOK may miss at most 3 times in 16 cycles, else LOCK drops and the loop
 acquires again. A second loss searches again, and two failed acquires set search_fail.
@@ -173,7 +173,7 @@ COUNT holds the last window of DIVCLK rising edges, 32 reference cycles long in 
 while locked and 128 in the trim. DIVCLK runs at 100 MHz at lock for every N, so COUNT reads
 64 in lock (63 to 65 is accepted). The trim counts read 256 when the oscillator is exactly on
 target. For example, MID 243 and SIDE 274 mean that the band reaches the target between VSET
-mid and VSET high, with a chord of 31 counts, so ICP + 1 = round(193 / 31) = 6 and ICP reads 5.
+mid and VSET high, with a chord of 31 counts, so ICP + 1 = round(242 / 31) = 8 and ICP reads 7.
 
 ### Flags
 
