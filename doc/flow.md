@@ -124,7 +124,7 @@ it stays far below the specification's 10 mW (`notes/flow-logic-power.md`).
 
 ### Other Liberty corners
 
-The flow repairs at the two corners above only. The same `flow/signoff.tcl` was run by hand on
+The flow repairs at the two corners above only. The same `flow/signoff.tcl` was run outside the bench on
 the routed design of the e14c881 run at the kit's other sky130hd corners (same SDC, SPEF and
 derate), with the Liberty named in `CORNER_LIB`:
 

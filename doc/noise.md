@@ -183,7 +183,7 @@ The plot is drawn from the ss run's `noise.json` by
 
 ## Limits of the estimate
 
-The gate counts are read off the netlists by hand and every gate takes the delay table's
+The gate counts are fixed in the bench, counted from the netlists, and every gate takes the delay table's
 minimum inverter, so the divider and ref_buffer figures are an order of magnitude only. They
 are two orders under the ring's. The kit's res_high_po model is a plain resistor with no
 flicker term, so R1 and R3 give thermal noise alone. The ring's white

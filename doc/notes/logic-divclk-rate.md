@@ -20,5 +20,5 @@ design, with the 5% derate and 0.1 ns of uncertainty, is 0.625 ns at the slow co
 about 3.4 ns and 1.2 ns. Taken corner by corner, the extracted oscillator's fastest band at the
 VSET high level over 6 gives 5.1 ns at ss (1.169 GHz) and 2.87 ns at ff (2.092 GHz), both inside
 those periods. At tt the extracted oscillator gives 3.87 ns (1.550 GHz), and the routed design
-timed by hand at `tt_025C_1v80` has 2.247 ns of worst setup slack, so it would close at about
+timed with `flow/signoff.tcl` at `tt_025C_1v80` has 2.247 ns of worst setup slack, so it would close at about
 1.8 ns, inside even the schematic oscillator's 3.2 ns above.
