@@ -273,8 +273,8 @@ run yet and stand in ``signoff/pending``.
        were tried and spread wider (``doc/notes/vco-output-duty.md``).
      - ``make duty-chain`` at every corner and crossing, extracted oscillator with the
        schematic out_buffer and div2 near 1.0 GHz: OUT 50.00 to 50.57%, CLKOUT 49.21 to
-       50.50% (out_buffer section of ``doc/crossings.md``). The duty under mismatch is not
-       built (*open*).
+       50.50% (out_buffer section of ``doc/crossings.md``). Under mismatch, 8 fixed seeds a
+       corner read 48.33 to 50.80% (``duty``, clean-clone run of 1088f2f, ``doc/duty.md``).
    * - E3
      - The starving NMOS current carried 3.4e-10 A/rtHz at 10 kHz at ss, 125 C and VCTRL
        0.95 V, mostly the flicker noise of the 4/0.3 um reference device ``xnb`` and then
@@ -285,10 +285,13 @@ run yet and stand in ``signoff/pending``.
        2.2 dB, because the long NMOS reference no longer tracks the 0.3 um starving devices
        and the current's slope against VCTRL rose by a third. Lowering the mirror ratio to
        1:3.5 gave 5.6 dB with the VCTRL pole down to 64 MHz, and 1:2.3 gave 6.3 dB with
-       230 um of PMOS gate on PB. No attempt was adopted.
+       230 um of PMOS gate on PB. No attempt was adopted. The noise bench now carries the
+       mirror into the jitter estimate (11.0 of 13.8 ps at ss), and the loop, trimmed to
+       2.1 MHz instead of 1.6, meets the 15 ps row; the 12 ps stretch bound is missed.
      - ``scripts/vco_bias_noise.py`` (``.noise`` of the schematic oscillator at ss, 125 C and
        1.71 V): 2.84e-10 A/rtHz at the lock point (VCTRL 0.730 V) and 3.36e-10 at 0.95 V;
-       ``doc/vco-bias-noise.md``, ``doc/notes/vco-bias-noise.md``.
+       ``doc/vco-bias-noise.md``, ``doc/notes/vco-bias-noise.md``; ``noise``:
+       ``jitter_oscillator_bias_ps`` (``doc/noise.md``, ``doc/notes/loop-bandwidth-for-jitter.md``).
    * - E4
      - A CTRL write during the trim, or a second loss of lock, could land the old window's
        ``done`` in the same cycle as the new search's first ``window_start``, because a start
@@ -408,4 +411,5 @@ run yet and stand in ``signoff/pending``.
        machine: 180.5 and 169.9 CPU-minutes for the sign-off, a ratio of 0.941 against 0.85;
        29 min 5 s for the whole of 0d93bb8's, every locked row with a bench met at every
        corner; the loop bench 22.1 to 23.0 minutes a corner (``doc/signoff-time.md``,
-       ``signoff/pending``).
+       ``signoff/pending``). With the noise, duty and flow benches and the two circuit faults,
+       the clean-clone run of 1088f2f took 193.8 CPU-minutes and 30 min 49 s, SIGNOFF PASS.

@@ -22,15 +22,17 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` of commit 425367f (`signoff run
-signoff/esparl.toml`), which ended SIGNOFF OPEN with every failing row on `signoff/pending`, so
-Esparl is not signed off: the jitter estimate, the output duty under mismatch, the logic's flow
-and two circuit faults are not built yet. Every locked row that has a bench is met at every
-corner. The oscillator is drawn, and every bench simulates its extraction (Magic, capacitance
-only, with each device's fingers merged); every other block is its schematic with wire loads and
-junction areas. The model rows come from the loop model fitted to that corner's block benches,
-closed around esparl_ctrl in Icarus. `doc/datasheet.md`, written by `scripts/datasheet.py` from
-the same run, gives every row at every corner.
+The figures below come from one clean-clone run of `.ci/run` of commit 1088f2f, in which
+`signoff run` ended SIGNOFF PASS on both configurations: every row of the specification with
+its bench met at every corner, and all four planted faults caught. The rows left in
+`signoff/pending` are the project's own (plan budgets, the stretch jitter bound, the sign-off's
+CPU ratio and the loop bench's minutes), which the verdict does not count. The oscillator is
+drawn, and every bench simulates its extraction (Magic, capacitance only, with each device's
+fingers merged); every other block is its schematic with wire loads and junction areas. The
+model rows come from the loop model fitted to that corner's block benches, closed around
+esparl_ctrl in Icarus, and the jitter is an estimate. `doc/datasheet.md`, written by
+`scripts/datasheet.py` from the same run, gives every row at every corner, the power by block
+and the area.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -39,29 +41,34 @@ the same run, gives every row at every corner.
 | The same, oscillator alone (GHz) | >= 1.0 | 1.553 | 1.175 | 2.090 | vco (`signoff/vco.toml`), extracted oscillator |
 | Smallest adjacent-band overlap (%) | >= 15 | 53.4 | 40.7 | 61.3 | tuning, extracted oscillator |
 | Smallest step between adjacent bands (%) | >= 1 | 3.66 | 3.99 | 3.28 | tuning, extracted oscillator |
-| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 1.52 to 1.75 | 1.78 to 2.06 | 1.34 to 1.39 | model fitted to the blocks, 3 N x 8 start phases |
-| Phase margin after trim (deg) | >= 50 | 63.3 to 63.4 | 62.2 to 63.2 | 60.1 to 60.4 | model |
-| Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.5 | 11.9 to 13.6 | model with esparl_ctrl |
+| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 2.04 to 2.23 | 2.25 to 2.59 | 1.67 to 1.73 | model fitted to the blocks, 3 N x 8 start phases |
+| Phase margin after trim (deg) | >= 50 | 62.5 to 62.9 | 59.9 to 61.4 | 61.5 to 61.7 | model |
+| Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.3 | 11.9 to 13.6 | model with esparl_ctrl |
+| Integrated jitter, 10 kHz to 25 MHz at 1.0 GHz (ps) | <= 15 at ss, stretch 12 | 14.20 | 13.80 | 17.99 | noise, estimate (ss in this run, tt and ff from `signoff sim` of the same bench at 853111a) |
 | Reference spur, worst N (dBc) | <= -32 | -40.3 | -42.7 | -37.3 | spur, extracted oscillator's Kvco |
+| Output duty at 1.0 GHz, 8 mismatch seeds (%) | 47 to 53, stretch | 49.56 to 50.38 | 48.33 to 50.08 | 49.88 to 50.80 | duty, extracted oscillator, schematic out_buffer and dividers |
 | Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, split run, extracted oscillator in the check |
-| Static error of the three starts (ps) | | -61.7, -65.0, -63.8 | -86.3, -89.3, -86.4 | -2.8, -2.7, -3.1 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
+| Static error of the three starts (ps) | | -20.3, -23.0, -22.8 | -36.8, -36.4, -38.5 | 11.0, 10.0, 8.9 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
 | Detector lock-point sigma, 8 seeds (ps) | | 40.4 | 35.3 | 47.7 | loop, pd mismatch seeds (schematic) |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 186.3 | 195.2 | 146.2 | loop |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0002 | 0.0001 | loop, settling runs |
-| Model against the loop on the phase step (%) | <= 20 | 7.8 | 9.2 | 6.3 | loop, settling run from REF 2 ns late |
-| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.05 | 1.59 | 2.54 | loop, transistor check, extracted oscillator |
-| Oscillator's own power near 1.0 GHz (mW) | | 1.31 | 0.89 | 1.37 | tuning, extracted oscillator |
-| Output duty near 1.0 GHz, no mismatch (%) | 47 to 53, stretch, under mismatch | 50.07 | 49.35 | 50.39 | `make duty-chain`, extracted oscillator (`doc/crossings.md`) |
-| Drawn oscillator area (um2) | reported | 5557 | | | `signoff/vco.toml`, layout's bounding box |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 144.3 | 144.3 | 154.2 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0001 | 0.0004 | 0.0002 | loop, settling runs |
+| Model against the loop on the phase step (%) | <= 20 | 7.4 | 8.7 | 6.1 | loop, settling run from REF 2 ns late |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.09 | 1.62 | 2.56 | loop, transistor check, extracted oscillator |
 | Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 63, 0 | | | logic, RTL |
+| Worst setup slack, slow and fast Liberty (ns) | >= 0 | 0.552, 2.879 | | | flow, routed esparl_ctrl with the flow's SPEF, 5% derate |
+| Worst hold slack, slow and fast Liberty (ns) | >= 0 | 0.288, 0.083 | | | flow |
+| Detailed router violations | 0 | 0 | | | flow |
+| Drawn oscillator area (um2) | reported | 5557 | | | `signoff/vco.toml`, layout's bounding box |
 
-Run one after the other on this idle 8-core machine, the sign-off of commit 70b5475 took 180.5
-CPU-minutes and that of 0d93bb8 169.9, a ratio of 0.941 against the 0.85 asked, under the 200
-CPU-minutes set for the sign-off. The clean-clone run of 425367f that these figures come from
-(fd's junction areas mended) took 161.1 CPU-minutes for the sign-off and 26 min 12 s for the
-whole `.ci/run`, against 40 minutes. The loop bench took 20.6 to 21.1 minutes a corner, over
-the 15 minutes that one bench may take (`doc/signoff-time.md`). Both misses stand in
-`signoff/pending`.
+The loop is trimmed to 2.1 MHz at N = 16 (TRIM_K 242). With the earlier 1.6 MHz aim the jitter
+estimate read 15.61 ps at ss, because the ring's starving mirror dominates it and a wider loop
+removes more of it (`doc/notes/loop-bandwidth-for-jitter.md`, `doc/noise.md`).
+
+The whole `.ci/run` of 1088f2f took 30 min 49 s on this 8-core machine, and the sign-off 193.8
+CPU-minutes, faults' reruns included, against 40 minutes and 200 CPU-minutes. The loop bench
+took 21.3 to 23.0 minutes a corner, over the 15 minutes that one bench may take, and the cut
+against 70b5475 measured in an earlier pair (0.941) misses the 0.85 asked; both stand in
+`signoff/pending` (`doc/signoff-time.md`).
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 

@@ -1,5 +1,60 @@
 # Sign-off time
 
+## The whole specification
+
+With the noise, duty and flow benches, the two circuit faults and the loop trimmed to 2.1 MHz,
+a clean clone of commit 1088f2f ran `.ci/run` on this project's 8-core build machine with
+nothing else running but a sampler of the load average and `/usr/bin/time -v` around each
+`signoff run` and around the whole `.ci/run`. It exited 0 in 30 min 49 s, with SIGNOFF PASS for
+both configurations. `signoff/esparl.toml` took 11,489.3 + 110.2 s and `signoff/vco.toml`
+27.8 + 2.7 s, 193.8 CPU-minutes in all, against the 200 set for the sign-off and its 40 minutes.
+The spec check took 1,544 s of wall time and the three faults' reruns 230 s. This run was not
+paired with another, so it gives no ratio.
+
+Where the CPU went, by the benches' own CPU notes (seconds, all corners that the bench runs):
+
+| Bench | Corners | CPU (s) | Note |
+|---|---|---|---|
+| loop | tt, ss, ff | 8,062 | ngspice; settling starts 2,126 to 2,180 s a corner, transistor check 362 to 440 s |
+| flow | once | 787 | OpenROAD on one thread, mostly the router's pin access (`doc/flow.md`) |
+| model | tt, ss, ff | 597 | and again for the bias reference fault |
+| duty | tt, ss, ff | 220 | ngspice, 8 seeds a corner |
+| spur | tt, ss, ff | 255 | ngspice, and again for the C2 fault |
+| tuning | tt, ss, ff | 253 | ngspice |
+| noise | ss | 192 | the jitter rows bind at ss alone |
+| logic | once | 104 | and again for the logic fault |
+
+Against the run of 0d93bb8 below, the loop bench fell from 8,466 to 8,062 s, because the wider
+loop settles in fewer cycles. The sign-off as a whole rose from 161.1 CPU-minutes in the run of
+425367f to 193.8, with the flow, noise and duty benches and the two circuit faults' reruns of
+the model and spur benches.
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| duty | ff | 1.6 | 18 | 2.3 |
+| duty | ss | 0.9 | 15 | 1.4 |
+| duty | tt | 1.1 | 18 | 1.4 |
+| flow | tt | 18.7 | 0 | 0.0 |
+| logic | tt | 3.0 | 0 | 0.0 |
+| loop | ff | 21.3 | 28 | 67.2 |
+| loop | ss | 23.0 | 24 | 64.9 |
+| loop | tt | 22.3 | 25 | 65.4 |
+| model | ff | 3.5 | 23 | 5.1 |
+| model | ss | 2.4 | 23 | 3.2 |
+| model | tt | 3.0 | 23 | 3.9 |
+| noise | ss | 2.4 | 22 | 5.0 |
+| spur | ff | 2.5 | 10 | 2.5 |
+| spur | ss | 2.2 | 10 | 1.9 |
+| spur | tt | 2.2 | 10 | 2.2 |
+| tuning | ff | 1.6 | 18 | 2.7 |
+| tuning | ss | 1.2 | 18 | 1.6 |
+| tuning | tt | 1.1 | 18 | 1.9 |
+| all | | | 303 | 232.7 |
+
+The flow's wall time (18.7 minutes for 13 minutes of CPU) shows how busy the machine is while
+the loop bench runs, so the loop bench, at 21.3 to 23.0 minutes a corner, still sets the
+sign-off's wall time.
+
 ## The repairs against the drawn oscillator's sign-off, second pair
 
 Two more clean-clone runs of `.ci/run` were made one after the other on this project's 8-core
