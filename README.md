@@ -65,7 +65,8 @@ estimate read 15.61 ps at ss, because the ring's starving mirror dominates it an
 removes more of it (`doc/notes/loop-bandwidth-for-jitter.md`, `doc/noise.md`).
 
 The whole `.ci/run` of 1088f2f took 30 min 49 s on this 8-core machine, and the sign-off 193.8
-CPU-minutes, faults' reruns included, against 40 minutes and 200 CPU-minutes. The loop bench
+CPU-minutes, faults' reruns included, against 40 minutes and 200 CPU-minutes; a second run of
+the same code straight after took 31 min 55 s and 199.7 CPU-minutes. The loop bench
 took 21.3 to 23.0 minutes a corner, over the 15 minutes that one bench may take, and the cut
 against 70b5475 measured in an earlier pair (0.941) misses the 0.85 asked; both stand in
 `signoff/pending` (`doc/signoff-time.md`).

@@ -11,6 +11,13 @@ both configurations. `signoff/esparl.toml` took 11,489.3 + 110.2 s and `signoff/
 The spec check took 1,544 s of wall time and the three faults' reruns 230 s. This run was not
 paired with another, so it gives no ratio.
 
+A second clean-clone run, of bac7445 (the same code; only documents, plots and the pending
+list's own rows changed), followed straight after on the same machine and also exited 0 with
+SIGNOFF PASS for both configurations, in 31 min 55 s. Its sign-off took 11,832.8 + 114.4 s and
+31.2 + 2.8 s, 199.7 CPU-minutes, with every bench 3 to 15% dearer than in the first run (load
+median 11.5 and peak 14.0, against 11.0 and 14.5). Both runs are under the 200 CPU-minutes,
+but the second by 0.3 of a minute, so the sign-off has no room left on this machine.
+
 Where the CPU went, by the benches' own CPU notes (seconds, all corners that the bench runs):
 
 | Bench | Corners | CPU (s) | Note |
