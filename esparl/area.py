@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from esparl.measure import MeasureError
+from esparl.merge import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
@@ -20,16 +21,10 @@ MIM_SPACING = 1.2
 
 def instances(text):
     """(model, parameters) of every subcircuit instance, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
     found = []
-    for line in lines:
+    for _, line in logical_lines(text, "schematic"):
         words = line.split()
-        if not words[0].lower().startswith("x"):
+        if not words or not words[0].lower().startswith("x"):
             continue
         params = dict(word.lower().split("=", 1) for word in words if "=" in word)
         model = next((word for word in reversed(words) if "=" not in word), None)

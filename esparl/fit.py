@@ -108,6 +108,11 @@ def run_blocks(bench, workers=2):
     return results
 
 
+def converter_split(ipd, ratio):
+    """UP and DN currents of each code from the bias DAC's current and the pd's UP/DN ratio."""
+    return ipd * 2 * ratio / (1 + ratio), ipd * 2 / (1 + ratio)
+
+
 def levels_of(lf):
     if "_levels" in lf:
         levels = lf["_levels"]
@@ -163,8 +168,7 @@ def case_from(corner, figures, iref_ua, f_ref=F_REF):
     else:
         ratio = 1.0
         stand_ins.append("UP and DN currents equal")
-    up = ipd * 2 * ratio / (1 + ratio)
-    down = ipd * 2 / (1 + ratio)
+    up, down = converter_split(ipd, ratio)
 
     # FD charge and sign
     if "_fd_ratio" in fd:

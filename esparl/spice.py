@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 from dataclasses import dataclass
@@ -279,6 +280,12 @@ class Bench:
             detail = "; ".join(problems[:3]) or f"exit {process.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({detail}); see {log}")
         return [read_raw(raw) for raw in raws]
+
+
+def process_cpu_seconds():
+    """User and system CPU of this process and of every child it has waited for."""
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
 def log_times(text):

@@ -41,21 +41,29 @@ def inverter(name, output, input_, supply, wn, wp):
     ])
 
 
-def defines(netlist, subcircuit, depth=3):
-    """Whether the netlist, or a file it includes, defines the subcircuit."""
+def subcircuit_text(netlist, subcircuit, depth=3):
+    """The text of the subcircuit's .subckt to its .ends, in the netlist or a file that it
+    includes; None where neither defines it."""
     path = Path(netlist)
     text = path.read_text(errors="replace")
-    if re.search(rf"^\s*\.subckt\s+{subcircuit}\s", text, re.I | re.M):
-        return True
+    found = re.search(rf"^\s*\.subckt\s+{subcircuit}\s.*?^\s*\.ends\b[^\n]*", text, re.I | re.M | re.S)
+    if found:
+        return found.group(0)
     if depth == 0:
-        return False
+        return None
     for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
         child = path.parent / include
         if child.suffix != ".spice" or "sky130_fd_sc" in child.name or not child.is_file():
             continue
-        if defines(child, subcircuit, depth - 1):
-            return True
-    return False
+        found = subcircuit_text(child, subcircuit, depth - 1)
+        if found is not None:
+            return found
+    return None
+
+
+def defines(netlist, subcircuit, depth=3):
+    """Whether the netlist, or a file it includes, defines the subcircuit."""
+    return subcircuit_text(netlist, subcircuit, depth) is not None
 
 
 def bits(value, count):

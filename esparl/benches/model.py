@@ -1,13 +1,12 @@
 """Loop bandwidth, margins and lock time after trim, from the model fitted at this corner."""
 
 import json
-import resource
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from esparl import cosim, fit
 from esparl.model import RATIOS, T_REF
-from esparl.spice import SimulationError
+from esparl.spice import SimulationError, process_cpu_seconds
 
 PHASES = 8
 WORKERS = 4
@@ -67,8 +66,7 @@ def run(bench):
         for name, value in loop.items():
             figures[name].append(value)
         figures["lock_us"].append(float(result["lock_us"]))
-    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    used = process_cpu_seconds()
     print(f"note: model bench CPU {used:.0f} s, block runs and cocotb cases included")
     if failed:
         raise SimulationError("the model did not lock: " + "; ".join(failed))

@@ -4,7 +4,6 @@ the bias, converter, filter resistors and edge jitter, each shaped by the fitted
 import json
 import math
 import re
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,8 +14,8 @@ from esparl import noise as arithmetic
 from esparl.benches import F_REF, block_bench, run_block
 from esparl.blocks import bias as bias_block
 from esparl.blocks import vco as vco_block
-from esparl.spice import ROOT, SimulationError, cpu_note
-from esparl.stimulus import bits, inverter
+from esparl.spice import ROOT, SimulationError, cpu_note, process_cpu_seconds
+from esparl.stimulus import bits, inverter, subcircuit_text
 
 RATIO = 20
 CARRIER = RATIO * F_REF
@@ -71,23 +70,12 @@ TRIM_K = re.compile(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)")
 
 # netlist
 
-def subcircuit(netlist, name, depth=3):
+def subcircuit(netlist, name):
     """The text of one .subckt in the netlist or a file that it includes."""
-    path = Path(netlist)
-    text = path.read_text(errors="replace")
-    found = re.search(rf"^\s*\.subckt\s+{name}\s.*?^\s*\.ends\b[^\n]*", text, re.I | re.M | re.S)
-    if found:
-        return found.group(0)
-    if depth > 0:
-        for include in re.findall(r"^\s*\.include\s+\"?([^\s\"]+)", text, re.I | re.M):
-            child = path.parent / include
-            if child.suffix != ".spice" or "sky130_fd_sc" in child.name or not child.is_file():
-                continue
-            try:
-                return subcircuit(child, name, depth - 1)
-            except SimulationError:
-                continue
-    raise SimulationError(f"no subcircuit {name} in {netlist}")
+    text = subcircuit_text(netlist, name)
+    if text is None:
+        raise SimulationError(f"no subcircuit {name} in {netlist}")
+    return text
 
 
 def probed_vco(netlist):
@@ -151,8 +139,8 @@ def lock_setup(bench):
         "bands": {str(band): [list(map(float, v)), list(map(float, f))] for band, (v, f) in table.items()},
         "filter": {key: float(results["loop_filter"]["_filter"][key]) for key in ("r1", "c1", "c2", "r3", "c3")},
         "vset_levels": fit.levels_of(results["loop_filter"]),
-        "icp_up_a": (ipd * 2 * ratio / (1 + ratio)).tolist(),
-        "icp_dn_a": (ipd * 2 / (1 + ratio)).tolist(),
+        "icp_up_a": fit.converter_split(ipd, ratio)[0].tolist(),
+        "icp_dn_a": fit.converter_split(ipd, ratio)[1].tolist(),
         # the FD is off at lock, so its current only fills the case's slot
         "fd_a": np.asarray(results["bias"]["_ifd_a"], dtype=float).tolist(),
         "converter": results["pd"]["_converter"],
@@ -283,14 +271,20 @@ def gate_sensitivities(reference, moved, vdd):
 
 # device noise
 
-def stage_noise_circuit(bench, band, vctrl, point):
-    """The ring held at one bias point, with each node's short-circuit current read at 1 V/A.
-    PB and NB are held too, so that the mirror's noise, counted on its own, stays out."""
+def dc_oscillator(bench, band, vctrl, source):
+    """The probed oscillator at its DC point, VCTRL from `source`, the noise analyses' input."""
     lines = [probed_vco(bench.netlist),
-             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vctrl vctrl 0 dc {vctrl:.6g} ac 1"]
+             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"{source} vctrl 0 dc {vctrl:.6g} ac 1"]
     lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
     lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
               "cout out 0 4f"]
+    return lines
+
+
+def stage_noise_circuit(bench, band, vctrl, point):
+    """The ring held at one bias point, with each node's short-circuit current read at 1 V/A.
+    PB and NB are held too, so that the mirror's noise, counted on its own, stays out."""
+    lines = dc_oscillator(bench, band, vctrl, "vctrl")
     lines += [f"vhold_{port.lower()} {port.lower()} 0 {point[port]:.6g}" for port in RING_PORTS]
     lines += [f"hprobe_{node} noise_{node} 0 vhold_{node} 1" for node in NODES]
     return "\n".join(lines)
@@ -365,11 +359,8 @@ def starving_circuit(bench, vctrl, band):
     drain held at HOLD_V through a probe at 1 V/A."""
     words = starving_device(bench.netlist)
     replica = " ".join(["xreplica", "probe_d", "nb", "0", "0"] + words[5:])
-    lines = [probed_vco(bench.netlist),
-             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vnoise vctrl 0 dc {vctrl:.6g} ac 1"]
-    lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
-    lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
-              "cout out 0 4f", replica, f"vprobe probe_d 0 {HOLD_V}", "hprobe noise 0 vprobe 1"]
+    lines = dc_oscillator(bench, band, vctrl, "vnoise")
+    lines += [replica, f"vprobe probe_d 0 {HOLD_V}", "hprobe noise 0 vprobe 1"]
     return "\n".join(lines)
 
 
@@ -391,12 +382,8 @@ def starving_noise(waves, offsets):
 def mirror_circuit(bench, vctrl, band, sensitivity):
     """The oscillator at its DC point with the rate that NB and PB give, in Hz at 1 V/Hz, as
     the output. The ring's own devices add nothing to the gates, so they stay out."""
-    lines = [probed_vco(bench.netlist),
-             "vdda vdda 0 {vdd}", "ven en 0 {vdd}", f"vnoise vctrl 0 dc {vctrl:.6g} ac 1"]
-    lines += [f"vband{bit} band{bit} 0 {'{vdd}' if value else 0}" for bit, value in enumerate(bits(band, 4))]
-    lines += ["xdut vctrl en band0 band1 band2 band3 out vdda 0 r1 r2 r3 pb nb vco_probe",
-              "cout out 0 4f",
-              "bfm fm 0 v=" + "+".join(f"({value:.8g})*v({gate})" for gate, value in zip(GATES, sensitivity))]
+    lines = dc_oscillator(bench, band, vctrl, "vnoise")
+    lines += ["bfm fm 0 v=" + "+".join(f"({value:.8g})*v({gate})" for gate, value in zip(GATES, sensitivity))]
     return "\n".join(lines)
 
 
@@ -448,15 +435,10 @@ def delay_table_edges(corner, path=ROOT / "doc" / "sizing" / "inverter_delay.csv
 
 # the bench
 
-def cpu_used():
-    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
-               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
-
-
 def run(bench):
     corner = bench.corner
     setup = lock_setup(bench)
-    setup_cpu = cpu_used()
+    setup_cpu = process_cpu_seconds()
     band, vctrl, loop = setup["band"], setup["vctrl"], setup["loop"]
     print(f"note: lock at N = 20: band {band} at VCTRL {vctrl:.4f} V, trimmed ICP {setup['code']} "
           f"(chord {setup['chord']:.1f} counts), Kvco {loop.kvco(vctrl) / 1e6:.0f} MHz/V, "
@@ -607,7 +589,7 @@ def run(bench):
     }
     (Path(bench.rundir) / "noise.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    used = cpu_used()
+    used = process_cpu_seconds()
     print(f"note: ngspice {cpu_note(own)}")
     print(f"note: noise bench CPU {used:.0f} s: lock point {setup_cpu:.0f} s, "
           f"noise runs {sum(own.cpu_seconds.values()):.0f} s")
