@@ -77,3 +77,11 @@ The 20 ps step reads slightly low. Runs of 40 cycles at a 4 ps step at the same 
 and 49.353% without mismatch at ss (bench 48.334 and 49.286), so the bench is 0.06 to 0.09
 points under the finer run. The 3% frequency tolerance matters less. Moving the nominal point
 by 3% either way changed CLKOUT by 0.015 points per percent at tt and 0.023 at ss.
+
+## The seeds' own check
+
+The bench refuses a run in which the seeds leave CLKOUT where the run without mismatch puts it,
+or all at one value. It was run once on a copy whose seeds keep the seed preamble but drop
+`MC_MM_SWITCH=1`, so that no seed draws mismatch (`signoff sim signoff/esparl.toml duty --corner
+tt` on a copy of 5a67a2c): the command exited 1 with "mismatch did not move the duty (largest
+change 0, spread 0 points)", and the row read as not measured.
