@@ -19,3 +19,8 @@ missing input delay and not as an endpoint.
 Both ports get a nominal input delay of 0 on REFCLK, so their paths exist, and the maximum delay
 of one DIVCLK period and the hold false path then apply to them, as they do to the Gray count.
 The flow bench fails on any check_setup warning, so an untimed path can no longer pass as met.
+
+The bench was run once on a copy of 5a67a2c with the SDC's input delay on PHOK and rst_n
+removed (`signoff sim signoff/esparl.toml flow`): it exited 1 with "slow: check_setup says:
+Warning: There are 2 input ports missing set_input_delay", and the three flow rows read as not
+measured.
