@@ -18,6 +18,11 @@ SIGNOFF PASS for both configurations, in 31 min 55 s. Its sign-off took 11,832.8
 median 11.5 and peak 14.0, against 11.0 and 14.5). Both runs are under the 200 CPU-minutes,
 but the second by 0.3 of a minute, so the sign-off has no room left on this machine.
 
+After a clean-up of the benches' code that leaves every deck and figure as it was, a clean
+clone of 5a67a2c ran `.ci/run` again, exit 0 with SIGNOFF PASS on both configurations. Two other
+benches ran beside it on copies of the project (the duty bench for one corner and the flow), so
+its 36 min 49 s and 13,049.8 s of user time measure nothing.
+
 Where the CPU went, by the benches' own CPU notes (seconds, all corners that the bench runs):
 
 | Bench | Corners | CPU (s) | Note |
