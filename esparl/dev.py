@@ -18,7 +18,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 LIMITS = ROOT / "signoff" / "esparl.limits.toml"
 CONFIG = ROOT / "signoff" / "esparl.toml"
 TOP_FILES = {"esparl_pll.spice"}
@@ -41,12 +40,30 @@ def drawn_netlists(config=CONFIG):
 DRAWN = drawn_netlists()
 
 
+def kit():
+    """The kit's sky130A folder under $PDK_ROOT, which alone says where the kit is."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SystemExit("esparl.dev: PDK_ROOT is not set; it must name the folder that holds sky130A")
+    path = Path(root) / "sky130A"
+    if not path.is_dir():
+        raise SystemExit(f"esparl.dev: {path} is missing; PDK_ROOT must name the folder that holds sky130A")
+    return path
+
+
+def __getattr__(name):
+    # dev.KIT is read when it is used, so that importing this module needs no kit
+    if name == "KIT":
+        return kit()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
+
 def corners():
     return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
 def header_text(corner):
-    combined = KIT / "libs.tech" / "combined"
+    combined = kit() / "libs.tech" / "combined"
     process = corner["process"]
     res = corner.get("res", "nom")
     cap = corner.get("cap", "nom")
@@ -88,7 +105,7 @@ def netlist_text():
         if drawn is not None and not drawn.is_file():
             raise SystemExit(f"esparl.dev: {drawn} is missing; run make merge first")
         lines.append(f".include {drawn or path}")
-    lines.append(f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    lines.append(f".include {kit()}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     return "\n".join(lines) + "\n"
 
 

@@ -10,21 +10,35 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
-
-LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYERS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 WIDTH = 900
+
+
+def layer_properties():
+    """KLayout's layer colours of the kit under $PDK_ROOT, which alone says where the kit is."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SystemExit("plot_layout: PDK_ROOT is not set; it must name the folder that holds sky130A")
+    path = Path(root) / LAYERS
+    if not path.is_file():
+        raise SystemExit(f"plot_layout: missing {path}")
+    return path
 
 
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: plot_layout.py IN.gds OUT.png")
     gds, png = Path(argv[1]), Path(argv[2])
-    if not gds.is_file() or not LAYERS.is_file():
-        raise SystemExit(f"plot_layout: missing {gds if not gds.is_file() else LAYERS}")
+    if not gds.is_file():
+        raise SystemExit(f"plot_layout: missing {gds}")
+    layers = layer_properties()
+
+    # klayout is imported here, so the checks above run without it
+    import klayout.lay as lay
+
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(LAYERS))
+    view.load_layer_props(str(layers))
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")

@@ -1,3 +1,5 @@
+import pytest
+
 from esparl import dev
 
 
@@ -15,3 +17,31 @@ def test_dev_runs_use_the_netlist_that_signoff_simulates():
     assert dev.DRAWN == {"vco": dev.ROOT / "build" / "merged" / "vco.spice"}
     makefile = (dev.ROOT / "Makefile").read_text()
     assert "-m esparl.merge build/extracted/vco.spice build/merged/vco.spice" in makefile
+
+
+def test_without_pdk_root_the_dev_copy_stops_plainly(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        dev.header_text(dev.corners()["tt"])
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        dev.KIT
+
+
+def test_an_empty_pdk_root_is_no_kit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "")
+    with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+        dev.kit()
+
+
+def test_a_pdk_root_without_the_kit_stops(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(SystemExit, match="sky130A is missing"):
+        dev.header_text(dev.corners()["ss"])
+
+
+def test_the_header_takes_the_kit_from_pdk_root(monkeypatch, tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = dev.header_text(dev.corners()["ss"])
+    assert f".include {tmp_path}/sky130A/libs.tech/combined/corners/ss.spice" in text
+    assert dev.KIT == tmp_path / "sky130A"
