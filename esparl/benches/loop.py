@@ -667,20 +667,53 @@ def read_start(name, item, plan_item):
           f"RMS {fit['rms'] * 1e12:.2f} ps)")
 
 
+def check_rules(counts, errors, begin, end):
+    """The transistor check's count and sign over its last ten reference cycles. Every count
+    must be RATIO, and with REF late at every edge VC1 must end below its level at LOOP_EN
+    (`begin`, `end`)."""
+    try:
+        counts = np.asarray(counts, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+        begin, end = float(begin), float(end)
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"the transistor check's counts or errors are not numbers: {error}") from None
+    if errors.size < TAIL_CYCLES:
+        raise SimulationError(f"the transistor check holds {errors.size} errors, fewer than {TAIL_CYCLES}")
+    if not (np.all(np.isfinite(counts)) and np.all(np.isfinite(errors)) and np.isfinite(begin) and np.isfinite(end)):
+        raise SimulationError("the transistor check's counts, errors or VC1 are not finite")
+    counts = counts[-TAIL_CYCLES:]
+    right_sign = bool(end < begin and np.all(errors[-TAIL_CYCLES:] > 0))
+    count_ok = bool(counts.size == TAIL_CYCLES and np.all(counts == RATIO))
+    return {"check_count_ok": int(count_ok), "check_sign_ok": int(right_sign)}
+
+
+def phase_error_ps(statics, sigma_ps):
+    """The static phase error row (ps): the largest settled static error of the starts (s)
+    in magnitude, plus 3 sigma of the detector's lock-point offset (ps)."""
+    try:
+        values = np.asarray(statics, dtype=float)
+        sigma = float(sigma_ps)
+    except (TypeError, ValueError) as error:
+        raise SimulationError(f"the static errors or the offset sigma are not numbers: {error}") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise SimulationError(f"no finite static errors to read the phase error from: {statics!r}")
+    if not (np.isfinite(sigma) and sigma >= 0):
+        raise SimulationError(f"the detector's offset sigma is {sigma_ps!r} ps")
+    return max(abs(value) for value in statics) * 1e12 + 3 * sigma_ps
+
+
 def check_figures(check):
     counts = check.counts[-TAIL_CYCLES:]
     vc1 = check.waves["v(xpll.vc1)"]
     begin = np.interp(check.enable, check.time, vc1)
     end = vc1[-1]
-    right_sign = bool(end < begin and np.all(check.errors[-TAIL_CYCLES:] > 0))
-    count_ok = bool(counts.size == TAIL_CYCLES and np.all(counts == RATIO))
+    rules = check_rules(check.counts, check.errors, begin, end)
     print(f"note: transistor check: prerun {check.tuning[0] / 1e9:.5f} GHz, Kvco {check.kvco / 1e6:.1f} MHz/V, "
           f"tuned {check.tuning[1] / 1e9:.5f} GHz "
           f"at VCTRL {check.vctrl:.4f} V, REF {check.errors[0] * 1e9:+.2f} ns late at the first edge, "
           f"counts {counts.astype(int).tolist()}, VC1 moved {1e3 * (end - begin):.3f} mV")
     first, last = check.ref_edges[-(TAIL_CYCLES + 1)], check.ref_edges[-1]
-    figures = {"check_count_ok": int(count_ok), "check_sign_ok": int(right_sign),
-               "power_mw": check.power(first, last) * 1e3}
+    figures = {**rules, "power_mw": check.power(first, last) * 1e3}
     for block, power in sorted(block_power(check, first, last).items()):
         figures[f"power_{block}_mw"] = power
     return figures
@@ -766,7 +799,7 @@ def run(bench, mode=None):
     sigma = mismatch["pd_offset_sigma_ps"]
     figures["pd_offset_sigma_ps"] = sigma
     figures["pd_mismatch_count"] = mismatch["pd_mismatch_count"]
-    figures["phase_error_ps"] = max(abs(value) for value in statics) * 1e12 + 3 * sigma
+    figures["phase_error_ps"] = phase_error_ps(statics, sigma)
 
     main = runs[MODEL_START]
     compared = model.simulate(setup["vctrl"], float(main.errors[0]) - main.fit["static"], main.errors.size + 2)
