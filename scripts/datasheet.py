@@ -6,12 +6,14 @@ RUN, where given, names the run that the values come from (for example "the clea
 .ci/run of commit 0d93bb8"); the page says it under its first paragraph.
 
 Beside the models run's values it reads the same run's tuning logs (the oscillator's own
-power), loop logs (power by block), flow log (the logic's area and power) and the analog run
-of signoff/vco.toml in build/signoff/vco (area, wiring, its row).
+power), loop logs (power by block, and the power of FoMj), noise logs (the jitter of FoMj),
+flow log (the logic's area and power) and the analog run of signoff/vco.toml in
+build/signoff/vco (area, wiring, its row).
 """
 
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -30,6 +32,25 @@ SOURCES = {"model": "model fitted to the blocks ({netlist})", "logic": "RTL in I
            "loop": "{netlist}, split run", "noise": "estimate: model fitted to the blocks with their simulated noise ({netlist})",
            "duty": "{netlist}, mismatch seeds",
            "flow": "routed logic, OpenROAD on sky130hd; the slow and the fast Liberty, both in the tt column"}
+# The loop bench's settling runs put a behavioural oscillator and dividers in place of the
+# transistor ones, so their figures are labelled apart from the transistor check's.
+BEHAVIOURAL = "(oscillator and dividers behavioural, other blocks schematic)"
+FIGURE_SOURCES = {
+    "loop.locked": f"settling runs {BEHAVIOURAL} and the transistor check ({{netlist}})",
+    "loop.phase_error_ps": f"settling runs {BEHAVIOURAL} and pd mismatch seeds (schematic)",
+    "loop.fd_charge_fc": f"settling runs {BEHAVIOURAL}",
+    "loop.model_error_pct": f"settling run from REF 2 ns late {BEHAVIOURAL} against the model",
+    "loop.power_mw": "transistor check ({netlist})",
+    "loop.kvco_error_pct": "transistor check ({netlist}) against the settling runs' tuning table",
+}
+
+LOOP_NOTE = ("The loop bench closes the loop in two ways. Its three settling runs put a phase-domain "
+             "model in place of the oscillator and the dividers, on the tuning curve that the oscillator "
+             "bench measures at that corner on the extracted oscillator, with every other block on "
+             "transistors (schematic). The static error, the FD charge and the model agreement come from "
+             "these runs, so they are not transistor figures of the oscillator or the dividers. The "
+             "transistor check runs ten reference cycles on transistors alone, started in lock, and gives "
+             "the count and sign of the lock rows, the power and the oscillator gain.")
 
 
 def bound(row):
@@ -72,6 +93,53 @@ def printed_all(log, pattern):
         if match:
             found[match.group(1)] = float(value)
     return found
+
+
+def fom_jitter_db(jitter_ps, power_mw):
+    """FoMj (dB): 10 log10 of the jitter in seconds, squared, times the power in mW."""
+    try:
+        jitter, power = float(jitter_ps), float(power_mw)
+    except (TypeError, ValueError):
+        raise SystemExit(f"FoMj: {jitter_ps!r} ps and {power_mw!r} mW are not numbers") from None
+    if not (math.isfinite(jitter) and math.isfinite(power) and jitter > 0 and power > 0):
+        raise SystemExit(f"FoMj needs a positive jitter and power, not {jitter} ps and {power} mW")
+    return 10 * math.log10((jitter * 1e-12) ** 2 * power)
+
+
+def fom_figures(spec):
+    """Jitter (noise bench), power (the loop bench's transistor check) and FoMj at each corner
+    that ran the noise bench."""
+    figures = {}
+    for corner in CORNERS:
+        noise = spec / "noise" / corner / "command.log"
+        if not noise.is_file():
+            continue
+        jitter = printed(noise, "jitter_ps")
+        power = printed(spec / "loop" / corner / "command.log", "power_mw")
+        figures[corner] = (jitter, power, fom_jitter_db(jitter, power))
+    if not figures:
+        raise SystemExit(f"{spec / 'noise'}: the run has no noise bench at any corner")
+    return figures
+
+
+def fom_row(figures):
+    cells = [f"{figures[c][2]:.1f}" if c in figures else "-" for c in CORNERS]
+    return ("| FoMj (reported) | | dB | " + " | ".join(cells)
+            + " | jitter_ps of the noise bench and power_mw of the loop bench's transistor check, each at that corner |")
+
+
+def fom_lines(figures):
+    missing = [c for c in CORNERS if c not in figures]
+    lines = ["", "FoMj is 10 log10 of the jitter in seconds, squared, times the power in mW. The jitter "
+             "is the noise bench's estimate at 1.0 GHz and the power is the loop bench's transistor check "
+             "locked at 1.0 GHz at the same corner, VDDA and VDDD of every block with the IREF input "
+             "and the logic left out (see Power by block). No row of the specification binds it. "
+             + "It reads " + ", ".join(f"{f:.1f} dB at {c} ({j:.4g} ps, {p:.3g} mW)" for c, (j, p, f) in figures.items())
+             + "."]
+    if missing:
+        lines += ["", f"The run has no noise bench at {' and '.join(missing)}, so neither the jitter nor "
+                  "FoMj is given there; `make noise` gives the estimate at every corner (`doc/noise.md`)."]
+    return lines
 
 
 def power_lines(spec):
@@ -167,7 +235,8 @@ def main(values_path, out_path, run=None):
         "measure there, which signoff/pending explains. The last column says whether the "
         "figures come from the model, the RTL, the schematic or the extracted layout; "
         + (f"{', '.join(drawn)} is drawn and every analog figure uses its extraction, with the "
-           "other blocks' schematics." if drawn else "no block is drawn."),
+           "other blocks' schematics, except where the loop's settling runs stand in a behavioural "
+           "oscillator." if drawn else "no block is drawn."),
         "",
     ]
     if run:
@@ -176,18 +245,24 @@ def main(values_path, out_path, run=None):
         "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Source |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
     ]
-    for row in limits["spec"]:
+    spec = Path(values_path).resolve().parent
+    fom = fom_figures(spec)
+    rows = limits["spec"]
+    for index, row in enumerate(rows):
         name = row["name"]
         stretch = " (stretch)" if row.get("stretch") else ""
         cells = [cell(table[name].get(corner, [])) for corner in CORNERS]
         netlist = ", ".join(sorted(netlists[name]))
         if netlist == "schematic" and drawn:
             netlist = f"schematic, {', '.join(drawn)} extracted"
-        source = SOURCES.get(row["figure"].split(".")[0], "{netlist}").format(netlist=netlist) if netlist else "-"
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(row["figure"].split(".")[0], "{netlist}"))
+        source = source.format(netlist=netlist) if netlist else "-"
         lines.append(f"| {name}{stretch} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} |")
-    lines += ["", "The jitter rows bind at ss, so the sign-off runs the noise bench there alone; `make noise` "
-              "gives the estimate at tt and ff as well (`doc/noise.md`)."]
+        following = rows[index + 1]["figure"] if index + 1 < len(rows) else None
+        if row["figure"] == "noise.jitter_ps" and following != "noise.jitter_ps":
+            lines.append(fom_row(fom))
+    lines += ["", LOOP_NOTE] + fom_lines(fom)
     lines += oscillator_lines(values_path)
     Path(out_path).write_text("\n".join(lines) + "\n")
 

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -10,20 +11,28 @@ datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
 
 
-def fake_run(tmp_path, with_vco=True, with_power=True):
+CASE = ROOT / "tests" / "cases" / "datasheet_run" / "signoff" / "esparl" / "spec" / "values.csv"
+LOOP_POWER = {"tt": 2.05, "ss": 1.6, "ff": 2.5}
+
+
+def fake_run(tmp_path, with_vco=True, with_power=True, jitter=None):
     spec = tmp_path / "signoff" / "esparl" / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n"
                                      "range_high,tt,1.5,GHz,schematic\n"
-                                     "range_high,ss,1.2,GHz,schematic\n")
+                                     "range_high,ss,1.2,GHz,schematic\n"
+                                     "fd_charge,ss,0.0004,fC,schematic\n")
+    for corner, value in ({"ss": "13.8"} if jitter is None else jitter).items():
+        (spec / "noise" / corner).mkdir(parents=True)
+        (spec / "noise" / corner / "command.log").write_text(f"jitter_ps = {value}\n")
     for corner, power in (("tt", 0.51), ("ss", 0.42), ("ff", 0.66)):
         (spec / "tuning" / corner).mkdir(parents=True)
         (spec / "tuning" / corner / "command.log").write_text(
             f"range_high_ghz = 1.5\nvco_power_mw = {power}\nvco_power_ghz = 1.01\n")
-    for corner in ("tt", "ss", "ff"):
+    for corner, power in LOOP_POWER.items():
         (spec / "loop" / corner).mkdir(parents=True)
         (spec / "loop" / corner / "command.log").write_text(
-            "power_mw = 2.05\npower_vco_mw = 1.3\npower_pd_mw = 0.75\n" if with_power else "power_mw = 2.05\n")
+            f"power_mw = {power}\npower_vco_mw = 1.3\npower_pd_mw = 0.75\n" if with_power else f"power_mw = {power}\n")
     (spec / "flow" / "tt").mkdir(parents=True)
     (spec / "flow" / "tt" / "command.log").write_text("logic_area_um2 = 2400\nlogic_power_mw = 0.31\n")
     if with_vco:
@@ -54,7 +63,7 @@ def test_the_datasheet_gives_power_by_block_and_area(tmp_path):
     out = tmp_path / "datasheet.md"
     datasheet.main(fake_run(tmp_path), out)
     text = out.read_text()
-    assert "| vco | 1.3 | 1.3 | 1.3 |" in text and "| all blocks | 2.05 | 2.05 | 2.05 |" in text
+    assert "| vco | 1.3 | 1.3 | 1.3 |" in text and "| all blocks | 2.05 | 1.6 | 2.5 |" in text
     assert "0.31 mW" in text
     assert "| vco | 5502 | drawn |" in text and "| esparl_ctrl | 2400 | flow, cell area |" in text
     assert "| loop_filter |" in text
@@ -63,3 +72,101 @@ def test_the_datasheet_gives_power_by_block_and_area(tmp_path):
 def test_without_power_by_block_the_datasheet_stops(tmp_path):
     with pytest.raises(SystemExit, match="no power by block"):
         datasheet.main(fake_run(tmp_path, with_power=False), tmp_path / "datasheet.md")
+
+
+# FoMj
+
+@pytest.mark.parametrize("jitter_ps, power_mw, fom", [
+    (1.0, 1.0, -240.0),
+    (10.0, 1.0, -220.0),
+    (1.0, 10.0, -230.0),
+    (13.8, 1.62, -215.1073),
+    (1.62, 13.8, -224.4109),
+])
+def test_fom_jitter_has_its_known_answers(jitter_ps, power_mw, fom):
+    assert datasheet.fom_jitter_db(jitter_ps, power_mw) == pytest.approx(fom, abs=1e-4)
+
+
+def test_fom_jitter_goes_as_the_square_of_the_jitter_and_as_the_power():
+    base = datasheet.fom_jitter_db(12.0, 2.0)
+    assert datasheet.fom_jitter_db(24.0, 2.0) - base == pytest.approx(20 * math.log10(2))
+    assert datasheet.fom_jitter_db(12.0, 4.0) - base == pytest.approx(10 * math.log10(2))
+
+
+@pytest.mark.parametrize("jitter_ps, power_mw", [
+    (0.0, 2.0), (-13.8, 2.0), (13.8, 0.0), (13.8, -2.0), (float("nan"), 2.0), (13.8, float("inf")),
+    ("13.8 ps", 2.0), (None, 2.0),
+])
+def test_fom_jitter_refuses_garbled_input(jitter_ps, power_mw):
+    with pytest.raises(SystemExit):
+        datasheet.fom_jitter_db(jitter_ps, power_mw)
+
+
+def test_fomj_sits_beside_the_jitter_where_the_noise_bench_ran(tmp_path):
+    out = tmp_path / "datasheet.md"
+    datasheet.main(fake_run(tmp_path), out)
+    lines = out.read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("| FoMj (reported) |"))
+    assert lines[row - 1].startswith("| jitter_stretch (stretch) |")
+    fom = 10 * math.log10((13.8e-12) ** 2 * 1.6)
+    assert lines[row].startswith(f"| FoMj (reported) | | dB | - | {fom:.1f} | - |")
+    assert "no noise bench at tt and ff" in out.read_text()
+
+
+def test_fomj_takes_each_corner_own_power(tmp_path):
+    out = tmp_path / "datasheet.md"
+    jitter = {"tt": "14.2", "ss": "13.8", "ff": "18.0"}
+    datasheet.main(fake_run(tmp_path, jitter=jitter), out)
+    text = out.read_text()
+    cells = " | ".join(f"{10 * math.log10((float(jitter[c]) * 1e-12) ** 2 * LOOP_POWER[c]):.1f}"
+                       for c in ("tt", "ss", "ff"))
+    assert f"| FoMj (reported) | | dB | {cells} |" in text
+    assert "no noise bench" not in text
+
+
+def test_without_a_noise_bench_the_datasheet_stops(tmp_path):
+    values = fake_run(tmp_path, jitter={})
+    with pytest.raises(SystemExit, match="no noise bench"):
+        datasheet.main(values, tmp_path / "datasheet.md")
+
+
+def test_a_noise_log_without_jitter_stops_the_datasheet(tmp_path):
+    values = fake_run(tmp_path)
+    (values.parent / "noise" / "ss" / "command.log").write_text("jitter_oscillator_ps = 11.0\n")
+    with pytest.raises(SystemExit, match="no figure jitter_ps"):
+        datasheet.main(values, tmp_path / "datasheet.md")
+
+
+def test_a_garbled_jitter_stops_the_datasheet(tmp_path):
+    values = fake_run(tmp_path, jitter={"ss": "-13.8"})
+    with pytest.raises(SystemExit, match="positive jitter"):
+        datasheet.main(values, tmp_path / "datasheet.md")
+
+
+# sources of the loop rows
+
+def test_the_settling_figures_are_not_labelled_as_transistor_figures(tmp_path):
+    out = tmp_path / "datasheet.md"
+    datasheet.main(CASE, out)
+    rows = {line.split(" | ")[0].strip("| "): line for line in out.read_text().splitlines()
+            if line.startswith("| ")}
+    behavioural = "(oscillator and dividers behavioural, other blocks schematic)"
+    for name in ("static_phase_error", "fd_charge", "model_agreement", "lock_corners"):
+        assert f"settling run" in rows[name] and behavioural in rows[name], rows[name]
+        assert "split run" not in rows[name]
+    assert rows["fd_charge"].endswith(f"| settling runs {behavioural} |")
+    assert rows["power"].endswith("| transistor check (schematic, vco extracted) |")
+    assert rows["range_high"].endswith("| schematic, vco extracted |")
+
+
+def test_the_small_report_gives_the_datasheet(tmp_path):
+    # a hand-made report in tests/cases, laid out as signoff writes build/signoff
+    out = tmp_path / "datasheet.md"
+    datasheet.main(CASE, out, "a small report made for the tests")
+    text = out.read_text()
+    assert "The run is a small report made for the tests." in text
+    assert "| static_phase_error | <= 300 | ps | - | 144.3 | - |" in text
+    assert "| FoMj (reported) | | dB | - | -215.1 | - |" in text
+    assert "It reads -215.1 dB at ss (13.8 ps, 1.62 mW)." in text
+    assert "| all blocks | 2.09 | 1.62 | 2.56 |" in text
+    assert "5557 um2" in text and "1.175 GHz at ss" in text
