@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work against the specification alone, by working
 concrete cases through it (R1 to R10). A second reading of the plan and the specification
 added cases C1 to C3, and a review of the first transistor loop after it landed added
-D1 to D10. A review of the calibrated loop with the drawn oscillator added E1 to E6, and
-a reading of the repair's plan added A1 to A5, of which A5 has its own row and the others are
-folded into the rows they amend. Each row gives the failing case, how bad it is, what was changed,
+D1 to D10. A review of the calibrated loop with the drawn oscillator added E1 to E6 and the
+lesser findings L1 to L4, and a reading of the repair's plan added A1 to A5, of which A5 has its
+own row and the others are folded into the rows they amend. T1 is the sign-off's time. Each row gives the failing case, how bad it is, what was changed,
 and the run or test that now covers it. Rows marked *open* have no covering
 run yet and stand in ``signoff/pending``.
 
@@ -28,9 +28,10 @@ run yet and stand in ``signoff/pending``.
        the layout step re-centres the bands after extraction.
      - ``tuning``: ``range_high_ghz`` over the VSET span at every corner, on the extracted
        oscillator; ``blocks``: ``div2_fmax_ghz``; ``signoff/vco.toml``: ``range_high`` on
-       the oscillator alone, extracted (1.176 GHz at ss). The drawn ring runs at 0.46 to 0.54
-       of its bare schematic in band 0 (``doc/vco-ratios.md``), and was re-centred over five
-       drawings (``doc/vco-extraction.md``).
+       the oscillator alone, extracted (1.175 GHz at ss in the clean-clone run of 1088f2f).
+       The drawn ring runs at 0.50 to 0.57 of its bare schematic in band 0 at the VSET low and
+       high levels (``doc/vco-ratios.md``, made at 11dd1b6 on the same drawing), and was
+       re-centred over five drawings (``doc/vco-extraction.md``).
    * - R2
      - A control window defined by 5% current droop let UP sit 5% below DN at the window's
        edge, worth 250 ps of static phase error at ss in band 0.
@@ -58,8 +59,12 @@ run yet and stand in ``signoff/pending``.
      - serious
      - Degenerated control device (Kvco within +/-15% over the window), bracketing band
        and a chord on the target's side.
-     - ``tuning``: ``vco_kvco_spread_pct`` over the VSET span, 4.5 to 5.5% at the corners
-       and 12.2% at ss and -40 C (15.2% on a five-level run, *open*). ``logic``: the
+     - ``tuning``: ``vco_kvco_spread_pct`` over the VSET span on the extracted oscillator,
+       4.57, 12.28 and 2.80% at tt, ss and ff (``signoff sim signoff/esparl.toml tuning`` on
+       a copy of 1088f2f), and 11.5% at ss and -40 C and 12.6% at ss with low R and C among
+       the crossings (``doc/crossings.md``). The five-level run that read 15.2% at ss and
+       -40 C was made on the schematic and has not been repeated on the drawn oscillator
+       (*open*). ``logic``: the
        ``lock_n12``, ``lock_n16`` and ``lock_n20`` cases check that the band brackets the
        target; ``cal_fail_gap`` and ``cal_fail_edge`` check cal_fail and the nearest band.
    * - R6
@@ -186,9 +191,9 @@ run yet and stand in ``signoff/pending``.
      - serious
      - The loop bench adds 3 sigma of the detector's lock-point offset from a fixed-seed
        loop over the pd bench with its bias DAC, and every kit device with ``m`` carries
-       ``mult``. Over 8 seeds sigma is 41.0, 35.0 and 47.5 ps at tt, ss and ff in the
-       whole signoff run, against the plan's 40 ps (*open*), and the row reads 241 ps at
-       ss.
+       ``mult``. Over 8 seeds sigma is 40.4, 35.3 and 47.7 ps at tt, ss and ff in the
+       clean-clone run of 1088f2f, against the plan's 40 ps (*open*), and the row reads
+       144.3 ps at ss.
      - ``loop``: ``phase_error_ps``, ``pd_offset_sigma_ps``, ``pd_mismatch_count``;
        ``tests/test_block_pd_mismatch.py`` (the draws change with the seed).
    * - D6
@@ -256,10 +261,11 @@ run yet and stand in ``signoff/pending``.
        not taken, because the open switches' junctions pull band 0 at ss under 1.1 GHz. The
        tuning bench prints ``band_step_pct`` for each pair of adjacent bands and refuses a
        reversed pair in the overlap figure.
-     - ``tuning``: ``band_step_pct`` (least 3.66, 4.00 and 3.30% at tt, ss and ff, 3.15% over
-       the crossings), ``band_overlap_pct`` and ``range_high_ghz`` (band 0 at ss 1.168 GHz,
-       1.127 GHz at ss and -40 C) on the extracted oscillator; ``tests/test_tuning.py``; the
-       crossings, ss, 125 C and 1.89 V among them, in ``doc/crossings.md``.
+     - ``tuning``: ``band_step_pct`` (least 3.66, 3.99 and 3.28% at tt, ss and ff in the
+       clean-clone run of 1088f2f, 3.15% over the crossings), ``overlap_pct`` and
+       ``range_high_ghz`` (band 0 at ss 1.169 GHz in that run, 1.127 GHz at ss and -40 C) on
+       the extracted oscillator; ``tests/test_tuning.py``; the crossings, ss, 125 C and
+       1.89 V among them, in ``doc/crossings.md``.
    * - E2
      - With the drawn ring driving out_buffer and div2, CLKOUT read 46.3, 46.8 and 46.3% at
        tt, ss and ff. The squaring inverter switched on R1's slow starved edge at a threshold
@@ -395,7 +401,7 @@ run yet and stand in ``signoff/pending``.
      - minor
      - Every case fails when the harness has counted an unknown output.
      - ``logic``: every case; ``tests/test_logic_bench.py``.
-   * - C1
+   * - T1
      - The sign-off had no room for the noise, duty and flow benches and the two circuit
        faults: 171.6 CPU-minutes on this machine, the loop bench 130 of them.
      - serious
