@@ -92,12 +92,12 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 Yosys synthesis with no latch, an Icarus build), the oscillator's GDS (`make layout`) and its
 merged netlist (`make merge`), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The project needs the `signoff` command, which
 judges every row of the specification on the project's own benches. Its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. A run that fails ends `SIGNOFF OPEN` instead,
-which is not a sign-off either, only when every failure lies under a row of `signoff/pending`
-whose key names the configuration (`NAME:CHECK` or `NAME:CHECK:ITEM`, as `signoff help` gives
-it, for example `esparl:spec:lock_corners`). The rows in `signoff/pending` today carry keys of
-the project's own (`vco_bias_noise`, `ci_minutes` and the like), which signoff prints but never
-matches with a failure, so they never change the verdict.
+verdict, and only `SIGNOFF PASS` is signed off. A run with failures ends `SIGNOFF OPEN` (still
+no sign-off) in place of `SIGNOFF FAIL` only when every failure lies under a row of
+`signoff/pending` whose key names the configuration, `NAME:CHECK` or `NAME:CHECK:ITEM` as
+`signoff help` gives it (for example `esparl:spec:lock_corners`). The rows in `signoff/pending`
+today all carry keys of the project's own (`vco_bias_noise`, `ci_minutes` and the like).
+signoff prints them but never matches them with a failure, so they never change the verdict.
 
 Other targets: `make layout` draws the oscillator into `build/layout/vco.gds`, `make extract`
 writes Magic's extraction of it, `make merge` writes the merged netlist that the models
