@@ -96,8 +96,8 @@ verdict, and only `SIGNOFF PASS` is signed off. A run with failures ends `SIGNOF
 no sign-off) in place of `SIGNOFF FAIL` only when every failure lies under a row of
 `signoff/pending` whose key names the configuration, `NAME:CHECK` or `NAME:CHECK:ITEM` as
 `signoff help` gives it (for example `esparl:spec:lock_corners`). The rows in `signoff/pending`
-today all carry keys of the project's own (`vco_bias_noise`, `ci_minutes` and the like).
-signoff prints them but never matches them with a failure, so they never change the verdict.
+today all carry keys of the project's own (`vco_bias_noise`, `ci_minutes` and the like), which
+signoff never matches with a failure, so they never change the verdict.
 
 Other targets: `make layout` draws the oscillator into `build/layout/vco.gds`, `make extract`
 writes Magic's extraction of it, `make merge` writes the merged netlist that the models
