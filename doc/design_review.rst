@@ -78,10 +78,14 @@ run yet and stand in ``signoff/pending``.
      - A fixed FD current against a trimmed Icp let the frequency loop's margin fall to
        32.8 degrees at ff.
      - moderate
-     - The FD current is mirrored from the trimmed DAC at twice Icp.
+     - The FD current is mirrored from the trimmed DAC at twice Icp. The trim aims at
+       2.1 MHz (TRIM_K 242), which takes ff from ICP 3 to ICP 4 and its frequency loop's
+       margin from 36.7 to 38.3 degrees up to the plan's 39.
      - ``blocks``: ``bias_fd_ratio``; ``model``: ``fll_pm_deg`` with the FD current
-       fitted from the bias and fd benches, 36.7 to 47.0 degrees over the corners, under
-       the plan's 39 degrees at ff (*open*, above the 35 degrees of the architecture).
+       fitted from the bias and fd benches, met over N = 12, 16 and 20 and eight start
+       phases: 44.67 to 44.98 degrees at tt, 46.41 to 46.74 at ss and 39.38 to 39.75 at ff
+       (``signoff sim signoff/esparl.toml model`` at each corner on a copy of 1088f2f,
+       fitted model, schematic blocks and the extracted oscillator).
    * - R8
      - After a ratio change with the output 20% fast, PHOK misses came in runs of 2 or 3,
        so LOCK never dropped and acquire had no timeout.
