@@ -79,8 +79,8 @@ run yet and stand in ``signoff/pending``.
        32.8 degrees at ff.
      - moderate
      - The FD current is mirrored from the trimmed DAC at twice Icp. The trim aims at
-       2.1 MHz (TRIM_K 242), which takes ff from ICP 3 to ICP 4 and its frequency loop's
-       margin from 36.7 to 38.3 degrees up to the plan's 39.
+       2.1 MHz (TRIM_K 242), which takes ff from ICP 3 to ICP 4 and lifts its frequency
+       loop's margin from 36.7 to 38.3 degrees to above the plan's 39.
      - ``blocks``: ``bias_fd_ratio``; ``model``: ``fll_pm_deg`` with the FD current
        fitted from the bias and fd benches, met over N = 12, 16 and 20 and eight start
        phases: 44.67 to 44.98 degrees at tt, 46.41 to 46.74 at ss and 39.38 to 39.75 at ff
