@@ -6,9 +6,9 @@ concrete cases through it (R1 to R10). A second reading of the plan and the spec
 added cases C1 to C3, and a review of the first transistor loop after it landed added
 D1 to D10. A review of the calibrated loop with the drawn oscillator added E1 to E6 and the
 lesser findings L1 to L4, and a reading of the repair's plan added A1 to A5, of which A5 has its
-own row and the others are folded into the rows they amend. T1 is the sign-off's time. Each row gives the failing case, how bad it is, what was changed,
-and the run or test that now covers it. Rows marked *open* have no covering
-run yet and stand in ``signoff/pending``.
+own row and the others are folded into the rows they amend. T1 is the sign-off's time. Each
+row gives the failing case, how bad it is, what was changed, and the run or test that now
+covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
