@@ -92,7 +92,9 @@ def estimate(areas, ratio):
 
 def blocks_estimate(drawn_um2, drawn="vco", blocks=None):
     """Estimated area (um2) of each block but the drawn one, scaled as the drawn one is."""
-    lef = Path(os.environ.get("PDK_ROOT", "")) / STANDARD_CELLS
+    if not os.environ.get("PDK_ROOT"):
+        raise MeasureError("PDK_ROOT is unset: it names the folder that holds the kit")
+    lef = Path(os.environ["PDK_ROOT"]) / STANDARD_CELLS
     if not lef.is_file():
         raise MeasureError(f"{lef} is missing")
     cells = cell_sizes(lef.read_text())

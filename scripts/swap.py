@@ -20,7 +20,7 @@ from esparl.model import behavioural_vcodiv  # noqa: E402
 from esparl.spice import Bench, Corner, SimulationError  # noqa: E402
 
 ORDER = ["bias", "loop_filter", "ref_buffer", "pd", "fd"]
-KIT_CELLS = dev.KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+KIT_CELLS = dev.kit() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 
 def netlist(folder, transistor):

@@ -10,6 +10,6 @@ The trim lands on ICP code 3 at every N at ff (Icp = 8.8 uA with IREF at 22 uA),
 
 ## Status
 
-Not mended. The frequency loop acts only while PHOK is low, and the lock time in the same run stays at most 14.4 us. The specification binds the phase loop's margin, not this one, which stays above the 35 degrees that the architecture asks for. A finer ICP step at the low codes would raise it.
+Mended by the wider trim. With the trim aimed at 2.1 MHz (TRIM_K 242, `loop-bandwidth-for-jitter.md`) the trim lands on ICP 4 at ff, and the model bench at commit 853111a reads 39.4 to 39.8 degrees there, with the phase loop at 1.67 to 1.73 MHz and 61.5 to 61.7 degrees. The same bench on a copy of 1088f2f read 39.38 to 39.75 degrees at ff.
 
-With the trim aimed at 2.1 MHz (TRIM_K 242, `loop-bandwidth-for-jitter.md`) the trim lands on ICP 4 at ff and the model bench at commit 853111a reads 39.4 to 39.8 degrees there, with the phase loop at 1.67 to 1.73 MHz and 61.5 to 61.7 degrees.
+Before that, the frequency loop acted only while PHOK was low, the lock time in the same run stayed at most 14.4 us, and the margin stayed above the 35 degrees that the architecture asks for. A finer ICP step at the low codes would raise it further.
