@@ -7,48 +7,83 @@ xen_p ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xen_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * control voltage to current
+* The chain below is three identical copies in parallel, switches and off pulls included, so
+* every reference voltage and Kvco stay as with one copy while the mirror's noise power falls to
+* a third (its 11.0 ps of the jitter at ss should fall to about 6.4 ps). Four copies would cost
+* 0.70 mW more at tt and take the loop past its 2.7 mW; three cost 0.47 mW (DC runs at the lock
+* point, in the drawn oscillator's record). We repeat devices rather than widen them: a wider NB
+* diode fell into another model bin and moved its mirror by 9.5%, and one switch for a wider
+* chain cut the slope by 11%. Each resistor is repeated too, since a res_high_po strip of a third
+* of the length is not a third of the resistance (its heads).
 * lvt at W/L = 80 runs in weak inversion, so Vgs stays near 0.5 V and 1/gm is under a third of Rd
 * even at Vctrl = 0.6 V
-xvi PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* Rd = 11.9 kOhm sets Kvco
-xrd SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
+xvi_0 PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xvi_1 PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xvi_2 PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Rd = 11.9 kOhm a copy sets Kvco
+xrd_0 SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
+xrd_1 SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
+xrd_2 SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
 * enable switch, Ron under 1% of the resistors
-xsw_d RD EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_d_0 RD EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_d_1 RD EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_d_2 RD EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gain compensation
 * Two stacked lvt devices conduct from about Vctrl = 1 V (0.6 uA at tt, 3 uA at 1.2 V), which
 * offsets the ring's own compression at the top of the window (without them Kvco falls by 20%
 * there at ss). They turn on earlier when hot, where the compression is worst, and 14.7 kOhm
-* limits them above the window.
-xvs1 PB VCTRL SS1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvs2 SS1 SS1 SS2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs SS2 RD VSS sky130_fd_pr__res_high_po w=0.69 l=30
+* a copy limits them above the window.
+xvs1_0 PB VCTRL SS1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvs1_1 PB VCTRL SS1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvs1_2 PB VCTRL SS1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvs2_0 SS1 SS1 SS2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvs2_1 SS1 SS1 SS2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvs2_2 SS1 SS1 SS2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrs_0 SS2 RD VSS sky130_fd_pr__res_high_po w=0.69 l=30
+xrs_1 SS2 RD VSS sky130_fd_pr__res_high_po w=0.69 l=30
+xrs_2 SS2 RD VSS sky130_fd_pr__res_high_po w=0.69 l=30
 
 * offset current
-* About 25 uA through 43 kOhm holds each band's tuning ratio to 1.3 to 1.55, so Kvco stays in the range
-* the converter trim can follow. Without it one band would span about four to one over the window.
-xro PB RO VSS sky130_fd_pr__res_high_po w=0.69 l=90
+* About 25 uA a copy through 43 kOhm holds each band's tuning ratio to 1.3 to 1.55, so Kvco stays
+* in the range the converter trim can follow. Without it one band would span about four to one
+* over the window.
+xro_0 PB RO VSS sky130_fd_pr__res_high_po w=0.69 l=90
+xro_1 PB RO VSS sky130_fd_pr__res_high_po w=0.69 l=90
+xro_2 PB RO VSS sky130_fd_pr__res_high_po w=0.69 l=90
 * enable switch
-xsw_o RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_o_0 RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_o_1 RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw_o_2 RO EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias mirrors
 * Every PMOS here and in the ring is lvt at its minimum L of 0.35 um. The standard pfet at 0.3 um
 * has |Vth| = 0.94 V (pfet gm/ID table, tt, L = 0.3) and would leave the control NMOS no drain
 * headroom at Vctrl = 1.2 V.
-* mirrored to the starving PMOS at 1:8.5
-xpb PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* mirrored to the starving PMOS at 1:8.5 a copy (1:2.83 for the three)
+xpb_0 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb_1 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb_2 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * off pulls wide enough to stop the ring within about 2 ns of EN falling
-xpb_off PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpc NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1:7 to the starving devices
-xnb NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb_off_0 PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_off_1 PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_off_2 PB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_0 NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc_1 NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc_2 NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1:7 to the starving devices a copy (1:2.33 for the three)
+xnb_0 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb_1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb_2 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb_off_0 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb_off_1 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb_off_2 NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * stage 1
 * Wide starving devices keep Vdsat low, so they stay saturated over more of the swing and their
 * drain charge speeds the first part of each edge (band 0 at ss gains about 15%). The NMOS are 1:7
-* to their diode; the PMOS are 68 um, 8.5 times theirs, because at 56 um each node rose more slowly
-* than it fell (R1 high for 46.5% of the cycle at tt) and band 0 at ss and -40 C read 1.09 GHz on
-* the extracted ring once the band switches were widened.
+* to one copy's diode; the PMOS are 68 um, 8.5 times one copy's, because at 56 um each node rose
+* more slowly than it fell (R1 high for 46.5% of the cycle at tt) and band 0 at ss and -40 C read
+* 1.09 GHz on the extracted ring once the band switches were widened.
 xps1 VP1 PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=68 l=0.35 nf=8 ad=9.86 as=12.325 pd=70.32 ps=87.9
 xpi1 R1 R3 VP1 VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * inverters 4 and 8 um wide, two fingers each so that one drain strip sits on the node; the NMOS

@@ -83,8 +83,9 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
-    def check_shorts(self):
-        """No two routing shapes of different nets touch on one layer (metal 2 stubs, metal 3 tracks)."""
+    def clashes(self):
+        """Each pair of routing shapes of different nets on one layer (metal 2 stubs, metal 3
+        tracks) that touch or stand closer than the layer's spacing."""
         clashes = []
         for i, (layer, a, net) in enumerate(self.routed):
             for other_layer, b, other in self.routed[i + 1:]:
@@ -95,6 +96,10 @@ class Drawing:
                 if (a[0] < b[2] + space and b[0] < a[2] + space
                         and a[1] < b[3] + space and b[1] < a[3] + space):
                     clashes.append(f"{net} and {other} on {layer} at {a} and {b}")
+        return clashes
+
+    def check_shorts(self):
+        clashes = self.clashes()
         if clashes:
             raise SystemExit("layout: routing shapes too close:\n  " + "\n  ".join(clashes))
 
@@ -295,9 +300,10 @@ KINDS = {"nfet_01v8": "n", "nfet_01v8_lvt": "nlvt", "pfet_01v8": "p", "pfet_01v8
 
 
 def schematic_devices(path=SCHEMATIC):
-    """Each transistor of the schematic as (name, kind, w, l, nf, {D, G, S}), and each MIM
-    unit's width by name: the drawing takes every size and net from analog/vco.spice."""
-    devices, units = {}, {}
+    """Each transistor of the schematic as (name, kind, w, l, nf, {D, G, S}), each MIM unit's
+    width and each resistor's (length, nets) by name: the drawing takes every size and net from
+    analog/vco.spice."""
+    devices, units, resistors = {}, {}, {}
     for line in path.read_text().splitlines():
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
@@ -311,16 +317,41 @@ def schematic_devices(path=SCHEMATIC):
                                  int(params.get("nf", 1)), {"D": drain, "G": gate, "S": source})
         elif kind == "cap_mim_m3_1":
             units[words[0]] = float(params["w"])
-    return devices, units
+        elif kind == "res_high_po":
+            resistors[words[0]] = (words[0], float(params["l"]), tuple(words[1:3]))
+    return devices, units, resistors
 
 
-DEVICES, UNITS = schematic_devices()
-NMOS_BIAS = [DEVICES[name] for name in
+def repeated(pattern, what, table):
+    """The instances whose names match pattern, which must be one or more of one size and nets."""
+    parts = [spec for name, spec in table.items() if re.fullmatch(pattern, name)]
+    sizes = {tuple(tuple(sorted(x.items())) if isinstance(x, dict) else x for x in spec[1:])
+             for spec in parts}
+    if len(sizes) != 1:
+        raise SystemExit(f"layout: {what} is missing or its instances differ")
+    return parts
+
+
+def drawn(name):
+    """A bias device as one drawn device, a finger for each finger of each repeated instance
+    (xvi_0 to xvi_2 of eight fingers each are one device of 24)."""
+    parts = repeated(rf"{name}(_\d+)?", name, DEVICES)
+    _, kind, w, l, nf, nets = parts[0]
+    return name, kind, w * len(parts), l, nf * len(parts), nets
+
+
+def resistor_copies(name):
+    """How many strips of one size the schematic repeats for a resistor, and that size."""
+    parts = repeated(rf"{name}(_\d+)?", name, RESISTORS)
+    return len(parts), parts[0][1]
+
+
+DEVICES, UNITS, RESISTORS = schematic_devices()
+NMOS_BIAS = [drawn(name) for name in
              ("xvi", "xvs1", "xvs2", "xsw_d", "xsw_o", "xnb", "xnb_off", "xen_n")]
 # the PMOS whose drains run to the channel's far side stand over NMOS of the same nets
-PMOS_AT = {"xpb": 0.0, "xpb_off": 2.8}
 PMOS_OVER = {"xpc": "xnb", "xen_p": "xnb_off"}
-PMOS_BIAS = [DEVICES[name] for name in ("xpb", "xpc", "xpb_off", "xen_p")]
+PMOS_BIAS = [drawn(name) for name in ("xpb", "xpc", "xpb_off", "xen_p")]
 # small devices beyond a slice's gate stubs, each inside its node's span: the output inverter
 # on R1 in slice 1, the hold devices on R1 and R2 in slice 2
 EXTRAS = {1: ([DEVICES["xon"]], [DEVICES["xop"]]),
@@ -332,12 +363,7 @@ OUT_GATE = 1.2       # the output inverter's input stub this far out, away from 
 def band_switch(node, bit):
     """A bit's switch on one node as one drawn device, a finger for each repeated instance of
     the schematic (xs1_3_0 and xs1_3_1 are two fingers of bit 3 on R1)."""
-    pattern = re.compile(rf"xs{node}_{bit}(_\d+)?")
-    parts = [spec for name, spec in DEVICES.items() if pattern.fullmatch(name)]
-    if not parts or len({(kind, w, l, nf, tuple(sorted(nets.items())))
-                         for _, kind, w, l, nf, nets in parts}) != 1:
-        raise SystemExit(f"layout: the switch of bit {bit} on R{node} is missing or its "
-                         "instances differ")
+    parts = repeated(rf"xs{node}_{bit}(_\d+)?", f"the switch of bit {bit} on R{node}", DEVICES)
     name, kind, w, l, nf, nets = parts[0]
     return name, kind, w * len(parts), l, nf * len(parts), nets
 
@@ -410,20 +436,33 @@ def drawing():
             pins.append((nets[terminal], x_t, y_t, terminal == "S", section))
         return dev
 
-    # resistors, upright at the left: RO to PB in three series strips, then Rs and Rd
-    res_x = [1.5 + 3.0 * k for k in range(5)]
-    heads = {}
-    for name, x, low, body in (("ro1", res_x[0], -3.5, 30.0), ("ro2", res_x[1], -3.5, 30.0),
-                               ("ro3", res_x[2], -3.5, 30.0), ("rs", res_x[3], -3.5, 30.0),
-                               ("rd", res_x[4], -1.5, 24.0)):
-        heads[name] = resistor(d, x, low, body)
-    for a, b, end in (("ro1", "ro2", 1), ("ro2", "ro3", 0)):   # the series joints
-        (xa, ya), (xb, _) = heads[a][end], heads[b][end]
-        d.rect(MET1, xa, ya - 0.4, xb, ya + 0.4)
-    for net, (x, y) in (("RO", heads["ro1"][0]), ("PB", heads["ro3"][1]), ("SS2", heads["rs"][0]),
-                        ("RD", heads["rs"][1]), ("SD", heads["rd"][0]), ("RD", heads["rd"][1])):
-        via1(d, x, y)
-        pins.append((net, x, y, False, "bias"))
+    # resistors, upright at the left, each one's copies side by side: Ro's in three series
+    # strips each, then Rs's and Rd's
+    copies = {name: resistor_copies(name) for name in ("xro", "xrs", "xrd")}
+    strips = []                 # (x, low, body, bottom net, top net) of each drawn strip
+    x = 1.5
+    for name, low, pieces, bottom_net in (("xro", -3.5, 3, "RO"), ("xrs", -3.5, 1, "SS2"),
+                                          ("xrd", -1.5, 1, "SD")):
+        count, length = copies[name]
+        nets = RESISTORS[f"{name}_0" if count > 1 else name][2]
+        if bottom_net not in nets:
+            raise SystemExit(f"layout: {name} no longer reaches {bottom_net}")
+        top_net = next(net for net in nets if net != bottom_net)
+        for _ in range(count):
+            heads = []
+            for piece in range(pieces):
+                heads.append(resistor(d, x, low, length / pieces))
+                strips.append(x)
+                x += 3.0
+            for piece in range(pieces - 1):         # series joints, top then bottom in turn
+                end = 1 - piece % 2
+                (xa, ya), (xb, _) = heads[piece][end], heads[piece + 1][end]
+                d.rect(MET1, xa, ya - 0.4, xb, ya + 0.4)
+            ends = ((heads[0][0], bottom_net), (heads[-1][pieces % 2], top_net))
+            for (x_head, y_head), net in ends:
+                via1(d, x_head, y_head)
+                pins.append((net, x_head, y_head, False, "bias"))
+    res_x = strips
 
     # bias section: NMOS on the VSS rail at y = 0, PMOS under the VDDA rail at y_p
     fw_n = max(finger(s) for s in NMOS_BIAS)
@@ -438,9 +477,13 @@ def drawing():
         place(nrow, spec, x, "bias")
         at[spec[0]] = x
         x += width(spec)
+    x_p = x_bias                # xpb and its off pull from the left, over the long xvi
     for spec in PMOS_BIAS:
-        place(prow, spec, x_bias + PMOS_AT[spec[0]] if spec[0] in PMOS_AT else at[PMOS_OVER[spec[0]]],
-              "bias")
+        if spec[0] in PMOS_OVER:
+            place(prow, spec, at[PMOS_OVER[spec[0]]], "bias")
+        else:
+            place(prow, spec, x_p, "bias")
+            x_p += width(spec) + 0.4
     x_join = x + 0.3                    # the jogs from bias rows to the ring's tracks, and the rail strap
     x_ring = x_join + 4 * 0.7 + 0.6
 

@@ -58,11 +58,17 @@ def test_touching_shapes_of_two_nets_are_refused():
 
 
 def test_shapes_of_one_net_may_touch():
-    drawing = vco_layout.Drawing("probe")
-    drawing.rect(vco_layout.MET3, 0, 0, 1, 0.4, "A")
-    drawing.rect(vco_layout.MET3, 0.5, 0, 2, 0.4, "A")
-    drawing.rect(vco_layout.MET3, 0, 0.7, 1, 1.1, "B")          # 0.3 um, met3's spacing
-    drawing.check_shorts()
+    def probe(second):
+        drawing = vco_layout.Drawing("probe")
+        drawing.rect(vco_layout.MET3, 0, 0, 1, 0.4, "A")
+        drawing.rect(vco_layout.MET3, 0.5, 0, 2, 0.4, second)   # overlaps the first
+        drawing.rect(vco_layout.MET3, 0, 0.7, 1, 1.1, "B")      # 0.3 um, met3's spacing
+        return drawing
+
+    assert probe("A").clashes() == []
+    probe("A").check_shorts()
+    clashes = probe("C").clashes()
+    assert len(clashes) == 1 and clashes[0].startswith("A and C")
 
 
 def test_every_schematic_transistor_carries_the_junctions_of_its_fingers():
@@ -98,3 +104,22 @@ def test_a_switch_whose_instances_differ_is_refused(monkeypatch):
     monkeypatch.setattr(vco_layout, "DEVICES", devices)
     with pytest.raises(SystemExit, match="bit 3 on R1"):
         vco_layout.band_switch(1, 3)
+
+
+def test_the_repeated_reference_chain_is_drawn_as_one_device_a_name():
+    parts = [spec for key, spec in vco_layout.DEVICES.items() if key.startswith("xvi_")]
+    name, kind, w, l, nf, nets = vco_layout.drawn("xvi")
+    assert len(parts) >= 2 and nf == sum(spec[4] for spec in parts)
+    assert w == pytest.approx(sum(spec[2] for spec in parts))
+    assert nets == {"D": "PB", "G": "VCTRL", "S": "SD"}
+    count, length = vco_layout.resistor_copies("xro")
+    assert count == len(parts) and length == pytest.approx(90)
+
+
+def test_a_chain_copy_of_another_size_is_refused(monkeypatch):
+    resistors = dict(vco_layout.RESISTORS)
+    name, length, nets = resistors["xrd_1"]
+    resistors["xrd_1"] = (name, length / 2, nets)
+    monkeypatch.setattr(vco_layout, "RESISTORS", resistors)
+    with pytest.raises(SystemExit, match="xrd"):
+        vco_layout.resistor_copies("xrd")
