@@ -185,9 +185,10 @@ xs3_3_1 B3_3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.43
 * output squaring
 * lvt at the ring inverters' lengths, so its threshold follows the ring's switching point over
 * the corners; the standard-threshold inverter used before sat on R1's slow edge away from that
-* point and left OUT at 53 to 56%. P/N of 2/1.03 centres OUT on the extracted ring with div2 and
-* out_buffer as load (doc/vco-extraction.md). At 1.6 um the PMOS held the spread over the cases
-* to 1.4 points, and under 1.2 um it could not drive that load at band 0 at ss.
+* point and left OUT at 53.7% at tt and 56.1% at ss. P/N of 2/1.03 centres OUT on the extracted
+* ring with div2 and out_buffer as load (the drawn oscillator's record, output duty): 49.3 to
+* 50.4% over its ten cases, against 49.1 to 50.6% at 1.6/0.79, for 0.9% less band 0 at ss and
+* -40 C. Under 1.2 um the PMOS could not drive that load at band 0 at ss.
 xop OUT R1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon OUT R1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
 
