@@ -294,6 +294,7 @@ RING_ROWS = ["R1", None, None, "R2", None, None, "R3"]
 OVER_NMOS = {"ENB": 1.6, "NB": 2.4}
 OVER_PMOS = {"EN": 2.2, "PB": 3.0}
 BAND_ROWS = 4        # under the switch row, BAND0 on top
+RES_PITCH = 2.2      # resistor strips: rpm 1.27 wide, 0.84 apart (rpm.2) with some room
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "vco.spice"
 KINDS = {"nfet_01v8": "n", "nfet_01v8_lvt": "nlvt", "pfet_01v8": "p", "pfet_01v8_lvt": "plvt"}
@@ -453,7 +454,7 @@ def drawing():
             for piece in range(pieces):
                 heads.append(resistor(d, x, low, length / pieces))
                 strips.append(x)
-                x += 3.0
+                x += RES_PITCH
             for piece in range(pieces - 1):         # series joints, top then bottom in turn
                 end = 1 - piece % 2
                 (xa, ya), (xb, _) = heads[piece][end], heads[piece + 1][end]
