@@ -208,7 +208,7 @@ def main(argv=None):
                 error, where = result[key]
                 verdict = "within" if abs(error) <= LIMIT_PCT else "OUTSIDE"
                 failed |= abs(error) > LIMIT_PCT
-                print(f"  {what}: largest difference {error:+.4f}% at {where:.3f} V, "
+                print(f"  {what}: largest difference {error:+.1e}% at {where:.3f} V, "
                       f"{verdict} {LIMIT_PCT}%")
             for kind in "np":
                 low_ua, high_ua = result[f"i{kind}_span_ua"]
