@@ -93,30 +93,34 @@ while a high supply speeds the ring. Only the oscillator's `tuning` bench has ru
 
 The oscillator's shortest bench is `tuning`. It reads the forced VSET levels from the
 loop_filter, the converter's 1% window from the pd, and each band at four levels between the
-VSET low and high levels. The figures below are of the drawn oscillator (sixth drawing, extracted
-by Magic, capacitance only) with every other block's schematic, from
-`signoff sim signoff/esparl.toml tuning --corner X` with `--at` for the temperature and supply
-crossings, and from `python3 -m esparl.bench tuning` in an `esparl.dev` run folder whose header
-takes the opposite resistor and capacitor corner for the last two.
+VSET low and high levels. The figures below are of the drawn oscillator (seventh drawing, with
+the reference chain in three copies, extracted by Magic, capacitance only, fingers merged) with
+every other block's schematic, from `signoff sim signoff/esparl.toml tuning --corner X` with
+`--at` for the temperature and supply crossings, and from `python3 -m esparl.bench tuning` in an
+`esparl.dev` run folder whose header takes the opposite resistor and capacitor corner for the
+last two. They ran on commits 325be73 to bb83010, whose oscillator and filter are the same.
 
 | Case | range_low_ghz | range_high_ghz | Least overlap_pct | Least band_step_pct | vco_kvco_spread_pct | VSET span (V) | 1% window (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.338 | 1.550 | 53.4 (bands 1 and 2) | 3.66 (bands 14 and 15) | 4.3 | 0.675 to 1.125 | 0.285 to 1.465 |
-| ss | 0.245 | 1.168 | 40.6 (bands 1 and 2) | 4.00 (bands 14 and 15) | 12.4 | 0.641 to 1.069 | 0.340 to 1.340 |
-| ff | 0.496 | 2.090 | 61.2 (bands 1 and 2) | 3.30 (bands 14 and 15) | 3.4 | 0.709 to 1.181 | 0.255 to 1.580 |
-| ss, -40 C | 0.176 | 1.127 | 50.5 | 4.05 | 11.5 | 0.641 to 1.068 | 0.250 to 1.415 |
-| ff, 125 C, 1.71 V | 0.517 | 1.720 | 47.9 | 3.27 | 10.2 | 0.640 to 1.067 | 0.355 to 1.320 |
-| ss, 125 C, 1.89 V | 0.281 | 1.349 | 43.3 | 3.99 | 7.1 | 0.710 to 1.183 | 0.335 to 1.515 |
-| ss, low R and C | 0.380 | 1.283 | 48.8 (bands 3 and 4) | 3.15 (bands 14 and 15) | 12.6 | 0.639 to 1.065 | 0.340 to 1.325 |
-| ff, high R and C | 0.304 | 1.828 | 46.9 (bands 0 and 1) | 4.08 (bands 14 and 15) | 7.3 | 0.710 to 1.184 | 0.265 to 1.585 |
+| tt | 0.337 | 1.555 | 53.8 (bands 1 and 2) | 3.69 (bands 14 and 15) | 5.5 | 0.675 to 1.125 | 0.285 to 1.465 |
+| ss | 0.245 | 1.175 | 42.5 (bands 1 and 2) | 4.06 (bands 14 and 15) | 6.1 | 0.641 to 1.069 | 0.340 to 1.340 |
+| ff | 0.496 | 2.095 | 61.5 (bands 1 and 2) | 3.34 (bands 14 and 15) | 6.4 | 0.709 to 1.181 | 0.255 to 1.580 |
+| ss, -40 C | 0.175 | 1.128 | 51.8 (bands 0 and 1) | 4.15 (bands 14 and 15) | 6.8 | 0.641 to 1.068 | 0.250 to 1.415 |
+| ff, 125 C, 1.71 V | 0.517 | 1.726 | 48.9 (bands 3 and 4) | 3.24 (bands 14 and 15) | 8.2 | 0.640 to 1.067 | 0.355 to 1.320 |
+| ss, 125 C, 1.89 V | 0.280 | 1.351 | 44.3 (bands 1 and 2) | 4.07 (bands 14 and 15) | 5.1 | 0.710 to 1.183 | 0.335 to 1.515 |
+| ss, low R and C | 0.379 | 1.285 | 49.6 (bands 3 and 4) | 3.17 (bands 14 and 15) | 10.9 | 0.639 to 1.065 | 0.340 to 1.325 |
+| ff, high R and C | 0.303 | 1.833 | 47.7 (bands 0 and 1) | 4.10 (bands 14 and 15) | 6.2 | 0.710 to 1.184 | 0.265 to 1.585 |
 
 The limits are the specification's (range_low_ghz at most 0.6, range_high_ghz at least 1.0, every
 overlap at least 15%) and the locked row's 1% for every band step. Every row holds at every
 case. The layout's own targets, 10% inside the range limits because capacitance-only
-extraction reads fast, hold too: band 0 at the VSET high level keeps at least 1.1 GHz (1.127 GHz
-at ss and -40 C is the least) and the slowest band at the VSET low level stays under 0.54 GHz
-(0.517 GHz at ff, 125 C, 1.71 V is the most). The Kvco spread stays under the plan's 15% but
-rose at ss from 10.0% with the fifth drawing to 12.4%.
+extraction reads fast, hold too: band 0 at the VSET high level keeps at least 1.1 GHz (1.1276 GHz
+at ss and -40 C is the least, 1.1749 GHz at ss) and the slowest band at the VSET low level stays
+under 0.54 GHz (0.5166 GHz at ff, 125 C, 1.71 V is the most, 0.4962 GHz at ff). The ranges moved
+by under 0.6% from the sixth drawing's. The Kvco spread over the span fell at every slow case (at
+ss from 12.4% to 6.1%, at ss and -40 C from 11.5% to 6.8%), and it stays under the plan's 15%
+everywhere. We did not trace why. PB and NB are three times stiffer now, and the note on Kvco
+compression once found PB's settling in this reading.
 
 Before it was drawn, the schematic oscillator with wire loads gave the figures below over the
 same span (band 0 at ss had to reach 1.35 GHz on the schematic).

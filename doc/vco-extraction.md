@@ -14,8 +14,9 @@ benches simulates the extracted oscillator; every other block stays a schematic 
 
 Bottom to top: the three band banks (MIM units on metal 3 and 4), four BAND tracks, the band
 switches under the VSS rail, the NMOS row on the rail, the channel, the PMOS row under the VDDA
-rail. The resistors (Rd, Rs and Ro in three series strips) stand upright at the left. The bias
-section (converter, mirrors, enable) has a channel of ten rows; the ring section to its right
+rail. The resistors stand upright at the left, 2.2 um apart: the three copies of Ro (each in
+three series strips of 30 um), then the three of Rs and the three of Rd. The bias section
+(converter, mirrors, enable) has a channel of ten rows; the ring section to its right
 has a channel of its own that holds only the three ring nodes, three rows apart, with NB and ENB
 on metal 3 over the NMOS row and PB and EN over the PMOS row. Each ring stage is one slice: its
 starving devices, its inverter pair, the extra devices on its node (the output inverter in
@@ -23,6 +24,12 @@ slice 1, the hold devices in slice 2), its four band switches and its bank strai
 Each inverter's gate stub stands 2 um from its drain stub, and each starving device reaches its
 inverter by a metal 2 jog in the gap between them. The three ring-node tracks are drawn to one
 length, and each bank climbs to its node on a metal 4 riser from the same place in its slice.
+
+The reference chain is three copies in the schematic (`xvi_0` to `xvi_2` and so on), and each
+of its devices is drawn as one device whose fingers are those of the copies: `xvi` is one device
+of 24 fingers of 5 um, `xpb` one of three fingers of 8 um. Magic extracts one device a finger,
+lvs merges the parallel fingers and copies on both sides, and the merged netlist writes each
+group as one finger with `m` set to the count, so every finger keeps the model bin of one copy.
 
 Each switch's drain comes straight down the gap beside one column of its bank, so the switch
 order (bits 3, 1, 2, 0) puts every drain stub inside its own plate. Bit 3's switch, two 1.5 um
@@ -40,16 +47,68 @@ drawn.
 
 ## Checks
 
-`signoff run signoff/vco.toml` on the sixth drawing: drc no violation (both decks), lvs 91
-devices and 9 ports matched (the schematic's multi-finger devices and repeated switches against
-one drawn device a finger), pex 417.4 fF of wiring, the row `range_high` met at every corner
-(1.552 GHz at tt, 1.174 GHz at ss, the least, and 2.089 GHz at ff), and the layout fault
-`vco_switch_gate` (bit 3's switch gate in the second bank left unconnected) caught by lvs ("port
-BAND3 lacks 1 nfet_01v8 gate"). SIGNOFF PASS. The tuning bench reads band 0 at ss 0.5% lower
-(1.168 GHz), as it did on the fifth drawing (1.171 against 1.176 GHz). Both run Magic's netlist;
-the tuning bench steps up to the top level after three lower ones while the vco bench starts
-there, and the difference was not traced further. The drawn area is
-5557 um2 (`vco.area_um2`, the layout's bounding box), reported and not bound.
+`signoff run signoff/vco.toml` on the seventh drawing (commit bb83010): drc no violation (both
+decks), lvs 117 devices and 9 ports matched (the schematic's multi-finger devices, repeated
+switches and chain copies against one drawn device a finger), pex 522.7 fF of wiring, the row
+`range_high` met at every corner (1.553 GHz at tt, 1.174 GHz at ss, the least, and 2.090 GHz
+at ff), and the layout fault `vco_switch_gate` (bit 3's switch gate in the second bank left
+unconnected) caught by lvs ("port BAND3 lacks 1 nfet_01v8 gate"). SIGNOFF PASS. The tuning bench
+reads band 0 at ss at 1.1749 GHz, 0.1% over the vco bench, where on the sixth drawing it read
+0.5% under (1.168 against 1.174 GHz). The tuning bench runs the merged netlist and steps up to
+the top level after three lower ones, while the vco bench runs Magic's own and starts there; the
+difference was not traced further. The drawn area is
+7717 um2 (`vco.area_um2`, the layout's bounding box, 5557 um2 on the sixth drawing), reported
+and not bound. The three copies of the chain widen the bias section by 21 um and add ten resistor
+strips to the five, which now stand 2.2 um apart instead of 3.0 um (drc passes either way).
+
+## The reference chain in three copies
+
+The starving mirror gave 11.02 ps of the 13.80 ps jitter estimate at ss. Its noise power falls
+as 1/k when every instance of the reference chain (`xvi`, `xvs1`, `xvs2`, `xpb`, `xpc`, `xnb`,
+the enable switches `xsw_d` and `xsw_o`, the off pulls `xpb_off` and `xnb_off`, and the strips
+of Rd, Rs and Ro) is repeated k times at its own size. Every reference voltage then stays where
+it was, and so does Kvco. The cost is supply current, which we read at each corner's 1.0 GHz
+lock point with DC runs of the schematic:
+
+    python3 scripts/vco_chain_dc.py --old 963fe6a current 3 4     # schematic, commit 325be73
+
+| Corner | Lock point | VDDA, one copy | Extra, k = 3 | Extra, k = 4 |
+|---|---|---|---|---|
+| tt | band 3, 0.947 V | 1145.4 uA | 259.1 uA (0.466 mW) | 388.6 uA (0.699 mW) |
+| ss | band 0, 0.747 V | 820.2 uA | 180.9 uA (0.309 mW) | 271.4 uA (0.464 mW) |
+| ff | band 6, 0.917 V | 1497.0 uA | 307.7 uA (0.581 mW) | 461.5 uA (0.872 mW) |
+
+The VDDA column holds the ring at its DC rest point and means nothing alone; the differences
+are the chain's own current. The whole loop drew 2.09 mW at tt in the datasheet's power table
+(the loop bench's transistor check, locked at 1.0 GHz), so four copies would take it to about
+2.79 mW, over its 2.7 mW, and we took three: about 2.56 mW at tt (an estimate from those two
+figures, not a loop run). The mirror's share at ss should fall to
+about 11.02 / sqrt(3) = 6.4 ps and the whole estimate to about 10.5 ps; the noise bench has not
+been run on this drawing (note on four copies and the power budget).
+
+The copies change no DC figure of the ring. The same script sweeps VCTRL over the VSET span of
+ss and ff on the single chain (963fe6a) and on the three copies (work tree at bb83010), with
+replicas of stage 1's starving devices whose drains sit 0.4 V from their rails:
+
+    python3 scripts/vco_chain_dc.py --old 963fe6a compare ss ff
+
+| Corner | VSET span (V) | NMOS current (uA) | NMOS current, slope | PMOS current (uA) | PMOS current, slope | Extra VDDA (uA) |
+|---|---|---|---|---|---|---|
+| ss | 0.6413 to 1.0689 | 295.8 to 434.1, within 8e-10% | within 6e-8% | 278.1 to 429.2, within 9e-10% | within 6e-8% | 161.7 to 248.4 |
+| ff | 0.7085 to 1.1809 | 444.7 to 679.4, within 5e-10% | within 5e-8% | 373.0 to 611.3, within 6e-10% | within 5e-8% | 247.6 to 393.7 |
+
+The script fails a difference over 1%. Parallel copies of one size are exactly the single chain
+in the schematic, so the differences are the solver's rounding.
+
+The oscillator's input on VCTRL grew with the three `xvi` and `xvs1` copies, past the filter's
+C3 of 0.2 pF that was to include it. The loop_filter bench measures C3 as the filter's own
+capacitance on VCTRL with the extracted oscillator and the top wire as load. With the filter's
+capacitor `xc3` (0.132 pF) removed it reads 198.0 fF at tt, 199.0 fF at ss and 197.5 fF at ff
+(seventh drawing, commit bb83010), so the filter now holds no capacitor of its own there:
+
+    eval "$(python3 -m esparl.dev tt --dir build/dev/c3_tt)"
+    python3 -c "from esparl.spice import Bench; from esparl.blocks import loop_filter; \
+        print(loop_filter.elements(Bench.from_env())['c3'])"
 
 ## Extracted against schematic
 
@@ -63,7 +122,7 @@ level in that run of `make ratios`, not 2.39 GHz as this page said). With the sw
 40 ps every band of the bare schematic is in order (1.931 and 1.550 GHz for bands 1 and 2 at the
 VSET low level), so the reversal came from the narrow switches.
 
-## The six drawings
+## The seven drawings
 
 Each drawing passed drc and lvs; the figures are band 0 at the VSET high level at ss and band 15
 at the VSET low level at ff, both on the extracted netlist (ngspice on the netlist that pex
@@ -79,22 +138,47 @@ reads 9 to 14% faster than an extraction with resistance.
 | 4 | NMOS inverters at L = 0.15 um, 1:7 starving mirrors, 1.95 um units | 26.2, 23.0, 21.8 | 1.178 | 0.507 | met at the corners; 0.5425 GHz at ff, 125 C, 1.71 V: `notes/vco-layout-crossing-bottom.md` |
 | 5 | 2.0 um units | 26.4, 23.2, 22.0 | 1.175 | 0.490 | met at the corners and crossings |
 | 6 | switches for 40 ps, bit 0 a full unit, 68 um starving PMOS, lvt squaring inverter | 27.0, 23.6, 22.4 | 1.168 | 0.496 | met at the corners and crossings: `notes/vco-band-switches.md`, `notes/vco-output-duty.md` |
+| 7 | the reference chain in three copies, resistor strips 2.2 um apart | 27.0, 23.6, 22.4 | 1.175 | 0.496 | met at the corners and crossings; note on four copies and the power budget |
 
 The trials that chose the fourth drawing's sizes edited the third drawing's extracted netlist
 (device sizes only, the wiring as drawn) and are listed in its note. Then the sizes went into
 the schematic and the drawing, and the fourth extraction was measured afresh. The sixth
 drawing's figures come from `signoff sim signoff/esparl.toml tuning` at ss and ff, and its
 squaring inverter and starving PMOS were chosen by trials on the extraction of the same drawing
-with the old squarer, listed in its notes.
+with the old squarer, listed in its notes. The seventh drawing's figures come from the same
+bench, and its ring nodes carry the sixth's wiring to 0.05 fF.
 
 ## Crossings
 
-The sixth drawing's tuning figures at the corners and at the five crossings (slow and cold, fast
-and hot at the low supply, ss at 125 C and 1.89 V, and passives against transistors both ways)
-are in the oscillator's section of `doc/crossings.md`. Every range, overlap and band-step row
-holds at every case. Band 0 at the VSET high level keeps its 1.1 GHz (1.127 GHz at ss and -40 C
-is the least) and the slowest band at the VSET low level stays under 0.54 GHz (0.517 GHz at ff,
-125 C, 1.71 V is the most).
+The seventh drawing's tuning figures at the corners and at the five crossings (slow and cold,
+fast and hot at the low supply, ss at 125 C and 1.89 V, and passives against transistors both
+ways) are in the oscillator's section of the crossing runs. Every range, overlap and band-step
+row holds at every case.
+
+| Case | Band 0 at the VSET high level (GHz) | Slowest band at the VSET low level (GHz) |
+|---|---|---|
+| tt | 1.5551 | 0.3370 |
+| ss | 1.1749 | 0.2446 |
+| ff | 2.0946 | 0.4962 |
+| ss, -40 C | 1.1276 | 0.1748 |
+| ff, 125 C, 1.71 V | 1.7261 | 0.5166 |
+| ss, 125 C, 1.89 V | 1.3512 | 0.2799 |
+| ss, low R and C | 1.2852 | 0.3793 |
+| ff, high R and C | 1.8332 | 0.3030 |
+
+Band 0 at the VSET high level keeps its 1.1 GHz (1.1276 GHz at ss and -40 C is the least) and
+the slowest band at the VSET low level stays under 0.54 GHz (0.5166 GHz at ff, 125 C, 1.71 V is
+the most). The commands are `signoff sim signoff/esparl.toml tuning --corner ss` (and tt, ff),
+with `--at temp=-40` at ss, `--at temp=125 --at vdd=1.71` at ff and `--at vdd=1.89` at ss for
+three crossings; the two passive crossings ran `python3 -m esparl.bench tuning` in `esparl.dev`
+run folders with the resistor and capacitor corner swapped by hand.
+
+The blocks bench reads `vco_kvco_spread_pct` over the converter's whole 1% window instead, with
+five levels, so it is far larger than the span's figure and no row bounds it; the plan's 15% applies to the VSET span, where the loop locks. On
+the vco block bench alone, given the pd's window of each corner (0.285 to 1.465 V at tt, 0.340
+to 1.340 V at ss, 0.255 to 1.580 V at ff), it fell with the three copies at every corner: 51.5 to
+44.6% at tt, 40.7 to 17.7% at ss and 61.7 to 59.4% at ff (sixth drawing at 963fe6a against the
+seventh at bb83010, each run through `esparl.dev` and `esparl.blocks.vco.run` with that window).
 
 ## Output duty
 
@@ -133,6 +217,12 @@ other block's schematic, from the clean-clone run of 8629e59. The settling runs 
 bench replace the ring by a phase-domain oscillator fitted to the extracted ring's tuning
 table; the transistor check runs the extracted ring itself. The oscillator's own VDDA power at
 its tuning point nearest 1.0 GHz was 1.06 mW at tt, 0.88 mW at ss and 1.31 mW at ff in that
-run; the whole loop drew 1.87 mW at tt. The sixth drawing draws 1.31 mW at tt (0.980 GHz), within
+run; the whole loop drew 1.87 mW at tt. The sixth drawing drew 1.31 mW at tt (0.980 GHz), within
 the plan's 1.5 mW, 0.89 mW at ss (0.981 GHz) and 1.85 mW at ff (1.008 GHz) in the tuning bench
-(`signoff sim`). The wider starving PMOS adds most of the rise at tt.
+(`signoff sim`). The wider starving PMOS added most of that rise at tt. The seventh drawing draws
+1.86 mW at tt (0.982 GHz, at the top of the VSET span, where the chain carries the most), 1.26 mW
+at ss (0.987 GHz) and 1.84 mW at ff (0.994 GHz) in the same bench, over the plan's 1.5 mW at tt.
+At the tt lock point (band 3, 0.947 V) the DC run adds 0.466 mW to the oscillator's 1.17 mW in
+the datasheet's power table, about 1.64 mW, and the whole loop should draw about 2.56 mW at tt. Neither
+figure comes from a loop run, and the README and datasheet figures above are still those of
+8629e59.

@@ -61,3 +61,10 @@ VCTRL 0.95 V and 2.84e-10 A/rtHz at the final lock point (band 0 at VCTRL 0.730 
 cut needs the starving devices and their reference at one length, so that the mirror stays
 linear, at a cost in ring speed at the top band, or NB and PB taken from separate converter
 branches.
+
+The reference chain was later repeated three times at these same sizes, which keeps the mirror
+linear and Kvco where it was (note on four copies and the power budget). The starving current's
+noise at 10 kHz then reads 2.11e-10 A/rtHz at VCTRL 0.95 V and 1.78e-10 A/rtHz at 0.730 V
+(`scripts/vco_bias_noise.py --vctrl 0.95` and `--vctrl 0.730`, schematic, commit bb83010), 4.0
+and 4.1 dB under the single chain. The starving device's own share (1.03e-10 and 8.4e-11 A/rtHz)
+does not fall with the copies, so three copies cannot give the 6 dB asked.
