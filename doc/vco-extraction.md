@@ -114,9 +114,12 @@ capacitor `xc3` (0.132 pF) removed it reads 198.0 fF at tt, 199.0 fF at ss and 1
 
 `make ratios` runs `scripts/vco_ratio.py`, which writes `doc/vco-ratios.md`: every band at tt,
 and bands 0 and 15 at ss and ff, at the VSET low and high levels, extracted against the
-schematic with no wire loads, both with every other block's schematic as load. On the sixth
-drawing band 0 runs at 0.50 to 0.57 of its bare schematic and band 15 at 0.86: the fixed wiring
-weighs most where the bank adds least. With the fifth drawing's narrow switches the bare
+schematic with no wire loads, both with every other block's schematic as load. On the seventh
+drawing (commit 15fa065) band 0 runs at 0.52 to 0.56 of its bare schematic and band 15 at 0.86
+to 0.87: the fixed wiring weighs most where the bank adds least. The three chain copies moved
+band 0 of the bare schematic by up to 5% (3.222 to 3.054 GHz at ff and the VSET low level) but
+the extracted ring by under 1% (1.5413 to 1.5547 GHz at tt and the VSET high level, the most),
+although every DC current is the same; we did not trace the bare schematic's change. With the fifth drawing's narrow switches the bare
 schematic had bands 1 and 2 at tt in the wrong order (2.180 and 2.512 GHz at the VSET low
 level in that run of `make ratios`, not 2.39 GHz as this page said). With the switches sized for
 40 ps every band of the bare schematic is in order (1.931 and 1.550 GHz for bands 1 and 2 at the
