@@ -302,7 +302,7 @@ KINDS = {"nfet_01v8": "n", "nfet_01v8_lvt": "nlvt", "pfet_01v8": "p", "pfet_01v8
 
 def schematic_devices(path=SCHEMATIC):
     """Each transistor of the schematic as (name, kind, w, l, nf, {D, G, S}), each MIM unit's
-    width and each resistor's (length, nets) by name: the drawing takes every size and net from
+    width and each resistor as (name, length, nets) by name: the drawing takes every size and net from
     analog/vco.spice."""
     devices, units, resistors = {}, {}, {}
     for line in path.read_text().splitlines():
@@ -440,7 +440,7 @@ def drawing():
     # resistors, upright at the left, each one's copies side by side: Ro's in three series
     # strips each, then Rs's and Rd's
     copies = {name: resistor_copies(name) for name in ("xro", "xrs", "xrd")}
-    strips = []                 # (x, low, body, bottom net, top net) of each drawn strip
+    strips = []                 # x of each drawn strip
     x = 1.5
     for name, low, pieces, bottom_net in (("xro", -3.5, 3, "RO"), ("xrs", -3.5, 1, "SS2"),
                                           ("xrd", -1.5, 1, "SD")):
@@ -463,7 +463,6 @@ def drawing():
             for (x_head, y_head), net in ends:
                 via1(d, x_head, y_head)
                 pins.append((net, x_head, y_head, False, "bias"))
-    res_x = strips
 
     # bias section: NMOS on the VSS rail at y = 0, PMOS under the VDDA rail at y_p
     fw_n = max(finger(s) for s in NMOS_BIAS)
@@ -471,7 +470,7 @@ def drawing():
     bias_y = [fw_n + DEVICE_TOP + 0.7 + k * TRACK_PITCH for k in range(len(BIAS_ROWS))]
     y_p = bias_y[-1] + 0.7 + fw_p + DEVICE_TOP
     nrow, prow = Row(0.0, True), Row(y_p, False)
-    x_bias = res_x[-1] + 3.0
+    x_bias = strips[-1] + 3.0
     x = x_bias
     at = {}
     for spec in NMOS_BIAS:
