@@ -209,7 +209,9 @@ old squarer. The CLKOUT column was read with the three-stage out_buffer of that 
 up to 7.1 points at ss, where OUT's 20 to 80% edges at band 0 take about 150 ps rising and 105 ps
 falling (133 ps both ways with the old squarer). With the four-stage out_buffer the chain duty
 run reads CLKOUT at 49.2 to 50.5% near 1.0 GHz at every corner and crossing (out_buffer section
-of `doc/crossings.md`). None of this includes mismatch.
+of `doc/crossings.md`). None of this includes mismatch. On the seventh drawing (commit cc5bf3f)
+`make duty-chain` reads OUT at 50.17, 50.44 and 50.01% and CLKOUT at 49.97, 49.28 and 50.27%
+at tt, ss and ff, within 0.1 point of the sixth drawing's; the crossings were not run again.
 
 ## Figures that come from the drawn oscillator
 
