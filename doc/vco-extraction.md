@@ -211,7 +211,7 @@ falling (133 ps both ways with the old squarer). With the four-stage out_buffer 
 run reads CLKOUT at 49.2 to 50.5% near 1.0 GHz at every corner and crossing (out_buffer section
 of `doc/crossings.md`). None of this includes mismatch. On the seventh drawing (commit cc5bf3f)
 `make duty-chain` reads OUT at 50.17, 50.44 and 50.01% and CLKOUT at 49.97, 49.28 and 50.27%
-at tt, ss and ff, within 0.1 point of the sixth drawing's; the crossings were not run again.
+at tt, ss and ff, within 0.12 point of the sixth drawing's; the crossings were not run again.
 
 ## Figures that come from the drawn oscillator
 
