@@ -33,7 +33,6 @@ xc1_14 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1_15 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * 0.887 pF, plus 13 fF of resistor ends and wiring makes C2 0.9 pF
 xc2 VCP VSS sky130_fd_pr__cap_mim_m3_1 w=20.91 l=20.91
-* 0.132 pF, so that C3 with the oscillator input (about 50 fF) and the top wire is 0.2 pF
 * C3 is the oscillator input and the top wire alone (0.198 pF at tt in the loop_filter bench)
 
 * ladder

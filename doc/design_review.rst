@@ -254,8 +254,8 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
        ``frequency_step_count_rule`` (PHOK held high, 30 cycles), ``phok_three_misses``
        (holds) and ``phok_four_misses`` (drops).
    * - E1
-     - Bit 1's 0.42 um band switch was 3.97 kOhm at ss and 125 C, an R·C of 79 ps against a
-       150 ps stage (bits 2 and 3 at 67 and 61 ps), so bits 1 to 3 were only partly switched
+     - Bit 1's 0.42 um band switch was 3.97 kOhm at ss and 125 C, an R·C of 89 ps against a
+       150 ps stage with its two units at 22.5 fF (bits 2 and 3 at 75 and 68 ps), so bits 1 to 3 were only partly switched
        in. At ss bands 1 and 2 tied at the VSET high level, which the overlap figure scored as
        99.9%, and at ss, 125 C and 1.89 V band 2 ran faster than band 1.
      - serious
