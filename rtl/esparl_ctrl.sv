@@ -5,7 +5,7 @@
 // The sequencer drives the analog controls through one output register, so the pins
 // never glitch, and the APB-style register block sets the mode and reads back status.
 module esparl_ctrl #(
-    parameter int TRIM_K        = 242,
+    parameter int TRIM_K        = 243,
     parameter int MIRROR_CYCLES = 32
 ) (
     input  logic       refclk,

@@ -7,7 +7,7 @@
 // pd mirror has settled, and LOCK rises after 64 PHOK in a row. A loss of lock re-acquires
 // once and then searches again, and two acquire timeouts in a row stop in the failed state.
 module esparl_seq #(
-    parameter int TRIM_K        = 242,
+    parameter int TRIM_K        = 243,
     parameter int MIRROR_CYCLES = 32,
     parameter int WIDTH         = 11
 ) (
