@@ -239,3 +239,123 @@ def loop_shapes(loop, frequency, vctrl):
         "vctrl": 2 * np.pi * kvco / s * sensitivity,
         "converter": loop.filt.impedance(frequency) * 2 * np.pi * kvco / s * sensitivity,
     }
+
+
+# mirror split by device
+
+def jitter_split(frequency, parts, total, shape, low, high, carrier):
+    """Each part's jitter (s) and share of the total's variance, white and flicker apart.
+
+    parts: {name: (white, flicker)} frequency noise densities (Hz^2/Hz) on the offsets, and
+    total the whole density that they make up. Each goes through the same shaping |H|^2 and
+    band as the total, and variances add, so the shares of parts that make up the total sum
+    to one. Returns ({name: {"white": s, "flicker": s, "total": s, "white_share": ...,
+    "flicker_share": ..., "share": ...}}, total jitter in s)."""
+    frequency = _finite("the offsets", frequency, positive=True)
+    shape = _finite("the shaping", shape)
+    if shape.shape != frequency.shape:
+        raise NoiseError("the shaping and the offsets differ in shape")
+
+    def variance(density):
+        density = _finite("a frequency noise density", density)
+        if density.shape != frequency.shape:
+            raise NoiseError("a density and the offsets differ in shape")
+        if np.any(density < 0):
+            raise NoiseError("a frequency noise density is negative")
+        return rms_jitter(frequency, frequency_noise_ssb(frequency, density) * shape,
+                          low, high, carrier) ** 2
+
+    if not np.any(np.asarray(total, dtype=float) > 0):
+        raise NoiseError("the total frequency noise is zero over the band")
+    whole = variance(total)
+    split = {}
+    for name, (white, flicker) in parts.items():
+        white_var, flicker_var = variance(white), variance(flicker)
+        split[name] = {"white": math.sqrt(white_var), "flicker": math.sqrt(flicker_var),
+                       "total": math.sqrt(white_var + flicker_var),
+                       "white_share": white_var / whole, "flicker_share": flicker_var / whole,
+                       "share": (white_var + flicker_var) / whole}
+    return split, math.sqrt(whole)
+
+
+def gain_departure(through, kvco, bound):
+    """Relative departure of the VCTRL gain that the gate gains give from the band table's
+    Kvco; a NoiseError where it is larger than bound."""
+    if not (np.isfinite(through) and np.isfinite(kvco) and kvco > 0 and bound > 0):
+        raise NoiseError(f"no gain check from a VCTRL gain of {through} Hz/V against {kvco} Hz/V")
+    departure = through / kvco - 1
+    if abs(departure) > bound:
+        raise NoiseError(f"the gate gains give VCTRL {through / 1e6:.0f} MHz/V through the mirror, "
+                         f"{100 * departure:+.1f}% from the band table's {kvco / 1e6:.0f} MHz/V "
+                         f"(bound {100 * bound:g}%): the gate steps do not read the gains")
+    return departure
+
+
+# frequency modulation
+
+def tone(times, values, frequency):
+    """Complex amplitude A of one tone in samples, values ~ a + b t + Re(A exp(j 2 pi f t)),
+    fitted by least squares with the offset and a drift."""
+    times = _finite("the sample times", times)
+    values = _finite("the samples", values)
+    if times.shape != values.shape or times.ndim != 1:
+        raise NoiseError("sample times and samples differ in shape")
+    if np.any(np.diff(times) <= 0):
+        raise NoiseError("sample times must rise")
+    if not frequency > 0 or times.size < 16 or (times[-1] - times[0]) * frequency < 1:
+        raise NoiseError("a tone needs 16 samples or more over one whole period or more")
+    omega = 2 * math.pi * frequency
+    centred = times - times.mean()
+    basis = np.column_stack([np.ones(times.size), centred, np.cos(omega * times), np.sin(omega * times)])
+    fit, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(fit[2], -fit[3])
+
+
+def cycle_rates(rises):
+    """Instantaneous frequency from rising edges: one over each period, at its middle."""
+    rises = _finite("the rising edges", rises)
+    if rises.size < 3 or np.any(np.diff(rises) <= 0):
+        raise NoiseError("rates need three or more rising edges in order")
+    return (rises[1:] + rises[:-1]) / 2, 1 / np.diff(rises)
+
+
+def cycle_means(time, values, rises):
+    """Mean of a waveform over each period between rising edges."""
+    time = _finite("the time axis", time)
+    values = _finite("the waveform", values)
+    rises = _finite("the rising edges", rises)
+    if time.shape != values.shape or np.any(np.diff(time) < 0):
+        raise NoiseError("a waveform needs one value a time point, in time order")
+    if rises[0] < time[0] or rises[-1] > time[-1]:
+        raise NoiseError("the rising edges lie outside the waveform")
+    # running integral, read at the edges
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    at_edges = np.interp(rises, time, area)
+    return np.diff(at_edges) / np.diff(rises)
+
+
+def fm_gain(rises, time, gate, frequency, floor=1e-5):
+    """The ring's frequency modulation per volt of a gate's swing at one frequency (Hz/V,
+    complex), from the ring's rising edges and the gate's waveform; also both amplitudes.
+    A gate that swings by less than floor (V) gives no gain."""
+    middles, rates = cycle_rates(rises)
+    means = cycle_means(time, gate, rises)
+    rate_tone = tone(middles, rates, frequency)
+    gate_tone = tone(middles, means, frequency)
+    if not abs(gate_tone) > floor:
+        raise NoiseError(f"the gate swings by {abs(gate_tone) * 1e6:.3g} uV at the modulation "
+                         f"frequency, under {floor * 1e6:g} uV")
+    return rate_tone / gate_tone, rate_tone, gate_tone
+
+
+def tone_sensitivities(gate_tones, rate_tones):
+    """Complex Hz/V of the rate to each gate from runs that each moved every gate (one row a
+    run, one column a gate) and the rate, all as tones at one frequency."""
+    gates = np.asarray(gate_tones, dtype=complex)
+    rates = np.asarray(rate_tones, dtype=complex)
+    if gates.ndim != 2 or gates.shape[0] != gates.shape[1] or rates.shape != (gates.shape[0],) \
+            or not (np.all(np.isfinite(gates)) and np.all(np.isfinite(rates))):
+        raise NoiseError("one run a gate, each with a tone of every gate and of the rate")
+    if abs(np.linalg.det(gates)) < 1e-6 * np.prod(np.max(np.abs(gates), axis=0)):
+        raise NoiseError("the runs do not move the gates independently")
+    return np.linalg.solve(gates, rates)

@@ -210,7 +210,6 @@ def test_probed_oscillator_has_the_ring_ports():
     assert lines[0].split() == [".subckt", "vco_probe", "VCTRL", "EN", "BAND0", "BAND1", "BAND2",
                                 "BAND3", "OUT", "VDDA", "VSS", "R1", "R2", "R3", "PB", "NB"]
     assert lines[-1] == ".ends vco_probe"
-    assert bench.starving_device(CASES / "noise_vco_small.spice")[:3] == ["X9", "vn1", "nb"]
 
 
 def test_probed_oscillator_refuses_a_netlist_without_the_ring(tmp_path):
@@ -218,8 +217,6 @@ def test_probed_oscillator_refuses_a_netlist_without_the_ring(tmp_path):
     broken.write_text(re.sub(r"\bnb\b", "nbias", (CASES / "noise_vco_small.spice").read_text()))
     with pytest.raises(SimulationError):
         bench.probed_vco(broken)
-    with pytest.raises(SimulationError):
-        bench.starving_device(broken)
     with pytest.raises(SimulationError):
         bench.subcircuit(CASES / "noise_vco_small.spice", "pd")
 
@@ -242,25 +239,241 @@ def test_device_densities_square_the_densities_and_fail_without_devices():
         bench.device_densities(noise_plot({}))
 
 
-def test_starving_noise_leaves_out_the_replica():
-    waves = noise_plot({"xreplica": 1e-11, "xdut.x25": 2e-11})
-    referred, gain = bench.starving_noise(waves, np.array([1e4, 1e6]))
-    assert gain == pytest.approx(4e-4)
-    assert referred == pytest.approx((9e-22 - 1e-22) / 16e-8, rel=1e-6)
-    with pytest.raises(SimulationError):
-        bench.starving_noise(noise_plot({"xdut.x25": 2e-11}), np.array([1e4]))
-
-
-def test_top_shares_rank_devices_largest_first():
-    shares = bench.top_shares(noise_plot({"xdut.x1": 1e-11, "xdut.x2": 2e-11}), 1e4)
-    assert [name for name, _ in shares] == ["xdut.x2", "xdut.x1"]
-    assert shares[0][1] == pytest.approx(100 * 4 / 9)
-    shares = bench.top_shares(noise_plot({"xdut.x2": 1e-11, "xdut.x1": 2e-11}), 1e4)
-    assert [name for name, _ in shares] == ["xdut.x1", "xdut.x2"]
-
-
 def test_delay_table_edges_read_the_corner_row(tmp_path):
     rise, fall = bench.delay_table_edges("tt")
     assert rise == pytest.approx(84.99e-12) and fall == pytest.approx(56.6e-12)
     with pytest.raises(SimulationError):
         bench.delay_table_edges("xx")
+
+
+# mirror split by device
+
+BAND = (10e3, 25e6)
+OFFSETS = np.logspace(4, np.log10(25e6), 161)
+
+
+def flat_jitter(white):
+    # frequency noise S (Hz^2/Hz) flat: L = S / (2 f^2), jitter^2 = S (1/f1 - 1/f2) / (2 pi f0)^2
+    return math.sqrt(white * (1 / BAND[0] - 1 / BAND[1])) / (2 * math.pi * 1e9)
+
+
+def flicker_jitter(a):
+    # S = a / f: L = a / (2 f^3), jitter^2 = a (1/f1^2 - 1/f2^2) / 2 / (2 pi f0)^2
+    return math.sqrt(a * (1 / BAND[0] ** 2 - 1 / BAND[1] ** 2) / 2) / (2 * math.pi * 1e9)
+
+
+def test_jitter_split_gives_each_part_and_sums_to_the_total():
+    zero = np.zeros(OFFSETS.shape)
+    parts = {"xnb": (np.full(OFFSETS.shape, 4e6), 1e11 / OFFSETS),
+             "xpb": (np.full(OFFSETS.shape, 1e6), zero)}
+    total = 5e6 + 1e11 / OFFSETS
+    split, whole = noise.jitter_split(OFFSETS, parts, total, np.ones(OFFSETS.shape), *BAND, 1e9)
+    assert split["xnb"]["white"] == pytest.approx(flat_jitter(4e6), rel=1e-6)
+    # log trapezoids of 1/f^2 on this grid read 0.04% high
+    assert split["xnb"]["flicker"] == pytest.approx(flicker_jitter(1e11), rel=1e-3)
+    assert split["xpb"]["white"] == pytest.approx(flat_jitter(1e6), rel=1e-6)
+    assert split["xpb"]["flicker"] < 1e-20
+    assert whole ** 2 == pytest.approx(flat_jitter(5e6) ** 2 + flicker_jitter(1e11) ** 2, rel=2e-3)
+    assert sum(entry["share"] for entry in split.values()) == pytest.approx(1.0, rel=1e-9)
+    assert split["xnb"]["white_share"] == pytest.approx(4 * split["xpb"]["white_share"], rel=1e-9)
+    # the shaping weighs every part alike: a flat 1/4 in power halves each jitter
+    quarter, _ = noise.jitter_split(OFFSETS, parts, total, np.full(OFFSETS.shape, 0.25), *BAND, 1e9)
+    assert quarter["xpb"]["total"] == pytest.approx(split["xpb"]["total"] / 2, rel=1e-9)
+    assert quarter["xpb"]["share"] == pytest.approx(split["xpb"]["share"], rel=1e-9)
+
+
+def test_jitter_split_refuses_garbled_parts():
+    flat = np.full(OFFSETS.shape, 1e6)
+    for parts, total in (({"x": (flat[:-1], flat[:-1])}, 2 * flat),
+                         ({"x": (-flat, flat)}, flat),
+                         ({"x": (flat * np.nan, flat)}, 2 * flat),
+                         ({"x": (0 * flat, 0 * flat)}, 0 * flat)):
+        with pytest.raises(noise.NoiseError):
+            noise.jitter_split(OFFSETS, parts, total, np.ones(OFFSETS.shape), *BAND, 1e9)
+
+
+def mirror_plot(mos, resistors, extra=0.0):
+    """A noise plot of MOS (name: (whole, flicker)) and resistor (name: (body, head)) shares in
+    ngspice's names, flat over frequency, the total their sum plus `extra`."""
+    frequency = np.logspace(3, 8, 51)
+    waves = {"frequency": frequency}
+    total = extra
+    for name, (whole, flicker) in mos.items():
+        device = f"onoise.m.xdut.{name}.msky130_fd_pr__nfet_01v8_lvt"
+        waves[device] = np.full(51, math.sqrt(whole))
+        waves[device + ".1overf"] = np.full(51, math.sqrt(flicker))
+        waves[device + ".id"] = np.full(51, math.sqrt(whole - flicker))
+        total += whole
+    for name, (body, head) in resistors.items():
+        stem = f"onoise_r.xdut.{name}.x0"
+        waves[stem + ".rbody"] = np.full(51, math.sqrt(body))
+        waves[stem + ".rbody_thermal"] = np.full(51, math.sqrt(body))
+        waves[stem + ".rbody_1overf"] = np.zeros(51)
+        waves[stem + ".rhead"] = np.full(51, math.sqrt(head))
+        total += body + head
+    waves["onoise_spectrum"] = np.full(51, math.sqrt(total))
+    waves["inoise_spectrum"] = np.full(51, 1.0)
+    return Waves(waves)
+
+
+def test_device_parts_read_each_mos_and_resistor():
+    parts, rest = bench.device_parts(mirror_plot({"x25": (4e6, 3e6), "x103": (2e6, 0.5e6)},
+                                                 {"x58": (1e6, 0.25e6)}))
+    assert sorted(parts) == ["xdut.x103", "xdut.x25", "xdut.x58"]
+    assert parts["xdut.x25"][0] == pytest.approx(np.full(51, 4e6))
+    assert parts["xdut.x25"][1] == pytest.approx(np.full(51, 3e6))
+    assert parts["xdut.x58"][0] == pytest.approx(np.full(51, 1.25e6))
+    assert parts["xdut.x58"][1] == pytest.approx(np.zeros(51))
+    assert np.max(np.abs(rest)) < 1e-6
+    with pytest.raises(SimulationError):
+        bench.device_parts(mirror_plot({}, {}, extra=1e6))
+
+
+def test_mirror_split_counts_repeated_instances_as_one_device():
+    waves = mirror_plot({"x25": (4e6, 3e6), "x26": (4e6, 3e6), "x103": (2e6, 0.5e6)}, {"x58": (2e6, 0.0)})
+    names = {"xdut.x25": "xnb", "xdut.x26": "xnb", "xdut.x103": "xpb", "xdut.x58": "xrd"}
+    shape = np.ones(OFFSETS.shape)
+    split, whole, unassigned = bench.mirror_split(waves, names, OFFSETS, shape)
+    assert sorted(split) == ["xnb", "xpb", "xrd"]
+    assert split["xnb"]["share"] == pytest.approx(8 / 12, rel=1e-6)
+    assert split["xnb"]["white_share"] == pytest.approx(2 / 12, rel=1e-6)
+    assert split["xpb"]["flicker_share"] == pytest.approx(0.5 / 12, rel=1e-6)
+    assert split["xrd"]["white"] == pytest.approx(flat_jitter(2e6), rel=1e-6)
+    assert sum(entry["share"] for entry in split.values()) == pytest.approx(1.0, rel=1e-6)
+    assert whole == pytest.approx(flat_jitter(12e6), rel=1e-6)
+    assert unassigned < 1e-9
+    # a device the plot does not name for itself shows up as what no device holds
+    _, _, unassigned = bench.mirror_split(mirror_plot({"x25": (4e6, 0.0)}, {}, extra=1e6), names, OFFSETS, shape)
+    assert unassigned == pytest.approx(0.2, rel=1e-6)
+
+
+SCHEMATIC = """* test schematic
+.subckt vco VCTRL EN BAND0 BAND1 BAND2 BAND3 OUT VDDA VSS
+xvi PB VCTRL SD VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8
+xrd SD RD VSS sky130_fd_pr__res_high_po w=0.69 l=24
+xro PB RO VSS sky130_fd_pr__res_high_po w=0.69 l=90
+xpb_0 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+xpb_1 PB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+xpc NB PB VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+xnb_0 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
+xnb_1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
+xs1_0 B1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+xs1_1 B1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+.ends vco
+"""
+
+EXTRACTED = """* test extraction
+.subckt vco VCTRL EN BAND0 BAND1 BAND2 BAND3 OUT VDDA VSS
+X10 pb VCTRL sd VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=8 mult=8
+X58 rd sd VSS sky130_fd_pr__res_high_po_0p69 l=24
+X108 pb net_4 VSS sky130_fd_pr__res_high_po_0p69 l=30
+X31 net_1 net_4 VSS sky130_fd_pr__res_high_po_0p69 l=30
+X97 net_1 ro VSS sky130_fd_pr__res_high_po_0p69 l=30
+X103 VDDA pb pb VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2 mult=2
+X11 nb pb VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35
+X25 nb nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
+X26 VSS nb nb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
+X68 b1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X90 b1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X77 vq vq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C1 nb 0 1f
+.ends vco
+"""
+
+
+def test_schematic_names_map_numbered_devices_to_schematic_ones(tmp_path):
+    schematic, extracted = tmp_path / "vco.spice", tmp_path / "extracted.spice"
+    schematic.write_text(SCHEMATIC)
+    extracted.write_text(EXTRACTED)
+    names = bench.schematic_names(extracted, schematic)
+    assert names == {"xdut.x10": "xvi", "xdut.x58": "xrd", "xdut.x108": "xro", "xdut.x31": "xro",
+                     "xdut.x97": "xro", "xdut.x103": "xpb", "xdut.x11": "xpc", "xdut.x25": "xnb",
+                     "xdut.x26": "xnb", "xdut.x68": "xs1_0", "xdut.x90": "xs1_1", "xdut.x77": "x77"}
+    # the schematic run by itself keeps its own names, repeats as one
+    own = bench.schematic_names(schematic, schematic)
+    assert own["xdut.xnb_0"] == own["xdut.xnb_1"] == "xnb"
+    assert own["xdut.xs1_0"] == "xs1_0"
+
+
+def test_gate_steps_scale_with_each_diode(tmp_path):
+    schematic, extracted = tmp_path / "vco.spice", tmp_path / "extracted.spice"
+    schematic.write_text(SCHEMATIC)
+    extracted.write_text(EXTRACTED)
+    # two 4 um NB diodes, two 8 um PB diodes (one device of m=2)
+    assert bench.gate_currents(schematic) == pytest.approx({"nb": 2e-6, "pb": 2e-6})
+    assert bench.gate_currents(extracted) == pytest.approx({"nb": 2e-6, "pb": 2e-6})
+    four = SCHEMATIC.replace("xnb_1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4",
+                             "xnb_1 NB NB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12")
+    schematic.write_text(four)
+    assert bench.gate_currents(schematic) == pytest.approx({"nb": 4e-6, "pb": 2e-6})
+    schematic.write_text(SCHEMATIC.replace("PB PB VDDA", "PB NB VDDA"))
+    with pytest.raises(SimulationError):
+        bench.gate_currents(schematic)
+    schematic.write_text(SCHEMATIC.replace("w=4 l=0.3", "w=four l=0.3"))
+    with pytest.raises(SimulationError):
+        bench.gate_currents(schematic)
+
+
+def test_gain_departure_refuses_gains_off_the_band_table():
+    # the present runs: ss 537 against 557, tt 644 against 631, ff 731 against 742 MHz/V
+    assert noise.gain_departure(537e6, 557e6, 0.06) == pytest.approx(537 / 557 - 1)
+    assert noise.gain_departure(644e6, 631e6, 0.06) == pytest.approx(644 / 631 - 1)
+    assert noise.gain_departure(731e6, 742e6, 0.06) == pytest.approx(731 / 742 - 1)
+    # 1 uA steps on a four-times chain read 15% off, either way
+    for through in (1.15 * 605e6, 0.85 * 605e6):
+        with pytest.raises(noise.NoiseError):
+            noise.gain_departure(through, 605e6, 0.06)
+    for through, kvco in ((float("nan"), 605e6), (605e6, 0.0), (605e6, -605e6)):
+        with pytest.raises(noise.NoiseError):
+            noise.gain_departure(through, kvco, 0.06)
+
+
+# frequency modulation
+
+def modulated_ring(rate=1.0e9, deviation=6e6, swing=2e-3, lag=0.4, modulation=1e6, stop=2.1e-6, step=5e-12):
+    """Rising edges of a ring whose frequency is rate + deviation cos(w t), and a gate waveform
+    of swing cos(w t + lag) on 0.5 V with a ripple of 20 mV at the ring's own rate."""
+    omega = 2 * math.pi * modulation
+    time = np.arange(0, stop, step)
+    cycles = rate * time + deviation / omega * np.sin(omega * time)
+    rises = np.interp(np.arange(1, math.floor(cycles[-1])), cycles, time)
+    gate = 0.5 + swing * np.cos(omega * time + lag) + 0.02 * np.sin(2 * math.pi * cycles)
+    return rises, time, gate
+
+
+def test_fm_gain_reads_a_known_modulation():
+    rises, time, gate = modulated_ring()
+    gain, rate_tone, gate_tone = noise.fm_gain(rises, time, gate, 1e6)
+    assert abs(rate_tone) == pytest.approx(6e6, rel=1e-3)
+    assert abs(gate_tone) == pytest.approx(2e-3, rel=1e-3)
+    # the rate leads the gate by the gate's own lag
+    assert gain == pytest.approx(3e9 * complex(math.cos(-0.4), math.sin(-0.4)), rel=2e-3)
+    rises, time, gate = modulated_ring(swing=-2e-3, lag=0.0)
+    gain, _, _ = noise.fm_gain(rises, time, gate, 1e6)
+    assert gain.real == pytest.approx(-3e9, rel=2e-3)
+    assert abs(gain.imag) < 1e-2 * 3e9
+
+
+def test_fm_gain_refuses_a_short_or_garbled_run():
+    rises, time, gate = modulated_ring(stop=0.5e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.fm_gain(rises, time, gate, 1e6)
+    rises, time, gate = modulated_ring()
+    with pytest.raises(noise.NoiseError):
+        noise.fm_gain(rises[::-1], time, gate, 1e6)
+    with pytest.raises(noise.NoiseError):
+        noise.fm_gain(rises, time, gate[:-1], 1e6)
+    with pytest.raises(noise.NoiseError):
+        noise.fm_gain(rises, time, np.full(time.shape, 0.5), 1e6)
+
+
+def test_tone_sensitivities_solve_both_gates_at_the_tone():
+    gains = np.array([3.0e9, -1.1e9 * complex(1, 0.1)])
+    gates = np.array([[2e-3 * complex(0.9, -0.2), -1e-4], [1e-4j, -1.5e-3]])
+    rates = gates @ gains
+    assert noise.tone_sensitivities(gates, rates) == pytest.approx(gains, rel=1e-9)
+    assert noise.tone_sensitivities(gates[::-1], rates[::-1]) == pytest.approx(gains, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.tone_sensitivities([[1e-3, 1e-3], [2e-3, 2e-3]], [1e6, 2e6])
+    with pytest.raises(noise.NoiseError):
+        noise.tone_sensitivities([[1e-3, 0]], [1e6])

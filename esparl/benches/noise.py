@@ -45,14 +45,17 @@ RING_PORTS = ("R1", "R2", "R3", "PB", "NB")
 SUFFIXES = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb",
             ".rd", ".rg", ".rs")
 
-# starving current replica, as in scripts/vco_bias_noise.py
-HOLD_V = 0.4
-
 # mirror gates: a small DC current into each moves the ring's rate, read over whole cycles
 # of a window that the unkicked run shares step for step
-GATE_CURRENT = 1e-6
 GATE_WINDOW = (20e-9, 40e-9)
 GATES = ("nb", "pb")
+# The step scales with its gate's diode (um of W·m), because a fixed 1 uA moved a four-times
+# repeated chain's gates by under 1 mV and read gains 15% off the band table.
+GATE_CURRENT = 1e-6
+DIODE_WIDTHS = {"nb": 4.0, "pb": 8.0}
+# present runs put VCTRL's gain through the gates 1.5 to 3.6% from the band table's
+GAIN_BOUND = 0.06
+SCHEMATIC = ROOT / "analog" / "vco.spice"
 
 # both detector pulses last a quarter of the reference period at lock
 CONVERTER_DUTY = 0.25
@@ -93,13 +96,137 @@ def probed_vco(netlist):
     return "\n".join(lines) + "\n"
 
 
-def starving_device(netlist):
-    """Stage 1's starving NMOS line (drain VN1, gate NB) of the vco subcircuit."""
-    for line in subcircuit(netlist, "vco").splitlines():
+def vco_devices(netlist):
+    """Each MOS and resistor instance of the vco subcircuit: name, nets, model and numeric
+    parameters, names and nets in lower case."""
+    devices = []
+    for line in subcircuit(netlist, "vco").splitlines()[1:]:
         words = line.split()
-        if len(words) > 5 and [w.lower() for w in words[1:3]] == ["vn1", "nb"]:
-            return words
-    raise SimulationError("no starving NMOS with drain VN1 and gate NB in the vco netlist")
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        model = positional[-1].lower() if positional else ""
+        nets = [word.lower() for word in positional[:-1]]
+        if "fet" in model and len(nets) == 4:
+            kind = "mos"
+        elif "__res_" in model and len(nets) == 3:
+            kind = "res"
+        else:
+            continue
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                try:
+                    params[key.lower()] = float(value)
+                except ValueError:
+                    raise SimulationError(f"the vco netlist's {words[0]} has {word}, not a number") from None
+        devices.append({"name": words[0].lower(), "kind": kind, "nets": nets, "model": model,
+                        "params": params})
+    return devices
+
+
+def diode_width(devices, gate):
+    """Total W·m (um) of the diode-connected devices on a mirror gate."""
+    width = 0.0
+    for device in devices:
+        drain, node, source, _ = device["nets"] if device["kind"] == "mos" else ("", "", "", "")
+        if node == gate and gate in (drain, source):
+            if "w" not in device["params"]:
+                raise SimulationError(f"the {gate.upper()} diode {device['name']} has no width")
+            width += device["params"]["w"] * device["params"].get("m", 1.0)
+    if not width > 0:
+        raise SimulationError(f"the vco netlist has no diode on {gate.upper()}")
+    return width
+
+
+def gate_currents(netlist):
+    """The DC step into NB and out of PB, GATE_CURRENT for the diode widths of DIODE_WIDTHS
+    and in proportion to each gate's own diode."""
+    devices = vco_devices(netlist)
+    return {gate: GATE_CURRENT * diode_width(devices, gate) / DIODE_WIDTHS[gate] for gate in GATES}
+
+
+def repeat_stem(names):
+    """One name for instances repeated as NAME_0, NAME_1, ...; the names joined otherwise."""
+    stems = {re.sub(r"_\d+$", "", name) for name in names}
+    if len(names) > 1 and len(stems) == 1:
+        return stems.pop()
+    return "/".join(sorted(names))
+
+
+def schematic_names(netlist, schematic=SCHEMATIC):
+    """The schematic device that each MOS and resistor of the simulated vco stands for, as
+    {"xdut.NAME": schematic name}. Identical schematic lines are one device (a repeated
+    instance). A simulated device keeps its schematic name where the schematic has it, and is
+    otherwise matched by model, gate, drain and source pair, bulk and length, a net that the
+    schematic does not name matching any. Resistor pieces joined by such nets are matched as
+    one strip."""
+    drawn = vco_devices(schematic)
+    groups = {}
+    for device in drawn:
+        key = (device["kind"], device["model"], tuple(device["nets"]), tuple(sorted(device["params"].items())))
+        groups.setdefault(key, []).append(device)
+    group_of = {}
+    for members in groups.values():
+        label = repeat_stem([device["name"] for device in members])
+        for device in members:
+            group_of[device["name"]] = (label, device)
+    known = {net for device in drawn for net in device["nets"]}
+
+    def same_model(simulated, model):
+        return simulated.startswith(model) or model.startswith(simulated)
+
+    def fits(device, other):
+        if device["kind"] != other["kind"] or not same_model(device["model"], other["model"]):
+            return False
+        nets, theirs = device["nets"], other["nets"]
+        if device["kind"] == "mos":
+            length = device["params"].get("l")
+            if length is not None and abs(length - other["params"].get("l", -1)) > 1e-6:
+                return False
+            pairs = [(nets[1], theirs[1]), (nets[3], theirs[3])]
+            if any(net in known and net != their for net, their in pairs):
+                return False
+            ends, their_ends = nets[0:3:2], theirs[0:3:2]
+            # a device with no named drain, gate or source but the supplies matches nothing
+            if not any(net in known and net not in ("vss", "vdda") for net in nets[:3]):
+                return False
+        else:
+            ends, their_ends = nets[:2], theirs[:2]
+        named = [net for net in ends if net in known]
+        return all(net in their_ends for net in named) and len(set(named)) <= len(set(their_ends))
+
+    simulated = vco_devices(netlist)
+    candidates = {}
+    for device in simulated:
+        if device["name"] in group_of:
+            candidates[device["name"]] = {group_of[device["name"]][0]}
+        else:
+            candidates[device["name"]] = {label for label, other in group_of.values() if fits(device, other)}
+
+    # resistor pieces that share an unnamed net are one strip
+    strips = {}
+    for device in simulated:
+        if device["kind"] == "res":
+            for net in device["nets"][:2]:
+                if net not in known:
+                    strips.setdefault(net, []).append(device["name"])
+    merged = True
+    while merged:
+        merged = False
+        for members in strips.values():
+            common = set.intersection(*(candidates[name] for name in members))
+            if common and any(candidates[name] != common for name in members):
+                for name in members:
+                    candidates[name] = set(common)
+                merged = True
+
+    names = {}
+    for device in simulated:
+        found = candidates[device["name"]]
+        names[f"xdut.{device['name']}"] = "/".join(sorted(found)) if found else device["name"]
+    return names
 
 
 def trim_constant():
@@ -118,9 +245,10 @@ def trimmed_code(chord, constant):
     return int(min(max(math.floor(constant / chord + 0.5), 1), 32)) - 1
 
 
-def lock_setup(bench):
+def lock_setup(bench, band=None):
     """The band, VCTRL and trimmed ICP at N = 20, and the model loop there, from this corner's
-    pd, loop_filter, bias and vco runs as the model's fit reads them."""
+    pd, loop_filter, bias and vco runs as the model's fit reads them. The band is the search's
+    unless one is given, and then must reach 1.0 GHz; the code is that band's trim."""
     results = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = {"pd": pool.submit(fit.pd_runs, bench),
@@ -131,6 +259,9 @@ def lock_setup(bench):
     oscillator = block_bench(bench, "vco")
     volts = list(np.linspace(window[0], window[1], vco_block.LEVELS))
     table, _ = vco_block.find_bands(oscillator, volts, [CARRIER], exact=True)
+    if band is not None and band not in table:
+        bands, period = vco_block.chain_prefix(table, band)
+        table.update(vco_block.sweep_bands(oscillator, bands, volts, period, check_off=False)[0])
 
     ratio = float(results["pd"]["_up_dn_ratio"])
     ipd = np.asarray(results["bias"]["_ipd_a"], dtype=float)
@@ -153,13 +284,17 @@ def lock_setup(bench):
                   if min(table[band][1]) <= CARRIER <= max(table[band][1])]
     if not candidates:
         raise SimulationError("no band that ran reaches 1.0 GHz")
-    band = min(candidates, key=lambda b: abs(fit.count(case, b, RATIO, mid) - target))
+    searched = min(candidates, key=lambda b: abs(fit.count(case, b, RATIO, mid) - target))
+    if band is None:
+        band = searched
+    elif band not in candidates:
+        raise SimulationError(f"band {band} does not reach 1.0 GHz here (bands that do: {sorted(candidates)})")
     vctrl = fit.lock_point(case, band, RATIO)
     side = 1 if vctrl > mid else -1
     chord = fit.chord(case, band, RATIO, side)
     code = trimmed_code(chord, trim_constant())
     loop = fit.loop_for(case, band, code, RATIO, vcp=vctrl)
-    return {"band": band, "vctrl": vctrl, "code": code, "chord": chord, "loop": loop,
+    return {"band": band, "searched": searched, "vctrl": vctrl, "code": code, "chord": chord, "loop": loop,
             "filter": case["filter"], "bands_run": sorted(table), "window": window}
 
 
@@ -308,30 +443,47 @@ def device_densities(waves, total="onoise_spectrum"):
     return frequency, np.asarray(waves[total], dtype=float) ** 2, flicker
 
 
-def top_shares(waves, spot, count=4):
-    """The devices with the largest shares (percent of the power) of a noise plot at one
-    frequency."""
-    grid = np.asarray(waves["frequency"], dtype=float)
-    total = float(np.interp(spot, grid, np.asarray(waves["onoise_spectrum"], dtype=float) ** 2))
-    shares = {}
+MOS_PART = re.compile(r"onoise\.m\.(.+?)\.m[^.]+(\.1overf)?$")
+RESISTOR_PART = re.compile(r"onoise_r\.(.+?)\.[^.]+\.(rbody|rhead)(_1overf)?$")
+
+
+def device_parts(waves):
+    """Each device's total and flicker density of a noise plot ({instance: (total, flicker)},
+    the instance as xdut.NAME), and the total less the devices' sum. A MOS gives its whole
+    share and its .1overf part, a resistor its body and heads."""
+    parts = {}
     for name, values in waves.items():
-        parts = name.split(".")
-        if parts[0] != "onoise" or len(parts) < 4 or name.endswith(SUFFIXES):
+        found = MOS_PART.fullmatch(name) or RESISTOR_PART.fullmatch(name)
+        if not found:
             continue
-        device = ".".join(parts[2:-1])
-        shares[device] = shares.get(device, 0.0) + float(np.interp(spot, grid, np.asarray(values) ** 2))
-    ranked = sorted(shares.items(), key=lambda item: -item[1])[:count]
-    return [(name, 100 * value / total) for name, value in ranked]
+        flicker = bool(found.group(found.re.groups))
+        density = np.asarray(values, dtype=float) ** 2
+        entry = parts.setdefault(found.group(1), [0.0, 0.0])
+        entry[1 if flicker else 0] = entry[1 if flicker else 0] + density
+    if not parts:
+        raise SimulationError("the noise plot holds no device's share")
+    total = np.asarray(waves["onoise_spectrum"], dtype=float) ** 2
+    result = {device: (np.broadcast_to(whole, total.shape), np.broadcast_to(flicker, total.shape))
+              for device, (whole, flicker) in parts.items()}
+    rest = total - sum(whole for whole, _ in result.values())
+    return result, rest
 
 
-def device_roles(netlist):
-    """Drain and gate of each device of the vco subcircuit, by instance name."""
-    roles = {}
-    for line in subcircuit(netlist, "vco").splitlines()[1:]:
-        words = line.split()
-        if len(words) > 4 and words[0].lower().startswith("x"):
-            roles[f"xdut.{words[0].lower()}"] = f"d {words[1].lower()}, g {words[2].lower()}"
-    return roles
+def mirror_split(waves, names, frequency, shape):
+    """The mirror's frequency noise by schematic device, white and flicker apart, as jitter
+    through the oscillator's shaping over the band; with the remainder that no device holds."""
+    grid = np.asarray(waves["frequency"], dtype=float)
+    devices, rest = device_parts(waves)
+    grouped = {}
+    for instance, (whole, flicker) in devices.items():
+        label = names.get(instance, instance)
+        white = np.maximum(whole - flicker, 0.0)
+        entry = grouped.setdefault(label, [np.zeros(frequency.shape), np.zeros(frequency.shape)])
+        entry[0] += log_interp(frequency, grid, white)
+        entry[1] += log_interp(frequency, grid, flicker)
+    total = log_interp(frequency, grid, np.asarray(waves["onoise_spectrum"], dtype=float) ** 2)
+    split, whole = arithmetic.jitter_split(frequency, grouped, total, shape, BAND_LOW, BAND_HIGH, CARRIER)
+    return split, whole, float(np.max(np.abs(rest) / np.asarray(waves["onoise_spectrum"], dtype=float) ** 2))
 
 
 def log_interp(frequency, grid, values):
@@ -352,31 +504,6 @@ def stage_noise(runs, offsets, carrier):
     peak = max(float(np.max(values)) for values in flicker.values())
     flicker = {device: values for device, values in flicker.items() if np.max(values) > 1e-6 * peak}
     return np.array(white), flicker
-
-
-def starving_circuit(bench, vctrl, band):
-    """The oscillator at its DC point with a replica of stage 1's starving NMOS on NB, its
-    drain held at HOLD_V through a probe at 1 V/A."""
-    words = starving_device(bench.netlist)
-    replica = " ".join(["xreplica", "probe_d", "nb", "0", "0"] + words[5:])
-    lines = dc_oscillator(bench, band, vctrl, "vnoise")
-    lines += [replica, f"vprobe probe_d 0 {HOLD_V}", "hprobe noise 0 vprobe 1"]
-    return "\n".join(lines)
-
-
-def starving_noise(waves, offsets):
-    """VCTRL-referred noise (V^2/Hz) of the mirror chain over the offsets, the replica's own
-    share removed, since the ring's starving devices are counted in the stage noise."""
-    grid, total, _ = device_densities(waves)
-    gain = np.asarray(waves["onoise_spectrum"], dtype=float) / np.asarray(waves["inoise_spectrum"], dtype=float)
-    own = np.zeros_like(total)
-    for name, values in waves.items():
-        if name.startswith("onoise.") and ".xreplica." in name and name.count(".") == 3:
-            own += np.asarray(values, dtype=float) ** 2
-    if not np.any(own > 0):
-        raise SimulationError("the starving noise run has no share for the replica")
-    referred = np.maximum(total - own, 0.0) / gain ** 2
-    return log_interp(offsets, grid, referred), float(np.interp(1e4, grid, gain))
 
 
 def mirror_circuit(bench, vctrl, band, sensitivity):
@@ -435,18 +562,27 @@ def delay_table_edges(corner, path=ROOT / "doc" / "sizing" / "inverter_delay.csv
 
 # the bench
 
-def run(bench):
+def gate_source(gate, current):
+    """A DC current into NB, or out of PB, which speeds the PMOS as the first speeds the NMOS."""
+    return f"igate {'0 nb' if gate == 'nb' else 'pb 0'} dc {current:.6g}"
+
+
+def run(bench, band=None):
+    """The estimate at the search's band, or at `band` with that band's trimmed code."""
     corner = bench.corner
-    setup = lock_setup(bench)
+    setup = lock_setup(bench, band)
     setup_cpu = process_cpu_seconds()
     band, vctrl, loop = setup["band"], setup["vctrl"], setup["loop"]
-    print(f"note: lock at N = 20: band {band} at VCTRL {vctrl:.4f} V, trimmed ICP {setup['code']} "
+    chosen = "the search's" if band == setup["searched"] else f"chosen, the search's is {setup['searched']}"
+    print(f"note: lock at N = 20: band {band} ({chosen}) at VCTRL {vctrl:.4f} V, trimmed ICP {setup['code']} "
           f"(chord {setup['chord']:.1f} counts), Kvco {loop.kvco(vctrl) / 1e6:.0f} MHz/V, "
           f"bands run {setup['bands_run']}")
     _, margin, bandwidth = loop.margins(vctrl)
     print(f"note: model loop there: -3 dB {bandwidth / 1e6:.2f} MHz, margin {margin:.1f} deg")
 
     own = block_bench(bench, "noise")
+    steps = gate_currents(own.netlist)
+    names = schematic_names(own.netlist)
     guess = 1 / CARRIER
     kicks = kick_times(guess)
     stop = kicks[-1] + (KICK_CYCLES + 1) * guess
@@ -454,13 +590,10 @@ def run(bench):
         reference = pool.submit(ring_run, own, "ring", band, vctrl, guess, stop)
         kicked = [pool.submit(ring_run, own, f"ring_kicked_{node}", band, vctrl, guess, stop, kicks,
                               KICK_CHARGE, "", node) for node in NODES]
-        # into NB, and out of PB, which speeds the PMOS as the first speeds the NMOS
         moved = [pool.submit(ring_run, own, f"ring_{gate}", band, vctrl, guess, GATE_WINDOW[1],
-                             extra=f"igate {'0 nb' if gate == 'nb' else 'pb 0'} dc {GATE_CURRENT:g}")
+                             extra=gate_source(gate, steps[gate]))
                  for gate in GATES]
-        starving = pool.submit(own.run, "starving_noise", starving_circuit(own, vctrl, band),
-                               "noise v(noise) vnoise dec 10 1e3 1e8 1", ["onoise_spectrum"])
-        reference, starving = reference.result(), starving.result()
+        reference = reference.result()
         kicked = [job.result() for job in kicked]
         moved = [job.result() for job in moved]
     isf = {}
@@ -484,9 +617,13 @@ def run(bench):
         stage_runs = {node: job.result() for node, job in stage_jobs.items()}
         converter, gate, mirror = converter.result(), gate.result(), mirror.result()
 
+    # the gate gains must give VCTRL's own gain through the mirror, else their steps are off
+    kvco = loop.kvco(vctrl)
+    through = float(np.asarray(mirror["onoise_spectrum"])[0] / np.asarray(mirror["inoise_spectrum"])[0])
+    departure = arithmetic.gain_departure(through, kvco, GAIN_BOUND)
+
     frequency = OFFSETS
     shapes = arithmetic.loop_shapes(loop, frequency, vctrl)
-    kvco = loop.kvco(vctrl)
     noise_phases = np.arange(PHASES) / PHASES
 
     # oscillator: ring devices through the ISF, mirror through the gate gains
@@ -500,10 +637,8 @@ def run(bench):
         white_range += [float(np.min(white)), float(np.max(white))]
         flicker_devices += len(flicker)
     grid, mirror_hz2, _ = device_densities(mirror)
-    shares = top_shares(mirror, 1e4)
     bias_free = arithmetic.frequency_noise_ssb(frequency, log_interp(frequency, grid, mirror_hz2))
-    starving_v2, starving_gain = starving_noise(starving, frequency)
-    starving_free = arithmetic.frequency_noise_ssb(frequency, kvco ** 2 * starving_v2)
+    split, split_total, unassigned = mirror_split(mirror, names, frequency, np.abs(shapes["oscillator"]) ** 2)
 
     # converter, gated by the pulses
     grid, on_density, devices = device_densities(converter)
@@ -545,21 +680,31 @@ def run(bench):
     print(f"note: stage noise at {PHASES} bias points a node: white {min(white_range):.3g} to "
           f"{max(white_range):.3g} A^2/Hz at {CARRIER / 1e9:g} GHz; {flicker_devices} device shares carry flicker")
     print(f"note: mirror gates: the ring moves {sensitivity[0] / 1e9:.3f} GHz/V with NB and "
-          f"{sensitivity[1] / 1e9:.3f} GHz/V with PB (steps "
+          f"{sensitivity[1] / 1e9:.3f} GHz/V with PB (steps of {steps['nb'] * 1e6:.3g} uA into NB and "
+          f"{steps['pb'] * 1e6:.3g} uA out of PB for diodes of "
+          + ", ".join(f"{diode_width(vco_devices(own.netlist), gate):g}" for gate in GATES) + " um; "
           + "; ".join(f"{gate.upper()} run: NB {v[0] * 1e3:+.2f} mV, PB {v[1] * 1e3:+.2f} mV, {f / 1e6:+.2f} MHz"
                       for gate, v, f in zip(GATES, volt_steps, hertz_steps)) + ")")
-    roles = device_roles(own.netlist)
-    through = float(np.asarray(mirror["onoise_spectrum"])[0] / np.asarray(mirror["inoise_spectrum"])[0])
     print(f"note: the gate gains put VCTRL's own gain at {through / 1e6:.0f} MHz/V through the mirror, "
-          f"against the band table's {kvco / 1e6:.0f} MHz/V")
-    print("note: mirror noise at 10 kHz by device: "
-          + ", ".join(f"{name} ({roles.get(name, 'bench')}) {share:.0f}%" for name, share in shares))
-    starving_jitter = arithmetic.rms_jitter(frequency, starving_free * np.abs(shapes["oscillator"]) ** 2,
-                                            BAND_LOW, BAND_HIGH, CARRIER)
-    print(f"note: cross-check: the starving current's noise referred to VCTRL (dI/dVCTRL "
-          f"{starving_gain * 1e6:.0f} uA/V, {math.sqrt(np.interp(1e4, frequency, starving_v2)) * 1e9:.0f} "
-          f"nV/rtHz at 10 kHz) through Kvco would give {starving_jitter * 1e12:.2f} ps; it moves NB and PB "
-          "together, as only VCTRL does, so it overstates the NB-only devices")
+          f"{100 * departure:+.1f}% from the band table's {kvco / 1e6:.0f} MHz/V (bound {100 * GAIN_BOUND:g}%)")
+    ranked = sorted(split.items(), key=lambda item: -item[1]["share"])
+    instances = {}
+    for instance, label in names.items():
+        instances.setdefault(label, []).append(instance.split(".", 1)[1])
+    print(f"note: mirror by schematic device, {BAND_LOW / 1e3:g} kHz to {BAND_HIGH / 1e6:g} MHz through 1/(1 + G): "
+          f"{split_total * 1e12:.2f} ps, the devices' shares summing to "
+          f"{100 * sum(entry['share'] for entry in split.values()):.1f}% "
+          f"(at most {100 * unassigned:.2g}% of the density held by no device)")
+    for label, entry in ranked:
+        if entry["share"] < 1e-3:
+            continue
+        print(f"note: mirror device {label} ({', '.join(sorted(instances.get(label, ['bench'])))}): "
+              f"{entry['total'] * 1e12:.2f} ps, {100 * entry['share']:.1f}%; white {entry['white'] * 1e12:.2f} ps, "
+              f"{100 * entry['white_share']:.1f}%; flicker {entry['flicker'] * 1e12:.2f} ps, "
+              f"{100 * entry['flicker_share']:.1f}%")
+    minor = [label for label, entry in ranked if entry["share"] < 1e-3]
+    print(f"note: mirror devices under 0.1% each: {', '.join(minor) or 'none'}, "
+          f"{100 * sum(split[label]['share'] for label in minor):.2f}% together")
     print(f"note: gate edge jitter {sigma_gate * 1e15:.1f} fs ({sigma_v * 1e3:.2f} mV rms over "
           f"{slope / 1e9:.2f} V/ns), {FEEDBACK_GATES} gates behind I, {REFERENCE_GATES} behind REF, "
           f"{OUTPUT_GATES} from the ring to CLKOUT")
@@ -576,7 +721,8 @@ def run(bench):
           "fitted to this corner's block runs")
 
     record = {
-        "corner": corner.name, "carrier_hz": CARRIER, "band": band, "vctrl_v": vctrl,
+        "corner": corner.name, "carrier_hz": CARRIER, "band": band, "searched_band": setup["searched"],
+        "vctrl_v": vctrl,
         "icp_code": setup["code"], "bandwidth_hz": bandwidth, "margin_deg": margin,
         "offset_hz": frequency.tolist(),
         "free_running_dbc": {"oscillator": arithmetic.dbc(ring_free).tolist(),
@@ -584,6 +730,13 @@ def run(bench):
         "closed_loop_dbc": {name: arithmetic.dbc(values).tolist() for name, values in sources.items()},
         "total_dbc": arithmetic.dbc(total).tolist(),
         "jitter_ps": {name: value * 1e12 for name, value in jitter.items()} | {"total": jitter_total * 1e12},
+        "gate_steps_a": steps, "gate_gains_hz_per_v": dict(zip(GATES, map(float, sensitivity))),
+        "vctrl_gain_through_gates_hz_per_v": through, "kvco_hz_per_v": kvco,
+        "mirror_devices": {label: {(f"{key}_ps" if key in ("white", "flicker", "total") else key):
+                                   (value * 1e12 if key in ("white", "flicker", "total") else value)
+                                   for key, value in entry.items()}
+                           | {"instances": sorted(instances.get(label, []))}
+                           for label, entry in ranked},
         "isf": {node: {"phase": phases.tolist(), "rad_per_coulomb": values.tolist()}
                 for node, (phases, values) in isf.items()},
     }
