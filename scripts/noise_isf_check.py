@@ -6,7 +6,7 @@ against the noise bench's own.
 
 runs the noise bench's unkicked ring at one corner with the band and VCTRL that its lock note
 gives, then the bench's kicks into R1 at its kick size, at twice that size, and into R2, and
-its NB and PB runs at its gate current and at twice that, three runs at once. It prints the
+its NB and PB runs at its gate steps and at twice those, three runs at once. It prints the
 ISF's rms and mean from each set of kicks and the ring's rate against NB and PB from each
 gate current.
 """
@@ -50,6 +50,7 @@ def main(argv=None):
     stop = kicks[-1] + (bench_module.KICK_CYCLES + 1) * guess
     charge = bench_module.KICK_CHARGE
     try:
+        steps = bench_module.gate_currents(bench.netlist)
         reference = bench_module.ring_run(bench, "ring", args.band, args.vctrl, guess, stop)
         with ThreadPoolExecutor(max_workers=3) as pool:
             jobs = [pool.submit(bench_module.ring_run, bench, f"ring_{node}_{scale}", args.band,
@@ -58,8 +59,7 @@ def main(argv=None):
             runs = [job.result() for job in jobs]
             gate_jobs = {scale: [pool.submit(bench_module.ring_run, bench, f"ring_{gate}_{scale}", args.band,
                                              args.vctrl, guess, bench_module.GATE_WINDOW[1],
-                                             extra=f"igate {'0 nb' if gate == 'nb' else 'pb 0'} dc "
-                                                   f"{scale * bench_module.GATE_CURRENT:g}")
+                                             extra=bench_module.gate_source(gate, scale * steps[gate]))
                                  for gate in bench_module.GATES]
                          for scale in (1, 2)}
             gate_runs = {scale: [job.result() for job in jobs] for scale, jobs in gate_jobs.items()}
@@ -80,7 +80,7 @@ def main(argv=None):
     print(f"  twice the charge moves the ISF by at most {100 * spread:.2f}% of its peak")
     for scale, moved in gate_runs.items():
         gains, _, _ = bench_module.gate_sensitivities(reference, moved, bench.vdd)
-        print(f"  gate current {scale * bench_module.GATE_CURRENT * 1e6:g} uA: "
+        print(f"  gate currents {scale * steps['nb'] * 1e6:g} uA into NB, {scale * steps['pb'] * 1e6:g} uA out of PB: "
               f"NB {gains[0] / 1e9:.4f} GHz/V, PB {gains[1] / 1e9:.4f} GHz/V")
     print(cpu_note(bench))
     return 0

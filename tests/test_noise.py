@@ -477,3 +477,35 @@ def test_tone_sensitivities_solve_both_gates_at_the_tone():
         noise.tone_sensitivities([[1e-3, 1e-3], [2e-3, 2e-3]], [1e6, 2e6])
     with pytest.raises(noise.NoiseError):
         noise.tone_sensitivities([[1e-3, 0]], [1e6])
+
+
+def fm_script():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "scripts" / "noise_fm_check.py"
+    spec = importlib.util.spec_from_file_location("noise_fm_check", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ring_waves(nb_swing, pb_swing, deviation=6e6, stop=2.3e-6):
+    """Waveforms of a ring modulated by `deviation` at 1 MHz, with NB and PB swinging in phase
+    with it, sampled as a transient would give them."""
+    rises, time, _ = modulated_ring(deviation=deviation, stop=stop)
+    omega = 2 * math.pi * 1e6
+    cycles = 1e9 * time + deviation / omega * np.sin(omega * time)
+    return {"time": time, "v(r1)": 0.9 + 0.9 * np.sin(2 * math.pi * cycles),
+            "v(nb)": 0.5 + nb_swing * np.cos(omega * time), "v(pb)": 1.0 + pb_swing * np.cos(omega * time)}
+
+
+def test_fm_check_reads_the_driven_gate_and_keeps_a_still_one():
+    script = fm_script()
+    reading = script.tones(ring_waves(2e-3, 1e-6), 1.8, 0.12e-6, "nb")
+    assert reading["gain"].real == pytest.approx(3e9, rel=2e-3)
+    assert abs(reading["gates"]["pb"]) == pytest.approx(1e-6, rel=1e-2)
+    reading = script.tones(ring_waves(1e-6, -5e-3), 1.8, 0.12e-6, "pb")
+    assert reading["gain"].real == pytest.approx(-1.2e9, rel=2e-3)
+    assert script.sine_source("nb", 4e-6) == "igate 0 nb sin(0 4e-06 1e+06 2e-08)"
+    assert script.sine_source("pb", 1e-6).startswith("igate pb 0 ")
+    with pytest.raises(noise.NoiseError):
+        script.tones(ring_waves(1e-6, -5e-3), 1.8, 0.12e-6, "nb")
