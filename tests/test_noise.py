@@ -415,17 +415,22 @@ def test_gate_steps_scale_with_each_diode(tmp_path):
 
 
 def test_gain_departure_refuses_gains_off_the_band_table():
-    # the present runs: ss 537 against 557, tt 644 against 631, ff 731 against 742 MHz/V
-    assert noise.gain_departure(537e6, 557e6, 0.06) == pytest.approx(537 / 557 - 1)
-    assert noise.gain_departure(644e6, 631e6, 0.06) == pytest.approx(644 / 631 - 1)
-    assert noise.gain_departure(731e6, 742e6, 0.06) == pytest.approx(731 / 742 - 1)
+    bound = bench.GAIN_BOUND
+    # the present runs: ss 537 against 557, tt 644 against 631, ff 731 against 742 MHz/V, and
+    # band 1 at ss 476 against 509
+    assert noise.gain_departure(537e6, 557e6, bound) == pytest.approx(537 / 557 - 1)
+    assert noise.gain_departure(644e6, 631e6, bound) == pytest.approx(644 / 631 - 1)
+    assert noise.gain_departure(731e6, 742e6, bound) == pytest.approx(731 / 742 - 1)
+    assert noise.gain_departure(476e6, 509e6, bound) == pytest.approx(476 / 509 - 1)
     # 1 uA steps on a four-times chain read 15% off, either way
     for through in (1.15 * 605e6, 0.85 * 605e6):
         with pytest.raises(noise.NoiseError):
-            noise.gain_departure(through, 605e6, 0.06)
+            noise.gain_departure(through, 605e6, bound)
+    with pytest.raises(noise.NoiseError):
+        noise.gain_departure(644e6, 631e6, 0.01)
     for through, kvco in ((float("nan"), 605e6), (605e6, 0.0), (605e6, -605e6)):
         with pytest.raises(noise.NoiseError):
-            noise.gain_departure(through, kvco, 0.06)
+            noise.gain_departure(through, kvco, bound)
 
 
 # frequency modulation

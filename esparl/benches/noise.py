@@ -53,8 +53,10 @@ GATES = ("nb", "pb")
 # repeated chain's gates by under 1 mV and read gains 15% off the band table.
 GATE_CURRENT = 1e-6
 DIODE_WIDTHS = {"nb": 4.0, "pb": 8.0}
-# present runs put VCTRL's gain through the gates 1.5 to 3.6% from the band table's
-GAIN_BOUND = 0.06
+# VCTRL's gain through the gates lay 1.4 to 3.7% from the band table's Kvco in the search's
+# bands and 6.4% in band 1 at ss, where the table's slope between its knots is off by as much;
+# unscaled steps on a four-times chain read 15%
+GAIN_BOUND = 0.08
 SCHEMATIC = ROOT / "analog" / "vco.spice"
 
 # both detector pulses last a quarter of the reference period at lock
