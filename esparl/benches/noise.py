@@ -80,7 +80,8 @@ def subcircuit(netlist, name):
     text = subcircuit_text(netlist, name)
     if text is None:
         raise SimulationError(f"no subcircuit {name} in {netlist}")
-    return text
+    # the finder's match can open on the blank lines before .subckt in a schematic
+    return text.strip()
 
 
 def probed_vco(netlist):
