@@ -376,6 +376,7 @@ X26 VSS nb nb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3
 X68 b1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 X90 b1_1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 X77 vq vq VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X69 b1_0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 C1 nb 0 1f
 .ends vco
 """
@@ -388,7 +389,8 @@ def test_schematic_names_map_numbered_devices_to_schematic_ones(tmp_path):
     names = bench.schematic_names(extracted, schematic)
     assert names == {"xdut.x10": "xvi", "xdut.x58": "xrd", "xdut.x108": "xro", "xdut.x31": "xro",
                      "xdut.x97": "xro", "xdut.x103": "xpb", "xdut.x11": "xpc", "xdut.x25": "xnb",
-                     "xdut.x26": "xnb", "xdut.x68": "xs1_0", "xdut.x90": "xs1_1", "xdut.x77": "x77"}
+                     "xdut.x26": "xnb", "xdut.x68": "xs1_0", "xdut.x90": "xs1_1", "xdut.x77": "x77",
+                     "xdut.x69": "x69"}
     # the schematic run by itself keeps its own names, repeats as one
     own = bench.schematic_names(schematic, schematic)
     assert own["xdut.xnb_0"] == own["xdut.xnb_1"] == "xnb"
@@ -514,3 +516,9 @@ def test_fm_check_reads_the_driven_gate_and_keeps_a_still_one():
     assert script.sine_source("pb", 1e-6).startswith("igate pb 0 ")
     with pytest.raises(noise.NoiseError):
         script.tones(ring_waves(1e-6, -5e-3), 1.8, 0.12e-6, "nb")
+
+
+def test_probed_oscillator_reads_a_schematic_with_a_title(tmp_path):
+    schematic = tmp_path / "vco.spice"
+    schematic.write_text("* vco: test schematic\n\n" + (CASES / "noise_vco_small.spice").read_text().split("\n", 1)[1])
+    assert bench.probed_vco(schematic).splitlines()[0].split()[:2] == [".subckt", "vco_probe"]

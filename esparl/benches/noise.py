@@ -100,8 +100,8 @@ def probed_vco(netlist):
 
 
 def vco_devices(netlist):
-    """Each MOS and resistor instance of the vco subcircuit: name, nets, model and numeric
-    parameters, names and nets in lower case."""
+    """Each MOS and resistor instance of the vco subcircuit: name, nets, model and parameters
+    (numbers where they are), names and nets in lower case."""
     devices = []
     for line in subcircuit(netlist, "vco").splitlines()[1:]:
         words = line.split()
@@ -123,7 +123,7 @@ def vco_devices(netlist):
                 try:
                     params[key.lower()] = float(value)
                 except ValueError:
-                    raise SimulationError(f"the vco netlist's {words[0]} has {word}, not a number") from None
+                    params[key.lower()] = value
         devices.append({"name": words[0].lower(), "kind": kind, "nets": nets, "model": model,
                         "params": params})
     return devices
@@ -135,9 +135,10 @@ def diode_width(devices, gate):
     for device in devices:
         drain, node, source, _ = device["nets"] if device["kind"] == "mos" else ("", "", "", "")
         if node == gate and gate in (drain, source):
-            if "w" not in device["params"]:
-                raise SimulationError(f"the {gate.upper()} diode {device['name']} has no width")
-            width += device["params"]["w"] * device["params"].get("m", 1.0)
+            size = [device["params"].get("w"), device["params"].get("m", 1.0)]
+            if not all(isinstance(value, float) and value > 0 for value in size):
+                raise SimulationError(f"the {gate.upper()} diode {device['name']} has no numeric width")
+            width += size[0] * size[1]
     if not width > 0:
         raise SimulationError(f"the vco netlist has no diode on {gate.upper()}")
     return width
@@ -177,16 +178,19 @@ def schematic_names(netlist, schematic=SCHEMATIC):
             group_of[device["name"]] = (label, device)
     known = {net for device in drawn for net in device["nets"]}
 
-    def same_model(simulated, model):
-        return simulated.startswith(model) or model.startswith(simulated)
+    def same_model(device, other):
+        # Magic names a res_high_po by its width (res_high_po_0p69)
+        if device["kind"] == "res":
+            return device["model"].startswith(other["model"]) or other["model"].startswith(device["model"])
+        return device["model"] == other["model"]
 
     def fits(device, other):
-        if device["kind"] != other["kind"] or not same_model(device["model"], other["model"]):
+        if device["kind"] != other["kind"] or not same_model(device, other):
             return False
         nets, theirs = device["nets"], other["nets"]
         if device["kind"] == "mos":
-            length = device["params"].get("l")
-            if length is not None and abs(length - other["params"].get("l", -1)) > 1e-6:
+            length, their_length = device["params"].get("l"), other["params"].get("l")
+            if isinstance(length, float) and isinstance(their_length, float) and abs(length - their_length) > 1e-6:
                 return False
             pairs = [(nets[1], theirs[1]), (nets[3], theirs[3])]
             if any(net in known and net != their for net, their in pairs):
