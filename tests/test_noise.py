@@ -319,11 +319,11 @@ def mirror_plot(mos, resistors, extra=0.0):
 def test_device_parts_read_each_mos_and_resistor():
     parts, rest = bench.device_parts(mirror_plot({"x25": (4e6, 3e6), "x103": (2e6, 0.5e6)},
                                                  {"x58": (1e6, 0.25e6)}))
-    assert sorted(parts) == ["xdut.x103", "xdut.x25", "xdut.x58"]
+    assert sorted(parts) == ["xdut.x103", "xdut.x25", "xdut.x58.x0"]
     assert parts["xdut.x25"][0] == pytest.approx(np.full(51, 4e6))
     assert parts["xdut.x25"][1] == pytest.approx(np.full(51, 3e6))
-    assert parts["xdut.x58"][0] == pytest.approx(np.full(51, 1.25e6))
-    assert parts["xdut.x58"][1] == pytest.approx(np.zeros(51))
+    assert parts["xdut.x58.x0"][0] == pytest.approx(np.full(51, 1.25e6))
+    assert parts["xdut.x58.x0"][1] == pytest.approx(np.zeros(51))
     assert np.max(np.abs(rest)) < 1e-6
     with pytest.raises(SimulationError):
         bench.device_parts(mirror_plot({}, {}, extra=1e6))
@@ -331,16 +331,19 @@ def test_device_parts_read_each_mos_and_resistor():
 
 def test_mirror_split_counts_repeated_instances_as_one_device():
     waves = mirror_plot({"x25": (4e6, 3e6), "x26": (4e6, 3e6), "x103": (2e6, 0.5e6)}, {"x58": (2e6, 0.0)})
-    names = {"xdut.x25": "xnb", "xdut.x26": "xnb", "xdut.x103": "xpb", "xdut.x58": "xrd"}
+    # a schematic's kit resistor holds its body one level higher than the extracted one's
+    waves["onoise_r.xdut.xrd_1.rbody"] = np.full(51, math.sqrt(1e6))
+    waves["onoise_spectrum"] = np.sqrt(np.asarray(waves["onoise_spectrum"]) ** 2 + 1e6)
+    names = {"xdut.x25": "xnb", "xdut.x26": "xnb", "xdut.x103": "xpb", "xdut.x58": "xrd", "xdut.xrd_1": "xrd"}
     shape = np.ones(OFFSETS.shape)
     split, whole, unassigned = bench.mirror_split(waves, names, OFFSETS, shape)
     assert sorted(split) == ["xnb", "xpb", "xrd"]
-    assert split["xnb"]["share"] == pytest.approx(8 / 12, rel=1e-6)
-    assert split["xnb"]["white_share"] == pytest.approx(2 / 12, rel=1e-6)
-    assert split["xpb"]["flicker_share"] == pytest.approx(0.5 / 12, rel=1e-6)
-    assert split["xrd"]["white"] == pytest.approx(flat_jitter(2e6), rel=1e-6)
+    assert split["xnb"]["share"] == pytest.approx(8 / 13, rel=1e-6)
+    assert split["xnb"]["white_share"] == pytest.approx(2 / 13, rel=1e-6)
+    assert split["xpb"]["flicker_share"] == pytest.approx(0.5 / 13, rel=1e-6)
+    assert split["xrd"]["white"] == pytest.approx(flat_jitter(3e6), rel=1e-6)
     assert sum(entry["share"] for entry in split.values()) == pytest.approx(1.0, rel=1e-6)
-    assert whole == pytest.approx(flat_jitter(12e6), rel=1e-6)
+    assert whole == pytest.approx(flat_jitter(13e6), rel=1e-6)
     assert unassigned < 1e-9
     # a device the plot does not name for itself shows up as what no device holds
     _, _, unassigned = bench.mirror_split(mirror_plot({"x25": (4e6, 0.0)}, {}, extra=1e6), names, OFFSETS, shape)

@@ -451,13 +451,13 @@ def device_densities(waves, total="onoise_spectrum"):
 
 
 MOS_PART = re.compile(r"onoise\.m\.(.+?)\.m[^.]+(\.1overf)?$")
-RESISTOR_PART = re.compile(r"onoise_r\.(.+?)\.[^.]+\.(rbody|rhead)(_1overf)?$")
+RESISTOR_PART = re.compile(r"onoise_r\.(.+)\.(rbody|rhead)(_1overf)?$")
 
 
 def device_parts(waves):
-    """Each device's total and flicker density of a noise plot ({instance: (total, flicker)},
-    the instance as xdut.NAME), and the total less the devices' sum. A MOS gives its whole
-    share and its .1overf part, a resistor its body and heads."""
+    """Each device's total and flicker density of a noise plot ({path: (total, flicker)}, the
+    path as xdut.NAME, or deeper inside a kit resistor), and the total less the devices' sum. A
+    MOS gives its whole share and its .1overf part, a resistor its body and heads."""
     parts = {}
     for name, values in waves.items():
         found = MOS_PART.fullmatch(name) or RESISTOR_PART.fullmatch(name)
@@ -482,8 +482,11 @@ def mirror_split(waves, names, frequency, shape):
     grid = np.asarray(waves["frequency"], dtype=float)
     devices, rest = device_parts(waves)
     grouped = {}
-    for instance, (whole, flicker) in devices.items():
-        label = names.get(instance, instance)
+    for path, (whole, flicker) in devices.items():
+        # the instance is the longest head of the path that the netlist names
+        parts = path.split(".")
+        heads = [".".join(parts[:count]) for count in range(len(parts), 0, -1)]
+        label = next((names[head] for head in heads if head in names), path)
         white = np.maximum(whole - flicker, 0.0)
         entry = grouped.setdefault(label, [np.zeros(frequency.shape), np.zeros(frequency.shape)])
         entry[0] += log_interp(frequency, grid, white)
