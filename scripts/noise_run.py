@@ -51,6 +51,9 @@ def main(argv=None):
     rundir = Path(args.dir or ROOT / "build" / "noise_run" / name).resolve()
     env = dev.run_folder(corners[args.corner], rundir, netlist)
     os.environ["HOME"] = env["HOME"]
+    if args.vco is not None:
+        print(f"note: the oscillator is {args.vco.resolve()}, not the drawn ring, so the bench's notes "
+              "that name the extracted ring do not hold for this run")
     try:
         figures = bench_module.run(Bench.from_env(env), band=args.band)
         print_figures(figures)
