@@ -46,7 +46,7 @@ def subcircuit_text(netlist, subcircuit, depth=3):
     includes; None where neither defines it."""
     path = Path(netlist)
     text = path.read_text(errors="replace")
-    found = re.search(rf"^\s*\.subckt\s+{subcircuit}\s.*?^\s*\.ends\b[^\n]*", text, re.I | re.M | re.S)
+    found = re.search(rf"^[ \t]*\.subckt\s+{subcircuit}\s.*?^[ \t]*\.ends\b[^\n]*", text, re.I | re.M | re.S)
     if found:
         return found.group(0)
     if depth == 0:

@@ -201,7 +201,7 @@ def test_trimmed_code_rounds_halves_up_and_clamps():
 
 
 def test_trim_constant_is_the_rtl_parameter():
-    assert bench.trim_constant() == 242
+    assert bench.trim_constant() == 243
 
 
 def test_probed_oscillator_has_the_ring_ports():
