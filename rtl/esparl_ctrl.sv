@@ -4,6 +4,8 @@
 // gives the divided-cycle counts for the band search, the trim and the lock monitor.
 // The sequencer drives the analog controls through one output register, so the pins
 // never glitch, and the APB-style register block sets the mode and reads back status.
+// PHOK is taken on the falling edge of REFCLK, half a period clear of the REF edge that
+// launches it, and a new NSEL reaches its pin only once the loop is open.
 module esparl_ctrl #(
     parameter int TRIM_K        = 242,
     parameter int MIRROR_CYCLES = 32
@@ -34,7 +36,9 @@ module esparl_ctrl #(
     logic             rst_sync_n;
     logic [WIDTH-1:0] gray;
     logic [WIDTH-1:0] gray_sync;
+    logic             phok_fall;
     logic             phok_sync;
+    logic [1:0]       nsel_open;
 
     logic             window_start;
     logic             window_long;
@@ -84,10 +88,20 @@ module esparl_ctrl #(
         .out  (gray_sync)
     );
 
+    // PHOK changes just after REFCLK rises, so it is sampled on the falling edge, where the
+    // SDC times it. The synchroniser behind it keeps the latency that the lock rules count.
+    always_ff @(negedge refclk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            phok_fall <= 1'b0;
+        end else begin
+            phok_fall <= phok;
+        end
+    end
+
     esparl_sync #(.WIDTH(1)) phok_sync_flops (
         .clk  (refclk),
         .rst_n(rst_sync_n),
-        .in   (phok),
+        .in   (phok_fall),
         .out  (phok_sync)
     );
 
@@ -173,6 +187,16 @@ module esparl_ctrl #(
         .side_count  (side_count)
     );
 
+    // A CTRL write restarts the sequencer a cycle after NSEL is written, so the new ratio
+    // waits here until the sequencer has opened the loop.
+    always_ff @(posedge refclk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            nsel_open <= 2'd0;
+        end else if (!seq_loop_en) begin
+            nsel_open <= nsel_reg;
+        end
+    end
+
     // output register
     always_ff @(posedge refclk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -187,7 +211,7 @@ module esparl_ctrl #(
             en      <= seq_en;
             band    <= seq_band;
             icp     <= seq_icp;
-            nsel    <= nsel_reg;
+            nsel    <= nsel_open;
             vset    <= seq_vset;
             loop_en <= seq_loop_en;
             lock    <= seq_lock;

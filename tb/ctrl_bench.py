@@ -331,6 +331,36 @@ async def restart_ratio_change(dut):
     checks.finish()
 
 
+@cocotb.test()
+async def nsel_waits_for_open_loop(dut):
+    # a ratio change while locked: NSEL may move only once LOCK and LOOP_EN are low
+    checks = Checks("nsel_waits_for_open_loop")
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
+    if await start_locked(harness, checks, 2, "N = 20") is None:
+        checks.finish()
+        return
+    await harness.cycles(50)
+    written = len(harness.trace)
+    after = await write_and_watch(harness, ADDR_CTRL, ctrl_word(nsel=0))
+    moved = next((r["cycle"] for r in after if r["nsel"] != 2), None)
+    fell = {name: next((r["cycle"] for r in after if not r[name]), None)
+            for name in ("lock", "loop_en")}
+    checks.expect("NSEL moves to the new ratio", moved is not None)
+    for name, cycle in fell.items():
+        checks.expect(f"{name.upper()} falls on the write", cycle is not None)
+        checks.expect(f"NSEL moves no earlier than {name.upper()} falls",
+                      None not in (moved, cycle) and moved >= cycle,
+                      f"NSEL at {moved}, {name.upper()} at {cycle}, write at {written}")
+    changes = [(previous, record) for previous, record in zip(harness.trace, harness.trace[1:])
+               if record["nsel"] != previous["nsel"]]
+    checks.expect("NSEL never moves with the loop closed",
+                  all(not r["loop_en"] and not r["lock"] for _, r in changes),
+                  [r["cycle"] for _, r in changes])
+    checks.figures = {"nsel_after_open": None if None in (moved, fell["loop_en"])
+                      else moved - fell["loop_en"]}
+    checks.finish()
+
+
 async def frequency_step(dut, name, phok_high):
     checks = Checks(name)
     harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
@@ -530,6 +560,39 @@ def phok_run_case(length):
 
 register(phok_run_case(63))
 register(phok_run_case(64))
+
+
+@cocotb.test()
+async def phok_run_after_miss(dut):
+    # 63 PHOK, one miss, then PHOK held: the miss must start the run again
+    checks = Checks("phok_run_after_miss")
+    harness = checks.watch(Harness(dut, fixed_case(), start_phase=0.3))
+    harness.phok_held = 0
+    await harness.start()
+    await harness.write(ADDR_CTRL, ctrl_word(nsel=1))
+    released = await harness.until(lambda r: r["loop_en"], LOCK_CYCLES)
+    checks.expect("the loop is released", released is not None)
+    if released is None:
+        checks.finish()
+        return
+    begin = harness.cycle + 20
+    missed = begin + LOCK_RUN - 1
+    for offset in range(LOCK_RUN - 1):
+        harness.phok_forced[begin + offset] = 1
+    await harness.until(lambda r: r["cycle"] >= missed, LOCK_RUN + 20)
+    harness.phok_held = 1
+    resumed = missed + 1
+    record = await harness.until(lambda r: r["lock"], 2 * LOCK_RUN + PHOK_PIPELINE_CYCLES + 20)
+    pins = [r["phok"] for r in harness.trace[begin - 1:resumed + LOCK_RUN]]
+    checks.expect(f"the pin saw {LOCK_RUN - 1} PHOK, one miss, then PHOK",
+                  pins == [0] + [1] * (LOCK_RUN - 1) + [0] + [1] * LOCK_RUN,
+                  f"{pins.count(0)} misses in {len(pins)} cycles")
+    expected = LOCK_RUN + PHOK_PIPELINE_CYCLES
+    checks.expect(f"LOCK exactly {expected} cycles after PHOK resumed",
+                  record is not None and record["cycle"] - resumed == expected,
+                  "never" if record is None else f"{record['cycle'] - resumed} cycles")
+    checks.figures = {"lock_cycles": None if record is None else record["cycle"] - resumed}
+    checks.finish()
 
 
 @cocotb.test()
@@ -801,7 +864,7 @@ async def unreachable_target(dut):
     scale = 0.8e9 / max(model["bands"]["0"][1])
     for band, (table, freqs) in model["bands"].items():
         model["bands"][band] = [table, [f * scale for f in freqs]]
-    harness = Harness(dut, model, start_phase=0.3)
+    harness = checks.watch(Harness(dut, model, start_phase=0.3))
     await harness.start()
     await harness.write(ADDR_CTRL, ctrl_word(nsel=2))
 
