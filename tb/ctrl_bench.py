@@ -351,11 +351,10 @@ async def nsel_waits_for_open_loop(dut):
         checks.expect(f"NSEL moves no earlier than {name.upper()} falls",
                       None not in (moved, cycle) and moved >= cycle,
                       f"NSEL at {moved}, {name.upper()} at {cycle}, write at {written}")
-    changes = [(previous, record) for previous, record in zip(harness.trace, harness.trace[1:])
-               if record["nsel"] != previous["nsel"]]
-    checks.expect("NSEL never moves with the loop closed",
-                  all(not r["loop_en"] and not r["lock"] for _, r in changes),
-                  [r["cycle"] for _, r in changes])
+    closed = [record["cycle"] for previous, record in zip(harness.trace, harness.trace[1:])
+              if record["nsel"] != previous["nsel"] and (record["loop_en"] or record["lock"])]
+    checks.expect("NSEL never moves with the loop closed", not closed,
+                  f"moved with the loop closed in cycles {closed}")
     checks.figures = {"nsel_after_open": None if None in (moved, fell["loop_en"])
                       else moved - fell["loop_en"]}
     checks.finish()
@@ -582,7 +581,9 @@ async def phok_run_after_miss(dut):
     await harness.until(lambda r: r["cycle"] >= missed, LOCK_RUN + 20)
     harness.phok_held = 1
     resumed = missed + 1
-    record = await harness.until(lambda r: r["lock"], 2 * LOCK_RUN + PHOK_PIPELINE_CYCLES + 20)
+    record = await harness.until(lambda r: r["lock"], LOCK_RUN + PHOK_PIPELINE_CYCLES + 20)
+    if harness.cycle <= resumed + LOCK_RUN:
+        await harness.until(lambda r: r["cycle"] >= resumed + LOCK_RUN, LOCK_RUN + 2)
     pins = [r["phok"] for r in harness.trace[begin - 1:resumed + LOCK_RUN]]
     checks.expect(f"the pin saw {LOCK_RUN - 1} PHOK, one miss, then PHOK",
                   pins == [0] + [1] * (LOCK_RUN - 1) + [0] + [1] * LOCK_RUN,
