@@ -4,8 +4,8 @@ read_liberty $::env(CORNER_LIB)
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_sdc $::env(FLOW_SDC)
 
-# Clocks at their rates in lock: REFCLK at 50 MHz, DIVCLK at 100 MHz. The SDC's 4 ns on DIVCLK
-# is the margin for acquisition, not its running rate.
+# Clocks at their rates in lock: REFCLK at 50 MHz, DIVCLK at 100 MHz. The SDC's DIVCLK bound
+# is the fastest rate of the band search, not its running rate.
 create_clock -name refclk -period 20.0 [get_ports refclk]
 create_clock -name divclk -period 10.0 [get_ports divclk]
 set_propagated_clock [all_clocks]
