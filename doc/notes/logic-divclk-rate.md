@@ -13,12 +13,10 @@ the fastest band at the fastest level runs well above the 1.0 GHz target.
 
 ## Fix
 
-The flow keeps the plan's 4 ns on DIVCLK and bounds the Gray count's crossing into the REFCLK
-domain to one DIVCLK period (`doc/flow.md`). The DIVCLK domain's own setup slack on the routed
-design, with the 5% derate and 0.1 ns of uncertainty, is 0.625 ns at the slow corner
-(`ss_100C_1v60`) and 2.869 ns at the fast one (`ff_n40C_1v95`), so the counter would close at
-about 3.4 ns and 1.2 ns. Taken corner by corner, the extracted oscillator's fastest band at the
-VSET high level over 6 gives 5.1 ns at ss (1.169 GHz) and 2.87 ns at ff (2.092 GHz), both inside
-those periods. At tt the extracted oscillator gives 3.87 ns (1.550 GHz), and the routed design
-timed with `flow/signoff.tcl` at `tt_025C_1v80` has 2.247 ns of worst setup slack, so it would close at about
-1.8 ns, inside even the schematic oscillator's 3.2 ns above.
+The flow first kept the plan's 4 ns on DIVCLK, which left 0.05 to 0.09 ns of setup slack on the
+Gray counter at `ss_n40C_1v60` on earlier routed runs. It now times each Liberty corner with
+DIVCLK at the extracted oscillator's fastest rate at the matching analog corner (band 0 at the
+VSET high level over 6), from 5.30 ns at `ss_n40C_1v60` to 2.85 ns at `ff_n40C_1v95`, and bounds
+the Gray count's crossing into the REFCLK domain to that period (`doc/flow.md`, DIVCLK bound).
+The routed design met every corner at those periods, the counter path with 1.48 ns or more of
+setup slack.
