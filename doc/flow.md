@@ -73,11 +73,12 @@ slow corners' bounds.
 | `ff_n40C_1v95` | `--corner ff --at temp=-40` | 2.0916 GHz | 2.85 ns |
 | `ff_100C_1v95` | `--corner ff --at temp=100` | 1.9741 GHz | 3.03 ns |
 
-These come from `signoff sim signoff/esparl.toml tuning` on commit 963fe6a and are kept, with
-the runs that gave them, in `flow/divclk_bounds.mk`, the one place that the flow, the sign-off
-and the bench read them from. The oscillator is still being redrawn, so after each new drawing
-`make merge` and then `python3 -m esparl.benches.flow --divclk` rerun the four tuning runs and
-rewrite that file (about 10 CPU-minutes). The bench fails if a corner was timed at any other
+These come from `signoff sim signoff/esparl.toml tuning` on the drawing of commit 3f92717 (the
+same figures as on 963fe6a) and are kept, with the runs that gave them, in
+`flow/divclk_bounds.mk`, the one place that the flow, the sign-off and the bench read them from.
+The oscillator is still being redrawn, so after each new drawing `make merge` and then
+`python3 -m esparl.benches.flow --divclk` rerun the four tuning runs and rewrite that file
+(4.7 CPU-minutes on 3f92717). The bench fails if a corner was timed at any other
 period than the file gives.
 
 ### Crossings and asynchronous inputs
