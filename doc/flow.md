@@ -98,10 +98,16 @@ so PHOK changes a fixed time after REFCLK rises. `esparl_ctrl` samples it on the
 REFCLK, then passes it through the two-flop synchroniser as before, so the latency that the lock
 rules count is unchanged (`notes/flow-phok-sampling.md`).
 
-The SDC gives PHOK an input delay on REFCLK of 3 ns at most and 0 at least. On the ref_buffer
-and fd schematics at ss and -40 C, with 50 fF on REFCLK and 5 fF on PHOK, PHOK changed 0.76 to
-0.83 ns after REFCLK rose at its port, at 30, 50 and 70% duty (`flow/phok_arrival.py` under
-`python3 -m esparl.dev ss --temp -40`, commit 963fe6a). REF's duty may be anything from 30 to
+The SDC gives PHOK an input delay on REFCLK of 3 ns at most and 0 at least. `flow/phok_arrival.py`
+simulates the ref_buffer and fd schematics with 50 fF on REFCLK and 5 fF on PHOK at 30, 50 and
+70% duty, and measures each PHOK edge from the REFCLK rise at the port:
+
+| Run | PHOK after REFCLK |
+|---|---|
+| `python3 -m esparl.dev ss --temp -40`, commit b98c2d3 | 0.76 to 0.83 ns |
+| `python3 -m esparl.dev ff` (-40 C, 1.89 V), commit c83cde6 | 0.41 to 0.44 ns |
+
+The two commits hold the same script and schematics. REF's duty may be anything from 30 to
 70%, so the falling edge may sit 4 ns either side of the 50% point. The SDC carries that as
 4.1 ns of clock uncertainty on paths between the two edges of REFCLK, which gives the setup check
 the 30% case and the hold check the 70% one.
@@ -195,4 +201,4 @@ The flow stops after its final report. Its own `make lvs` fails as installed, so
 logic gets no LVS, and no DRC beyond the detailed router's own checks. The GDS that the flow
 writes is not merged with the analog blocks. No Liberty exists at 125 C or at 1.71 and 1.89 V,
 so those ends of the range are not timed. PHOK's arrival after REFCLK was simulated at ss and
--40 C only.
+-40 C and at ff only, on the schematics, not on the extracted oscillator's neighbours.

@@ -20,7 +20,7 @@ of the rising edge that the first flop used.
 and feeds that flop's output to the old two-flop synchroniser, so the PHOK latency that the lock
 rules count is unchanged. The SDC gives PHOK an input delay on REFCLK of 3 ns at most and 0 at
 least, and models REF's 30 to 70% duty as 4.1 ns of uncertainty on paths between the two edges
-of REFCLK. On the schematics of the ref_buffer and fd at ss and -40 C, PHOK changed 0.76 to
-0.83 ns after REFCLK rose at its port (`flow/phok_arrival.py` under
-`python3 -m esparl.dev ss --temp -40`, 30, 50 and 70% duty, commit 963fe6a), well inside the
-3 ns. The margin on the routed design is in the flow's results (`doc/flow.md`).
+of REFCLK. On the schematics of the ref_buffer and fd, PHOK changed 0.76 to 0.83 ns after
+REFCLK rose at its port at ss and -40 C, and 0.41 to 0.44 ns at ff (`flow/phok_arrival.py`, 30,
+50 and 70% duty), well inside the 3 ns. On the routed design PHOK keeps at least 3.13 ns of setup
+and 4.68 ns of hold slack at the four sign-off corners (`doc/flow.md`).
