@@ -201,4 +201,4 @@ The flow stops after its final report. Its own `make lvs` fails as installed, so
 logic gets no LVS, and no DRC beyond the detailed router's own checks. The GDS that the flow
 writes is not merged with the analog blocks. No Liberty exists at 125 C or at 1.71 and 1.89 V,
 so those ends of the range are not timed. PHOK's arrival after REFCLK was simulated at ss and
--40 C and at ff only, on the schematics, not on the extracted oscillator's neighbours.
+-40 C and at ff only, and on the schematics only.
