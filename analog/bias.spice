@@ -14,10 +14,11 @@ xoff_mir MIR enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.121
 * about 14 kOhm, so 20 uA drops 0.28 V and the mirrors run at VDS near 0.27 V
 xr_cas IREF MIR VSS sky130_fd_pr__res_high_po w=0.35 l=13
 * cascodes are L 0.5 at the unit density: VGS 0.66 V, gm/ID 18 (nfet table, L 0.5, tt)
-xc_ref MIR IREF dref VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* units are W 1.5 L 2 at 2 uA: VGS 0.70 V, gm/ID 13 (nfet table, L 2, tt)
+xc_ref MIR IREF dref VSS sky130_fd_pr__nfet_01v8 w=13.5 l=0.5 ad=3.915 as=3.915 pd=27.58 ps=27.58
+* units are W 1.5 L 2 at 20/9 uA: VGS 0.71 V, gm/ID 13 (nfet table, L 2, tt)
+* Nine reference units make the converter unit IREF / 9, about 11% above the plan's 2 uA, for
+* the converter's noise (note on converter noise).
 * Every ratio is a count (m) of identical units, because one wide device copies a narrow one about 20% off.
-xm_ref0 dref MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm_ref1 dref MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm_ref2 dref MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm_ref3 dref MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58

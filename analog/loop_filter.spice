@@ -11,10 +11,12 @@
 * drain on the fewer strips.
 
 * filter
-* R1 20k and R3 18k at tt; w 1.41 keeps the width bias small
-xr1 VCP VC1 VSS sky130_fd_pr__res_high_po w=1.41 l=85.5
+* R1 18k and R3 18k at tt; w 1.41 keeps the width bias small
+xr1 VCP VC1 VSS sky130_fd_pr__res_high_po w=1.41 l=76.8
 xr3 VCP VCTRL VSS sky130_fd_pr__res_high_po w=1.41 l=76.8
-* C1 32 pF as 16 units of 2.0 pF
+* C1 36 pF as 18 units of 2.0 pF, R1 and C1 scaled with the converter's 20/9 uA unit
+xc1_16 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+xc1_17 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1_0 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1_1 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 xc1_2 VC1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

@@ -31,34 +31,37 @@ xdn6 dn_b dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * Multi-finger devices share their inner diffusion strips as the kit's symbols do, with the
 * drain on the fewer strips.
 
+* The current path is sized for the 20/9 uA converter unit, 10/9 of the 2 uA sizes, so each
+* device keeps the density, and the window the edges, of the 2 uA design.
+
 * PMOS mirror: reference at IPD, UP source, copy to the NMOS side
 * main devices at 4 um for matching and output resistance; the short cascodes sit about 0.25 V
 * lower in |Vgs|, which holds the main devices in saturation with the gates tied
-xpr1 pr_s IPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xpr2 pr_c VSS pr_s VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpr3 IPD IPD pr_c VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xpu1 pu_s IPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xpu2 pu_c up_b pu_s VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu3 VCP IPD pu_c VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xpr1 pr_s IPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=4 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
+xpr2 pr_c VSS pr_s VDDA sky130_fd_pr__pfet_01v8 w=4.44 l=0.15 ad=1.2876 as=1.2876 pd=9.46 ps=9.46
+xpr3 IPD IPD pr_c VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=0.25 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
+xpu1 pu_s IPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=4 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
+xpu2 pu_c up_b pu_s VDDA sky130_fd_pr__pfet_01v8 w=4.44 l=0.15 ad=1.2876 as=1.2876 pd=9.46 ps=9.46
+xpu3 VCP IPD pu_c VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=0.25 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
 * dump path keeps pu_s at its operating point while UP is off
-xpu4 pu_d up pu_s VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpu5 VSS IPD pu_d VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xpc1 pc_s IPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xpc2 pc_c VSS pc_s VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc3 nc IPD pc_c VDDA sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xpu4 pu_d up pu_s VDDA sky130_fd_pr__pfet_01v8 w=4.44 l=0.15 ad=1.2876 as=1.2876 pd=9.46 ps=9.46
+xpu5 VSS IPD pu_d VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=0.25 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
+xpc1 pc_s IPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=4 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
+xpc2 pc_c VSS pc_s VDDA sky130_fd_pr__pfet_01v8 w=4.44 l=0.15 ad=1.2876 as=1.2876 pd=9.46 ps=9.46
+xpc3 nc IPD pc_c VDDA sky130_fd_pr__pfet_01v8 w=53.32 l=0.25 nf=4 ad=7.7314 as=11.5971 pd=54.48 ps=81.72
 
 * NMOS mirror: diode from the copy, DN sink
 * LVT cascodes sit about 0.15 V below the long main devices, as on the PMOS side
-xnr1 nr_s ng VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xnr2 nr_c VDDA nr_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnr3 ng nc nr_c VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xrn nc ng VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
-xnd1 nd_s ng VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xnd2 nd_c dn nd_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd3 VCP nc nd_c VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xnr1 nr_s ng VSS VSS sky130_fd_pr__nfet_01v8 w=26.66 l=4 nf=2 ad=3.8657 as=7.7314 pd=27.24 ps=54.48
+xnr2 nr_c VDDA nr_s VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xnr3 ng nc nr_c VSS sky130_fd_pr__nfet_01v8_lvt w=26.66 l=1 nf=2 ad=3.8657 as=7.7314 pd=27.24 ps=54.48
+xrn nc ng VSS sky130_fd_pr__res_high_po w=0.35 l=3.69
+xnd1 nd_s ng VSS VSS sky130_fd_pr__nfet_01v8 w=26.66 l=4 nf=2 ad=3.8657 as=7.7314 pd=27.24 ps=54.48
+xnd2 nd_c dn nd_s VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xnd3 VCP nc nd_c VSS sky130_fd_pr__nfet_01v8_lvt w=26.66 l=1 nf=2 ad=3.8657 as=7.7314 pd=27.24 ps=54.48
 * dump path keeps nd_s at its operating point while DN is off
-xnd4 nd_d dn_b nd_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnd5 VDDA nc nd_d VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xnd4 nd_d dn_b nd_s VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+xnd5 VDDA nc nd_d VSS sky130_fd_pr__nfet_01v8_lvt w=26.66 l=1 nf=2 ad=3.8657 as=7.7314 pd=27.24 ps=54.48
 
 * wire loads
 cw_qe_b qe_b VSS 2f
