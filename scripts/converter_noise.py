@@ -30,6 +30,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from esparl import dev  # noqa: E402
 from esparl import noise as arithmetic  # noqa: E402
 from esparl.benches import noise as bench_module  # noqa: E402
+from esparl.blocks import pd as pd_bench  # noqa: E402
 from esparl.spice import Bench, SimulationError, junction  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -338,6 +339,8 @@ def main(argv=None):
     parser.add_argument("--scale", action="append", type=float, default=[])
     parser.add_argument("--mirror-ps", type=float, help="also give the total with the mirror at this jitter")
     parser.add_argument("--band", type=int, help="hold the lock point to this band")
+    parser.add_argument("--reference-units", type=int,
+                        help="give the pd bench's IPD sink a unit of IREF over this count")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
     record_path = Path(args.rundir) / "noise.json"
@@ -351,6 +354,11 @@ def main(argv=None):
     variants = args.variant or ["base"]
     if args.scale and "base" not in variants:
         variants = ["base"] + variants
+    if args.reference_units:
+        # the pd bench's own sink, which sets the window and so the tuning table's grid,
+        # assumes a unit of IREF / 10
+        units = args.reference_units
+        pd_bench.icp_amps = lambda code, iref_ua: iref_ua * 1e-6 * (code + 1) / units
     corner = dev.corners()[args.corner]
     top = Path(args.dir or ROOT / "build" / "converter_noise" / args.corner).resolve()
     free = free_spectra(record)

@@ -30,6 +30,8 @@ CASES = {
     "ff_hot_low": ("ff", {"temp": 125, "vdd": 1.71}),
     "ss_low_rc": ("ss", {"res": "low", "cap": "low"}),
     "ff_high_rc": ("ff", {"res": "high", "cap": "high"}),
+    # IREF 20 uA at ss gives the converter the 20/9 uA unit of a nine-unit reference at 18 uA
+    "ss_unit9": ("ss", {"params": {"iref_ua": 20}}),
 }
 SHOWN = ("vctrl_low_v", "vctrl_high_v", "pd_window_low_v", "pd_window_high_v", "pd_mismatch_pct",
          "pd_gain_ratio", "pd_lockpoint_ps", "pd_lockpoint_shift_ps", "pd_mirror_settle_ns",
@@ -56,13 +58,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--pd", help="a pd subcircuit file to use in place of analog/pd.spice")
     parser.add_argument("--case", action="append", choices=sorted(CASES))
+    parser.add_argument("--reference-units", type=int,
+                        help="give the bench's IPD sink a unit of IREF over this count")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
+    if args.reference_units:
+        # the pd bench's own sink assumes a unit of IREF / 10
+        units = args.reference_units
+        pd_bench.icp_amps = lambda code, iref_ua: iref_ua * 1e-6 * (code + 1) / units
     if args.pd and not Path(args.pd).is_file():
         parser.error(f"{args.pd} does not exist")
     top = Path(args.dir or ROOT / "build" / "pd_crossings").resolve()
     failed = False
-    for case in args.case or [case for case in CASES if case not in ("tt", "ss", "ff")]:
+    for case in args.case or [case for case in CASES if case not in ("tt", "ss", "ff", "ss_unit9")]:
         name, moves = CASES[case]
         corner = dict(dev.corners()[name]) | moves
         try:
