@@ -133,13 +133,18 @@ The before column is the blocks bench of 963fe6a unless it names another run.
 
 At the crossings the pd bench at the new unit, against the pd and bias of 963fe6a at the old one:
 
-| Crossing | Window (V) | `pd_mismatch_pct` | `pd_lockpoint_ps` | `pd_mirror_settle_ns` (codes 0, 4, 11, 16, 31) |
+| Case | Window (V) | `pd_mismatch_pct` | `pd_lockpoint_ps` | `pd_mirror_settle_ns` (codes 0, 4, 11, 16, 31) |
 |---|---|---|---|---|
 | ss, -40 C | 0.25 to 1.415, as before | 0.685 (0.684) | -13.3 (-13.9) | 393, 99, 191, 434, 245 (394, 102, 172, 388, 211) |
 | ff, 125 C, 1.71 V | 0.355 to 1.32, as before | 0.687 (0.705) | 6.5 (5.8) | 440, 132, 71, 90, 65 (441, 133, 69, 90, 65) |
-| ss, low R and C | 0.34 to 1.33 | 0.632 | -36.9 | 520, 151, 83, 104, 71 |
+| ss, low R and C | 0.34 to 1.33 (1.325) | 0.632 (0.640) | -36.9 (-37.8) | 520, 151, 83, 104, 71 (521, 152, 81, 104, 71) |
 | ff, high R and C | 0.265 to 1.585 | 0.528 | 4.3 | 333, 104, 63, 73, 59 |
-RESULT_MORE
+| tt | 0.285 to 1.465 | 0.466 | -0.1 | 412, 124, 71, 86, 66 |
+| ff | 0.255 to 1.58 | 0.439 | 6.4 | 333, 104, 61, 71, 51 |
+
+The tt and ff rows are the signoff corners, with no run of 963fe6a beside them. The blocks bench
+of the new design (with its sink at the old unit) puts the VSET span at tt (0.675 to 1.125 V)
+inside a window of 0.275 to 1.48 V, and `lf_settle_ns` there reads 108.7.
 
 Every window holds the crossing's VSET span (0.64 to 1.07 V, and 0.71 to 1.18 V with high R
 and C). When cold the mirror settles up to 46 ns later at codes 11 to 31, because IPD sits
@@ -156,7 +161,7 @@ The benches and documents below take the converter unit as IREF / 10 (2 uA at tt
 | `esparl/blocks/bias.py` | the unit of `bias_icp_error_pct`, `bias_loaded_error_pct` and `bias_swing_error_pct` |
 | `esparl/blocks/pd.py` | `icp_amps`, the IPD sink of the DC window, and so the tuning table's grid in every bench that fits the model |
 | `esparl/blocks/fd.py` | `icp_amps`, the expected FD charge |
-| `esparl/fit.py` | the nominal stand-in for the DAC and `trim_constant`, which would now give 269 for the 242 that still holds |
+| `esparl/fit.py` | the nominal stand-in for the DAC, and `trim_constant`, which divides by the old unit and so would read 10/9 of the 242 that still holds |
 | `esparl/benches/loop.py` | the unit with which the loop bench picks its own ICP |
 | `esparl/model.py` | the defaults of `Filter` (R1 20 kOhm, C1 32 pF) |
 | `README.md` | Icp = IREF/10 x (ICP + 1), twice |
