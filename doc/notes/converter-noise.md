@@ -138,7 +138,7 @@ At the crossings the pd bench at the new unit, against the pd and bias of 963fe6
 | ss, -40 C | 0.25 to 1.415, as before | 0.685 (0.684) | -13.3 (-13.9) | 393, 99, 191, 434, 245 (394, 102, 172, 388, 211) |
 | ff, 125 C, 1.71 V | 0.355 to 1.32, as before | 0.687 (0.705) | 6.5 (5.8) | 440, 132, 71, 90, 65 (441, 133, 69, 90, 65) |
 | ss, low R and C | 0.34 to 1.33 (1.325) | 0.632 (0.640) | -36.9 (-37.8) | 520, 151, 83, 104, 71 (521, 152, 81, 104, 71) |
-| ff, high R and C | 0.265 to 1.585 | 0.528 | 4.3 | 333, 104, 63, 73, 59 |
+| ff, high R and C | 0.265 to 1.585, as before | 0.528 (0.522) | 4.3 (4.2) | 333, 104, 63, 73, 59 (333, 104, 62, 73, 59) |
 | tt | 0.285 to 1.465 | 0.466 | -0.1 | 412, 124, 71, 86, 66 |
 | ff | 0.255 to 1.58 | 0.439 | 6.4 | 333, 104, 61, 71, 51 |
 
@@ -146,7 +146,8 @@ The tt and ff rows are the signoff corners, with no run of 963fe6a beside them. 
 of the new design (with its sink at the old unit) puts the VSET span at tt (0.675 to 1.125 V)
 inside a window of 0.275 to 1.48 V, and `lf_settle_ns` there reads 108.7.
 
-Every window holds the crossing's VSET span (0.64 to 1.07 V, and 0.71 to 1.18 V with high R
+The mismatch moves by at most 0.02 points, in both directions, and the lock point by at most
+0.9 ps. Every window holds the crossing's VSET span (0.64 to 1.07 V, and 0.71 to 1.18 V with high R
 and C). When cold the mirror settles up to 46 ns later at codes 11 to 31, because IPD sits
 near the DAC's compliance there and each DAC unit now carries 11% more, but the slowest code
 is still code 0 at ss (518 ns).
