@@ -147,7 +147,7 @@ of the new design (with its sink at the old unit) puts the VSET span at tt (0.67
 inside a window of 0.275 to 1.48 V, and `lf_settle_ns` there reads 108.7.
 
 The mismatch moves by at most 0.02 points, in both directions, and the lock point by at most
-0.9 ps. Every window holds the crossing's VSET span (0.64 to 1.07 V, and 0.71 to 1.18 V with high R
+2.1 ps, and by at most 0.7 ps away from zero. Every window holds the crossing's VSET span (0.64 to 1.07 V, and 0.71 to 1.18 V with high R
 and C). When cold the mirror settles up to 46 ns later at codes 11 to 31, because IPD sits
 near the DAC's compliance there and each DAC unit now carries 11% more, but the slowest code
 is still code 0 at ss (518 ns).
