@@ -144,7 +144,8 @@ At the crossings the pd bench at the new unit, against the pd and bias of 963fe6
 
 The tt and ff rows are the signoff corners, with no run of 963fe6a beside them. The blocks bench
 of the new design (with its sink at the old unit) puts the VSET span at tt (0.675 to 1.125 V)
-inside a window of 0.275 to 1.48 V, and `lf_settle_ns` there reads 108.7.
+inside a window of 0.275 to 1.48 V, and at ff (0.709 to 1.181 V) inside 0.245 to 1.59 V.
+`lf_settle_ns` reads 108.7 at tt and 76.4 at ff.
 
 The mismatch moves by at most 0.02 points, in both directions, and the lock point by at most
 2.1 ps, and by at most 0.7 ps away from zero. Every window holds the crossing's VSET span (0.64 to 1.07 V, and 0.71 to 1.18 V with high R
