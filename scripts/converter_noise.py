@@ -16,7 +16,6 @@ Icp times k, R1 over k and C1 times k, with no circuit run.
 
 import argparse
 import copy
-import json
 import math
 import os
 import re
@@ -343,14 +342,12 @@ def main(argv=None):
                         help="give the pd bench's IPD sink a unit of IREF over this count")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
-    record_path = Path(args.rundir) / "noise.json"
-    if not record_path.is_file():
-        parser.error(f"{record_path} does not exist: run the noise bench first")
-    record = json.loads(record_path.read_text())
-    if record.get("corner") != args.corner:
-        parser.error(f"{record_path} is from {record.get('corner')}, not {args.corner}")
+    try:
+        record = bench_module.read_record(args.rundir, args.corner)
+    except ValueError as error:
+        parser.error(str(error))
     if args.band is not None and args.band != record.get("band"):
-        parser.error(f"the ring and mirror spectra of {record_path} are of band {record.get('band')}")
+        parser.error(f"the ring and mirror spectra of {args.rundir} are of band {record.get('band')}")
     variants = args.variant or ["base"]
     if args.scale and "base" not in variants:
         variants = ["base"] + variants

@@ -12,7 +12,6 @@ bandwidth and margin and the jitter by source. Gates are left out, as they are u
 
 import argparse
 import copy
-import json
 import os
 import sys
 from pathlib import Path
@@ -36,12 +35,10 @@ def main(argv=None):
     parser.add_argument("--codes", type=int, default=8, help="how many codes above the trim")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args(argv)
-    record_path = Path(args.rundir) / "noise.json"
-    if not record_path.is_file():
-        parser.error(f"{record_path} does not exist: run the noise bench first")
-    record = json.loads(record_path.read_text())
-    if record.get("corner") != args.corner:
-        parser.error(f"{record_path} is from {record.get('corner')}, not {args.corner}")
+    try:
+        record = bench_module.read_record(args.rundir, args.corner)
+    except ValueError as error:
+        parser.error(str(error))
     env = dev.run_folder(dev.corners()[args.corner],
                          Path(args.dir or ROOT / "build" / "noise_trim" / args.corner).resolve())
     os.environ["HOME"] = env["HOME"]

@@ -525,3 +525,15 @@ def test_probed_oscillator_reads_a_schematic_with_a_title(tmp_path):
     schematic = tmp_path / "vco.spice"
     schematic.write_text("* vco: test schematic\n\n" + (CASES / "noise_vco_small.spice").read_text().split("\n", 1)[1])
     assert bench.probed_vco(schematic).splitlines()[0].split()[:2] == [".subckt", "vco_probe"]
+
+
+def test_read_record_checks_file_and_corner(tmp_path):
+    with pytest.raises(ValueError, match="run the noise bench first"):
+        bench.read_record(tmp_path, "ss")
+    (tmp_path / "noise.json").write_text('{"corner": "tt", "band": 3}')
+    assert bench.read_record(tmp_path, "tt")["band"] == 3
+    with pytest.raises(ValueError, match="from tt, not ss"):
+        bench.read_record(tmp_path, "ss")
+    (tmp_path / "noise.json").write_text("{corner")
+    with pytest.raises(ValueError):
+        bench.read_record(tmp_path, "tt")

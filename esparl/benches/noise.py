@@ -75,6 +75,17 @@ TRIM_K = re.compile(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)")
 
 # netlist
 
+def read_record(rundir, corner):
+    """The noise.json that a run of this bench left in rundir, which must be of that corner."""
+    path = Path(rundir) / "noise.json"
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist: run the noise bench first")
+    record = json.loads(path.read_text())
+    if record.get("corner") != corner:
+        raise ValueError(f"{path} is from {record.get('corner')}, not {corner}")
+    return record
+
+
 def subcircuit(netlist, name):
     """The text of one .subckt in the netlist or a file that it includes."""
     text = subcircuit_text(netlist, name)
