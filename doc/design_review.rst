@@ -6,7 +6,9 @@ concrete cases through it (R1 to R10). A second reading of the plan and the spec
 added cases C1 to C3, and a review of the first transistor loop after it landed added
 D1 to D10. A review of the calibrated loop with the drawn oscillator added E1 to E6 and the
 lesser findings L1 to L4, and a reading of the repair's plan added A1 to A5, of which A5 has its
-own row and the others are folded into the rows they amend. T1 is the sign-off's time. Each
+own row and the others are folded into the rows they amend. T1 is the sign-off's time. A
+review of the whole specification after it was signed off added F1 to F6 and the lesser
+findings L5, and a reading of the plan's section beyond the specification added B1 to B6. Each
 row gives the failing case, how bad it is, what was changed, and the run or test that now
 covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pending``.
 
@@ -291,17 +293,17 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
        ``xpc`` and ``xpb``, multiplied by the 1:7 mirror, worth 5 to 7 ps rms at 1.0 GHz
        against 4 ps planned for the whole oscillator.
      - moderate
-     - Not fixed (*open*). With L of about 1 um on the three reference devices the noise fell
-       2.2 dB, because the long NMOS reference no longer tracks the 0.3 um starving devices
-       and the current's slope against VCTRL rose by a third. Lowering the mirror ratio to
-       1:3.5 gave 5.6 dB with the VCTRL pole down to 64 MHz, and 1:2.3 gave 6.3 dB with
-       230 um of PMOS gate on PB. No attempt was adopted. The noise bench now carries the
-       mirror into the jitter estimate (11.0 of 13.8 ps at ss), and the loop, trimmed to
-       2.1 MHz instead of 1.6, meets the 15 ps row; the 12 ps stretch bound is missed.
+     - Fixed by F2 below. Earlier attempts on single devices were not adopted: L of about 1 um
+       on the three reference devices gave 2.2 dB, because the long NMOS reference no longer
+       tracks the 0.3 um starving devices, a mirror of 1:3.5 gave 5.6 dB with the VCTRL pole
+       down to 64 MHz, and 1:2.3 gave 6.3 dB with 230 um of PMOS gate on PB. The whole chain in
+       three copies takes the starving current's noise at 10 kHz down 4.1 dB (*open* against the
+       6 dB first asked, which F2 shows to be the wrong measure) and the mirror's jitter at ss
+       from 11.02 to 5.47 ps.
      - ``scripts/vco_bias_noise.py`` (``.noise`` of the schematic oscillator at ss, 125 C and
-       1.71 V): 2.84e-10 A/rtHz at the lock point (VCTRL 0.730 V) and 3.36e-10 at 0.95 V;
-       ``doc/vco-bias-noise.md``, ``doc/notes/vco-bias-noise.md``; ``noise``:
-       ``jitter_oscillator_bias_ps`` (``doc/noise.md``, ``doc/notes/loop-bandwidth-for-jitter.md``).
+       1.71 V, lock point VCTRL 0.730 V): 2.84e-10 A/rtHz with one chain, 1.78e-10 with three
+       (``doc/notes/vco-bias-copies.md``); ``noise``: ``jitter_oscillator_bias_ps`` at every
+       corner (``doc/noise.md``).
    * - E4
      - A CTRL write during the trim, or a second loss of lock, could land the old window's
        ``done`` in the same cycle as the new search's first ``window_start``, because a start
@@ -371,6 +373,131 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
        moved capacitor, a copied finger, a lost finger, garbled input); the tuning bench on
        both netlists agrees within 0.048% over every band at tt, ss and ff
        (``doc/vco-merged-netlist.md``).
+   * - F1
+     - The noise bench printed a cross-check of the mirror through the starving current and
+       Kvco (15.65 ps at ss) that gave NB the gain of VCTRL, so ``xnb`` and ``xpc`` counted 2.7
+       times in power and the line read over the 15 ps row.
+     - moderate
+     - The line and its run are gone. The bench prints each mirror device's part of the jitter,
+       white and flicker apart, and a 1 MHz current into NB and out of PB checks the DC gate
+       gains where the loop's shaping weighs most.
+     - ``noise`` at every corner (its per-device notes); ``scripts/noise_fm_check.py ss --band 1
+       --vctrl 0.9567`` on the seventh drawing at 1831729: NB 2.745 GHz/V at 1 MHz against 2.783
+       from DC steps, PB -1.119 against -1.171 (``doc/noise.md``); ``tests/test_noise.py``.
+   * - F2
+     - At ss the mirror's 121.5 ps² was 63% white and 37% flicker and ``xpb`` weighed as much
+       as ``xnb``, so work judged by the starving current at 10 kHz (longer reference devices,
+       a threefold NB branch) could not reach 12 ps.
+     - serious
+     - The whole reference chain is repeated three times at its own sizes, switches and
+       off-pulls included, each resistor as three full strips in parallel, so every reference
+       voltage and Kvco stay where they were. Four copies would have taken the power at tt to
+       about 2.79 mW against the 2.7 mW set for it (DC runs, ``doc/notes/vco-bias-copies.md``).
+     - ``noise`` at tt, ss and ff on the seventh drawing: mirror 6.69, 5.47 and 9.09 ps (12.21,
+       11.02 and 16.48 before), ``jitter_ps`` 9.85, 9.16 and 11.61; ``loop``: ``power_mw``
+       2.54 at tt (``doc/noise.md``, ``doc/datasheet.md``).
+   * - F3
+     - The settling runs' oscillator and the model that ``model_error_pct`` compares with take
+       Kvco from one tuning table, and that model is not the fitted one; on altered copies a
+       factor of 2 in Kvco read nothing.
+     - moderate
+     - *open*: the comparison with the fitted loop at the trimmed code and the row
+       ``kvco_agreement`` (the transistor check's chord against the model's chord) come with
+       the drawing of the detector side.
+     - ``signoff/pending`` (``esparl:spec:kvco_agreement``, ``loop_bench_icp``).
+   * - F4
+     - At ss_n40C_1v60 the Gray counter's path had 0.091 ns of setup slack against 0.552 ns at
+       the bench's ss_100C_1v60, and both slow corners used the nominal extraction.
+     - moderate
+     - The flow signs off at ss_n40C_1v60 and ss_100C_1v60 with the maximum RC extraction and
+       at ff_n40C_1v95 and ff_100C_1v95 with the minimum. DIVCLK's bound at each comes from band
+       0 at the VSET high level over 6 on the extracted oscillator at the matching analog corner
+       (``flow/divclk_bounds.mk``, written by ``python3 -m esparl.benches.flow --divclk``). The
+       kit has no Liberty at 125 C, which ``doc/flow.md`` says.
+     - ``flow``: setup slack 1.48, 1.61, 1.71 and 1.87 ns and hold slack 0.561, 0.577, 0.107
+       and 0.121 ns at the four corners, routed (``doc/flow.md``, run of 3f92717 with the
+       same bounds as the seventh drawing's).
+   * - F5
+     - A copy whose PHOK miss did not clear the run counter failed only ``unreachable_target``,
+       by chance.
+     - moderate
+     - New case: 63 PHOK, one miss, then PHOK held; LOCK must rise exactly 67 cycles (64 and
+       the pipeline) after PHOK resumes.
+     - ``logic``: ``phok_run_after_miss``; the copy that keeps its count over a miss raised LOCK
+       4 cycles after PHOK resumed and failed it (``doc/notes/logic-phok-run-after-miss.md``).
+   * - F6
+     - Four pending rows had nothing failing under them, the plan's missed budgets had no row,
+       rows D5, R5, R1 and E1 carried stale figures, two rows were named C1, the README said
+       that pending rows make a run end SIGNOFF OPEN, and the datasheet called the settling
+       runs' figures transistor figures.
+     - moderate
+     - The four rows are gone and the jitter, spur and flow budgets have rows of their own; the
+       rows above are refreshed from named runs, the second C1 is T1, the README says which
+       keys can change the verdict, and the datasheet labels each figure with its run.
+     - ``signoff/pending``; this table; ``tests/test_datasheet.py``.
+   * - B1
+     - A chain four times wider with its enable switches left at one instance lost 11.4% of
+       its slope at ss, and widening single devices moved the NB mirror by 9.5%. The
+       oscillator's input on VCTRL grew past the filter's C3 of 0.2 pF.
+     - serious
+     - Every instance is repeated (F2), and the filter's own C3 capacitor is removed, so C3 is
+       the oscillator's input and the top wire.
+     - ``scripts/vco_chain_dc.py --old 963fe6a compare ss ff``: starving currents within
+       1e-9% and slopes within 1e-7% over the VSET span; the loop_filter bench: C3 198.0 fF at
+       tt; ``signoff/vco.toml`` SIGNOFF PASS on the seventh drawing, band 0 at ss 1.174 GHz;
+       ``tuning`` at the corners and crossings (``doc/crossings.md``); TRIM_K 243 from the tt
+       fit.
+   * - B2
+     - The FD's locked charge, the DAC's DC error and the filter's VSET settling cannot move on
+       a drawing, and div2's ratio needs the extracted oscillator.
+     - serious
+     - *open*: the drawn blocks' rows are the FD's charge error against 2 Icp, the converter
+       current's settling after an ICP step, the filter's upper poles and a div2 configuration
+       that lists the drawn oscillator, in the locked limits files of those blocks.
+     - ``signoff/pending`` (a drawing line for each block).
+   * - B3
+     - At the ss lock point the tuning table's slope read 502 MHz/V by knot gradients and 557
+       by an interpolated segment, against the ring's 535.
+     - moderate
+     - *open*, with F3: chord against chord over the check's own two voltages.
+     - ``signoff/pending`` (``esparl:spec:kvco_agreement``).
+   * - B4
+     - A longer maximum step in the settling runs was shown on one start at one corner, with
+       edges sized for 50 ps.
+     - moderate
+     - No cut is taken: the settling runs keep their 50 ps step. The short configurations of
+       the drawn blocks do not exist yet.
+     - ``doc/signoff-time.md`` (the sign-off against 916acb7, one after the other).
+   * - B5
+     - The plan named logic corners outside its own supply range, and no sky130hd Liberty
+       exists at 125 C.
+     - moderate
+     - The files that bound the range are named (1.60 V slow, 1.95 V fast) and the 125 C gap is
+       written down.
+     - ``flow`` (F4); ``doc/flow.md``.
+   * - B6
+     - The noise bench's fixed 1 uA gate steps moved a four-times stiffer chain's gates by 0.2
+       and 0.9 mV and gave gains 15% off the band table.
+     - moderate
+     - The steps are 1 uA for each 4 um of NB diode and each 8 um of PB diode, read from the
+       simulated netlist (3 uA each on the seventh drawing), and the bench refuses gains whose
+       VCTRL gain departs from the band table's Kvco by more than 8%.
+     - ``noise`` at every corner (+2.9% at ss on the seventh drawing); a copy with the steps
+       held at 1 uA on a four-times chain was refused at +15.2% (``doc/noise.md``);
+       ``tests/test_noise.py``.
+   * - L5
+     - PHOK was sampled on REFCLK at an offset that nothing bounded; NSEL moved one cycle before
+       LOCK fell after a CTRL write; ``unreachable_target`` did not watch for unknown outputs;
+       ``phase_error_ps`` and the transistor check's rules had no test of known answer; a
+       layout test asserted nothing; a hard-coded kit path stood in for ``$PDK_ROOT``; the vco
+       comments' E2 figures differed from their note.
+     - minor
+     - PHOK is taken on REFCLK's falling edge and timed with a 3 ns input delay; NSEL reaches
+       its pin only with LOOP_EN low; each of the rest is mended.
+     - ``flow``: PHOK's routed setup margin 3.14 to 3.33 ns and hold 4.68 to 5.48 ns;
+       ``logic``: ``nsel_waits_for_open_loop`` (it failed on the old RTL,
+       ``doc/notes/logic-nsel-before-lock.md``) and ``unreachable_target``;
+       ``tests/test_loop_rules.py``, ``tests/test_layout.py``, ``tests/test_dev.py``.
    * - L1
      - A zero-volt probe (``vprobe_fd``) sat between fd and loop_filter in the product's top
        netlist.
