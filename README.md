@@ -134,10 +134,13 @@ block at a time. The logic bench's fixed model case is written again by
 esparl_ctrl (`rtl/`) runs on REFCLK. After reset it settles the bias for 25 cycles with VSET
 at mid, searches the band whose DIVCLK count over 32 cycles is nearest 64, trims the converter
 current from the counts at VSET mid and on the target's side over 128 cycles each
-(ICP + 1 = round(242 / chord)), holds VSET mid for 32 cycles while the pd mirror settles,
+(ICP + 1 = round(243 / chord)), holds VSET mid for 32 cycles while the pd mirror settles,
 releases the loop and asserts LOCK after 64 consecutive PHOK. While locked every 32-cycle count
 must be 64 ± 1 and PHOK may miss at most 3 times in 16 cycles, else LOCK drops and the loop
 acquires again. A second loss searches again, and two failed acquires set search_fail.
+PHOK is taken on the falling edge of REFCLK, half a reference period after REF launched it,
+then passes a two-flop synchroniser. NSEL reaches its pins only while LOOP_EN is low, so after
+a CTRL write it changes one cycle after LOCK and LOOP_EN fall.
 
 The controller has nine byte-wide registers on an APB-style port clocked by REFCLK (`psel`,
 `penable`, `pwrite`, `paddr[3:0]`, `pwdata[7:0]`, `prdata[7:0]`). A transfer takes a setup
@@ -185,7 +188,7 @@ COUNT holds the last window of DIVCLK rising edges, 32 reference cycles long in 
 while locked and 128 in the trim. DIVCLK runs at 100 MHz at lock for every N, so COUNT reads
 64 in lock (63 to 65 is accepted). The trim counts read 256 when the oscillator is exactly on
 target. For example, MID 243 and SIDE 274 mean that the band reaches the target between VSET
-mid and VSET high, with a chord of 31 counts, so ICP + 1 = round(242 / 31) = 8 and ICP reads 7.
+mid and VSET high, with a chord of 31 counts, so ICP + 1 = round(243 / 31) = 8 and ICP reads 7.
 
 ### Flags
 
@@ -217,10 +220,10 @@ match Magic's netlist, on which `signoff/vco.toml` stays.
 | spur | reference_spur | pd ripple into the loop filter, a band search and Kvco at each N's lock point |
 | model | bandwidth, phase_margin, lock_time | the model fitted to this corner's bias, pd, fd, loop_filter and vco runs, then esparl_ctrl in Icarus under cocotb around it, for each N and 8 DIVCLK start phases |
 | loop | lock_typical, lock_corners, static_phase_error, fd_charge, power, model_agreement | three settling runs, the transistor check and the pd mismatch seeds, at once |
-| logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 63 cocotb cases around the fixed tt model case |
-| noise | jitter, jitter_stretch | the model's lock point at N = 20, charge kicks and `.noise` at 24 bias points on the drawn ring, the mirror's gate gains, the converter, R1 and R3 and the gates' edges, shaped by the fitted loop (`doc/noise.md`) |
+| logic | logic_failures, logic_cases, reset_unknowns | the Icarus reset test and 65 cocotb cases around the fixed tt model case |
+| noise | jitter, jitter_corners, jitter_stretch | the model's lock point at N = 20, charge kicks and `.noise` at 24 bias points on the drawn ring, the mirror's gate gains (checked against the band table's Kvco) and its split by device, the converter, R1 and R3 and the gates' edges, shaped by the fitted loop (`doc/noise.md`) |
 | duty | duty_stretch | the drawn ring with out_buffer and the dividers at 1.0 GHz over 8 fixed mismatch seeds, each retuned to 1.0 GHz (`doc/duty.md`) |
-| flow (no corners) | setup_slack, hold_slack, route_violations | esparl_ctrl through OpenROAD-flow-scripts on sky130hd, then OpenSTA at the slow and fast Liberty with a 5% derate (`doc/flow.md`) |
+| flow (no corners) | setup_slack, hold_slack, route_violations | esparl_ctrl through OpenROAD-flow-scripts on sky130hd, then OpenSTA at ss_n40C_1v60 and ss_100C_1v60 (maximum RC) and ff_n40C_1v95 and ff_100C_1v95 (minimum RC) with a 5% derate, DIVCLK bounded at each by the extracted oscillator (`doc/flow.md`) |
 | vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop_filter schematic's VSET high level, on the extracted oscillator |
 
 The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
