@@ -187,6 +187,21 @@ reading of 3.04 GHz/V for NB at 1 MHz came from a different set-up and was not r
 The mirror's `.noise` was not rerun with the 1 MHz gains. The two modulated runs took 492 and
 501 s of CPU.
 
+On the seventh drawing, with the reference chain in three copies, we ran it again at the ss
+lock point that the bench now finds (`python3 scripts/noise_fm_check.py ss --band 1 --vctrl
+0.9567`, commit 1831729, the extracted ring, 3 uA steps and amplitude):
+
+| Gain (GHz/V) | NB | PB |
+|---|---|---|
+| 1 MHz, against the driven gate alone | 2.745 (phase -0.7 deg) | -2.726 |
+| 1 MHz, both gates solved | 2.745 | -1.119 |
+| DC steps, same set-up | 2.783 | -1.171 |
+
+The NB run moved NB by 1.85 mV and the ring by 5.07 MHz, the PB run PB by 3.10 mV, NB by 1.82
+mV and the ring by 8.46 MHz. At 1 MHz NB reads 1.4% and PB 4.4% below the DC steps, so the DC
+gains that the bench uses hold where the loop's shaping weighs most, on the tripled chain as on
+the single one. The two modulated runs took 611 and 606 s of CPU.
+
 ## Results
 
 The figures below come from `signoff sim signoff/esparl.toml noise --corner C` at commit
