@@ -22,17 +22,13 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` of commit 1088f2f, in which
-`signoff run` ended SIGNOFF PASS on both configurations: every row of the specification with
-its bench met at every corner, and all four planted faults caught. The rows left in
-`signoff/pending` are the project's own (plan budgets, the stretch jitter bound, the sign-off's
-CPU ratio and the loop bench's minutes), which the verdict does not count. The oscillator is
-drawn, and every bench simulates its extraction (Magic, capacitance only, with each device's
-fingers merged); every other block is its schematic with wire loads and junction areas. The
-model rows come from the loop model fitted to that corner's block benches, closed around
-esparl_ctrl in Icarus, and the jitter is an estimate. `doc/datasheet.md`, written by
-`scripts/datasheet.py` from the same run, gives every row at every corner, the power by block
-and the area.
+The clean-clone run of 2c10044 (the oscillator's reference chain in three copies, TRIM_K 243)
+met every row of the specification with its bench at every corner; its only open row is
+`kvco_agreement`, whose figure the loop bench does not print yet, and its C2 fault patch failed to
+apply, which 7f7f94d mends. `doc/datasheet.md` comes from that run. Its jitter estimate reads
+9.85, 9.16 and 11.61 ps at tt, ss and ff (FoMj -216.1, -217.9 and -213.8 dB), the power at tt
+2.54 mW, and the drawn oscillator is 7716.5 um2. The table below is still that of the run of
+1088f2f, with the reference chain in one copy, for every other figure.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
@@ -60,7 +56,7 @@ and the area.
 | Detailed router violations | 0 | 0 | | | flow |
 | Drawn oscillator area (um2) | reported | 5557 | | | `signoff/vco.toml`, layout's bounding box |
 
-The loop is trimmed to 2.1 MHz at N = 16 (TRIM_K 242). With the earlier 1.6 MHz aim the jitter
+The loop is trimmed to 2.1 MHz at N = 16 (TRIM_K 243 since the seventh drawing, 242 before). With the earlier 1.6 MHz aim the jitter
 estimate read 15.61 ps at ss, because the ring's starving mirror dominates it and a wider loop
 removes more of it (`doc/notes/loop-bandwidth-for-jitter.md`, `doc/noise.md`).
 

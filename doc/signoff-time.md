@@ -1,5 +1,22 @@
 # Sign-off time
 
+## The quieter oscillator against 916acb7
+
+Clean clones of 916acb7 and of 2c10044 ran `.ci/run` one after the other on this 8-core AMD EPYC
+machine, with an empty HOME, CI=true and `/usr/bin/time -v` around each `signoff run` and the
+whole `.ci/run`, and nothing else running.
+
+| Run | Whole `.ci/run` | `signoff/esparl.toml` user + system (s) | `signoff/vco.toml` (s) | Sign-off (CPU-min) | Verdict |
+|---|---|---|---|---|---|
+| 916acb7 | 31 min 59 s | 12,090.8 + 93.9 | 21.3 + 1.6 | 203.5 | SIGNOFF PASS, both |
+| 2c10044 | 29 min 7 s | 10,446.1 + 82.2 | 23.8 + 1.8 | 175.9 | SIGNOFF FAIL (C2 fault patch did not apply), vco PASS |
+
+The ratio is 0.86, but 2c10044's C2 fault errored before it reran the spur bench at three
+corners (about 6 CPU-minutes in earlier runs), so it is not a fair pair. Its spec rows all met
+but `kvco_agreement`, which stands open. 916acb7 itself took more than 200 CPU-minutes on this
+machine, against 102.7 on the machine that reviewed it. The patch was mended in 7f7f94d, whose
+clean-clone run did not finish within the session, so no pair of it is recorded.
+
 ## The whole specification
 
 With the noise, duty and flow benches, the two circuit faults and the loop trimmed to 2.1 MHz,
