@@ -9,7 +9,7 @@ xen_n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * control voltage to current
 * The chain below is three identical copies in parallel, switches and off pulls included, so
 * every reference voltage and Kvco stay as with one copy while the mirror's noise power falls to
-* a third (its 11.0 ps of the jitter at ss should fall to about 6.4 ps). Four copies would cost
+* a third (its jitter at ss fell from 11.0 to 5.5 ps in the noise bench of 2c10044). Four copies would cost
 * 0.70 mW more at tt and take the loop past its 2.7 mW; three cost 0.47 mW (DC runs at the lock
 * point, in the drawn oscillator's record). We repeat devices rather than widen them: a wider NB
 * diode fell into another model bin and moved its mirror by 9.5%, and one switch for a wider
