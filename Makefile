@@ -20,16 +20,21 @@ rtl:
 	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; stat"
 	iverilog -g2012 -s esparl_ctrl -o build/rtl/esparl_ctrl.vvp $(RTL)
 
-# the drawn oscillator: GDS from its gdstk script, Magic's extraction, then the merged netlist
-# that signoff/esparl.toml and esparl.dev simulate (checked against Magic's, never committed)
+# drawn blocks: GDS from each block's gdstk script, Magic's extraction through the block's own
+# configuration, then the merged netlist that signoff/esparl.toml and esparl.dev simulate
+# (checked against Magic's, never committed)
+DRAWN := $(filter-out kit,$(basename $(notdir $(wildcard layout/*.py))))
+
 layout: setup
-	$(PYTHON) layout/vco.py build/layout/vco.gds
+	for block in $(DRAWN); do $(PYTHON) layout/$$block.py build/layout/$$block.gds || exit 1; done
 
 extract: layout
-	signoff extract signoff/vco.toml vco
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
 
 merge: extract
-	$(PYTHON) -m esparl.merge build/extracted/vco.spice build/merged/vco.spice
+	for block in $(DRAWN); do \
+	  $(PYTHON) -m esparl.merge build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
 
 # extracted against schematic oscillator frequency, to doc/vco-ratios.md (a few minutes)
 ratios: merge

@@ -7,7 +7,8 @@ import sys
 from esparl.benches import print_figures
 from esparl.spice import Bench, SimulationError
 
-BENCHES = ["blocks", "tuning", "spur", "model", "noise", "duty", "loop", "vco"]
+BENCHES = ["blocks", "tuning", "spur", "model", "noise", "duty", "loop", "vco",
+           "pd", "fd", "bias", "loop_filter", "ref_buffer"]
 
 
 def main(argv=None):

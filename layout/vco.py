@@ -13,278 +13,19 @@ bank climbs to its node on a metal 4 riser from the same place in its slice. The
 equal: the extraction gives R1 27.0 fF, R2 23.6 fF and R3 22.4 fF, R1's extra mostly to NB, OUT
 and the rails (slice 1 also holds the output inverter).
 
-Devices are drawn flat, finger by finger: gates upright, the source on a metal 1 bar on the
-rail side, the gate on a metal 1 bar beyond the diffusion, the drain on a metal 1 bar beyond
-the gate, reached by metal 2 jumpers. Each terminal climbs to its track on a metal 2 stub.
+Devices, vias, stubs, taps, resistors and MIM units are the primitives of layout/kit.py.
 """
 
-import re
 import sys
 from pathlib import Path
 
 import gdstk
 
-# GDS layers of the kit (libs.tech/klayout/tech/sky130A.map)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-POLYRES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1, MET1_LABEL = (68, 20), (68, 5)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3, MET3_LABEL = (70, 20), (70, 5)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-RPM = (86, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-
-GRID = 0.005
-SD = 0.34          # source/drain strip between gates: licon 0.17 with 0.085 to each gate
-LICON_PITCH = 0.36
-STUB_W = 0.37      # metal 2 stubs: 0.085 around a 0.2 via2 on two adjacent edges
-TRACK_W = 0.4      # metal 3 tracks: 0.1 around a 0.2 via2 or via3
-TRACK_PITCH = 0.7
-RAIL_LOW, RAIL_HIGH = -1.6, -1.0   # VSS rail below the NMOS row (mirrored for VDDA)
-SBAR = (-0.63, -0.3)               # a source bar that is not the rail
-DEVICE_TOP = 1.12                  # drain bar's far edge beyond the finger
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-class Drawing:
-    """Flat shapes of the top cell, with the net of each routing shape for a short-circuit check."""
-
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-        self.routed = []          # (layer, box, net) on metal 2 and metal 3
-        self.vias2 = {}           # (net, y) -> x of each via 2 placed on that net's track
-
-    def rect(self, layer, x1, y1, x2, y2, net=None):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        self.cell.add(gdstk.rectangle((x1, y1), (x2, y2), layer=layer[0], datatype=layer[1]))
-        if net is not None:
-            self.routed.append((layer, (x1, y1, x2, y2), net))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
-
-    def clashes(self):
-        """Each pair of routing shapes of different nets on one layer (metal 2 stubs, metal 3
-        tracks) that touch or stand closer than the layer's spacing."""
-        clashes = []
-        for i, (layer, a, net) in enumerate(self.routed):
-            for other_layer, b, other in self.routed[i + 1:]:
-                if layer != other_layer or net == other:
-                    continue
-                space = 0.14 if layer == MET2 else 0.3
-                space -= 1e-6
-                if (a[0] < b[2] + space and b[0] < a[2] + space
-                        and a[1] < b[3] + space and b[1] < a[3] + space):
-                    clashes.append(f"{net} and {other} on {layer} at {a} and {b}")
-        return clashes
-
-    def check_shorts(self):
-        clashes = self.clashes()
-        if clashes:
-            raise SystemExit("layout: routing shapes too close:\n  " + "\n  ".join(clashes))
-
-
-class Frame:
-    """A device's own coordinates: x as drawn, y mirrored about the row's base for the PMOS row."""
-
-    def __init__(self, x0, base, up):
-        self.x0, self.base, self.up = x0, base, up
-
-    def y(self, local):
-        return self.base + local if self.up else self.base - local
-
-    def x(self, local):
-        return self.x0 + local
-
-
-def via1(d, x, y):
-    d.square(VIA1, x, y, 0.15)
-
-
-def via2(d, x, y):
-    d.square(VIA2, x, y, 0.2)
-
-
-def via3(d, x, y):
-    d.square(VIA3, x, y, 0.2)
-
-
-class Mos:
-    """One transistor of nf fingers. Terminal reach points: (x, y) where a metal 2 stub starts."""
-
-    def __init__(self, d, name, kind, w, l, nf, x0, row, nets, s_rail, g_ext=0.4, s_via=True):
-        nmos = kind.startswith("n")
-        lvt = kind.endswith("lvt")
-        fw = w / nf                      # finger width: the model's w is the total of the fingers
-        dw = nf * l + (nf + 1) * SD
-        f = Frame(x0, row.base, row.up)
-        self.frame = f
-
-        def box(layer, x1, y1, x2, y2, net=None):
-            d.rect(layer, f.x(x1), f.y(y1), f.x(x2), f.y(y2), net)
-
-        box(DIFF, 0, 0, dw, fw)
-        box(NSDM if nmos else PSDM, -0.125, -0.125, dw + 0.125, fw + 0.125)
-        gates = [SD + k * (l + SD) for k in range(nf)]
-        if lvt:
-            box(LVTN, gates[0] - 0.18, -0.18, gates[-1] + l + 0.18, fw + 0.18)
-
-        # gate fingers and the poly bar beyond the diffusion, contacted over each finger
-        gb = fw + 0.16                   # poly contacts 0.235 from the diffusion (licon.9)
-        for g in gates:
-            box(POLY, g, -0.13, g + l, gb + 0.33)
-        centres = [g + l / 2 for g in gates]
-        box(POLY, min(gates[0], centres[0] - 0.165), gb, max(gates[-1] + l, centres[-1] + 0.165), gb + 0.33)
-        for c in centres:
-            box(LICON, c - 0.085, gb + 0.08, c + 0.085, gb + 0.25)
-            box(MCON, c - 0.085, gb + 0.08, c + 0.085, gb + 0.25)
-        box(NPC, centres[0] - 0.185, gb - 0.02, centres[-1] + 0.185, gb + 0.35)
-        box(LI, centres[0] - 0.165, gb + 0.08, centres[-1] + 0.165, gb + 0.25)
-        self.g_x = dw + g_ext            # the gate's stub, beyond the diffusion
-        box(MET1, centres[0] - 0.145, gb, self.g_x + 0.16, gb + 0.33)
-        self.g_y = gb + 0.165
-        via1(d, f.x(self.g_x), f.y(self.g_y))
-
-        # source and drain strips between the fingers, sources on even strips
-        count = max(1, int((fw - 0.16 - 0.17) / LICON_PITCH) + 1)
-        span = 0.17 + (count - 1) * LICON_PITCH
-        c0 = (fw - span) / 2
-        db = gb + 0.63                   # drain bar
-        self.columns = {"S": [], "D": []}
-        for j in range(nf + 1):
-            cx = SD / 2 + j * (l + SD)
-            kind_sd = "S" if j % 2 == 0 else "D"
-            self.columns[kind_sd].append(cx)
-            for i in range(count):
-                y = c0 + i * LICON_PITCH
-                box(LICON, cx - 0.085, y, cx + 0.085, y + 0.17)
-                box(MCON, cx - 0.085, y, cx + 0.085, y + 0.17)
-            box(LI, cx - 0.085, c0 - 0.09, cx + 0.085, c0 + span + 0.09)
-            if kind_sd == "S":
-                low = RAIL_HIGH if s_rail else SBAR[0]
-                box(MET1, cx - 0.145, low, cx + 0.145, c0 + span + 0.06)
-            else:
-                box(MET1, cx - 0.16, c0 - 0.06, cx + 0.16, c0 + span + 0.06)
-                vy = c0 + span - 0.085
-                via1(d, f.x(cx), f.y(vy))
-                box(MET2, cx - 0.16, vy - 0.16, cx + 0.16, db + 0.33, nets["D"])
-                via1(d, f.x(cx), f.y(db + 0.165))
-        dcols = self.columns["D"]
-        box(MET1, dcols[0] - 0.16, db, dcols[-1] + 0.16, db + 0.33)
-        self.d_y = db + 0.165
-        scols = self.columns["S"]
-        if not s_rail:
-            box(MET1, scols[0] - 0.145, SBAR[0], scols[-1] + 0.145, SBAR[1])
-            if s_via:
-                via1(d, f.x(scols[0]), f.y(sum(SBAR) / 2))
-        self.s_y = sum(SBAR) / 2
-
-    def reach(self, terminal):
-        """(x, y) of the terminal's stub start, in the drawing's coordinates."""
-        f = self.frame
-        if terminal == "G":
-            return f.x(self.g_x), f.y(self.g_y)
-        if terminal == "D":
-            return f.x(self.columns["D"][0]), f.y(self.d_y)
-        return f.x(self.columns["S"][0]), f.y(self.s_y)
-
-
-class Row:
-    """A row of transistors on a rail: NMOS upward from its base, PMOS mirrored downward."""
-
-    def __init__(self, base, up):
-        self.base, self.up = base, up
-
-
-def stub(d, net, x, y_from, y_to, start_via=False):
-    """A metal 2 stub from a terminal bar (via 1 at y_from if asked) to a track (via 2 at y_to)."""
-    low, high = sorted((y_from, y_to))
-    d.rect(MET2, x - STUB_W / 2, low - 0.185, x + STUB_W / 2, high + 0.185, net)
-    if start_via:
-        via1(d, x, y_from)
-    key = (net, round(y_to, 3))
-    for other in d.vias2.setdefault(key, []):
-        if abs(other - x) < 0.6:               # a stub of the same net beside it: join, one via
-            d.rect(MET2, min(x, other) - STUB_W / 2, y_to - 0.185, max(x, other) + STUB_W / 2,
-                   y_to + 0.185, net)
-            return
-    d.vias2[key].append(x)
-    via2(d, x, y_to)
-
-
-def resistor(d, x, y0, length):
-    """One high-resistance poly strip of 0.69 um, upright, body from y0 for length; heads of
-    2.08 um with the kit's 0.19 x 2.0 um contact slot. Returns the two heads' metal 1 centres."""
-    h = 0.345
-    d.rect(POLY, x - h, y0 - 2.08, x + h, y0 + length + 2.08)
-    d.rect(POLYRES, x - h, y0, x + h, y0 + length)
-    d.rect(RPM, x - 0.635, y0 - 2.28, x + 0.635, y0 + length + 2.28)
-    d.rect(PSDM, x - 0.635, y0 - 2.28, x + 0.635, y0 + length + 2.28)
-    d.rect(NPC, x - 0.44, y0 - 2.175, x + 0.44, y0 + length + 2.175)
-    heads = []
-    for edge, sign in ((y0, -1), (y0 + length, 1)):
-        d.rect(LICON, x - 0.095, edge, x + 0.095, edge + sign * 2.0)
-        d.rect(LI, x - h, edge - sign * 0.08, x + h, edge + sign * 2.08)
-        for i in range(6):
-            y = edge + sign * (0.01 + i * LICON_PITCH)
-            for cx in (x - 0.18, x + 0.18):
-                d.rect(MCON, cx - 0.085, y, cx + 0.085, y + sign * 0.17)
-        d.rect(MET1, x - 0.295, edge - sign * 0.055, x + 0.295, edge + sign * 2.05)
-        heads.append((x, edge + sign * 1.0))
-    return heads
-
-
-def tap_strip(d, x1, x2, base, up, nwell):
-    """Substrate (or n-well) contacts under a rail: the rail is metal 1 from RAIL_LOW to RAIL_HIGH."""
-    f = Frame(0, base, up)
-    yl, yh = f.y(RAIL_LOW + 0.1), f.y(RAIL_HIGH - 0.1)
-    d.rect(TAP, x1, yl, x2, yh)
-    d.rect(NSDM if nwell else PSDM, x1 - 0.125, f.y(RAIL_LOW - 0.025), x2 + 0.125, f.y(RAIL_HIGH + 0.025))
-    yc = f.y((RAIL_LOW + RAIL_HIGH) / 2)
-    x = x1 + 0.2
-    while x + 0.17 <= x2 - 0.2:
-        d.rect(LICON, x, yc - 0.085, x + 0.17, yc + 0.085)
-        d.rect(MCON, x, yc - 0.085, x + 0.17, yc + 0.085)
-        x += LICON_PITCH
-    d.rect(LI, x1 + 0.12, yc - 0.085, x - LICON_PITCH + 0.25, yc + 0.085)
-    d.rect(MET1, x1, f.y(RAIL_LOW), x2, f.y(RAIL_HIGH))
-
-
-def mim(d, x, y, size):
-    """One MIM unit with its lower-left corner at (x, y): capm on the metal 3 plate drawn by the
-    bank, via 3 at 0.4 um pitch inside, and a metal 4 patch over the vias. Returns the patch."""
-    d.rect(CAPM, x, y, x + size, y + size)
-    n = 3 if size >= 1.7 else 2
-    span = 0.2 + (n - 1) * 0.4
-    first = (size - span) / 2
-    for i in range(n):
-        for j in range(n):
-            d.rect(VIA3, x + first + 0.4 * i, y + first + 0.4 * j,
-                   x + first + 0.4 * i + 0.2, y + first + 0.4 * j + 0.2)
-    lo, hi = first - 0.155, first + span + 0.155
-    d.rect(MET4, x + lo, y + lo, x + hi, y + hi)
-    return x + lo, y + lo, x + hi, y + hi
-
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import (CAPM, DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
+                 RAIL_HIGH, RAIL_LOW, SBAR, SD, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row,
+                 diffusion, finger, mim, repeated, resistor, schematic_devices, stub, tap_strip,
+                 via1, via2, via3, width)
 
 # Bias channel rows, bottom to top (the bias section's NMOS pins low, PMOS pins high).
 BIAS_ROWS = ["SD", "NB", "ENB", "SS1", "SS2", "RD", "RO", "VCTRL", "EN", "PB"]
@@ -297,40 +38,6 @@ BAND_ROWS = 4        # under the switch row, BAND0 on top
 RES_PITCH = 2.2      # resistor strips: rpm 1.27 wide, 0.84 apart (rpm.2) with some room
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "vco.spice"
-KINDS = {"nfet_01v8": "n", "nfet_01v8_lvt": "nlvt", "pfet_01v8": "p", "pfet_01v8_lvt": "plvt"}
-
-
-def schematic_devices(path=SCHEMATIC):
-    """Each transistor of the schematic as (name, kind, w, l, nf, {D, G, S}), each MIM unit's
-    width and each resistor as (name, length, nets) by name: the drawing takes every size and net from
-    analog/vco.spice."""
-    devices, units, resistors = {}, {}, {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
-        kind = model.removeprefix("sky130_fd_pr__")
-        if kind in KINDS:
-            drain, gate, source = words[1:4]
-            devices[words[0]] = (words[0], KINDS[kind], float(params["w"]), float(params["l"]),
-                                 int(params.get("nf", 1)), {"D": drain, "G": gate, "S": source})
-        elif kind == "cap_mim_m3_1":
-            units[words[0]] = float(params["w"])
-        elif kind == "res_high_po":
-            resistors[words[0]] = (words[0], float(params["l"]), tuple(words[1:3]))
-    return devices, units, resistors
-
-
-def repeated(pattern, what, table):
-    """The instances whose names match pattern, which must be one or more of one size and nets."""
-    parts = [spec for name, spec in table.items() if re.fullmatch(pattern, name)]
-    sizes = {tuple(tuple(sorted(x.items())) if isinstance(x, dict) else x for x in spec[1:])
-             for spec in parts}
-    if len(sizes) != 1:
-        raise SystemExit(f"layout: {what} is missing or its instances differ")
-    return parts
 
 
 def drawn(name):
@@ -347,7 +54,7 @@ def resistor_copies(name):
     return len(parts), parts[0][1]
 
 
-DEVICES, UNITS, RESISTORS = schematic_devices()
+DEVICES, UNITS, RESISTORS = schematic_devices(SCHEMATIC)
 NMOS_BIAS = [drawn(name) for name in
              ("xvi", "xvs1", "xvs2", "xsw_d", "xsw_o", "xnb", "xnb_off", "xen_n")]
 # the PMOS whose drains run to the channel's far side stand over NMOS of the same nets
@@ -387,21 +94,6 @@ def ring_stage(i):
     """Stage i's NMOS (starving, inverting) and PMOS (starving, inverting)."""
     return ([DEVICES[f"xns{i}"], DEVICES[f"xni{i}"]], [DEVICES[f"xps{i}"], DEVICES[f"xpi{i}"]])
 
-
-def diffusion(spec):
-    _, _, w, l, nf, _ = spec
-    return nf * l + (nf + 1) * SD
-
-
-def width(spec, g_ext=0.4):
-    """A device's pitch in its row: its diffusion, its gate stub's reach and half width, both
-    implant edges and 0.6 um to the next device's implant."""
-    return diffusion(spec) + g_ext + 0.16 + 0.25 + 0.6
-
-
-def finger(spec):
-    _, _, w, l, nf, _ = spec
-    return w / nf
 
 
 def jog(d, net, starve, inverter):
