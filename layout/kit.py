@@ -291,7 +291,9 @@ def schematic_devices(path):
         if not words or not words[0].lower().startswith("x"):
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:           # a standard cell, which the block places from the kit
+            continue
         kind = model.removeprefix("sky130_fd_pr__")
         if kind in KINDS:
             drain, gate, source = words[1:4]
