@@ -189,7 +189,7 @@ def drawing():
         x += pitch
     analog_right = x
     right = max(flop_right, digital_right, analog_right) + 0.6
-    left = -0.9
+    left = 0.0
 
     # flip-flop pins: pads, port stubs up to the port row, VDDD ties down to the rail, and
     # metal 4 drops to the channels
@@ -226,14 +226,14 @@ def drawing():
         via3(d, HOLD_X, tracks[section]["hold"])
         reach(section, "hold", HOLD_X)
 
-    # rails, taps and wells; VSS climbs to the flip-flops' VGND on metal 2 at the left edge
+    # rails, taps and wells; VSS climbs to the flip-flops' VGND on metal 2 left of the VDDD
+    # columns
     d.rect(MET1, left, vddd_y - 0.3, right, vddd_y + 0.3)
-    d.rect(MET1, left, top - 0.24, 0.46, top + 0.24)
     tap_strip(d, left, right, y_dn, True, False)
     tap_strip(d, left, right, y_ap, True, True)
     d.rect(NWELL, left - 0.3, vdda_y - 0.6, right + 0.3, y_ap + fw["ap"] + 0.6)
     d.rect(NWELL, left - 0.3, y_dp - fw["dp"] - 0.6, right + 0.3, vddd_y + 0.6)
-    x_vss = left + 0.4
+    x_vss = 0.25                # over the first tap, clear of the PHOK pin
     d.rect(MET2, x_vss - STUB_W / 2, vss_y - 0.185, x_vss + STUB_W / 2, top + 0.185, "VSS")
     via1(d, x_vss, vss_y)
     via1(d, x_vss, top)
