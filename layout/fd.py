@@ -11,6 +11,7 @@ NMOS. The flip-flops' outputs and resets drop to the channels on metal 4, and so
 hold net from the VDDD channel to the VDDA one. The flip-flops' taps tie the VDDD well.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -26,6 +27,8 @@ SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "fd.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 CELL_HEIGHT = 2.72
+# the cells' widths in the kit's LEF
+CELL_WIDTH = {"sky130_fd_sc_hd__dfrtp_1": 9.2, "sky130_fd_sc_hd__dfxtp_1": 7.36, TAP_CELL: 0.46}
 
 # columns left to right, PMOS over NMOS
 DIGITAL = [("xm17", "xm18"), ("xm20", "xm22"), ("xm19", "xm21"), ("xm11", "xm12"),
@@ -155,15 +158,14 @@ def drawing():
     x = 0.0
     pins = []                  # (net, x, y, pin)
     for name, mirrored in FLOPS + [(None, False)]:
-        tap = raw[TAP_CELL]
-        d.cell.add(gdstk.Reference(tap, (x, top), x_reflection=True))
-        x += 0.46
+        d.cell.add(gdstk.Reference(raw[TAP_CELL], (x, top), x_reflection=True))
+        x += CELL_WIDTH[TAP_CELL]
         if name is None:
             break
         _, cell, nets = instances[name]
-        cell_w = {"sky130_fd_sc_hd__dfrtp_1": 9.2, "sky130_fd_sc_hd__dfxtp_1": 7.36}[cell]
+        cell_w = CELL_WIDTH[cell]
         if mirrored:
-            d.cell.add(gdstk.Reference(raw[cell], (x + cell_w, top), rotation=3.141592653589793))
+            d.cell.add(gdstk.Reference(raw[cell], (x + cell_w, top), rotation=math.pi))
         else:
             d.cell.add(gdstk.Reference(raw[cell], (x, top), x_reflection=True))
         for pin, (px, py) in ACCESS[cell].items():
@@ -173,15 +175,13 @@ def drawing():
     flop_right = x
 
     # VDDD columns, then VDDA columns, each from its own left edge
-    x_digital = 1.3
-    x = x_digital
+    x = 1.3
     for (p, n), pitch in zip(DIGITAL, columns_width(DIGITAL)):
         place(DEVICES[p], x, "dp", "digital")
         place(DEVICES[n], x, "dn", "digital")
         x += pitch
     digital_right = x
-    x_analog = 0.6
-    x = x_analog
+    x = 0.6
     for (p, n), pitch in zip(ANALOG, columns_width(ANALOG)):
         place(DEVICES[p], x, "ap", "analog")
         if n:

@@ -45,13 +45,26 @@ def fake_run(tmp_path, with_vco=True, with_power=True, jitter=None):
     return spec / "values.csv"
 
 
-def test_the_datasheet_names_the_drawn_oscillator_and_its_area(tmp_path):
+@pytest.fixture
+def oscillator_drawn(monkeypatch):
+    # the cases were written when the oscillator was the one drawn block
+    monkeypatch.setattr(datasheet, "drawn_cells", lambda: ["vco"])
+
+
+def test_the_datasheet_names_the_drawn_oscillator_and_its_area(tmp_path, oscillator_drawn):
     out = tmp_path / "datasheet.md"
     datasheet.main(fake_run(tmp_path), out)
     text = out.read_text()
     assert "| range_high | >= 1.0 | GHz | 1.5 | 1.2 | - | schematic, vco extracted |" in text
     assert "5502 um2" in text and "398.1 fF" in text and "1.176 GHz at ss" in text
     assert "0.42 mW at 1.01 GHz at ss" in text
+
+
+def test_a_schematic_row_names_every_drawn_block(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "drawn_cells", lambda: ["fd", "vco"])
+    out = tmp_path / "datasheet.md"
+    datasheet.main(fake_run(tmp_path), out)
+    assert "| range_high | >= 1.0 | GHz | 1.5 | 1.2 | - | schematic, fd, vco extracted |" in out.read_text()
 
 
 def test_without_the_analog_run_the_datasheet_stops(tmp_path):
@@ -145,7 +158,7 @@ def test_a_garbled_jitter_stops_the_datasheet(tmp_path):
 
 # sources of the loop rows
 
-def test_the_settling_figures_are_not_labelled_as_transistor_figures(tmp_path):
+def test_the_settling_figures_are_not_labelled_as_transistor_figures(tmp_path, oscillator_drawn):
     out = tmp_path / "datasheet.md"
     datasheet.main(CASE, out)
     rows = {line.split(" | ")[0].strip("| "): line for line in out.read_text().splitlines()

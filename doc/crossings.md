@@ -50,6 +50,10 @@ ICP code 7, the bias block feeding IFD.
 | fd_phok_ok | 1 | 1 | 1 | 1 | met |
 | fd_leak_pa | 0.0014 | 2.4 | 0.39 | 0.016 | met (10) |
 
+The drawn fd's own row, its charge against 2 Icp over the detector's pulse, was run on the
+extraction at the same four crossings (The drawn frequency detector, section Crossings). It
+reads -10.56% at ss and -40 C, the worst, against the specification's +-30%.
+
 ### ref_buffer
 
 REFI into the fd and REFL into the pd, both with their converters off, plus the top's wires. These runs still had the bias block feeding the loads' converters. The bench now ties IPD and IFD to the loads' supply instead, which gives the same figures to the last digit at tt in 60% of the time.
