@@ -4,7 +4,7 @@
     python3 -m esparl.blocks.vco
 
 writes a header like the one signoff gives for that corner and a netlist of every
-leaf block in analog/ (the oscillator as extracted from its layout, with its fingers merged as
+leaf block in analog/ (each drawn block as extracted from its layout, with its fingers merged as
 signoff/esparl.toml names it) plus the kit's standard cells, then prints the SIGNOFF_* variables.
 Figures made this way are for design work only; signoff runs are the record.
 
@@ -96,7 +96,7 @@ def header_text(corner):
 
 def netlist_text():
     """Every leaf block's schematic, but a drawn block's extracted netlist (DRAWN, which
-    `make merge` writes), so that dev runs see the same oscillator as signoff's benches."""
+    `make merge` writes), so that dev runs see the same blocks as signoff's benches."""
     lines = ["* leaf blocks (dev copy)"]
     for path in sorted((ROOT / "analog").glob("*.spice")):
         if path.name in TOP_FILES:
