@@ -181,14 +181,15 @@ def drawing():
         place(DEVICES[n], x, "dn", "digital")
         x += pitch
     digital_right = x
-    x = 0.6
+    x = 0.3
     for (p, n), pitch in zip(ANALOG, columns_width(ANALOG)):
         place(DEVICES[p], x, "ap", "analog")
         if n:
             place(DEVICES[n], x, "an", "analog")
         x += pitch
     analog_right = x
-    right = max(flop_right, digital_right, analog_right) + 0.6
+    # a column's pitch ends 0.6 um past its implant, so the rails stop short of the last one's
+    right = max(flop_right, max(digital_right, analog_right) - 0.6)
     left = 0.0
 
     # flip-flop pins: pads, port stubs up to the port row, VDDD ties down to the rail, and
