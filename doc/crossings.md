@@ -52,7 +52,7 @@ ICP code 7, the bias block feeding IFD.
 
 The drawn fd's own row, its charge against 2 Icp over the detector's pulse, was run on the
 extraction at the same four crossings (The drawn frequency detector, section Crossings). It
-reads -10.56% at ss and -40 C, the worst, against the specification's +-30%.
+reads -10.59% at ss and -40 C, the worst, against the specification's +-30%.
 
 ### ref_buffer
 

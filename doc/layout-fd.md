@@ -14,8 +14,8 @@ The schematic has lost its estimated wire loads.
 
 ## Floorplan
 
-The block is 35.9 by 33.0 um, 1182.9 um2 (`fd.area_um2`, the layout's bounding box, from
-`signoff run signoff/fd.toml` at bf77518). The estimate of the datasheet's area table was 1078 um2.
+The block is 34.4 by 33.0 um, 1133.5 um2 (`fd.area_um2`, the layout's bounding box, from
+`signoff run signoff/fd.toml` at c16fc32). The estimate of the datasheet's area table was 1078 um2.
 
 From the top down: a metal 3 row with the ports REFI, IB and Q over the flip-flops' VGND rail,
 the flip-flop row upside down with its VPWR on the VDDD rail, the VDDD section, the VSS rail that
@@ -47,17 +47,18 @@ strip, clear of its own drain stub.
 | VSS | metal 1 | rail between the sections |
 | VDDA | metal 1 | bottom rail |
 
-The extraction carries 200.3 fF of wiring (`fd.wiring_fF` of the same run). The largest nets
+The extraction carries 198.3 fF of wiring (`fd.wiring_fF` of the same run). The largest nets
 are enable (22.8 fF, which runs the width of the VDDA section), reset_b (11.5 fF), pgate
-(11.3 fF) and up (11.0 fF), against the 0.5 to 2 fF a net that the schematic estimated. VC1
+(11.3 fF) and up (11.1 fF), against the 0.5 to 2 fF a net that the schematic estimated. VC1
 carries 3.6 fF. The extra wiring on the reset loop doubles the reset pulse (design note "fd
 layout: the extracted reset pulse ran past the bench's window").
 
 ## Checks
 
-`signoff run signoff/fd.toml` at bf77518: drc no violation (both decks), lvs matched (the three
+`signoff run signoff/fd.toml` at c16fc32: drc no violation (both decks), lvs matched (the three
 kit flip-flops extracted flat against their kit subcircuits), pex, the row met at every corner,
-SIGNOFF PASS. The row's bench took 13 to 14 s of ngspice CPU a corner, in two runs at once.
+SIGNOFF PASS. The row's bench took 13.5 to 15 s of ngspice CPU a corner, in two runs at once,
+and the whole run 46 s of wall time on one core.
 
 ## The row
 
@@ -73,33 +74,34 @@ specification's +-30%.
 
 | Corner | Schematic with wire loads | Schematic | Extraction | Reset pulse, schematic / extraction (ns) |
 |---|---|---|---|---|
-| tt | -4.65 | -4.61 | -6.54 | 0.48 / 1.12 |
-| ss | -3.64 | -3.56 | -5.35 | 0.67 / 1.53 |
-| ff | -5.18 | -5.03 | -7.00 | 0.36 / 0.83 |
+| tt | -4.65 | -4.61 | -6.57 | 0.48 / 1.12 |
+| ss | -3.64 | -3.56 | -5.38 | 0.67 / 1.53 |
+| ff | -5.18 | -5.03 | -7.02 | 0.36 / 0.83 |
 
-The extraction column is `signoff run signoff/fd.toml` at bf77518, the schematic column
+The extraction column is `signoff run signoff/fd.toml` at c16fc32, the schematic column
 `signoff sim signoff/fd.toml fd --corner X --schematic` at ba09741 (whose schematic and bench are
-those of bf77518), and the first column the bench of ba09741 run on b84540d's schematic, wire
+those of c16fc32), and the first column the bench of ba09741 run on b84540d's schematic, wire
 loads included, through `esparl.dev` (`python3 -m esparl.bench fd` in a run folder whose netlist
 holds that `analog/fd.spice` and the kit's cells). The reset pulse is DN's width in the lead
-run. At every corner the lead reads low and the lag within 0.8%: the UP source gives about 6%
-under 2 Icp at 0.9 V, and the lag's short UP pulse hides most of it.
+run. On the extraction the lead reads 5.4 to 7.0% low at every corner and the lag within 0.8%,
+which suggests that the UP source runs about 6% under 2 Icp at 0.9 V while the DN sink runs
+close to it. The lag's short UP pulse hides most of the difference.
 
 ## The block bench
 
 The project's own fd bench (`esparl/blocks/fd.py`) on b84540d's schematic with its wire loads
-and on the merged extraction of bf77518, each run alone through
+and on the merged extraction of c16fc32, each run alone through
 `eval "$(python3 -m esparl.dev X --dir DIR)" && python3 -m esparl.blocks.fd`. Its
 `fd_charge_error_pct` compares with 2 Icp over the 8 ns offset, not over the detector's pulse.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
-| fd_lead_charge_fc | 244.8 | 239.0 | 222.3 | 216.7 | 263.9 | 261.3 |
-| fd_lag_charge_fc | -253.4 | -258.5 | -231.9 | -232.8 | -278.7 | -283.0 |
-| fd_charge_error_pct | 4.37 | 6.63 | 3.52 | 5.97 | 6.29 | 7.22 |
+| fd_lead_charge_fc | 244.8 | 238.9 | 222.3 | 216.6 | 263.9 | 261.2 |
+| fd_lag_charge_fc | -253.4 | -258.6 | -231.9 | -232.9 | -278.7 | -283.1 |
+| fd_charge_error_pct | 4.37 | 6.68 | 3.52 | 6.00 | 6.29 | 7.25 |
 | fd_sign, fd_phok_ok | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
-| fd_locked_charge_fc | 0.0008 | -0.0022 | 0.0042 | -0.0084 | 0.0017 | -0.0139 |
-| fd_leak_pa (PHOK high, low) | 0.0045, 0.0045 | 0.0044, 0.0045 | 0.386, 0.386 | 0.887, 0.887 | 0.0163, 0.0163 | 0.0163, 0.0163 |
+| fd_locked_charge_fc | 0.0008 | -0.0022 | 0.0042 | -0.0084 | 0.0017 | -0.0148 |
+| fd_leak_pa (PHOK high, low) | 0.0045, 0.0045 | 0.0044, 0.0043 | 0.386, 0.386 | 0.887, 0.887 | 0.0163, 0.0163 | 0.0162, 0.0162 |
 | fd_ifd_ua | 31.97 | 31.97 | 28.78 | 28.77 | 35.17 | 35.16 |
 
 The off-state leakage at ss (125 C) rises from 0.39 to 0.89 pA, still far under the plan's
@@ -108,24 +110,24 @@ of their junctions depends on them.
 
 `signoff sim signoff/esparl.toml blocks --corner tt` printed no figures at b84540d or at ba09741:
 the loop_filter's bench stops with "a trace is still moving at the end of the run", since
-v(st_ct) moves by 0.74 mV over its last 40 ns against the 0.5 mV it allows. That bench holds no
-fd.
+v(st_ct) moves by 0.74 mV over its last 40 ns against the 0.5 mV it allows. The loop_filter's
+bench does not include the fd.
 
 ## Crossings
 
 The row's bench was run once on the extraction at the four crossings of the crossing runs
-page (Crossing runs, section "Detectors, converters, bias and reference buffer"), at bf77518. The first two ran through
-`signoff sim signoff/fd.toml fd --corner X --at temp=T [--at vdd=1.71]`. For the last two we
-wrote the run folder with `esparl.dev`'s header and the opposite resistor and capacitor corner,
-and Magic's extraction as the netlist. The fd holds no kit resistor or capacitor, so those two
-move only the bias block's resistors.
+page (Crossing runs, section "Detectors, converters, bias and reference buffer"), at c16fc32.
+The first two ran through `signoff sim signoff/fd.toml fd --corner X --at temp=T`, with
+`--at vdd=1.71` for the hot one. For the last two we wrote the run folder with `esparl.dev`'s
+header and the opposite resistor and capacitor corner, and Magic's extraction as the netlist.
+The fd holds no kit resistor or capacitor, so those two move only the bias block's resistors.
 
 | Case | fd_charge_error_pct | Lead, lag (%) | Reset pulse (ns) |
 |---|---|---|---|
-| ss, -40 C, 1.71 V | -10.56 | -10.56, -1.76 | 1.55 |
-| ff, 125 C, 1.71 V | -4.70 | -4.70, +0.43 | 1.03 |
-| ss, low R and C | -5.43 | -5.43, +0.63 | 1.53 |
-| ff, high R and C | -6.97 | -6.97, +0.67 | 0.83 |
+| ss, -40 C, 1.71 V | -10.59 | -10.59, -1.73 | 1.55 |
+| ff, 125 C, 1.71 V | -4.72 | -4.72, +0.47 | 1.03 |
+| ss, low R and C | -5.46 | -5.46, +0.67 | 1.53 |
+| ff, high R and C | -7.00 | -7.00, +0.71 | 0.83 |
 
 Every case holds the specification's +-30%. The cold slow case reads lowest, since its lead
 charge falls furthest under 2 Icp (205 fC against 229 fC) while its lag stays within 2%.
