@@ -15,7 +15,7 @@ The schematic has lost its estimated wire loads.
 ## Floorplan
 
 The block is 34.4 by 33.0 um, 1133.5 um2 (`fd.area_um2`, the layout's bounding box, from
-`signoff run signoff/fd.toml` at c16fc32). The estimate of the datasheet's area table was 1078 um2.
+`signoff run signoff/fd.toml` at 81b6411). The estimate of the datasheet's area table was 1078 um2.
 
 From the top down: a metal 3 row with the ports REFI, IB and Q over the flip-flops' VGND rail,
 the flip-flop row upside down with its VPWR on the VDDD rail, the VDDD section, the VSS rail that
@@ -55,10 +55,12 @@ layout: the extracted reset pulse ran past the bench's window").
 
 ## Checks
 
-`signoff run signoff/fd.toml` at c16fc32: drc no violation (both decks), lvs matched (the three
+`signoff run signoff/fd.toml` at 81b6411: drc no violation (both decks), lvs matched (the three
 kit flip-flops extracted flat against their kit subcircuits), pex, the row met at every corner,
-SIGNOFF PASS. The row's bench took 13.5 to 15 s of ngspice CPU a corner, in two runs at once,
-and the whole run 46 s of wall time on one core.
+and the layout fault `fd_up_drop` caught by lvs, SIGNOFF PASS. That fault stops UP's metal 4
+drop in the VDDD channel, and lvs reports the net up split in two. The row's bench took
+12.6 to 13.4 s of ngspice CPU a corner, in two runs at once, and the whole run 72 s of wall time on one
+core, the fault included.
 
 ## The row
 
@@ -78,9 +80,9 @@ specification's +-30%.
 | ss | -3.64 | -3.56 | -5.38 | 0.67 / 1.53 |
 | ff | -5.18 | -5.03 | -7.02 | 0.36 / 0.83 |
 
-The extraction column is `signoff run signoff/fd.toml` at c16fc32, the schematic column
+The extraction column is `signoff run signoff/fd.toml` at 81b6411, the schematic column
 `signoff sim signoff/fd.toml fd --corner X --schematic` at ba09741 (whose schematic and bench are
-those of c16fc32), and the first column the bench of ba09741 run on b84540d's schematic, wire
+those of 81b6411), and the first column the bench of ba09741 run on b84540d's schematic, wire
 loads included, through `esparl.dev` (`python3 -m esparl.bench fd` in a run folder whose netlist
 holds that `analog/fd.spice` and the kit's cells). The reset pulse is DN's width in the lead
 run. On the extraction the lead reads 5.4 to 7.0% low at every corner and the lag within 0.8%,
@@ -90,7 +92,7 @@ close to it. The lag's short UP pulse hides most of the difference.
 ## The block bench
 
 The project's own fd bench (`esparl/blocks/fd.py`) on b84540d's schematic with its wire loads
-and on the merged extraction of c16fc32, each run alone through
+and on the merged extraction of c16fc32 (the drawing of 81b6411), each run alone through
 `eval "$(python3 -m esparl.dev X --dir DIR)" && python3 -m esparl.blocks.fd`. Its
 `fd_charge_error_pct` compares with 2 Icp over the 8 ns offset, not over the detector's pulse.
 
