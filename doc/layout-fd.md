@@ -59,8 +59,8 @@ layout: the extracted reset pulse ran past the bench's window").
 kit flip-flops extracted flat against their kit subcircuits), pex, the row met at every corner,
 and the layout fault `fd_up_drop` caught by lvs, SIGNOFF PASS. That fault stops UP's metal 4
 drop in the VDDD channel, and lvs reports the net up split in two. The row's bench took
-12.6 to 13.4 s of ngspice CPU a corner, in two runs at once, and the whole run 72 s of wall time on one
-core, the fault included.
+12.6 to 13.4 s of ngspice CPU a corner, in two runs at once, and the whole run 72 s of wall
+time on one core, the fault included.
 
 ## The row
 
