@@ -329,3 +329,29 @@ def width(spec, g_ext=0.4):
 def finger(spec):
     _, _, w, l, nf, _ = spec
     return w / nf
+
+
+def poly_resistor(d, x, y0, length, width):
+    """One high-resistance poly strip of any of the kit's widths, upright, body from y0 for length,
+    with the kit's 0.19 x 2.0 um contact slot in each 2.08 um head (one mcon column under
+    0.69 um). Returns the two heads' metal 1 centres."""
+    h = width / 2
+    mask = max(0.635, h + 0.29)          # rpm.1a: 1.27 um at the least
+    d.rect(POLY, x - h, y0 - 2.08, x + h, y0 + length + 2.08)
+    d.rect(POLYRES, x - h, y0, x + h, y0 + length)
+    d.rect(RPM, x - mask, y0 - 2.28, x + mask, y0 + length + 2.28)
+    d.rect(PSDM, x - mask, y0 - 2.28, x + mask, y0 + length + 2.28)
+    d.rect(NPC, x - h - 0.095, y0 - 2.175, x + h + 0.095, y0 + length + 2.175)
+    columns = [x] if width < 0.69 else [x - 0.18, x + 0.18]
+    bar = 0.145 if width < 0.69 else 0.295
+    heads = []
+    for edge, sign in ((y0, -1), (y0 + length, 1)):
+        d.rect(LICON, x - 0.095, edge, x + 0.095, edge + sign * 2.0)
+        d.rect(LI, x - h, edge - sign * 0.08, x + h, edge + sign * 2.08)
+        for i in range(6):
+            y = edge + sign * (0.01 + i * LICON_PITCH)
+            for cx in columns:
+                d.rect(MCON, cx - 0.085, y, cx + 0.085, y + sign * 0.17)
+        d.rect(MET1, x - bar, edge - sign * 0.055, x + bar, edge + sign * 2.05)
+        heads.append((x, edge + sign * 1.0))
+    return heads
