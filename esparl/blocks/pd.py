@@ -357,6 +357,27 @@ def charge_sweep(bench, schedule, iref_ua, name="pd_charge", extra="", preamble=
     return waves, cycles
 
 
+def phase_schedule(duty_steps=True):
+    """(phase, duty) of each cycle: a lead-in, then each step of PHASES_NS (and of the duty
+    cases) held for REPEAT cycles.
+
+    A change of phase leaves up to 3 fC in the next cycle from the cascode sources, so only
+    the last cycle of each step is read."""
+    steps = [(p * 1e-9, 0.5) for p in PHASES_NS]
+    if duty_steps:
+        steps += [(p * 1e-9, duty) for duty in (0.3, 0.7) for p in LOCK_PHASES_NS]
+    return [(0.0, 0.5)] + [step for step in steps for _ in range(REPEAT)]
+
+
+def lock_point_ps(cycles):
+    """REFL's phase against I's fall where the net charge of a cycle is zero, from the phase
+    steps of phase_schedule, in ps."""
+    if len(cycles) < 1 + REPEAT * len(PHASES_NS):
+        raise measure.MeasureError(f"{len(cycles)} cycles hold fewer than the {len(PHASES_NS)} phase steps")
+    gain = cycles[REPEAT::REPEAT][:len(PHASES_NS)]
+    return zero_crossing([c["refl_phase"] for c in gain], [c["charge"] for c in gain]) * 1e12
+
+
 def run(bench, **given):
     vdd = bench.vdd
     iref_ua = bench.corner.iref_ua
@@ -378,15 +399,10 @@ def run(bench, **given):
         figures["_mirror_settle_s"] = settle
         figures["pd_mirror_settle_ns"] = [settle[code] * 1e9 for code in sorted(settle)]
 
-    # one transient, each REF phase and duty held for two cycles
-    # A change of phase leaves up to 3 fC in the next cycle from the cascode sources, so
-    # only the second cycle of each pair is used. The spur bench reads no duty steps.
+    # one transient, each REF phase and duty held for two cycles; the spur bench reads no
+    # duty steps
     duty_steps = given.get("duty_steps", True)
-    steps = [(p * 1e-9, 0.5) for p in PHASES_NS]
-    if duty_steps:
-        steps += [(p * 1e-9, duty) for duty in (0.3, 0.7) for p in LOCK_PHASES_NS]
-    schedule = [(0.0, 0.5)] + [step for step in steps for _ in range(REPEAT)]
-    waves, cycles = charge_sweep(bench, schedule, iref_ua)
+    waves, cycles = charge_sweep(bench, phase_schedule(duty_steps), iref_ua)
     used = cycles[REPEAT::REPEAT]
     gain = used[:len(PHASES_NS)]
     phases = [c["phase"] for c in gain]
@@ -394,7 +410,7 @@ def run(bench, **given):
     icp = float(np.mean([c["icp"] for c in gain]))
     figures["pd_gain_ratio"] = gain_ratio(phases, charges, icp)
     lock = zero_crossing(phases, charges)
-    figures["pd_lockpoint_ps"] = zero_crossing([c["refl_phase"] for c in gain], charges) * 1e12
+    figures["pd_lockpoint_ps"] = lock_point_ps(cycles)
 
     # lock point at 30% and 70% duty
     if duty_steps:
