@@ -144,3 +144,46 @@ def test_held_nodeset_follows_state_and_supply():
     assert "v(xpd_a.pr_s)=1.51" in up and "v(xpd_a.pr_s)=1.42" in down
     with pytest.raises(KeyError):
         pd.held_nodeset("xpd_a", "both", 1.8)
+
+
+# lock point from the phase steps
+
+def phase_cycles(lock=-30e-12, icp=24e-6, skew=5e-12):
+    """Cycles of phase_schedule without duty steps: charge falls at Icp through the lock point,
+    and REFL rises skew after REF."""
+    cycles = []
+    for phase, _ in pd.phase_schedule(duty_steps=False):
+        refl = phase + skew
+        cycles.append({"phase": phase, "refl_phase": refl, "charge": -icp * (refl - lock)})
+    return cycles
+
+
+def test_phase_schedule_holds_each_step():
+    schedule = pd.phase_schedule(duty_steps=False)
+    assert len(schedule) == 1 + pd.REPEAT * len(pd.PHASES_NS)
+    assert [phase for phase, _ in schedule[pd.REPEAT::pd.REPEAT]] == pytest.approx(
+        [p * 1e-9 for p in pd.PHASES_NS])
+    assert len(pd.phase_schedule()) == len(schedule) + pd.REPEAT * 2 * len(pd.LOCK_PHASES_NS)
+
+
+def test_lock_point_known_and_read_from_the_phase_steps():
+    assert pd.lock_point_ps(phase_cycles()) == pytest.approx(-30.0, abs=1e-6)
+    assert pd.lock_point_ps(phase_cycles(lock=70e-12)) == pytest.approx(70.0, abs=1e-6)
+    # the first cycle of each step carries the previous step's residue and is not read
+    cycles = phase_cycles()
+    for cycle in cycles[1::pd.REPEAT]:
+        cycle["charge"] += 50e-15
+    assert pd.lock_point_ps(cycles) == pytest.approx(-30.0, abs=1e-6)
+    # cycles past the phase steps (the duty cases) are not read either
+    extra = [{"phase": 0.0, "refl_phase": 0.0, "charge": 1e-12}] * 8
+    assert pd.lock_point_ps(phase_cycles() + extra) == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_lock_point_refuses_garbled_cycles():
+    with pytest.raises(MeasureError):
+        pd.lock_point_ps(phase_cycles()[:-1])
+    cycles = phase_cycles()
+    for cycle in cycles:
+        cycle["charge"] = abs(cycle["charge"]) + 1e-15
+    with pytest.raises(MeasureError):
+        pd.lock_point_ps(cycles)

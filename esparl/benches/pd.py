@@ -30,17 +30,23 @@ def block_file(block):
 
 def subcircuits(text, names):
     """The .subckt ... .ends text of each named subcircuit, in the order found."""
-    found, keep, wanted = [], False, {name.lower() for name in names}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt":
-            keep = len(words) > 1 and words[1].lower() in wanted
-            if keep:
-                wanted.discard(words[1].lower())
+    found, inside, keep, wanted = [], False, False, {name.lower() for name in names}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.lower().split()
+        if words[:1] == [".subckt"]:
+            if inside:
+                raise SimulationError(f"line {number}: a .subckt inside another")
+            inside = True
+            keep = len(words) > 1 and words[1] in wanted
+            wanted.discard(words[1] if keep else None)
         if keep:
             found.append(line)
-            if words[:1] and words[0].lower() == ".ends":
-                keep = False
+        if words[:1] == [".ends"]:
+            if not inside:
+                raise SimulationError(f"line {number}: an .ends with no .subckt")
+            inside = keep = False
+    if inside:
+        raise SimulationError("the last subcircuit has no .ends")
     if wanted:
         raise SimulationError(f"subcircuits {', '.join(sorted(wanted))} not found")
     return "\n".join(found) + "\n"
