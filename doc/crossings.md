@@ -27,6 +27,10 @@ Mid code (11) for the lock point and ripple, the bias block feeding IPD in the t
 
 The ripple at ss and -40 C first read 7269 uV, with VCTRL jumping by 30 mV from one cycle to the next. That too was the transient's tolerance, and the ripple run now uses `reltol=1e-4` like the charge runs.
 
+The drawn detector's lock point at the same four crossings, on its extraction, is in the
+document on the drawn phase detector (section Crossings). It holds at every one, -71.4 ps at the
+least (ss transistors with low R and C).
+
 ### bias
 
 | Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
