@@ -83,8 +83,10 @@ little to the static nodes' own load. The lock point moves by -15 ps at tt and -
 the gate logic's nets carry more than their estimated loads. The mirror settling at code 0 was
 already over the 160 ns release hold on the schematic (note on mirror settling).
 
-`signoff sim signoff/esparl.toml blocks --corner tt` stopped in the loop_filter bench ("a trace is
-still moving at the end of the run") with pd drawn, and equally at b84540d before any of this work.
+`signoff sim signoff/esparl.toml blocks --corner X` stopped in the loop_filter bench ("a trace is
+still moving at the end of the run") with pd drawn at tt, ss and ff, and equally at tt at b84540d
+before any of this work. At tt VCTRL still moved by 1.27 mV over the run's last 40 ns, where the
+bench allows 0.5 mV.
 A run of the loop_filter bench alone at tt through `esparl.dev` fails in the same way with the
 oscillator's schematic or its extraction, so the blocks bench printed no pd figures, and the
 table above comes from the pd bench alone.
