@@ -291,7 +291,9 @@ def schematic_devices(path):
         if not words or not words[0].lower().startswith("x"):
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
-        model = next(word for word in words if word.startswith("sky130_fd_pr__"))
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue                # a kit standard cell (standard_cells)
         kind = model.removeprefix("sky130_fd_pr__")
         if kind in KINDS:
             drain, gate, source = words[1:4]
@@ -329,3 +331,43 @@ def width(spec, g_ext=0.4):
 def finger(spec):
     _, _, w, l, nf, _ = spec
     return w / nf
+
+
+# Kit standard cells, placed whole in a block (the reference buffer's flip-flops)
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+
+def standard_cells(path):
+    """Each kit standard cell of the schematic as {instance: cell name}."""
+    cells = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("sky130_fd_sc_"):
+            cells[words[0]] = words[-1]
+    return cells
+
+
+def kit_cell(name):
+    """A copy of a kit standard cell from the library under $PDK_ROOT, without its labels.
+
+    The cell's pin labels (Q, RESET_B, VGND) would name nets of the block once Magic flattens
+    it, and two copies of one cell would then short their outputs by name."""
+    import os
+    from pathlib import Path
+
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SystemExit("layout: PDK_ROOT is not set; it must name the folder that holds sky130A")
+    library = Path(root) / CELL_LIBRARY
+    if not library.is_file():
+        raise SystemExit(f"layout: missing {library}")
+    found = [cell for cell in gdstk.read_gds(str(library)).cells if cell.name == name]
+    if len(found) != 1:
+        raise SystemExit(f"layout: {name} is not a cell of {library}")
+    source = found[0]
+    if source.references:
+        raise SystemExit(f"layout: {name} holds subcells, which are not copied")
+    cell = gdstk.Cell(name)
+    cell.add(*[polygon.copy() for polygon in source.polygons])
+    cell.add(*[path.copy() for path in source.paths])
+    return cell
