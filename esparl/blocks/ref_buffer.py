@@ -30,37 +30,56 @@ def circuit(duty):
             "cw_refi refi 0 4f\ncw_refl refl 0 3f\ncl_refclk refclk 0 50f\n")
 
 
-def run(bench, **given):
-    vdd = bench.vdd
-    skews, clear_ok, refclk_delays = [], 1, []
-    power = None
-    for duty in (0.3, 0.5, 0.7):
-        tag = f"ref_buffer_duty{int(duty * 100)}"
-        # 20 ps steps at most, for skews of a few picoseconds
-        waves = bench.run(tag, circuit(duty), "tran 20p 140n 0 20p",
-                          ["v(ref)", "v(q)", "v(refi)", "v(refl)", "v(refclk)", "i(vvddd)"])
-        time = waves["time"]
-        ref = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise", SETTLE)
-        refi = measure.crossings(time, waves["v(refi)"], vdd / 2, "rise", SETTLE)
-        refl = measure.crossings(time, waves["v(refl)"], vdd / 2, "rise", SETTLE)
-        if refi.size < 4 or refl.size != refi.size:
-            raise SimulationError(f"{tag}: REFI gave {refi.size} and REFL {refl.size} rising edges")
-        skews.append(float(np.max(np.abs(refl - refi))) * 1e12)
-        refclk = measure.crossings(time, waves["v(refclk)"], vdd / 2, "rise", SETTLE)
-        refclk_delays.append(float(np.mean(measure.edge_delays(ref, refclk))) * 1e12)
+DUTIES = (0.3, 0.5, 0.7)
 
-        # REFL must be low again at every Q rise
-        q_rise = measure.crossings(time, waves["v(q)"], vdd / 2, "rise", SETTLE)
-        levels = np.interp(q_rise, time, waves["v(refl)"])
-        if np.any(levels > 0.1 * vdd):
-            clear_ok = 0
-        if duty == 0.5:
-            power = measure.supply_power(time, vdd, [waves["i(vvddd)"]], SETTLE, SETTLE + 4 * PERIOD)
+
+def skew_ps(time, refi, refl, level, after):
+    """Largest gap between REFI's and REFL's rising edges after a time, in ps. Each cycle must
+    give one edge of each, and four cycles at least."""
+    first = measure.crossings(time, refi, level, "rise", after)
+    second = measure.crossings(time, refl, level, "rise", after)
+    if first.size < 4 or second.size != first.size:
+        raise measure.MeasureError(f"REFI gave {first.size} and REFL {second.size} rising edges")
+    return float(np.max(np.abs(second - first))) * 1e12
+
+
+def duty_run(bench, duty):
+    """One duty's run: the worst REFI to REFL skew, whether REFL was low at every Q rise, the
+    mean REF to REFCLK delay and, at 50% duty, the supply power."""
+    vdd = bench.vdd
+    tag = f"ref_buffer_duty{int(round(duty * 100))}"
+    # 20 ps steps at most, for skews of a few picoseconds
+    waves = bench.run(tag, circuit(duty), "tran 20p 140n 0 20p",
+                      ["v(ref)", "v(q)", "v(refi)", "v(refl)", "v(refclk)", "i(vvddd)"])
+    time = waves["time"]
+    try:
+        skew = skew_ps(time, waves["v(refi)"], waves["v(refl)"], vdd / 2, SETTLE)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{tag}: {error}") from None
+    ref = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise", SETTLE)
+    refclk = measure.crossings(time, waves["v(refclk)"], vdd / 2, "rise", SETTLE)
+
+    # REFL must be low again at every Q rise
+    q_rise = measure.crossings(time, waves["v(q)"], vdd / 2, "rise", SETTLE)
+    levels = np.interp(q_rise, time, waves["v(refl)"])
+    power = None
+    if duty == 0.5:
+        power = measure.supply_power(time, vdd, [waves["i(vvddd)"]], SETTLE, SETTLE + 4 * PERIOD)
     return {
-        "ref_skew_ps": skews,
-        "ref_clear_ok": clear_ok,
-        "ref_refclk_delay_ps": max(refclk_delays),
-        "ref_power_uw": power * 1e6,
+        "skew_ps": skew,
+        "clear_ok": int(not np.any(levels > 0.1 * vdd)),
+        "refclk_delay_ps": float(np.mean(measure.edge_delays(ref, refclk))) * 1e12,
+        "power": power,
+    }
+
+
+def run(bench, **given):
+    results = {duty: duty_run(bench, duty) for duty in DUTIES}
+    return {
+        "ref_skew_ps": [results[duty]["skew_ps"] for duty in DUTIES],
+        "ref_clear_ok": min(results[duty]["clear_ok"] for duty in DUTIES),
+        "ref_refclk_delay_ps": max(results[duty]["refclk_delay_ps"] for duty in DUTIES),
+        "ref_power_uw": results[0.5]["power"] * 1e6,
     }
 
 
