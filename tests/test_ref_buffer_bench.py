@@ -113,3 +113,20 @@ def test_skew_refuses_a_garbled_waveform():
     refl[100] = np.nan
     with pytest.raises(measure.MeasureError, match="NaN"):
         ref_buffer.skew_ps(time, refi, refl, 0.5, 1e-9)
+
+
+def test_loads_behind_an_include_count_as_present(tmp_path):
+    # esparl.dev's netlist is a list of includes, every leaf block and the kit's cells among them
+    blocks = tmp_path / "blocks.spice"
+    blocks.write_text(".subckt pd a\n.ends\n.subckt fd a\nxff a b c d e f g h sky130_fd_sc_hd__dfxtp_1\n.ends\n")
+    kit_copy = tmp_path / "kit.spice"
+    kit_copy.write_text(LIBRARY.read_text())
+    text = f".include {blocks}\n.include kit.spice\n" + BUFFER
+    loaded = bench_module.with_loads(bench_with(tmp_path, text), drawn={}, library=library)
+    assert included(loaded) == [str(tmp_path / "cells.spice")]
+
+
+def test_an_include_of_a_missing_file_stops_the_bench(tmp_path):
+    text = ".include nowhere.spice\n" + BUFFER
+    with pytest.raises(SimulationError, match="nowhere.spice"):
+        bench_module.with_loads(bench_with(tmp_path, text), drawn={}, library=library)

@@ -17,6 +17,21 @@ LOADS = ("fd", "pd")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+def expanded(path, depth=0):
+    """A netlist's text with the text of every file that it includes after it."""
+    path = Path(path)
+    if depth > 4:
+        raise SimulationError(f"{path}: includes nest deeper than four files")
+    text = path.read_text(errors="replace")
+    parts = [text]
+    for name in re.findall(r"^\s*\.include\s+[\"']?([^\"'\s]+)", text, re.M | re.I):
+        child = Path(name) if Path(name).is_absolute() else path.parent / name
+        if not child.is_file():
+            raise SimulationError(f"{path} includes {child}, which does not exist")
+        parts.append(expanded(child, depth + 1))
+    return "\n".join(parts)
+
+
 def subcircuits(text):
     """Names of the subcircuits that a netlist defines, lower case."""
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
@@ -60,7 +75,7 @@ def with_loads(bench, drawn=None, library=kit_library):
     each that the models configuration names, else its schematic) and every kit cell that
     they instantiate and the netlist does not define."""
     drawn = dev.drawn_netlists() if drawn is None else drawn
-    texts = [Path(bench.netlist).read_text(errors="replace")]
+    texts = [expanded(bench.netlist)]
     files = [Path(bench.netlist)]
     for block in LOADS:
         if block in subcircuits(texts[0]):
@@ -69,7 +84,7 @@ def with_loads(bench, drawn=None, library=kit_library):
         if not path.is_file():
             raise SimulationError(f"{path} is missing; make merge writes the drawn blocks' netlists")
         files.append(path)
-        texts.append(path.read_text(errors="replace"))
+        texts.append(expanded(path))
     defined = set().union(*(subcircuits(text) for text in texts))
     missing = set().union(*(kit_cells_used(text) for text in texts)) - defined
     rundir = Path(bench.rundir)
@@ -89,6 +104,6 @@ def run(bench):
         results = list(pool.map(lambda duty: ref_buffer.duty_run(loaded, duty), ref_buffer.DUTIES))
     for duty, result in zip(ref_buffer.DUTIES, results):
         print(f"note: {duty:.0%} duty: skew {result['skew_ps']:.2f} ps, "
-              f"REF to REFCLK {result['refclk_delay_ps']:.1f} ps")
+              f"REF to REFL {result['refl_delay_ps']:.1f} ps, REF to REFCLK {result['refclk_delay_ps']:.1f} ps")
     print(f"note: {cpu_note(loaded)}")
     return {"ref_skew_ps": max(result["skew_ps"] for result in results)}

@@ -45,7 +45,7 @@ def skew_ps(time, refi, refl, level, after):
 
 def duty_run(bench, duty):
     """One duty's run: the worst REFI to REFL skew, whether REFL was low at every Q rise, the
-    mean REF to REFCLK delay and, at 50% duty, the supply power."""
+    mean REF to REFCLK and REF to REFL delays and, at 50% duty, the supply power."""
     vdd = bench.vdd
     tag = f"ref_buffer_duty{int(round(duty * 100))}"
     # 20 ps steps at most, for skews of a few picoseconds
@@ -58,6 +58,7 @@ def duty_run(bench, duty):
         raise SimulationError(f"{tag}: {error}") from None
     ref = measure.crossings(time, waves["v(ref)"], vdd / 2, "rise", SETTLE)
     refclk = measure.crossings(time, waves["v(refclk)"], vdd / 2, "rise", SETTLE)
+    refl = measure.crossings(time, waves["v(refl)"], vdd / 2, "rise", SETTLE)
 
     # REFL must be low again at every Q rise
     q_rise = measure.crossings(time, waves["v(q)"], vdd / 2, "rise", SETTLE)
@@ -69,6 +70,7 @@ def duty_run(bench, duty):
         "skew_ps": skew,
         "clear_ok": int(not np.any(levels > 0.1 * vdd)),
         "refclk_delay_ps": float(np.mean(measure.edge_delays(ref, refclk))) * 1e12,
+        "refl_delay_ps": float(np.mean(measure.edge_delays(ref, refl))) * 1e12,
         "power": power,
     }
 
