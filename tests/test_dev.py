@@ -14,9 +14,10 @@ def test_a_drawn_cell_takes_its_own_extraction_where_one_is_named(tmp_path):
 
 
 def test_dev_runs_use_the_netlist_that_signoff_simulates():
-    assert dev.DRAWN == {"vco": dev.ROOT / "build" / "merged" / "vco.spice"}
+    assert dev.DRAWN == {block: dev.ROOT / "build" / "merged" / f"{block}.spice"
+                         for block in ("vco", "ref_buffer")}
     makefile = (dev.ROOT / "Makefile").read_text()
-    assert "-m esparl.merge build/extracted/vco.spice build/merged/vco.spice" in makefile
+    assert "-m esparl.merge build/extracted/$$block.spice build/merged/$$block.spice" in makefile
 
 
 def test_without_pdk_root_the_dev_copy_stops_plainly(monkeypatch):
