@@ -9,6 +9,11 @@ only), and `make merge` writes the merged netlist that the models configuration
 deck), lvs and pex, and judges its one row, the skew between REFI and REFL rising at 30, 50 and
 70% reference duty, on Magic's extraction at tt, ss and ff.
 
+![The drawn reference buffer](plots/ref_buffer_layout.png)
+
+The plot is drawn by `$PYTHON_EXE scripts/plot_layout.py build/layout/ref_buffer.gds
+doc/plots/ref_buffer_layout.png` from the GDS of 8b0f15d.
+
 ## Floorplan
 
 Bottom to top, the block holds the VSS rail, the NMOS row, a channel of three metal 3 rows, the
