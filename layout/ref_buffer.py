@@ -1,16 +1,6 @@
 """Draws the reference buffer `ref_buffer` of analog/ref_buffer.spice on SKY130 and writes its GDS.
 
     python3 layout/ref_buffer.py build/layout/ref_buffer.gds
-
-Floorplan, bottom to top: the VSS rail, the NMOS row, a channel of three metal 3 rows, the PMOS
-row under its VDDD rail, and the two flip-flops (kit cells) in a row of their own with a tap cell
-between them. Each column of the device rows is one inverter, NMOS under PMOS, left to right:
-the input pair, the REFCLK buffer, the clock delay line and its last stage, the Q delay line and
-the clear NAND. REFI's flop is REFL's mirror image about the clock's riser, which rises from the
-last delay stage's drain straight to both CLK pins, and the two outputs leave upward on mirrored
-metal 2 stubs.
-
-Devices, vias, stubs and taps are the primitives of layout/kit.py.
 """
 
 import math
@@ -39,12 +29,13 @@ TRACKS = {"rin_b": 0, "rc_b": 0, "d1": 0, "d3": 0, "qd1": 0, "qd3": 0,
           "d2": 1, "qd2": 1, "clr_b": 1,
           "rin": 2, "q_b": 2}
 PORTS_ON_RISERS = ("REF", "REFCLK", "Q")
+MET2_LABEL = (69, 5)
 GAP = 0.35           # a gate bar's end to the next column's first source strip: 0.215 of metal 1
 JOG = 0.5            # the NAND's inner node jogs this far beyond the lower NMOS's gate stub
 RISE = 0.225         # VDDD rail to the flops' VPWR rail: 0.39 of nsdm spacing to the tap cell
 
-# Flip-flop pins in the kit cell's own coordinates (sky130_fd_sc_hd__dfrtp_2)
-FLOP_HEIGHT = 2.72
+# flip-flop pins, in the kit cell's own coordinates (sky130_fd_sc_hd__dfrtp_2)
+FLOP_WIDTH, FLOP_HEIGHT = 9.66, 2.72
 TAP_WIDTH = 0.46
 CLK_MCON = (0.15, 1.445, 0.32, 1.615)
 CLK_BAR = (0.09, 1.39, 0.38, 1.67)
@@ -62,8 +53,8 @@ def gate_reach(spec):
 
 
 def column_plan():
-    """x of each column, the gate stub's offset of each device so that a column's two gates
-    share one x, and the jogged columns (an NMOS drain that feeds the next NMOS's source)."""
+    """Each column's x, its gates' reach from that x (both devices' gate stubs share it), and
+    whether its NMOS drain feeds the next NMOS's source (the NAND's jog); and the rows' width."""
     plan, x = [], 0.0
     for index, (n, p) in enumerate(COLUMNS):
         nspec, pspec = DEVICES[n], DEVICES[p]
@@ -134,14 +125,13 @@ def drawing():
             raise SystemExit(f"layout: {net}'s NMOS and PMOS terminals are not in one line")
         d.rect(MET2, x - STUB_W / 2, min(y1, y2) - 0.185, x + STUB_W / 2, max(y1, y2) + 0.185, net)
         if net in PORTS_ON_RISERS:
-            d.label((69, 5), net, x, (track_y[0] + track_y[-1]) / 2)
+            d.label(MET2_LABEL, net, x, (track_y[0] + track_y[-1]) / 2)
 
     # flip-flop row, its VPWR rail on VDDD, REFI's flop to the left of the tap, REFL's right
     y_v = y_p - RAIL_LOW + RISE
     clk = risers["rck"]
     x_axis = clk[0][0]
-    flops = {kit_cell(name).name for name in CELLS.values()}
-    if len(flops) != 1 or sorted(CELLS) != ["xrefi", "xrefl"]:
+    if sorted(CELLS) != ["xrefi", "xrefl"] or len(set(CELLS.values())) != 1:
         raise SystemExit("layout: the two outputs' flip-flops must be one kit cell")
     flop = kit_cell(CELLS["xrefi"])
     tap = kit_cell("sky130_fd_sc_hd__tapvpwrvgnd_1")
@@ -159,6 +149,7 @@ def drawing():
         d.rect(layer, x1, y1, x2, y2, net)
 
     flop_pins = {-1: ("rin", "REFI"), 1: (DEVICES[COLUMNS[-1][1]][5]["D"], "REFL")}
+    reset_pins = {}
     for side, (reset, out) in flop_pins.items():
         box(side, MCON, CLK_MCON)
         box(side, MET1, CLK_BAR)
@@ -169,10 +160,10 @@ def drawing():
         x, y = at(side, *Q_VIA)
         via1(d, x, y)
         d.rect(MET2, x - STUB_W / 2, y - 0.16, x + STUB_W / 2, top + 0.24, out)
-        d.label((69, 5), out, x, top)
+        d.label(MET2_LABEL, out, x, top)
         x, y = at(side, *RESET_VIA)
         via1(d, x, y)
-        spans.setdefault(("reset", reset), []).append((x, y))
+        reset_pins[reset] = (x, y)
     left, right = at(-1, CLK_BAR[2], 0)[0], at(1, CLK_BAR[2], 0)[0]
     _, y_clk = at(1, 0, CLK_VIA_Y)
     d.rect(MET1, left, at(1, 0, CLK_BAR[1])[1], right, at(1, 0, CLK_BAR[3])[1])
@@ -190,15 +181,14 @@ def drawing():
     pmos_nand = placed[next(p for x0, n, p, reach, jogged in plan if jogged)]
     x_clr, y_clr = pmos_nand.reach("D")
     for net, x, y_start in (("rin", x_rin, ty), (flop_pins[1][0], x_clr, y_clr)):
-        (x_pin, y_pin), = spans[("reset", net)]
+        x_pin, y_pin = reset_pins[net]
+        if x_pin > x:
+            raise SystemExit(f"layout: {net} rises right of its RESET_B pin")
         d.rect(MET2, x - STUB_W / 2, y_start - 0.185, x + STUB_W / 2, y_pin + 0.185, net)
-        d.rect(MET2, min(x, x_pin) - 0.16, y_pin - 0.185, max(x, x_pin) + STUB_W / 2,
-               y_pin + 0.185, net)
+        d.rect(MET2, x_pin - 0.16, y_pin - 0.185, x + STUB_W / 2, y_pin + 0.185, net)
 
     # tracks
     for net, xs in spans.items():
-        if isinstance(net, tuple):
-            continue
         ty = track_y[TRACKS[net]]
         low = min(xs) - 0.2
         d.rect(MET3, low, ty - TRACK_W / 2, max(max(xs) + 0.2, low + 1.0), ty + TRACK_W / 2, net)
@@ -208,7 +198,7 @@ def drawing():
     x_right = x_strap + 0.6
     tap_strip(d, x_left, x_right, 0.0, True, False)
     tap_strip(d, x_left, x_right, y_p, False, True)
-    d.rect(MET1, x_axis - half - 9.66, y_p - RAIL_HIGH, x_axis + half + 9.66, y_v)
+    d.rect(MET1, x_axis - half - FLOP_WIDTH, y_p - RAIL_HIGH, x_axis + half + FLOP_WIDTH, y_v)
     d.rect(NWELL, x_left - 0.3, y_p - fw_p - 0.6, x_right + 0.3, y_p - RAIL_LOW + 0.3)
     d.rect(MET1, x_axis + half, top - 0.24, x_right, top + 0.24)
     d.rect(MET2, x_strap - 0.3, (RAIL_LOW + RAIL_HIGH) / 2 - 0.3, x_strap + 0.3, top + 0.24, "VSS")
