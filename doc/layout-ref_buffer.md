@@ -82,8 +82,10 @@ sits one REF to REFL delay ahead of I's fall, so the pd benches' lock-point pair
 
 The models configuration's blocks bench, `signoff sim signoff/esparl.toml blocks --corner tt`,
 stops at the loop_filter's settling check ("a trace is still moving at the end of the run")
-both at b84540d with the schematic buffer and at 8b0f15d with the extracted one, so it gives no
-block figures at tt. At 8b0f15d the pd and oscillator benches ran through before it stopped.
+both at b84540d with the schematic buffer and at 8b0f15d with the extracted one, and so does
+`--corner ss` at 8b0f15d, so it prints no block figures. The loop_filter's bench holds no
+ref_buffer. At 8b0f15d the pd and oscillator benches ran through before it stopped, and the
+ref_buffer runs of the ss run had finished: their waveforms give the skews of the table above.
 The qdiv2 bench, whose Q output drives the buffer, passes at tt on the extraction through
 `esparl.dev` at 8b0f15d (quadrature error 6.4 ps).
 
