@@ -74,6 +74,16 @@ the worst skew over the three duties as 8.06 ps at tt, 11.12 ps at ss and 6.74 p
 the plan's 20 ps, and signs the block off (SIGNOFF PASS). Magic's netlist and the merged one
 agree within 0.001 ps.
 
+The same row bench on the schematic as it now stands, without wire loads and with its wide
+devices in fingers (`signoff sim signoff/ref_buffer.toml ref_buffer --corner tt --schematic` at
+02b783b, and likewise at ss and ff), reads:
+
+| Corner | ref_skew_ps, worst of three duties | REF to REFL (ps) | REF to REFCLK (ps) |
+|---|---|---|---|
+| tt | 7.24 | 528 | 205 |
+| ss | 9.58 | 735 | 263 |
+| ff | 6.07 | 396 | 170 |
+
 The skew grows by 1 to 1.5 ps and every delay by about 1.8 times on the drawing. The delay line's
 nodes carry about 4 fF of wiring each against the schematic's 0.5 fF, and the flip-flops' own
 wiring slows CLK to Q from 229 to 381 ps at tt (note on the extracted delay). The pd's lock point
