@@ -101,7 +101,7 @@ The qdiv2 bench, whose Q output drives the buffer, passes at tt on the extractio
 
 ## Crossings
 
-The row's bench was run once at each crossing of `doc/crossings.md` on Magic's extraction at
+The row's bench was run once at each crossing of the Crossing runs document on Magic's extraction at
 a354209 (the layout of 8b0f15d), the first two through `signoff sim signoff/ref_buffer.toml
 ref_buffer --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`, the last
 two through an `esparl.dev` header with the opposite resistor and capacitor corner and
@@ -114,5 +114,5 @@ two through an `esparl.dev` header with the opposite resistor and capacitor corn
 | ss, 125 C, 1.71 V, low R and C | 11.12, 11.04, 10.93 | 1434 | 439 | met |
 | ff, -40 C, 1.89 V, high R and C | 6.74, 6.74, 6.74 | 773 | 274 | met |
 
-Neither the buffer nor its loads' inputs hold a kit resistor or capacitor in these runs, so the
-two passive crossings read as the ss and ff corners do.
+The buffer holds no kit resistor or capacitor, and the two passive crossings read as the ss and
+ff corners do.
