@@ -60,6 +60,11 @@ REFI into the fd and REFL into the pd, both with their converters off, plus the 
 | ref_clear_ok | 1 | 1 | 1 | 1 | met |
 | ref_refclk_delay_ps | 288 | 216 | 293 | 177 | met |
 
+The drawn buffer, on Magic's extraction at a354209 with the same loads, reads ref_skew_ps at
+8.95 (ss, -40 C), 8.74 (ff, 125 C, 1.71 V), 11.12 (ss, low R and C) and 6.74 ps (ff, high R and
+C), the worst of the three duties each, and delays REF to REFL by 0.77 to 1.43 ns (The drawn
+reference buffer, Crossings).
+
 ### qdiv2
 
 Loaded by the pd, fd and ref_buffer with the bias block feeding the converters at code 1.
