@@ -27,7 +27,11 @@ seeds' pair as well, which brackets the lock point on the schematic (0.43 to 0.8
 extraction (0.77 to 1.43 ns) at every corner and crossing run. With the old schematic buffer the
 new pair reads the seeds' sigma at ss as 35.5 ps, as the old pair did (35.3 ps in the loop
 bench). With the extracted buffer it reads 48.9 ps at ss: the lock point is taken against REF,
-so the buffer's own devices and their slower edges add their spread to it.
+so the buffer's own devices and their slower edges add their spread to it. Read against REFL's
+rise in place of REF's, the same eight seeds give 25.1 ps at ss (a run of `pd.charge_sweep` over
+the seeds outside the benches, at 7b45d59). The clock line's spread is common to REFI and REFL,
+which the loop's static phase error is read against, so the REF-based sigma overstates that
+row's share.
 
 The line could lose two of its four stages on the drawing: rin to rck would then take about
 210 ps at tt, near the schematic's 270 ps, and REF to REFL about 0.73 ns (estimates from the
