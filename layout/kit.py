@@ -11,7 +11,9 @@ the gate on a metal 1 bar beyond the diffusion, the drain on a metal 1 bar beyon
 reached by metal 2 jumpers. Each terminal climbs to its track on a metal 2 stub.
 """
 
+import os
 import re
+from pathlib import Path
 
 import gdstk
 
@@ -357,3 +359,40 @@ def poly_resistor(d, x, y0, length, width):
         d.rect(MET1, x - bar, edge - sign * 0.055, x + bar, edge + sign * 2.05)
         heads.append((x, edge + sign * 1.0))
     return heads
+
+
+# Kit standard cells, placed whole in a block (the reference buffer's flip-flops)
+CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+
+
+def standard_cells(path):
+    """Each kit standard cell of the schematic as {instance: cell name}."""
+    cells = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].startswith("sky130_fd_sc_"):
+            cells[words[0]] = words[-1]
+    return cells
+
+
+def kit_cell(name):
+    """A copy of a kit standard cell from the library under $PDK_ROOT, without its labels.
+
+    The cell's pin labels (Q, RESET_B, VGND) would name nets of the block once Magic flattens
+    it, and two copies of one cell would then short their outputs by name."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise SystemExit("layout: PDK_ROOT is not set; it must name the folder that holds sky130A")
+    library = Path(root) / CELL_LIBRARY
+    if not library.is_file():
+        raise SystemExit(f"layout: missing {library}")
+    found = [cell for cell in gdstk.read_gds(str(library)).cells if cell.name == name]
+    if len(found) != 1:
+        raise SystemExit(f"layout: {name} is not a cell of {library}")
+    source = found[0]
+    if source.references:
+        raise SystemExit(f"layout: {name} holds subcells, which are not copied")
+    cell = gdstk.Cell(name)
+    cell.add(*[polygon.copy() for polygon in source.polygons])
+    cell.add(*[path.copy() for path in source.paths])
+    return cell

@@ -171,6 +171,7 @@ def test_the_settling_figures_are_not_labelled_as_transistor_figures(tmp_path, o
         assert "split run" not in rows[name]
     assert rows["fd_charge"].endswith(f"| settling runs {behavioural} |")
     drawn = ", ".join(datasheet.drawn_cells())
+    assert "vco" in drawn
     assert rows["power"].endswith(f"| transistor check (schematic, {drawn} extracted) |")
     assert rows["range_high"].endswith(f"| schematic, {drawn} extracted |")
 
