@@ -329,3 +329,40 @@ def width(spec, g_ext=0.4):
 def finger(spec):
     _, _, w, l, nf, _ = spec
     return w / nf
+
+
+def poly_resistor(d, x, y, length, w, across=False):
+    """One high-resistance poly strip of any of the kit's widths, its body from (x, y) along y
+    for length (along x when across), with the kit's 0.19 x 2.0 um contact slots at 0.71 um
+    pitch in each head. Returns the two heads' metal 1 centres, the start's first."""
+    h = w / 2
+
+    def box(layer, a1, b1, a2, b2):
+        # a along the strip from its body's start, b across from its centre line
+        if across:
+            d.rect(layer, x + a1, y + b1, x + a2, y + b2)
+        else:
+            d.rect(layer, x + b1, y + a1, x + b2, y + a2)
+
+    box(POLY, -2.08, -h, length + 2.08, h)
+    box(POLYRES, 0, -h, length, h)
+    for layer in (RPM, PSDM):
+        box(layer, -2.28, -h - 0.29, length + 2.28, h + 0.29)
+    box(NPC, -2.175, -h - 0.095, length + 2.175, h + 0.095)
+    slots = max(1, int((w + 0.62) / 0.71 + 1e-6))
+    columns = int((w - 0.33) / 0.36 + 1e-6) + 1
+    heads = []
+    for edge, sign in ((0.0, -1), (length, 1)):
+        for k in range(slots):
+            b = (k - (slots - 1) / 2) * 0.71
+            box(LICON, edge, b - 0.095, edge + sign * 2.0, b + 0.095)
+        box(LI, edge - sign * 0.08, -h, edge + sign * 2.08, h)
+        for i in range(6):
+            a = edge + sign * (0.01 + i * LICON_PITCH)
+            for k in range(columns):
+                b = (k - (columns - 1) / 2) * 0.36
+                box(MCON, a, b - 0.085, a + sign * 0.17, b + 0.085)
+        box(MET1, edge - sign * 0.055, -h + 0.05, edge + sign * 2.05, h - 0.05)
+        centre = edge + sign * 1.0
+        heads.append((x + centre, y) if across else (x, y + centre))
+    return heads
