@@ -75,6 +75,50 @@ def test_settling_refuses_garbled_input(damage):
         loop_filter.settling_time(time, traces, start, 1e-3, 40e-9)
 
 
+# the oscillator's ripple
+
+def rippled(trace, time, amplitude=0.65e-3, frequency=1.4e9):
+    return trace + amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_a_ring_ripple_alone_keeps_a_trace_moving():
+    time, _, vctrl = load_step()
+    fine = np.arange(time[0], time[-1], 10e-12)
+    with pytest.raises(MeasureError, match="still moving"):
+        settle(fine, [rippled(np.interp(fine, time, vctrl), fine)])
+
+
+def test_settling_of_the_averaged_trace_ignores_the_ripple():
+    time, _, vctrl = load_step()
+    fine = np.arange(time[0], time[-1], 10e-12)
+    grid, averaged = loop_filter.ripple_averaged(fine, rippled(np.interp(fine, time, vctrl), fine), 2e-9)
+    assert settle(grid, [averaged]) == pytest.approx(12e-9 * np.log(450), abs=1e-9)
+
+
+def test_an_average_keeps_a_straight_ramp_in_place():
+    time = np.linspace(0, 100e-9, 2001)
+    grid, averaged = loop_filter.ripple_averaged(time, 1e7 * time, 2e-9)
+    assert grid[0] == pytest.approx(1e-9, abs=0.02e-9) and grid[-1] < time[-1] - 0.99e-9
+    assert averaged == pytest.approx(1e7 * grid, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["nan", "shape", "long", "backwards"])
+def test_a_garbled_trace_is_not_averaged(damage):
+    time, _, vctrl = load_step()
+    window = 2e-9
+    if damage == "nan":
+        vctrl = vctrl.copy()
+        vctrl[10] = np.nan
+    elif damage == "shape":
+        vctrl = vctrl[:-1]
+    elif damage == "long":
+        window = time[-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(MeasureError):
+        loop_filter.ripple_averaged(time, vctrl, window)
+
+
 # capacitance from a ramp
 
 def ramp_current(capacitance, slope, ripple=0.0):

@@ -7,6 +7,9 @@ from esparl.blocks import standalone
 from esparl.spice import junction
 
 SETTLE_TOLERANCE = 1e-3
+# The drawn oscillator on VCTRL leaves a ripple of about 1.3 mV peak to peak at 1.4 GHz there
+# (tt), more than the settling band allows, so each trace is averaged over 2 ns first.
+RIPPLE_WINDOW = 2e-9
 STEP_AT = 50e-9
 STOP = 450e-9
 FINAL_WINDOW = 40e-9
@@ -213,6 +216,23 @@ def settling_time(time, traces, start, tolerance, final_window):
     return latest
 
 
+def ripple_averaged(time, trace, window):
+    """A trace averaged over a centred window, on a uniform grid of a hundredth of the window:
+    the grid and the averaged trace, which starts and ends half a window inside the run."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    if time.ndim != 1 or trace.shape != time.shape or time.size < 2:
+        raise measure.MeasureError("a trace does not match its time vector")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(trace))) or np.any(np.diff(time) < 0):
+        raise measure.MeasureError("the time vector is not a rising run of finite values")
+    if not 0 < window < (time[-1] - time[0]) / 2:
+        raise measure.MeasureError(f"a {window * 1e9:g} ns average does not fit the run")
+    step = window / 100
+    grid = np.arange(time[0], time[-1], step)
+    averaged = np.convolve(np.interp(grid, time, trace), np.ones(100) / 100, "valid")
+    return grid[:averaged.size] + (window - step) / 2, averaged
+
+
 def ramp_capacitance(time, current, window, slope):
     """Capacitance from the mean current drawn from a source that ramps at a known slope."""
     if slope == 0:
@@ -267,7 +287,8 @@ def run(bench, **given):
     step = measure.crossings(time, tran["v(st_s1)"], bench.vdd / 2, "rise")
     if step.size != 1:
         raise measure.MeasureError(f"VSET1 should rise once in the settling run, not {step.size} times")
-    settle = settling_time(time, [tran["v(st_c1)"], tran["v(st_ct)"]], step[0],
+    averaged = [ripple_averaged(time, tran[name], RIPPLE_WINDOW) for name in ("v(st_c1)", "v(st_ct)")]
+    settle = settling_time(averaged[0][0], [trace for _, trace in averaged], step[0],
                            SETTLE_TOLERANCE, FINAL_WINDOW)
 
     # capacitors
