@@ -366,3 +366,21 @@ def poly_resistor(d, x, y, length, w, across=False):
         centre = edge + sign * 1.0
         heads.append((x + centre, y) if across else (x, y + centre))
     return heads
+
+
+def mim_rect(d, x, y, w, l):
+    """One MIM unit of w by l um with its lower-left corner at (x, y), drawn as `mim` draws a
+    square one. Returns the metal 4 patch."""
+    d.rect(CAPM, x, y, x + w, y + l)
+    spans = []
+    for size in (w, l):
+        n = 3 if size >= 1.7 else 2
+        spans.append((n, (size - (0.2 + (n - 1) * 0.4)) / 2))
+    (nx, fx), (ny, fy) = spans
+    for i in range(nx):
+        for j in range(ny):
+            d.rect(VIA3, x + fx + 0.4 * i, y + fy + 0.4 * j, x + fx + 0.4 * i + 0.2, y + fy + 0.4 * j + 0.2)
+    patch = (x + fx - 0.155, y + fy - 0.155, x + fx + 0.2 + (nx - 1) * 0.4 + 0.155,
+             y + fy + 0.2 + (ny - 1) * 0.4 + 0.155)
+    d.rect(MET4, *patch)
+    return patch

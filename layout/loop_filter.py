@@ -20,13 +20,16 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
                  RAIL_HIGH, RAIL_LOW, SBAR, SD, TRACK_PITCH, TRACK_W, Drawing, Mos, Row, diffusion,
-                 finger, mim, poly_resistor, schematic_devices, stub, tap_strip, via1, via2,
-                 via3, width)
+                 finger, mim, mim_rect, poly_resistor, schematic_devices, stub, tap_strip, via1,
+                 via2, via3, width)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "loop_filter.spice"
 DEVICES, UNITS, RESISTORS = schematic_devices(SCHEMATIC)
 WIDTHS = {name: float(w) for name, w in
           re.findall(r"^(x\w+) .*res_high_po w=([\d.]+)", SCHEMATIC.read_text(), re.M)}
+# C2 as the schematic gives it, width along x and length along y
+C2_SIZE = tuple(float(v) for v in
+                re.search(r"^xc2 .*cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", SCHEMATIC.read_text(), re.M).groups())
 
 # rows, left to right: VCTRL's devices, VC1's, the select and keeper devices, the decode
 PMOS_ROW = ["xdum_ct", "xp_ct_l", "xp_ct_m", "xp_ct_h", "xp_c1_l", "xp_c1_m", "xp_c1_h", "xdum_c1",
@@ -226,13 +229,14 @@ def drawing():
     pins[:] = [p for p in pins if p[0] != "VDDA"]
 
     # band: R3 low from the spine, R1 above it ending at VCP beside C2
-    unit, unit2 = UNITS["xc1_0"], UNITS["xc2"]
+    unit = UNITS["xc1_0"]
+    c2_w, c2_l = C2_SIZE
     array_left, array_right = PLATE, x_right - PLATE
     band = y_p - RAIL_LOW + 0.3 + BAND_GAP
     y_r3 = band + WIDTHS["xr3"] / 2 + 0.29
     y_r1 = y_r3 + R_PITCH
     spine = x0 - 1.5
-    vcp_x = array_right - unit2 - 2.3       # its via 3 pad 1.34 from C2's capm (capm.11)
+    vcp_x = array_right - c2_w - 2.3        # its via 3 pad 1.34 from C2's capm (capm.11)
     x_r3 = spine + 1.0
     x_r1 = vcp_x - 1.0 - RESISTORS["xr1"][1]
     if x_r1 - 2.5 < spine:
@@ -264,19 +268,19 @@ def drawing():
         via1(d, spine, y)
 
     # capacitors: C2 at the band's right end, C1 4 x 4 above it, one VSS plate under all
-    c2_x = array_right - unit2
+    c2_x = array_right - c2_w
     c2_y = band + PLATE
-    mim_y = c2_y + unit2 + CAP_GAP
+    mim_y = c2_y + c2_l + CAP_GAP
     patches = {}
     for r in range(4):
         for c in range(4):
             patches[(r, c)] = mim(d, array_left + c * pitch, mim_y + r * pitch, unit)
-    c2_patch = mim(d, c2_x, c2_y, unit2)
+    c2_patch = mim_rect(d, c2_x, c2_y, c2_w, c2_l)
     plate_top = mim_y + 4 * pitch - CAP_GAP + PLATE
     d.rect(MET3, array_left - PLATE, mim_y - PLATE, array_right + PLATE, plate_top, "VSS")
     d.rect(MET3, c2_x - PLATE, c2_y - PLATE, x_right, mim_y, "VSS")
     # metal 3 under the whole gap to the array, so the two bottom plates read as one (capm.2b)
-    d.rect(MET3, c2_x - 2.0, c2_y + unit2 - 1.0, x_right, mim_y, "VSS")
+    d.rect(MET3, c2_x - 2.0, c2_y + c2_l - 1.0, x_right, mim_y, "VSS")
 
     # top plates: a metal 4 strap down each column and a bar across the bottom row
     centres = []

@@ -43,6 +43,15 @@ def test_mim_units_are_the_schematics(cell):
     assert drawn == wanted
 
 
+def test_c2_takes_the_schematics_width_and_length_apart(monkeypatch):
+    # the spur fault writes C2 a tenth as wide and as long as before
+    monkeypatch.setattr(layout, "C2_SIZE", (2.091, 20.91))
+    sizes = [size(p) for p in shapes(layout.build(), kit.CAPM)]
+    small = [s for s in sizes if s[0] < 5]
+    assert len(sizes) == 17 and len(small) == 1
+    assert small[0] == pytest.approx((2.091, 20.91), abs=0.006)
+
+
 def test_resistor_bodies_are_the_schematics(cell):
     # a body lies either way, so each is compared as its two sides, shorter first
     drawn = Counter(tuple(sorted(size(p))) for p in shapes(cell, kit.POLYRES))
