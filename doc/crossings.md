@@ -153,6 +153,10 @@ The levels track the supply (3/8, 1/2 and 5/8 of VDDA). `lf_leak_pa` is the wors
 
 At the corners `lf_settle_ns` is 97.2 (tt), 134.4 (ss) and 69.4 (ff), and `lf_leak_span_pa` stays under 0.6 pA. The DC sweep no longer falls back to gmin stepping when cold (note on the cold DC convergence).
 
+The drawn filter's own row, the shift of its two upper poles from the schematic to the
+extraction, ran at the same four crossings on its merged extraction (commit 4271973) and read
+-5.17 to -5.67%, inside the row's 10% (the drawn loop filter, section Crossings).
+
 ### out_buffer
 
 The block bench drives IN from a copy of the oscillator's squaring inverter (lvt, 2/0.35 and 1.03/0.15 um) fed with R1-like ramps, with div2, the top's 4 fF and the drawn oscillator's own OUT wiring on IN and 100 fF on CLKOUT. It trims its source until IN reads 50.0 +/- 0.1%, so `out_duty_pct` is what a 50% input leaves at CLKOUT. Each case was run alone through `esparl.dev`, for example

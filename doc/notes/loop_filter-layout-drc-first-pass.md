@@ -23,5 +23,5 @@ tie was cut at the rail's near edge.
 The strips' heads sit 0.7 um below the rail (psdm 0.445 um apart), metal 3 covers the whole gap
 between C2 and the array and 2 um beyond C2 on each side, a metal 2 fill joins the dummy's two
 stubs below its drain bar, and the gate tie runs to the rail's far edge. The second run passed
-both decks. The VCTRL dummy has no stubs since VCTRL left the channel
-(`notes/loop_filter-layout-vctrl-wiring.md`).
+both decks. The VCTRL dummy has no stubs since VCTRL left the channel (note "loop_filter
+layout: VCTRL's wiring in the channel").

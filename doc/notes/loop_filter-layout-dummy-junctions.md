@@ -16,10 +16,10 @@ Both trials below edit only the two dummies' areas and perimeters back to their 
 
 | Figure | Schematic | Extracted | Extracted, dummies' own areas |
 |---|---|---|---|
-| upper pole at tt (MHz) | 56.25 | 53.08 | 54.09 |
+| upper pole at tt (MHz) | 56.25 | 53.08 | 53.88 |
 | `lf_leak_pa` at ss (pA) | 171 | 1118 | 194 |
 
-So 1.5 points of the -5.6% pole shift and about 920 pA of the leakage at ss come from the double
+So 1.4 points of the -5.6% pole shift and about 920 pA of the leakage at ss come from the double
 count. The schematic's 171 pA at ss is the start commit's own (b84540d).
 
 ## Status
