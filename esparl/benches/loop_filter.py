@@ -15,13 +15,15 @@ ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "analog" / "loop_filter.spice"
 OSCILLATOR = ROOT / "build" / "merged" / "vco.spice"
 
-# ten points a decade would do for the fit; 40 keep it well inside each pole's corner
+# points a decade, start and stop (Hz)
 SWEEP = (40, 1e3, 300e6)
 FIT_BAND = (10e3, 300e6)
-# VCTRL at half the supply (the VSET mid level) in band 3, the tt lock point's band
+# VCTRL at half the supply (the VSET mid level) in band 3, where the chain duty run locks at tt;
+# bands 0 and 15 give the same poles
 LOCK_BAND = 3
 # VCTRL's DC level through 10 MOhm: its pole with C1 and C2 sits near 0.5 kHz, under the fit,
-# and a hot leakage of 1 nA moves the level by only 10 mV (1 GOhm let it drift by volts at ss)
+# and a hot leakage of 1 nA moves the level by only 10 mV. Through 1 GOhm the ss run read the
+# shift as +4.7%, against -5.5% through 10 MOhm, where the extraction leaks about 1.4 nA.
 BIAS_OHMS = 10e6
 BIAS_DRIFT = 0.02
 FIT_TOLERANCE = 0.01
