@@ -8,6 +8,7 @@ Each `[[fault]]` entry is a slip that a designer could make, kept as a patch in 
 | `vco_switch_gate` | `signoff/vco.toml` | `layout/vco.py` | the gate stub of one band switch left out of the drawing | `lvs` |
 | `bias_reference_count` | `signoff/esparl.toml` | `analog/bias.spice` | the bias reference branch with five mirror units where it needs ten | `spec:bandwidth` |
 | `filter_c2_width` | `signoff/esparl.toml` | `analog/loop_filter.spice` | C2's width written 2.091 um for 20.91 um | `spec:reference_spur` |
+| `filter_vctrl_head` | `signoff/loop_filter.toml` | `layout/loop_filter.py` | the via from R3's VCTRL head to the spine left out of the drawing | `lvs` |
 
 A row's fault reruns that row's bench at each of the row's corners, so the two circuit faults are aimed at the short benches (model and spur) and never at the loop bench.
 
