@@ -51,12 +51,15 @@ to VCP, and C2 can only sit at R1's VCP end.
 
 ## Checks
 
-`signoff run signoff/loop_filter.toml` at commit ce603d0: drc no violation (Magic and KLayout),
+`signoff run signoff/loop_filter.toml` at commit ceaf02e: drc no violation (Magic and KLayout),
 lvs matched uniquely (58 devices and 26 nets on each side after merging), pex 742.3 fF of wiring
-(`loop_filter.wiring_fF`), the row `lf_pole_shift` met at tt, ss and ff, SIGNOFF PASS. The area
+(`loop_filter.wiring_fF`), the row `lf_pole_shift` met at tt, ss and ff, and the layout fault
+`filter_vctrl_head` (R3's VCTRL head left off the spine) caught by lvs ("port VCTRL lacks 1
+nfet_01v8_lvt source/drain, 2 pfet_01v8 source/drain, 3 pfet_01v8_lvt source/drain"). SIGNOFF
+PASS. The area
 is 24,640 um2 (`loop_filter.area_um2`, the layout's bounding box of 128.9 x 191.1 um), reported
-and not bound. Commit ce603d0 only drew C2 from the schematic's width and length apart, and its
-GDS is the same shape for shape as that of 4271973, where the runs below were made. The first
+and not bound. Since 4271973, where the runs below were made, the drawing changed only in how C2
+is drawn (from the schematic's width and length apart), and its GDS is the same shape for shape. The first
 drawing's drc failures are in the note "loop_filter layout: rules the first drawing missed".
 
 ## Upper poles
