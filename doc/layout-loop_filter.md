@@ -56,23 +56,23 @@ lvs matched uniquely (58 devices and 26 nets on each side after merging), pex 74
 (`loop_filter.wiring_fF`), the row `lf_pole_shift` met at tt, ss and ff, and the layout fault
 `filter_vctrl_head` (R3's VCTRL head left off the spine) caught by lvs ("port VCTRL lacks 1
 nfet_01v8_lvt source/drain, 2 pfet_01v8 source/drain, 3 pfet_01v8_lvt source/drain"). SIGNOFF
-PASS. The area
-is 24,640 um2 (`loop_filter.area_um2`, the layout's bounding box of 128.9 x 191.1 um), reported
-and not bound. Since 4271973, where the runs below were made, the drawing changed only in how C2
-is drawn (from the schematic's width and length apart), and its GDS is the same shape for shape. The first
-drawing's drc failures are in the note "loop_filter layout: rules the first drawing missed".
+PASS. The area is 24,640 um2 (`loop_filter.area_um2`, the layout's bounding box of 128.9 x 191.1
+um), reported and not bound. Since 4271973, where the runs below were made, the drawing changed
+only in how C2 is drawn (from the schematic's width and length apart), and its GDS is the same
+shape for shape. The first drawing's drc failures are in the note "loop_filter layout: rules the
+first drawing missed".
 
 ## Upper poles
 
 The loop_filter bench (`esparl/benches/loop_filter.py`) drives a unit AC current into VCP with
 VSET = 0 and reads VCTRL from 1 kHz to 300 MHz, once with the schematic and once with the
-netlist that signoff gives, in two runs at once. VCTRL is held at half the supply through 10 MOhm
-from VCP, whose pole sits near 0.5 kHz, and each run checks that VCTRL's operating point is
+netlist that signoff gives, in two runs at once. VCTRL is held at half the supply through 10
+MOhm from VCP, whose pole sits near 0.5 kHz, and each run checks that VCTRL's operating point is
 within 20 mV of that. The load on VCTRL is the drawn oscillator's merged extraction, enabled in
 band 3 (where the chain duty run locks at tt), with the top level's 6 fF on VCTRL and 5 fF on
-OUT. Bands 0 and 15 gave the same poles to five digits at tt. A rational function of one zero over three poles is
-fitted between 10 kHz and 300 MHz (0.15% rms error), and the two largest poles are compared.
-Each corner takes two AC runs of under 1 s of CPU.
+OUT. Bands 0 and 15 gave the same poles to five digits at tt. A rational function of one zero
+over three poles is fitted between 10 kHz and 300 MHz (0.15% rms error), and the two largest
+poles are compared. Each corner takes two AC runs of under 1 s of CPU.
 
 | Corner | Schematic poles (MHz) | Extracted poles (MHz) | Lower pole shift (%) | `lf_pole_shift_pct` |
 |---|---|---|---|---|
@@ -81,10 +81,11 @@ Each corner takes two AC runs of under 1 s of CPU.
 | ff | 9.631, 69.954 | 9.373, 66.216 | -2.68 | -5.34 |
 
 These are from the `signoff run` above, on Magic's netlist. The upper pole moves most because
-every fF on VCTRL is about half a percent of C3. In trials on the tt extraction, removing VCTRL's
-10.2 fF of wiring moved that pole to 55.06 MHz, and giving the two leakage dummies their own
-junction areas back (note "loop_filter extraction: the dummies' junctions counted twice") moved
-it to 53.88 MHz. VCP carries 8.6 fF of wiring and VC1 158 fF, about 1% of C2 and 0.5% of C1.
+every fF on VCTRL is about half a percent of C3. In trials on the tt extraction, removing
+VCTRL's 10.2 fF of wiring moved that pole to 55.06 MHz, and giving the two leakage dummies their
+own junction areas back (note "loop_filter extraction: the dummies' junctions counted twice")
+moved it to 53.88 MHz. VCP carries 8.6 fF of wiring and VC1 158 fF, about 1% of C2 and 0.5% of
+C1.
 
 ### Crossings
 
