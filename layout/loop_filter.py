@@ -1,15 +1,4 @@
-"""Draws the loop filter `loop_filter` of analog/loop_filter.spice on SKY130 and writes its GDS.
-
-    python3 layout/loop_filter.py build/layout/loop_filter.gds
-
-Floorplan, bottom to top: the VSET ladder (sixteen upright strips, VSS end at the left), the
-NMOS row on the VSS rail, the channel, the PMOS row under the VDDA rail with the ladder switch at
-its right end, a band with R3 and R1 lying along it and C2 at its right end, and the sixteen C1
-units on one VSS plate that also holds C2. The devices on VCTRL sit at the left end of both rows,
-under R3's VCTRL head and away from the ladder; those on VC1 follow them.
-
-Devices, vias, stubs, taps, resistors and MIM units are the primitives of layout/kit.py.
-"""
+"""Draws the loop filter of analog/loop_filter.spice on SKY130: python3 layout/loop_filter.py OUT.gds"""
 
 import re
 import sys

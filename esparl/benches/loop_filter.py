@@ -1,6 +1,4 @@
-"""The drawn loop filter alone, for signoff/loop_filter.toml: the two upper poles of its
-transimpedance from VCP to VCTRL, on the extraction against the schematic, with the drawn
-oscillator's input on VCTRL."""
+"""The drawn loop filter's two upper poles from VCP to VCTRL, extracted against the schematic."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
