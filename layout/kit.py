@@ -335,30 +335,61 @@ def finger(spec):
     return w / nf
 
 
-def poly_resistor(d, x, y0, length, width):
-    """One high-resistance poly strip of any of the kit's widths, upright, body from y0 for length,
-    with the kit's 0.19 x 2.0 um contact slot in each 2.08 um head (one mcon column under
-    0.69 um). Returns the two heads' metal 1 centres."""
-    h = width / 2
+def poly_resistor(d, x, y, length, w, across=False):
+    """One high-resistance poly strip of any of the kit's widths, its body from (x, y) along y
+    for length (along x when across), with the kit's 0.19 x 2.0 um contact slots at 0.71 um
+    pitch in each head. Returns the two heads' metal 1 centres, the start's first."""
+    h = w / 2
+
+    def box(layer, a1, b1, a2, b2):
+        # a along the strip from its body's start, b across from its centre line
+        if across:
+            d.rect(layer, x + a1, y + b1, x + a2, y + b2)
+        else:
+            d.rect(layer, x + b1, y + a1, x + b2, y + a2)
+
+    box(POLY, -2.08, -h, length + 2.08, h)
+    box(POLYRES, 0, -h, length, h)
     mask = max(0.635, h + 0.29)          # rpm.1a: 1.27 um at the least
-    d.rect(POLY, x - h, y0 - 2.08, x + h, y0 + length + 2.08)
-    d.rect(POLYRES, x - h, y0, x + h, y0 + length)
-    d.rect(RPM, x - mask, y0 - 2.28, x + mask, y0 + length + 2.28)
-    d.rect(PSDM, x - mask, y0 - 2.28, x + mask, y0 + length + 2.28)
-    d.rect(NPC, x - h - 0.095, y0 - 2.175, x + h + 0.095, y0 + length + 2.175)
-    columns = [x] if width < 0.69 else [x - 0.18, x + 0.18]
-    bar = 0.145 if width < 0.69 else 0.295
+    for layer in (RPM, PSDM):
+        box(layer, -2.28, -mask, length + 2.28, mask)
+    box(NPC, -2.175, -h - 0.095, length + 2.175, h + 0.095)
+    slots = max(1, int((w + 0.62) / 0.71 + 1e-6))
+    columns = int((w - 0.33) / 0.36 + 1e-6) + 1
     heads = []
-    for edge, sign in ((y0, -1), (y0 + length, 1)):
-        d.rect(LICON, x - 0.095, edge, x + 0.095, edge + sign * 2.0)
-        d.rect(LI, x - h, edge - sign * 0.08, x + h, edge + sign * 2.08)
+    for edge, sign in ((0.0, -1), (length, 1)):
+        for k in range(slots):
+            b = (k - (slots - 1) / 2) * 0.71
+            box(LICON, edge, b - 0.095, edge + sign * 2.0, b + 0.095)
+        box(LI, edge - sign * 0.08, -h, edge + sign * 2.08, h)
         for i in range(6):
-            y = edge + sign * (0.01 + i * LICON_PITCH)
-            for cx in columns:
-                d.rect(MCON, cx - 0.085, y, cx + 0.085, y + sign * 0.17)
-        d.rect(MET1, x - bar, edge - sign * 0.055, x + bar, edge + sign * 2.05)
-        heads.append((x, edge + sign * 1.0))
+            a = edge + sign * (0.01 + i * LICON_PITCH)
+            for k in range(columns):
+                b = (k - (columns - 1) / 2) * 0.36
+                box(MCON, a, b - 0.085, a + sign * 0.17, b + 0.085)
+        bar = max(h - 0.05, 0.145)
+        box(MET1, edge - sign * 0.055, -bar, edge + sign * 2.05, bar)
+        centre = edge + sign * 1.0
+        heads.append((x + centre, y) if across else (x, y + centre))
     return heads
+
+
+def mim_rect(d, x, y, w, l):
+    """One MIM unit of w by l um with its lower-left corner at (x, y), drawn as `mim` draws a
+    square one. Returns the metal 4 patch."""
+    d.rect(CAPM, x, y, x + w, y + l)
+    spans = []
+    for size in (w, l):
+        n = 3 if size >= 1.7 else 2
+        spans.append((n, (size - (0.2 + (n - 1) * 0.4)) / 2))
+    (nx, fx), (ny, fy) = spans
+    for i in range(nx):
+        for j in range(ny):
+            d.rect(VIA3, x + fx + 0.4 * i, y + fy + 0.4 * j, x + fx + 0.4 * i + 0.2, y + fy + 0.4 * j + 0.2)
+    patch = (x + fx - 0.155, y + fy - 0.155, x + fx + 0.2 + (nx - 1) * 0.4 + 0.155,
+             y + fy + 0.2 + (ny - 1) * 0.4 + 0.155)
+    d.rect(MET4, *patch)
+    return patch
 
 
 # Kit standard cells, placed whole in a block (the reference buffer's flip-flops)

@@ -20,6 +20,8 @@ def test_dev_runs_use_the_netlist_that_signoff_simulates():
         assert (dev.ROOT / "layout" / f"{name}.py").is_file()
     makefile = (dev.ROOT / "Makefile").read_text()
     assert "-m esparl.merge build/extracted/$$block.spice build/merged/$$block.spice" in makefile
+    scripts = {path.stem for path in (dev.ROOT / "layout").glob("*.py")} - {"kit"}
+    assert scripts == set(dev.DRAWN)
 
 
 def test_without_pdk_root_the_dev_copy_stops_plainly(monkeypatch):
