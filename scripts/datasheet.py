@@ -167,21 +167,59 @@ def power_lines(spec):
     return lines
 
 
-def area_lines(spec, drawn_um2):
-    ratio, estimates = area.blocks_estimate(drawn_um2)
+def analog_run(spec, block):
+    """Figures and row values of a drawn block's own analog configuration in the same build."""
+    analog = spec.parent.parent / block
+    report = analog / "report.json"
+    if not report.is_file():
+        raise SystemExit(f"{report} is missing: run signoff run signoff/{block}.toml first")
+    figures = json.loads(report.read_text())["figures"]
+    rows = defaultdict(dict)
+    with open(analog / "spec" / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            rows[record["row"]][record["where"].split()[0]] = float(record["value"])
+    return figures, rows
+
+
+def block_lines(spec, drawn):
+    """Each drawn block's own row on its extraction, its area and its wiring."""
+    lines = ["", "## Drawn blocks", "",
+             "Each drawn block is held to DRC, LVS and its own row by its analog configuration "
+             "(signoff/NAME.toml, build/signoff/NAME), on Magic's extraction, capacitance only. The "
+             "area is the layout's bounding box, reported and not bound.", "",
+             "| Block | Row | Limit | Unit | " + " | ".join(CORNERS) + " | Area (um2) | Wiring (fF) |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for block in drawn:
+        figures, rows = analog_run(spec, block)
+        limits = tomllib.loads((ROOT / "signoff" / f"{block}.limits.toml").read_text())
+        for row in limits["spec"]:
+            values = rows.get(row["name"], {})
+            cells = [f"{values[c]:.4g}" if c in values else "-" for c in CORNERS]
+            lines.append(f"| {block} | {row['name']} | {bound(row)} | {row.get('unit', '')} | "
+                         + " | ".join(cells)
+                         + f" | {figures[block + '.area_um2']:.0f} | {figures[block + '.wiring_fF']:.1f} |")
+    return lines
+
+
+def area_lines(spec, drawn):
+    areas = {block: analog_run(spec, block)[0][f"{block}.area_um2"] for block in drawn}
+    ratio, estimates = area.blocks_estimate(areas["vco"])
     logic = printed(spec / "flow" / "tt" / "command.log", "logic_area_um2")
     lines = ["", "## Area", "",
-             f"The oscillator is drawn: {drawn_um2:.0f} um2. The other blocks are estimated by "
-             "esparl/area.py from their schematics: the footprint of each transistor, resistor and "
-             f"standard cell times {ratio:.2f}, the drawn oscillator's own ratio of drawn area to that "
-             "footprint, plus the MIM capacitors at their own footprint. The logic's standard-cell "
-             "area comes from the flow. None of these areas is bound.", "",
-             "| Block | Area (um2) | Source |", "|---|---|---|",
-             f"| vco | {drawn_um2:.0f} | drawn |"]
-    for name, value in sorted(estimates.items()):
-        lines.append(f"| {name} | {value:.0f} | estimate |")
+             f"{', '.join(drawn)} are drawn, each at its layout's bounding box. The other blocks are "
+             "estimated by esparl/area.py from their schematics: the footprint of each transistor, "
+             f"resistor and standard cell times {ratio:.2f}, the drawn oscillator's own ratio of drawn "
+             "area to that footprint, plus the MIM capacitors at their own footprint. The logic's "
+             "standard-cell area comes from the flow. None of these areas is bound, and the sum "
+             "leaves out the wiring between blocks.", "",
+             "| Block | Area (um2) | Source |", "|---|---|---|"]
+    for name in sorted(set(areas) | set(estimates)):
+        if name in areas:
+            lines.append(f"| {name} | {areas[name]:.0f} | drawn |")
+        else:
+            lines.append(f"| {name} | {estimates[name]:.0f} | estimate |")
     lines.append(f"| esparl_ctrl | {logic:.0f} | flow, cell area |")
-    total = drawn_um2 + sum(estimates.values()) + logic
+    total = sum(areas.values()) + sum(v for k, v in estimates.items() if k not in areas) + logic
     lines.append(f"| all | {total:.0f} | |")
     return lines
 
@@ -210,7 +248,7 @@ def oscillator_lines(values_path):
         "",
         "The oscillator's own VDDA power at its tuning point nearest 1.0 GHz (tuning bench, extracted): "
         + ", ".join(f"{p:.3g} mW at {f:.3g} GHz at {c}" for p, f, c in zip(powers, at, CORNERS)) + ".",
-    ] + power_lines(spec) + area_lines(spec, figures["vco.area_um2"])
+    ] + power_lines(spec) + block_lines(spec, drawn_cells()) + area_lines(spec, drawn_cells())
 
 
 def main(values_path, out_path, run=None):

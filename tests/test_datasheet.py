@@ -13,6 +13,9 @@ SPEC.loader.exec_module(datasheet)
 
 CASE = ROOT / "tests" / "cases" / "datasheet_run" / "signoff" / "esparl" / "spec" / "values.csv"
 LOOP_POWER = {"tt": 2.05, "ss": 1.6, "ff": 2.5}
+BLOCK_RUNS = {"pd": ("pd_lockpoint", 2800.0), "fd": ("fd_charge_error", 1100.0),
+              "bias": ("icp_settle", 3100.0), "loop_filter": ("lf_pole_shift", 24600.0),
+              "ref_buffer": ("ref_skew", 385.0)}
 
 
 def fake_run(tmp_path, with_vco=True, with_power=True, jitter=None):
@@ -42,6 +45,12 @@ def fake_run(tmp_path, with_vco=True, with_power=True, jitter=None):
             {"figures": {"vco.area_um2": 5501.7, "vco.wiring_fF": 398.1}}))
         (analog / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
                                                     "range_high,ss,1.176,GHz,extracted\n")
+    for block, (row, area) in BLOCK_RUNS.items():
+        analog = tmp_path / "signoff" / block
+        (analog / "spec").mkdir(parents=True)
+        (analog / "report.json").write_text(json.dumps(
+            {"figures": {f"{block}.area_um2": area, f"{block}.wiring_fF": 100.0}}))
+        (analog / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\n{row},tt,1.5,x,extracted\n")
     return spec / "values.csv"
 
 
@@ -187,3 +196,21 @@ def test_the_small_report_gives_the_datasheet(tmp_path):
     assert "It reads -215.1 dB at ss (13.8 ps, 1.62 mW)." in text
     assert "| all blocks | 2.09 | 1.62 | 2.56 |" in text
     assert "5557 um2" in text and "1.175 GHz at ss" in text
+
+
+def test_each_drawn_block_gives_its_row_area_and_wiring(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "drawn_cells", lambda: ["pd", "vco"])
+    out = tmp_path / "datasheet.md"
+    datasheet.main(fake_run(tmp_path), out)
+    text = out.read_text()
+    assert "| pd | pd_lockpoint | >= -100, <= 100 | ps | 1.5 | - | - | 2800 | 100.0 |" in text
+    assert "| pd | 2800 | drawn |" in text and "| vco | 5502 | drawn |" in text
+    assert "| fd |" in text and "| fd | 1100 | drawn |" not in text
+
+
+def test_a_drawn_block_without_its_run_stops_the_datasheet(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "drawn_cells", lambda: ["pd", "vco"])
+    values = fake_run(tmp_path)
+    (tmp_path / "signoff" / "pd" / "report.json").unlink()
+    with pytest.raises(SystemExit, match="signoff/pd.toml"):
+        datasheet.main(values, tmp_path / "datasheet.md")
