@@ -125,6 +125,7 @@ class Bench:
         self.rundir.mkdir(parents=True, exist_ok=True)
         self.cpu_seconds = {}
         self.log_times = {}
+        self.defined = None
 
     @classmethod
     def from_env(cls, env=None):
@@ -140,16 +141,33 @@ class Bench:
     def vdd(self):
         return self.corner.vdd
 
+    def kit_cells(self, name, circuit):
+        """A file of the kit cells that the bench's own circuit instantiates and the netlist
+        lacks (a drawn block's extraction is flat), or None."""
+        from esparl import netlists
+
+        used = netlists.kit_cells_used(circuit)
+        if not used:
+            return None
+        if self.defined is None:
+            self.defined = netlists.defined(netlists.expanded(self.netlist))
+        missing = used - self.defined
+        if not missing:
+            return None
+        path = self.rundir / f"{name}_kit_cells.spice"
+        path.write_text(netlists.subcircuits(netlists.kit_library(), missing))
+        return path
+
     def opening(self, name, circuit, preamble):
         """Title, the seed preamble, the header and netlist, and the circuit."""
+        cells = self.kit_cells(name, circuit)
         return [
             f"* esparl {name} at {self.corner.name}",
             # ahead of the header: ngspice keeps the first .option seed of a deck
             preamble.strip(),
             f".include {self.header}",
             f".include {self.netlist}",
-            circuit.strip(),
-        ]
+        ] + ([f".include {cells}"] if cells else []) + [circuit.strip()]
 
     def deck(self, name, circuit, analysis, save, options="", preamble=""):
         raw = self.rundir / f"{name}.raw"

@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from esparl import netlists
 from esparl.benches import pd as pd_bench
 from esparl.spice import Bench, Corner, SimulationError
 
@@ -10,8 +11,8 @@ CASES = Path(__file__).parent / "cases"
 
 def test_subcircuits_known_cells_in_file_order():
     text = (CASES / "pd_kit_cells.spice").read_text()
-    found = pd_bench.subcircuits(text, ["sky130_fd_sc_hd__buf_1", "SKY130_FD_SC_HD__DFRTP_2"])
-    assert pd_bench.defined(found) == {"sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__buf_1"}
+    found = netlists.subcircuits(text, ["sky130_fd_sc_hd__buf_1", "SKY130_FD_SC_HD__DFRTP_2"])
+    assert netlists.defined(found) == {"sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__buf_1"}
     assert found.index("dfrtp_2") < found.index("buf_1")
     assert "inv_1" not in found
     assert found.count(".ends") == 2
@@ -20,12 +21,12 @@ def test_subcircuits_known_cells_in_file_order():
 def test_subcircuits_refuses_garbled_or_missing_cells():
     garbled = (CASES / "pd_kit_cells_garbled.spice").read_text()
     with pytest.raises(SimulationError, match="inside another"):
-        pd_bench.subcircuits(garbled, ["sky130_fd_sc_hd__dfrtp_2"])
+        netlists.subcircuits(garbled, ["sky130_fd_sc_hd__dfrtp_2"])
     text = (CASES / "pd_kit_cells.spice").read_text()
     with pytest.raises(SimulationError, match="dfxtp_1"):
-        pd_bench.subcircuits(text, ["sky130_fd_sc_hd__dfxtp_1"])
+        netlists.subcircuits(text, ["sky130_fd_sc_hd__dfxtp_1"])
     with pytest.raises(SimulationError, match="no .ends"):
-        pd_bench.subcircuits(text.rsplit(".ends", 1)[0], ["sky130_fd_sc_hd__buf_1"])
+        netlists.subcircuits(text.rsplit(".ends", 1)[0], ["sky130_fd_sc_hd__buf_1"])
 
 
 def bench_on(tmp_path, netlist_text):
@@ -35,22 +36,18 @@ def bench_on(tmp_path, netlist_text):
                  Corner("tt", "tt", 1.8, 27, 20))
 
 
-def test_neighbours_and_their_kit_cells_join_the_extracted_detector(tmp_path, monkeypatch):
-    kit = tmp_path / "kit"
-    (kit / pd_bench.KIT_CELLS).parent.mkdir(parents=True)
-    (kit / pd_bench.KIT_CELLS).write_text((CASES / "pd_kit_cells.spice").read_text())
-    monkeypatch.setattr(pd_bench.dev, "kit", lambda: kit)
-    monkeypatch.setattr(pd_bench, "block_file", lambda block: pd_bench.ROOT / "analog" / f"{block}.spice")
+def test_neighbours_and_their_kit_cells_join_the_extracted_detector(tmp_path):
+    library = (CASES / "pd_kit_cells.spice").read_text()
     bench = bench_on(tmp_path, ".subckt pd I Q REFL LOOP_EN IPD VCP VDDA VDDD VSS\n.ends pd\n")
-    combined = pd_bench.with_neighbours(bench)
+    combined = pd_bench.with_neighbours(bench, drawn={}, library=lambda: library)
     text = Path(combined.netlist).read_text()
     assert f".include {bench.netlist}" in text
     assert "analog/bias.spice" in text and "analog/ref_buffer.spice" in text
     cells = (Path(bench.rundir) / "kit_cells.spice").read_text()
-    assert pd_bench.defined(cells) == {"sky130_fd_sc_hd__dfrtp_2"}
+    assert netlists.defined(cells) == {"sky130_fd_sc_hd__dfrtp_2"}
 
 
 def test_a_netlist_holding_every_block_is_used_as_it_is(tmp_path):
     text = "".join(f".subckt {name} A B\n.ends\n" for name in ("pd", "bias", "ref_buffer"))
     bench = bench_on(tmp_path, text)
-    assert pd_bench.with_neighbours(bench) is bench
+    assert pd_bench.with_neighbours(bench, drawn={}) is bench

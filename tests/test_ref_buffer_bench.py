@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from esparl import measure
+from esparl import measure, netlists
 from esparl.benches import ref_buffer as bench_module
 from esparl.blocks import ref_buffer
 from esparl.spice import Bench, Corner, SimulationError
@@ -37,7 +37,7 @@ def test_loads_come_from_the_schematics_with_the_kit_cells_they_use(tmp_path):
     assert files[1].endswith("analog/fd.spice") and files[2].endswith("analog/pd.spice")
     cells = Path(files[3]).read_text()
     # the fd's two flip-flop kinds, and nothing else of the library
-    assert bench_module.subcircuits(cells) == {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1"}
+    assert netlists.defined(cells) == {"sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_1"}
     assert cells.count(".ends") == 2
     assert loaded.rundir == bench.rundir and loaded.corner == bench.corner
 
@@ -57,8 +57,8 @@ def test_a_drawn_load_is_taken_from_its_merged_netlist(tmp_path):
 def test_loads_already_in_the_netlist_are_not_included_twice(tmp_path):
     text = BUFFER + ".subckt pd I Q REFL LOOP_EN IPD VCP VDDA VDDD VSS\n.ends\n" \
         ".SUBCKT fd REFI IB Q LOOP_EN IFD PHOK VC1 VDDA VDDD VSS\n.ends\n"
-    loaded = bench_module.with_loads(bench_with(tmp_path, text), drawn={}, library=library)
-    assert included(loaded) == [str(Path(tmp_path / "cells.spice"))]
+    bench = bench_with(tmp_path, text)
+    assert bench_module.with_loads(bench, drawn={}, library=library) is bench
 
 
 def test_a_missing_drawn_load_stops_the_bench(tmp_path):
@@ -78,7 +78,7 @@ def test_kit_cells_used_reads_instances_only():
             "xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
             "* xb a b sky130_fd_sc_hd__buf_1\n"
             ".subckt sky130_fd_sc_hd__dfxtp_1 CLK D VGND VNB VPB VPWR Q\n")
-    assert bench_module.kit_cells_used(text) == {"sky130_fd_sc_hd__inv_1"}
+    assert netlists.kit_cells_used(text) == {"sky130_fd_sc_hd__inv_1"}
 
 
 def edges(times, period=1e-9, high=0.5e-9, step=1e-12, stop=8e-9):
@@ -122,8 +122,8 @@ def test_loads_behind_an_include_count_as_present(tmp_path):
     kit_copy = tmp_path / "kit.spice"
     kit_copy.write_text(LIBRARY.read_text())
     text = f".include {blocks}\n.include kit.spice\n" + BUFFER
-    loaded = bench_module.with_loads(bench_with(tmp_path, text), drawn={}, library=library)
-    assert included(loaded) == [str(tmp_path / "cells.spice")]
+    bench = bench_with(tmp_path, text)
+    assert bench_module.with_loads(bench, drawn={}, library=library) is bench
 
 
 def test_an_include_of_a_missing_file_stops_the_bench(tmp_path):
