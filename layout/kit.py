@@ -329,3 +329,26 @@ def width(spec, g_ext=0.4):
 def finger(spec):
     _, _, w, l, nf, _ = spec
     return w / nf
+
+
+def narrow_resistor(d, x0, y, length):
+    """One 0.35 um high-resistance poly strip lying along x, body from x0 for length, centred
+    on y; heads of 2.08 um with a 0.19 x 2.0 um contact slot, as Magic's own generator draws
+    the 0.35 um strip. Returns the two heads' metal 1 centres, left then right."""
+    h = 0.175
+    d.rect(POLY, x0 - 2.08, y - h, x0 + length + 2.08, y + h)
+    d.rect(POLYRES, x0, y - h, x0 + length, y + h)
+    d.rect(RPM, x0 - 2.28, y - 0.635, x0 + length + 2.28, y + 0.635)
+    d.rect(PSDM, x0 - 2.19, y - 0.285, x0 + length + 2.19, y + 0.285)
+    d.rect(NPC, x0 - 2.175, y - 0.27, x0 + length + 2.175, y + 0.27)
+    heads = []
+    for edge, sign in ((x0, -1), (x0 + length, 1)):
+        d.rect(LICON, edge, y - 0.095, edge + sign * 2.0, y + 0.095)
+        d.rect(LI, edge - sign * 0.08, y - h, edge + sign * 2.08, y + h)
+        for i in range(6):
+            x = edge + sign * (0.015 + i * LICON_PITCH)
+            d.rect(MCON, x, y - 0.085, x + sign * 0.17, y + 0.085)
+        # metal 1 a little wider than the generator's 0.25 um, for a via 1 on the head
+        d.rect(MET1, edge - sign * 0.055, y - 0.16, edge + sign * 2.05, y + 0.16)
+        heads.append((edge + sign * 1.0, y))
+    return heads
