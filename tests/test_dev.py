@@ -14,9 +14,13 @@ def test_a_drawn_cell_takes_its_own_extraction_where_one_is_named(tmp_path):
 
 
 def test_dev_runs_use_the_netlist_that_signoff_simulates():
-    assert dev.DRAWN == {"vco": dev.ROOT / "build" / "merged" / "vco.spice"}
+    assert dev.DRAWN == {name: dev.ROOT / "build" / "merged" / f"{name}.spice"
+                         for name in ("vco", "bias")}
     makefile = (dev.ROOT / "Makefile").read_text()
-    assert "-m esparl.merge build/extracted/vco.spice build/merged/vco.spice" in makefile
+    assert "-m esparl.merge build/extracted/$$block.spice build/merged/$$block.spice" in makefile
+    # make merge writes one merged netlist for each script in layout/ but the kit
+    for name in dev.DRAWN:
+        assert (dev.ROOT / "layout" / f"{name}.py").is_file()
 
 
 def test_without_pdk_root_the_dev_copy_stops_plainly(monkeypatch):
