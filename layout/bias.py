@@ -2,12 +2,13 @@
 
     python3 layout/bias.py build/layout/bias.gds
 
-Floorplan, bottom to top: the VSS rail, the row of mirror units, the row of cascodes, then one
-channel of metal 3 rows that the whole block shares. The mirror units of every branch stand in
-one array on the rail, a dummy at each end, and each branch's cascode sits over its own units.
-The switches and the enable stand at the left, NMOS on the rail and PMOS under a short VDDA rail
-above the channel, each PMOS over the NMOS that shares its nets. The reference resistor lies
-along the top of the block over the array.
+Floorplan, bottom to top: the VSS rail, the row of mirror units, the row of cascodes, and one
+channel of metal 3 rows over them that the whole block shares. The mirror units of every branch
+stand in one array on the rail, a dummy at each end, and each branch's cascode sits over its own
+units. The switches and the enable stand at the left, NMOS on the rail and PMOS hanging from a
+short VDDA rail under the channel, each PMOS over the NMOS whose source and drain nets it
+shares, so that their stubs share their columns. The reference resistor lies along the channel
+over the ref units.
 """
 
 import sys
@@ -38,7 +39,7 @@ ROWS = {"EN": 0, "ICP0": 0, "ICP1": 0, "ICP2": 0, "ICP3": 0, "ICP4": 0,
         "IREF": 7, "MIR": 8, "IFD": 8}
 PORT_TRACKS = ["EN", "ICP0", "ICP1", "ICP2", "ICP3", "ICP4", "IPD", "IFD", "IREF"]
 CASCODE_Y = 3.45       # cascode row base: its source bar 0.2 um over the mirrors' drain bars
-RESISTOR_LIFT = 1.6    # the resistor's axis over the top channel row
+RESISTOR_DROP = 1.12   # the resistor's axis under the top channel row
 
 
 def unit_counts(path=SCHEMATIC):
@@ -179,7 +180,9 @@ def drawing():
     fw_n = max(finger(DEVICES[n]) for names, _ in clusters for n in names)
     fw_p = max(finger(DEVICES[p]) for _, names in clusters for p in names)
     row_y = [fw_n + DEVICE_TOP + 0.7 + k * TRACK_PITCH for k in range(max(ROWS.values()) + 1)]
-    y_p = row_y[-1] + 0.7 + fw_p + DEVICE_TOP
+    # The PMOS hang low enough to tuck under the channel, yet a PMOS gate's stub down to
+    # row 1 must clear the stub of the NMOS gate under it, which ends on row 0.
+    y_p = row_y[0] + 0.185 + 0.14 + 0.185 + fw_p + 0.16 + 0.165 + 0.005
     nrow, prow = Row(0.0, True), Row(y_p, False)
     x = 0.0
     for nmos, pmos in clusters:
@@ -226,7 +229,7 @@ def drawing():
     # reference resistor along the top, its MIR head over the mirror gate's climb
     (length,) = [spec[1] for spec in RESISTORS.values()]
     (_, _, nets), = RESISTORS.values()
-    y_r = row_y[-1] + RESISTOR_LIFT
+    y_r = row_y[-1] - RESISTOR_DROP
     x0 = x_mir - 1.5 - length - 1.0
     heads = narrow_resistor(d, x0, y_r, length)
     if nets[1] != "MIR":
