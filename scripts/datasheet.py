@@ -234,7 +234,8 @@ def main(values_path, out_path, run=None):
         "pair or start case where there are several); a dash is a row that the run did not "
         "measure there, which signoff/pending explains. The last column says whether the "
         "figures come from the model, the RTL, the schematic or the extracted layout; "
-        + (f"{', '.join(drawn)} is drawn and every analog figure uses its extraction, with the "
+        + (f"{', '.join(drawn)} {'is' if len(drawn) == 1 else 'are'} drawn and every analog figure "
+           "uses its extraction, with the "
            "other blocks' schematics, except where the loop's settling runs stand in a behavioural "
            "oscillator." if drawn else "no block is drawn."),
         "",

@@ -49,7 +49,8 @@ def test_the_datasheet_names_the_drawn_oscillator_and_its_area(tmp_path):
     out = tmp_path / "datasheet.md"
     datasheet.main(fake_run(tmp_path), out)
     text = out.read_text()
-    assert "| range_high | >= 1.0 | GHz | 1.5 | 1.2 | - | schematic, vco extracted |" in text
+    drawn = ", ".join(datasheet.drawn_cells())
+    assert f"| range_high | >= 1.0 | GHz | 1.5 | 1.2 | - | schematic, {drawn} extracted |" in text
     assert "5502 um2" in text and "398.1 fF" in text and "1.176 GHz at ss" in text
     assert "0.42 mW at 1.01 GHz at ss" in text
 
@@ -155,8 +156,9 @@ def test_the_settling_figures_are_not_labelled_as_transistor_figures(tmp_path):
         assert f"settling run" in rows[name] and behavioural in rows[name], rows[name]
         assert "split run" not in rows[name]
     assert rows["fd_charge"].endswith(f"| settling runs {behavioural} |")
-    assert rows["power"].endswith("| transistor check (schematic, vco extracted) |")
-    assert rows["range_high"].endswith("| schematic, vco extracted |")
+    drawn = ", ".join(datasheet.drawn_cells())
+    assert rows["power"].endswith(f"| transistor check (schematic, {drawn} extracted) |")
+    assert rows["range_high"].endswith(f"| schematic, {drawn} extracted |")
 
 
 def test_the_small_report_gives_the_datasheet(tmp_path):
