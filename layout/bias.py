@@ -23,7 +23,7 @@ from kit import (DEVICE_TOP, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3
                  schematic_devices, stub, tap_strip, via1, width)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "bias.spice"
-DEVICES, UNITS, RESISTORS = schematic_devices(SCHEMATIC)
+DEVICES, _, RESISTORS = schematic_devices(SCHEMATIC)
 
 # mirror units in the array, left to right by drain net; pu and p0 hold one unit each, so the
 # diffusion breaks between them
@@ -226,7 +226,7 @@ def drawing():
         raise SystemExit("layout: the mirror gate's climb is not in the gap over the ref units")
     pins.append(("MIR", x_mir, gate_y, True))
 
-    # reference resistor along the top, its MIR head over the mirror gate's climb
+    # reference resistor along the channel, its MIR head beside the mirror gate's climb
     (length,) = [spec[1] for spec in RESISTORS.values()]
     (_, _, nets), = RESISTORS.values()
     y_r = row_y[-1] - RESISTOR_DROP
