@@ -98,5 +98,5 @@ converged with no stepping and read -0.156% for the pd and -0.168% for the fd, a
 does.
 
 The blocks bench itself (`signoff sim signoff/esparl.toml blocks --corner tt`) stopped at 677b69c
-in the loop_filter bench ("a trace is still moving at the end of the run") before it printed any
+and again at 16cdada in the loop_filter bench ("a trace is still moving at the end of the run") before it printed any
 figure. It stopped there with `--schematic` too, so the failure does not come from the bias.
