@@ -72,6 +72,10 @@ def strips(counts):
         segments[-1] += [net, "VSS"] * (left // 2)
         if left % 2:
             segments[-1].append(net)
+    last = segments[-1]
+    if last[-1] != "VSS" and len(last) % 2 and set(last) == {last[0], "VSS"}:
+        # a lone net's segment that would end on a drain starts on a source instead
+        segments[-1] = ["VSS" if net == last[0] else last[0] for net in last]
     if segments[-1][-1] != "VSS":
         raise SystemExit("layout: the array must end on a source strip")
     segments[-1].append("VSS")
