@@ -14,13 +14,11 @@ over the ref units.
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (DEVICE_TOP, DIFF, LI, LICON, MCON, MET1, MET1_LABEL, MET2, MET3,  # noqa: E402
-                 MET3_LABEL, NPC, NSDM, NWELL, POLY, RAIL_HIGH, SBAR, SD, TRACK_PITCH,
-                 TRACK_W, LICON_PITCH, Drawing, Mos, Row, finger, poly_resistor,
-                 schematic_devices, stub, tap_strip, via1, width)
+from kit import (DEVICE_TOP, DIFF, LI, LICON, LICON_PITCH, MCON, MET1, MET1_LABEL, MET2, MET3,  # noqa: E402
+                 MET3_LABEL, NPC, NSDM, NWELL, POLY, RAIL_HIGH, SBAR, SD, TRACK_PITCH, TRACK_W,
+                 Drawing, Mos, Row, finger, poly_resistor, schematic_devices, stub, tap_strip,
+                 via1, width, write_gds)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "bias.spice"
 DEVICES, _, RESISTORS = schematic_devices(SCHEMATIC)
@@ -267,16 +265,5 @@ def drawing():
     return d
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 layout/bias.py OUT.gds")
-    lib = gdstk.Library("esparl_bias", unit=1e-6, precision=1e-9)
-    lib.add(build())
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
-    print(f"layout: wrote {out}")
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(sys.argv, build)

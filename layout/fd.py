@@ -19,9 +19,9 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (DEVICE_TOP, LI, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4,  # noqa: E402
-                 NWELL, RAIL_HIGH, RAIL_LOW, SBAR, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos,
-                 Row, finger, schematic_devices, stub, tap_strip, via1, via2, via3, width)
+from kit import (DEVICE_TOP, LI, MCON, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
+                 RAIL_HIGH, RAIL_LOW, SBAR, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row,
+                 finger, schematic_devices, stub, tap_strip, via1, via2, via3, width, write_gds)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "fd.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd"
@@ -255,20 +255,5 @@ def drawing():
     return d, raw
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 layout/fd.py OUT.gds")
-    d, raw = drawing()
-    lib = gdstk.Library("esparl_fd", unit=1e-6, precision=1e-9)
-    lib.add(d.cell)
-    for reference in d.cell.references:
-        if reference.cell not in lib.cells:
-            lib.add(reference.cell)
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
-    print(f"layout: wrote {out}")
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(sys.argv, build)

@@ -427,3 +427,16 @@ def kit_cell(name):
     cell.add(*[polygon.copy() for polygon in source.polygons])
     cell.add(*[path.copy() for path in source.paths])
     return cell
+
+
+def write_gds(argv, build):
+    """python3 layout/NAME.py OUT.gds: the block's top cell and every cell that it places."""
+    if len(argv) != 2:
+        raise SystemExit(f"usage: python3 layout/{Path(argv[0]).name} OUT.gds")
+    cell = build()
+    library = gdstk.Library(f"esparl_{cell.name}", unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    out = Path(argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    print(f"layout: wrote {out}")

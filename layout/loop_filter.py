@@ -4,13 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
-                 RAIL_HIGH, RAIL_LOW, SBAR, SD, TRACK_PITCH, TRACK_W, Drawing, Mos, Row, diffusion,
-                 finger, mim, mim_rect, poly_resistor, schematic_devices, stub, tap_strip, via1,
-                 via2, via3, width)
+from kit import (DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL, RAIL_HIGH,  # noqa: E402
+                 RAIL_LOW, SBAR, SD, TRACK_PITCH, TRACK_W, Drawing, Mos, Row, diffusion, finger,
+                 mim, mim_rect, poly_resistor, schematic_devices, stub, tap_strip, via1, via2,
+                 via3, width, write_gds)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "loop_filter.spice"
 DEVICES, UNITS, RESISTORS = schematic_devices(SCHEMATIC)
@@ -335,16 +333,5 @@ def drawing():
     return d
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 layout/loop_filter.py OUT.gds")
-    lib = gdstk.Library("esparl_loop_filter", unit=1e-6, precision=1e-9)
-    lib.add(build())
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
-    print(f"layout: wrote {out}")
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(sys.argv, build)

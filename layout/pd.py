@@ -16,12 +16,10 @@ import re
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, NWELL, RAIL_HIGH, RAIL_LOW,  # noqa: E402
-                 SBAR, STUB_W, TRACK_W, Drawing, Mos, Row, finger, poly_resistor,
-                 schematic_devices, stub, tap_strip, via1, width)
+from kit import (MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, NWELL, RAIL_HIGH, RAIL_LOW, SBAR,  # noqa: E402
+                 STUB_W, TRACK_W, Drawing, Mos, Row, finger, poly_resistor, schematic_devices,
+                 stub, tap_strip, via1, width, write_gds)
 
 MET2_LABEL = (69, 5)
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "pd.spice"
@@ -219,16 +217,5 @@ def jog(d, net, first, second):
     d.rect(MET2, x - 0.16, low - 0.16, x + 0.16, high + 0.16, net)
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 layout/pd.py OUT.gds")
-    lib = gdstk.Library("esparl_pd", unit=1e-6, precision=1e-9)
-    lib.add(build())
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
-    print(f"layout: wrote {out}")
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(sys.argv, build)

@@ -10,10 +10,10 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (DEVICE_TOP, LI, MCON, MET1, MET1_LABEL, MET2, MET3, NWELL, RAIL_HIGH,  # noqa: E402
-                 RAIL_LOW, SBAR, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row, diffusion,
-                 finger, kit_cell, schematic_devices, standard_cells, stub, tap_strip, via1,
-                 via2)
+from kit import (DEVICE_TOP, LI, MCON, MET1, MET1_LABEL, MET2, MET3, NWELL, RAIL_HIGH, RAIL_LOW,  # noqa: E402
+                 SBAR, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row, diffusion, finger,
+                 kit_cell, schematic_devices, standard_cells, stub, tap_strip, via1, via2,
+                 write_gds)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "analog" / "ref_buffer.spice"
 DEVICES, _, _ = schematic_devices(SCHEMATIC)
@@ -215,17 +215,5 @@ def build():
     return drawing().cell
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 layout/ref_buffer.py OUT.gds")
-    lib = gdstk.Library("esparl_ref_buffer", unit=1e-6, precision=1e-9)
-    cell = build()
-    lib.add(cell, *cell.dependencies(True))
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
-    print(f"layout: wrote {out}")
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(sys.argv, build)

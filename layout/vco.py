@@ -19,13 +19,11 @@ Devices, vias, stubs, taps, resistors and MIM units are the primitives of layout
 import sys
 from pathlib import Path
 
-import gdstk
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from kit import (CAPM, DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
-                 RAIL_HIGH, RAIL_LOW, SBAR, SD, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row,
+                 RAIL_HIGH, RAIL_LOW, SBAR, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row,
                  diffusion, finger, mim, repeated, resistor, schematic_devices, stub, tap_strip,
-                 via1, via2, via3, width)
+                 via1, via2, via3, width, write_gds)
 
 # Bias channel rows, bottom to top (the bias section's NMOS pins low, PMOS pins high).
 BIAS_ROWS = ["SD", "NB", "ENB", "SS1", "SS2", "RD", "RO", "VCTRL", "EN", "PB"]
@@ -323,16 +321,5 @@ def drawing():
     return d
 
 
-def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 layout/vco.py OUT.gds")
-    lib = gdstk.Library("esparl_vco", unit=1e-6, precision=1e-9)
-    lib.add(build())
-    out = Path(argv[1])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(out)
-    print(f"layout: wrote {out}")
-
-
 if __name__ == "__main__":
-    main(sys.argv)
+    write_gds(sys.argv, build)
