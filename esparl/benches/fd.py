@@ -4,37 +4,22 @@ the fd only, so the bias block that feeds IFD comes from its own netlist, includ
 
 import math
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from esparl import measure
-from esparl.blocks import bias
+from esparl import measure, netlists
+from esparl.blocks import fd
 from esparl.blocks.fd import (ICP_CODE, LEAD, LOOP_EN_RISE, PERIOD, START, VC1_MID, cycle_starts,
-                              held, icp_amps, logic_level, pulses, pwl, steps)
-from esparl.spice import Bench, SimulationError, cpu_note
+                              held, icp_amps, logic_level)
+from esparl.spice import SimulationError, cpu_note
 
-ROOT = Path(__file__).resolve().parents[2]
 CYCLES = 4                 # the last one is read; the mirror and PHOK settle over the others
 SHORTEST_NET_PULSE = 1e-9
 
 
-def neighbour(name):
-    """A block that the bench needs beside the fd: its merged extraction once drawn, else its
-    schematic."""
-    merged = ROOT / "build" / "merged" / f"{name}.spice"
-    return merged if merged.is_file() else ROOT / "analog" / f"{name}.spice"
-
-
 def with_bias(bench):
     """A copy of the bench whose netlist also holds the bias block, unless it has it."""
-    text = Path(bench.netlist).read_text()
-    if ".subckt bias " in text.lower():
-        return bench
-    combined = Path(bench.rundir) / "netlist_with_bias.spice"
-    combined.parent.mkdir(parents=True, exist_ok=True)
-    combined.write_text(f".include {bench.netlist}\n.include {neighbour('bias')}\n")
-    return Bench(bench.header, combined, bench.rundir, bench.corner, bench.seed)
+    return netlists.with_blocks(bench, ("bias",), name="netlist_with_bias.spice")
 
 
 def pulse_width(time, value, level, start, stop):
@@ -80,37 +65,9 @@ def circuit(vdd, offset, icp_code):
     """The fd with REFI offset from IB in every cycle, LOOP_EN rising early, the bias block
     sinking 2 Icp from IFD, and VC1 held by a source."""
     cycles = cycle_starts(START, CYCLES)
-    ib = pulses([start + PERIOD / 2 for start in cycles], PERIOD / 2)
-    q = pulses([start + PERIOD / 4 for start in cycles], PERIOD / 2)
-    ref = pulses([start + PERIOD / 2 + offset for start in cycles], PERIOD / 2)
-    return "\n".join([
-        "* supplies",
-        "vvdda vdda 0 {vdd}",
-        "vvddd vddd 0 {vdd}",
-        "vdrive vdrive 0 {vdd}",
-        "",
-        "* bench stimulus through kit inverters",
-        pwl("refi", "refi", ref, vdd),
-        pwl("ib", "ib", ib, vdd),
-        pwl("q", "q", q, vdd),
-        pwl("loop_en", "loop_en", steps([(0.0, 0), (LOOP_EN_RISE, 1)]), vdd),
-        "",
-        bias.instance("bias", icp_code, "vdda", "ifd_bias", supply="vdda", ground="0").strip(),
-        "vprobe_ifd ifd ifd_bias dc 0",
-        "",
-        "* block with its top-level wires",
-        "xdut refi ib q loop_en ifd phok vc1_fd vdda vddd 0 fd",
-        "vprobe_fd vc1_fd vc1 dc 0",
-        "cw_ifd ifd 0 5f",
-        "cw_refi refi 0 4f",
-        "cw_ib ib 0 3f",
-        "cw_q q 0 5f",
-        "cw_vc1 vc1 0 4f",
-        "cw_phok phok 0 3f",
-        "",
-        "* bench source holding C1's node",
-        held(VC1_MID),
-    ])
+    ref_rises = [start + PERIOD / 2 + offset for start in cycles]
+    return fd.circuit(vdd, held(VC1_MID), cycles, ref_rises, [(0.0, 0), (LOOP_EN_RISE, 1)],
+                      icp_code, sync=False)
 
 
 def run_case(bench, name, offset, icp_code):

@@ -68,10 +68,11 @@ def cycle_starts(first, count):
     return [first + index * PERIOD for index in range(count)]
 
 
-def circuit(vdd, vc1_source, cycles, ref_rises, loop_en, icp_code=ICP_CODE):
+def circuit(vdd, vc1_source, cycles, ref_rises, loop_en, icp_code=ICP_CODE, sync=True):
     """The fd with REFI, IB, Q and LOOP_EN driven, a bias-like IFD sink, the given VC1 load
-    and PHOK loaded. Each divided cycle starts with I rising, so IB rises half a period in and
-    Q a quarter. The lock point is REFI rising with IB."""
+    and PHOK loaded (by the logic's synchroniser flop unless sync is false). Each divided cycle
+    starts with I rising, so IB rises half a period in and Q a quarter. The lock point is REFI
+    rising with IB."""
     ib = pulses([start + PERIOD / 2 for start in cycles], PERIOD / 2)
     q = pulses([start + PERIOD / 4 for start in cycles], PERIOD / 2)
     ref = pulses(ref_rises, PERIOD / 2)
@@ -102,10 +103,8 @@ def circuit(vdd, vc1_source, cycles, ref_rises, loop_en, icp_code=ICP_CODE):
         "cw_phok phok 0 3f",
         "",
         vc1_source,
-        "",
-        "* PHOK synchroniser flop of the logic",
-        "xsync refi phok vddd 0 0 vddd vddd phok_sync sky130_fd_sc_hd__dfrtp_1",
-    ])
+    ] + (["", "* PHOK synchroniser flop of the logic",
+          "xsync refi phok vddd 0 0 vddd vddd phok_sync sky130_fd_sc_hd__dfrtp_1"] if sync else []))
 
 
 def held(level):
