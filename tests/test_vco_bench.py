@@ -16,16 +16,24 @@ def bench_with(tmp_path, text):
 
 def test_the_filter_schematic_joins_a_netlist_without_it(tmp_path):
     bench = bench_with(tmp_path, ".subckt vco a b\n.ends vco\n")
-    joined = vco_bench.with_filter(bench)
+    joined = vco_bench.with_filter(bench, drawn={})
     text = Path(joined.netlist).read_text()
     assert f".include {bench.netlist}" in text
-    assert f".include {vco_bench.FILTER}" in text
+    assert "analog/loop_filter.spice" in text
     assert joined.rundir == bench.rundir and joined.corner == bench.corner
+
+
+def test_the_drawn_filter_joins_from_its_merged_netlist(tmp_path):
+    merged = tmp_path / "loop_filter_merged.spice"
+    merged.write_text(".subckt loop_filter VCP VC1 VCTRL VSET0 VSET1 VDDA VSS\n.ends\n")
+    bench = bench_with(tmp_path, ".subckt vco a b\n.ends vco\n")
+    text = Path(vco_bench.with_filter(bench, drawn={"loop_filter": merged}).netlist).read_text()
+    assert f".include {merged}" in text and "analog/loop_filter.spice" not in text
 
 
 def test_a_netlist_with_the_filter_is_used_as_it_is(tmp_path):
     bench = bench_with(tmp_path, ".SUBCKT loop_filter a b\n.ends\n.subckt vco a b\n.ends\n")
-    assert vco_bench.with_filter(bench) is bench
+    assert vco_bench.with_filter(bench, drawn={}) is bench
 
 
 def test_dev_netlist_takes_the_extracted_oscillator(tmp_path, monkeypatch):

@@ -1,25 +1,14 @@
 """The drawn oscillator alone: band 0 at the loop filter's VSET high level, for the analog
 configuration signoff/vco.toml. Its netlist holds the extracted oscillator only, so the forced
-level comes from the loop_filter schematic, included beside it."""
+level comes from the loop filter as the models configuration simulates it, included beside it."""
 
-from pathlib import Path
-
+from esparl import netlists
 from esparl.blocks import loop_filter, vco
-from esparl.spice import Bench
-
-ROOT = Path(__file__).resolve().parents[2]
-FILTER = ROOT / "analog" / "loop_filter.spice"
 
 
-def with_filter(bench):
-    """A copy of the bench whose netlist also holds the loop_filter schematic, unless it has it."""
-    text = Path(bench.netlist).read_text()
-    if ".subckt loop_filter" in text.lower():
-        return bench
-    combined = Path(bench.rundir) / "netlist_with_loop_filter.spice"
-    combined.parent.mkdir(parents=True, exist_ok=True)
-    combined.write_text(f".include {bench.netlist}\n.include {FILTER}\n")
-    return Bench(bench.header, combined, bench.rundir, bench.corner, bench.seed)
+def with_filter(bench, drawn=None):
+    """A copy of the bench whose netlist also holds the loop filter, unless it has it."""
+    return netlists.with_blocks(bench, ("loop_filter",), drawn, name="netlist_with_loop_filter.spice")
 
 
 def run(bench):
