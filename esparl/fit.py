@@ -1,6 +1,7 @@
 """The loop model's case, fitted to this corner's block benches."""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,13 +12,16 @@ from esparl.blocks import fd as fd_bench
 from esparl.blocks import pd as pd_bench
 from esparl.blocks import vco as vco_bench
 from esparl.model import RATIOS, Converter, Filter, Loop
-from esparl.spice import SimulationError, read_raw
+from esparl.spice import ROOT, SimulationError, read_raw
 
 F_REF = 50e6
 CODES = 32
 WINDOW_MARGIN = 0.05
 TRIM_CYCLES = 128
+TRIM_TARGET = 2 * TRIM_CYCLES
 BANDWIDTH_TARGET = 2.1e6
+CONTROLLER = ROOT / "rtl" / "esparl_ctrl.sv"
+TRIM_K = re.compile(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)")
 
 
 def tuning_window(pd, lf):
@@ -286,3 +290,103 @@ def trim_constant(case, iref_ua, target=BANDWIDTH_TARGET):
         current = bandwidth_current(case, band, ratio, volts, target)
         values.append(current / unit * chord(case, band, ratio, side))
     return float(np.mean(values)), values
+
+
+# esparl_ctrl's trim on the model's counts
+
+def rtl_trim_constant(path=CONTROLLER):
+    """TRIM_K as esparl_ctrl is built with it."""
+    found = TRIM_K.search(Path(path).read_text())
+    if not found:
+        raise SimulationError(f"no TRIM_K parameter in {path}")
+    return int(found.group(1))
+
+
+def trimmed_code(trim_k, chord):
+    """ICP + 1 = round(TRIM_K / chord) with halves rounded up, within 0..31, as esparl_ctrl
+    divides."""
+    try:
+        trim_k, chord = float(trim_k), float(chord)
+    except (TypeError, ValueError):
+        raise SimulationError(f"the trim constant {trim_k!r} or chord {chord!r} is not a number") from None
+    if not (math.isfinite(trim_k) and trim_k > 0 and math.isfinite(chord) and chord > 0):
+        raise SimulationError(f"the trim needs a positive constant and chord, not {trim_k} and {chord}")
+    return min(max(math.floor(trim_k / chord + 0.5) - 1, 0), CODES - 1)
+
+
+class MissingBand(SimulationError):
+    """The trim needs a band that the case does not hold."""
+
+    def __init__(self, band, reason):
+        super().__init__(f"band {band} has not run: {reason}")
+        self.band = band
+
+
+def trim(case, ratio, trim_k):
+    """Band, lock point, counts and ICP code as esparl_ctrl's search and trim set them from the
+    case's counts. The search keeps the band whose count at VSET mid is nearest the target,
+    and the trim moves it by one until the counts at mid and at the level on the target's side
+    bracket the target. The counts fall as the band code rises, so the nearest band is known
+    once its neighbour on the target's side has run too. The counts are the model's mean
+    counts, so a start-up's own chord can differ from them by one count."""
+    bands = {int(band) for band in case["bands"]}
+    if not bands:
+        raise SimulationError("the case holds no band to trim")
+    low, mid, high = case["vset_levels"]
+    band = min(sorted(bands), key=lambda b: abs(count(case, b, ratio, mid) - TRIM_TARGET))
+    beyond = band + (1 if count(case, band, ratio, mid) > TRIM_TARGET else -1)
+    if 0 <= beyond < 16 and beyond not in bands:
+        raise MissingBand(beyond, f"it may count nearer the target at VSET mid than band {band}")
+    tried = []
+    while True:
+        tried.append(band)
+        mid_count = count(case, band, ratio, mid)
+        faster = mid_count > TRIM_TARGET
+        side_count = count(case, band, ratio, low if faster else high)
+        if (side_count <= TRIM_TARGET) if faster else (side_count >= TRIM_TARGET):
+            break
+        band += 1 if faster else -1
+        if band in tried or not 0 <= band < 16:
+            raise SimulationError(f"no band brackets the target at N = {ratio} (tried {tried}, then {band})")
+        if band not in bands:
+            raise MissingBand(band, f"band {tried[-1]} does not bracket the target")
+    chord = abs(side_count - mid_count)
+    return {"band": band, "vctrl": lock_point(case, band, ratio), "side": -1 if faster else 1,
+            "mid_count": mid_count, "side_count": side_count, "chord": chord,
+            "code": trimmed_code(trim_k, chord)}
+
+
+def lock_case(table, lf, bias, up_dn_ratio, converter, f_ref=F_REF):
+    """The part of the model case that a loop at one lock point reads: the bands that ran,
+    the filter and its VSET levels, the DAC's measured currents split by the pd's UP/DN ratio
+    and the converters' curves. The FD current is the DAC's own, without the fd bench's
+    charge ratio."""
+    bands = {}
+    for band, (volts, freqs) in table.items():
+        volts, freqs = np.asarray(volts, dtype=float), np.asarray(freqs, dtype=float)
+        order = np.argsort(volts)
+        bands[str(int(band))] = [volts[order].tolist(), freqs[order].tolist()]
+    if not bands:
+        raise SimulationError("the lock case has no band")
+    ipd = np.asarray(bias["_ipd_a"], dtype=float)
+    ifd = np.asarray(bias["_ifd_a"], dtype=float)
+    for name, values in (("pd", ipd), ("FD", ifd)):
+        if values.shape != (CODES,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+            raise SimulationError(f"the {name} converter currents are not {CODES} positive values")
+    ratio = float(up_dn_ratio)
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise SimulationError(f"the pd's UP/DN ratio is {up_dn_ratio!r}")
+    filt = {key: float(lf["_filter"][key]) for key in ("r1", "c1", "c2", "r3", "c3")}
+    if not all(value > 0 for value in filt.values()):
+        raise SimulationError(f"the filter holds a non-positive element: {filt}")
+    levels = levels_of(lf)
+    if not levels[0] < levels[1] < levels[2]:
+        raise SimulationError(f"the VSET levels do not rise: {levels}")
+    try:
+        Converter(converter)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
+    up, down = converter_split(ipd, ratio)
+    return {"f_ref": f_ref, "bands": bands, "filter": filt, "vset_levels": levels,
+            "icp_up_a": up.tolist(), "icp_dn_a": down.tolist(), "fd_a": ifd.tolist(),
+            "converter": converter}

@@ -96,6 +96,19 @@ class Loop:
     def kvco(self, volts, span=0.02):
         return (self.f(volts + span) - self.f(volts - span)) / (2 * span)
 
+    def chord(self, low, high):
+        """Mean gain of the tuning curve between two control voltages (Hz/V)."""
+        try:
+            low, high = float(low), float(high)
+        except (TypeError, ValueError):
+            raise ValueError(f"the chord's ends {low!r} and {high!r} are not numbers") from None
+        if not (np.isfinite(low) and np.isfinite(high) and high > low):
+            raise ValueError(f"the chord needs a lower end below its upper end, not {low} and {high}")
+        value = (self.f(high) - self.f(low)) / (high - low)
+        if not np.isfinite(value):
+            raise ValueError(f"{low:.4f} to {high:.4f} V leaves the tuning curve")
+        return value
+
     def open_loop(self, frequency, volts, frequency_detector=False):
         """Continuous-time open-loop gain with half a reference period of sampling delay.
         With the frequency detector on, its converter adds fd_ratio times Icp into C1."""

@@ -198,3 +198,116 @@ def test_loop_takes_the_converter_current_at_the_lock_point():
     assert top.icp_up == pytest.approx(22e-6 * (0.6 * 1.02 + 1.0) / 2.02)
     assert top.fd_ratio * top.icp_up == pytest.approx(0.8 * middle.fd_ratio * middle.icp_up)
     assert fit.loop_for(case, 1, 10, 20).icp_up == pytest.approx(22e-6)
+
+
+# esparl_ctrl's trim on the model's counts
+
+def test_trimmed_code_divides_as_the_controller():
+    # MID 243, SIDE 274: a chord of 31 counts gives ICP + 1 = round(243 / 31) = 8
+    assert fit.trimmed_code(243, 31) == 7
+    assert fit.trimmed_code(243, 31.5) == 7
+    # halves round up: 10 / 4 = 2.5 gives 3
+    assert fit.trimmed_code(10, 4) == 2
+    assert fit.trimmed_code(10, 4.01) == 1
+    assert fit.trimmed_code(243, 0.5) == 31
+    assert fit.trimmed_code(243, 600) == 0
+
+
+@pytest.mark.parametrize("trim_k, chord", [(243, 0), (243, -31), (243, float("nan")), (243, None),
+                                           (243, "31 counts"), (0, 31), (float("inf"), 31)])
+def test_trimmed_code_refuses_garbled_input(trim_k, chord):
+    with pytest.raises(SimulationError):
+        fit.trimmed_code(trim_k, chord)
+
+
+def test_trim_constant_is_read_from_the_controller(tmp_path):
+    assert fit.rtl_trim_constant() == 243
+    source = tmp_path / "esparl_ctrl.sv"
+    source.write_text("module esparl_ctrl #(parameter int TRIM_K = 251) ();\nendmodule\n")
+    assert fit.rtl_trim_constant(source) == 251
+    source.write_text("module esparl_ctrl #(parameter TRIMK = 251) ();\nendmodule\n")
+    with pytest.raises(SimulationError):
+        fit.rtl_trim_constant(source)
+
+
+def stepped_case(levels=(0.675, 0.9, 1.125), bands=range(16), slopes=None):
+    """Band b runs at 1.015 GHz - 40 MHz b at 0.9 V, with 400 MHz/V unless slopes give its own."""
+    slopes = slopes or {}
+    table = {band: (VOLTS, [1.015e9 - 40e6 * band + slopes.get(band, 400e6) * (v - 0.9) for v in VOLTS])
+             for band in bands}
+    lf = {"_filter": {"r1": 20e3, "c1": 32e-12, "c2": 0.9e-12, "r3": 18e3, "c3": 0.2e-12},
+          "_levels": dict(zip(("low", "mid", "high"), levels))}
+    bias = {"_ipd_a": [2e-6 * (code + 1) for code in range(32)],
+            "_ifd_a": [4e-6 * (code + 1) for code in range(32)]}
+    return fit.lock_case(table, lf, bias, 1.02, converter())
+
+
+def test_trim_takes_the_nearest_band_and_its_chord_on_the_target_side():
+    # band 0 counts 259.84 at mid (band 1 249.6) and 236.8 at the low level: chord 23.04,
+    # 243 / 23.04 = 10.55, so ICP + 1 = 11
+    result = fit.trim(stepped_case(), 20, 243)
+    assert result["band"] == 0 and result["side"] == -1
+    assert result["mid_count"] == pytest.approx(259.84)
+    assert result["chord"] == pytest.approx(23.04)
+    assert result["code"] == 10
+    assert result["vctrl"] == pytest.approx(0.9 - 0.015 / 0.4)
+
+
+def test_trim_moves_a_band_that_does_not_bracket():
+    # levels 0.1 V from mid: band 0 at the low level still counts 257.28, so the trim moves to
+    # band 1, which reaches 259.84 at the high level with its 400 MHz/V: chord 10.24
+    case = stepped_case(levels=(0.8, 0.9, 1.0), slopes={0: 100e6})
+    result = fit.trim(case, 20, 243)
+    assert result["band"] == 1 and result["side"] == 1
+    assert result["chord"] == pytest.approx(10.24)
+    assert result["code"] == 23
+    assert result["vctrl"] == pytest.approx(0.9 + 0.025 / 0.4)
+
+
+def test_trim_asks_for_a_band_it_has_not_run():
+    with pytest.raises(fit.MissingBand) as missing:
+        fit.trim(stepped_case(bands=[0]), 20, 243)
+    assert missing.value.band == 1
+    with pytest.raises(fit.MissingBand) as missing:
+        fit.trim(stepped_case(levels=(0.8, 0.9, 1.0), bands=[0], slopes={0: 100e6}), 20, 243)
+    assert missing.value.band == 1
+
+
+def test_trim_refuses_bands_that_never_bracket():
+    # 0.02 V either side of mid: band 0 stays above and band 1 below the target
+    with pytest.raises(SimulationError):
+        fit.trim(stepped_case(levels=(0.88, 0.9, 0.92)), 20, 243)
+
+
+def test_lock_case_feeds_the_loop_at_the_trimmed_code():
+    case = stepped_case()
+    result = fit.trim(case, 20, 243)
+    loop = fit.loop_for(case, result["band"], result["code"], 20, vcp=result["vctrl"])
+    # code 10 is 22 uA on average, and the FD DAC's own 44 uA is twice that
+    assert loop.icp_up == pytest.approx(22e-6)
+    assert loop.fd_ratio == pytest.approx(2.0)
+    assert loop.chord(0.8, 0.83) == pytest.approx(400e6)
+
+
+@pytest.mark.parametrize("change", ["short_dac", "negative_dac", "ratio", "levels", "converter", "no_band"])
+def test_lock_case_refuses_garbled_figures(change):
+    table = {0: (VOLTS, [1e9 + 400e6 * (v - 0.9) for v in VOLTS])}
+    lf = {"_filter": {"r1": 20e3, "c1": 32e-12, "c2": 0.9e-12, "r3": 18e3, "c3": 0.2e-12},
+          "_levels": {"low": 0.675, "mid": 0.9, "high": 1.125}}
+    bias = {"_ipd_a": [2e-6 * (code + 1) for code in range(32)],
+            "_ifd_a": [4e-6 * (code + 1) for code in range(32)]}
+    ratio, curves = 1.02, converter()
+    if change == "short_dac":
+        bias["_ipd_a"] = bias["_ipd_a"][:31]
+    elif change == "negative_dac":
+        bias["_ifd_a"][5] = -1e-6
+    elif change == "ratio":
+        ratio = float("nan")
+    elif change == "levels":
+        lf["_levels"] = {"low": 0.9, "mid": 0.9, "high": 1.125}
+    elif change == "converter":
+        curves["up_scale"] = curves["up_scale"][:2]
+    else:
+        table = {}
+    with pytest.raises(SimulationError):
+        fit.lock_case(table, lf, bias, ratio, curves)

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -294,3 +296,67 @@ def test_retuning_refuses_a_state_without_the_probe_node():
     state = [".ic v(xpll.vctrl)=0.81", ".ic v(xpll.vc1)=0.81", ".ic v(xpll.vcp)=0.81"]
     with pytest.raises(SimulationError):
         loop.retuned(state, 0.80)
+
+
+# preparation: the fitted case's loop at the trimmed code
+
+def prepared(monkeypatch, tmp_path, searched=(0, 1)):
+    """prepare() on stand-in block figures: band b runs at 1.015 GHz - 40 MHz b at 0.9 V with
+    400 MHz/V, the VSET levels sit at 0.675, 0.9 and 1.125 V, and the DAC gives 2 uA a code."""
+    volts_seen = []
+
+    def band_curve(band, volts):
+        return [1.015e9 - 40e6 * band + 400e6 * (v - 0.9) for v in volts]
+
+    def find_bands(bench, volts, targets, exact=False):
+        volts_seen.append(volts)
+        return {band: (volts, band_curve(band, volts)) for band in searched}, {}
+
+    def sweep_bands(bench, bands, volts, period, check_off=True):
+        return {band: (volts, band_curve(band, volts)) for band in bands}, {}
+
+    def run_block(bench, block, **given):
+        if block == "loop_filter":
+            assert given == {"model_inputs": True}
+            return {"_filter": {"r1": 20e3, "c1": 32e-12, "c2": 0.9e-12, "r3": 18e3, "c3": 0.2e-12},
+                    "_levels": {"low": 0.675, "mid": 0.9, "high": 1.125}, "_vset_ohms": 450.0,
+                    "_cpu_seconds": {"loop_filter_elements": 3.0}}
+        assert block == "bias" and given == {"codes_only": True}
+        return {"_ipd_a": [2e-6 * (code + 1) for code in range(32)],
+                "_ifd_a": [4e-6 * (code + 1) for code in range(32)], "_cpu_seconds": {"bias_codes": 2.0}}
+
+    vcp = np.linspace(0.2, 1.7, 301)
+    sweep = Waves({"v(v-sweep)": vcp})
+    for label in ("low", "mid", "high"):
+        sweep[f"i(vo_{label}_up)"] = -20e-6 * np.ones_like(vcp)
+        sweep[f"i(vo_{label}_dn)"] = 20e-6 * np.ones_like(vcp)
+    window = {label: ((0.55, 1.25), 0.5, 1e-6, 1.0) for label in ("low", "mid", "high")}
+    monkeypatch.setattr(loop.pd, "dc_window", lambda bench, iref_ua: window)
+    monkeypatch.setattr(loop, "read_raw", lambda path: sweep)
+    monkeypatch.setattr(loop, "run_block", run_block)
+    monkeypatch.setattr(loop, "block_bench", lambda bench, block: SimpleNamespace(cpu_seconds={"vco_b00": 5.0}))
+    monkeypatch.setattr(loop.vco_block, "find_bands", find_bands)
+    monkeypatch.setattr(loop.vco_block, "sweep_bands", sweep_bands)
+    bench = SimpleNamespace(rundir=tmp_path, vdd=1.8, corner=SimpleNamespace(iref_ua=20.0),
+                            cpu_seconds={"pd_dc": 10.0})
+    return loop.prepare(bench), volts_seen
+
+
+def test_prepare_runs_at_the_trimmed_code_of_the_fitted_loop(monkeypatch, tmp_path):
+    setup, volts_seen = prepared(monkeypatch, tmp_path)
+    # the window reaches 0.05 V past each VSET level: 0.55 to 1.25 V already holds both
+    assert volts_seen[0] == pytest.approx(list(np.linspace(0.55, 1.25, 5)))
+    # band 0 counts 259.84 at mid and 236.8 at the low level: 243 / 23.04 gives ICP 10
+    assert setup["band"] == 0 and setup["code"] == 10
+    assert setup["trim"]["trim_k"] == 243 and setup["trim"]["chord"] == pytest.approx(23.04)
+    assert setup["vctrl"] == pytest.approx(0.8625)
+    assert setup["model"].icp_up == pytest.approx(22e-6)
+    assert setup["model"].fd_ratio == pytest.approx(2.0)
+    assert setup["table"][1] == pytest.approx(np.array(setup["model"].frequency))
+    assert setup["bandwidth"] == pytest.approx(setup["model"].margins(setup["vctrl"])[2])
+    assert setup["cpu"] == pytest.approx(20.0)
+
+
+def test_prepare_runs_a_band_that_the_trim_reads_beyond_the_search(monkeypatch, tmp_path):
+    setup, _ = prepared(monkeypatch, tmp_path, searched=(0,))
+    assert setup["bands_run"] == [0, 1] and setup["band"] == 0 and setup["code"] == 10

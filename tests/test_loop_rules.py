@@ -1,7 +1,10 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from esparl.benches import loop
+from esparl.model import Loop
 from esparl.spice import SimulationError, Waves
 
 TAIL = loop.TAIL_CYCLES
@@ -129,3 +132,51 @@ def test_the_transistor_count_sees_one_cycle_more_or_less(extra):
     assert sorted(set(run.counts.tolist())) == sorted({loop.RATIO, loop.RATIO + extra})
     assert np.sum(run.counts == loop.RATIO + extra) == 1
     assert loop.check_rules(run.counts, run.errors, 0.7, 0.69)["check_count_ok"] == 0
+
+
+# the ring's Kvco against the model's
+
+def test_kvco_error_of_the_ss_readings():
+    # the ring's 535 MHz/V at the ss lock point against the table segment's 557 MHz/V
+    magnitude, signed = loop.kvco_error(535e6, 557e6)
+    assert signed == pytest.approx(-3.9497, abs=1e-4)
+    assert magnitude == pytest.approx(3.9497, abs=1e-4)
+    # a table 1.3 times too steep reads the ring 23% under it, over the row's 10%
+    assert loop.kvco_error(535e6, 1.3 * 535e6)[0] == pytest.approx(100 * 0.3 / 1.3)
+    assert loop.kvco_error(600e6, 500e6) == pytest.approx((20.0, 20.0))
+
+
+@pytest.mark.parametrize("ring, model", [(535e6, 0.0), (0.0, 557e6), (-535e6, 557e6), (535e6, float("nan")),
+                                         (float("inf"), 557e6), (None, 557e6), ("535 MHz/V", 557e6)])
+def test_kvco_error_refuses_garbled_chords(ring, model):
+    with pytest.raises(SimulationError):
+        loop.kvco_error(ring, model)
+
+
+def table_loop():
+    """A band table with knots 0.25 V apart: 500 MHz/V to 0.75 V, 557 MHz/V above, through
+    1.0 GHz at 0.80 V."""
+    volts = np.array([0.5, 0.75, 1.0, 1.25])
+    freqs = 1.0e9 + np.where(volts < 0.75, 500e6 * (volts - 0.75) - 557e6 * 0.05, 557e6 * (volts - 0.80))
+    return Loop(volts, freqs, loop.RATIO)
+
+
+def test_kvco_figures_take_the_chord_over_the_check_voltages():
+    check = SimpleNamespace(kvco=535e6, kvco_volts=(0.80 - loop.CHECK_SLOPE_STEP, 0.80))
+    figures = loop.kvco_figures(check, table_loop())
+    assert figures["kvco_model_mhz_v"] == pytest.approx(557.0)
+    assert figures["kvco_ring_mhz_v"] == pytest.approx(535.0)
+    assert figures["kvco_error_pct"] == pytest.approx(3.9497, abs=1e-4)
+    assert figures["kvco_signed_pct"] == pytest.approx(-3.9497, abs=1e-4)
+    # across the knot the chord mixes both segments: 20 mV at 500 and 10 mV at 557 MHz/V
+    check.kvco_volts = (0.73, 0.76)
+    assert loop.kvco_figures(check, table_loop())["kvco_model_mhz_v"] == pytest.approx(519.0)
+
+
+def test_kvco_figures_refuse_a_check_outside_the_table():
+    check = SimpleNamespace(kvco=535e6, kvco_volts=(1.24, 1.27))
+    with pytest.raises(SimulationError):
+        loop.kvco_figures(check, table_loop())
+    check = SimpleNamespace(kvco=float("nan"), kvco_volts=(0.73, 0.76))
+    with pytest.raises(SimulationError):
+        loop.kvco_figures(check, table_loop())

@@ -121,3 +121,30 @@ def test_behavioural_oscillator_keeps_the_earlier_run_clock():
     assert "(50000000*time+v(ph))" in plain
     assert "(50000000*(time+2.08593e-06)+v(ph))" in carried
     assert "(time+" not in plain
+
+
+# Kvco chord of the tuning curve
+
+def knee_loop():
+    """400 MHz/V up to 0.75 V and 600 MHz/V above, 1.0 GHz at 0.75 V."""
+    volts = np.array([0.5, 0.75, 1.0, 1.25])
+    return Loop(volts, 1.0e9 + np.where(volts < 0.75, 400e6, 600e6) * (volts - 0.75), 20)
+
+
+def test_chord_of_one_segment_is_its_slope():
+    assert knee_loop().chord(0.77, 0.80) == pytest.approx(600e6)
+    assert knee_loop().chord(0.52, 0.55) == pytest.approx(400e6)
+
+
+def test_chord_across_a_knot_weighs_both_segments():
+    # 50 mV at 400 MHz/V and 50 mV at 600 MHz/V
+    assert knee_loop().chord(0.70, 0.80) == pytest.approx(500e6)
+    # the central difference of kvco() reads the same pair of points only when centred
+    assert knee_loop().kvco(0.75, span=0.05) == pytest.approx(500e6)
+
+
+@pytest.mark.parametrize("low, high", [(0.80, 0.70), (0.8, 0.8), (1.2, 1.4), (0.4, 0.6),
+                                        (float("nan"), 0.8), ("0.7 V", 0.8), (None, 0.8)])
+def test_chord_refuses_garbled_ends(low, high):
+    with pytest.raises(ValueError):
+        knee_loop().chord(low, high)

@@ -1,11 +1,14 @@
 """The loop bench: Esparl closed around its transistor blocks at 1.0 GHz (N = 20).
 
-Three settling runs, with the oscillator and dividers behavioural and fitted to this corner's
-oscillator bench, start from a preset band and VCTRL with REF 2 ns late, 8 ns early and 8 ns
-late. Beside them a short run on transistors alone, started in lock, checks the count and the
-sign of the correction, and the detector's mismatch seeds follow it. Each start's static
-error is read only where it has settled (the asymptote of the slow mode, or a flat end), and
-the three must agree within 10 ps."""
+The loop runs at the band and ICP code that esparl_ctrl's search and trim would set from the
+model fitted at this corner. Three settling runs, with the oscillator and dividers behavioural
+and fitted to this corner's oscillator bench, start from a preset band and VCTRL with REF 2 ns
+late, 8 ns early and 8 ns late. Beside them a short run on transistors alone, started in lock,
+checks the count and the sign of the correction and measures the ring's Kvco, and the
+detector's mismatch seeds follow it. Each start's static error is read only where it has
+settled (the asymptote of the slow mode, or a flat end), and the three must agree within
+10 ps. The fitted model's loop at the trimmed code is compared with the start from REF 2 ns
+late, and its tuning curve with the ring's Kvco."""
 
 import json
 import re
@@ -16,11 +19,11 @@ from pathlib import Path
 import numpy as np
 
 from esparl import fit, measure
-from esparl.benches import F_REF, band_for, block_bench, kvco_at, run_block
+from esparl.benches import F_REF, block_bench, run_block
 from esparl.blocks import pd
 from esparl.blocks import vco as vco_block
-from esparl.model import Filter, Loop, behavioural_vcodiv, drift_rate, settling_cycles
-from esparl.spice import ROOT, SimulationError, cpu_note, log_times
+from esparl.model import behavioural_vcodiv, drift_rate, settling_cycles
+from esparl.spice import ROOT, SimulationError, cpu_note, log_times, read_raw
 from esparl.stimulus import bits
 
 RATIO = 20
@@ -56,7 +59,6 @@ MODEL_CYCLES = 700
 MAX_CYCLES = 600
 TUNE_TOLERANCE = 3e-4
 CHECK_TOLERANCE = 1e-3
-TARGET_BANDWIDTH = fit.BANDWIDTH_TARGET
 
 # settled reading
 FIT_WINDOW = 40
@@ -315,13 +317,19 @@ def schedule(ref_to_refi, target, late):
 
 
 def prepare(bench):
-    """Block runs whose figures the loop reads: the pd window, the tuning curves and the
-    filter's elements."""
+    """Block runs whose figures the loop reads (the pd window and converter curves, the
+    loop_filter's elements and VSET levels, the bias DAC's currents and the tuning curves
+    over that window), and the fitted case's loop at the band and ICP code that esparl_ctrl's
+    search and trim set at N = 20 from the case's counts."""
     oscillator = block_bench(bench, "vco")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        window = pool.submit(lambda: pd.dc_window(bench, bench.corner.iref_ua)["mid"][0])
-        lf = pool.submit(run_block, bench, "loop_filter", elements_only=True)
-        window, lf = window.result(), lf.result()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        window = pool.submit(pd.dc_window, bench, bench.corner.iref_ua)
+        lf = pool.submit(run_block, bench, "loop_filter", model_inputs=True)
+        bias = pool.submit(run_block, bench, "bias", codes_only=True)
+        dc, lf, bias = window.result(), lf.result(), bias.result()
+    (low, high), _, _, up_dn_ratio = dc["mid"]
+    curves = fit.converter_curves(read_raw(Path(bench.rundir) / "pd_dc.raw"), dc, bench.vdd)
+    window = fit.tuning_window({"vctrl_low_v": low, "vctrl_high_v": high}, lf)
     volts_window = list(np.linspace(window[0], window[1], vco_block.LEVELS))
     # The loop's band and its neighbour across 1.0 GHz, each run after the bands before it in
     # its chain and sized as the sweep of every band sizes it, so the settling runs'
@@ -330,27 +338,28 @@ def prepare(bench):
     # then did not settle.
     table, _ = vco_block.find_bands(oscillator, volts_window, [RATIO * F_REF], exact=True)
 
-    band, vctrl = band_for(table, RATIO * F_REF, window)
-    volts, freqs = (np.asarray(x, dtype=float) for x in table[band])
-    filt = Filter(**{key: lf["_filter"][key] for key in ("r1", "c1", "c2", "r3", "c3")})
-    unit = bench.corner.iref_ua * 1e-6 / 10
-    # the ICP code whose model bandwidth is nearest the trim's aim
-    best = None
-    for code in range(32):
-        icp = unit * (code + 1)
-        model = Loop(volts, freqs, RATIO, icp, icp, filt=filt)
+    # the trim, with any band that it reads beyond the search's pair run the same way
+    trim_k = fit.rtl_trim_constant()
+    for _ in range(vco_block.BANDS):
+        case = fit.lock_case(table, lf, bias, up_dn_ratio, curves)
         try:
-            crossover, margin, bandwidth = model.margins(vctrl)
-        except ValueError:
-            continue
-        if best is None or abs(bandwidth - TARGET_BANDWIDTH) < abs(best[1][2] - TARGET_BANDWIDTH):
-            best = (code, (crossover, margin, bandwidth), model)
-    if best is None:
-        raise SimulationError("no ICP code gives the model a unity-gain crossing")
-    code, (crossover, margin, bandwidth), model = best
-    cpu = sum(oscillator.cpu_seconds.values()) + sum(lf["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"]
-    return {"band": band, "vctrl": vctrl, "code": code, "model": model, "table": (volts, freqs),
-            "kvco": kvco_at(table, band, vctrl), "crossover": crossover, "margin": margin,
+            trimmed = fit.trim(case, RATIO, trim_k)
+            break
+        except fit.MissingBand as missing:
+            bands, period = vco_block.chain_prefix(table, missing.band)
+            table.update(vco_block.sweep_bands(oscillator, bands, volts_window, period, check_off=False)[0])
+    else:
+        raise SimulationError("the trim asked for more bands than there are")
+    band, vctrl, code = trimmed["band"], trimmed["vctrl"], trimmed["code"]
+    model = fit.loop_for(case, band, code, RATIO, vcp=vctrl)
+    try:
+        crossover, margin, bandwidth = model.margins(vctrl)
+    except ValueError as error:
+        raise SimulationError(f"the fitted loop at band {band}, ICP {code}: {error}") from None
+    cpu = (sum(oscillator.cpu_seconds.values()) + sum(lf["_cpu_seconds"].values())
+           + sum(bias["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"])
+    return {"band": band, "vctrl": vctrl, "code": code, "model": model, "table": fit.table(case, band),
+            "trim": {**trimmed, "trim_k": trim_k}, "crossover": crossover, "margin": margin,
             "bandwidth": bandwidth, "cpu": cpu, "bands_run": sorted(table)}
 
 
@@ -600,6 +609,7 @@ def transistor_run(bench, name, setup, late, cycles):
     run.vctrl = vctrl
     run.tuning = (frequency, tuned)
     run.kvco = kvco
+    run.kvco_volts = (setup["vctrl"] - CHECK_SLOPE_STEP, setup["vctrl"])
     return run
 
 
@@ -702,6 +712,35 @@ def phase_error_ps(statics, sigma_ps):
     return max(abs(value) for value in statics) * 1e12 + 3 * sigma_ps
 
 
+def kvco_error(ring, model):
+    """The ring's Kvco chord against the model's chord over the same two voltages: the
+    difference in percent of the model's, as a magnitude and signed."""
+    try:
+        ring, model = float(ring), float(model)
+    except (TypeError, ValueError):
+        raise SimulationError(f"the Kvco chords {ring!r} and {model!r} are not numbers") from None
+    if not (np.isfinite(ring) and np.isfinite(model) and ring > 0 and model > 0):
+        raise SimulationError(f"the Kvco chords must be positive, not {ring} and {model} Hz/V")
+    signed = 100 * (ring / model - 1)
+    return abs(signed), signed
+
+
+def kvco_figures(check, model):
+    """kvco_error_pct: the transistor check's chord between its two preruns against the
+    chord of the model's f(V) between the same two voltages. A slope of the table at one
+    point would not do, because two readings of one table differ by the row's size."""
+    low, high = check.kvco_volts
+    try:
+        chord = model.chord(low, high)
+    except ValueError as error:
+        raise SimulationError(f"the model's Kvco chord: {error}") from None
+    magnitude, signed = kvco_error(check.kvco, chord)
+    print(f"note: Kvco chord over {low:.4f} to {high:.4f} V: ring {check.kvco / 1e6:.1f} MHz/V on transistors, "
+          f"model {chord / 1e6:.1f} MHz/V, {signed:+.2f}%")
+    return {"kvco_ring_mhz_v": check.kvco / 1e6, "kvco_model_mhz_v": chord / 1e6,
+            "kvco_signed_pct": signed, "kvco_error_pct": magnitude}
+
+
 def check_figures(check):
     counts = check.counts[-TAIL_CYCLES:]
     vc1 = check.waves["v(xpll.vc1)"]
@@ -725,7 +764,7 @@ def write_record(bench, main, what, setup, compared, runs):
     vctrl_cycle = [measure.mean(time, vctrl, first, last)
                    for first, last in zip(main.ref_edges[:-1], main.ref_edges[1:])]
     record = {"corner": bench.corner.name, "run": what, "band": setup["band"], "icp_code": setup["code"],
-              "static": static, "ref_edges": (main.ref_edges - main.enable).tolist(),
+              "trim": setup["trim"], "static": static, "ref_edges": (main.ref_edges - main.enable).tolist(),
               "errors": main.errors.tolist(), "model_errors": (compared["phase_error"] + static).tolist(),
               "time": (main.ref_edges[1:] - main.enable).tolist(), "vctrl": vctrl_cycle,
               "starts": {name: {"ref_edges": (item.ref_edges - item.enable).tolist(),
@@ -739,10 +778,14 @@ def run(bench, mode=None):
     mode = mode or "split"
     setup = prepare(bench)
     model = setup["model"]
-    print(f"note: band {setup['band']}, VCTRL {setup['vctrl']:.4f} V, ICP code {setup['code']}, "
-          f"Kvco {setup['kvco'] / 1e6:.1f} MHz/V, model crossover {setup['crossover'] / 1e6:.2f} MHz, "
-          f"margin {setup['margin']:.1f} deg, -3 dB {setup['bandwidth'] / 1e6:.2f} MHz, "
-          f"preparation CPU {setup['cpu']:.0f} s, bands run {setup['bands_run']}")
+    trim = setup["trim"]
+    print(f"note: trim at N = {RATIO}: band {setup['band']}, counts {trim['mid_count']:.2f} at VSET mid and "
+          f"{trim['side_count']:.2f} on the {'low' if trim['side'] < 0 else 'high'} side, chord {trim['chord']:.2f}, "
+          f"TRIM_K {trim['trim_k']} / chord = {trim['trim_k'] / trim['chord']:.3f}, ICP code {setup['code']}")
+    print(f"note: fitted loop at VCTRL {setup['vctrl']:.4f} V: Icp {model.icp_up * 1e6:.2f} uA, "
+          f"crossover {setup['crossover'] / 1e6:.2f} MHz, margin {setup['margin']:.1f} deg, "
+          f"-3 dB {setup['bandwidth'] / 1e6:.2f} MHz; preparation CPU {setup['cpu']:.0f} s, "
+          f"bands run {setup['bands_run']}")
 
     def planned(starts):
         plans = {name: plan(model, setup["vctrl"], late) for name, late in starts.items()}
@@ -804,6 +847,7 @@ def run(bench, mode=None):
     main = runs[MODEL_START]
     compared = model.simulate(setup["vctrl"], float(main.errors[0]) - main.fit["static"], main.errors.size + 2)
     figures["model_error_pct"] = model_error(compared["phase_error"], main.errors, main.fit["static"])
+    figures.update(kvco_figures(check, model))
     if mode == "full":
         first, last = main.tail()
         figures["power_mw"] = main.power(first, last) * 1e3
@@ -813,7 +857,8 @@ def run(bench, mode=None):
         figures["locked"] = int(all(item.start_locked for item in runs.values()) and spread < SPREAD_LIMIT
                                 and figures["check_count_ok"] and figures["check_sign_ok"])
         print("note: static errors, fd_charge_fc and model_error_pct come from the settling runs with the "
-              "oscillator and dividers behavioural; counts, sign and power_mw from the transistor check")
+              "oscillator and dividers behavioural; counts, sign, power_mw and the ring's Kvco from the "
+              "transistor check")
     print(f"note: {cpu_note(bench)}")
     mismatch_cpu = [log_times(path.read_text(errors="replace")).get("analysis", 0.0)
                     for path in sorted((Path(bench.rundir) / "pd_mismatch").rglob("*.log"))]
