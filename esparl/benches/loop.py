@@ -359,7 +359,7 @@ def prepare(bench):
     cpu = (sum(oscillator.cpu_seconds.values()) + sum(lf["_cpu_seconds"].values())
            + sum(bias["_cpu_seconds"].values()) + bench.cpu_seconds["pd_dc"])
     return {"band": band, "vctrl": vctrl, "code": code, "model": model, "table": fit.table(case, band),
-            "trim": {**trimmed, "trim_k": trim_k}, "crossover": crossover, "margin": margin,
+            "case": case, "trim": {**trimmed, "trim_k": trim_k}, "crossover": crossover, "margin": margin,
             "bandwidth": bandwidth, "cpu": cpu, "bands_run": sorted(table)}
 
 
