@@ -1,8 +1,9 @@
 # CPU time of the loop bench
 
 The loop bench closes Esparl at 1.0 GHz (N = 20) at one corner. It first makes the block
-runs whose figures it reads: the pd's DC window, the vco bands that the search for its band
-runs across that window and the loop_filter's five elements. It then starts four runs at once, each one
+runs whose figures it reads: the pd's DC window (which also gives the converters' curves), the
+loop_filter's five elements and VSET levels, the bias DAC's currents at every code, and the vco
+bands that the search for its band runs across that window. It then starts four runs at once, each one
 ngspice process with one thread in the bench's run folder:
 
 | Run | What it is | Length at tt |
@@ -61,11 +62,14 @@ search sized each band from the nearest band run (it ran bands 2, 3 and 4 only);
 `test_a_start_that_leaves_the_range_hands_off_while_the_fd_acts` failed on a copy that handed
 off five cycles after the model's last cycle with FD charge instead of before it.
 
-The loop reads R1, C1, C2, R3 and C3 from the loop_filter and nothing else, so it no longer
-runs the whole loop_filter bench (the settling run with its oscillator load, the DC sweep of
-every copy). One ramp of the copy loaded by the oscillator gives the three capacitors, and one
-operating point of the resistor copy gives R1 and R3. At tt the five values agreed with those of
-the whole bench to a relative 2e-12.
+The loop reads R1, C1, C2, R3 and C3 and the three VSET levels from the loop_filter and
+nothing else, so it does not run the whole loop_filter bench (the settling run with its
+oscillator load, the DC sweep of every copy). One ramp of the copy loaded by the oscillator
+gives the three capacitors, and one operating point of the resistor copy gives R1 and R3. At tt
+the five values agreed with those of the whole bench to a relative 2e-12. The levels come from
+one more operating point and the DAC's currents from one DC sweep over its 32 codes, the runs
+that the model bench makes for them, because the loop runs at the code that the trim would set (The loop
+model against the ring).
 
 ## The transistor check
 
