@@ -79,13 +79,12 @@ where the fitted model plans their hand-offs, and every figure but the model com
 within 0.01 ps and 0.6% of the FD charge. At ss the search keeps band 1, whose count at VSET mid
 (243.43, or 60.86 over the search's 32 cycles) lies nearer the target than band 0's (273.14, or
 68.29), and the trim sets ICP 8 there (`scripts/loop_trim.py` under `esparl.dev` at ss, commit
-e186466, gives each band's counts). Band 1 over 32 cycles counts 60
-or 61 and band 0 68 or 69, so band 1 is at least as near at every start phase and the search
-keeps it, having tried it first. The old bench ran band 0 at 0.7295 V with ICP 6. The loop now
-locks 0.227 V higher, where the ring draws 0.19 mW more, and the three starts settle at -46.1,
--47.9 and -51.7 ps against -31.4, -40.4 and -34.7 ps (REF 2 ns late, 8 ns early and 8 ns late),
-with a spread of 5.6 ps against 9.0.
-At ff the trim sets ICP 4 in the same band, one code under the old choice, and the narrower loop
+e186466, gives each band's counts). Band 1 over 32 cycles counts 60 or 61 and band 0 68 or
+69, so band 1 is at least as near at every start phase and the search keeps it, having tried it
+first. The old bench ran band 0 at 0.7295 V with ICP 6. The loop now locks 0.227 V higher, where
+the ring draws 0.19 mW more, and the three starts settle at -46.1, -47.9 and -51.7 ps against
+-31.4, -40.4 and -34.7 ps (REF 2 ns late, 8 ns early and 8 ns late), with a spread of 5.6 ps
+against 9.0. At ff the trim sets ICP 4 in the same band, one code under the old choice, and the narrower loop
 settles the three starts within 4 ps of zero (9.9 to 12.8 ps before) with less FD charge.
 
 ## CPU
@@ -100,15 +99,15 @@ From the bench's own notes (ngspice CPU by part) and `/usr/bin/time` around each
 | ss, b84540d | 20 | 711 | 107 | 32 | 870 | 884.7 | 6 min 9 s |
 | ff, fa24166 | 50 | 781 | 130 | 33 | 994 | 1,004.7 | 6 min 22 s |
 | ff, b84540d | 38 | 707 | 128 | 35 | 908 | 923.7 | 5 min 34 s |
-| ff again, fa24166 | 50 | 760 | 120 | 34 | 964 | 976.6 | 6 min 6 s |
+| ff again, e186466 | 50 | 760 | 120 | 34 | 964 | 976.6 | 6 min 6 s |
 | ff again, b84540d | 34 | 783 | 155 | 43 | 1,015 | 1,027.4 | 6 min 0 s |
 | three corners, fa24166 | 104 | 2,071 | 330 | 95 | 2,600 | 2,636.4 | |
 | three corners, b84540d | 80 | 2,128 | 352 | 102 | 2,662 | 2,709.8 | |
 
-The three corners together took 0.977 of the previous head's ngspice CPU, and with the second
-ff pair (run straight after the first, in the same order) 0.969. At tt both commits ran the same
-decks and the pair still differs by 9%, and the two ff pairs read 1.09 and 0.95, so one pair
-resolves the bench's CPU to about 10%. The preparation costs 1 to 16 s more a corner (the VSET
+The three corners together took 0.977 of the previous head's ngspice CPU, and 0.969 with the
+second ff pair (e186466, whose decks are fa24166's, then b84540d, straight after the first
+pair). At tt both commits ran the same band, code and run lengths and the pair still differs by
+9%, and the two ff pairs read 1.09 and 0.95, so one pair resolves the bench's CPU to about 10%. The preparation costs 1 to 16 s more a corner (the VSET
 levels and the DAC's codes). At ff the settling starts plan longer runs (120, 165 and 205 cycles
 against 103, 133 and 172, 354 cycles at reltol 1e-4 against 307), because ICP 4 leaves a slow
 mode of 28 to 32 cycles in the model's response where ICP 5 left 14. At ss band 1 with ICP 8
