@@ -401,10 +401,14 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
        Kvco from one tuning table, and that model is not the fitted one; on altered copies a
        factor of 2 in Kvco read nothing.
      - moderate
-     - *open*: the comparison with the fitted loop at the trimmed code and the row
-       ``kvco_agreement`` (the transistor check's chord against the model's chord) come with
-       the drawing of the detector side.
-     - ``signoff/pending`` (``esparl:spec:kvco_agreement``, ``loop_bench_icp``).
+     - The loop bench trims the fitted model as esparl_ctrl does and runs its settling starts
+       and check at that band and code; ``model_error_pct`` compares with ``fit.loop_for`` at
+       that code, and ``kvco_error_pct`` (row ``kvco_agreement``) compares the check's chord
+       with the model's chord over the same two voltages.
+     - ``loop`` at tt, ss and ff: ``kvco_error_pct`` 4.24, 4.61 and 0.35, ``model_error_pct``
+       5.90, 6.14 and 5.17 (``signoff sim`` at fa24166); a copy whose tuning table is 1.3
+       times steeper read 19.8% at tt and fails the row (``doc/loop-kvco.md``); the
+       clean-clone run of 12b5313 (``doc/datasheet.md``).
    * - F4
      - At ss_n40C_1v60 the Gray counter's path had 0.091 ns of setup slack against 0.552 ns at
        the bench's ss_100C_1v60, and both slow corners used the nominal extraction.
@@ -451,23 +455,28 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
      - The FD's locked charge, the DAC's DC error and the filter's VSET settling cannot move on
        a drawing, and div2's ratio needs the extracted oscillator.
      - serious
-     - *open*: the drawn blocks' rows are the FD's charge error against 2 Icp, the converter
-       current's settling after an ICP step, the filter's upper poles and a div2 configuration
-       that lists the drawn oscillator, in the locked limits files of those blocks.
-     - ``signoff/pending`` (a drawing line for each block).
+     - pd, fd, bias, loop_filter and ref_buffer are drawn, each with its own configuration and
+       row on its extraction: ``pd_lockpoint``, ``fd_charge_error``, ``icp_settle``,
+       ``lf_pole_shift`` and ``ref_skew``. The div2 configuration comes with the dividers'
+       drawing, which ``signoff/pending`` lists (``div2_drawing``).
+     - ``signoff run`` of each block's configuration in the clean-clone run of 12b5313
+       (``doc/datasheet.md``, "Drawn blocks"); the schematic against the extraction in
+       ``doc/layout-NAME.md`` for each.
    * - B3
      - At the ss lock point the tuning table's slope read 502 MHz/V by knot gradients and 557
        by an interpolated segment, against the ring's 535.
      - moderate
-     - *open*, with F3: chord against chord over the check's own two voltages.
-     - ``signoff/pending`` (``esparl:spec:kvco_agreement``).
+     - Chord against chord over the check's own two voltages (F3).
+     - ``loop``: ``kvco_error_pct`` and ``kvco_signed_pct`` (the chord's
+       known answers and a garbled input are in ``tests/test_loop_rules.py``).
    * - B4
      - A longer maximum step in the settling runs was shown on one start at one corner, with
        edges sized for 50 ps.
      - moderate
-     - No cut is taken: the settling runs keep their 50 ps step. The short configurations of
-       the drawn blocks do not exist yet.
-     - ``doc/signoff-time.md`` (the sign-off against 916acb7, one after the other).
+     - No cut is taken: the settling runs keep their 50 ps step. The five short
+       configurations run alongside the models configuration in ``.ci/run``.
+     - ``doc/signoff-time.md``: clean-clone runs of 916acb7, 06b4de1 and 12b5313 one after
+       the other on one machine.
    * - B5
      - The plan named logic corners outside its own supply range, and no sky130hd Liberty
        exists at 125 C.
