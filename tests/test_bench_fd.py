@@ -96,8 +96,8 @@ def test_the_bias_block_is_included_once(tmp_path):
     both = tmp_path / "both.spice"
     both.write_text(".subckt fd a b\n.ends fd\n.subckt bias a b\n.ends bias\n")
     bench = Bench(header, alone, tmp_path / "run", corner)
-    combined = fd.with_bias(bench)
+    combined = fd.with_bias(bench, drawn={})
     text = combined.netlist.read_text()
     assert f".include {alone}" in text and "bias.spice" in text
     kept = Bench(header, both, tmp_path / "run", corner)
-    assert fd.with_bias(kept) is kept
+    assert fd.with_bias(kept, drawn={}) is kept

@@ -17,9 +17,9 @@ CYCLES = 4                 # the last one is read; the mirror and PHOK settle ov
 SHORTEST_NET_PULSE = 1e-9
 
 
-def with_bias(bench):
+def with_bias(bench, drawn=None):
     """A copy of the bench whose netlist also holds the bias block, unless it has it."""
-    return netlists.with_blocks(bench, ("bias",), name="netlist_with_bias.spice")
+    return netlists.with_blocks(bench, ("bias",), drawn, name="netlist_with_bias.spice")
 
 
 def pulse_width(time, value, level, start, stop):
