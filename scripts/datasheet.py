@@ -69,6 +69,12 @@ def cell(values):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
+def analog_blocks():
+    """The drawn blocks, each signed off by an analog configuration of its own."""
+    return sorted(path.stem for path in (ROOT / "signoff").glob("*.toml")
+                  if not path.name.endswith(".limits.toml") and path.stem != "esparl")
+
+
 def drawn_cells():
     """The blocks that the models configuration simulates from their layout."""
     config = tomllib.loads(CONFIG.read_text())
@@ -248,7 +254,7 @@ def oscillator_lines(values_path):
         "",
         "The oscillator's own VDDA power at its tuning point nearest 1.0 GHz (tuning bench, extracted): "
         + ", ".join(f"{p:.3g} mW at {f:.3g} GHz at {c}" for p, f, c in zip(powers, at, CORNERS)) + ".",
-    ] + power_lines(spec) + block_lines(spec, drawn_cells()) + area_lines(spec, drawn_cells())
+    ] + power_lines(spec) + block_lines(spec, analog_blocks()) + area_lines(spec, analog_blocks())
 
 
 def main(values_path, out_path, run=None):

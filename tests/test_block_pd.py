@@ -187,3 +187,13 @@ def test_lock_point_refuses_garbled_cycles():
         cycle["charge"] = abs(cycle["charge"]) + 1e-15
     with pytest.raises(MeasureError):
         pd.lock_point_ps(cycles)
+
+
+def test_a_step_past_q_high_phase_is_left_out_of_the_lock_point():
+    # REFL 1.43 ns behind REF: the +4 ns step lands 5.43 ns after I falls and reads a cycle away
+    phases = [-2.57, -0.57, 0.43, 1.43, 2.43, 3.43, -16.57]
+    charges = [51.3, 11.7, -10.0, -31.4, -52.9, -74.7, -113.4]
+    cycles = [{"refl_phase": 0.0, "charge": 0.0}]
+    for phase, charge in zip(phases, charges):
+        cycles += [{"refl_phase": phase * 1e-9, "charge": charge * 1e-15}] * pd.REPEAT
+    assert pd.lock_point_ps(cycles) == pytest.approx(-0.57e3 + 1e3 * 11.7 / 21.7, abs=0.5)

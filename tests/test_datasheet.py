@@ -199,7 +199,7 @@ def test_the_small_report_gives_the_datasheet(tmp_path):
 
 
 def test_each_drawn_block_gives_its_row_area_and_wiring(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "drawn_cells", lambda: ["pd", "vco"])
+    monkeypatch.setattr(datasheet, "analog_blocks", lambda: ["pd", "vco"])
     out = tmp_path / "datasheet.md"
     datasheet.main(fake_run(tmp_path), out)
     text = out.read_text()
@@ -208,8 +208,13 @@ def test_each_drawn_block_gives_its_row_area_and_wiring(tmp_path, monkeypatch):
     assert "| fd |" in text and "| fd | 1100 | drawn |" not in text
 
 
+def test_every_analog_configuration_is_a_drawn_block():
+    assert {"vco", "pd", "fd", "bias", "loop_filter", "ref_buffer"} <= set(datasheet.analog_blocks())
+    assert "esparl" not in datasheet.analog_blocks()
+
+
 def test_a_drawn_block_without_its_run_stops_the_datasheet(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "drawn_cells", lambda: ["pd", "vco"])
+    monkeypatch.setattr(datasheet, "analog_blocks", lambda: ["pd", "vco"])
     values = fake_run(tmp_path)
     (tmp_path / "signoff" / "pd" / "report.json").unlink()
     with pytest.raises(SystemExit, match="signoff/pd.toml"):

@@ -377,7 +377,10 @@ def lock_point_ps(cycles):
     if len(cycles) < 1 + REPEAT * len(PHASES_NS):
         raise measure.MeasureError(f"{len(cycles)} cycles hold fewer than the {len(PHASES_NS)} phase steps")
     gain = cycles[REPEAT::REPEAT][:len(PHASES_NS)]
-    return zero_crossing([c["refl_phase"] for c in gain], [c["charge"] for c in gain]) * 1e12
+    # REFL lags REF by the buffer's delay (1.4 ns at ss when drawn), which can carry the
+    # latest step past Q's high phase, where the nearest I fall is a cycle away
+    inside = [c for c in gain if abs(c["refl_phase"]) < PERIOD / 4]
+    return zero_crossing([c["refl_phase"] for c in inside], [c["charge"] for c in inside]) * 1e12
 
 
 def run(bench, **given):
