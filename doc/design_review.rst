@@ -458,7 +458,8 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
      - pd, fd, bias, loop_filter and ref_buffer are drawn, each with its own configuration and
        row on its extraction: ``pd_lockpoint``, ``fd_charge_error``, ``icp_settle``,
        ``lf_pole_shift`` and ``ref_skew``. The div2 configuration comes with the dividers'
-       drawing, which ``signoff/pending`` lists (``div2_drawing``).
+       drawing, which ``signoff/pending`` lists (``div2_drawing``). The models configuration
+       still simulates the five blocks' schematics (``blocks_extracted_in_models``).
      - ``signoff run`` of each block's configuration in the clean-clone run of 12b5313
        (``doc/datasheet.md``, "Drawn blocks"); the schematic against the extraction in
        ``doc/layout-NAME.md`` for each.

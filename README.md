@@ -72,8 +72,10 @@ against 70b5475 measured in an earlier pair (0.941) misses the 0.85 asked; both 
 Six blocks are drawn, each by its own gdstk script in `layout/` on the kit's primitives of
 `layout/kit.py`, and each has an analog configuration that holds it to drc, lvs and pex and
 judges one row that its wiring can move on its extraction at every corner. The models
-configuration simulates every drawn block's merged extraction in every bench. The dividers and
-out_buffer are still schematics with estimated wire loads.
+configuration simulates the oscillator's merged extraction in every bench, and the schematics of
+the other five: with their extractions the loop's three settling starts spread by 16.9 ps at tt
+and 19.9 ps at ss, over the 10 ps that lock asks, which `signoff/pending` keeps open. The
+dividers and out_buffer are still schematics with estimated wire loads.
 
 | Block | Configuration | Row on the extraction | Notes |
 |---|---|---|---|
@@ -213,13 +215,13 @@ the logic bench, which runs once. Each bench repeats the block runs it needs, sh
 and keeps no cache. Every ngspice run has its own folder, one thread and an explicit maximum
 step, and its log carries its CPU time.
 
-Every drawn block is simulated from the project's own extraction (`extracted` in
-`signoff/esparl.toml`): Magic's netlist with each device's fingers written as one device of
+The drawn oscillator is simulated from the project's own extraction (`extracted` in
+`signoff/esparl.toml`), and each drawn block's own configuration runs its bench on Magic's: Magic's netlist with each device's fingers written as one device of
 the finger width, with `m` and `mult` equal to the count and each terminal's junction the
 fingers' mean (`esparl/merge.py`, `doc/vco-merged-netlist.md`). It halves a band run's CPU and
 moves no band by more than 0.05%. The merge refuses its own output unless its ports, its wiring
 in total and on each net (within 0.1%), its junctions on each net and its W·m per device group
-match Magic's netlist, on which each block's own configuration stays. A bench that needs a
+match Magic's netlist. `make merge` writes and checks the merged netlist of every drawn block. A bench that needs a
 block beside a one-block configuration's netlist takes it as the models configuration
 simulates it, with the kit cells that it uses (`esparl/netlists.py`).
 
@@ -234,12 +236,12 @@ simulates it, with the kit cells that it uses (`esparl/netlists.py`).
 | noise | jitter, jitter_corners, jitter_stretch | the model's lock point at N = 20, charge kicks and `.noise` at 24 bias points on the drawn ring, the mirror's gate gains (checked against the band table's Kvco) and its split by device, the converter, R1 and R3 and the gates' edges, shaped by the fitted loop (`doc/noise.md`) |
 | duty | duty_stretch | the drawn ring with out_buffer and the dividers at 1.0 GHz over 8 fixed mismatch seeds, each retuned to 1.0 GHz (`doc/duty.md`) |
 | flow (no corners) | setup_slack, hold_slack, route_violations | esparl_ctrl through OpenROAD-flow-scripts on sky130hd, then OpenSTA at ss_n40C_1v60 and ss_100C_1v60 (maximum RC) and ff_n40C_1v95 and ff_100C_1v95 (minimum RC) with a 5% derate, DIVCLK bounded at each by the extracted oscillator (`doc/flow.md`) |
-| vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the drawn loop filter's VSET high level, on the extracted oscillator |
-| pd (`signoff/pd.toml`) | pd_lockpoint | the detector's charge against REF's phase at the mid code, with the drawn bias and ref_buffer |
+| vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop filter's VSET high level, on the extracted oscillator |
+| pd (`signoff/pd.toml`) | pd_lockpoint | the detector's charge against REF's phase at the mid code, with the bias and ref_buffer as the models configuration simulates them |
 | fd (`signoff/fd.toml`) | fd_charge_error | a lead and a lag with PHOK low, the converter's charge against 2 Icp times the net UP and DN pulse |
 | bias (`signoff/bias.toml`) | icp_settle | each ICP step that the trim can make, the pd's converter as load, timed to 1% |
 | loop_filter (`signoff/loop_filter.toml`) | lf_pole_shift | an AC run of VCP to VCTRL on the schematic and the extraction, the drawn oscillator on VCTRL |
-| ref_buffer (`signoff/ref_buffer.toml`) | ref_skew | REF at 30, 50 and 70% duty, the drawn fd and pd as loads |
+| ref_buffer (`signoff/ref_buffer.toml`) | ref_skew | REF at 30, 50 and 70% duty, the fd and pd as loads as the models configuration simulates them |
 
 The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
 split run that the specification allows. Three settling runs, with the oscillator and dividers

@@ -73,7 +73,7 @@ NMOS became lvt (note on the cold cascode gates).
 
 `python3 -m esparl.blocks.bias`, the bias part of the blocks bench, in an `esparl.dev` run folder
 at each corner. The extracted bias is `build/merged/bias.spice` (which `signoff/esparl.toml`
-now names), the schematic is `analog/bias.spice` at 16cdada, and the first column is the
+named for a time), the schematic is `analog/bias.spice` at 16cdada, and the first column is the
 schematic of b84540d, with its estimated wire loads and its cascodes written as single devices.
 
 | Figure | tt b84540d | tt schematic | tt extracted | ss b84540d | ss schematic | ss extracted | ff b84540d | ff schematic | ff extracted |

@@ -6,8 +6,7 @@ the kit primitives of `layout/kit.py`, one finger per schematic finger. Its thre
 the kit's own cells (`sky130_fd_sc_hd__dfrtp_1` for UP and DN, `sky130_fd_sc_hd__dfxtp_1` for
 PHOK), placed from the kit's GDS. The analog configuration `signoff/fd.toml` holds the block to
 drc (Magic's full rules and the kit's KLayout deck), lvs and pex, and judges its row
-`fd_charge_error` on the extraction at tt, ss and ff. In the models configuration `fd` names the
-same GDS and its merged extraction, so every bench there now simulates the drawn detector.
+`fd_charge_error` on the extraction at tt, ss and ff. The models configuration `signoff/esparl.toml` does not simulate this extraction yet: with the five newly drawn blocks' extractions in it, the loop's three settling starts spread by 16.9 ps at tt and 19.9 ps at ss, over the 10 ps that lock asks, so it keeps their schematics (without wire loads) until that is traced (`signoff/pending`, `blocks_extracted_in_models`).
 The schematic has lost its estimated wire loads.
 
 ![The drawn frequency detector](plots/fd_layout.png)

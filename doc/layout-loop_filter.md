@@ -5,9 +5,7 @@ gdstk from the sizes of `analog/loop_filter.spice` on the primitives of `layout/
 `make layout` writes `build/layout/loop_filter.gds` (never committed). Signoff extracts it with
 Magic, capacitance only. The analog configuration `signoff/loop_filter.toml` holds it to drc,
 lvs and pex and judges its one row, the shift of the filter's two upper poles, on Magic's
-netlist at every corner. The models configuration `signoff/esparl.toml` names the same GDS and
-simulates the merged extraction `build/merged/loop_filter.spice` that `make merge` writes, as it
-does for the oscillator. The schematic has lost its estimated wire loads, since the extraction
+netlist at every corner. The models configuration `signoff/esparl.toml` does not simulate this extraction yet: with the five newly drawn blocks' extractions in it, the loop's three settling starts spread by 16.9 ps at tt and 19.9 ps at ss, over the 10 ps that lock asks, so it keeps their schematics (without wire loads) until that is traced (`signoff/pending`, `blocks_extracted_in_models`). The schematic has lost its estimated wire loads, since the extraction
 replaces them.
 
 ![The drawn loop filter](plots/loop_filter_layout.png)

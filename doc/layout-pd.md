@@ -5,8 +5,7 @@ The phase detector `pd` (the AND gates and their steered, cascoded converter) is
 `python3 layout/pd.py build/layout/pd.gds` writes the GDS (never committed), and `make layout`,
 `make extract` and `make merge` handle it with the oscillator. The analog configuration
 `signoff/pd.toml` holds it to drc, lvs and pex and judges its one row, the lock point
-`pd_lockpoint`, on Magic's extraction at every corner. The models configuration names the merged
-extraction `build/merged/pd.spice`, so every bench there simulates the drawn detector.
+`pd_lockpoint`, on Magic's extraction at every corner. The models configuration `signoff/esparl.toml` does not simulate this extraction yet: with the five newly drawn blocks' extractions in it, the loop's three settling starts spread by 16.9 ps at tt and 19.9 ps at ss, over the 10 ps that lock asks, so it keeps their schematics (without wire loads) until that is traced (`signoff/pending`, `blocks_extracted_in_models`).
 
 ![The drawn phase detector](plots/pd_layout.png)
 

@@ -3,8 +3,7 @@
 The reference buffer `ref_buffer` is drawn by `layout/ref_buffer.py` with gdstk from the sizes of
 `analog/ref_buffer.spice`, on the primitives of `layout/kit.py`. `make layout` writes
 `build/layout/ref_buffer.gds` (never committed), signoff extracts it with Magic (capacitance
-only), and `make merge` writes the merged netlist that the models configuration
-`signoff/esparl.toml` simulates in every bench. The analog configuration
+only), and `make merge` writes the merged netlist. The models configuration `signoff/esparl.toml` does not simulate this extraction yet: with the five newly drawn blocks' extractions in it, the loop's three settling starts spread by 16.9 ps at tt and 19.9 ps at ss, over the 10 ps that lock asks, so it keeps their schematics (without wire loads) until that is traced (`signoff/pending`, `blocks_extracted_in_models`). The analog configuration
 `signoff/ref_buffer.toml` holds the drawing to drc (Magic's full rules and the kit's KLayout
 deck), lvs and pex, and judges its one row, the skew between REFI and REFL rising at 30, 50 and
 70% reference duty, on Magic's extraction at tt, ss and ff.

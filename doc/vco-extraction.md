@@ -6,7 +6,7 @@ signoff extracts it with Magic, capacitance only. The analog configuration
 `signoff/vco.toml` holds it to drc (Magic's full rules and the kit's KLayout deck), lvs and pex,
 and judges its one row, band 0 at the VSET high level, on the extracted netlist at every corner.
 The models configuration `signoff/esparl.toml` names the same GDS for `vco`, so every one of its
-benches simulates the extracted oscillator, as it does every other drawn block.
+benches simulates the extracted oscillator. The other drawn blocks have configurations of their own, and the models configuration still simulates their schematics (`signoff/pending`).
 
 When the primitives moved from `layout/vco.py` into `layout/kit.py` (b84540d), the GDS that the
 script wrote before and after the move was compared in KLayout: the XOR of every layer's
