@@ -69,24 +69,11 @@ against 70b5475 measured in an earlier pair (0.941) misses the 0.85 asked; both 
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 
-Six blocks are drawn, each by its own gdstk script in `layout/` on the kit's primitives of
-`layout/kit.py`, and each has an analog configuration that holds it to drc, lvs and pex and
-judges one row that its wiring can move on its extraction at every corner. The models
-configuration simulates the oscillator's merged extraction in every bench, and the schematics of
-the other five: with their extractions the loop's three settling starts spread by 16.9 ps at tt
-and 19.9 ps at ss, over the 10 ps that lock asks, which `signoff/pending` keeps open. The
-dividers and out_buffer are still schematics with estimated wire loads.
+The drawn oscillator (`layout/vco.py`, `doc/vco-extraction.md`): ring, bias, converter and the
+three band banks, 5557 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
+judges band 0 at the VSET high level on its extraction at every corner.
 
-| Block | Configuration | Row on the extraction | Notes |
-|---|---|---|---|
-| vco | `signoff/vco.toml` | range_high, band 0 at the VSET high level | `doc/vco-extraction.md` |
-| pd | `signoff/pd.toml` | pd_lockpoint, the detector's lock point with its converter and the bias DAC | `doc/layout-pd.md` |
-| fd | `signoff/fd.toml` | fd_charge_error, lead and lag charge against 2 Icp over the pulse | `doc/layout-fd.md` |
-| bias | `signoff/bias.toml` | icp_settle, converter current within 1% after each ICP step of the trim | `doc/layout-bias.md` |
-| loop_filter | `signoff/loop_filter.toml` | lf_pole_shift, the two upper poles of VCP to VCTRL against the schematic | `doc/layout-loop_filter.md` |
-| ref_buffer | `signoff/ref_buffer.toml` | ref_skew, REFI to REFL at 30, 50 and 70% duty | `doc/layout-ref_buffer.md` |
-
-![The drawn blocks, left to right: bias, fd, loop_filter, pd, ref_buffer and vco](doc/plots/blocks_layout.png)
+![The drawn oscillator](doc/plots/vco_layout.png)
 
 ![Settling runs of the loop at tt, from the same run](doc/plots/lock_tt.png)
 
@@ -98,9 +85,9 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
     make test     # installs the Python packages and passes the tests
 
 `.ci/run` runs `make test`, builds esparl_ctrl from source (`make rtl`: Verilator lint,
-Yosys synthesis with no latch, an Icarus build), every drawn block's GDS (`make layout`) and
-merged netlist (`make merge`), then `signoff run` on every configuration in `signoff/`, the
-short analog ones alongside the models configuration, and prints `signoff/pending`. The project needs the `signoff` command, which
+Yosys synthesis with no latch, an Icarus build), the oscillator's GDS (`make layout`) and its
+merged netlist (`make merge`), then `signoff run` on every configuration in `signoff/`, the short analog ones alongside the
+models configuration, and prints `signoff/pending`. The project needs the `signoff` command, which
 judges every row of the specification on the project's own benches. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. A run with failures ends `SIGNOFF OPEN` (still
 no sign-off) in place of `SIGNOFF FAIL` only when every failure lies under a row of
@@ -109,12 +96,12 @@ no sign-off) in place of `SIGNOFF FAIL` only when every failure lies under a row
 today all carry keys of the project's own (`vco_bias_noise`, `ci_minutes` and the like), which
 signoff never matches with a failure, so they never change the verdict.
 
-Other targets: `make layout` draws every block of `layout/` into `build/layout/NAME.gds`,
-`make extract` writes Magic's extraction of each, `make merge` writes the merged netlists that
-the models configuration and `esparl.dev` simulate (below), `make duty-chain CORNER=ss TEMP=-40` runs the
+Other targets: `make layout` draws the oscillator into `build/layout/vco.gds`, `make extract`
+writes Magic's extraction of it, `make merge` writes the merged netlist that the models
+configuration and `esparl.dev` simulate (below), `make duty-chain CORNER=ss TEMP=-40` runs the
 drawn oscillator with out_buffer and div2 near 1.0 GHz and reads the output duty, `make ratios` writes
 `doc/vco-ratios.md` (extracted against schematic frequency), `make layout-plot` draws
-`doc/plots/vco_layout.png` and `doc/plots/blocks_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make flow` takes esparl_ctrl through the OpenROAD flow into `build/flow`, `make tables` rebuilds the gm/ID and
+`doc/plots/vco_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make flow` takes esparl_ctrl through the OpenROAD flow into `build/flow`, `make tables` rebuilds the gm/ID and
 inverter-delay tables in `doc/sizing`, `make loop-full` runs the whole transistor loop at one
 corner (`doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last tuning runs.
 `python3 scripts/swap.py` closes the loop on behavioural blocks and swaps in one transistor
@@ -216,14 +203,12 @@ and keeps no cache. Every ngspice run has its own folder, one thread and an expl
 step, and its log carries its CPU time.
 
 The drawn oscillator is simulated from the project's own extraction (`extracted` in
-`signoff/esparl.toml`), and each drawn block's own configuration runs its bench on Magic's: Magic's netlist with each device's fingers written as one device of
+`signoff/esparl.toml`): Magic's netlist with each device's fingers written as one device of
 the finger width, with `m` and `mult` equal to the count and each terminal's junction the
 fingers' mean (`esparl/merge.py`, `doc/vco-merged-netlist.md`). It halves a band run's CPU and
 moves no band by more than 0.05%. The merge refuses its own output unless its ports, its wiring
 in total and on each net (within 0.1%), its junctions on each net and its W·m per device group
-match Magic's netlist. `make merge` writes and checks the merged netlist of every drawn block. A bench that needs a
-block beside a one-block configuration's netlist takes it as the models configuration
-simulates it, with the kit cells that it uses (`esparl/netlists.py`).
+match Magic's netlist, on which `signoff/vco.toml` stays.
 
 | Bench | Rows | What it runs |
 |---|---|---|
@@ -236,12 +221,7 @@ simulates it, with the kit cells that it uses (`esparl/netlists.py`).
 | noise | jitter, jitter_corners, jitter_stretch | the model's lock point at N = 20, charge kicks and `.noise` at 24 bias points on the drawn ring, the mirror's gate gains (checked against the band table's Kvco) and its split by device, the converter, R1 and R3 and the gates' edges, shaped by the fitted loop (`doc/noise.md`) |
 | duty | duty_stretch | the drawn ring with out_buffer and the dividers at 1.0 GHz over 8 fixed mismatch seeds, each retuned to 1.0 GHz (`doc/duty.md`) |
 | flow (no corners) | setup_slack, hold_slack, route_violations | esparl_ctrl through OpenROAD-flow-scripts on sky130hd, then OpenSTA at ss_n40C_1v60 and ss_100C_1v60 (maximum RC) and ff_n40C_1v95 and ff_100C_1v95 (minimum RC) with a 5% derate, DIVCLK bounded at each by the extracted oscillator (`doc/flow.md`) |
-| vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop filter's VSET high level, on the extracted oscillator |
-| pd (`signoff/pd.toml`) | pd_lockpoint | the detector's charge against REF's phase at the mid code, with the bias and ref_buffer as the models configuration simulates them |
-| fd (`signoff/fd.toml`) | fd_charge_error | a lead and a lag with PHOK low, the converter's charge against 2 Icp times the net UP and DN pulse |
-| bias (`signoff/bias.toml`) | icp_settle | each ICP step that the trim can make, the pd's converter as load, timed to 1% |
-| loop_filter (`signoff/loop_filter.toml`) | lf_pole_shift | an AC run of VCP to VCTRL on the schematic and the extraction, the drawn oscillator on VCTRL |
-| ref_buffer (`signoff/ref_buffer.toml`) | ref_skew | REF at 30, 50 and 70% duty, the fd and pd as loads as the models configuration simulates them |
+| vco (`signoff/vco.toml`) | range_high, on the oscillator alone | band 0 at the loop_filter schematic's VSET high level, on the extracted oscillator |
 
 The whole transistor loop takes far longer than 30 minutes a corner, so the loop bench uses the
 split run that the specification allows. Three settling runs, with the oscillator and dividers
@@ -270,7 +250,7 @@ offset from eight fixed mismatch seeds of the pd bench with its bias DAC.
 | Folder | Holds |
 |---|---|
 | `analog/` | one subcircuit a block, and the top netlist `esparl_pll.spice` |
-| `layout/` | one gdstk script a drawn block, and the kit's layers, rules and primitives (`kit.py`) |
+| `layout/` | the oscillator's gdstk script, and the kit's layers, rules and primitives (`kit.py`) |
 | `rtl/` | esparl_ctrl, one module a file |
 | `tb/` | the Icarus reset test and the cocotb bench of esparl_ctrl |
 | `models/behavioural/` | behavioural blocks with the same ports, for the swap sequence |

@@ -24,7 +24,7 @@ wire loads beside it in both cases).
 ## Fix
 
 Not found within the work. The head keeps the schematics with their wire loads, which the loop
-bench passes at every corner, and the five drawings stay on their own branches (their commits
-are named in `signoff/pending`'s drawing lines) until the loop's spread on their extractions
+bench passes at every corner, and the five drawings stay in the history (the tree of 3a8eea7 holds them with their
+configurations, benches, tests and pages) until the loop's spread on their extractions
 and the refolded ref_buffer's mismatch seeds are traced. The kit's primitives that they added
 (`poly_resistor`, `mim_rect`, `standard_cells`, `kit_cell`) and the shared netlist module stay.
