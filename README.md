@@ -22,56 +22,52 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The clean-clone run of 2c10044 (the oscillator's reference chain in three copies, TRIM_K 243)
-met every row of the specification with its bench at every corner; its only open row is
-`kvco_agreement`, whose figure the loop bench does not print yet, and its C2 fault patch failed to
-apply, which 7f7f94d mends. `doc/datasheet.md` comes from that run. Its jitter estimate reads
-9.85, 9.16 and 11.61 ps at tt, ss and ff (FoMj -216.1, -217.9 and -213.8 dB), the power at tt
-2.54 mW, and the drawn oscillator is 7716.5 um2. The table below is still that of the run of
-1088f2f, with the reference chain in one copy, for every other figure.
+The clean-clone `.ci/run` of fe176f8 met every row of the specification with its bench at every
+corner and ended SIGNOFF PASS on both configurations; `doc/datasheet.md` comes from that run.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.338 | 0.245 | 0.496 | tuning, extracted oscillator |
-| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.550 | 1.169 | 2.092 | tuning, extracted oscillator |
-| The same, oscillator alone (GHz) | >= 1.0 | 1.553 | 1.175 | 2.090 | vco (`signoff/vco.toml`), extracted oscillator |
-| Smallest adjacent-band overlap (%) | >= 15 | 53.4 | 40.7 | 61.3 | tuning, extracted oscillator |
-| Smallest step between adjacent bands (%) | >= 1 | 3.66 | 3.99 | 3.28 | tuning, extracted oscillator |
-| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 2.04 to 2.23 | 2.25 to 2.59 | 1.67 to 1.73 | model fitted to the blocks, 3 N x 8 start phases |
-| Phase margin after trim (deg) | >= 50 | 62.5 to 62.9 | 59.9 to 61.4 | 61.5 to 61.7 | model |
-| Lock from reset release (us) | <= 20 | 11.9 to 13.0 | 11.9 to 13.3 | 11.9 to 13.6 | model with esparl_ctrl |
-| Integrated jitter, 10 kHz to 25 MHz at 1.0 GHz (ps) | <= 15 at ss, stretch 12 | 14.20 | 13.80 | 17.99 | noise, estimate (ss in this run, tt and ff from `signoff sim` of the same bench at 853111a) |
-| Reference spur, worst N (dBc) | <= -32 | -40.3 | -42.7 | -37.3 | spur, extracted oscillator's Kvco |
-| Output duty at 1.0 GHz, 8 mismatch seeds (%) | 47 to 53, stretch | 49.56 to 50.38 | 48.33 to 50.08 | 49.88 to 50.80 | duty, extracted oscillator, schematic out_buffer and dividers |
-| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, split run, extracted oscillator in the check |
-| Static error of the three starts (ps) | | -20.3, -23.0, -22.8 | -36.8, -36.4, -38.5 | 11.0, 10.0, 8.9 | loop, settling runs (oscillator behavioural, fitted to the extracted one) |
+| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.337 | 0.245 | 0.496 | tuning, extracted oscillator |
+| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.555 | 1.175 | 2.095 | tuning, extracted oscillator |
+| Smallest adjacent-band overlap (%) | >= 15 | 53.8 | 42.5 | 61.5 | tuning, extracted oscillator |
+| Smallest step between adjacent bands (%) | >= 1 | 3.69 | 4.06 | 3.34 | tuning, extracted oscillator |
+| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 2.00 to 2.20 | 2.36 to 2.44 | 1.67 to 1.72 | model fitted to the blocks, 3 N x 8 start phases |
+| Phase margin after trim (deg) | >= 50 | 62.8 to 63.2 | 61.3 to 61.6 | 61.5 to 61.7 | model |
+| Lock from reset release (us) | <= 20 | 11.9 to 12.9 | 11.9 to 13.2 | 11.9 to 13.5 | model with esparl_ctrl |
+| Integrated jitter, 10 kHz to 25 MHz at 1.0 GHz (ps) | <= 15, stretch 12 | 9.85 | 9.16 | 11.61 | noise, estimate (model with simulated block noise) |
+| FoMj (dB) | reported | -216.1 | -217.5 | -213.8 | noise and loop |
+| Reference spur, worst N (dBc) | <= -32 | -37.1 | -38.3 | -34.9 | spur, extracted oscillator's Kvco |
+| Output duty at 1.0 GHz, 8 mismatch seeds (%) | 47 to 53, stretch | 49.01 to 50.68 | 48.15 to 50.31 | not finished | duty, extracted oscillator, schematic out_buffer and dividers |
+| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, settling runs and the check (extracted oscillator) |
+| Static error of the three starts (ps) | | -20.9 to -18.6 | -51.7 to -46.1 | -2.8 to 0.9 | loop, settling runs (oscillator and dividers behavioural) |
 | Detector lock-point sigma, 8 seeds (ps) | | 40.4 | 35.3 | 47.7 | loop, pd mismatch seeds (schematic) |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 144.3 | 144.3 | 154.2 | loop |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0001 | 0.0004 | 0.0002 | loop, settling runs |
-| Model against the loop on the phase step (%) | <= 20 | 7.4 | 8.7 | 6.1 | loop, settling run from REF 2 ns late |
-| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.09 | 1.62 | 2.56 | loop, transistor check, extracted oscillator |
-| Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 63, 0 | | | logic, RTL |
-| Worst setup slack, slow and fast Liberty (ns) | >= 0 | 0.552, 2.879 | | | flow, routed esparl_ctrl with the flow's SPEF, 5% derate |
-| Worst hold slack, slow and fast Liberty (ns) | >= 0 | 0.288, 0.083 | | | flow |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 142.2 | 157.6 | 145.9 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0004 | 0.0000 | loop, settling runs |
+| Model against the loop on the phase step (%) | <= 20 | 5.90 | 6.14 | 5.17 | loop, settling run from REF 2 ns late against the fitted loop at the trimmed code |
+| Ring's Kvco chord against the model's (%) | <= 10 | 4.24 | 4.61 | 0.35 | loop, transistor check (extracted oscillator) |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.54 | 2.14 | 3.10 | loop, transistor check, extracted oscillator |
+| Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 65, 0 | | | logic, RTL |
+| Worst setup slack, four Liberty corners (ns) | >= 0 | 1.50 | | | flow, routed esparl_ctrl |
+| Worst hold slack, four Liberty corners (ns) | >= 0 | 0.088 | | | flow |
 | Detailed router violations | 0 | 0 | | | flow |
-| Drawn oscillator area (um2) | reported | 5557 | | | `signoff/vco.toml`, layout's bounding box |
+| Drawn oscillator area (um2) | reported | 7716 | | | `signoff/vco.toml`, layout's bounding box |
 
-The loop is trimmed to 2.1 MHz at N = 16 (TRIM_K 243 since the seventh drawing, 242 before). With the earlier 1.6 MHz aim the jitter
-estimate read 15.61 ps at ss, because the ring's starving mirror dominates it and a wider loop
-removes more of it (`doc/notes/loop-bandwidth-for-jitter.md`, `doc/noise.md`).
+The duty bench met the stretch row at tt and ss, but at ff it did not finish within its 10
+minutes in this run or in the run of 06b4de1, so `signoff/pending` lists it (`duty_ff_minutes`).
+The loop bench runs at the band and ICP that esparl_ctrl's trim sets at N = 20 on the fitted
+model: band 3 and ICP 6 at tt, band 1 and ICP 8 at ss, band 6 and ICP 4 at ff.
 
-The whole `.ci/run` of 1088f2f took 30 min 49 s on this 8-core machine, and the sign-off 193.8
-CPU-minutes, faults' reruns included, against 40 minutes and 200 CPU-minutes; a second run of
-the same code straight after took 31 min 55 s and 199.7 CPU-minutes. The loop bench
-took 21.3 to 23.0 minutes a corner, over the 15 minutes that one bench may take, and the cut
-against 70b5475 measured in an earlier pair (0.941) misses the 0.85 asked; both stand in
-`signoff/pending` (`doc/signoff-time.md`).
+The whole `.ci/run` of fe176f8 took 17 min 22 s on this 8-core AMD EPYC machine and the
+sign-off 103.7 CPU-minutes, against 40 minutes and 200 CPU-minutes (`doc/signoff-time.md`).
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 
-The drawn oscillator (`layout/vco.py`, `doc/vco-extraction.md`): ring, bias, converter and the
-three band banks, 5557 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
-judges band 0 at the VSET high level on its extraction at every corner.
+The drawn oscillator (`layout/vco.py` on the kit primitives of `layout/kit.py`, `doc/vco-extraction.md`): ring, bias, converter and the
+three band banks, 7716 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
+judges band 0 at the VSET high level on its extraction at every corner. The detectors, bias,
+filter and reference buffer were drawn as well and passed their own configurations, but the loop
+did not hold its lock rule on them yet, so they are withdrawn from the head
+(`doc/notes/blocks-drawing-withdrawn.md`, `signoff/pending`).
 
 ![The drawn oscillator](doc/plots/vco_layout.png)
 

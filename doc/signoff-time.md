@@ -1,6 +1,48 @@
 # Sign-off time
 
-## The quieter oscillator against 916acb7
+## The quieter oscillator and the fitted loop against 916acb7
+
+Clean clones ran `.ci/run` on this 8-core AMD EPYC machine with an empty HOME, CI=true and
+`/usr/bin/time -v` around each `signoff run` and the whole `.ci/run`, nothing else running. 916acb7
+and 06b4de1 ran one after the other; fe176f8 ran about fifty minutes later on the same idle machine, after
+three other runs of the work between (below).
+
+| Run | Whole `.ci/run` | `signoff/esparl.toml` user + system (s) | `signoff/vco.toml` (s) | Sign-off (CPU-min) | Verdict |
+|---|---|---|---|---|---|
+| 916acb7 | 13 min 13 s | 4,685.4 + 67.9 | 18.7 + 2.3 | 79.6 | SIGNOFF FAIL on the lock check alone: its locked limits predate the present lock |
+| 06b4de1 | 17 min 48 s | 6,128.8 + 86.6 | 24.4 + 2.8 | 104.0 | SIGNOFF OPEN (`kvco_agreement` pending), vco PASS |
+| fe176f8 | 17 min 22 s | 6,124.2 + 80.8 | 17.4 + 2.0 | 103.7 | SIGNOFF PASS, both |
+
+The sign-off of 06b4de1 costs 1.31 times that of 916acb7, because the noise bench now runs at tt
+and ff as well as ss (about 9 CPU-minutes) and the oscillator's reference chain is three times
+larger in every bench that simulates it. fe176f8 adds the fitted loop at the trimmed code and the
+Kvco chord to the loop bench and costs 0.997 of 06b4de1. Both stay within the 40 minutes and the
+200 CPU-minutes. The same code of 916acb7 read 66.2 CPU-minutes in a run earlier the same day
+while other jobs ran at the lowest priority beside it, so a single pair resolves the CPU to no
+better than about 10 to 20% on this machine.
+
+Between 06b4de1 and fe176f8, three clean clones of the work were run in turn: 12b5313 stopped in
+`make test` (a test read the build folder), 3a8eea7 (the five drawn blocks' extractions in the
+models configuration) took 18 min 30 s for `signoff/esparl.toml` with 6,142.1 + 91.2 s and
+failed `lock_typical` and `lock_corners` at tt, its five short configurations all passing
+beside it in 48 s to 1 min 49 s each, and 63a4958 failed the loop at ss
+(`doc/notes/blocks-drawing-withdrawn.md`).
+
+Where the wall time went in the run of fe176f8 (`scripts/signoff_time.py build/signoff/esparl`);
+the duty bench at ff stopped at its 10 minutes (`signoff/pending`, `duty_ff_minutes`):
+
+| Bench | Corner | Wall (min) | ngspice runs | ngspice elapsed (min) |
+|---|---|---|---|---|
+| flow | once | 11.9 | 0 | 0.0 |
+| logic | once | 1.4 | 0 | 0.0 |
+| loop | tt, ss, ff | 12.1, 12.3, 12.6 | 27, 26, 30 | 37.9, 37.5, 40.1 |
+| model | tt, ss, ff | 1.8, 1.6, 2.0 | 23 each | 2.6, 2.3, 3.4 |
+| noise | tt, ss, ff | 1.7, 1.6, 1.9 | 22, 21, 25 | 3.7, 3.2, 4.1 |
+| spur | tt, ss, ff | 1.4, 1.2, 1.2 | 10 each | 1.3, 1.0, 1.1 |
+| tuning | tt, ss, ff | 0.7, 0.6, 1.0 | 18 each | 1.1, 0.9, 1.7 |
+| duty | tt, ss | 0.5, 0.5 | 14, 14 | 0.6, 0.7 |
+
+## The quieter oscillator against 916acb7, on the earlier machine
 
 Clean clones of 916acb7 and of 2c10044 ran `.ci/run` one after the other on this 8-core AMD EPYC
 machine, with an empty HOME, CI=true and `/usr/bin/time -v` around each `signoff run` and the
