@@ -3,8 +3,9 @@
 ## Seen
 
 pd, fd, bias, loop_filter and ref_buffer were each drawn by a gdstk script on `layout/kit.py`,
-with an analog configuration of their own. Each gave SIGNOFF PASS alone in the clean-clone run
-of 3a8eea7 (drc, lvs, pex and its row on the extraction): `pd_lockpoint`, `fd_charge_error`,
+with an analog configuration of their own. fd, bias, loop_filter and ref_buffer gave SIGNOFF
+PASS in the clean-clone run of 3a8eea7, and pd in that of 63a4958, once its lock-point reading
+left out a step past Q's high phase (drc, lvs, pex and each row on the extraction): `pd_lockpoint`, `fd_charge_error`,
 `icp_settle`, `lf_pole_shift` and `ref_skew`, all within their limits at tt, ss and ff. The
 drawings dropped each schematic's estimated wire loads, and bias and ref_buffer refolded some
 devices into fingers as drawn.
