@@ -335,7 +335,7 @@ def trim(case, ratio, trim_k):
     low, mid, high = case["vset_levels"]
     band = min(sorted(bands), key=lambda b: abs(count(case, b, ratio, mid) - TRIM_TARGET))
     beyond = band + (1 if count(case, band, ratio, mid) > TRIM_TARGET else -1)
-    if 0 <= beyond < 16 and beyond not in bands:
+    if 0 <= beyond < vco_bench.BANDS and beyond not in bands:
         raise MissingBand(beyond, f"it may count nearer the target at VSET mid than band {band}")
     tried = []
     while True:
@@ -346,7 +346,7 @@ def trim(case, ratio, trim_k):
         if (side_count <= TRIM_TARGET) if faster else (side_count >= TRIM_TARGET):
             break
         band += 1 if faster else -1
-        if band in tried or not 0 <= band < 16:
+        if band in tried or not 0 <= band < vco_bench.BANDS:
             raise SimulationError(f"no band brackets the target at N = {ratio} (tried {tried}, then {band})")
         if band not in bands:
             raise MissingBand(band, f"band {tried[-1]} does not bracket the target")

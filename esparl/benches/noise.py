@@ -70,7 +70,6 @@ REFERENCE_GATES = 12
 # out_buffer's four inverters and the ring's squaring inverter time every CLKOUT edge, outside
 # the loop
 OUTPUT_GATES = 5
-TRIM_K = re.compile(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)")
 
 
 # netlist
@@ -248,19 +247,14 @@ def schematic_names(netlist, schematic=SCHEMATIC):
 
 
 def trim_constant():
-    found = TRIM_K.search((ROOT / "rtl" / "esparl_ctrl.sv").read_text())
-    if not found:
-        raise SimulationError("no TRIM_K parameter in rtl/esparl_ctrl.sv")
-    return int(found.group(1))
+    return fit.rtl_trim_constant()
 
 
 # lock point
 
 def trimmed_code(chord, constant):
     """ICP as esparl_ctrl trims it: ICP + 1 = round(TRIM_K / chord), halves up, within 0..31."""
-    if not chord > 0:
-        raise SimulationError(f"the trim chord {chord} is not positive")
-    return int(min(max(math.floor(constant / chord + 0.5), 1), 32)) - 1
+    return fit.trimmed_code(constant, chord)
 
 
 def lock_setup(bench, band=None):
