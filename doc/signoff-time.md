@@ -21,6 +21,12 @@ Kvco chord to the loop bench and costs 0.997 of 06b4de1. Both stay within the 40
 while other jobs ran at the lowest priority beside it, so a single pair resolves the CPU to no
 better than about 10 to 20% on this machine.
 
+A clean clone of b161e18, which changes no bench's runs against fe176f8 (the noise bench takes
+TRIM_K and the trim's division from the fit module), ran straight after on the same idle machine:
+exit 0 in 14 min 21 s, SIGNOFF PASS on both configurations, 4,973.4 + 76.1 s and 18.8 + 2.1 s,
+84.5 CPU-minutes, 0.81 of fe176f8's. The same benches thus read 20% apart from one run to the
+next here, which is the size of the changes this page compares.
+
 Between 06b4de1 and fe176f8, three clean clones of the work were run in turn: 12b5313 stopped in
 `make test` (a test read the build folder), 3a8eea7 (the five drawn blocks' extractions in the
 models configuration) took 18 min 30 s for `signoff/esparl.toml` with 6,142.1 + 91.2 s and
