@@ -40,8 +40,10 @@ merge: extract
 ratios: merge
 	$(PYTHON) scripts/vco_ratio.py
 
+# the oscillator alone, then every drawn block side by side
 layout-plot: layout
 	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} scripts/plot_layout.py build/layout/vco.gds doc/plots/vco_layout.png
+	$${PYTHON_EXE} scripts/plot_layout.py $(foreach block,$(DRAWN),build/layout/$(block).gds) doc/plots/blocks_layout.png
 
 logic: setup rtl
 	signoff sim signoff/esparl.toml logic

@@ -91,19 +91,4 @@ xm47 src_dn enable VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xm48 VC1 up_b src_up VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm49 VC1 dn_on src_dn VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire loads
-cw_up up VSS 1.5f
-cw_dn dn VSS 1.5f
-cw_reset_b reset_b VSS 2f
-cw_both_b both_b VSS 0.5f
-cw_both_3 both_3 VSS 0.5f
-cw_hold hold VSS 1f
-cw_enable enable VSS 2f
-cw_disable disable VSS 2f
-cw_up_b up_b VSS 1f
-cw_dn_on dn_on VSS 1f
-cw_src_up src_up VSS 0.5f
-cw_src_dn src_dn VSS 0.5f
-cw_pgate pgate VSS 1f
-cw_ndiode ndiode VSS 1f
 .ends fd

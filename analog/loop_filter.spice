@@ -122,29 +122,4 @@ xnonb any_b VSET1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=
 xiap any any_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xian any any_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-* taps and buses run about 20 to 40 um along the switch row beside the MIM array
-cw_tap_l tap_l VSS 3f
-cw_tap_m tap_m VSS 3f
-cw_tap_h tap_h VSS 3f
-cw_lad1 lad1 VSS 1f
-cw_lad2 lad2 VSS 1f
-cw_lad6 lad6 VSS 1f
-cw_lad7 lad7 VSS 1f
-cw_lad8 lad8 VSS 2f
-cw_bus_n bus_n VSS 6f
-cw_en_l en_l VSS 3f
-cw_en_m en_m VSS 3f
-cw_en_h en_h VSS 3f
-cw_en_l_b en_l_b VSS 4f
-cw_en_m_b en_m_b VSS 4f
-cw_en_h_b en_h_b VSS 4f
-cw_any any VSS 5f
-cw_any_b any_b VSS 4f
-cw_v0_b v0_b VSS 1f
-cw_v1_b v1_b VSS 1f
-cw_nor_x nor_x VSS 0.5f
-cw_l_x l_x VSS 0.5f
-cw_m_x m_x VSS 0.5f
-cw_h_x h_x VSS 0.5f
 .ends loop_filter

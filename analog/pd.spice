@@ -60,18 +60,4 @@ xnd3 VCP nc nd_c VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 p
 xnd4 nd_d dn_b nd_s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd5 VDDA nc nd_d VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* wire loads
-cw_qe_b qe_b VSS 2f
-cw_qe qe VSS 1.5f
-cw_up_b up_b VSS 3f
-cw_up up VSS 2f
-cw_dn dn VSS 3f
-cw_dn_b dn_b VSS 2f
-cw_ipd IPD VSS 8f
-cw_ng ng VSS 6f
-cw_nc nc VSS 4f
-cw_pu_s pu_s VSS 2f
-cw_pu_c pu_c VSS 2f
-cw_nd_s nd_s VSS 2f
-cw_nd_c nd_c VSS 2f
 .ends pd

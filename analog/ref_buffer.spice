@@ -6,6 +6,9 @@
 * pulse on Q's falling edge. The clock is delayed behind REF so that REFI's flop
 * leaves reset well ahead of its clock (recovery).
 
+* Devices wider than 1 um are folded into fingers of at most 1 um, the height of the
+* drawing's device rows.
+
 .subckt ref_buffer REF Q REFI REFL REFCLK VDDD VSS
 
 * input stage
@@ -13,7 +16,7 @@
 xm1 rin_b REF VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm2 rin_b REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * drives the reset pin, the delay line and the REFCLK buffer (about 12 fF)
-xm3 rin rin_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 rin rin_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xm4 rin rin_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clock delay for reset recovery
@@ -25,7 +28,7 @@ xm8 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 xm9 d3 d2 VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm10 d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * last stage drives both flip-flop clocks (about 4 fF)
-xm11 rck d3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 rck d3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xm12 rck d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * matched flip-flops
@@ -51,22 +54,8 @@ xm24 nand_mid qd3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 
 * REFCLK buffer
 * sized for about 50 fF of logic clock tree input
-xm25 rc_b rin VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm25 rc_b rin VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 xm26 rc_b rin VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-xm27 REFCLK rc_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm28 REFCLK rc_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* wire loads
-cw_rin_b rin_b VSS 1f
-cw_rin rin VSS 2f
-cw_d1 d1 VSS 0.5f
-cw_d2 d2 VSS 0.5f
-cw_d3 d3 VSS 0.5f
-cw_rck rck VSS 2f
-cw_q_b q_b VSS 0.5f
-cw_qd1 qd1 VSS 0.5f
-cw_qd2 qd2 VSS 0.5f
-cw_qd3 qd3 VSS 0.5f
-cw_clr_b clr_b VSS 1f
-cw_rc_b rc_b VSS 1f
+xm27 REFCLK rc_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xm28 REFCLK rc_b VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.435 as=0.435 pd=4.74 ps=4.74
 .ends ref_buffer

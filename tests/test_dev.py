@@ -14,14 +14,14 @@ def test_a_drawn_cell_takes_its_own_extraction_where_one_is_named(tmp_path):
 
 
 def test_dev_runs_use_the_netlist_that_signoff_simulates():
-    assert "vco" in dev.DRAWN
+    assert {"vco", "pd"} <= set(dev.DRAWN)
     for name, netlist in dev.DRAWN.items():
         assert netlist == dev.ROOT / "build" / "merged" / f"{name}.spice"
         assert (dev.ROOT / "layout" / f"{name}.py").is_file()
     makefile = (dev.ROOT / "Makefile").read_text()
     assert "-m esparl.merge build/extracted/$$block.spice build/merged/$$block.spice" in makefile
     scripts = {path.stem for path in (dev.ROOT / "layout").glob("*.py")} - {"kit"}
-    assert set(dev.DRAWN) <= scripts
+    assert scripts == set(dev.DRAWN)
 
 
 def test_without_pdk_root_the_dev_copy_stops_plainly(monkeypatch):

@@ -360,3 +360,28 @@ def test_prepare_runs_at_the_trimmed_code_of_the_fitted_loop(monkeypatch, tmp_pa
 def test_prepare_runs_a_band_that_the_trim_reads_beyond_the_search(monkeypatch, tmp_path):
     setup, _ = prepared(monkeypatch, tmp_path, searched=(0,))
     assert setup["bands_run"] == [0, 1] and setup["band"] == 0 and setup["code"] == 10
+
+
+def check_prerun(i_first_fall):
+    # the transistor check's prerun: 60 ns, REF from 5 ns, read after 30 ns of free running
+    time = np.arange(0, loop.CHECK_PRERUN, 10e-12)
+    ref = square(time, loop.T_REF, 15e-9)
+    refi = square(time, loop.T_REF, 15.6e-9)
+    values = {"time": time, "v(ref)": ref, "v(xpll.refi)": refi,
+              "v(xpll.i)": square(time, loop.T_REF, i_first_fall)}
+    return Waves(values)
+
+
+def test_the_check_aligns_on_the_one_i_fall_after_its_free_running_time():
+    bench = SimpleNamespace(vdd=1.8)
+    ref_to_refi, target = loop.alignment(bench, check_prerun(20.6e-9), 1e-9, loop.CHECK_FREE_RUNNING)
+    assert target == pytest.approx(40.6e-9, abs=20e-12)
+    assert ref_to_refi == pytest.approx(0.6e-9, abs=20e-12)
+
+
+def test_the_check_refuses_a_prerun_without_an_i_fall_after_its_free_running_time():
+    bench = SimpleNamespace(vdd=1.8)
+    wave = check_prerun(20.6e-9)
+    wave["v(xpll.i)"][:] = 0.0
+    with pytest.raises(SimulationError, match="no divider or REF activity"):
+        loop.alignment(bench, wave, 1e-9, loop.CHECK_FREE_RUNNING)

@@ -76,7 +76,11 @@ SETTLE_STEP = "50p"
 # At ngspice's default reltol the detector's charge was wrong by tens of picoseconds of lock
 # point, and the starts of one corner disagreed by up to 105 ps; at 1e-4 they agree within 5 ps.
 # KLU moved no cycle of a 30-cycle run at tt by more than 0.9 ps and took a tenth off its time.
-SETTLE_OPTIONS = "reltol=1e-4 klu"
+# With trtol at its default of 7 the drawn ref_buffer's delay from REF to REFI and REFL
+# scattered by 8 ps from cycle to cycle at 50 ps steps, as other edges of the run moved
+# ngspice's time points about its clock line, and the three starts settled 17 ps apart; at
+# trtol 1 it holds within 0.7 ps, as at 10 ps steps (doc/notes/loop-ref-buffer-step-scatter.md).
+SETTLE_OPTIONS = "reltol=1e-4 trtol=1 klu"
 # A start outside FINE_STARTS is cut in two (RANGE_STARTS says where). The acquisition runs at
 # ngspice's default tolerance with 200 ps steps, about five times cheaper a cycle, and keeps
 # every node on a 1 ns grid; the settling run proper carries on from its last point at reltol
@@ -84,8 +88,14 @@ SETTLE_OPTIONS = "reltol=1e-4 klu"
 COARSE_STEP = "200p"
 COARSE_OPTIONS = "klu interp"
 COARSE_GRID = 1e-9
-FINE_CYCLES = 70
-FINE_ONSET = 25
+# The hand-off's own transient is left out of the reading for FINE_ONSET cycles. At ff, with
+# the loop at its narrowest (-3 dB 1.67 MHz) and every block but the oscillator and dividers
+# drawn, the start from REF 8 ns early handed off at +72 ps, swung to -29 ps 23 cycles later
+# and was still turning 25 cycles after the hand-off: fitted from there its asymptote read
+# -4.3 ps, against -13.3 to -15.1 ps (RMS 0.09 ps) fitted from 45 cycles after it and -14.5
+# and -15.8 ps for the other two starts (doc/notes/loop-handoff-onset.md).
+FINE_CYCLES = 90
+FINE_ONSET = 45
 # the hand-off falls midway between feedback edges, which come every 2.5 ns (I, Q, DIVCLK)
 HANDOFF_BEFORE_FALL = 6.25e-9
 MIN_COARSE_CYCLES = 10
@@ -302,7 +312,9 @@ def alignment(bench, waves, late, after=FREE_RUNNING):
     ref_pin = measure.crossings(time_axis, waves["v(ref)"], level, "rise")
     refi = measure.crossings(time_axis, waves["v(xpll.refi)"], level, "rise")
     i_fall = measure.crossings(time_axis, waves["v(xpll.i)"], level, "fall", after)
-    if ref_pin.size < 2 or refi.size < 2 or i_fall.size < 2:
+    # The transistor check's prerun holds one and a half I periods after its free-running
+    # time, so one I fall is all that it is sure to show there.
+    if ref_pin.size < 2 or refi.size < 2 or i_fall.size < 1:
         raise SimulationError("the free-running prerun shows no divider or REF activity")
     ref_to_refi = float(np.median(measure.edge_delays(ref_pin, refi)))
     target = float(i_fall[-1])

@@ -18,7 +18,7 @@ CODES = {"low": 3, "mid": 11, "high": 23}
 PHASES_NS = (-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0)
 # the duty steps bracket the lock point, one ref_buffer delay ahead of I's fall: 0.4 to
 # 0.8 ns on its schematic, 0.8 to 1.5 ns on its extraction
-LOCK_PHASES_NS = (-1.0, 1.0)
+LOCK_PHASES_NS = (-2.0, 0.0)
 VCP_HOLD = 0.9
 # 100 ps edges and 5 ns pulses; with reltol 1e-4 the lock point holds within 1 ps of a
 # run at 20 ps steps

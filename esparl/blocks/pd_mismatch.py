@@ -14,7 +14,7 @@ WORKERS = 4
 # REF rise against I's fall, each held for two cycles with the second one read. The pair
 # brackets the lock point, which sits one ref_buffer delay ahead of I's fall: 0.4 to 0.8 ns
 # on its schematic, 0.8 to 1.5 ns on its extraction.
-PHASES_NS = (-1.5, 0.5)
+PHASES_NS = (-2.0, 0.0)
 MISMATCH_ON = "\n.param MC_MM_SWITCH=1\n"
 
 

@@ -27,6 +27,10 @@ Mid code (11) for the lock point and ripple, the bias block feeding IPD in the t
 
 The ripple at ss and -40 C first read 7269 uV, with VCTRL jumping by 30 mV from one cycle to the next. That too was the transient's tolerance, and the ripple run now uses `reltol=1e-4` like the charge runs.
 
+The drawn detector's lock point at the same four crossings, on its extraction, is in the
+document on the drawn phase detector (section Crossings). It holds at every one, -71.4 ps at the
+least (ss transistors with low R and C).
+
 ### bias
 
 | Figure | ss, -40 C | ff, 125 C, 1.71 V | ss, low R and C | ff, high R and C | Outcome |
@@ -50,6 +54,10 @@ ICP code 7, the bias block feeding IFD.
 | fd_phok_ok | 1 | 1 | 1 | 1 | met |
 | fd_leak_pa | 0.0014 | 2.4 | 0.39 | 0.016 | met (10) |
 
+The drawn fd's own row, its charge against 2 Icp over the detector's pulse, was run on the
+extraction at the same four crossings (The drawn frequency detector, section Crossings). It
+reads -10.59% at ss and -40 C, the worst, against the specification's +-30%.
+
 ### ref_buffer
 
 REFI into the fd and REFL into the pd, both with their converters off, plus the top's wires. These runs still had the bias block feeding the loads' converters. The bench now ties IPD and IFD to the loads' supply instead, which gives the same figures to the last digit at tt in 60% of the time.
@@ -59,6 +67,11 @@ REFI into the fd and REFL into the pd, both with their converters off, plus the 
 | ref_skew_ps (30, 50, 70% duty) | 9.1, 9.1, 9.1 | 7.4, 7.4, 7.4 | 9.6, 9.6, 9.6 | 6.4, 6.4, 6.4 | met (20) |
 | ref_clear_ok | 1 | 1 | 1 | 1 | met |
 | ref_refclk_delay_ps | 288 | 216 | 293 | 177 | met |
+
+The drawn buffer, on Magic's extraction at a354209 with the same loads, reads ref_skew_ps at
+8.95 (ss, -40 C), 8.74 (ff, 125 C, 1.71 V), 11.12 (ss, low R and C) and 6.74 ps (ff, high R and
+C), the worst of the three duties each, and delays REF to REFL by 0.77 to 1.43 ns (The drawn
+reference buffer, Crossings).
 
 ### qdiv2
 
@@ -152,6 +165,10 @@ The levels track the supply (3/8, 1/2 and 5/8 of VDDA). `lf_leak_pa` is the wors
 | lf_c1_pf / lf_r1_kohm | 36.0 / 21.9 | 28.4 / 18.2 | 28.4 / 17.9 | 36.0 / 22.3 | as the R and C corners give |
 
 At the corners `lf_settle_ns` is 97.2 (tt), 134.4 (ss) and 69.4 (ff), and `lf_leak_span_pa` stays under 0.6 pA. The DC sweep no longer falls back to gmin stepping when cold (note on the cold DC convergence).
+
+The drawn filter's own row, the shift of its two upper poles from the schematic to the
+extraction, ran at the same four crossings on its merged extraction (commit 4271973) and read
+-5.17 to -5.67%, inside the row's 10% (the drawn loop filter, section Crossings).
 
 ### out_buffer
 

@@ -6,12 +6,24 @@ Each `[[fault]]` entry is a slip that a designer could make, kept as a patch in 
 |---|---|---|---|---|
 | `logic_trim_side` | `signoff/esparl.toml` | `rtl/esparl_seq.sv` | the trim's side count taken at the VSET level away from the target | `spec:logic_failures` |
 | `vco_switch_gate` | `signoff/vco.toml` | `layout/vco.py` | the gate stub of one band switch left out of the drawing | `lvs` |
-| `bias_reference_count` | `signoff/esparl.toml` | `analog/bias.spice` | the bias reference branch with five mirror units where it needs ten | `spec:bandwidth` |
+| `bias_reference_count` | `signoff/esparl.toml` | `analog/bias.spice` | the bias reference branch with six mirror units where it needs ten | `spec:bandwidth` |
 | `filter_c2_width` | `signoff/esparl.toml` | `analog/loop_filter.spice` | C2's width written 2.091 um for 20.91 um | `spec:reference_spur` |
+| `fd_up_drop` | `signoff/fd.toml` | `layout/fd.py` | UP's metal 4 connection stopped short of the VDDA channel | `lvs` |
+| `filter_vctrl_head` | `signoff/loop_filter.toml` | `layout/loop_filter.py` | the via from R3's VCTRL head to the spine left out of the drawing | `lvs` |
 
 A row's fault reruns that row's bench at each of the row's corners, so the two circuit faults are aimed at the short benches (model and spur) and never at the loop bench.
 
 ## Bias reference count
+
+The bias and the loop filter are drawn, and the models configuration simulates their
+extraction, so these two faults carry a `build` that redraws the patched block from its
+schematic, extracts it with `signoff extract` and merges it. The bias drawing lays its mirror
+units in one array whose ends are source strips, so the patch now takes four of the ten
+reference units away (five would leave the array's parity unbalanced in the drawing's
+ordering). With six units each carries about 1.7 times its current: on the drawn bias,
+`signoff sim signoff/esparl.toml model --corner tt` on a patched copy of the head after the
+bias was drawn read a bandwidth of 3.65 to 4.01 MHz and a phase margin of 56.5 to 57.9 deg,
+so the bandwidth row fails at tt. The five-unit figures below are those of the schematic bias.
 
 With five units in the reference branch, each unit runs at about 4 uA and every unit of the converter DACs copies it, so the pd and FD currents are about twice their codes' values (1.98 and 1.92 times at ss in the fitted model's case). The trim cannot absorb this. It sets ICP + 1 = round(TRIM_K / chord) from DIVCLK counts alone, with TRIM_K fixed in `esparl_ctrl`, so in every case it picks the same band and ICP as on the clean copy (ICP 5 or 6 at tt, 6 to 8 at ss, 4 at ff) and the bandwidth doubles with the current.
 

@@ -1,18 +1,18 @@
 # The drawn oscillator
 
-The oscillator `vco` is the one drawn block. `layout/vco.py` draws it with gdstk from the
+The oscillator `vco` was the first drawn block. `layout/vco.py` draws it with gdstk from the
 sizes of `analog/vco.spice`, on the kit's layers, rules and primitives in `layout/kit.py`, `make layout` writes `build/layout/vco.gds` (never committed), and
 signoff extracts it with Magic, capacitance only. The analog configuration
 `signoff/vco.toml` holds it to drc (Magic's full rules and the kit's KLayout deck), lvs and pex,
 and judges its one row, band 0 at the VSET high level, on the extracted netlist at every corner.
 The models configuration `signoff/esparl.toml` names the same GDS for `vco`, so every one of its
-benches simulates the extracted oscillator. Every other block stays a schematic with wire loads.
+benches simulates the extracted oscillator, as it does every other drawn block.
 
 When the primitives moved from `layout/vco.py` into `layout/kit.py` (b84540d), the GDS that the
 script wrote before and after the move was compared in KLayout: the XOR of every layer's
 shapes, flattened, is empty and the nine labels are the same. The same XOR was run on every
 drawn block's GDS after each later change to the kit (the shared poly strip, the shared GDS
-writer), while five more blocks were drawn on it (`doc/notes/blocks-drawing-withdrawn.md`).
+writer) and was empty for each but bias, whose resistor is now the kit's 0.35 um strip.
 
 ![The drawn oscillator](plots/vco_layout.png)
 

@@ -37,7 +37,3 @@ The line could lose two of its four stages on the drawing: rin to rck would then
 210 ps at tt, near the schematic's 270 ps, and REF to REFL about 0.73 ns (estimates from the
 stage delays of the extraction). That trade (four
 fewer devices and less power against the recovery margin) was not taken here.
-
-With the drawing withdrawn from the head (`doc/notes/blocks-drawing-withdrawn.md`), the pd
-bench's duty steps are back at -1 and +1 ns and the seeds' pair at -1.5 and +0.5 ns, which
-bracket the schematic buffer's lock point.
