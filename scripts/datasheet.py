@@ -33,21 +33,36 @@ SOURCES = {"model": "model fitted to the blocks ({netlist})", "logic": "RTL in I
            "duty": "{netlist}, mismatch seeds",
            "flow": "routed logic, OpenROAD on sky130hd; the slow and the fast Liberty, both in the tt column"}
 # The loop bench's settling runs put a behavioural oscillator and dividers in place of the
-# transistor ones, so their figures are labelled apart from the transistor check's.
-BEHAVIOURAL = "(oscillator and dividers behavioural, other blocks schematic)"
+# transistor ones, so their figures are labelled apart from the transistor check's; the other
+# blocks of those runs are extracted where drawn.
+SETTLING_BLOCKS = ("bias", "ref_buffer", "pd", "fd", "loop_filter")
 FIGURE_SOURCES = {
-    "loop.locked": f"settling runs {BEHAVIOURAL} and the transistor check ({{netlist}})",
-    "loop.phase_error_ps": f"settling runs {BEHAVIOURAL} and pd mismatch seeds (schematic)",
-    "loop.fd_charge_fc": f"settling runs {BEHAVIOURAL}",
-    "loop.model_error_pct": f"settling run from REF 2 ns late {BEHAVIOURAL} against the model",
+    "loop.locked": "settling runs {behavioural} and the transistor check ({netlist})",
+    "loop.phase_error_ps": "settling runs {behavioural} and pd mismatch seeds ({pd})",
+    "loop.fd_charge_fc": "settling runs {behavioural}",
+    "loop.model_error_pct": "settling run from REF 2 ns late {behavioural} against the model",
     "loop.power_mw": "transistor check ({netlist})",
     "loop.kvco_error_pct": "transistor check ({netlist}) against the settling runs' tuning table",
 }
 
+
+def behavioural(drawn):
+    """How the settling runs hold each block: the oscillator and dividers behavioural, the
+    rest extracted where drawn, else schematic."""
+    extracted = [block for block in SETTLING_BLOCKS if block in drawn]
+    schematic = [block for block in SETTLING_BLOCKS if block not in drawn]
+    parts = ["oscillator and dividers behavioural"]
+    if extracted:
+        parts.append(("other blocks" if not schematic else ", ".join(extracted)) + " extracted")
+    if schematic:
+        parts.append(("other blocks" if not extracted else ", ".join(schematic)) + " schematic")
+    return "(" + ", ".join(parts) + ")"
+
+
 LOOP_NOTE = ("The loop bench closes the loop in two ways. Its three settling runs put a phase-domain "
              "model in place of the oscillator and the dividers, on the tuning curve that the oscillator "
              "bench measures at that corner on the extracted oscillator, with every other block on "
-             "transistors (schematic). The static error, the FD charge and the model agreement come from "
+             "transistors (extracted where drawn). The static error, the FD charge and the model agreement come from "
              "these runs, so they are not transistor figures of the oscillator or the dividers. The "
              "transistor check runs ten reference cycles on transistors alone, started in lock, and gives "
              "the count and sign of the lock rows, the power and the oscillator gain.")
@@ -162,7 +177,7 @@ def power_lines(spec):
     lines = ["", "## Power by block", "",
              "Each block's supply power in mW, from zero-volt probes in its VDDA and VDDD pins during "
              "the loop bench's transistor check, ten reference cycles locked at 1.0 GHz (N = 20) "
-             "with the drawn oscillator extracted and the other blocks' schematics. The power row "
+             "with each drawn block extracted and the other blocks' schematics. The power row "
              "reads the sum at tt. The bias block runs on the IREF input (20 uA at tt), which comes "
              "from outside the IP and is not in the sum. The logic's power comes from OpenROAD's report on the routed "
              "logic at the typical Liberty with REFCLK at 50 MHz and DIVCLK at 100 MHz and the tool's default "
@@ -278,7 +293,8 @@ def main(values_path, out_path, run=None):
         "pair or start case where there are several); a dash is a row that the run did not "
         "measure there, which signoff/pending explains. The last column says whether the "
         "figures come from the model, the RTL, the schematic or the extracted layout; "
-        + (f"{' and '.join(drawn)} {'is' if len(drawn) == 1 else 'are'} drawn and every analog "
+        + (f"{' and '.join([', '.join(drawn[:-1]), drawn[-1]] if len(drawn) > 1 else drawn)} "
+           f"{'is' if len(drawn) == 1 else 'are'} drawn and every analog "
            "figure uses the extraction of each, with the other blocks' schematics, except where the "
            "loop's settling runs stand in a behavioural oscillator." if drawn else "no block is drawn."),
         "",
@@ -300,7 +316,8 @@ def main(values_path, out_path, run=None):
         if netlist == "schematic" and drawn:
             netlist = f"schematic, {', '.join(drawn)} extracted"
         source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(row["figure"].split(".")[0], "{netlist}"))
-        source = source.format(netlist=netlist) if netlist else "-"
+        source = (source.format(netlist=netlist, behavioural=behavioural(drawn),
+                                pd="extracted" if "pd" in drawn else "schematic") if netlist else "-")
         lines.append(f"| {name}{stretch} | {bound(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {source} |")
         following = rows[index + 1]["figure"] if index + 1 < len(rows) else None

@@ -148,8 +148,9 @@ class FakeBench:
     def __init__(self, high=0.4, period=1e-9):
         self.high, self.period, self.calls = high, period, []
 
-    def run(self, name, circuit, analysis, save, preamble=""):
+    def run(self, name, circuit, analysis, save, options="", preamble=""):
         self.calls.append((name, circuit, analysis, preamble))
+        self.options = options
         time = np.arange(0, 20e-9, 1e-12)
         phase = (time % self.period) / self.period
         clkout = np.where(phase < self.high, self.vdd, 0.0)
@@ -187,3 +188,9 @@ def test_chain_run_fails_on_a_flat_output():
 def test_run_refuses_too_few_seeds():
     with pytest.raises(ValueError):
         duty.run(None, count=2)
+
+
+def test_every_chain_run_carries_the_raised_gmin():
+    bench = FakeBench(high=0.5)
+    duty.chain_run(bench, "probe", 3, 0.5, None)
+    assert bench.options == "gmin=1e-11"

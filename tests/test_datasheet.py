@@ -174,7 +174,7 @@ def test_the_settling_figures_are_not_labelled_as_transistor_figures(tmp_path, o
     datasheet.main(CASE, out)
     rows = {line.split(" | ")[0].strip("| "): line for line in out.read_text().splitlines()
             if line.startswith("| ")}
-    behavioural = "(oscillator and dividers behavioural, other blocks schematic)"
+    behavioural = datasheet.behavioural(datasheet.drawn_cells())
     for name in ("static_phase_error", "fd_charge", "model_agreement", "lock_corners"):
         assert f"settling run" in rows[name] and behavioural in rows[name], rows[name]
         assert "split run" not in rows[name]
@@ -219,3 +219,11 @@ def test_a_drawn_block_without_its_run_stops_the_datasheet(tmp_path, monkeypatch
     (tmp_path / "signoff" / "pd" / "report.json").unlink()
     with pytest.raises(SystemExit, match="signoff/pd.toml"):
         datasheet.main(values, tmp_path / "datasheet.md")
+
+
+def test_the_settling_label_names_the_blocks_that_are_extracted():
+    assert datasheet.behavioural(["vco"]) == "(oscillator and dividers behavioural, other blocks schematic)"
+    assert datasheet.behavioural(["vco", "pd", "fd"]) == (
+        "(oscillator and dividers behavioural, pd, fd extracted, bias, ref_buffer, loop_filter schematic)")
+    assert datasheet.behavioural(["vco", *datasheet.SETTLING_BLOCKS]) == (
+        "(oscillator and dividers behavioural, other blocks extracted)")

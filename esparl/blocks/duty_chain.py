@@ -72,10 +72,17 @@ def circuit(band, vctrl):
     ])
 
 
+# Under signoff's HSPICE-compatible ngspice settings the operating point of mismatch seeds 4
+# and 8 at ff failed every gmin and source step at ngspice's gmin of 1e-12 S, and the
+# pseudo-transient that followed never ended; at 1e-11 S dynamic gmin stepping converges
+# (doc/notes/duty-ff-operating-point.md). 1e-11 S carries 18 pA at 1.8 V.
+OPTIONS = "gmin=1e-11"
+
+
 def simulate(bench, name, band, vctrl, cycles, step, extra="", preamble=""):
     stop = START + (cycles + 2) / (TARGET_HZ * (1 - 3 * TOLERANCE))
     waves = bench.run(name, circuit(band, vctrl) + extra, f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-                      ["v(vco)", "v(clkout)", "i(vvddd_out)"], preamble=preamble)
+                      ["v(vco)", "v(clkout)", "i(vvddd_out)"], options=OPTIONS, preamble=preamble)
     return waves
 
 

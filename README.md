@@ -62,14 +62,22 @@ sign-off 103.7 CPU-minutes, against 40 minutes and 200 CPU-minutes (`doc/signoff
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 
-The drawn oscillator (`layout/vco.py` on the kit primitives of `layout/kit.py`, `doc/vco-extraction.md`): ring, bias, converter and the
-three band banks, 7716 um2. `signoff run signoff/vco.toml` holds it to drc, lvs and pex and
-judges band 0 at the VSET high level on its extraction at every corner. The detectors, bias,
-filter and reference buffer were drawn as well and passed their own configurations, but the loop
-did not hold its lock rule on them yet, so they are withdrawn from the head
-(`doc/notes/blocks-drawing-withdrawn.md`, `signoff/pending`).
+Six blocks are drawn, each by its own gdstk script in `layout/` on the kit's primitives of
+`layout/kit.py`, and each has an analog configuration that holds it to drc, lvs and pex and
+judges one row that its wiring can move on its extraction at every corner. The models
+configuration simulates every drawn block's merged extraction in every bench. The dividers and
+out_buffer are still schematics with estimated wire loads.
 
-![The drawn oscillator](doc/plots/vco_layout.png)
+| Block | Configuration | Row on the extraction | Notes |
+|---|---|---|---|
+| vco | `signoff/vco.toml` | range_high, band 0 at the VSET high level | `doc/vco-extraction.md` |
+| pd | `signoff/pd.toml` | pd_lockpoint, the detector's lock point with its converter and the bias DAC | `doc/layout-pd.md` |
+| fd | `signoff/fd.toml` | fd_charge_error, lead and lag charge against 2 Icp over the pulse | `doc/layout-fd.md` |
+| bias | `signoff/bias.toml` | icp_settle, converter current within 1% after each ICP step of the trim | `doc/layout-bias.md` |
+| loop_filter | `signoff/loop_filter.toml` | lf_pole_shift, the two upper poles of VCP to VCTRL against the schematic | `doc/layout-loop_filter.md` |
+| ref_buffer | `signoff/ref_buffer.toml` | ref_skew, REFI to REFL at 30, 50 and 70% duty | `doc/layout-ref_buffer.md` |
+
+![The drawn blocks, left to right: bias, fd, loop_filter, pd, ref_buffer and vco](doc/plots/blocks_layout.png)
 
 ![Settling runs of the loop at tt, from the same run](doc/plots/lock_tt.png)
 
@@ -81,9 +89,9 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
     make test     # installs the Python packages and passes the tests
 
 `.ci/run` runs `make test`, builds esparl_ctrl from source (`make rtl`: Verilator lint,
-Yosys synthesis with no latch, an Icarus build), the oscillator's GDS (`make layout`) and its
-merged netlist (`make merge`), then `signoff run` on every configuration in `signoff/`, the short analog ones alongside the
-models configuration, and prints `signoff/pending`. The project needs the `signoff` command, which
+Yosys synthesis with no latch, an Icarus build), every drawn block's GDS (`make layout`) and
+merged netlist (`make merge`), then `signoff run` on every configuration in `signoff/`, the
+short analog ones alongside the models configuration, and prints `signoff/pending`. The project needs the `signoff` command, which
 judges every row of the specification on the project's own benches. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. A run with failures ends `SIGNOFF OPEN` (still
 no sign-off) in place of `SIGNOFF FAIL` only when every failure lies under a row of
@@ -92,12 +100,12 @@ no sign-off) in place of `SIGNOFF FAIL` only when every failure lies under a row
 today all carry keys of the project's own (`vco_bias_noise`, `ci_minutes` and the like), which
 signoff never matches with a failure, so they never change the verdict.
 
-Other targets: `make layout` draws the oscillator into `build/layout/vco.gds`, `make extract`
-writes Magic's extraction of it, `make merge` writes the merged netlist that the models
-configuration and `esparl.dev` simulate (below), `make duty-chain CORNER=ss TEMP=-40` runs the
+Other targets: `make layout` draws every block of `layout/` into `build/layout/NAME.gds`,
+`make extract` writes Magic's extraction of each, `make merge` writes the merged netlists that
+the models configuration and `esparl.dev` simulate (below), `make duty-chain CORNER=ss TEMP=-40` runs the
 drawn oscillator with out_buffer and div2 near 1.0 GHz and reads the output duty, `make ratios` writes
 `doc/vco-ratios.md` (extracted against schematic frequency), `make layout-plot` draws
-`doc/plots/vco_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make flow` takes esparl_ctrl through the OpenROAD flow into `build/flow`, `make tables` rebuilds the gm/ID and
+`doc/plots/vco_layout.png` and `doc/plots/blocks_layout.png` with KLayout through `$PYTHON_EXE`, `make logic` runs the logic bench, `make flow` takes esparl_ctrl through the OpenROAD flow into `build/flow`, `make tables` rebuilds the gm/ID and
 inverter-delay tables in `doc/sizing`, `make loop-full` runs the whole transistor loop at one
 corner (`doc/loop-cpu.md`), and `make plots` draws the tuning curves from the last tuning runs.
 `python3 scripts/swap.py` closes the loop on behavioural blocks and swaps in one transistor
@@ -198,7 +206,7 @@ the logic bench, which runs once. Each bench repeats the block runs it needs, sh
 and keeps no cache. Every ngspice run has its own folder, one thread and an explicit maximum
 step, and its log carries its CPU time.
 
-The drawn oscillator is simulated from the project's own extraction (`extracted` in
+Every drawn block is simulated from the project's own extraction (`extracted` in
 `signoff/esparl.toml`): Magic's netlist with each device's fingers written as one device of
 the finger width, with `m` and `mult` equal to the count and each terminal's junction the
 fingers' mean (`esparl/merge.py`, `doc/vco-merged-netlist.md`). It halves a band run's CPU and
@@ -224,12 +232,14 @@ split run that the specification allows. Three settling runs, with the oscillato
 replaced by a phase-domain model fitted to this corner's oscillator bench, start with REF 2 ns
 late, 8 ns early and 8 ns late, the last two so that the frequency detector acts and hands over.
 The start from REF 8 ns early acquires at ngspice's default tolerance and hands every node to
-the settling run proper at reltol 1e-4, whose last 70 cycles alone are read. The start from REF
+the settling run proper at reltol 1e-4 for the last 90 cycles, of which only those from 45
+cycles after the hand-off are read (`doc/notes/loop-handoff-onset.md`). The start from REF
 8 ns late acquires at the default tolerance only while the frequency detector acts, and runs at
 reltol 1e-4 from five cycles before the model's last cycle with FD charge to its planned end:
 cut later, it settled 20 ps away from the others (`doc/notes/loop-late-start-handoff.md`). The
 start from REF 2 ns late, which the model is compared with, runs at reltol 1e-4 throughout
-(`doc/loop-cpu.md`). The loop searches for its one band, running each band after the bands
+(`doc/loop-cpu.md`). Every settling run sets trtol 1, without which the drawn ref_buffer's delay
+scattered by 8 ps from cycle to cycle at the 50 ps step (`doc/notes/loop-ref-buffer-step-scatter.md`). The loop searches for its one band, running each band after the bands
 before it in its sweep chain so that its curve is the sweep's.
 The loop model is fitted to the corner's block runs and trimmed as esparl_ctrl trims it (band
 search, then ICP + 1 = round(TRIM_K / chord) at N = 20), and the settling runs and the check run

@@ -6,11 +6,11 @@ loop_filter's five elements and VSET levels, the bias DAC's currents at every co
 bands that the search for its band runs across that window. It then starts four runs at once, each one
 ngspice process with one thread in the bench's run folder:
 
-| Run | What it is | Length at tt |
+| Run | What it is | Length at tt (run of d4e66f0) |
 |---|---|---|
-| settle_late2 | settling run from REF 2 ns late, at reltol 1e-4 and 50 ps steps throughout | 120 reference cycles |
-| settle_early8_acquire, settle_early8 | from REF 8 ns early through the FD handover: acquisition at the default tolerance, then the settling run proper from its last point | 120 + 70 cycles |
-| settle_late8_acquire, settle_late8 | from REF 8 ns late: acquisition at the default tolerance while the FD acts, then reltol 1e-4 to the planned end | 52 + 161 cycles |
+| settle_late2 | settling run from REF 2 ns late, at reltol 1e-4, trtol 1 and 50 ps steps throughout | 104 reference cycles |
+| settle_early8_acquire, settle_early8 | from REF 8 ns early through the FD handover: acquisition at the default tolerance, then the settling run proper from its last point | 97 + 90 cycles |
+| settle_late8_acquire, settle_late8 | from REF 8 ns late: acquisition at the default tolerance while the FD acts, then reltol 1e-4 to the planned end | 46 + 167 cycles |
 | check chain | free-running transistor prerun, then ten cycles on transistors from REF 1 ns late carried on from the prerun's last point, then the detector's mismatch seeds | 60 ns, then about 250 ns, then 9 pd runs |
 
 The settling runs have the oscillator and dividers behavioural, fitted to the corner's vco
@@ -204,14 +204,17 @@ so each of these starts now runs in two parts:
 
 1. `settle_NAME_acquire` runs from time zero at ngspice's default tolerance (reltol 1e-3), KLU,
    200 ps steps, and keeps every node on a 1 ns output grid. It stops midway between feedback
-   edges (I, Q and DIVCLK move every 2.5 ns), 70 cycles before the planned end, which for these
+   edges (I, Q and DIVCLK move every 2.5 ns), 90 cycles before the planned end, which for these
    starts lies 30 cycles beyond the model's plan.
 2. `settle_NAME` carries on from that last point at reltol 1e-4 and 50 ps steps: every node but
    the bench's sources and the devices' internal body nodes is held by `.ic` at its last value
    (the kit flip-flops' own nodes, named with a `#`, included), the operating point solves the
    body nodes from them, the behavioural oscillator keeps the
    first run's clock, LOOP_EN is high and REF keeps its phase. Only this part is read for lock,
-   drift, static error (fitted from 25 cycles after the hand-off on) and FD charge.
+   drift, static error (fitted from 45 cycles after the hand-off on, `doc/notes/loop-handoff-onset.md`)
+   and FD charge. Every settling run sets trtol 1 with reltol 1e-4: at the default trtol the
+   drawn ref_buffer's delay scattered by 8 ps from cycle to cycle at the 50 ps step
+   (`doc/notes/loop-ref-buffer-step-scatter.md`).
 
 The acquisition's per-cycle errors come from the oscillator's phase node on the 1 ns grid (I's
 falls found that way lie within 0.1 ps of those of the 50 ps run) and the REF source's edges,
