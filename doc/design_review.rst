@@ -408,7 +408,7 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
      - ``loop`` at tt, ss and ff: ``kvco_error_pct`` 4.24, 4.61 and 0.35, ``model_error_pct``
        5.90, 6.14 and 5.17 (``signoff sim`` at fa24166); a copy whose tuning table is 1.3
        times steeper read 19.8% at tt and fails the row (``doc/loop-kvco.md``); the
-       clean-clone run of fe176f8 (``doc/datasheet.md``).
+       clean-clone run of 091c99a, with the five blocks extracted (``doc/datasheet.md``).
    * - F4
      - At ss_n40C_1v60 the Gray counter's path had 0.091 ns of setup slack against 0.552 ns at
        the bench's ss_100C_1v60, and both slow corners used the nominal extraction.
@@ -455,12 +455,16 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
      - The FD's locked charge, the DAC's DC error and the filter's VSET settling cannot move on
        a drawing, and div2's ratio needs the extracted oscillator.
      - serious
-     - *open*: pd, fd, bias, loop_filter and ref_buffer were drawn with configurations whose
-       rows are the FD's charge error against 2 Icp, the converter current's settling after an
-       ICP step, the filter's upper poles, the lock point and the buffer's skew; each passed
-       alone, but the loop did not lock within 10 ps on them, so they are withdrawn from the
-       head (``doc/notes/blocks-drawing-withdrawn.md``).
-     - ``signoff/pending`` (a drawing line for each block); clean-clone run of 3a8eea7.
+     - pd, fd, bias, loop_filter and ref_buffer are drawn, each with its own configuration and
+       row on its extraction: ``pd_lockpoint``, ``fd_charge_error``, ``icp_settle``,
+       ``lf_pole_shift`` and ``ref_skew``, and every bench of the models configuration
+       simulates their merged extractions. The loop's settling runs set trtol 1, without which
+       the drawn ref_buffer's delay scattered by 8 ps a cycle and the starts spread by 17 ps
+       (``doc/notes/loop-ref-buffer-step-scatter.md``). The dividers and out_buffer are still
+       schematics, which ``signoff/pending`` lists.
+     - ``signoff run`` of each block's configuration and of ``signoff/esparl.toml`` in the
+       clean-clone runs of d4e66f0 and 091c99a (``doc/datasheet.md``, "Drawn blocks"); the
+       schematic against the extraction in ``doc/layout-NAME.md`` for each.
    * - B3
      - At the ss lock point the tuning table's slope read 502 MHz/V by knot gradients and 557
        by an interpolated segment, against the ring's 535.
@@ -472,10 +476,10 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
      - A longer maximum step in the settling runs was shown on one start at one corner, with
        edges sized for 50 ps.
      - moderate
-     - No cut is taken: the settling runs keep their 50 ps step. The short analog
+     - No cut is taken: the settling runs keep their 50 ps step, now at trtol 1. The five short
        configurations run alongside the models configuration in ``.ci/run``.
-     - ``doc/signoff-time.md``: clean-clone runs of 916acb7, 06b4de1 and fe176f8 on one
-       machine.
+     - ``doc/signoff-time.md``: clean-clone runs of 8bfa6be and d4e66f0 one after the other on
+       one machine (155.6 against 119.5 CPU-minutes, 25 min 21 s against 19 min 28 s).
    * - B5
      - The plan named logic corners outside its own supply range, and no sky130hd Liberty
        exists at 125 C.

@@ -338,3 +338,20 @@ def junction(width, fingers=1):
     drain, source = (fingers + 1) // 2, (fingers + 2) // 2
     return (f"ad={round(0.29 * finger * drain, 4)} as={round(0.29 * finger * source, 4)} "
             f"pd={round(2 * (finger + 0.29) * drain, 4)} ps={round(2 * (finger + 0.29) * source, 4)}")
+
+
+def junction_errors(text):
+    """Every kit MOS line of a netlist against junction() of its W and nf: the count of lines
+    read and (instance, key, written, expected) for each ad, as, pd or ps off by over 1e-4."""
+    checked, errors = 0, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x") or "fet_01v8" not in line:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        wanted = dict(item.split("=") for item in junction(float(params["w"]), int(params.get("nf", 1))).split())
+        for key, value in wanted.items():
+            if key not in params or abs(float(params[key]) - float(value)) > 1e-4:
+                errors.append((words[0], key, params.get(key), float(value)))
+        checked += 1
+    return checked, errors

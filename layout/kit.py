@@ -114,6 +114,24 @@ def via1(d, x, y):
     d.square(VIA1, x, y, 0.15)
 
 
+JOG = 0.8          # a drain-to-source metal 2 jog, this far beyond the first device's gate stub
+
+
+def jog(d, net, first, second):
+    """The first device's drain bar to the second's source bar: metal 1 out past the first's
+    gate stub to a metal 2 jog in the gap between them."""
+    x = first.frame.x(first.g_x + JOG)
+    f, g = first.frame, second.frame
+    d_low, d_high = f.y(first.d_y - 0.165), f.y(first.d_y + 0.165)
+    s_low, s_high = g.y(SBAR[0]), g.y(SBAR[1])
+    d.rect(MET1, f.x(first.columns["D"][-1]), d_low, x + 0.16, d_high)
+    d.rect(MET1, x - 0.16, s_low, g.x(second.columns["S"][0]), s_high)
+    for y in (f.y(first.d_y), g.y(sum(SBAR) / 2)):
+        via1(d, x, y)
+    low, high = sorted((f.y(first.d_y), g.y(sum(SBAR) / 2)))
+    d.rect(MET2, x - 0.16, low - 0.16, x + 0.16, high + 0.16, net)
+
+
 def via2(d, x, y):
     d.square(VIA2, x, y, 0.2)
 
@@ -427,6 +445,16 @@ def kit_cell(name):
     cell.add(*[polygon.copy() for polygon in source.polygons])
     cell.add(*[path.copy() for path in source.paths])
     return cell
+
+
+def boxes(cell, layer):
+    """Bounding boxes (x1, y1, x2, y2) of a cell's polygons on one layer, for the checks."""
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x1, y1), (x2, y2) = polygon.bounding_box()
+            found.append((x1, y1, x2, y2))
+    return found
 
 
 def write_gds(argv, build):

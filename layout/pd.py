@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, NWELL, RAIL_HIGH, RAIL_LOW, SBAR,  # noqa: E402
+from kit import (JOG, jog, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, NWELL, RAIL_HIGH, RAIL_LOW, SBAR,  # noqa: E402
                  STUB_W, TRACK_W, Drawing, Mos, Row, finger, poly_resistor, schematic_devices,
                  stub, tap_strip, via1, width, write_gds)
 
@@ -34,7 +34,6 @@ LOGIC = [("xdn6", "xdn5"), ("xdn4", "xdn1"), ("xdn3", "xdn2"), ("xgq4", "xgq2"),
          ("xup4", "xup1"), ("xup3", "xup2"), ("xgq6", "xgq5"), ("xup6", "xup5")]
 # series pairs joined by a jog beside the first device: (first, second)
 JOGS = [("xgq4", "xgq3"), ("xup4", "xup3"), ("xdn1", "xdn2")]
-JOG = 0.8
 # the logic's outputs to the UP switches climb from these PMOS drains
 RISERS = {"up_b": "xup1", "up": "xup5"}
 
@@ -200,21 +199,6 @@ def drawing():
             d.label(MET3_LABEL, net, right - 0.1, ty)
     d.check_shorts()
     return d
-
-
-def jog(d, net, first, second):
-    """The first device's drain bar to the second's source bar: metal 1 out past the first's
-    gate stub to a metal 2 jog in the gap between them."""
-    x = first.frame.x(first.g_x + JOG)
-    f, g = first.frame, second.frame
-    d_low, d_high = f.y(first.d_y - 0.165), f.y(first.d_y + 0.165)
-    s_low, s_high = g.y(SBAR[0]), g.y(SBAR[1])
-    d.rect(MET1, f.x(first.columns["D"][-1]), d_low, x + 0.16, d_high)
-    d.rect(MET1, x - 0.16, s_low, g.x(second.columns["S"][0]), s_high)
-    for y in (f.y(first.d_y), g.y(sum(SBAR) / 2)):
-        via1(d, x, y)
-    low, high = sorted((f.y(first.d_y), g.y(sum(SBAR) / 2)))
-    d.rect(MET2, x - 0.16, low - 0.16, x + 0.16, high + 0.16, net)
 
 
 if __name__ == "__main__":

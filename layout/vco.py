@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (CAPM, DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
+from kit import (JOG, jog, CAPM, DEVICE_TOP, MET1, MET1_LABEL, MET2, MET3, MET3_LABEL, MET4, NWELL,  # noqa: E402
                  RAIL_HIGH, RAIL_LOW, SBAR, STUB_W, TRACK_PITCH, TRACK_W, Drawing, Mos, Row,
                  diffusion, finger, mim, repeated, resistor, schematic_devices, stub, tap_strip,
                  via1, via2, via3, width, write_gds)
@@ -85,28 +85,12 @@ SWITCH_ORDER = [3, 1, 2, 0]
 PLATE_GAP = 1.6    # capm to capm across plates: plates 1.2 apart (capm.2b), capm 1.34 from others
 PMOS_SHIFT = 1.0   # keeps a PMOS stub off the line of an NMOS stub of another net
 SPINE_GAP = 2.0    # an inverter's gate stub (the node before) this far from its drain stub
-JOG = 0.8          # the internal node's metal 2 jog, beyond a starving device's gate stub
 
 
 def ring_stage(i):
     """Stage i's NMOS (starving, inverting) and PMOS (starving, inverting)."""
     return ([DEVICES[f"xns{i}"], DEVICES[f"xni{i}"]], [DEVICES[f"xps{i}"], DEVICES[f"xpi{i}"]])
 
-
-
-def jog(d, net, starve, inverter):
-    """The starving device's drain bar to the inverter's source bar: metal 1 out to a metal 2
-    jog in the gap between them."""
-    x = starve.frame.x(starve.g_x + JOG)
-    f, g = starve.frame, inverter.frame
-    d_low, d_high = f.y(starve.d_y - 0.165), f.y(starve.d_y + 0.165)
-    s_low, s_high = g.y(SBAR[0]), g.y(SBAR[1])
-    d.rect(MET1, f.x(starve.columns["D"][-1]), d_low, x + 0.16, d_high)
-    d.rect(MET1, x - 0.16, s_low, g.x(inverter.columns["S"][0]), s_high)
-    for y in (f.y(starve.d_y), g.y(sum(SBAR) / 2)):
-        via1(d, x, y)
-    low, high = sorted((f.y(starve.d_y), g.y(sum(SBAR) / 2)))
-    d.rect(MET2, x - 0.16, low - 0.16, x + 0.16, high + 0.16, net)
 
 
 def build():

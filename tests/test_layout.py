@@ -72,19 +72,9 @@ def test_shapes_of_one_net_may_touch():
 
 
 def test_every_schematic_transistor_carries_the_junctions_of_its_fingers():
-    from esparl.spice import junction
-    text = (ROOT / "analog" / "vco.spice").read_text()
-    checked = 0
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("x") or "fet_01v8" not in line:
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        wanted = dict(item.split("=") for item in
-                      junction(float(params["w"]), int(params.get("nf", 1))).split())
-        for key, value in wanted.items():
-            assert float(params[key]) == pytest.approx(float(value), abs=1e-4), (words[0], key)
-        checked += 1
+    from esparl.spice import junction_errors
+    checked, errors = junction_errors((ROOT / "analog" / "vco.spice").read_text())
+    assert errors == []
     assert checked > 40
 
 

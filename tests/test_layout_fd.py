@@ -11,20 +11,12 @@ POLY, DIFF, NSDM = (66, 20), (65, 20), (93, 44)
 SPEC = importlib.util.spec_from_file_location("fd_layout", ROOT / "layout" / "fd.py")
 fd_layout = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(fd_layout)
+from kit import boxes  # noqa: E402  (the layout script puts layout/ on the path)
 
 
 def schematic_ports():
     text = SCHEMATIC.read_text()
     return set(re.search(r"^\.subckt fd (.*)$", text, re.M).group(1).split())
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x1, y1), (x2, y2) = polygon.bounding_box()
-            found.append((x1, y1, x2, y2))
-    return found
 
 
 def inside(point, box):

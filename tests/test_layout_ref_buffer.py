@@ -11,6 +11,7 @@ SCHEMATIC = ROOT / "analog" / "ref_buffer.spice"
 SPEC = importlib.util.spec_from_file_location("ref_buffer_layout", ROOT / "layout" / "ref_buffer.py")
 layout = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(layout)
+from kit import boxes  # noqa: E402  (the layout script puts layout/ on the path)
 kit = layout.sys.modules["kit"]
 
 
@@ -27,15 +28,6 @@ def drawing():
 @pytest.fixture(scope="module")
 def cell(drawing):
     return drawing.cell
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x1, y1), (x2, y2) = polygon.bounding_box()
-            found.append((x1, y1, x2, y2))
-    return found
 
 
 def test_every_port_is_labelled_on_metal_in_the_top_cell(cell):
@@ -109,18 +101,9 @@ def test_the_outputs_are_drawn_as_mirror_images(drawing, cell):
 
 
 def test_every_schematic_transistor_carries_the_junctions_of_its_fingers():
-    from esparl.spice import junction
-    checked = 0
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("x") or "fet_01v8" not in line:
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        wanted = dict(item.split("=") for item in
-                      junction(float(params["w"]), int(params.get("nf", 1))).split())
-        for key, value in wanted.items():
-            assert float(params[key]) == pytest.approx(float(value), abs=1e-4), (words[0], key)
-        checked += 1
+    from esparl.spice import junction_errors
+    checked, errors = junction_errors(SCHEMATIC.read_text())
+    assert errors == []
     assert checked == 28
 
 

@@ -99,3 +99,12 @@ def test_every_multi_finger_device_shares_its_inner_strips():
                     pytest.approx({key: float(value) for key, value in expected.items()}), f"{path.name}: {line}"
                 checked += 1
     assert checked > 0
+
+
+def test_junction_errors_name_a_device_whose_strips_are_not_its_fingers():
+    from esparl.spice import junction_errors
+    good = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 " + junction(2, 2)
+    bad = "xm2 d g s b sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 " + junction(2, 1)
+    checked, errors = junction_errors("\n".join(["* comment", good, bad, "r1 a b 1k"]))
+    assert checked == 2
+    assert {error[0] for error in errors} == {"xm2"}

@@ -1,5 +1,46 @@
 # Sign-off time
 
+## The five drawn blocks against 8bfa6be
+
+Clean clones of 8bfa6be and d4e66f0 ran `.ci/run` one after the other on this idle 8-core AMD
+EPYC machine, with an empty HOME, CI=true and `/usr/bin/time -v` around each `signoff run` and
+the whole `.ci/run`, nothing else running.
+d4e66f0 adds the five drawn blocks' extractions to every bench of the models configuration,
+their five analog configurations alongside it, trtol 1 in the loop's settling runs and 20 more
+fine cycles in the start from REF 8 ns early.
+
+| Run | Whole `.ci/run` | `signoff/esparl.toml` user + system (s) | `signoff/vco.toml` (s) | Five block configurations (s) | Sign-off (CPU-min) | Verdict |
+|---|---|---|---|---|---|---|
+| 8bfa6be | 19 min 28 s | 7,054.4 + 97.0 | 17.4 + 2.3 | | 119.5 | SIGNOFF PASS, both |
+| d4e66f0 | 25 min 21 s | 8,565.5 + 100.0 | 17.9 + 2.8 | 650.7 | 155.6 | SIGNOFF PASS, all seven |
+
+The five block configurations took bias 276.5 + 33.5 s (1 min 49 s of wall), fd 62.1 + 2.6 s,
+loop_filter 13.4 + 2.5 s, pd 56.7 + 2.1 s and ref_buffer 197.9 + 3.5 s, each done within 1 min
+51 s while the models configuration ran. The sign-off of d4e66f0 costs 1.30 times that of
+8bfa6be: the models configuration 1.21 times and the five configurations 10.8 CPU-minutes. The
+same code as 8bfa6be read 103.7 and 84.5 CPU-minutes in earlier runs on this machine (above),
+so the ratio is good to some 20%. In both runs the duty bench at ff stopped at its 10 minutes,
+on two seeds whose operating point never converged (`doc/notes/duty-ff-operating-point.md`);
+091c99a mends it.
+
+Where the wall time went (`scripts/signoff_time.py build/signoff/esparl`), 8bfa6be against
+d4e66f0:
+
+| Bench | Corner | Wall (min) | ngspice elapsed (min) |
+|---|---|---|---|
+| loop | tt, ss, ff | 13.5, 13.9, 14.3 against 17.4, 18.1, 18.4 | 43.5, 43.3, 46.3 against 52.6, 52.6, 55.7 |
+| model | tt, ss, ff | 2.0, 1.6, 2.1 against 3.2, 2.9, 3.2 | 2.7, 2.4, 3.7 against 4.2, 3.7, 4.9 |
+| noise | tt, ss, ff | 1.8, 1.6, 2.4 against 2.9, 2.8, 2.6 | 3.8, 3.4, 5.3 against 6.4, 5.5, 5.5 |
+| tuning | tt, ss, ff | 0.8, 0.6, 1.2 against 1.7, 1.6, 1.7 | 1.0, 0.9, 1.9 against 2.1, 1.9, 2.6 |
+| spur | tt, ss, ff | 1.6, 1.3, 1.6 against 1.8, 1.6, 1.6 | 1.5, 1.2, 1.6 against 1.7, 1.5, 1.6 |
+| flow, logic | once | 13.5, 1.6 against 13.0, 1.5 | |
+
+In the loop bench the settling starts took 1,797, 1,696 and 1,628 ngspice CPU-seconds at tt,
+ss and ff in d4e66f0. The loop bench alone, three corners at once on the same tree before the
+fine cycles were added, took 913 s of settling at tt with trtol 1 on the schematics against
+661 to 708 s with one block extracted at the default trtol: trtol 1 alone added about 30% to the
+settling runs' CPU in those runs (`doc/notes/blocks-drawing-withdrawn.md`).
+
 ## The quieter oscillator and the fitted loop against 916acb7
 
 Clean clones ran `.ci/run` on this 8-core AMD EPYC machine with an empty HOME, CI=true and
