@@ -408,7 +408,7 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
      - ``loop`` at tt, ss and ff: ``kvco_error_pct`` 4.24, 4.61 and 0.35, ``model_error_pct``
        5.90, 6.14 and 5.17 (``signoff sim`` at fa24166); a copy whose tuning table is 1.3
        times steeper read 19.8% at tt and fails the row (``doc/loop-kvco.md``); the
-       clean-clone run of 091c99a, with the five blocks extracted (``doc/datasheet.md``).
+       clean-clone run of 9a3b0dc, with the five blocks extracted (``doc/datasheet.md``).
    * - F4
      - At ss_n40C_1v60 the Gray counter's path had 0.091 ns of setup slack against 0.552 ns at
        the bench's ss_100C_1v60, and both slow corners used the nominal extraction.
@@ -463,7 +463,7 @@ covers it. Rows marked *open* have no covering run yet and stand in ``signoff/pe
        (``doc/notes/loop-ref-buffer-step-scatter.md``). The dividers and out_buffer are still
        schematics, which ``signoff/pending`` lists.
      - ``signoff run`` of each block's configuration and of ``signoff/esparl.toml`` in the
-       clean-clone runs of d4e66f0 and 091c99a (``doc/datasheet.md``, "Drawn blocks"); the
+       clean-clone runs of d4e66f0 and 9a3b0dc (``doc/datasheet.md``, "Drawn blocks"); the
        schematic against the extraction in ``doc/layout-NAME.md`` for each.
    * - B3
      - At the ss lock point the tuning table's slope read 502 MHz/V by knot gradients and 557

@@ -22,43 +22,47 @@ hand-written SPICE subcircuit of kit devices.
 
 ## Results
 
-The clean-clone `.ci/run` of fe176f8 met every row of the specification with its bench at every
-corner and ended SIGNOFF PASS on both configurations; `doc/datasheet.md` comes from that run.
+The clean-clone `.ci/run` of 9a3b0dc met every row of the specification with its bench at every
+corner and ended SIGNOFF PASS on all seven configurations; `doc/datasheet.md` comes from that run.
+Every bench simulates the six drawn blocks from their merged extractions; the dividers and
+out_buffer are schematics with estimated wire loads.
 
 | Figure | Limit | tt | ss | ff | Run, source |
 |---|---|---|---|---|---|
-| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.337 | 0.245 | 0.496 | tuning, extracted oscillator |
-| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.555 | 1.175 | 2.095 | tuning, extracted oscillator |
-| Smallest adjacent-band overlap (%) | >= 15 | 53.8 | 42.5 | 61.5 | tuning, extracted oscillator |
-| Smallest step between adjacent bands (%) | >= 1 | 3.69 | 4.06 | 3.34 | tuning, extracted oscillator |
-| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 2.00 to 2.20 | 2.36 to 2.44 | 1.67 to 1.72 | model fitted to the blocks, 3 N x 8 start phases |
-| Phase margin after trim (deg) | >= 50 | 62.8 to 63.2 | 61.3 to 61.6 | 61.5 to 61.7 | model |
+| Slowest band at the VSET low level (GHz) | <= 0.6 | 0.337 | 0.245 | 0.496 | tuning, extracted oscillator and loop_filter |
+| Fastest band at the VSET high level (GHz) | >= 1.0 | 1.555 | 1.175 | 2.095 | tuning, extracted oscillator and loop_filter |
+| Smallest adjacent-band overlap (%) | >= 15 | 53.8 | 42.5 | 61.4 | tuning, extracted oscillator |
+| Smallest step between adjacent bands (%) | >= 1 | 3.69 | 4.05 | 3.35 | tuning, extracted oscillator |
+| Closed-loop bandwidth after trim (MHz) | 1 to 3 | 2.01 to 2.21 | 2.37 to 2.44 | 1.67 to 1.73 | model fitted to the extracted blocks, 3 N x 8 start phases |
+| Phase margin after trim (deg) | >= 50 | 62.6 to 63.0 | 60.9 to 61.3 | 61.4 to 61.5 | model |
 | Lock from reset release (us) | <= 20 | 11.9 to 12.9 | 11.9 to 13.2 | 11.9 to 13.5 | model with esparl_ctrl |
-| Integrated jitter, 10 kHz to 25 MHz at 1.0 GHz (ps) | <= 15, stretch 12 | 9.85 | 9.16 | 11.61 | noise, estimate (model with simulated block noise) |
-| FoMj (dB) | reported | -216.1 | -217.5 | -213.8 | noise and loop |
-| Reference spur, worst N (dBc) | <= -32 | -37.1 | -38.3 | -34.9 | spur, extracted oscillator's Kvco |
-| Output duty at 1.0 GHz, 8 mismatch seeds (%) | 47 to 53, stretch | 49.01 to 50.68 | 48.15 to 50.31 | not finished | duty, extracted oscillator, schematic out_buffer and dividers |
-| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, settling runs and the check (extracted oscillator) |
-| Static error of the three starts (ps) | | -20.9 to -18.6 | -51.7 to -46.1 | -2.8 to 0.9 | loop, settling runs (oscillator and dividers behavioural) |
-| Detector lock-point sigma, 8 seeds (ps) | | 40.4 | 35.3 | 47.7 | loop, pd mismatch seeds (schematic) |
-| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 142.2 | 157.6 | 145.9 | loop |
-| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0003 | 0.0004 | 0.0000 | loop, settling runs |
-| Model against the loop on the phase step (%) | <= 20 | 5.90 | 6.14 | 5.17 | loop, settling run from REF 2 ns late against the fitted loop at the trimmed code |
-| Ring's Kvco chord against the model's (%) | <= 10 | 4.24 | 4.61 | 0.35 | loop, transistor check (extracted oscillator) |
-| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.54 | 2.14 | 3.10 | loop, transistor check, extracted oscillator |
+| Integrated jitter, 10 kHz to 25 MHz at 1.0 GHz (ps) | <= 15, stretch 12 | 9.87 | 9.18 | 11.63 | noise, estimate (model with simulated block noise) |
+| FoMj (dB) | reported | -216.0 | -217.4 | -213.7 | noise and loop |
+| Reference spur, worst N (dBc) | <= -32 | -39.9 | -40.8 | -37.5 | spur, extracted blocks |
+| Output duty at 1.0 GHz, 8 mismatch seeds (%) | 47 to 53, stretch | 49.01 to 50.68 | 48.15 to 50.31 | 49.45 to 50.77 | duty, extracted oscillator, schematic out_buffer and dividers |
+| Loop locked, three starts and the transistor check | 1 | 1 | 1 | 1 | loop, settling runs and the check |
+| Static error of the three starts (ps) | | -49.9 to -48.0 | -94.8 to -93.4 | -15.8 to -14.5 | loop, settling runs (oscillator and dividers behavioural, other blocks extracted) |
+| Detector lock-point sigma, 8 seeds (ps) | | 36.3 | 44.4 | 38.1 | loop, pd mismatch seeds (extracted pd and ref_buffer) |
+| Static phase error, settled plus 3 sigma (ps) | <= 300 at ss | 158.9 | 227.9 | 129.9 | loop |
+| FD net charge, last ten cycles, worst start (fC) | <= 5 | 0.0004 | 0.0012 | 0.0000 | loop, settling runs |
+| Model against the loop on the phase step (%) | <= 20 | 6.45 | 6.41 | 5.78 | loop, settling run from REF 2 ns late against the fitted loop at the trimmed code |
+| Ring's Kvco chord against the model's (%) | <= 10 | 4.24 | 4.61 | 0.35 | loop, transistor check (extracted blocks) |
+| Power at 1.0 GHz, locked (mW) | <= 10 at tt | 2.58 | 2.18 | 3.15 | loop, transistor check (extracted blocks) |
 | Logic bench failures, cases, reset unknowns | 0, >= 6, 0 | 0, 65, 0 | | | logic, RTL |
 | Worst setup slack, four Liberty corners (ns) | >= 0 | 1.50 | | | flow, routed esparl_ctrl |
 | Worst hold slack, four Liberty corners (ns) | >= 0 | 0.088 | | | flow |
 | Detailed router violations | 0 | 0 | | | flow |
-| Drawn oscillator area (um2) | reported | 7716 | | | `signoff/vco.toml`, layout's bounding box |
+| Drawn area, six blocks (um2) | reported | 39774 | | | each block's configuration, layouts' bounding boxes |
 
-The duty bench met the stretch row at tt and ss, but at ff it did not finish within its 10
-minutes in this run or in the run of 06b4de1, so `signoff/pending` lists it (`duty_ff_minutes`).
 The loop bench runs at the band and ICP that esparl_ctrl's trim sets at N = 20 on the fitted
-model: band 3 and ICP 6 at tt, band 1 and ICP 8 at ss, band 6 and ICP 4 at ff.
+model: band 3 and ICP 6 at tt, band 1 and ICP 8 at ss, band 6 and ICP 4 at ff. The drawn blocks'
+own rows on their extractions (`pd_lockpoint`, `fd_charge_error`, `icp_settle`, `lf_pole_shift`,
+`ref_skew`, and the oscillator's `range_high`) are in the datasheet's "Drawn blocks" table.
 
-The whole `.ci/run` of fe176f8 took 17 min 22 s on this 8-core AMD EPYC machine and the
-sign-off 103.7 CPU-minutes, against 40 minutes and 200 CPU-minutes (`doc/signoff-time.md`).
+Run one after the other on this 8-core AMD EPYC machine, the whole `.ci/run` of d4e66f0 (the
+drawn blocks' return) took 25 min 21 s and the sign-off 155.6 CPU-minutes, against 19 min 28 s
+and 119.5 for 8bfa6be, within the 40 minutes and 200 CPU-minutes here; on the slower machine
+recorded the head would take more than either (an estimate, `doc/signoff-time.md`, `signoff/pending`).
 
 ![Tuning curves over the VSET span](doc/plots/tuning.png)
 

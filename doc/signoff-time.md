@@ -23,6 +23,15 @@ so the ratio is good to some 20%. In both runs the duty bench at ff stopped at i
 on two seeds whose operating point never converged (`doc/notes/duty-ff-operating-point.md`);
 091c99a mends it.
 
+A clean clone of 091c99a (the duty bench's gmin) ran next, with the test suite run beside it
+for two minutes: `signoff/esparl.toml` passed every row (duty now measured at ff) in 22 min 1 s of
+wall with 7,728.3 + 95.0 s, but the kernel's out-of-memory killer ended one ngspice run of the
+bias configuration's bench (1.1 GB resident) and that configuration failed. The run is not
+counted. A clean clone of 9a3b0dc (091c99a with the kit's shared jog and boxes, which change
+no shape, and documents) then ran on the idle machine: exit 0 in 23 min 6 s, SIGNOFF PASS on all seven
+configurations, `signoff/esparl.toml` 8,137.6 + 100.8 s, the vco 20.5 + 2.3 s and the five block
+configurations 709.6 s, 149.5 CPU-minutes in all. README and `doc/datasheet.md` come from it.
+
 Where the wall time went (`scripts/signoff_time.py build/signoff/esparl`), 8bfa6be against
 d4e66f0:
 
